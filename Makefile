@@ -1,0 +1,24 @@
+# Main job and tests. The main job refines the index, characterises every cell of config/unceff.toml at both
+# corners, writes the libraries and runs the sign-off and the own checks on them.
+JOBS ?= $(shell nproc)
+UNCEFF = build/cmake/unceff
+
+.PHONY: all lib test binary
+
+all: lib
+
+binary:
+	cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release >/dev/null
+	cmake --build build/cmake -j $(JOBS)
+
+lib: binary
+	$(UNCEFF) extract --jobs $(JOBS)
+	$(UNCEFF) refine --jobs $(JOBS)
+	$(UNCEFF) characterise --jobs $(JOBS)
+	$(UNCEFF) measure --jobs $(JOBS)
+	$(UNCEFF) liberty --jobs $(JOBS)
+	signoff run signoff/unceff.toml -j $(JOBS)
+	bash tests/own_checks.sh
+
+test: binary
+	ctest --test-dir build/cmake --output-on-failure -j $(JOBS)

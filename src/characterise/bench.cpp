@@ -1,0 +1,344 @@
+#include "characterise/bench.h"
+#include "common/error.h"
+#include "common/text.h"
+#include "spice/deck.h"
+
+#include <algorithm>
+#include <cmath>
+#include <limits>
+
+namespace unceff {
+
+namespace {
+
+// Share of the swing at which the charges start and stop, and the first input edge.
+constexpr double chargeStart = 0.1;
+constexpr double chargeStop = 0.9;
+// The output must end this far along its swing, or the window was too short.
+constexpr double settledShare = 0.95;
+// Time before the ramp starts, as a share of the ramp, on top of a fixed lead in seconds
+constexpr double leadShare = 0.02;
+constexpr double leadTime = 5e-12;
+// Where a truth-table output reads as a level, as a share of the supply
+constexpr double lowLevel = 0.1;
+constexpr double highLevel = 0.9;
+// The weak pull that shows a floating output
+constexpr const char *pullResistance = "1e8";
+
+const double notFound = std::numeric_limits<double>::quiet_NaN();
+
+std::string volts(double value) { return formatNumber(value, 10); }
+
+// Last time that share crosses upward through level, by linear interpolation between samples.
+double lastCrossing(const std::vector<double> &time, const std::vector<double> &share, double level) {
+  for (size_t k = share.size() - 1; k > 0; --k)
+    if (share[k - 1] < level && share[k] >= level)
+      return time[k - 1] + (time[k] - time[k - 1]) * (level - share[k - 1]) / (share[k] - share[k - 1]);
+  return notFound;
+}
+
+double valueAt(const std::vector<double> &time, const std::vector<double> &values, double at) {
+  auto upper = std::lower_bound(time.begin(), time.end(), at);
+  if (upper == time.begin())
+    return values.front();
+  if (upper == time.end())
+    return values.back();
+  size_t k = size_t(upper - time.begin());
+  double span = time[k] - time[k - 1];
+  return span > 0 ? values[k - 1] + (values[k] - values[k - 1]) * (at - time[k - 1]) / span : values[k];
+}
+
+// Trapezoidal integral of values from start to stop.
+double integral(const std::vector<double> &time, const std::vector<double> &values, double start, double stop) {
+  double total = 0, previousTime = start, previousValue = valueAt(time, values, start);
+  for (size_t k = 0; k < time.size(); ++k) {
+    if (time[k] <= start)
+      continue;
+    if (time[k] >= stop)
+      break;
+    total += 0.5 * (values[k] + previousValue) * (time[k] - previousTime);
+    previousTime = time[k];
+    previousValue = values[k];
+  }
+  total += 0.5 * (valueAt(time, values, stop) + previousValue) * (stop - previousTime);
+  return total;
+}
+
+std::vector<double> shareOf(const std::vector<double> &volts, double vdd, bool rises) {
+  std::vector<double> share(volts.size());
+  for (size_t k = 0; k < volts.size(); ++k)
+    share[k] = rises ? volts[k] / vdd : 1 - volts[k] / vdd;
+  return share;
+}
+
+std::string pinList(const CellView &cell) {
+  std::string text;
+  for (const Port &port : cell.ports)
+    text += (text.empty() ? "" : " ") + nodeOf(port.name);
+  return text;
+}
+
+std::string pwl(const std::vector<std::pair<double, double>> &points) {
+  std::string text;
+  for (const auto &[time, value] : points)
+    text += (text.empty() ? "" : " ") + formatNumber(time, 12) + " " + volts(value);
+  return text;
+}
+
+std::map<std::string, std::string> commonValues(const BenchContext &context) {
+  return {{"cell", context.cell.name},
+          {"corner", context.corner.name},
+          {"models", context.kit.models},
+          {"section", context.corner.section},
+          {"netlist", context.cell.netlist},
+          {"temperature", formatNumber(context.corner.temperature)},
+          {"supplies", supplyLines(context)},
+          {"pins", pinList(context.cell)}};
+}
+
+} // namespace
+
+std::string nodeOf(const std::string &port) { return lower(port); }
+
+std::string supplyLines(const BenchContext &context) {
+  std::string lines;
+  const Kit &kit = context.kit;
+  for (const Port &port : context.cell.ports) {
+    if (port.use != "power" && port.use != "ground")
+      continue;
+    double level = port.use == "power" ? context.corner.voltage : 0;
+    bool metered = port.name == kit.power || port.name == kit.ground;
+    lines += "v" + nodeOf(port.name) + " " + nodeOf(port.name) + " 0 " + volts(level) +
+             (metered ? "" : " $ body, not metered") + "\n";
+  }
+  for (const std::string &name : {kit.power, kit.ground}) {
+    bool found = std::any_of(context.cell.ports.begin(), context.cell.ports.end(),
+                             [&](const Port &port) { return port.name == name; });
+    if (!found)
+      throw Error(context.cell.name + " has no port " + name + ", the kit's metered supply");
+  }
+  return lines;
+}
+
+double rampLength(const Corner &corner, bool rises, double slew) {
+  double lower = rises ? corner.slewLowerRise : corner.slewLowerFall;
+  double upper = rises ? corner.slewUpperRise : corner.slewUpperFall;
+  return slew * corner.slewDerate / (upper - lower);
+}
+
+std::string measureWaveforms(const Waveforms &waves, const Corner &corner, bool inputRises, bool outputRises,
+                             PointRecord &point) {
+  double vdd = corner.voltage;
+  if (waves.time.size() < 3)
+    return "no time points";
+  for (const auto *vector : {&waves.input, &waves.output, &waves.inputCurrent, &waves.supplyCurrent})
+    if (vector->size() != waves.time.size())
+      return "vectors of unequal length";
+  std::vector<double> in = shareOf(waves.input, vdd, inputRises), out = shareOf(waves.output, vdd, outputRises);
+  if (out.back() < settledShare)
+    return "output ends at " + formatNumber(100 * out.back(), 3) + " % of its swing";
+
+  double inputDelay = inputRises ? corner.inputThresholdRise : corner.inputThresholdFall;
+  double outputDelay = outputRises ? corner.outputThresholdRise : corner.outputThresholdFall;
+  double lower = outputRises ? corner.slewLowerRise : corner.slewLowerFall;
+  double upper = outputRises ? corner.slewUpperRise : corner.slewUpperFall;
+  // slew thresholds are voltages as a share of the supply; on a falling edge the upper one is passed first
+  double firstSlew = outputRises ? lower : 1 - upper, secondSlew = outputRises ? upper : 1 - lower;
+  double outputShare = outputRises ? outputDelay : 1 - outputDelay;
+  double inputShare = inputRises ? inputDelay : 1 - inputDelay;
+
+  point.inputAt10 = lastCrossing(waves.time, in, chargeStart);
+  point.inputAtDelay = lastCrossing(waves.time, in, inputShare);
+  point.inputAt90 = lastCrossing(waves.time, in, chargeStop);
+  point.outputAt10 = lastCrossing(waves.time, out, chargeStart);
+  double first = lastCrossing(waves.time, out, firstSlew);
+  point.outputAtDelay = lastCrossing(waves.time, out, outputShare);
+  double second = lastCrossing(waves.time, out, secondSlew);
+  point.outputAtLower = outputRises ? first : second;
+  point.outputAtUpper = outputRises ? second : first;
+  point.outputAt90 = lastCrossing(waves.time, out, chargeStop);
+  for (double at : {point.inputAt10, point.inputAtDelay, point.inputAt90, point.outputAt10, point.outputAtLower,
+                    point.outputAtDelay, point.outputAtUpper, point.outputAt90})
+    if (std::isnan(at))
+      return "no crossing of a threshold";
+
+  point.inputCharge = integral(waves.time, waves.inputCurrent, point.inputAt10, point.inputAt90);
+  point.supplyCharge = integral(waves.time, waves.supplyCurrent, point.outputAt10, point.outputAt90);
+  std::vector<double> standing(waves.inputCurrent.size());
+  for (size_t k = 0; k < standing.size(); ++k)
+    standing[k] = waves.inputCurrent[k] - waves.inputCurrent.back();
+  point.inputChargeTotal = integral(waves.time, standing, waves.time.front(), waves.time.back());
+  point.stop = waves.time.back();
+  point.steps = int(waves.time.size());
+  return "";
+}
+
+std::string arcDeck(const BenchContext &context) {
+  auto values = commonValues(context);
+  std::string inputs, loads;
+  for (const std::string &pin : context.cell.inputs())
+    inputs += "v" + nodeOf(pin) + " " + nodeOf(pin) + " 0 pwl(0 0 1 0)\n";
+  for (const std::string &pin : context.cell.outputs())
+    loads += "cl_" + nodeOf(pin) + " " + nodeOf(pin) + " 0 1f\n";
+  values["inputs"] = inputs;
+  values["loads"] = loads;
+  values["abstol"] = "1e-12";
+  return fillTemplate(readTemplate(context.root, "arc"), values, "spice/arc.sp");
+}
+
+ArcBench::ArcBench(Session &session, const BenchContext &context)
+    : session_(session), context_(context), deckText_(arcDeck(context)) {
+  session_.load(deckLines(deckText_));
+  std::string save = "save time";
+  for (const std::string &pin : context_.cell.inputs())
+    save += " " + nodeOf(pin) + " v" + nodeOf(pin) + "#branch";
+  for (const std::string &pin : context_.cell.outputs())
+    save += " " + nodeOf(pin);
+  save += " v" + nodeOf(context_.kit.power) + "#branch v" + nodeOf(context_.kit.ground) + "#branch";
+  session_.command(save);
+}
+
+PointRecord ArcBench::attempt(const Series &series, double slew, double load, double cl, double window, int steps) {
+  const Corner &corner = context_.corner;
+  double vdd = corner.voltage;
+  PointRecord point;
+  point.cell = series.cell;
+  point.input = series.arc.input;
+  point.output = series.arc.output;
+  point.state = series.state.label();
+  point.inputEdge = series.inputEdge();
+  point.outputEdge = series.outputEdge();
+  point.slew = slew;
+  point.load = load;
+  point.cl = cl;
+  point.vdd = vdd;
+
+  session_.clearLog();
+  double ramp = rampLength(corner, series.inputRises, slew);
+  double start = leadShare * ramp + leadTime;
+  double stop = start + ramp + window;
+  for (const std::string &pin : context_.cell.inputs()) {
+    std::vector<std::pair<double, double>> points;
+    if (pin == series.arc.input) {
+      double from = series.inputRises ? 0 : vdd, to = series.inputRises ? vdd : 0;
+      points = {{0, from}, {start, from}, {start + ramp, to}, {stop * 10, to}};
+    } else {
+      auto level = series.state.levels.find(pin);
+      if (level == series.state.levels.end())
+        throw Error(series.label() + ": side state has no level for " + pin);
+      points = {{0, level->second * vdd}, {stop * 10, level->second * vdd}};
+    }
+    session_.command("alter @v" + nodeOf(pin) + "[pwl] = [ " + pwl(points) + " ]");
+  }
+  for (const std::string &pin : context_.cell.outputs())
+    session_.command("alter cl_" + nodeOf(pin) + " = " + formatNumber(cl, 10));
+
+  double step = stop / steps;
+  session_.command("tran " + formatNumber(step, 6) + " " + formatNumber(stop, 10) + " 0 " + formatNumber(step, 6));
+  std::string input = nodeOf(series.arc.input), output = nodeOf(series.arc.output);
+  std::string inputSource = "v" + input + "#branch";
+  std::string power = "v" + nodeOf(context_.kit.power) + "#branch", ground = "v" + nodeOf(context_.kit.ground) + "#branch";
+  Session::Vectors vectors = session_.take({input, output, inputSource, power, ground});
+
+  // ngspice gives a source's current from its plus node through the source, so a supply delivers negative current
+  Waveforms waves;
+  waves.time = vectors.time;
+  waves.input = vectors.values.at(input);
+  waves.output = vectors.values.at(output);
+  waves.inputCurrent.resize(waves.time.size());
+  waves.supplyCurrent.resize(waves.time.size());
+  for (size_t k = 0; k < waves.time.size(); ++k) {
+    waves.inputCurrent[k] = -vectors.values.at(inputSource)[k];
+    waves.supplyCurrent[k] = -vectors.values.at(power)[k] - vectors.values.at(ground)[k];
+  }
+  std::string problem = measureWaveforms(waves, corner, series.inputRises, series.outputRises(), point);
+  point.ok = problem.empty();
+  point.reason = problem;
+  return point;
+}
+
+PointRecord ArcBench::simulate(const Series &series, double slew, double load, double cl, double window) {
+  PointRecord point;
+  for (int tries = 1; tries <= 2; ++tries) {
+    int steps = context_.engine.steps * tries;
+    double span = window;
+    for (int doubling = 0; doubling <= context_.engine.windowDoublings; ++doubling, span *= 2) {
+      try {
+        point = attempt(series, slew, load, cl, span, steps);
+      } catch (const Error &error) {
+        point.ok = false;
+        point.reason = error.what();
+        break;
+      }
+      if (point.ok || point.reason.find("output ends at") == std::string::npos)
+        break;
+    }
+    point.attempts = tries;
+    if (point.ok)
+      return point;
+  }
+  point.reason = series.label() + " at slew " + formatNumber(slew * 1e12, 4) + " ps, load " +
+                 formatNumber(load * 1e15, 4) + " fF: " + point.reason;
+  return point;
+}
+
+std::string functionDeck(const BenchContext &context) {
+  auto values = commonValues(context);
+  std::string inputs, pulls;
+  for (const std::string &pin : context.cell.inputs())
+    inputs += "v" + nodeOf(pin) + " " + nodeOf(pin) + " 0 0\n";
+  for (const std::string &pin : context.cell.outputs())
+    pulls += "rpull_" + nodeOf(pin) + " " + nodeOf(pin) + " pull " + pullResistance + "\n";
+  values["inputs"] = inputs;
+  values["pulls"] = pulls;
+  return fillTemplate(readTemplate(context.root, "function"), values, "spice/function.sp");
+}
+
+CellFunction truthTable(Session &session, const BenchContext &context) {
+  CellFunction function;
+  function.cell = context.cell.name;
+  function.inputs = context.cell.inputs();
+  function.outputs = context.cell.outputs();
+  if (function.inputs.empty() || function.outputs.empty())
+    throw Error(function.cell + " has no signal input or no output");
+  session.load(deckLines(functionDeck(context)));
+  double vdd = context.corner.voltage;
+  size_t rows = size_t(1) << function.inputs.size();
+  std::vector<std::string> names;
+  for (const std::string &pin : function.outputs)
+    names.push_back(nodeOf(pin));
+
+  for (size_t row = 0; row < rows; ++row) {
+    for (size_t k = 0; k < function.inputs.size(); ++k)
+      session.command("alter v" + nodeOf(function.inputs[k]) + " = " + volts(((row >> k) & 1) * vdd));
+    std::vector<std::vector<double>> levels;
+    for (double pull : {0.0, vdd}) {
+      session.command("alter vpull = " + volts(pull));
+      session.command("op");
+      Session::Vectors vectors = session.take(names);
+      std::vector<double> found;
+      for (const std::string &name : names)
+        found.push_back(vectors.values.at(name).at(0));
+      levels.push_back(found);
+    }
+    std::vector<int> outputs;
+    for (size_t out = 0; out < names.size(); ++out) {
+      auto level = [&](double value) { return value <= lowLevel * vdd ? 0 : value >= highLevel * vdd ? 1 : -1; };
+      int low = level(levels[0][out]), high = level(levels[1][out]);
+      outputs.push_back(low == high ? low : -1);
+    }
+    function.truth.push_back(outputs);
+  }
+  for (size_t out = 0; out < function.outputs.size(); ++out) {
+    std::vector<int> column;
+    for (const auto &row : function.truth)
+      column.push_back(row[out]);
+    function.function[function.outputs[out]] = functionString(function.inputs, column);
+  }
+  function.arcs = findArcs(function.inputs, function.outputs, function.truth);
+  if (function.arcs.empty())
+    throw Error(function.cell + ": no input toggles an output in the truth table");
+  return function;
+}
+
+} // namespace unceff

@@ -1,0 +1,64 @@
+#pragma once
+
+#include "cell/function.h"
+#include "characterise/series.h"
+#include "common/config.h"
+#include "extract/cellview.h"
+#include "liberty/header.h"
+#include "measure/point.h"
+#include "spice/session.h"
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace unceff {
+
+// Names and lines shared by the benches of one cell at one corner.
+struct BenchContext {
+  std::string root; // repository, for spice/ templates
+  Kit kit;
+  Corner corner;
+  CellView cell;
+  EngineSettings engine;
+};
+
+std::string nodeOf(const std::string &port);
+// Supply lines: the kit's power and ground ports metered, every other power or ground port on its own source.
+std::string supplyLines(const BenchContext &context);
+
+// The straight input ramp of a slew: its time between the slew thresholds equals slew times the derate.
+double rampLength(const Corner &corner, bool rises, double slew);
+
+// Crossing times and charges of one transient, as the workers record them.
+struct Waveforms {
+  std::vector<double> time, input, output, inputCurrent, supplyCurrent; // currents into the pin, Idd - Iss
+};
+// Fills the crossings and charges of a point from its waveforms; returns an empty string, or why they are unusable.
+std::string measureWaveforms(const Waveforms &waves, const Corner &corner, bool inputRises, bool outputRises,
+                             PointRecord &point);
+
+// A loaded arc bench: one deck in one session, points changed by alter.
+class ArcBench {
+public:
+  ArcBench(Session &session, const BenchContext &context);
+  // Simulates one point with the output loaded by cl; the index load is recorded beside it. A point that fails is
+  // rerun once with half the time step and then returned failed with its reason.
+  PointRecord simulate(const Series &series, double slew, double load, double cl, double window);
+  std::string deck() const { return deckText_; }
+
+private:
+  PointRecord attempt(const Series &series, double slew, double load, double cl, double window, int steps);
+  Session &session_;
+  BenchContext context_;
+  std::string deckText_;
+};
+
+// The arc deck of a cell, filled.
+std::string arcDeck(const BenchContext &context);
+
+// Truth table by op over every input vector, with a weak pull on each output to each rail in turn.
+CellFunction truthTable(Session &session, const BenchContext &context);
+std::string functionDeck(const BenchContext &context);
+
+} // namespace unceff

@@ -1,0 +1,484 @@
+#include "characterise/flow.h"
+#include "common/error.h"
+#include "common/text.h"
+#include "extract/extract.h"
+#include "liberty/assemble.h"
+#include "liberty/header.h"
+#include "measure/measure.h"
+#include "measure/table.h"
+
+#include <algorithm>
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <set>
+
+namespace unceff {
+
+namespace fs = std::filesystem;
+
+namespace {
+
+// Refinement: a centre misses when it is further from bilinear interpolation than half the arc bound of the
+// sign-off (5 % or 2 ps), and passes stop after this many.
+constexpr double centreShare = 0.025;
+constexpr double centreFloor = 1e-12;
+constexpr int refinePasses = 8;
+// An axis is split for a miss when its estimated midpoint error is at least this share of the other axis's.
+constexpr double axisShare = 0.5;
+// Bisection for the top load starts here and doubles until the transition passes the limit.
+constexpr double firstTopLoad = 10e-15;
+constexpr int topLoadDoublings = 12;
+
+std::string absolute(const std::string &path) { return fs::absolute(path).lexically_normal().string(); }
+
+std::string key(double slew, double load) { return formatNumber(slew, 9) + "/" + formatNumber(load, 9); }
+
+std::string seriesKey(const PointRecord &point) {
+  return point.input + "|" + point.output + "|" + point.state + "|" + point.inputEdge;
+}
+
+// Every grid point of a cell at one output, slews outer.
+std::vector<std::pair<double, double>> gridPoints(const std::vector<double> &slews, const std::vector<double> &loads) {
+  std::vector<std::pair<double, double>> points;
+  for (double slew : slews)
+    for (double load : loads)
+      points.push_back({slew, load});
+  return points;
+}
+
+void mergePoints(const std::vector<std::string> &files, const std::string &target) {
+  std::string text = pointsHeader() + "\n";
+  for (const std::string &file : files)
+    for (const PointRecord &point : readPoints(file))
+      text += toCsvRow(point) + "\n";
+  writeFileAtomic(target, text);
+}
+
+} // namespace
+
+BuildPaths Run::paths(const std::string &corner) const {
+  return buildPaths(options.build, config.kit.library, corner);
+}
+
+Run prepareRun(const RunOptions &options) {
+  Run run;
+  run.options = options;
+  run.config = loadConfig(options.config, options.kit);
+  std::vector<std::string> corners = options.corners.empty() ? run.config.corners : options.corners;
+  for (const std::string &corner : corners) {
+    std::string name = corner == "lowest" ? lowestSupplyCorner(run.config.kit.libertyFolder, run.config.kit.library) : corner;
+    if (!fs::exists(run.config.kit.libertyPath(name)))
+      throw Error("corner " + name + " has no Liberty file " + run.config.kit.libertyPath(name));
+    if (std::find(run.corners.begin(), run.corners.end(), name) == run.corners.end())
+      run.corners.push_back(name);
+  }
+  for (const std::string &cell : options.cells.empty() ? run.config.cells : options.cells)
+    run.cells.push_back(run.config.kit.cellName(cell));
+  if (run.corners.empty() || run.cells.empty())
+    throw Error("no corner or no cell to run");
+  return run;
+}
+
+void extractStage(const Run &run) {
+  for (const std::string &corner : run.corners) {
+    BuildPaths paths = run.paths(corner);
+    for (const std::string &cell : run.cells) {
+      CellView view = extractCell(run.config.kit, cell, paths.extract(), paths.extract() + "/work/" + cell, run.config.root);
+      std::cout << "extract " << corner << " " << cell << ": " << view.ports.size() << " ports, area "
+                << formatNumber(view.area) << " um2" << std::endl;
+    }
+  }
+}
+
+void headerStage(const Run &run) {
+  for (const std::string &corner : run.corners) {
+    Corner read = readHeader(run.config.kit.libertyPath(corner));
+    read.section = run.config.kit.section(corner);
+    writeFileAtomic(run.paths(corner).cornerJson(), toJson(read).dump(2) + "\n");
+    std::cout << "header " << corner << ": " << formatNumber(read.voltage) << " V, " << formatNumber(read.temperature)
+              << " C, models " << read.section << std::endl;
+  }
+}
+
+static BenchContext contextOf(const Run &run, const std::string &corner, const std::string &cell) {
+  BuildPaths paths = run.paths(corner);
+  BenchContext context;
+  context.root = run.config.root;
+  context.kit = run.config.kit;
+  context.engine = run.config.engine;
+  context.corner = cornerFromJson(nlohmann::json::parse(readFile(paths.cornerJson())));
+  context.cell = readCellView(paths.extract() + "/" + cell + ".json");
+  context.cell.netlist = absolute(paths.extract() + "/" + cell + ".spice");
+  return context;
+}
+
+void functionStage(const Run &run) {
+  std::vector<std::string> names;
+  std::vector<std::pair<std::string, std::string>> tasks;
+  for (const std::string &corner : run.corners)
+    for (const std::string &cell : run.cells) {
+      names.push_back("function " + corner + " " + cell);
+      tasks.push_back({corner, cell});
+    }
+  auto failed = runForked(names, run.options.jobs, [&](size_t index) {
+    const auto &[corner, cell] = tasks[index];
+    BenchContext context = contextOf(run, corner, cell);
+    Session session(context.kit.spiceInit);
+    CellFunction function = truthTable(session, context);
+    writeFileAtomic(run.paths(corner).cell(cell) + "/function.json", toJson(function).dump(2) + "\n");
+    return 0;
+  });
+  if (!failed.empty())
+    throw Error("function stage failed: " + failed.front());
+}
+
+CellInputs cellInputs(const Run &run, const std::string &corner, const std::string &cell) {
+  CellInputs inputs;
+  inputs.context = contextOf(run, corner, cell);
+  BuildPaths paths = run.paths(corner);
+  inputs.function = functionFromJson(nlohmann::json::parse(readFile(paths.cell(cell) + "/function.json")));
+  inputs.cornerJson = readFile(paths.cornerJson());
+  inputs.netlist = readFile(inputs.context.cell.netlist);
+  return inputs;
+}
+
+namespace {
+
+struct PlannedJob {
+  std::string corner, cell, folder;
+  JobSpec spec;
+};
+
+// Runs the planned jobs whose folders hold no matching completion record, in forked workers.
+void runJobs(const Run &run, const std::vector<PlannedJob> &planned) {
+  std::map<std::string, CellInputs> inputs;
+  std::vector<size_t> pending;
+  std::vector<std::string> names;
+  for (size_t k = 0; k < planned.size(); ++k) {
+    const PlannedJob &job = planned[k];
+    std::string id = job.corner + "/" + job.cell;
+    if (!inputs.count(id))
+      inputs[id] = cellInputs(run, job.corner, job.cell);
+    if (jobComplete(job.folder, jobHash(inputs[id], job.spec))) {
+      std::cout << "job " << job.corner << " " << job.spec.name << ": complete record, reused" << std::endl;
+      continue;
+    }
+    pending.push_back(k);
+    names.push_back(job.corner + " " + job.spec.name);
+  }
+  auto failed = runForked(names, run.options.jobs, [&](size_t index) {
+    const PlannedJob &job = planned[pending[index]];
+    return runJob(inputs.at(job.corner + "/" + job.cell), job.spec, job.folder);
+  });
+  for (const std::string &line : failed)
+    std::cerr << "job " << line << std::endl;
+  for (const std::string &line : failed)
+    if (line.find("failed points") == std::string::npos)
+      throw Error("job " + line);
+}
+
+std::vector<PlannedJob> planJobs(const Run &run, const std::string &corner, const std::string &cell,
+                                 const std::string &folder, const std::map<std::string, std::vector<std::pair<double, double>>> &points) {
+  CellFunction function = functionFromJson(nlohmann::json::parse(readFile(run.paths(corner).cell(cell) + "/function.json")));
+  std::vector<PlannedJob> jobs;
+  for (const std::string &input : function.inputs) {
+    JobSpec spec;
+    spec.cell = cell;
+    spec.input = input;
+    spec.name = cell + "." + input;
+    for (const Arc &arc : function.arcs)
+      if (arc.input == input && points.count(arc.output) && !points.at(arc.output).empty())
+        spec.points[arc.output] = points.at(arc.output);
+    if (!spec.points.empty())
+      jobs.push_back({corner, cell, folder + "/" + spec.name, spec});
+  }
+  return jobs;
+}
+
+} // namespace
+
+void characteriseStage(const Run &run) {
+  std::vector<PlannedJob> planned;
+  for (const std::string &corner : run.corners)
+    for (const std::string &cell : run.cells) {
+      std::string path = gridPath(run.options.grids, run.config.kit.library, corner, cell);
+      if (!fs::exists(path))
+        throw Error("no committed index " + path + " for " + cell + " at " + corner + " (the main job's `unceff refine` writes it)");
+      CellGrid grid = readGrid(path);
+      std::map<std::string, std::vector<std::pair<double, double>>> points;
+      for (const auto &[output, loads] : grid.loads)
+        points[output] = gridPoints(grid.slews, loads);
+      auto jobs = planJobs(run, corner, cell, run.paths(corner).jobs(), points);
+      planned.insert(planned.end(), jobs.begin(), jobs.end());
+      writeFileAtomic(run.paths(corner).cell(cell) + "/grid.toml", readFile(path));
+    }
+  std::cout << "characterise: " << planned.size() << " jobs on " << run.options.jobs << " workers" << std::endl;
+  runJobs(run, planned);
+  for (const std::string &corner : run.corners)
+    for (const std::string &cell : run.cells) {
+      std::vector<std::string> files;
+      for (const PlannedJob &job : planned)
+        if (job.corner == corner && job.cell == cell)
+          files.push_back(job.folder + "/points.csv");
+      mergePoints(files, run.paths(corner).cell(cell) + "/points.csv");
+    }
+}
+
+void measureStage(const Run &run) {
+  for (const std::string &corner : run.corners) {
+    Corner read = cornerFromJson(nlohmann::json::parse(readFile(run.paths(corner).cornerJson())));
+    for (const std::string &cell : run.cells) {
+      std::string folder = run.paths(corner).cell(cell);
+      std::vector<Figures> figures = measurePoints(readPoints(folder + "/points.csv"), read.slewDerate);
+      writeFigures(folder + "/figures.csv", figures);
+      size_t failed = std::count_if(figures.begin(), figures.end(), [](const Figures &one) { return !one.ok; });
+      std::cout << "measure " << corner << " " << cell << ": " << figures.size() << " points, " << failed << " failed"
+                << std::endl;
+    }
+  }
+}
+
+void libertyStage(const Run &run) {
+  for (const std::string &corner : run.corners) {
+    BuildPaths paths = run.paths(corner);
+    Library library;
+    library.name = "unceff_" + corner;
+    library.corner = cornerFromJson(nlohmann::json::parse(readFile(paths.cornerJson())));
+    std::string leftOut;
+    for (const std::string &cell : run.cells) {
+      std::string folder = paths.cell(cell);
+      try {
+        CellView view = readCellView(paths.extract() + "/" + cell + ".json");
+        CellFunction function = functionFromJson(nlohmann::json::parse(readFile(folder + "/function.json")));
+        CellGrid grid = readGrid(folder + "/grid.toml");
+        library.cells.push_back(assembleCell(view, function, grid, readFigures(folder + "/figures.csv")));
+      } catch (const Error &error) {
+        leftOut += cell + ": " + error.what() + "\n";
+        std::cerr << "liberty " << corner << ": " << cell << " is left out: " << error.what() << std::endl;
+      }
+    }
+    writeFileAtomic(paths.root + "/lib/left_out.txt", leftOut);
+    if (library.cells.empty())
+      throw Error("no cell of " + corner + " could be written");
+    writeFileAtomic(paths.liberty(corner), writeLiberty(library));
+    std::cout << "liberty " << corner << ": " << library.cells.size() << " cells in " << paths.liberty(corner) << std::endl;
+  }
+}
+
+namespace {
+
+// The load at which the slowest output transition at the fastest slew reaches default_max_transition.
+double topLoad(const CellInputs &inputs, const std::string &output, double slew, int steps) {
+  Session session(inputs.context.kit.spiceInit);
+  ArcBench bench(session, inputs.context);
+  double limit = inputs.context.corner.defaultMaxTransition;
+  std::vector<Series> all;
+  for (const std::string &input : inputs.function.inputs)
+    for (const Series &series : seriesOf(inputs.function, input))
+      if (series.arc.output == output)
+        all.push_back(series);
+  auto slowestTransition = [&](double load) {
+    double worst = 0;
+    for (const Series &series : all) {
+      PointRecord point = bench.simulate(series, slew, load, load, 4 * limit);
+      if (!point.ok)
+        throw Error("bisection for the top load: " + point.reason);
+      worst = std::max(worst, std::fabs(point.outputAtUpper - point.outputAtLower) / inputs.context.corner.slewDerate);
+    }
+    return worst;
+  };
+  double low = 0, high = firstTopLoad;
+  int doublings = 0;
+  while (slowestTransition(high) < limit) {
+    low = high;
+    high *= 2;
+    if (++doublings > topLoadDoublings)
+      throw Error(inputs.function.cell + ": output transition stays under the limit up to " + formatNumber(high * 1e15) + " fF");
+  }
+  for (int step = 0; step < steps; ++step) {
+    double middle = low > 0 ? std::sqrt(low * high) : 0.5 * high;
+    (slowestTransition(middle) < limit ? low : high) = middle;
+  }
+  return low;
+}
+
+// Points read back from CSV carry ten digits; put them back on the exact values the job asked for.
+void snapToSpec(PointRecord &point, const JobSpec &spec) {
+  auto close = [](double a, double b) { return std::fabs(a - b) <= 1e-8 * std::fabs(b); };
+  for (const auto &[slew, load] : spec.points.at(point.output))
+    if (close(point.slew, slew) && close(point.load, load)) {
+      point.slew = slew;
+      point.load = load;
+      return;
+    }
+  throw Error("point at " + key(point.slew, point.load) + " of " + spec.name + " was not asked for");
+}
+
+struct CentreCheck {
+  std::vector<CentreMiss> misses;
+  std::vector<std::string> lines;
+};
+
+CentreCheck checkCentres(const CellGrid &grid, const std::map<std::string, PointRecord> &cache, double derate) {
+  CentreCheck result;
+  std::map<std::string, std::vector<const PointRecord *>> bySeries;
+  for (const auto &[name, point] : cache)
+    bySeries[seriesKey(point)].push_back(&point);
+  for (const auto &[series, points] : bySeries) {
+    std::string output = points.front()->output;
+    const std::vector<double> &loads = grid.loadsOf(output);
+    std::map<std::string, const PointRecord *> at;
+    for (const PointRecord *point : points)
+      at[key(point->slew, point->load)] = point;
+    auto figure = [&](double slew, double load, int which) -> double {
+      auto found = at.find(key(slew, load));
+      if (found == at.end() || !found->second->ok)
+        throw Error("refine: no good point for " + series + " at " + key(slew, load) + (found == at.end() ? "" : ": " + found->second->reason));
+      const PointRecord &point = *found->second;
+      return which == 0 ? point.outputAtDelay - point.inputAtDelay : std::fabs(point.outputAtUpper - point.outputAtLower) / derate;
+    };
+    for (size_t i = 0; i + 1 < grid.slews.size(); ++i)
+      for (size_t j = 0; j + 1 < loads.size(); ++j) {
+        double slew = 0.5 * (grid.slews[i] + grid.slews[i + 1]), load = 0.5 * (loads[j] + loads[j + 1]);
+        double worst = 0;
+        for (int which : {0, 1}) {
+          double corners = 0.25 * (figure(grid.slews[i], loads[j], which) + figure(grid.slews[i + 1], loads[j], which) +
+                                   figure(grid.slews[i], loads[j + 1], which) + figure(grid.slews[i + 1], loads[j + 1], which));
+          double centre = figure(slew, load, which);
+          double bound = std::max(centreShare * std::fabs(centre), centreFloor);
+          worst = std::max(worst, std::fabs(corners - centre) / bound);
+        }
+        if (worst > 1) {
+          // split the axis whose curvature explains the miss, or both where they are alike
+          double alongSlew = 0, alongLoad = 0;
+          for (int which : {0, 1}) {
+            for (size_t line : {j, j + 1}) {
+              std::vector<double> values;
+              for (double each : grid.slews)
+                values.push_back(figure(each, loads[line], which));
+              alongSlew = std::max(alongSlew, midpointError(grid.slews, values, i));
+            }
+            for (size_t line : {i, i + 1}) {
+              std::vector<double> values;
+              for (double each : loads)
+                values.push_back(figure(grid.slews[line], each, which));
+              alongLoad = std::max(alongLoad, midpointError(loads, values, j));
+            }
+          }
+          CentreMiss miss{output, i, j, worst};
+          miss.splitSlew = alongSlew >= axisShare * alongLoad;
+          miss.splitLoad = alongLoad >= axisShare * alongSlew;
+          result.misses.push_back(miss);
+          result.lines.push_back(series + " slew " + formatNumber(slew * 1e12, 4) + " ps load " +
+                                 formatNumber(load * 1e15, 4) + " fF: " + formatNumber(worst, 3) + " of the bound");
+        }
+      }
+  }
+  return result;
+}
+
+} // namespace
+
+void refineStage(const Run &run, bool fresh) {
+  const GridSettings &settings = run.config.grid;
+  std::string generator = "`unceff refine` (src/characterise/flow.cpp)";
+
+  // base index: slews from the configuration, top load by bisection on the cell
+  std::vector<std::tuple<std::string, std::string, std::string>> bisections;
+  for (const std::string &corner : run.corners)
+    for (const std::string &cell : run.cells) {
+      std::string path = gridPath(run.options.grids, run.config.kit.library, corner, cell);
+      if (fresh || !fs::exists(path))
+        for (const std::string &output : readCellView(run.paths(corner).extract() + "/" + cell + ".json").outputs())
+          bisections.push_back({corner, cell, output});
+    }
+  std::vector<std::string> names;
+  for (const auto &[corner, cell, output] : bisections)
+    names.push_back("top load " + corner + " " + cell + " " + output);
+  auto failed = runForked(names, run.options.jobs, [&](size_t index) {
+    const auto &[corner, cell, output] = bisections[index];
+    double top = topLoad(cellInputs(run, corner, cell), output, settings.slewMin, settings.bisectionSteps);
+    writeFileAtomic(run.paths(corner).cell(cell) + "/top_" + output + ".txt", formatNumber(top, 10) + "\n");
+    return 0;
+  });
+  if (!failed.empty())
+    throw Error("bisection failed: " + failed.front());
+  std::map<std::string, CellGrid> grids;
+  for (const std::string &corner : run.corners)
+    for (const std::string &cell : run.cells) {
+      std::string path = gridPath(run.options.grids, run.config.kit.library, corner, cell);
+      CellGrid grid;
+      if (fresh || !fs::exists(path)) {
+        grid.cell = cell;
+        grid.corner = corner;
+        grid.slews = geometricAxis(settings.slewMin, settings.slewMax, settings.slews);
+        for (const std::string &output : readCellView(run.paths(corner).extract() + "/" + cell + ".json").outputs()) {
+          double top = parseNumber(readFile(run.paths(corner).cell(cell) + "/top_" + output + ".txt"), "top load");
+          grid.loads[output] = geometricAxis(settings.loadMin, top, settings.loads);
+        }
+      } else {
+        grid = readGrid(path);
+      }
+      grids[corner + "/" + cell] = grid;
+    }
+
+  // passes: simulate what is missing, check every centre, add points where a centre misses
+  std::map<std::string, std::map<std::string, PointRecord>> caches;
+  std::set<std::string> settled;
+  for (int pass = 1; pass <= refinePasses; ++pass) {
+    std::vector<PlannedJob> planned;
+    for (auto &[id, grid] : grids) {
+      if (settled.count(id))
+        continue;
+      std::map<std::string, std::vector<std::pair<double, double>>> points;
+      for (const auto &[output, loads] : grid.loads) {
+        std::vector<double> slews = grid.slews, middle = midpoints(grid.slews), loadAxis = loads, loadMiddle = midpoints(loads);
+        auto all = gridPoints(slews, loadAxis);
+        auto centres = gridPoints(middle, loadMiddle);
+        all.insert(all.end(), centres.begin(), centres.end());
+        std::set<std::string> have;
+        for (const auto &[name, point] : caches[id])
+          if (point.output == output)
+            have.insert(key(point.slew, point.load));
+        for (const auto &[slew, load] : all)
+          if (!have.count(key(slew, load)))
+            points[output].push_back({slew, load});
+      }
+      std::string folder = run.paths(grid.corner).root + "/refine/pass" + std::to_string(pass);
+      auto jobs = planJobs(run, grid.corner, grid.cell, folder, points);
+      planned.insert(planned.end(), jobs.begin(), jobs.end());
+    }
+    if (planned.empty())
+      break;
+    std::cout << "refine pass " << pass << ": " << planned.size() << " jobs" << std::endl;
+    runJobs(run, planned);
+    for (const PlannedJob &job : planned)
+      for (PointRecord point : readPoints(job.folder + "/points.csv")) {
+        snapToSpec(point, job.spec);
+        caches[job.corner + "/" + job.cell][seriesKey(point) + "@" + key(point.slew, point.load)] = point;
+      }
+
+    for (auto &[id, grid] : grids) {
+      if (settled.count(id))
+        continue;
+      Corner corner = cornerFromJson(nlohmann::json::parse(readFile(run.paths(grid.corner).cornerJson())));
+      CentreCheck check = checkCentres(grid, caches[id], corner.slewDerate);
+      int added = refineGrid(grid, check.misses, settings.maxPoints);
+      std::string report = run.paths(grid.corner).cell(grid.cell) + "/refine.txt";
+      std::string text = "pass " + std::to_string(pass) + ": " + std::to_string(check.misses.size()) +
+                         " centres miss, " + std::to_string(added) + " index points added\n";
+      for (const std::string &line : check.lines)
+        text += "  " + line + "\n";
+      std::ofstream(report, std::ios::app) << text;
+      std::cout << "refine " << id << " pass " << pass << ": " << check.misses.size() << " centres miss, " << added
+                << " points added (" << grid.slews.size() << " slews)" << std::endl;
+      if (added == 0)
+        settled.insert(id);
+      writeGrid(gridPath(run.options.grids, run.config.kit.library, grid.corner, grid.cell), grid, generator);
+    }
+  }
+}
+
+} // namespace unceff

@@ -1,0 +1,46 @@
+#pragma once
+
+#include "characterise/grid.h"
+#include "characterise/jobs.h"
+#include "common/config.h"
+
+#include <string>
+#include <vector>
+
+namespace unceff {
+
+// Options shared by the subcommands.
+struct RunOptions {
+  std::string config = "config/unceff.toml";
+  std::string kit;                  // overrides the configuration's kit
+  std::vector<std::string> corners; // overrides the configuration's corners
+  std::vector<std::string> cells;   // overrides the configuration's cells
+  std::string build = "build";
+  std::string grids = "grids";
+  int jobs = 1;
+};
+
+// The configuration with the options applied and every corner name resolved ("lowest" becomes the kit's
+// lowest-supply corner).
+struct Run {
+  Config config;
+  RunOptions options;
+  std::vector<std::string> corners;
+  std::vector<std::string> cells;
+  BuildPaths paths(const std::string &corner) const;
+};
+
+Run prepareRun(const RunOptions &options);
+
+void extractStage(const Run &run);
+void headerStage(const Run &run);
+void functionStage(const Run &run);
+void characteriseStage(const Run &run);
+void measureStage(const Run &run);
+void libertyStage(const Run &run);
+// Main job only: base index by bisection where none is committed, then centre checks and added points.
+void refineStage(const Run &run, bool fresh);
+
+CellInputs cellInputs(const Run &run, const std::string &corner, const std::string &cell);
+
+} // namespace unceff

@@ -1,0 +1,43 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace unceff {
+
+// The committed index of one cell at one corner: a slew axis, and a load axis for each output.
+struct CellGrid {
+  std::string cell, corner;
+  std::vector<double> slews;                         // seconds
+  std::map<std::string, std::vector<double>> loads; // farads, by output pin
+
+  const std::vector<double> &loadsOf(const std::string &output) const;
+};
+
+CellGrid readGrid(const std::string &path);
+void writeGrid(const std::string &path, const CellGrid &grid, const std::string &generator);
+std::string gridPath(const std::string &gridsFolder, const std::string &library, const std::string &corner,
+                     const std::string &cell);
+
+// A grid cell whose centre missed bilinear interpolation, and by how much (1 is the bound).
+struct CentreMiss {
+  std::string output;
+  size_t slewInterval = 0, loadInterval = 0;
+  double excess = 0;
+  // which axes the miss asks to split, from the curvature along each
+  bool splitSlew = true, splitLoad = true;
+};
+
+// Interpolation error at the middle of interval k of a line of values, estimated from the second divided
+// differences over the neighbouring index points (h^2 / 8 times the second derivative).
+double midpointError(const std::vector<double> &axis, const std::vector<double> &values, size_t k);
+
+// Adds the midpoint of each interval that holds a missing centre, worst first, while the axis holds fewer than
+// maxPoints. Returns how many points were added.
+int refineGrid(CellGrid &grid, const std::vector<CentreMiss> &misses, int maxPoints);
+
+// Arithmetic midpoints of neighbouring index values, where the check between grid points looks.
+std::vector<double> midpoints(const std::vector<double> &axis);
+
+} // namespace unceff

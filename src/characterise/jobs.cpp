@@ -1,0 +1,174 @@
+#include "characterise/jobs.h"
+#include "common/error.h"
+#include "common/text.h"
+
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <sys/wait.h>
+#include <unistd.h>
+
+namespace unceff {
+
+namespace {
+
+// Window after the input ramp for the first point of a series, and the margin on the previous point's figure.
+constexpr double firstWindow = 2e-9;
+constexpr double windowMargin = 2.0;
+constexpr double shortestWindow = 20e-12;
+// Progress lines a job prints, spread over its points
+constexpr int progressLines = 10;
+
+} // namespace
+
+nlohmann::json toJson(const JobSpec &spec) {
+  nlohmann::json points = nlohmann::json::object();
+  for (const auto &[output, pairs] : spec.points) {
+    nlohmann::json list = nlohmann::json::array();
+    for (const auto &[slew, load] : pairs)
+      list.push_back({formatNumber(slew, 12), formatNumber(load, 12)});
+    points[output] = list;
+  }
+  return {{"name", spec.name}, {"cell", spec.cell}, {"input", spec.input}, {"points", points}};
+}
+
+std::string jobHash(const CellInputs &inputs, const JobSpec &spec) {
+  return hashText(arcDeck(inputs.context) + "\n" + inputs.netlist + "\n" + inputs.cornerJson + "\n" +
+                  toJson(spec).dump());
+}
+
+bool jobComplete(const std::string &folder, const std::string &hash) {
+  std::string record = folder + "/done.json";
+  if (!std::filesystem::exists(record) || !std::filesystem::exists(folder + "/points.csv"))
+    return false;
+  try {
+    auto json = nlohmann::json::parse(readFile(record));
+    if (json.at("hash").get<std::string>() != hash)
+      return false;
+    readPoints(folder + "/points.csv");
+    return true;
+  } catch (const std::exception &) {
+    return false;
+  }
+}
+
+double deckLoad(const CellView &, const std::string &, double load) { return load; }
+
+int runJob(const CellInputs &inputs, const JobSpec &spec, const std::string &folder) {
+  std::filesystem::create_directories(folder);
+  std::filesystem::remove(folder + "/done.json");
+  std::string hash = jobHash(inputs, spec);
+
+  Session session(inputs.context.kit.spiceInit);
+  ArcBench bench(session, inputs.context);
+  std::vector<Series> series = seriesOf(inputs.function, spec.input);
+  size_t total = 0;
+  for (const Series &one : series) {
+    auto found = spec.points.find(one.arc.output);
+    if (found != spec.points.end())
+      total += found->second.size();
+  }
+
+  std::ofstream stream(folder + "/points.csv", std::ios::trunc);
+  stream << pointsHeader() << "\n";
+  int failed = 0;
+  size_t done = 0, nextReport = 1;
+  auto started = std::chrono::steady_clock::now();
+  for (const Series &one : series) {
+    auto found = spec.points.find(one.arc.output);
+    if (found == spec.points.end())
+      continue;
+    // the window follows the last good point of the series, scaled up by the load
+    double lastSpan = 0, lastLoad = 0;
+    for (const auto &[slew, load] : found->second) {
+      double window = firstWindow;
+      if (lastSpan > 0)
+        window = std::max(shortestWindow, windowMargin * lastSpan * std::max(1.0, load / lastLoad));
+      PointRecord point = bench.simulate(one, slew, load, deckLoad(inputs.context.cell, one.arc.output, load), window);
+      if (point.ok) {
+        lastSpan = std::max(point.outputAt90, point.inputAt90) - point.inputAtDelay;
+        lastLoad = load;
+      } else {
+        ++failed;
+        std::cerr << spec.name << ": failed point: " << point.reason << "\n";
+      }
+      stream << toCsvRow(point) << "\n";
+      stream.flush();
+      ++done;
+      if (done * progressLines >= nextReport * total) {
+        double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+        std::cerr << spec.name << ": " << done << "/" << total << " points, " << formatNumber(seconds, 3) << " s\n";
+        while (done * progressLines >= nextReport * total)
+          ++nextReport;
+      }
+    }
+  }
+  stream.close();
+  if (!stream)
+    throw Error("cannot write " + folder + "/points.csv");
+  double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+  nlohmann::json record = {{"hash", hash}, {"points", done}, {"failed", failed}, {"seconds", seconds}};
+  writeFileAtomic(folder + "/done.json", record.dump(2) + "\n");
+  return failed;
+}
+
+std::vector<std::string> runForked(const std::vector<std::string> &names, int width,
+                                   const std::function<int(size_t)> &task) {
+  std::map<pid_t, size_t> running;
+  std::map<size_t, std::chrono::steady_clock::time_point> started;
+  std::vector<std::string> failed;
+  size_t next = 0, finished = 0;
+  width = std::max(1, width);
+  std::cout.flush();
+  std::cerr.flush();
+  while (next < names.size() || !running.empty()) {
+    while (next < names.size() && int(running.size()) < width) {
+      pid_t child = fork();
+      if (child < 0)
+        throw Error("fork failed for " + names[next]);
+      if (child == 0) {
+        int status = 1;
+        try {
+          status = task(next) == 0 ? 0 : 3;
+        } catch (const std::exception &error) {
+          std::cerr << names[next] << ": " << error.what() << "\n";
+          status = 2;
+        }
+        std::cout.flush();
+        std::cerr.flush();
+        _exit(status);
+      }
+      running[child] = next;
+      started[next] = std::chrono::steady_clock::now();
+      ++next;
+    }
+    int status = 0;
+    pid_t child = waitpid(-1, &status, 0);
+    if (child < 0)
+      throw Error("waitpid failed");
+    auto found = running.find(child);
+    if (found == running.end())
+      continue;
+    size_t index = found->second;
+    running.erase(found);
+    ++finished;
+    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started[index]).count();
+    std::string verdict = "done";
+    if (WIFEXITED(status) && WEXITSTATUS(status) == 3)
+      verdict = "done with failed points";
+    else if (!WIFEXITED(status) || WEXITSTATUS(status) != 0)
+      verdict = WIFSIGNALED(status) ? "killed by signal " + std::to_string(WTERMSIG(status))
+                                    : "failed (exit " + std::to_string(WEXITSTATUS(status)) + ")";
+    if (verdict != "done")
+      failed.push_back(names[index] + ": " + verdict);
+    std::cout << "[" << finished << "/" << names.size() << "] " << names[index] << ": " << verdict << ", "
+              << formatNumber(seconds, 3) << " s" << std::endl;
+  }
+  return failed;
+}
+
+} // namespace unceff

@@ -1,0 +1,46 @@
+#pragma once
+
+#include "characterise/bench.h"
+
+#include <functional>
+#include <nlohmann/json.hpp>
+#include <string>
+#include <vector>
+
+namespace unceff {
+
+// One worker job: the points of every series from one input of one cell, in a run folder of its own.
+struct JobSpec {
+  std::string name; // CELL.INPUT
+  std::string cell, input;
+  // (slew, load) pairs by output; every series of that output runs at each
+  std::map<std::string, std::vector<std::pair<double, double>>> points;
+};
+
+nlohmann::json toJson(const JobSpec &spec);
+
+// Everything a worker needs, read once by the parent before it forks.
+struct CellInputs {
+  BenchContext context;
+  CellFunction function;
+  std::string cornerJson; // text, for the completion record
+  std::string netlist;    // text, for the completion record
+};
+
+// Hash of the deck, netlist, corner and the job's points: a job folder is reused only when its record holds it.
+std::string jobHash(const CellInputs &inputs, const JobSpec &spec);
+bool jobComplete(const std::string &folder, const std::string &hash);
+
+// Runs a job in the calling process: loads the deck once, simulates every point, writes folder/points.csv row by
+// row and then folder/done.json. Returns the count of failed points.
+int runJob(const CellInputs &inputs, const JobSpec &spec, const std::string &folder);
+
+// Runs each task in a forked child, at most width at a time, and prints one line as each ends.
+// A child that exits non-zero or dies is reported by name; returns the names of those that failed.
+std::vector<std::string> runForked(const std::vector<std::string> &names, int width,
+                                   const std::function<int(size_t)> &task);
+
+// The output capacitance placed in the deck for an index load.
+double deckLoad(const CellView &cell, const std::string &output, double load);
+
+} // namespace unceff

@@ -1,0 +1,123 @@
+#include "common/config.h"
+#include "common/error.h"
+#include "common/text.h"
+
+#include <filesystem>
+#include <toml++/toml.hpp>
+
+namespace unceff {
+
+std::string Kit::libertyPath(const std::string &corner) const {
+  return libertyFolder + "/" + library + "__" + corner + ".lib";
+}
+
+std::string Kit::cellName(const std::string &shortName) const {
+  return startsWith(shortName, library + "__") ? shortName : library + "__" + shortName;
+}
+
+std::string Kit::section(const std::string &corner) const {
+  std::string process = corner.substr(0, corner.find('_'));
+  auto found = sections.find(process);
+  if (found == sections.end())
+    throw Error("kit " + name + " names no model section for process '" + process + "' of corner " + corner);
+  return found->second;
+}
+
+namespace {
+
+std::string need(const toml::table &table, const std::string &key, const std::string &where) {
+  auto value = table[key].value<std::string>();
+  if (!value)
+    throw Error(where + ": '" + key + "' is missing or not a string");
+  return *value;
+}
+
+std::vector<std::string> strings(const toml::node *node, const std::string &where) {
+  std::vector<std::string> found;
+  if (!node)
+    return found;
+  const toml::array *array = node->as_array();
+  if (!array)
+    throw Error(where + " is not a list");
+  for (const auto &item : *array) {
+    auto text = item.value<std::string>();
+    if (!text)
+      throw Error(where + " holds a value that is not a string");
+    found.push_back(*text);
+  }
+  return found;
+}
+
+template <typename T> void number(const toml::table &table, const char *key, T &target, double scale = 1) {
+  if (auto value = table[key].value<double>())
+    target = static_cast<T>(*value * scale);
+}
+
+} // namespace
+
+Config loadConfig(const std::string &path, const std::string &kitName) {
+  toml::table file;
+  try {
+    file = toml::parse_file(path);
+  } catch (const toml::parse_error &error) {
+    throw Error(path + ": " + std::string(error.description()));
+  }
+  Config config;
+  config.path = path;
+  config.root = std::filesystem::absolute(path).parent_path().parent_path().string();
+  std::string name = kitName.empty() ? need(file, "kit", path) : kitName;
+  const toml::table *kits = file["kits"].as_table();
+  const toml::table *entry = kits ? (*kits)[name].as_table() : nullptr;
+  if (!entry) {
+    std::string known;
+    if (kits)
+      for (const auto &[key, value] : *kits)
+        known += (known.empty() ? "" : ", ") + std::string(key.str());
+    throw Error("kit '" + name + "' has no entry in " + path + " (known: " + known + ")");
+  }
+  std::string where = path + " kits." + name;
+  Kit &kit = config.kit;
+  kit.name = name;
+  kit.library = need(*entry, "library", where);
+  kit.libertyFolder = expandVariables(need(*entry, "liberty", where));
+  kit.layouts = expandVariables(need(*entry, "layouts", where));
+  kit.magicrc = expandVariables(need(*entry, "magicrc", where));
+  kit.models = expandVariables(need(*entry, "models", where));
+  if (const toml::table *sections = (*entry)["sections"].as_table())
+    for (const auto &[key, value] : *sections)
+      if (auto text = value.value<std::string>())
+        kit.sections[std::string(key.str())] = *text;
+  kit.spiceInit = strings(entry->get("spiceinit"), where + ".spiceinit");
+  kit.power = need(*entry, "power", where);
+  kit.ground = need(*entry, "ground", where);
+
+  config.corners = strings(file.get("corners"), path + " corners");
+  config.cells = strings(file.get("cells"), path + " cells");
+  for (std::string &cell : config.cells)
+    cell = kit.cellName(cell);
+  if (auto seed = file["seed"].value<int64_t>())
+    config.seed = static_cast<uint64_t>(*seed);
+  else
+    throw Error(path + ": 'seed' is missing");
+
+  if (const toml::table *grid = file["grid"].as_table()) {
+    number(*grid, "slews", config.grid.slews);
+    number(*grid, "slew_min_ps", config.grid.slewMin, 1e-12);
+    number(*grid, "slew_max_ps", config.grid.slewMax, 1e-12);
+    number(*grid, "loads", config.grid.loads);
+    number(*grid, "load_min_ff", config.grid.loadMin, 1e-15);
+    number(*grid, "bisection_steps", config.grid.bisectionSteps);
+    number(*grid, "max_points", config.grid.maxPoints);
+  }
+  if (const toml::table *engine = file["engine"].as_table()) {
+    number(*engine, "steps", config.engine.steps);
+    number(*engine, "window_doublings", config.engine.windowDoublings);
+  }
+  return config;
+}
+
+BuildPaths buildPaths(const std::string &buildFolder, const std::string &library, const std::string &corner) {
+  return BuildPaths{buildFolder + "/" + library + "/" + corner};
+}
+
+} // namespace unceff

@@ -1,0 +1,68 @@
+#pragma once
+
+#include <cstdint>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace unceff {
+
+struct Kit {
+  std::string name;
+  std::string library;       // sky130_fd_sc_hd
+  std::string libertyFolder; // the kit's Liberty files, LIBRARY__CORNER.lib
+  std::string layouts;       // .mag folder
+  std::string magicrc;
+  std::string models; // model library for .lib
+  std::map<std::string, std::string> sections;
+  std::vector<std::string> spiceInit;
+  std::string power = "VPWR", ground = "VGND"; // metered supply ports
+
+  std::string libertyPath(const std::string &corner) const;
+  std::string cellName(const std::string &shortName) const;
+  // Model section for a corner name such as ss_n40C_1v28.
+  std::string section(const std::string &corner) const;
+};
+
+struct GridSettings {
+  int slews = 7;
+  double slewMin = 10e-12;
+  double slewMax = 5e-9;
+  int loads = 7;
+  double loadMin = 0.5e-15;
+  int bisectionSteps = 12;
+  int maxPoints = 13;
+};
+
+struct EngineSettings {
+  int steps = 2000;
+  int windowDoublings = 5;
+};
+
+struct Config {
+  std::string path;
+  std::string root; // folder that holds config/
+  Kit kit;
+  std::vector<std::string> corners; // "lowest" or a corner name
+  std::vector<std::string> cells;
+  uint64_t seed = 0;
+  GridSettings grid;
+  EngineSettings engine;
+};
+
+// Reads config/unceff.toml; kitName overrides the file's kit when not empty.
+Config loadConfig(const std::string &path, const std::string &kitName = "");
+
+// Where each stage of one library and corner writes.
+struct BuildPaths {
+  std::string root; // build/LIBRARY/CORNER
+  std::string extract() const { return root + "/extract"; }
+  std::string cornerJson() const { return root + "/corner.json"; }
+  std::string cell(const std::string &cell) const { return root + "/" + cell; }
+  std::string liberty(const std::string &corner) const { return root + "/lib/unceff_" + corner + ".lib"; }
+  std::string jobs() const { return root + "/jobs"; }
+};
+
+BuildPaths buildPaths(const std::string &buildFolder, const std::string &library, const std::string &corner);
+
+} // namespace unceff

@@ -1,0 +1,141 @@
+#include "liberty/assemble.h"
+#include "common/error.h"
+#include "measure/measure.h"
+
+#include <cmath>
+#include <map>
+
+namespace unceff {
+
+double middleOf(const std::vector<double> &axis) {
+  if (axis.empty())
+    throw Error("empty axis has no middle");
+  return std::sqrt(axis.front() * axis.back());
+}
+
+namespace {
+
+std::vector<Figures> seriesFigures(const std::vector<Figures> &figures, const Arc &arc, const SideState &state,
+                                   bool inputRises) {
+  std::vector<Figures> found;
+  std::string label = state.label(), edge = inputRises ? "rise" : "fall";
+  for (const Figures &one : figures)
+    if (one.point.input == arc.input && one.point.output == arc.output && one.point.state == label &&
+        one.point.inputEdge == edge)
+      found.push_back(one);
+  if (found.empty())
+    throw Error("no figures for " + arc.input + " " + edge + " -> " + arc.output + " [" + label + "]");
+  return found;
+}
+
+void checkIndex(const Table2 &table, const CellGrid &grid, const std::string &output, const std::string &what) {
+  const std::vector<double> &loads = grid.loadsOf(output);
+  auto same = [](const std::vector<double> &a, const std::vector<double> &b) {
+    if (a.size() != b.size())
+      return false;
+    for (size_t k = 0; k < a.size(); ++k)
+      if (std::fabs(a[k] - b[k]) > 1e-9 * std::fabs(b[k]))
+        return false;
+    return true;
+  };
+  if (!same(table.index1, grid.slews) || !same(table.index2, loads))
+    throw Error(what + ": the figures do not lie on the committed index");
+}
+
+} // namespace
+
+CellGroup assembleCell(const CellView &cell, const CellFunction &function, const CellGrid &grid,
+                       const std::vector<Figures> &figures) {
+  CellGroup group;
+  group.name = cell.name;
+  group.area = cell.area;
+  for (const Port &port : cell.ports) {
+    if (port.use == "power")
+      group.pgPins.push_back({port.name, port.name == "VPWR" ? "primary_power" : "nwell", port.name});
+    else if (port.use == "ground")
+      group.pgPins.push_back({port.name, port.name == "VGND" ? "primary_ground" : "pwell", port.name});
+  }
+
+  std::map<std::string, PinGroup> inputs;
+  for (const std::string &pin : function.inputs)
+    {
+      PinGroup group;
+      group.name = pin;
+      group.direction = "input";
+      inputs[pin] = group;
+    }
+  std::map<std::string, double> riseCap, fallCap;
+
+  for (const std::string &output : function.outputs) {
+    PinGroup pin;
+    pin.name = output;
+    pin.direction = "output";
+    pin.function = function.function.at(output);
+    pin.maxCapacitance = grid.loadsOf(output).back();
+    double middleSlew = middleOf(grid.slews), middleLoad = middleOf(grid.loadsOf(output));
+
+    for (const Arc &arc : function.arcs) {
+      if (arc.output != output)
+        continue;
+      std::vector<TimingGroup> conditional;
+      for (const SideState &state : arc.states) {
+        TimingGroup timing;
+        timing.relatedPin = arc.input;
+        timing.sense = arc.sense;
+        timing.type = "combinational";
+        timing.when = state.when();
+        timing.sdfCond = state.sdfCond();
+        for (bool rises : {true, false}) {
+          std::vector<Figures> series = seriesFigures(figures, arc, state, rises);
+          std::string what = cell.name + " " + arc.input + (rises ? " rise" : " fall") + " -> " + output + " [" +
+                             state.label() + "]";
+          Table2 delay = tableOf(series, &Figures::delay), transition = tableOf(series, &Figures::transition);
+          checkIndex(delay, grid, output, what);
+          bool outputRises = arc.outputRises(rises);
+          (outputRises ? timing.cellRise : timing.cellFall) = delay;
+          (outputRises ? timing.riseTransition : timing.fallTransition) = transition;
+          double cin = tableOf(series, &Figures::cin).lookup(middleSlew, middleLoad);
+          double &pinCap = rises ? riseCap[arc.input] : fallCap[arc.input];
+          pinCap = std::max(pinCap, cin);
+        }
+        conditional.push_back(timing);
+      }
+
+      TimingGroup slowestArc;
+      slowestArc.relatedPin = arc.input;
+      slowestArc.sense = arc.sense;
+      slowestArc.type = "combinational";
+      using Member = std::optional<Table2> TimingGroup::*;
+      for (Member member :
+           {&TimingGroup::cellRise, &TimingGroup::riseTransition, &TimingGroup::cellFall, &TimingGroup::fallTransition}) {
+        std::vector<Table2> tables;
+        for (const TimingGroup &timing : conditional)
+          if (timing.*member)
+            tables.push_back(*(timing.*member));
+        if (!tables.empty())
+          slowestArc.*member = slowest(tables);
+      }
+      pin.timings.push_back(slowestArc);
+      if (conditional.size() > 1)
+        for (const TimingGroup &timing : conditional)
+          pin.timings.push_back(timing);
+    }
+    group.pins.push_back(pin);
+  }
+
+  std::vector<PinGroup> ordered;
+  for (const std::string &name : function.inputs) {
+    PinGroup pin = inputs[name];
+    if (!riseCap.count(name) || !fallCap.count(name))
+      throw Error(cell.name + ": no input capacitance for " + name);
+    pin.riseCapacitance = riseCap[name];
+    pin.fallCapacitance = fallCap[name];
+    pin.capacitance = 0.5 * (pin.riseCapacitance + pin.fallCapacitance);
+    ordered.push_back(pin);
+  }
+  ordered.insert(ordered.end(), group.pins.begin(), group.pins.end());
+  group.pins = ordered;
+  return group;
+}
+
+} // namespace unceff

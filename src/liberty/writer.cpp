@@ -1,0 +1,373 @@
+#include "common/error.h"
+#include "common/text.h"
+#include "liberty/library.h"
+#include "measure/table.h"
+
+#include <cmath>
+#include <cstdio>
+#include <map>
+#include <set>
+#include <sstream>
+
+namespace unceff {
+
+namespace {
+
+// Ten significant digits keep the rounding of every written figure far below the 1 % the checks allow.
+constexpr int numberDigits = 10;
+
+const char *const tableNames[] = {"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
+
+// Supply names of the voltage_map, with the corner's supply on the power and n-well nets.
+const char *const supplyNames[] = {"VPWR", "VGND", "VPB", "VNB"};
+bool isPowered(const std::string &supply) { return supply == "VPWR" || supply == "VPB"; }
+
+std::string number(double value, const std::string &what) {
+  if (!std::isfinite(value))
+    throw Error(what + " is not a finite number");
+  if (value == 0)
+    return "0";
+  char buffer[64];
+  std::snprintf(buffer, sizeof buffer, "%.*g", numberDigits, value);
+  return buffer;
+}
+
+std::string quoted(const std::string &text, const std::string &what) {
+  if (text.find_first_of("\"\\\n") != std::string::npos)
+    throw Error(what + " holds a quote, backslash or line break: " + text);
+  return "\"" + text + "\"";
+}
+
+// A plain Liberty name (cell, pin, template); anything else would need quoting in some readers.
+std::string plainName(const std::string &name, const std::string &what) {
+  if (name.empty())
+    throw Error(what + " has no name");
+  for (char c : name)
+    if (!std::isalnum(static_cast<unsigned char>(c)) && c != '_')
+      throw Error(what + " has a name that is not plain: " + name);
+  return name;
+}
+
+// Multiplier and scale of a unit such as "1V" or "1pf".
+struct Unit {
+  std::string multiplier, symbol;
+  double scale = 0;
+};
+
+Unit parseUnit(const std::string &text, const std::string &base, const std::string &what) {
+  static const std::map<std::string, double> prefixes = {{"", 1},     {"k", 1e3},   {"m", 1e-3}, {"u", 1e-6},
+                                                         {"n", 1e-9}, {"p", 1e-12}, {"f", 1e-15}};
+  std::string word = trim(text);
+  size_t digits = word.find_first_not_of("0123456789.");
+  if (digits == 0 || digits == std::string::npos)
+    throw Error(what + " '" + text + "' is not a unit");
+  Unit unit;
+  unit.multiplier = word.substr(0, digits);
+  unit.symbol = word.substr(digits);
+  std::string symbol = lower(unit.symbol);
+  if (symbol.size() < base.size() || symbol.compare(symbol.size() - base.size(), base.size(), base) != 0)
+    throw Error(what + " '" + text + "' is not in " + base);
+  auto prefix = prefixes.find(symbol.substr(0, symbol.size() - base.size()));
+  if (prefix == prefixes.end())
+    throw Error(what + " '" + text + "' is not a unit");
+  unit.scale = parseNumber(unit.multiplier, what) * prefix->second;
+  return unit;
+}
+
+// Table2::check covers sizes, rising indices and finite values. A negative slew or load is refused as
+// well, because OpenSTA would take it without complaint.
+void checkTable(const Table2 &table, const std::string &what) {
+  table.check(what);
+  if (table.index1.front() < 0 || table.index2.front() < 0)
+    throw Error(what + ": negative index value");
+}
+
+std::string templateName(const Table2 &table) {
+  return "del_1_" + std::to_string(table.index1.size()) + "_" + std::to_string(table.index2.size());
+}
+
+class Writer {
+public:
+  explicit Writer(const Library &library) : library_(library) {}
+
+  std::string write() {
+    const Corner &corner = library_.corner;
+    std::string libraryName = plainName(library_.name, "library");
+    if (library_.cells.empty())
+      throw Error("library " + libraryName + " has no cells");
+    if (!(corner.timeScale > 0) || !(corner.capacitanceScale > 0))
+      throw Error("library " + libraryName + ": corner " + corner.name + " has no time or capacitance scale");
+
+    // Every table is checked before any text is made, so that a fault never leaves half a library.
+    std::map<std::string, const Table2 *> templates;
+    for (const CellGroup &cell : library_.cells)
+      checkCell(cell, templates);
+
+    Unit load = parseUnit(corner.capacitiveLoadUnit, "f", "capacitive_load_unit of corner " + corner.name);
+    Unit voltage = parseUnit(corner.voltageUnit, "v", "voltage_unit of corner " + corner.name);
+    parseUnit(corner.timeUnit, "s", "time_unit of corner " + corner.name);
+    parseUnit(corner.currentUnit, "a", "current_unit of corner " + corner.name);
+    parseUnit(corner.pullingResistanceUnit, "ohm", "pulling_resistance_unit of corner " + corner.name);
+    parseUnit(corner.leakagePowerUnit, "w", "leakage_power_unit of corner " + corner.name);
+    std::string where = "corner " + corner.name;
+    std::string supply = number(corner.voltage / voltage.scale, where + " nom_voltage");
+    std::string temperature = number(corner.temperature, where + " nom_temperature");
+    std::string operatingName = plainName(corner.name, "corner");
+
+    line(0, "library (" + libraryName + ") {");
+    line(1, "delay_model : table_lookup;");
+    line(1, "time_unit : " + quoted(corner.timeUnit, where) + ";");
+    line(1, "voltage_unit : " + quoted(corner.voltageUnit, where) + ";");
+    line(1, "current_unit : " + quoted(corner.currentUnit, where) + ";");
+    line(1, "pulling_resistance_unit : " + quoted(corner.pullingResistanceUnit, where) + ";");
+    line(1, "leakage_power_unit : " + quoted(corner.leakagePowerUnit, where) + ";");
+    line(1, "capacitive_load_unit (" + load.multiplier + ", " + lower(load.symbol) + ");");
+    line(1, "nom_process : 1;");
+    line(1, "nom_voltage : " + supply + ";");
+    line(1, "nom_temperature : " + temperature + ";");
+    percent("input_threshold_pct_rise", corner.inputThresholdRise);
+    percent("input_threshold_pct_fall", corner.inputThresholdFall);
+    percent("output_threshold_pct_rise", corner.outputThresholdRise);
+    percent("output_threshold_pct_fall", corner.outputThresholdFall);
+    percent("slew_lower_threshold_pct_rise", corner.slewLowerRise);
+    percent("slew_lower_threshold_pct_fall", corner.slewLowerFall);
+    percent("slew_upper_threshold_pct_rise", corner.slewUpperRise);
+    percent("slew_upper_threshold_pct_fall", corner.slewUpperFall);
+    line(1, "slew_derate_from_library : " + number(corner.slewDerate, where + " slew_derate_from_library") + ";");
+    line(1, "default_max_transition : " + time(corner.defaultMaxTransition, where + " default_max_transition") + ";");
+    line(1, "default_input_pin_cap : 0;");
+    line(1, "default_output_pin_cap : 0;");
+    line(1, "default_inout_pin_cap : 0;");
+
+    // operating point and supplies
+    line(1, "operating_conditions (" + operatingName + ") {");
+    line(2, "process : 1;");
+    line(2, "voltage : " + supply + ";");
+    line(2, "temperature : " + temperature + ";");
+    line(1, "}");
+    line(1, "default_operating_conditions : " + operatingName + ";");
+    for (const char *name : supplyNames)
+      line(1, std::string("voltage_map (") + name + ", " + (isPowered(name) ? supply : "0") + ");");
+
+    // templates
+    for (const auto &[name, table] : templates) {
+      line(1, "lu_table_template (" + name + ") {");
+      line(2, "variable_1 : input_net_transition;");
+      line(2, "variable_2 : total_output_net_capacitance;");
+      writeIndices(2, *table, name);
+      line(1, "}");
+    }
+
+    for (const CellGroup &cell : library_.cells)
+      writeCell(cell);
+    line(0, "}");
+    return text_.str();
+  }
+
+private:
+  void line(int depth, const std::string &text) { text_ << std::string(2 * depth, ' ') << text << '\n'; }
+
+  std::string time(double seconds, const std::string &what) {
+    return number(seconds / library_.corner.timeScale, what);
+  }
+  std::string capacitance(double farads, const std::string &what) {
+    return number(farads / library_.corner.capacitanceScale, what);
+  }
+
+  void percent(const char *name, double share) {
+    line(1, std::string(name) + " : " + number(share * 100, "corner " + library_.corner.name + " " + name) + ";");
+  }
+
+  static std::string arcName(const CellGroup &cell, const PinGroup &pin, const TimingGroup &timing) {
+    std::string name = "cell " + cell.name + " pin " + pin.name + " arc " + timing.relatedPin + " -> " + pin.name;
+    if (!timing.type.empty())
+      name += " " + timing.type;
+    return name + (timing.when.empty() ? " (unconditional)" : " when " + timing.when);
+  }
+
+  void checkCell(const CellGroup &cell, std::map<std::string, const Table2 *> &templates) {
+    std::string where = "cell " + cell.name;
+    plainName(cell.name, "cell");
+    if (!(cell.area > 0))
+      throw Error(where + ": area " + number(cell.area, where + " area") + " is not positive");
+
+    std::set<std::string> names;
+    for (const PgPin &pgPin : cell.pgPins) {
+      std::string what = where + " pg_pin " + pgPin.name;
+      plainName(pgPin.name, what);
+      if (pgPin.type != "primary_power" && pgPin.type != "primary_ground" && pgPin.type != "nwell" &&
+          pgPin.type != "pwell")
+        throw Error(what + ": pg_type '" + pgPin.type + "' is not primary_power, primary_ground, nwell or pwell");
+      bool known = false;
+      for (const char *name : supplyNames)
+        known = known || pgPin.voltageName == name;
+      if (!known)
+        throw Error(what + ": voltage_name '" + pgPin.voltageName + "' is not in the voltage_map");
+      if (!names.insert(pgPin.name).second)
+        throw Error(what + " appears twice");
+    }
+    if (!hasPgType(cell, "primary_power") || !hasPgType(cell, "primary_ground"))
+      throw Error(where + " has no primary_power or no primary_ground pg_pin");
+
+    std::set<std::string> inputs;
+    for (const PinGroup &pin : cell.pins) {
+      std::string what = where + " pin " + pin.name;
+      plainName(pin.name, what);
+      if (!names.insert(pin.name).second)
+        throw Error(what + " appears twice");
+      if (pin.direction == "input")
+        inputs.insert(pin.name);
+      else if (pin.direction != "output")
+        throw Error(what + ": direction '" + pin.direction + "' is neither input nor output");
+    }
+
+    for (const PinGroup &pin : cell.pins) {
+      std::string what = where + " pin " + pin.name;
+      if (pin.direction == "input") {
+        if (!pin.timings.empty())
+          throw Error(what + ": an input pin holds timing groups");
+        for (double value : {pin.capacitance, pin.riseCapacitance, pin.fallCapacitance})
+          if (!(value > 0))
+            throw Error(what + ": pin capacitance " + number(value, what + " capacitance") + " is not positive");
+        continue;
+      }
+
+      if (pin.function.empty())
+        throw Error(what + ": output has no function");
+      quoted(pin.function, what + " function");
+      if (!(pin.maxCapacitance > 0))
+        throw Error(what + ": max_capacitance " + number(pin.maxCapacitance, what + " max_capacitance") +
+                    " is not positive");
+      number(pin.capacitance, what + " capacitance");
+
+      for (const TimingGroup &timing : pin.timings) {
+        std::string arc = arcName(cell, pin, timing);
+        if (!inputs.count(timing.relatedPin))
+          throw Error(arc + ": related_pin '" + timing.relatedPin + "' is not an input of the cell");
+        if (timing.sense != "positive_unate" && timing.sense != "negative_unate" && timing.sense != "non_unate")
+          throw Error(arc + ": timing_sense '" + timing.sense + "' is not a unateness");
+        if (!timing.type.empty())
+          plainName(timing.type, arc + " timing_type");
+        quoted(timing.when, arc + " when");
+        quoted(timing.sdfCond, arc + " sdf_cond");
+        if (timing.when.empty() && !timing.sdfCond.empty())
+          throw Error(arc + ": sdf_cond without when");
+
+        const std::optional<Table2> *tables[] = {&timing.cellRise, &timing.riseTransition, &timing.cellFall,
+                                                 &timing.fallTransition};
+        bool any = false;
+        for (int i = 0; i < 4; ++i) {
+          if (!*tables[i])
+            continue;
+          any = true;
+          checkTable(**tables[i], arc + " " + tableNames[i]);
+          templates.emplace(templateName(**tables[i]), &**tables[i]);
+        }
+        if (!any)
+          throw Error(arc + ": timing group without any table");
+      }
+    }
+  }
+
+  static bool hasPgType(const CellGroup &cell, const std::string &type) {
+    for (const PgPin &pgPin : cell.pgPins)
+      if (pgPin.type == type)
+        return true;
+    return false;
+  }
+
+  static std::string supplyOf(const CellGroup &cell, const std::string &type) {
+    for (const PgPin &pgPin : cell.pgPins)
+      if (pgPin.type == type)
+        return pgPin.name;
+    return "";
+  }
+
+  void writeIndices(int depth, const Table2 &table, const std::string &what) {
+    std::string slews, loads;
+    for (double slew : table.index1)
+      slews += (slews.empty() ? "" : ", ") + time(slew, what + " index_1");
+    for (double load : table.index2)
+      loads += (loads.empty() ? "" : ", ") + capacitance(load, what + " index_2");
+    line(depth, "index_1 (\"" + slews + "\");");
+    line(depth, "index_2 (\"" + loads + "\");");
+  }
+
+  void writeTable(int depth, const char *name, const Table2 &table, const std::string &what) {
+    line(depth, std::string(name) + " (" + templateName(table) + ") {");
+    writeIndices(depth + 1, table, what);
+
+    size_t columns = table.index2.size();
+    for (size_t row = 0; row < table.index1.size(); ++row) {
+      std::string values;
+      for (size_t column = 0; column < columns; ++column)
+        values += (column ? ", " : "") + time(table.at(row, column), what);
+      bool first = row == 0, last = row + 1 == table.index1.size();
+      line(depth + 1, std::string(first ? "values (" : "        ") + "\"" + values + "\"" +
+                          (last ? ");" : ", \\"));
+    }
+    line(depth, "}");
+  }
+
+  void writeCell(const CellGroup &cell) {
+    std::string where = "cell " + cell.name;
+    std::string power = supplyOf(cell, "primary_power"), ground = supplyOf(cell, "primary_ground");
+
+    line(1, "cell (" + cell.name + ") {");
+    line(2, "area : " + number(cell.area, where + " area") + ";");
+    for (const PgPin &pgPin : cell.pgPins) {
+      line(2, "pg_pin (" + pgPin.name + ") {");
+      line(3, "pg_type : " + pgPin.type + ";");
+      line(3, "voltage_name : " + pgPin.voltageName + ";");
+      line(2, "}");
+    }
+
+    for (const PinGroup &pin : cell.pins) {
+      std::string what = where + " pin " + pin.name;
+      line(2, "pin (" + pin.name + ") {");
+      line(3, "direction : " + pin.direction + ";");
+      if (pin.direction == "input") {
+        line(3, "capacitance : " + capacitance(pin.capacitance, what + " capacitance") + ";");
+        line(3, "rise_capacitance : " + capacitance(pin.riseCapacitance, what + " rise_capacitance") + ";");
+        line(3, "fall_capacitance : " + capacitance(pin.fallCapacitance, what + " fall_capacitance") + ";");
+      } else {
+        line(3, "function : " + quoted(pin.function, what) + ";");
+        if (pin.capacitance > 0)
+          line(3, "capacitance : " + capacitance(pin.capacitance, what + " capacitance") + ";");
+        line(3, "max_capacitance : " + capacitance(pin.maxCapacitance, what + " max_capacitance") + ";");
+      }
+      line(3, "related_power_pin : " + power + ";");
+      line(3, "related_ground_pin : " + ground + ";");
+
+      for (const TimingGroup &timing : pin.timings) {
+        std::string arc = arcName(cell, pin, timing);
+        line(3, "timing () {");
+        line(4, "related_pin : " + quoted(timing.relatedPin, arc) + ";");
+        line(4, "timing_sense : " + timing.sense + ";");
+        if (!timing.type.empty())
+          line(4, "timing_type : " + timing.type + ";");
+        if (!timing.when.empty())
+          line(4, "when : " + quoted(timing.when, arc) + ";");
+        if (!timing.sdfCond.empty())
+          line(4, "sdf_cond : " + quoted(timing.sdfCond, arc) + ";");
+        const std::optional<Table2> *tables[] = {&timing.cellRise, &timing.riseTransition, &timing.cellFall,
+                                                 &timing.fallTransition};
+        for (int i = 0; i < 4; ++i)
+          if (*tables[i])
+            writeTable(4, tableNames[i], **tables[i], arc + " " + tableNames[i]);
+        line(3, "}");
+      }
+      line(2, "}");
+    }
+    line(1, "}");
+  }
+
+  const Library &library_;
+  std::ostringstream text_;
+};
+
+} // namespace
+
+std::string writeLiberty(const Library &library) { return Writer(library).write(); }
+
+} // namespace unceff

@@ -1,0 +1,60 @@
+#include "characterise/flow.h"
+#include "common/error.h"
+
+#include <CLI/CLI.hpp>
+#include <iostream>
+#include <thread>
+
+using namespace unceff;
+
+int main(int argc, char **argv) {
+  CLI::App app{"unceff: cell characterisation with effective input and parasitic capacitance"};
+  app.require_subcommand(1);
+  RunOptions options;
+  options.jobs = int(std::max(1u, std::thread::hardware_concurrency()));
+  auto common = [&](CLI::App *command) {
+    command->add_option("--config", options.config, "configuration file")->capture_default_str();
+    command->add_option("--kit", options.kit, "kit entry of the configuration");
+    command->add_option("--corner", options.corners, "corner name, or lowest (repeatable)");
+    command->add_option("--cell", options.cells, "cell name (repeatable)");
+    command->add_option("--build", options.build, "build folder")->capture_default_str();
+    command->add_option("--grids", options.grids, "folder of committed indices")->capture_default_str();
+    command->add_option("--jobs", options.jobs, "worker processes")->check(CLI::PositiveNumber);
+  };
+  bool fresh = false;
+  CLI::App *extract = app.add_subcommand("extract", "extract the cells from their layouts with Magic");
+  CLI::App *characterise = app.add_subcommand("characterise", "read the corner, find each function, simulate the committed index");
+  CLI::App *measure = app.add_subcommand("measure", "delay, slew, Cin and Cp from the recorded points, no simulator");
+  CLI::App *liberty = app.add_subcommand("liberty", "write the Liberty of each corner");
+  CLI::App *run = app.add_subcommand("run", "extract, characterise, measure and liberty in order");
+  CLI::App *refine = app.add_subcommand("refine", "main job: base index by bisection, then refinement of the committed index");
+  refine->add_flag("--fresh", fresh, "start from the base index even where one is committed");
+  for (CLI::App *command : {extract, characterise, measure, liberty, run, refine})
+    common(command);
+  CLI11_PARSE(app, argc, argv);
+
+  try {
+    Run prepared = prepareRun(options);
+    if (extract->parsed() || run->parsed())
+      extractStage(prepared);
+    if (characterise->parsed() || run->parsed() || refine->parsed()) {
+      headerStage(prepared);
+      functionStage(prepared);
+    }
+    if (refine->parsed())
+      refineStage(prepared, fresh);
+    if (characterise->parsed() || run->parsed())
+      characteriseStage(prepared);
+    if (measure->parsed() || run->parsed())
+      measureStage(prepared);
+    if (liberty->parsed() || run->parsed())
+      libertyStage(prepared);
+  } catch (const Error &error) {
+    std::cerr << "unceff: " << error.what() << std::endl;
+    return 1;
+  } catch (const std::exception &error) {
+    std::cerr << "unceff: " << error.what() << std::endl;
+    return 2;
+  }
+  return 0;
+}

@@ -1,0 +1,39 @@
+#pragma once
+
+#include "measure/point.h"
+#include "measure/table.h"
+
+#include <string>
+#include <vector>
+
+namespace unceff {
+
+// One series: a cell's arc in one side state with one input edge, simulated over the slew and load grid.
+struct SeriesKey {
+  std::string cell, input, output, state, inputEdge;
+  bool operator<(const SeriesKey &other) const;
+  bool operator==(const SeriesKey &other) const;
+};
+
+SeriesKey seriesOf(const PointRecord &point);
+std::string describeSeries(const SeriesKey &key);
+
+// Figures of every point, in the order given. A point that failed in simulation stays failed with its reason and
+// nan figures. A point whose Cp lies below minus its floor, or whose series gives no delay slope for the floor,
+// fails with a reason naming it. A point marked ok with a field that is not finite, or two points on the same
+// slew and load of one series, is an error.
+std::vector<Figures> measurePoints(const std::vector<PointRecord> &points, double slewDerate);
+
+// One series' figures laid out on its slew (index_1) and load (index_2). A missing or failed point is an error.
+Table2 tableOf(const std::vector<Figures> &series, double Figures::*field);
+// Pointwise greatest of tables on the same indices.
+Table2 slowest(const std::vector<Table2> &tables);
+// Index of the greatest value, the first of equals.
+size_t slowestIndex(const std::vector<double> &values);
+
+// figures.csv keeps the point's identity and setup (cell to cl) and the figures. readFigures fills only those
+// fields of Figures::point.
+void writeFigures(const std::string &path, const std::vector<Figures> &figures);
+std::vector<Figures> readFigures(const std::string &path);
+
+} // namespace unceff

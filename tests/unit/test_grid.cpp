@@ -1,0 +1,96 @@
+#include "characterise/grid.h"
+#include "common/error.h"
+#include "common/text.h"
+
+#include <cmath>
+#include <filesystem>
+#include <gtest/gtest.h>
+
+using namespace unceff;
+
+namespace {
+
+CellGrid sample() {
+  CellGrid grid;
+  grid.cell = "cell";
+  grid.corner = "ss_n40C_1v28";
+  grid.slews = {10e-12, 100e-12, 1e-9};
+  grid.loads["Y"] = {1e-15, 2e-15, 4e-15, 8e-15};
+  return grid;
+}
+
+} // namespace
+
+TEST(Grid, RoundTrip) {
+  std::string path = std::filesystem::temp_directory_path() / "unceff_grid_test.toml";
+  writeGrid(path, sample(), "test");
+  CellGrid back = readGrid(path);
+  EXPECT_EQ(back.slews.size(), 3u);
+  EXPECT_NEAR(back.slews[1], 100e-12, 1e-21);
+  EXPECT_NEAR(back.loadsOf("Y")[3], 8e-15, 1e-24);
+  EXPECT_THROW(back.loadsOf("Z"), Error);
+}
+
+TEST(Grid, GarbledFilesFail) {
+  std::string path = std::filesystem::temp_directory_path() / "unceff_grid_bad.toml";
+  writeFileAtomic(path, "cell = \"c\"\ncorner = \"x\"\nslew_ps = [10, 5]\n[load_ff]\nY = [1, 2]\n");
+  EXPECT_THROW(readGrid(path), Error);
+  writeFileAtomic(path, "cell = \"c\"\ncorner = \"x\"\nslew_ps = [10, 20]\n");
+  EXPECT_THROW(readGrid(path), Error);
+  writeFileAtomic(path, "cell = \"c\"\ncorner = \"x\"\nslew_ps = [10, 20\n");
+  EXPECT_THROW(readGrid(path), Error);
+  EXPECT_THROW(readGrid(path + ".missing"), Error);
+}
+
+TEST(Grid, RefinementAddsMidpoints) {
+  CellGrid grid = sample();
+  int added = refineGrid(grid, {{"Y", 1, 2, 3.0}}, 13);
+  EXPECT_EQ(added, 2);
+  EXPECT_EQ(grid.slews.size(), 4u);
+  EXPECT_NEAR(grid.slews[2], 550e-12, 1e-20);
+  EXPECT_NEAR(grid.loadsOf("Y")[3], 6e-15, 1e-24);
+}
+
+TEST(Grid, RefinementStopsAtTheCount) {
+  CellGrid grid = sample();
+  // room for one more slew and one more load: the worst miss is served first, in either order of the list
+  std::vector<CentreMiss> misses = {{"Y", 0, 0, 1.5}, {"Y", 1, 2, 4.0}};
+  CellGrid other = grid;
+  EXPECT_EQ(refineGrid(grid, misses, 4), 1);
+  EXPECT_EQ(grid.slews.size(), 4u);
+  EXPECT_NEAR(grid.slews[2], 550e-12, 1e-20);
+  EXPECT_EQ(grid.loadsOf("Y").size(), 4u);
+  std::swap(misses[0], misses[1]);
+  EXPECT_EQ(refineGrid(other, misses, 4), 1);
+  EXPECT_NEAR(other.slews[2], 550e-12, 1e-20);
+  // a full axis takes no more points
+  EXPECT_EQ(refineGrid(grid, {{"Y", 0, 0, 9}}, 4), 0);
+}
+
+TEST(Grid, MissOutsideTheIndexFails) {
+  CellGrid grid = sample();
+  EXPECT_THROW(refineGrid(grid, {{"Y", 2, 0, 2}}, 13), Error);
+  EXPECT_THROW(refineGrid(grid, {{"Y", 0, 3, 2}}, 13), Error);
+  EXPECT_THROW(refineGrid(grid, {{"Z", 0, 0, 2}}, 13), Error);
+}
+
+TEST(Grid, MidpointErrorFromCurvature) {
+  std::vector<double> axis = {0, 1, 3, 4};
+  std::vector<double> line = {1, 2, 4, 5};
+  EXPECT_NEAR(midpointError(axis, line, 1), 0, 1e-12);
+  // y = x^2: second derivative 2, so h^2 / 4 in an interval of width h
+  std::vector<double> square = {0, 1, 9, 16};
+  EXPECT_NEAR(midpointError(axis, square, 1), 1.0, 1e-12);
+  EXPECT_NEAR(midpointError(axis, square, 0), 0.25, 1e-12);
+  EXPECT_THROW(midpointError(axis, square, 3), Error);
+  EXPECT_TRUE(std::isinf(midpointError({0, 1}, {0, 1}, 0)));
+}
+
+TEST(Grid, RefinementSplitsOnlyTheAskedAxis) {
+  CellGrid grid = sample();
+  CentreMiss miss{"Y", 1, 2, 3.0};
+  miss.splitSlew = false;
+  EXPECT_EQ(refineGrid(grid, {miss}, 13), 1);
+  EXPECT_EQ(grid.slews.size(), 3u);
+  EXPECT_EQ(grid.loadsOf("Y").size(), 5u);
+}
