@@ -1,11 +1,28 @@
 #include "characterise/flow.h"
+#include "characterise/second.h"
 #include "common/error.h"
+#include "measure/loadcheck.h"
 
 #include <CLI/CLI.hpp>
 #include <iostream>
+#include <map>
 #include <thread>
 
 using namespace unceff;
+
+namespace {
+
+// Own checks on a finished build, by the name `unceff check` takes. Each returns the exit status.
+using CheckFunction = int (*)(const Run &run, bool verbose, std::ostream &out, std::ostream &error);
+const std::map<std::string, CheckFunction> checks = {
+    {"cp-load", checkCpLoad},
+    {"ac", checkAc},
+    {"cin-edges", checkCinEdges},
+    {"hookup", checkHookup},
+    {"corners", checkCorners},
+};
+
+} // namespace
 
 int main(int argc, char **argv) {
   CLI::App app{"unceff: cell characterisation with effective input and parasitic capacitance"};
@@ -29,12 +46,24 @@ int main(int argc, char **argv) {
   CLI::App *run = app.add_subcommand("run", "extract, characterise, measure and liberty in order");
   CLI::App *refine = app.add_subcommand("refine", "main job: base index by bisection, then refinement of the committed index");
   refine->add_flag("--fresh", fresh, "start from the base index even where one is committed");
-  for (CLI::App *command : {extract, characterise, measure, liberty, run, refine})
+  std::string checkName;
+  bool verbose = false;
+  std::string checkNames;
+  for (const auto &[name, function] : checks)
+    checkNames += (checkNames.empty() ? "" : ", ") + name;
+  CLI::App *check = app.add_subcommand("check", "an own check on the build, no simulator");
+  check->add_option("name", checkName, "check to run: " + checkNames)->required();
+  check->add_flag("-v,--verbose", verbose, "a line for every item checked");
+  for (CLI::App *command : {extract, characterise, measure, liberty, run, refine, check})
     common(command);
   CLI11_PARSE(app, argc, argv);
 
   try {
+    if (check->parsed() && !checks.count(checkName))
+      throw Error("no check named " + checkName + " (known: " + checkNames + ")");
     Run prepared = prepareRun(options);
+    if (check->parsed())
+      return checks.at(checkName)(prepared, verbose, std::cout, std::cerr);
     if (extract->parsed() || run->parsed())
       extractStage(prepared);
     if (characterise->parsed() || run->parsed() || refine->parsed()) {

@@ -186,8 +186,10 @@ std::string arcDeck(const BenchContext &context) {
   return fillTemplate(readTemplate(context.root, "arc"), values, "spice/arc.sp");
 }
 
-ArcBench::ArcBench(Session &session, const BenchContext &context)
-    : session_(session), context_(context), deckText_(arcDeck(context)) {
+ArcBench::ArcBench(Session &session, const BenchContext &context) : ArcBench(session, context, arcDeck(context)) {}
+
+ArcBench::ArcBench(Session &session, const BenchContext &context, const std::string &deckText)
+    : session_(session), context_(context), deckText_(deckText) {
   session_.load(deckLines(deckText_));
   std::string save = "save time";
   for (const std::string &pin : context_.cell.inputs())

@@ -42,6 +42,8 @@ std::string measureWaveforms(const Waveforms &waves, const Corner &corner, bool 
 class ArcBench {
 public:
   ArcBench(Session &session, const BenchContext &context);
+  // The same bench on a deck of the caller's, which must keep arcDeck's sources and load names.
+  ArcBench(Session &session, const BenchContext &context, const std::string &deckText);
   // Simulates one point with the output loaded by cl; the index load is recorded beside it. A point that fails is
   // rerun once with half the time step and then returned failed with its reason.
   PointRecord simulate(const Series &series, double slew, double load, double cl, double window);

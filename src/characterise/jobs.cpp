@@ -37,7 +37,9 @@ nlohmann::json toJson(const JobSpec &spec) {
 }
 
 std::string jobHash(const CellInputs &inputs, const JobSpec &spec) {
-  return hashText(arcDeck(inputs.context) + "\n" + inputs.netlist + "\n" + inputs.cornerJson + "\n" +
+  const EngineSettings &engine = inputs.context.engine;
+  std::string counts = std::to_string(engine.steps) + " " + std::to_string(engine.windowDoublings);
+  return hashText(arcDeck(inputs.context) + "\n" + inputs.netlist + "\n" + inputs.cornerJson + "\n" + counts + "\n" +
                   toJson(spec).dump());
 }
 

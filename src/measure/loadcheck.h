@@ -34,11 +34,13 @@ bool followsLoad(const LoadSpan &span);
 std::vector<LoadSpan> loadSpans(const CellFunction &function, const CellGrid &grid,
                                 const std::vector<Figures> &figures);
 
-// "CORNER CELL input A rise, output Y fall, state B=1: Cp 1.2 fF at CL 0.5 fF, 1.4 fF at CL 36 fF, ..."
+// Corner, cell, input and output with their edges, side state and slew, then both Cp values, the change in CL
+// and the limit, in one line.
 std::string describeSpan(const std::string &corner, const LoadSpan &span);
 
-// `unceff check cp-load`: every corner and cell of the run. Prints a line for each series that follows the load
-// (every series when verbose) and a summary. Returns 1 on a miss or when a cell cannot be checked, else 0.
-int checkCpLoad(const Run &run, bool verbose, std::ostream &out);
+// `unceff check cp-load` over every corner and cell of the run. A series that follows the load gets a line on out
+// (every series does when verbose), a cell that cannot be checked gets one on error, and a summary ends on out.
+// Returns 1 on a miss or on a cell that cannot be checked, else 0.
+int checkCpLoad(const Run &run, bool verbose, std::ostream &out, std::ostream &error);
 
 } // namespace unceff

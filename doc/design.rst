@@ -1,0 +1,429 @@
+unceff design
+=============
+
+unceff characterises standard cells of sky130_fd_sc_hd from the kit's layouts. Each cell is extracted with Magic,
+simulated in process through libngspice at the points of a slew and load index, and written as Liberty that
+OpenSTA and Yosys read. Beside delay and output transition, each simulated point keeps the raw crossing times and
+charges from which the effective input capacitance (Cin) and the output parasitic capacitance (Cp) follow, by the
+charge method of the FinFET inverter-chain study of effective input and parasitic capacitance, section II. Today the
+flow covers inv_1, nand2_1, a22oi_1 and nand3_4 at two corners. Every number in a written library comes from our
+ngspice runs, and no table is read from a shipped library.
+
+The program is one binary with a subcommand per stage. A stage reads only what the stages before it wrote, so any
+stage can be rerun alone.
+
+============  =========================  ========================================  =================================
+stage         subcommands                reads                                     writes
+============  =========================  ========================================  =================================
+extract       extract, run               the kit's CELL.mag                        extract/CELL.spice, extract/CELL.json
+header        characterise, refine, run  the kit's Liberty header of the corner    corner.json
+function      characterise, refine, run  extracted netlist, corner.json            CELL/function.json
+refine        refine (main job only)     netlist, function, corner.json            grids/LIBRARY/CORNER/CELL.toml
+characterise  characterise, run          committed index, function, netlist,       jobs/CELL.INPUT/, CELL/grid.toml,
+                                         corner.json                               CELL/points.csv
+measure       measure, run               CELL/points.csv                           CELL/figures.csv
+liberty       liberty, run               figures, function, index, cell view,      lib/unceff_CORNER.lib,
+                                         corner.json                               lib/left_out.txt
+============  =========================  ========================================  =================================
+
+Every subcommand takes ``--config`` (default config/unceff.toml), ``--corner`` (a name or ``lowest``,
+repeatable), ``--cell`` (repeatable, short names such as a22oi_1 work), ``--build`` (default build), ``--grids``
+(default grids) and ``--jobs`` (worker processes, by default one per core). ``make lib`` is the main job. It runs
+extract, refine, characterise, measure and liberty in that order, then the sign-off and our own checks.
+
+The files of a build lie under build/LIBRARY/CORNER/, today build/sky130_fd_sc_hd/ss_n40C_1v28/ and its
+tt_025C_1v80 sibling, so two corners never share a result.
+
+=========================================  ==========================================================================
+file under build/LIBRARY/CORNER/           holds
+=========================================  ==========================================================================
+corner.json                                the corner's header values (``Corner`` in src/liberty/header.h)
+extract/CELL.spice, extract/CELL.json      the C-only netlist and the cell view
+extract/work/CELL/                         Magic's copy of the layout, its .ext and magic.log
+CELL/function.json                         truth table, Liberty functions, arcs with their side states
+CELL/top_PIN.txt, CELL/refine.txt          an output's bisected top load, and the centre misses of each
+                                           refinement pass
+CELL/grid.toml                             the copy of the committed index that the characterisation ran on
+jobs/CELL.INPUT/points.csv, done.json      one worker job's points and its completion record
+                                           (refine/passN/CELL.INPUT/ during refinement)
+CELL/points.csv, CELL/figures.csv          the merged raw points, and the figures of each
+lib/unceff_CORNER.lib, lib/left_out.txt    the written library, and each cell left out with its reason
+=========================================  ==========================================================================
+
+The corner
+----------
+
+The corner is found rather than configured. config/unceff.toml lists ``corners = ["lowest", "tt_025C_1v80"]``.
+``lowest`` stands for the kit's LIBRARY__CORNER.lib with the lowest ``nom_voltage``, with the ccsnoise files left
+out. A tie at the lowest supply is an error, because the choice would then rest on directory order. Today it
+resolves to ss_n40C_1v28 (1.28 V, -40 C). The second corner, tt_025C_1v80 (1.8 V, 25 C), carries the comparison
+with the kit's tables, because at ss_n40C_1v28 the kit's tables and its models disagree, as the
+``unlike_kit`` entry of signoff/unceff.limits.toml records.
+
+The header stage reads the attributes of the library group up to the first cell group and never a table. A missing
+or garbled attribute is an error naming the file and the attribute. Both kit headers give 50 % delay thresholds,
+20 % and 80 % slew thresholds and a slew derate of 1.0. Their default_max_transition is 5 ns at ss_n40C_1v28 and
+1.5 ns at tt_025C_1v80.
+
+==============================================  ===================================================================
+header attribute                                used for
+==============================================  ===================================================================
+nom_voltage                                     VPWR and VPB in the decks, and nom_voltage, operating_conditions
+                                                and voltage_map of the written library
+nom_temperature                                 ``.temp`` of the decks
+input_threshold_pct_*, output_threshold_pct_*   delay crossings
+slew_lower/upper_threshold_pct_*                transition crossings and the length of the input ramp
+slew_derate_from_library                        input ramp and transition scaling
+time_unit and the five other units              units of the written library (time_unit, capacitive_load_unit,
+                                                voltage_unit, current_unit, leakage_power_unit,
+                                                pulling_resistance_unit)
+default_max_transition                          the top of the load axis
+==============================================  ===================================================================
+
+The model section comes from the process token of the file name (ss or tt, the text before the first underscore)
+through the ``sections`` table of the kit entry, because ``nom_process`` is 1 in every header and cannot name it.
+The decks include ``.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" SECTION``, and each session
+runs the kit's init command ``set ngbehavior=hsa`` before a deck is read.
+
+Extraction
+----------
+
+``unceff extract`` copies the kit's CELL.mag into extract/work/CELL/ and runs Magic there on tcl/extract.tcl, with
+``extract path .`` so that nothing is written beside the kit's layouts. The stage fails if the kit's folder gains a
+.ext all the same. Magic's input is /dev/null, because after an error it would otherwise wait at its prompt. The
+extraction holds capacitance only, coupling capacitance included, and no resistance. ``ext2spice lvs`` is issued
+before ``ext2spice cthresh 0``, because it resets the threshold and would drop every capacitor. The script also
+lists the ports with their class and use, and the FIXED_BBOX boundary.
+
+unceff reads the netlist back with a strict parser that takes comments, ``.subckt``, ``.ends`` and X, M, C and R
+elements, and fails on anything else naming the file and line. The cell view it writes holds the following.
+
+===============  ===================================================================================================
+field            from
+===============  ===================================================================================================
+ports            the order of the ``.subckt`` line, with direction and use from Magic's port class and use. A port
+                 found on one side only is an error.
+area             the FIXED_BBOX boundary, in µm²
+railCapacitance  the sum of the extracted capacitors between each output and each rail, keyed as in ``Y:VPWR``. A
+                 rail is a power or ground port on a transistor's source or drain, so VPB and VNB are not rails.
+substrate        the node the .ext names as substrate, when it is a port (VNB)
+===============  ===================================================================================================
+
+The arc bench
+-------------
+
+A timing point is a transient of spice/arc.sp, which src/characterise/bench.cpp fills by name. A placeholder
+without a value, or a value without a placeholder, is an error. The deck includes the models and the extracted
+cell exactly as the sign-off simulates them, and sets ``.option klu method=gear reltol=1e-3 chgtol=1e-16
+abstol=1e-12 noinit``. Its ports are driven as follows.
+
+========================  ===========================  ===============================================================
+port                      source or element            role
+========================  ===========================  ===============================================================
+VPWR                      ``vvpwr`` at nom_voltage     metered, Idd = -i(vvpwr)
+VGND                      ``vvgnd`` at 0 V             metered, Iss = i(vvgnd)
+VPB                       ``vvpb`` at nom_voltage      body, never integrated
+VNB, the substrate node   ``vvnb`` at 0 V              body, never integrated
+each input                ``v<pin>``, a PWL source     the ramp on the arc's input and a flat level on each side
+                                                       input. Current into the pin is -i(v<pin>).
+each output               ``cl_<pin>`` to ground       the load CL
+========================  ===========================  ===============================================================
+
+ngspice gives a source's current from its plus node through the source, hence the signs. The metered ports are
+named by the kit entry (``power`` and ``ground``), and a cell without them is an error. Any other power or ground
+port sits on a source of its own. We keep the bodies apart because charge into a capacitance whose far end is on a
+metered supply cancels out of Idd - Iss, and Cp then reads far too low. Row 1 of doc/design_review.rst has the
+measurement behind this.
+
+The input is a straight ramp from rail to rail. Its length makes the time between the slew thresholds equal the
+index slew times slew_derate_from_library, so with the kit's thresholds the ramp is the index slew divided by 0.6.
+It starts after a lead of 2 % of the ramp plus 5 ps. Each side input holds a flat PWL at 0 V or at the supply,
+from its side state.
+
+A worker loads the deck once with ``ngSpice_Circ`` and issues one ``save`` for time, each input node and its
+source branch, each output and the two metered branches. The save stays in force across ``destroy all``. For each
+point the worker then
+
+1. sets each input with ``alter @v<pin>[pwl] = [ ... ]`` and each load with ``alter cl_<pin> = CL``,
+2. runs ``tran STEP STOP 0 STEP``,
+3. copies the vectors at once, because ``ngGet_Vec_Info`` returns one static structure that the next call
+   overwrites,
+4. runs ``destroy all``, because every plot stays in memory otherwise.
+
+A process holds exactly one session (src/spice/session.cpp), and a second is an error, because libngspice keeps
+global state and a second circuit in one process loads several times slower than the first. The session sets
+``num_threads=1``. ngspice returns success from a failed command, so its output is the only sign of failure. Any
+line holding ``Error``, ``error:``, ``Timestep too small``, ``simulation(s) aborted`` or ``no such command`` fails
+the call that produced it, and a controlled exit of ngspice ends the worker.
+
+A transient stops at STOP, the lead plus the ramp plus a window. Its step and maximum step are STOP divided by
+2,000 (``engine.steps``), so the count of steps is the same for any window. The first point of a series gets a
+window of 2 ns. Each later point gets twice the span of the last good point of the series, measured from the
+input's delay crossing to the later of the input's and the output's 90 % crossings, scaled up by the ratio of the
+loads when the load has grown, and never less than 20 ps. Points run with slews outer and rising loads inner, so
+the window follows the series. The output must end at least 95 % of the way along its swing, and when it does not,
+the window is doubled, at most 5 times (``engine.window_doublings``).
+
+A point that still fails, on an ngspice error line, a missing crossing or an unsettled output, is run once more
+with twice the steps, which halves the step, and the same window doublings. If that fails too, the point is
+recorded as failed with a reason naming the series, slew, load and the ngspice line. Every limit is a count, and
+there is no wall-clock time-out. A failed point never gets a value. It stays in points.csv with ``ok`` 0 and its
+reason, the measure step gives it no figures, the Liberty stage leaves its cell out and refinement stops on it.
+
+The recorded point and the measure step
+---------------------------------------
+
+Workers record crossings and charges rather than figures, so Cin and Cp can be computed again in seconds, with no
+simulator, whenever the arithmetic changes. A crossing is the last time the waveform passes the level in the
+direction of its edge, interpolated linearly between time points, so an early glitch is not taken. Charges are
+trapezoidal integrals. A row of points.csv (``PointRecord`` in src/measure/point.h) holds the following.
+
+================  ==================================================================================================
+fields            hold
+================  ==================================================================================================
+identity          cell, input, output, side state label (``A2=1 B1=0 B2=0``), input edge and output edge
+setup             index slew, index load, the CL placed in the deck, and Vdd
+input crossings   10 %, delay threshold and 90 % of the input's swing
+output crossings  10 %, lower slew threshold, delay threshold, upper slew threshold and 90 % of the output's swing
+inputCharge       the integral of the current into the input pin between the input's 10 % and 90 % crossings
+supplyCharge      the integral of Idd - Iss between the output's 10 % and 90 % crossings
+inputChargeTotal  the charge into the input pin over the whole run, less its standing current
+run               ok, reason, simulated stop time, time points kept, and attempts (2 after a rerun)
+================  ==================================================================================================
+
+``unceff measure`` turns points.csv into figures.csv by these definitions.
+
+================  ==================================================================================================
+figure            definition
+================  ==================================================================================================
+delay             output crossing at output_threshold_pct less input crossing at input_threshold_pct
+transition        time between the output's lower and upper slew crossings, divided by slew_derate_from_library
+Cin               \|inputCharge\| / (0.8 Vdd)
+Cp                \|supplyCharge\| / (0.8 Vdd) - CL
+Cp floor          2 ps divided by the slope of the series' delay against load at the point
+rail capacitance  railCapacitance of extract/CELL.json, never added into Cp
+================  ==================================================================================================
+
+Cin and Cp follow the FinFET inverter-chain study of effective input and parasitic capacitance, section II. There
+Cin is the charge into the input over the input's change in voltage, and Cp is the charge \|Idd - Iss\| over the
+output's change in voltage, less CL, with both swings taken from 0.1 Vdd to 0.9 Vdd. We depart from it in two
+places. Each charge is integrated only between the 10 % and 90 % crossings of its own node, so the input and the
+output charges have different windows. And our planar cells have body pins, which sit on unmetered sources as
+described above.
+
+At a large CL, Cp is the difference of two nearly equal numbers, so its error is judged against a floor rather than
+as a share. The floor is the capacitance that moves the cell's delay by 2 ps, from the slope of the series'
+delay table along the load axis in the interval that holds the point. When the series has failed points, the slope
+comes from the nearest good load in the same slew row, the higher one on a tie. A Cp below minus its floor fails
+the point, and so does a slope that is not positive.
+
+Capacitance between the output and VPWR or VGND is charged from one metered supply and returned to it, or passed to
+the other, so Idd - Iss cannot see it. We keep it in extract/CELL.json as the rail capacitance and never add it into
+Cp. The measure step also refuses an ``ok`` point whose crossing, charge or CL is not finite, and two points of one
+series at the same slew and load.
+
+Side states and arcs
+--------------------
+
+The function stage finds each cell's logic with spice/function.sp. The inputs are DC sources, and each output has
+a weak 1e8 ohm pull to the node of ``vpull``. For each of the 2^n input vectors the stage runs ``op`` twice, with
+``vpull`` at 0 V and at the supply. An output reads 0 at or below 10 % of the supply and 1 at or above 90 %, and it
+floats when it reads neither or when the two pulls disagree. Each output's function is written in Liberty syntax as
+a sum of prime implicants. An output that floats in any row has no such function, so today the stage fails on a
+three-state cell.
+
+For each input and output, each pair of rows that differ only in that input and give two different defined levels
+is a side state of an arc. The arc is positive_unate where the output follows the input and negative_unate where it
+opposes it. A series is an arc in one side state driven by one input edge, and every series is simulated at every
+index point. CELL/function.json holds the truth table, the functions and the arcs with their states.
+
+Each state gets a separate timing group with ``when`` and ``sdf_cond``. On a22oi_1, A1 to Y in the state A2=1 B1=0
+B2=0 gives ``when : "A2&!B1&!B2"`` and ``sdf_cond : "A2 == 1'b1 && B1 == 1'b0 && B2 == 1'b0"``. The unconditional
+arc is written first, and each of its four tables (cell_rise, rise_transition, cell_fall, fall_transition) is the
+pointwise greatest over the states, which is what the sign-off expects of an arc without ``when``. Each table is
+picked separately, so at one point the delay and the transition can come from different states. An arc with a
+single side state, as in inv_1 and nand2_1, gets the unconditional arc alone.
+
+A binate input, which the output follows in some states and opposes in others, gets a positive_unate and a
+negative_unate arc, each built from the states of its sense and each with an unconditional arc. None of today's
+four cells has one, and the unit test ``Function.BinateInputGetsBothSenses`` covers it.
+
+The grid and refinement
+-----------------------
+
+Each cell and corner has one index, with a slew axis shared by all outputs and a load axis for each output. The
+load index is the total output net capacitance, as OpenSTA looks it up. ``deckLoad`` in src/characterise/jobs.cpp
+is the one place that turns it into the CL of the deck, and for today's cells, none of them three-state, the two
+are equal.
+
+=========  ======  =========  ======  ===================
+base axis  points  spacing    from    to
+=========  ======  =========  ======  ===================
+slew       7       geometric  10 ps   5 ns
+load       7       geometric  0.5 fF  the output's top load
+=========  ======  =========  ======  ===================
+
+The top load is found by bisection on the cell itself. At the first slew of the axis, each series into the output
+is simulated, and the slowest output transition counts. Starting from 10 fF the load is doubled until that
+transition reaches default_max_transition, and more than 12 doublings is an error. Then 12 bisection steps
+(``grid.bisection_steps``) at the geometric mean follow, and the lower end is kept, so the top load's transition lies
+just under the limit. These points get a window of 4 times default_max_transition.
+
+Refinement runs in passes, at most 8. Each pass simulates whatever index points and centres are missing, then
+checks the centre of each grid cell of each series. A centre lies at the arithmetic midpoints of both intervals,
+where bilinear interpolation, the one OpenSTA uses, gives the mean of the four corners. The centre misses when its
+simulated delay or transition is further from that mean than 2.5 % of its value or 1 ps, whichever is larger. That
+is half the sign-off's arc bound.
+
+For each miss we choose the axis by curvature. Along each axis, the interpolation error at the midpoint of the
+interval is estimated as h²/8 times the second divided difference over the neighbouring index points, taking the
+worst over the two grid lines that bound the cell and over delay and transition. The slew axis is split when its
+estimate is at least half that of the load axis, and the load axis when its estimate is at least half that of the
+slew axis, so both are split where they are alike. Misses are taken worst first, and each adds the arithmetic
+midpoint of its interval while the axis holds fewer than 13 points (``grid.max_points``). A cell is settled when a
+pass adds nothing. A failed point at an index point or centre stops refinement, naming the point.
+
+``unceff refine`` runs only in the main job. After each pass it writes grids/sky130_fd_sc_hd/CORNER/CELL.toml,
+whose first line names its generator, and appends the pass's misses to CELL/refine.txt. It resumes from a committed
+index unless given ``--fresh``. ``unceff characterise`` requires the committed file, copies it to CELL/grid.toml and
+simulates exactly its points, so CI never refines. The file looks like this, with all values of an axis written
+out::
+
+    cell = "sky130_fd_sc_hd__a22oi_1"
+    corner = "ss_n40C_1v28"
+    slew_ps = [10, ..., 5000]
+
+    [load_ff]
+    Y = [0.5, ..., TOP]
+
+Job control
+-----------
+
+``unceff characterise`` plans one job per cell and input, named CELL.INPUT. A job holds every series from that
+input (each output, sense, side state and both edges) at every index point of the output. Refinement uses the same
+jobs, and the function stage and the top-load bisection are forked the same way, because a process may hold only
+one session.
+
+``runForked`` (src/characterise/jobs.cpp) forks a child for each job, at most ``--jobs`` at a time. The child opens
+a session, loads the arc deck once and simulates the job's points in the job's run folder. It writes
+points.csv row by row, flushing each row, and writes done.json last. A child exits with 0 when done, 3 when done
+with failed points and 2 on an error. A crash or an error fails the stage, while failed points do not and go on to
+the measure step as failed.
+
+The completion record done.json holds a hash, the count of points and of failed points, and the seconds taken.
+The hash is a 64-bit FNV-1a over the filled arc deck, the netlist text, the text of corner.json and the job's list
+of points. A job is skipped only when its record exists, its hash matches and its points.csv reads back whole.
+Otherwise the record is removed and the job runs from scratch, so a points file cut mid-row is never taken as
+complete.
+
+Each worker prints up to ten progress lines on stderr, as ``CELL.INPUT: DONE/TOTAL points, SECONDS s``, and a line
+for each failed point. The parent prints a line as each job ends, as ``[ENDED/JOBS] CORNER CELL.INPUT: VERDICT,
+SECONDS s``. When all children have exited, each cell's job files are merged into CELL/points.csv.
+
+Liberty assembly and pin capacitance
+------------------------------------
+
+``unceff liberty`` writes lib/unceff_CORNER.lib. The library header carries the kit header's units, thresholds,
+slew derate and default_max_transition, ``nom_process : 1``, operating_conditions named after the corner, and a
+voltage_map with VPWR and VPB at the supply and VGND and VNB at 0. Default pin capacitances are 0. Tables share
+templates named by their size (``del_1_7_7``), with input_net_transition as variable_1 and
+total_output_net_capacitance as variable_2.
+
+A cell carries its area, its pg_pins (VPWR primary_power, VGND primary_ground, VPB nwell, VNB pwell), its input
+pins and its output pins. An output has its function, a max_capacitance equal to the top of its load axis, its
+related power and ground pins, and its timing groups. Each group lists related_pin, timing_sense, timing_type
+combinational, when and sdf_cond, then the four tables, in that order. Numbers keep ten significant digits. Each
+table is checked before any text is made, so a fault never leaves half a library.
+
+An input's rise_capacitance is the largest Cin over every arc and side state from that input with the input
+rising, each looked up at the middle slew and the middle load of its series. fall_capacitance is the same for the
+falling input, and capacitance is their mean. The middle of an axis is the geometric mean of its ends. That is the
+fourth point of the base axis, and it stays an index point because refinement only adds points.
+
+A cell with a missing or failed point, or with figures that do not lie on the committed index, is left out and
+listed with its reason in lib/left_out.txt. The stage fails only when no cell is left.
+
+Checks
+------
+
+``signoff run signoff/unceff.toml`` is the project's sign-off. It reads the libraries of both corners, simulates
+them again on our extracted netlists (``netlist`` in the configuration) and ends with a verdict line. Only
+``SIGNOFF PASS`` is signed off, and ``SIGNOFF OPEN`` means that everything that failed stands on signoff/pending.
+signoff/unceff.limits.toml is the locked part and keeps the command's default bounds. signoff/unceff.toml also
+holds one planted fault, which must fail.
+
+=========  ====================================================================  ==================================
+group      what it judges                                                        bound
+=========  ====================================================================  ==================================
+logic      every input vector against the Liberty function                       outputs settle within 10 % of a
+                                                                                 rail
+liberty    OpenSTA reads the library with no warning and Yosys reads it.         any miss fails
+           Voltage, temperature, pins and area agree with the other views, and
+           senses fit the function.
+arcs       delay and transition tables on and between index points, the slowest  5 % or 2 ps for tables, a factor
+           state for an arc, pin capacitance                                     of 1.35 for pin capacitance
+reference  median error against the kit's tables at tt_025C_1v80. ss_n40C_1v28   10 % for extracted netlists
+           is marked ``unlike_kit``.
+fault      tests/faults/cp_keeps_load.patch leaves CL in Cp, and                 must fail, saying that Cp follows
+           tests/faults/cp_load.sh rebuilds unceff in build/fault-check, reruns  the load
+           the measure step and runs ``unceff check cp-load``
+=========  ====================================================================  ==================================
+
+Our own checks are ``unceff check NAME`` subcommands and scripts under tests/ and tcl/. A check that cannot run
+fails. tests/own_checks.sh runs the read and map checks on each written library and then ``unceff check
+cp-load``. It prints a PASS or FAIL line per check and a count, and exits non-zero on any failure.
+
+=============  ==============================================================  ======================================
+own check      what it does                                                    bound
+=============  ==============================================================  ======================================
+read_check     tcl/read_check.tcl has OpenSTA read one library and scans its   any Warning or Error line fails
+               log
+map_check      tests/map_check.sh maps tests/cases/map/small.v with            only library cells are left
+               tcl/map_check.ys, and a copy of the library without inv_1 must
+               fail in ABC
+cp-load        Cp at the smallest and largest load of the middle slew, for     the change is less than half the
+               every arc, side state and edge                                  change in CL
+ac             small-signal Cin and Cp from ``ac`` runs (spice/ac.sp,          within a factor of 1.5, and the two
+               ``ngspice -b``) on a22oi_1, A1 rising, Y falling with A2=1      frequencies (100 MHz and 1 GHz) within
+               B1=0 B2=0, at the middle slew and load                          1 % of each other
+cin-edges      the input charge of both edges of the same arc, integrated by   each within half our rise to fall
+               ngspice's ``meas`` (spice/edge_charge.sp) at the point where    difference, which must be at least 2 %
+               our two edges differ most                                       of their mean
+hookup         Cp on the same arc at 0.5 ns and 5 fF with the bodies apart     the two differ by more than 1 fF
+               and with them tied to the metered supplies
+corners        one point of a22oi_1 at both corners                            delays differ by more than 5 %, and
+                                                                               the folders differ
+engine_memory  1,000 transients in one session (tests/engine/memory_test.cpp)  200 MB resident, 20 MB of growth
+unit tests     ``unit_tests`` under ctest, on the parsers, the bench           all pass
+               arithmetic, the measure step, tables, the grid, the Liberty
+               writer and the cp-load logic
+=============  ==============================================================  ======================================
+
+The ac, cin-edges, hookup and corners checks exist as subcommands, but tests/own_checks.sh does not run them yet.
+
+``bash .ci/run`` installs the Debian packages it lacks, fails when ngspice, magic, sta, yosys, signoff or
+``$PDK_ROOT`` is missing, builds, and runs ctest. It then removes build/sky130_fd_sc_hd, runs ``unceff run`` on the
+committed index, runs the whole sign-off and tests/own_checks.sh, and prints signoff/pending. It fails when the
+sign-off verdict is neither PASS nor OPEN, when an own check fails, or when an accuracy item (``arcs``,
+``reference`` or ``accuracy``) stands on signoff/pending, and it prints the time of each part.
+
+Not built yet
+-------------
+
+The architecture plans more than is built, and each part below stands on signoff/pending under the row named.
+
+- The size-ratio study of section III of the FinFET study, with inv_1 drivers at several multipliers
+  (``own:study:size_ratio``).
+- Arc-level Cin and Cp tables per arc, side state and edge, and receiver capacitance in Liberty
+  (``own:tables:arc_cin_cp``).
+- RC nets, moments, pi models and effective capacitance (``own:nets:pi_ceff``), the SPEF writer and reader
+  (``own:files:spef``) and the SDF writer (``own:files:sdf``).
+- The six timed paths with OpenSTA against ngspice and histograms per arc class (``own:paths:timed``), their case
+  analysis (``own:paths:case_analysis``) and the sg13g2_stdcell paths (``own:paths:sg13g2``).
+- The other four cells, mux2i_2, fa_1, ebufn_2 and buf_8 (``own:cells:...``), with the three-state enable and
+  disable benches, and Cp of multi-stage cells (``own:cp:multi_stage``).
+- internal_power and leakage_power groups (``own:power:internal_leakage``), and the release rule that refuses a
+  library without every own check passing on it (``own:release:full_library_checks``).
+
+The off-grid check at unseen points also waits. config/unceff.toml already holds its ``seed``, and nothing draws
+from it yet. signoff/pending has no row for this check.

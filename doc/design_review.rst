@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and the cases below are the project's own record of what was found,
+what changed and which test or run covers each. Rows 1 to 13 are the review's findings and row 14 is the probe
+that followed it. A part that is not built yet points at its row in ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - Cp depends on where the body pins are wired. With VPB and VNB on the metered supplies, charge into
+       capacitance whose far end is a supply cancels out of Idd - Iss (a22oi_1 A1 rising, Y falling into 5 fF:
+       1.49 fF tied against 3.66 fF apart and 3.35 fF small-signal; buf_8 negative).
+     - high
+     - VPWR and VGND alone are metered; VPB, VNB and the substrate node (VNB in Magic's extraction) sit on
+       sources of their own. The output-to-rail capacitance is reported beside Cp and never added into it. A Cp
+       below minus its floor fails the point. Cp must not follow CL.
+     - ``unceff check hookup`` (tied and separate hookups must differ); ``unceff check ac`` (Cp and Cin against
+       an ``ac`` run on a22oi_1 A1 rising, Y falling); ``unceff check cp-load`` on every arc, with the planted
+       fault ``tests/faults/cp_keeps_load.patch`` in ``signoff/unceff.toml``. The ``ac`` run on buf_8 waits for
+       that cell (``own:cells:sky130_fd_sc_hd__buf_8``).
+   * - 2
+     - Yosys cannot map with the six named cells alone (``ABC failed with status``).
+     - high
+     - inv_1 and nand2_1 are characterised into every written library.
+     - ``tests/map_check.sh`` maps ``tests/cases/map/small.v`` with each written library, and a copy without
+       inv_1 must fail to map.
+   * - 3
+     - ebufn_2's disable never crosses 50 %, so every disable point fails.
+     - high
+     - Disable arcs get their own bench with a stated pull resistor, and a 10 % move from the held rail.
+     - Not built yet: ``own:cells:sky130_fd_sc_hd__ebufn_2``.
+   * - 4
+     - OpenSTA adds a three-state output's own pin capacitance to the load it looks up.
+     - high
+     - The load index is the total output net capacitance, and the simulated CL is the index less the output's
+       own capacitance (``deckLoad`` in ``src/characterise/jobs.cpp`` is the one place that maps them).
+     - Not built yet for three-state cells: ``own:cells:sky130_fd_sc_hd__ebufn_2``.
+   * - 5
+     - A path held at one side state disagrees with an arc that carries the slowest state (a22oi_1 A1 to Y).
+     - high
+     - One arc per side state with ``when`` and ``sdf_cond``, and the unconditional arc as the pointwise slowest.
+     - ``signoff run`` judges every ``when`` arc and the unconditional arc against ngspice; unit tests of the
+       slowest pick (``MeasureStep`` in ``tests/unit/test_measure.cpp``) and of the side states
+       (``Function.A22oiSideStates``). The path stage waits for the paths (``own:paths:timed``).
+   * - 6
+     - Refinement inside CI breaks the 45-minute budget on 2 cores.
+     - high
+     - ``unceff refine`` runs in the main job only; its index is committed under ``grids/`` and CI characterises
+       on it.
+     - ``Grid.RefinementStopsAtTheCount`` and ``Grid.RefinementSplitsOnlyTheAskedAxis``; the CI wall time and
+       core count in ``doc/results.md``.
+   * - 7
+     - The cost of a transient was taken from a22oi_1 alone; fa_1 and nand3_4 cost several times more.
+     - high
+     - A fixed count of steps per simulated window (2,000), and budgets per cell from measured cost.
+     - Transient cost per cell and corner in ``doc/results.md``; fa_1 waits for issue 3
+       (``own:cells:sky130_fd_sc_hd__fa_1``).
+   * - 8
+     - Worker memory grows with every transient unless only the measured vectors are saved and the plots are
+       destroyed.
+     - high
+     - ``save`` names the measured vectors once after the load, and ``destroy all`` follows every read.
+     - ``engine_memory`` (``tests/engine/memory_test.cpp``): 1,000 transients in one session, failing above
+       200 MB resident or 20 MB of growth.
+   * - 9
+     - The planted Cp fault would rerun characterisation inside ``signoff run``.
+     - medium-high
+     - Raw charges and crossing times go into points.csv; Cin and Cp come from the measure step with no
+       simulator.
+     - ``tests/faults/cp_load.sh`` recompiles and reruns ``unceff measure`` only; the time of ``signoff run`` in
+       ``doc/results.md``.
+   * - 10
+     - The size-ratio study was not budgeted.
+     - medium
+     - The full sweep belongs to the main job and CI runs one arc of one cell.
+     - Not built yet: ``own:study:size_ratio``.
+   * - 11
+     - A three-state enable in a timed path starts from leakage and never crosses.
+     - medium
+     - A four-step stimulus, and a start-level assertion at the timed edge.
+     - Not built yet: ``own:paths:timed``.
+   * - 12
+     - Long path wires fall outside the weak cells' load axes.
+     - medium
+     - The path generator keeps each net under its driver's top load with margin and refuses a stage outside its
+       tables.
+     - Not built yet: ``own:paths:timed`` and ``own:nets:pi_ceff``.
+   * - 13
+     - A second corner reused the first corner's results, and ``nom_process`` cannot name the model section.
+     - medium
+     - Build paths hold the library and the corner; a job folder is reused only when its completion record holds
+       the hash of deck, netlist, corner and points; the model section comes from the kit's entry in
+       ``config/unceff.toml``.
+     - ``unceff check corners`` (one job at two corners gives two results); ``Jobs.CutPointsFileIsNotComplete``
+       (a points file cut mid-row is run again); ``Config.UnknownKitFailsNamingIt`` (the kit nokit).
+   * - 14
+     - The kit's tables at ss_n40C_1v28 disagree with the kit's own models in ngspice by 19 to 48 %.
+     - high
+     - ss_n40C_1v28 is marked ``unlike_kit`` in the locked limits and held to direct ngspice runs;
+       tt_025C_1v80 carries the kit comparison.
+     - The kit median at tt_025C_1v80 in ``signoff run``; the kit's error per arc class at ss_n40C_1v28 in
+       ``doc/results.md``.

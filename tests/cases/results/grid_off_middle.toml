@@ -1,0 +1,6 @@
+cell = "gate_a"
+corner = "ss_n40C_1v28"
+slew_ps = [10, 50, 1000]
+
+[load_ff]
+Y = [1, 2, 4]

@@ -1,0 +1,5 @@
+kit = "small"
+cells = ["gate_a"]
+
+[kits.small]
+library = "lib_small"

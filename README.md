@@ -1,0 +1,44 @@
+# unceff
+
+unceff characterises sky130_fd_sc_hd cells at the kit's lowest-supply Liberty corner (today ss_n40C_1v28, 1.28 V, -40 C) and at tt_025C_1v80, and measures how the effective input capacitance (Cin) and the output parasitic capacitance (Cp) of each arc move with input slew and load. Cells are re-extracted from their layouts with Magic, simulated in process through libngspice, and written as Liberty that OpenSTA and Yosys read. Cin and Cp come from the charge method of section II of the FinFET inverter-chain study of effective input and parasitic capacitance. The design is in doc/design.rst and the results in doc/results.md.
+
+## Two commands
+
+On a fresh machine, from the repository root:
+
+```
+make lib     # main job: refine the index, characterise every cell at both corners, write the libraries, sign off, own checks
+bash .ci/run # tests: build, unit tests, characterise on the committed index, sign-off, own checks, open items
+```
+
+`make test` builds and runs the unit tests alone (`ctest --test-dir build/cmake`).
+
+## What it needs
+
+| what | from | why |
+|---|---|---|
+| g++ 12, CMake, make, patch, pkg-config | Debian | build, and the planted fault |
+| nlohmann-json3-dev, libcli11-dev, libtomlplusplus-dev, libgtest-dev, libeigen3-dev | Debian | JSON stage files, the command line, TOML configuration and indices, unit tests, linear algebra for the net stages |
+| libngspice 45 (`/usr/local/lib/libngspice.so`) and `ngspice` | this machine's build | simulation in process, and batch decks of the second-simulation checks |
+| Magic 8.3, OpenSTA (`sta`), Yosys | this machine | extraction, read checks, mapping check |
+| sky130A in `$PDK_ROOT` | this machine | layouts, the kit's Liberty headers, libs.tech/combined models |
+| `signoff` | this machine | the project's sign-off |
+
+.ci/run installs the Debian packages it lacks. It never compiles with -march=native.
+
+## Sign-off
+
+`signoff run signoff/unceff.toml` is the project's sign-off. It simulates the written libraries again on our extracted netlists and judges logic, Liberty, arcs and the kit reference. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means everything that failed stands on signoff/pending. signoff/unceff.limits.toml is the specification's locked part and is kept equal to the shared lock.
+
+## Layout
+
+| path | holds |
+|---|---|
+| src/ | the program: spice, extract, cell, measure, characterise, liberty |
+| spice/ | deck templates, filled by name |
+| tcl/ | Magic, OpenSTA and Yosys scripts |
+| config/unceff.toml | kit entry, cells, corners, grid and engine counts, seed |
+| grids/ | the committed index of every cell and corner, written by `unceff refine` |
+| signoff/ | configuration, locked limits, open items |
+| tests/ | unit tests, own checks, cases we wrote, fixtures, fault patches |
+| doc/ | design, results, review |
