@@ -19,7 +19,7 @@ inverter=sky130_fd_sc_hd__inv_1
 work=build/map_check
 name=$(basename "$liberty" .lib)
 
-# Yosys's abc hangs here with a long TMPDIR and with TERM unset or dumb.
+# Yosys's abc can hang with a long TMPDIR, or with TERM unset or dumb.
 export TMPDIR=/tmp
 export TERM=xterm
 

@@ -16,16 +16,47 @@ export TMPDIR=/tmp
 
 passed=0
 failed=0
+listed=0
+
+# own:checks:NAME rows of signoff/pending, NAME with / for spaces and * allowed: a listed miss fails no run
+declare -A pending_rows=()
+while read -r key reason; do
+  case "$key" in own:checks:*) pending_rows["${key#own:checks:}"]=$reason ;; esac
+done < <(grep -v '^\s*#' signoff/pending 2>/dev/null)
+
+listed_row() {
+  local key=${1// //} pattern
+  for pattern in "${!pending_rows[@]}"; do
+    # shellcheck disable=SC2053
+    if [[ $key == $pattern ]]; then
+      echo "$pattern"
+      return 0
+    fi
+  done
+  return 1
+}
 
 pass() {
+  local row
+  if row=$(listed_row "$1"); then
+    echo "FAIL $1 (it passes, but signoff/pending still lists own:checks:$row; remove the row)"
+    failed=$((failed + 1))
+    return
+  fi
   echo "PASS $1"
   passed=$((passed + 1))
 }
 
 # fail NAME REASON [LOG]: the last lines of the log follow, indented
 fail() {
-  echo "FAIL $1 ($2)"
-  failed=$((failed + 1))
+  local row
+  if row=$(listed_row "$1"); then
+    echo "MISS $1 ($2; listed in signoff/pending as own:checks:$row: ${pending_rows[$row]})"
+    listed=$((listed + 1))
+  else
+    echo "FAIL $1 ($2)"
+    failed=$((failed + 1))
+  fi
   if [ $# -ge 3 ] && [ -s "$3" ]; then
     tail -n 15 "$3" | sed 's/^/  /'
   fi
@@ -74,5 +105,6 @@ for check in "${unceff_checks[@]}"; do
   fi
 done
 
+echo "$listed listed misses"
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]

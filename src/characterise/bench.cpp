@@ -85,8 +85,10 @@ std::string pwl(const std::vector<std::pair<double, double>> &points) {
   return text;
 }
 
-std::map<std::string, std::string> commonValues(const BenchContext &context) {
-  return {{"cell", context.cell.name},
+} // namespace
+
+std::map<std::string, std::string> benchValues(const BenchContext &context) {
+  return {{"cell", context.subckt.empty() ? context.cell.name : context.subckt},
           {"corner", context.corner.name},
           {"models", context.kit.models},
           {"section", context.corner.section},
@@ -95,8 +97,6 @@ std::map<std::string, std::string> commonValues(const BenchContext &context) {
           {"supplies", supplyLines(context)},
           {"pins", pinList(context.cell)}};
 }
-
-} // namespace
 
 std::string nodeOf(const std::string &port) { return lower(port); }
 
@@ -109,7 +109,7 @@ std::string supplyLines(const BenchContext &context) {
     double level = port.use == "power" ? context.corner.voltage : 0;
     bool metered = port.name == kit.power || port.name == kit.ground;
     lines += "v" + nodeOf(port.name) + " " + nodeOf(port.name) + " 0 " + volts(level) +
-             (metered ? "" : " $ body, not metered") + "\n";
+             (metered ? "" : " $ not metered") + "\n";
   }
   for (const std::string &name : {kit.power, kit.ground}) {
     bool found = std::any_of(context.cell.ports.begin(), context.cell.ports.end(),
@@ -174,7 +174,7 @@ std::string measureWaveforms(const Waveforms &waves, const Corner &corner, bool 
 }
 
 std::string arcDeck(const BenchContext &context) {
-  auto values = commonValues(context);
+  auto values = benchValues(context);
   std::string inputs, loads;
   for (const std::string &pin : context.cell.inputs())
     inputs += "v" + nodeOf(pin) + " " + nodeOf(pin) + " 0 pwl(0 0 1 0)\n";
@@ -285,7 +285,7 @@ PointRecord ArcBench::simulate(const Series &series, double slew, double load, d
 }
 
 std::string functionDeck(const BenchContext &context) {
-  auto values = commonValues(context);
+  auto values = benchValues(context);
   std::string inputs, pulls;
   for (const std::string &pin : context.cell.inputs())
     inputs += "v" + nodeOf(pin) + " " + nodeOf(pin) + " 0 0\n";

@@ -21,7 +21,11 @@ struct BenchContext {
   Corner corner;
   CellView cell;
   EngineSettings engine;
+  std::string subckt; // the subcircuit the benches instantiate, when it is not the cell's own
 };
+
+// Values every deck template of a cell shares: cell, corner, models, section, netlist, temperature, supplies, pins.
+std::map<std::string, std::string> benchValues(const BenchContext &context);
 
 std::string nodeOf(const std::string &port);
 // Supply lines: the kit's power and ground ports metered, every other power or ground port on its own source.

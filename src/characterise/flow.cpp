@@ -1,4 +1,5 @@
 #include "characterise/flow.h"
+#include "characterise/stage.h"
 #include "common/error.h"
 #include "common/text.h"
 #include "extract/extract.h"
@@ -111,6 +112,16 @@ static BenchContext contextOf(const Run &run, const std::string &corner, const s
   context.corner = cornerFromJson(nlohmann::json::parse(readFile(paths.cornerJson())));
   context.cell = readCellView(paths.extract() + "/" + cell + ".json");
   context.cell.netlist = absolute(paths.extract() + "/" + cell + ".spice");
+  MeteredNetlist metered = meterOutputStage(context.cell.netlist, cell, context.cell.outputs(), context.kit.power,
+                                            context.kit.ground, absolute(paths.cell(cell) + "/metered.spice"));
+  if (metered.split) {
+    context.cell.netlist = metered.path;
+    context.subckt = metered.subckt;
+    for (const std::string &port : metered.quietPower)
+      context.cell.ports.push_back({port, "inout", "power"});
+    for (const std::string &port : metered.quietGround)
+      context.cell.ports.push_back({port, "inout", "ground"});
+  }
   return context;
 }
 

@@ -63,24 +63,6 @@ std::string shellQuoted(const std::string &text) {
   return result + "'";
 }
 
-std::string pinList(const CellView &cell) {
-  std::string text;
-  for (const Port &port : cell.ports)
-    text += (text.empty() ? "" : " ") + nodeOf(port.name);
-  return text;
-}
-
-std::map<std::string, std::string> benchValues(const BenchContext &context) {
-  return {{"cell", context.cell.name},
-          {"corner", context.corner.name},
-          {"models", context.kit.models},
-          {"section", context.corner.section},
-          {"netlist", context.cell.netlist},
-          {"temperature", formatNumber(context.corner.temperature)},
-          {"supplies", supplyLines(context)},
-          {"pins", pinList(context.cell)}};
-}
-
 std::string stateLabel() { return SideState{kSideLevels}.label(); }
 
 SeriesKey arcKey(const std::string &cell, bool inputRises) {
