@@ -111,3 +111,53 @@ Findings of the first review
        tt_025C_1v80 carries the kit comparison.
      - The kit median at tt_025C_1v80 in ``signoff run``; the kit's error per arc class at ss_n40C_1v28 in
        ``doc/results.md``.
+
+Cases of the second review
+--------------------------
+
+Five more cases came from a second reading of the plan, with nothing simulated. Each was tried with the shortest
+run that could show it, at ss_n40C_1v28.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - case
+     - short run
+     - outcome
+   * - 1
+     - Cp from whole-cell supply currents is wrong for a cell with more than one stage, because an inner stage
+       that switches while the output moves draws from the same supplies.
+     - buf_8, A rising into 36.5 fF at 224 ps slew, Cp by charge with the whole netlist on the metered supplies
+       against the same deck with the inner stage on quiet supplies: 4.51 fF against 7.16 fF.
+     - Held, and fixed for cells with one output. ``src/characterise/stage.cpp`` puts every transistor outside
+       the channel-connected stage of the output on quiet supplies in a copy of the netlist, which the benches
+       simulate (the signed-off netlist is unchanged, and delays do not move). Covered by the ``Stage`` unit
+       tests and by ``unceff check ac`` on buf_8 as well as a22oi_1. A cell with two outputs (fa_1) is not built
+       yet: ``own:cp:multi_output``.
+   * - 2
+     - ``set_case_analysis`` would not deselect the unconditional arc, so OpenSTA would time the slowest state.
+     - OpenSTA 3.1.0 on our ss library, one a22oi_1 with A2=1, B1=0, B2=0 by ``set_case_analysis``, 0.5 ns input
+       transition, 5 fF: A1 falling to Y rising is timed at 1.3464 ns with ``sta_cond_default_arcs_enabled`` at 1
+       and at 0, which is the table of the state A2&!B1&!B2 (1.1705 ns at the grid point 427 ps, 3.72 fF, as in
+       figures.csv), not the slowest state.
+     - Did not show with this OpenSTA. The path scripts are not built yet; they will still set the variable to 0
+       and fail a stage that misses its ``when`` arc: ``own:paths:case_analysis``.
+   * - 3
+     - SDF delays have no accuracy check, and a three-state stage would be looked up without its own pin
+       capacitance.
+     - Not run, since there is no SDF writer and no three-state cell yet.
+     - Not built yet: ``own:files:sdf`` and ``own:cells:sky130_fd_sc_hd__ebufn_2``.
+   * - 4
+     - The own accuracy checks run on the CI sample, not on the released library.
+     - Today the CI sample is the whole configured library, so both are the same five cells.
+     - Held for the plan. ``make lib`` now ends with ``tests/own_checks.sh`` on the full library it has just
+       written. Refusing a release without that result is not built yet: ``own:release:full_library_checks``.
+   * - 5
+     - The ``ac`` comparisons of Cin and Cp cannot see swapped edges.
+     - a22oi_1 A1, state A2=1 B1=0 B2=0, at the grid point where our rise and fall Cin differ most (1202 ps,
+       0.5 fF): ours 2.166 fF rising and 1.786 fF falling.
+     - Fixed. ``unceff check cin-edges`` runs one transient per edge with the charge integrated by ngspice's own
+       ``meas ... integ`` and holds each edge to less than half the rise-fall difference (0.19 fF here); ngspice
+       gave 2.166 fF and 1.786 fF. The ``ac`` check stays.

@@ -18,13 +18,20 @@ namespace fs = std::filesystem;
 
 namespace {
 
-// Every check here uses a22oi_1, A1 rising and Y falling, with A2 high and both B inputs low
-const char *const kCell = "a22oi_1";
-const char *const kInput = "A1";
-const char *const kOutput = "Y";
-const std::map<std::string, int> kSideLevels = {{"A2", 1}, {"B1", 0}, {"B2", 0}};
+// One arc of one cell that a check runs on, with the output edge its input edge must give
+struct CheckArc {
+  std::string cell, input, output;
+  std::map<std::string, int> sideLevels;
+  bool inputRises = true, outputRises = false;
+};
 
-// Small-signal runs use a 1 V source at 100 MHz and 1 GHz, where a22oi_1 at ss gives a flat Cin and Cp
+// Every check uses a22oi_1, A1 rising and Y falling, with A2 high and both B inputs low
+const CheckArc kA22oi = {"a22oi_1", "A1", "Y", {{"A2", 1}, {"B1", 0}, {"B2", 0}}, true, false};
+// check ac also takes buf_8, whose inner stage runs on the quiet supplies
+const CheckArc kBuf8 = {"buf_8", "A", "X", {}, true, true};
+const std::vector<CheckArc> kAcArcs = {kA22oi, kBuf8};
+
+// Small-signal runs use a 1 V source at 100 MHz and 1 GHz, where a22oi_1 and buf_8 at ss give a flat Cin and Cp
 constexpr double kAcFrequency = 100e6;
 constexpr double kAcAmplitude = 1;
 constexpr double kFrequencyMatch = 1e-6;
@@ -63,10 +70,10 @@ std::string shellQuoted(const std::string &text) {
   return result + "'";
 }
 
-std::string stateLabel() { return SideState{kSideLevels}.label(); }
+std::string stateLabel(const CheckArc &arc) { return SideState{arc.sideLevels}.label(); }
 
-SeriesKey arcKey(const std::string &cell, bool inputRises) {
-  return {cell, kInput, kOutput, stateLabel(), inputRises ? "rise" : "fall"};
+SeriesKey arcKey(const std::string &cell, const CheckArc &arc, bool inputRises) {
+  return {cell, arc.input, arc.output, stateLabel(arc), inputRises ? "rise" : "fall"};
 }
 
 // The lowest-supply corner among the run's, from the corner.json of each.
@@ -85,19 +92,23 @@ std::string lowestCorner(const Run &run) {
   return lowest;
 }
 
-Series arcSeries(const CellFunction &function, bool inputRises) {
-  std::string label = stateLabel();
+// The series of the arc's own input edge, which must give the arc's output edge.
+Series arcSeries(const CellFunction &function, const CheckArc &wanted) {
+  std::string label = stateLabel(wanted);
   for (const Arc &arc : function.arcs) {
-    if (arc.input != kInput || arc.output != kOutput)
+    if (arc.input != wanted.input || arc.output != wanted.output)
       continue;
     for (const SideState &state : arc.states)
       if (state.label() == label) {
-        Series series{function.cell, arc, state, inputRises};
+        Series series{function.cell, arc, state, wanted.inputRises};
         series.arc.states.clear();
+        if (series.outputRises() != wanted.outputRises)
+          throw Error(function.cell + ": " + series.label() + ", the check wants " + wanted.output + " " +
+                      (wanted.outputRises ? "rising" : "falling"));
         return series;
       }
   }
-  throw Error(function.cell + ": no arc " + kInput + " -> " + kOutput + " in state " + label);
+  throw Error(function.cell + ": no arc " + wanted.input + " -> " + wanted.output + " in state " + label);
 }
 
 const Figures &figureAt(const std::vector<Figures> &figures, const SeriesKey &key, double slew, double load,
@@ -465,76 +476,99 @@ std::string runBatch(const std::string &deckPath, const std::vector<std::string>
   return log;
 }
 
+namespace {
+
+// One arc of check ac. Prints its figures and returns whether both Cin and Cp agree; an arc that cannot run
+// throws.
+bool checkAcArc(const Run &run, const std::string &corner, const CheckArc &arc, bool verbose, std::ostream &out,
+                std::ostream &error) {
+  std::string cell = run.config.kit.cellName(arc.cell);
+  CellInputs inputs = cellInputs(run, corner, cell);
+  const BenchContext &context = inputs.context;
+  Series series = arcSeries(inputs.function, arc);
+  std::string folder = run.paths(corner).cell(cell);
+  CellGrid grid = readGrid(folder + "/grid.toml");
+  double slew = middleOf(grid.slews), load = middleOf(grid.loadsOf(arc.output));
+  std::vector<Figures> figures = readFigures(folder + "/figures.csv");
+  const Figures &ours = figureAt(figures, arcKey(cell, arc, arc.inputRises), slew, load, folder + "/figures.csv");
+  double vdd = context.corner.voltage;
+  std::string checks = checksFolder(run, corner);
+
+  // Cin: the input biased at mid-supply, side inputs at their state, the point's load on the output
+  std::map<std::string, double> levels;
+  for (const auto &[pin, level] : arc.sideLevels)
+    levels[pin] = level * vdd;
+  std::string cinDeck = checks + "/ac_cin_" + arc.cell + ".sp";
+  writeFileAtomic(cinDeck, acDeck(context, levels, arc.input, 0.5 * vdd, kAcAmplitude, kAcFrequency,
+                                  {{arc.output, ours.point.cl}}, "Cin of " + arc.input));
+  SmallSignal cin = smallSignalOf(parseAcTable(runBatch(cinDeck, context.kit.spiceInit), cinDeck), cinDeck);
+
+  // Cp: the input at its level after the edge, the output on the AC source at mid-supply
+  levels[arc.input] = arc.inputRises ? vdd : 0;
+  std::string cpDeck = checks + "/ac_cp_" + arc.cell + ".sp";
+  writeFileAtomic(cpDeck, acDeck(context, levels, arc.output, 0.5 * vdd, kAcAmplitude, kAcFrequency, {},
+                                 "Cp of " + arc.output));
+  SmallSignal cp = smallSignalOf(parseAcTable(runBatch(cpDeck, context.kit.spiceInit), cpDeck), cpDeck);
+
+  out << "ac " << corner << " " << cell << " " << series.label() << " at slew " << picoseconds(slew) << ", load "
+      << femtofarads(load) << "\n";
+  bool pass = true;
+  auto report = [&](const char *name, double figure, const SmallSignal &small, const std::string &deck) {
+    bool flat = agreeWithin(small.low, small.high, kFlatShare);
+    bool close = withinFactor(figure, small.low, kSecondFactor);
+    out << "  " << cell << " " << name << ": ours " << femtofarads(figure) << ", small-signal "
+        << femtofarads(small.low) << " at " << hertz(kAcFrequency) << " and " << femtofarads(small.high) << " at "
+        << hertz(10 * kAcFrequency) << ", ratio " << formatNumber(figure / small.low, 4) << " (bound "
+        << formatNumber(kSecondFactor) << "): " << verdict(flat && close) << "\n";
+    if (verbose)
+      out << "    deck " << deck << "\n";
+    if (!flat)
+      error << "check ac: " << cell << " " << name << " is not flat: " << femtofarads(small.low) << " and "
+            << femtofarads(small.high) << " differ by more than " << percent(kFlatShare) << "\n";
+    if (!close)
+      error << "check ac: " << cell << " " << name << " of ours " << femtofarads(figure)
+            << " is outside a factor of " << formatNumber(kSecondFactor) << " of the small-signal "
+            << femtofarads(small.low) << "\n";
+    pass = pass && flat && close;
+  };
+  report("Cin", ours.cin, cin, cinDeck);
+  report("Cp", ours.cp, cp, cpDeck);
+  return pass;
+}
+
+} // namespace
+
 int checkAc(const Run &run, bool verbose, std::ostream &out, std::ostream &error) {
+  std::string corner;
   try {
-    std::string corner = lowestCorner(run), cell = run.config.kit.cellName(kCell);
-    CellInputs inputs = cellInputs(run, corner, cell);
-    const BenchContext &context = inputs.context;
-    std::string folder = run.paths(corner).cell(cell);
-    CellGrid grid = readGrid(folder + "/grid.toml");
-    double slew = middleOf(grid.slews), load = middleOf(grid.loadsOf(kOutput));
-    Series series = arcSeries(inputs.function, true);
-    if (series.outputRises())
-      throw Error(series.label() + ": Y rises, the check wants it falling");
-    std::vector<Figures> figures = readFigures(folder + "/figures.csv");
-    const Figures &ours = figureAt(figures, arcKey(cell, true), slew, load, folder + "/figures.csv");
-    double vdd = context.corner.voltage;
-    std::string checks = checksFolder(run, corner);
-
-    // Cin: A1 biased at mid-supply, side inputs at their state, the point's load on Y
-    std::map<std::string, double> levels;
-    for (const auto &[pin, level] : kSideLevels)
-      levels[pin] = level * vdd;
-    std::string cinDeck = checks + "/ac_cin.sp";
-    writeFileAtomic(cinDeck, acDeck(context, levels, kInput, 0.5 * vdd, kAcAmplitude, kAcFrequency,
-                                    {{kOutput, ours.point.cl}}, "Cin of " + std::string(kInput)));
-    SmallSignal cin = smallSignalOf(parseAcTable(runBatch(cinDeck, context.kit.spiceInit), cinDeck), cinDeck);
-
-    // Cp: the inputs after the edge, Y on the AC source at mid-supply
-    levels[kInput] = vdd;
-    std::string cpDeck = checks + "/ac_cp.sp";
-    writeFileAtomic(cpDeck, acDeck(context, levels, kOutput, 0.5 * vdd, kAcAmplitude, kAcFrequency, {},
-                                   "Cp of " + std::string(kOutput)));
-    SmallSignal cp = smallSignalOf(parseAcTable(runBatch(cpDeck, context.kit.spiceInit), cpDeck), cpDeck);
-
-    out << "ac " << corner << " " << cell << " " << series.label() << " at slew " << picoseconds(slew) << ", load "
-        << femtofarads(load) << "\n";
-    bool pass = true;
-    auto report = [&](const char *name, double figure, const SmallSignal &small, const std::string &deck) {
-      bool flat = agreeWithin(small.low, small.high, kFlatShare);
-      bool close = withinFactor(figure, small.low, kSecondFactor);
-      out << "  " << name << ": ours " << femtofarads(figure) << ", small-signal " << femtofarads(small.low) << " at "
-          << hertz(kAcFrequency) << " and " << femtofarads(small.high) << " at " << hertz(10 * kAcFrequency)
-          << ", ratio " << formatNumber(figure / small.low, 4)
-          << " (bound " << formatNumber(kSecondFactor) << "): " << verdict(flat && close) << "\n";
-      if (verbose)
-        out << "    deck " << deck << "\n";
-      if (!flat)
-        error << "check ac: " << name << " is not flat: " << femtofarads(small.low) << " and "
-              << femtofarads(small.high) << " differ by more than " << percent(kFlatShare) << "\n";
-      if (!close)
-        error << "check ac: " << name << " of ours " << femtofarads(figure) << " is outside a factor of "
-              << formatNumber(kSecondFactor) << " of the small-signal " << femtofarads(small.low) << "\n";
-      pass = pass && flat && close;
-    };
-    report("Cin", ours.cin, cin, cinDeck);
-    report("Cp", ours.cp, cp, cpDeck);
-    return pass ? 0 : 1;
+    corner = lowestCorner(run);
   } catch (const std::exception &failure) {
     error << "check ac: " << failure.what() << "\n";
     return 1;
   }
+  // every arc runs, so that one that cannot run still leaves the others' figures
+  bool pass = true;
+  for (const CheckArc &arc : kAcArcs) {
+    try {
+      pass = checkAcArc(run, corner, arc, verbose, out, error) && pass;
+    } catch (const std::exception &failure) {
+      std::string cell = run.config.kit.cellName(arc.cell), why = failure.what();
+      error << "check ac: " << (startsWith(why, cell) ? why : cell + ": " + why) << "\n";
+      pass = false;
+    }
+  }
+  return pass ? 0 : 1;
 }
 
 int checkCinEdges(const Run &run, bool verbose, std::ostream &out, std::ostream &error) {
   try {
-    std::string corner = lowestCorner(run), cell = run.config.kit.cellName(kCell);
+    std::string corner = lowestCorner(run), cell = run.config.kit.cellName(kA22oi.cell);
     CellInputs inputs = cellInputs(run, corner, cell);
     const BenchContext &context = inputs.context;
     std::string folder = run.paths(corner).cell(cell);
     std::vector<Figures> figures = readFigures(folder + "/figures.csv");
-    EdgeGap gap = widestEdgeGap(figures, arcKey(cell, true), arcKey(cell, false));
-    out << "cin-edges " << corner << " " << cell << " " << kInput << " [" << stateLabel() << "] at slew "
+    EdgeGap gap = widestEdgeGap(figures, arcKey(cell, kA22oi, true), arcKey(cell, kA22oi, false));
+    out << "cin-edges " << corner << " " << cell << " " << kA22oi.input << " [" << stateLabel(kA22oi) << "] at slew "
         << picoseconds(gap.slew) << ", load " << femtofarads(gap.load) << " (widest of " << gap.searched
         << " points): rise " << femtofarads(gap.rise) << ", fall " << femtofarads(gap.fall) << ", difference "
         << femtofarads(gap.difference()) << " (" << percent(gap.share()) << " of the mean)\n";
@@ -549,11 +583,11 @@ int checkCinEdges(const Run &run, bool verbose, std::ostream &out, std::ostream 
     double bound = kEdgeShare * gap.difference();
     bool pass = true;
     for (bool rises : {true, false}) {
-      const PointRecord &point = pointAt(points, arcKey(cell, rises), gap.slew, gap.load, folder + "/points.csv");
+      const PointRecord &point = pointAt(points, arcKey(cell, kA22oi, rises), gap.slew, gap.load, folder + "/points.csv");
       // the arc bench's own window and step, so that both integrate the same waveform
       double step = point.stop / (context.engine.steps * std::max(1, point.attempts));
       std::string deck = checks + "/edge_charge_" + (rises ? "rise" : "fall") + ".sp";
-      writeFileAtomic(deck, edgeChargeDeck(context, kInput, rises, kSideLevels, kOutput, point.slew, point.cl,
+      writeFileAtomic(deck, edgeChargeDeck(context, kA22oi.input, rises, kA22oi.sideLevels, kA22oi.output, point.slew, point.cl,
                                            point.stop, step));
       auto measures = parseMeasures(runBatch(deck, context.kit.spiceInit), {"input_10", "input_90", "input_charge"},
                                     deck);
@@ -581,12 +615,10 @@ int checkCinEdges(const Run &run, bool verbose, std::ostream &out, std::ostream 
 
 int checkHookup(const Run &run, bool verbose, std::ostream &out, std::ostream &error) {
   try {
-    std::string corner = lowestCorner(run), cell = run.config.kit.cellName(kCell);
+    std::string corner = lowestCorner(run), cell = run.config.kit.cellName(kA22oi.cell);
     CellInputs inputs = cellInputs(run, corner, cell);
     const BenchContext &context = inputs.context;
-    Series series = arcSeries(inputs.function, true);
-    if (series.outputRises())
-      throw Error(series.label() + ": Y rises, the check wants it falling");
+    Series series = arcSeries(inputs.function, kA22oi);
     std::string checks = checksFolder(run, corner);
     std::string apartDeck = arcDeck(context);
     std::vector<std::string> names = {"hookup apart", "hookup tied"};
@@ -596,7 +628,7 @@ int checkHookup(const Run &run, bool verbose, std::ostream &out, std::ostream &e
       fs::remove(files[k]);
       writeFileAtomic(checks + "/hookup_" + (k == 0 ? "apart" : "tied") + ".sp", decks[k]);
     }
-    double cl = deckLoad(context.cell, kOutput, kHookupLoad);
+    double cl = deckLoad(context.cell, kA22oi.output, kHookupLoad);
     auto failed = runForked(names, std::min(2, run.options.jobs), [&](size_t index) {
       Session session(context.kit.spiceInit);
       ArcBench bench(session, context, decks[index]);
@@ -640,7 +672,7 @@ int checkCorners(const Run &run, bool verbose, std::ostream &out, std::ostream &
   try {
     if (run.corners.size() < 2)
       throw Error("the run holds " + std::to_string(run.corners.size()) + " corner, the check needs two");
-    std::string cell = run.config.kit.cellName(kCell);
+    std::string cell = run.config.kit.cellName(kA22oi.cell);
     std::vector<std::string> corners(run.corners.begin(), run.corners.begin() + 2);
     std::vector<std::string> folders, files;
     for (const std::string &corner : corners) {

@@ -126,6 +126,7 @@ protected:
   void TearDown() override { fs::remove_all(folder); }
 
   std::string cellFolder(const std::string &corner) { return run.paths(corner).cell(kCell); }
+  std::string cellFolderOf(const std::string &corner, const std::string &cell) { return run.paths(corner).cell(cell); }
 
   void writePoints(const std::string &corner, const std::vector<PointRecord> &points) {
     std::string text = pointsHeader() + "\n";
@@ -144,7 +145,8 @@ protected:
     CellView view = a22oi();
     view.netlist = kCell + ".spice";
     writeFileAtomic(paths.extract() + "/" + kCell + ".json", toJson(view).dump(2) + "\n");
-    writeFileAtomic(paths.extract() + "/" + kCell + ".spice", "* netlist not simulated here\n");
+    writeFileAtomic(paths.extract() + "/" + kCell + ".spice",
+                    "* netlist not simulated here\n.subckt " + kCell + " A1 A2 B1 B2 VGND VNB VPB VPWR Y\n.ends\n");
     CellFunction function;
     function.cell = kCell;
     function.inputs = {"A1", "A2", "B1", "B2"};
@@ -152,6 +154,27 @@ protected:
     Arc arc{"A1", "Y", "negative_unate", {SideState{{{"A2", 1}, {"B1", 0}, {"B2", 0}}}}};
     function.arcs = {arc};
     writeFileAtomic(paths.cell(kCell) + "/function.json", toJson(function).dump(2) + "\n");
+  }
+
+  // buf_8 as far as check ac reads it before the middle point, its arc of the given sense
+  void writeBuffer(const std::string &corner, const std::string &sense) {
+    const std::string cell = "sky130_fd_sc_hd__buf_8";
+    BuildPaths paths = run.paths(corner);
+    CellView view;
+    view.name = cell;
+    view.netlist = cell + ".spice";
+    view.area = 15.0144;
+    view.ports = {{"A", "input", "signal"},  {"VGND", "inout", "ground"}, {"VNB", "inout", "ground"},
+                  {"VPB", "inout", "power"}, {"VPWR", "inout", "power"},  {"X", "output", "signal"}};
+    writeFileAtomic(paths.extract() + "/" + cell + ".json", toJson(view).dump(2) + "\n");
+    writeFileAtomic(paths.extract() + "/" + cell + ".spice",
+                    "* netlist not simulated here\n.subckt " + cell + " A VGND VNB VPB VPWR X\n.ends\n");
+    CellFunction function;
+    function.cell = cell;
+    function.inputs = {"A"};
+    function.outputs = {"X"};
+    function.arcs = {Arc{"A", "X", sense, {SideState{}}}};
+    writeFileAtomic(paths.cell(cell) + "/function.json", toJson(function).dump(2) + "\n");
   }
 
   fs::path folder;
@@ -467,7 +490,7 @@ TEST(Decks, EdgeRampAsTheArcBench) {
   EXPECT_TRUE(hasLine(deck, "va2 a2 0 1.28")) << deck;
   EXPECT_TRUE(hasLine(deck, "vb1 b1 0 0")) << deck;
   EXPECT_TRUE(hasLine(deck, "cl_y y 0 5e-15")) << deck;
-  EXPECT_TRUE(hasLine(deck, "vvnb vnb 0 0 $ body, not metered")) << deck;
+  EXPECT_TRUE(hasLine(deck, "vvnb vnb 0 0 $ not metered")) << deck;
   EXPECT_TRUE(hasLine(deck, "tran 1.5e-12 3e-09 0 1.5e-12")) << deck;
   // a falling input passes 90 % of the supply first
   EXPECT_TRUE(hasLine(deck, "meas tran input_10 when v(a1)=1.152 fall=1")) << deck;
@@ -589,6 +612,34 @@ TEST_F(ScratchBuild, AcWithoutMiddlePointFails) {
   writeFigures(cellFolder("ss_n40C_1v28") + "/figures.csv", {cinFigure("rise", 1e-11, 0.5e-15, 1.5e-15)});
   std::ostringstream out, error;
   EXPECT_EQ(checkAc(run, false, out, error), 1);
+  EXPECT_NE(error.str().find("check ac: " + kCell + ": "), std::string::npos) << error.str();
   EXPECT_NE(error.str().find("no figures for"), std::string::npos) << error.str();
   EXPECT_NE(error.str().find("slew 100 ps"), std::string::npos) << error.str();
+  // buf_8 has no build here, and its failure is reported beside a22oi_1's
+  EXPECT_NE(error.str().find("check ac: sky130_fd_sc_hd__buf_8: "), std::string::npos) << error.str();
+  EXPECT_NE(error.str().find("sky130_fd_sc_hd__buf_8.json"), std::string::npos) << error.str();
+}
+
+TEST_F(ScratchBuild, AcBufferFallingOutputFails) {
+  writeCell("ss_n40C_1v28", 1.28);
+  writeCell("tt_025C_1v80", 1.8);
+  writeBuffer("ss_n40C_1v28", "negative_unate");
+  std::ostringstream out, error;
+  EXPECT_EQ(checkAc(run, false, out, error), 1);
+  EXPECT_NE(error.str().find("check ac: sky130_fd_sc_hd__buf_8: A rise -> X fall"),
+            std::string::npos)
+      << error.str();
+  EXPECT_NE(error.str().find("wants X rising"), std::string::npos) << error.str();
+}
+
+TEST_F(ScratchBuild, AcBufferWithoutGridFails) {
+  writeCell("ss_n40C_1v28", 1.28);
+  writeCell("tt_025C_1v80", 1.8);
+  writeBuffer("ss_n40C_1v28", "positive_unate");
+  std::ostringstream out, error;
+  EXPECT_EQ(checkAc(run, false, out, error), 1);
+  EXPECT_NE(error.str().find(cellFolderOf("ss_n40C_1v28", "sky130_fd_sc_hd__buf_8") + "/grid.toml"),
+            std::string::npos)
+      << error.str();
+  EXPECT_EQ(error.str().find("wants X"), std::string::npos) << error.str();
 }
