@@ -126,6 +126,8 @@ double rampLength(const Corner &corner, bool rises, double slew) {
   return slew * corner.slewDerate / (upper - lower);
 }
 
+double rampStart(double ramp) { return leadShare * ramp + leadTime; }
+
 std::string measureWaveforms(const Waveforms &waves, const Corner &corner, bool inputRises, bool outputRises,
                              PointRecord &point) {
   double vdd = corner.voltage;
@@ -217,7 +219,7 @@ PointRecord ArcBench::attempt(const Series &series, double slew, double load, do
 
   session_.clearLog();
   double ramp = rampLength(corner, series.inputRises, slew);
-  double start = leadShare * ramp + leadTime;
+  double start = rampStart(ramp);
   double stop = start + ramp + window;
   for (const std::string &pin : context_.cell.inputs()) {
     std::vector<std::pair<double, double>> points;

@@ -33,6 +33,8 @@ std::string supplyLines(const BenchContext &context);
 
 // The straight input ramp of a slew: its time between the slew thresholds equals slew times the derate.
 double rampLength(const Corner &corner, bool rises, double slew);
+// When an input ramp of that length starts, after the bench's lead.
+double rampStart(double ramp);
 
 // Crossing times and charges of one transient, as the workers record them.
 struct Waveforms {

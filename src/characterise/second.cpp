@@ -46,9 +46,6 @@ constexpr double kHookupWindow = 2e-9;
 constexpr double kChargeStart = 0.1;
 constexpr double kChargeStop = 0.9;
 constexpr double kChargeSwing = 0.8;
-// Ramp lead, as the arc bench places it
-constexpr double kLeadShare = 0.02;
-constexpr double kLeadTime = 5e-12;
 
 constexpr double kIndexMatch = 1e-9;
 constexpr int kDigits = 10;
@@ -320,10 +317,6 @@ std::string tieBodies(const std::string &deck, const CellView &cell, const Kit &
   return text;
 }
 
-double cpOf(const PointRecord &point) { return std::fabs(point.supplyCharge) / (kChargeSwing * point.vdd) - point.cl; }
-
-double cinOf(const PointRecord &point) { return std::fabs(point.inputCharge) / (kChargeSwing * point.vdd); }
-
 bool hookupSplits(double tied, double apart) {
   return std::isfinite(tied) && std::isfinite(apart) && std::fabs(tied - apart) > kHookupSplit;
 }
@@ -357,8 +350,6 @@ CornerMatch matchAcrossCorners(const std::vector<PointRecord> &first, const std:
     throw Error("the two corners have no good point of a common series");
   return nearest;
 }
-
-double delayOf(const PointRecord &point) { return point.outputAtDelay - point.inputAtDelay; }
 
 bool delaysDiffer(double first, double second) {
   if (!std::isfinite(first) || !std::isfinite(second))
@@ -405,7 +396,7 @@ std::string edgeChargeDeck(const BenchContext &context, const std::string &input
                            double cl, double stop, double step) {
   double vdd = context.corner.voltage;
   double ramp = rampLength(context.corner, inputRises, slew);
-  double start = kLeadShare * ramp + kLeadTime;
+  double start = rampStart(ramp);
   std::string inputs;
   bool driven = false;
   for (const std::string &pin : context.cell.inputs()) {

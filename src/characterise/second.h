@@ -74,9 +74,6 @@ bool edgeAgrees(double ours, double theirs, const EdgeGap &gap);
 // body source line that is not found is an Error.
 std::string tieBodies(const std::string &deck, const CellView &cell, const Kit &kit);
 
-// Cp and Cin of one point by the measure step's formula.
-double cpOf(const PointRecord &point);
-double cinOf(const PointRecord &point);
 // The two hookups give Cp further apart than kHookupSplit.
 bool hookupSplits(double tied, double apart);
 
@@ -89,7 +86,6 @@ struct CornerMatch {
 // Good points only; the first exact match in the first list's order wins, then the first nearest. No common
 // series is an Error.
 CornerMatch matchAcrossCorners(const std::vector<PointRecord> &first, const std::vector<PointRecord> &second);
-double delayOf(const PointRecord &point);
 // The delays differ by more than kCornerSplit of their mean.
 bool delaysDiffer(double first, double second);
 

@@ -216,6 +216,12 @@ std::string describeSeries(const SeriesKey &key) {
   return key.cell + " " + key.input + " to " + key.output + " state " + key.state + " input " + key.inputEdge;
 }
 
+double delayOf(const PointRecord &point) { return point.outputAtDelay - point.inputAtDelay; }
+
+double cinOf(const PointRecord &point) { return std::fabs(point.inputCharge) / (kChargeSwing * point.vdd); }
+
+double cpOf(const PointRecord &point) { return std::fabs(point.supplyCharge) / (kChargeSwing * point.vdd) - point.cl; }
+
 std::vector<Figures> measurePoints(const std::vector<PointRecord> &points, double slewDerate) {
   if (!std::isfinite(slewDerate) || !(slewDerate > 0))
     throw Error("slew derate " + formatNumber(slewDerate) + " is not a positive number");
@@ -236,11 +242,10 @@ std::vector<Figures> measurePoints(const std::vector<PointRecord> &points, doubl
 
     if (!std::isfinite(point.vdd) || !(point.vdd > 0))
       throw Error("point " + describePoint(point) + " has vdd " + formatNumber(point.vdd));
-    double swing = kChargeSwing * point.vdd;
-    figure.delay = point.outputAtDelay - point.inputAtDelay;
+    figure.delay = delayOf(point);
     figure.transition = std::fabs(point.outputAtUpper - point.outputAtLower) / slewDerate;
-    figure.cin = std::fabs(point.inputCharge) / swing;
-    figure.cp = std::fabs(point.supplyCharge) / swing - point.cl;
+    figure.cin = cinOf(point);
+    figure.cp = cpOf(point);
     figure.cpFloor = notANumber();
     if (!std::isfinite(figure.delay) || !std::isfinite(figure.transition) || !std::isfinite(figure.cin) ||
         !std::isfinite(figure.cp) || !std::isfinite(point.cl))

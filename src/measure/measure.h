@@ -18,6 +18,11 @@ struct SeriesKey {
 SeriesKey seriesOf(const PointRecord &point);
 std::string describeSeries(const SeriesKey &key);
 
+// Delay, Cin and Cp of one point, with no check of its fields.
+double delayOf(const PointRecord &point);
+double cinOf(const PointRecord &point);
+double cpOf(const PointRecord &point);
+
 // Figures of every point, in the order given. A point that failed in simulation stays failed with its reason and
 // nan figures. A point whose Cp lies below minus its floor, or whose series gives no delay slope for the floor,
 // fails with a reason naming it. A point marked ok with a field that is not finite, or two points on the same

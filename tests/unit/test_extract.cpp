@@ -3,29 +3,21 @@
 #include "common/text.h"
 #include "extract/cellview.h"
 #include "extract/extract.h"
+#include "support.h"
 
 #include <cstdlib>
 #include <filesystem>
-#include <functional>
 #include <gtest/gtest.h>
 #include <map>
 #include <regex>
 
 namespace fs = std::filesystem;
 using namespace unceff;
+using namespace unceff::test;
 
 namespace {
 
 const std::string cases = std::string(UNCEFF_SOURCE_DIR) + "/tests/cases/extract/";
-
-std::string errorOf(const std::function<void()> &action) {
-  try {
-    action();
-  } catch (const Error &error) {
-    return error.what();
-  }
-  return "";
-}
 
 std::vector<std::string> names(const std::vector<Port> &ports) {
   std::vector<std::string> found;

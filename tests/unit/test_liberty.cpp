@@ -2,6 +2,7 @@
 #include "common/text.h"
 #include "liberty/header.h"
 #include "liberty/library.h"
+#include "support.h"
 
 #include <gtest/gtest.h>
 
@@ -13,6 +14,7 @@
 #include <unistd.h>
 
 using namespace unceff;
+using namespace unceff::test;
 namespace fs = std::filesystem;
 
 namespace {
@@ -368,13 +370,6 @@ Library madeUpLibrary() {
   cell.pins = {a, b, y};
   library.cells = {cell};
   return library;
-}
-
-size_t count(const std::string &text, const std::string &part) {
-  size_t found = 0;
-  for (size_t at = text.find(part); at != std::string::npos; at = text.find(part, at + 1))
-    ++found;
-  return found;
 }
 
 } // namespace

@@ -2,17 +2,18 @@
 #include "common/text.h"
 #include "measure/loadcheck.h"
 #include "measure/measure.h"
+#include "support.h"
 
 #include <gtest/gtest.h>
 
 #include <filesystem>
-#include <functional>
 #include <sstream>
 #include <string>
 #include <unistd.h>
 #include <vector>
 
 using namespace unceff;
+using namespace unceff::test;
 
 namespace fs = std::filesystem;
 
@@ -22,15 +23,6 @@ const std::string kCell = "sky130_fd_sc_hd__nand2_1";
 const std::string kCorner = "ss_n40C_1v28";
 const std::vector<double> kSlews = {1e-11, 1e-10, 1e-9};
 const std::vector<double> kLoads = {0.5e-15, 5e-15, 50e-15};
-
-std::string errorOf(const std::function<void()> &action) {
-  try {
-    action();
-  } catch (const Error &error) {
-    return error.what();
-  }
-  return "";
-}
 
 LoadSpan span(double lowCp, double highCp, double lowCl = 1e-15, double highCl = 11e-15) {
   LoadSpan result;
@@ -144,13 +136,6 @@ Outcome check(const Build &build, bool verbose = false) {
   outcome.out = out.str();
   outcome.error = error.str();
   return outcome;
-}
-
-size_t count(const std::string &text, const std::string &word) {
-  size_t found = 0;
-  for (size_t at = text.find(word); at != std::string::npos; at = text.find(word, at + 1))
-    ++found;
-  return found;
 }
 
 size_t linesStarting(const std::string &text, const std::string &start) {

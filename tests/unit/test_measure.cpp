@@ -2,30 +2,22 @@
 #include "common/text.h"
 #include "measure/measure.h"
 #include "measure/point.h"
+#include "support.h"
 
 #include <gtest/gtest.h>
 
 #include <cmath>
 #include <filesystem>
-#include <functional>
 #include <string>
 #include <vector>
 
 using namespace unceff;
+using namespace unceff::test;
 
 namespace {
 
 const std::string kCases = std::string(UNCEFF_SOURCE_DIR) + "/tests/cases/measure/";
 constexpr double kVdd = 1.28;
-
-std::string errorOf(const std::function<void()> &action) {
-  try {
-    action();
-  } catch (const Error &error) {
-    return error.what();
-  }
-  return "";
-}
 
 void expectRelative(double got, double want, double tolerance, const std::string &what) {
   EXPECT_LE(std::fabs(got - want), tolerance * std::fabs(want)) << what << ": got " << got << ", want " << want;

@@ -1,18 +1,19 @@
 #include "characterise/second.h"
 #include "common/error.h"
 #include "common/text.h"
+#include "support.h"
 
 #include <gtest/gtest.h>
 
 #include <cmath>
 #include <filesystem>
-#include <functional>
 #include <sstream>
 #include <string>
 #include <unistd.h>
 #include <vector>
 
 using namespace unceff;
+using namespace unceff::test;
 
 namespace fs = std::filesystem;
 
@@ -23,15 +24,6 @@ const std::string kCell = "sky130_fd_sc_hd__a22oi_1";
 const std::string kState = "A2=1 B1=0 B2=0";
 constexpr double kVdd = 1.28;
 constexpr double kPi = 3.14159265358979323846;
-
-std::string errorOf(const std::function<void()> &action) {
-  try {
-    action();
-  } catch (const Error &error) {
-    return error.what();
-  }
-  return "";
-}
 
 std::string caseText(const std::string &name) { return readFile(kCases + name); }
 

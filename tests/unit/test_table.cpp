@@ -1,15 +1,16 @@
 #include "common/error.h"
 #include "measure/table.h"
+#include "support.h"
 
 #include <gtest/gtest.h>
 
 #include <cmath>
-#include <functional>
 #include <string>
 #include <utility>
 #include <vector>
 
 using namespace unceff;
+using namespace unceff::test;
 
 namespace {
 
@@ -33,15 +34,6 @@ Table2 bilinearTable(const std::vector<double> &index1, const std::vector<double
 
 void expectRelative(double got, double want, const std::string &where) {
   EXPECT_LE(std::fabs(got - want), 1e-9 * std::fabs(want)) << where << ": got " << got << ", want " << want;
-}
-
-std::string errorOf(const std::function<void()> &action) {
-  try {
-    action();
-  } catch (const Error &error) {
-    return error.what();
-  }
-  return "";
 }
 
 const Bilinear kSmall{10.0, -0.7, 2.3, 0.45};
