@@ -22,3 +22,4 @@ lib: binary
 
 test: binary
 	ctest --test-dir build/cmake --output-on-failure -j $(JOBS)
+	python3 -m unittest discover -s tests/tools

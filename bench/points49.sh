@@ -120,7 +120,7 @@ run_ngspice() {
 
 report() {
   python3 - "$corner_folder" "$cell" "$scratch/decks" <<'EOF'
-import csv, glob, json, re, statistics, sys
+import csv, glob, json, re, sys
 folder, cell, decks = sys.argv[1:]
 records = [json.load(open(path)) for path in sorted(glob.glob(f"{folder}/jobs/*/done.json"))]
 points = sum(record["points"] for record in records)
@@ -130,6 +130,8 @@ ours = {}
 for row in csv.DictReader(open(f"{folder}/{cell}/points.csv")):
     if row["input"] == "A1" and row["input_edge"] == "rise" and row["state"] == "A2=1 B1=0 B2=0":
         ours[len(ours) + 1] = float(row["output_at_delay"]) - float(row["input_at_delay"])
+if len(ours) != 49:
+    sys.exit(f"points49: {len(ours)} points of the series in {folder}/{cell}/points.csv, expected 49")
 differences = []
 for number, delay in ours.items():
     text = open(f"{decks}/point{number:02d}.log").read()
@@ -137,7 +139,7 @@ for number, delay in ours.items():
     if not found:
         sys.exit(f"points49: no delay in {decks}/point{number:02d}.log")
     differences.append(abs(float(found.group(1)) - delay) / delay)
-print(f"ngspice: {len(differences)} decks, delay within {100 * max(differences):.2f} % of unceff's at worst")
+print(f"ngspice: {len(differences)} decks, delay within {100 * max(differences):.2g} % of unceff's at worst")
 EOF
 }
 
@@ -145,14 +147,15 @@ EOF
 time_runs() {
   python3 - "$@" <<'EOF'
 import resource, statistics, subprocess, sys
+label, command = sys.argv[1], sys.argv[2:]
 figures = []
 for run in range(3):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    subprocess.run(sys.argv[1:], check=True, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    subprocess.run(command, check=True, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures.append(after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime)
-print(" ".join(sys.argv[3:4]), "CPU seconds, median of 3:", f"{statistics.median(figures):.1f}",
-      "(runs " + ", ".join(f"{value:.1f}" for value in figures) + ")")
+print(f"{label}: CPU seconds, median of 3: {statistics.median(figures):.1f} (runs "
+      + ", ".join(f"{value:.1f}" for value in figures) + ")")
 EOF
 }
 
@@ -165,8 +168,8 @@ case "$mode" in
   ngspice) run_ngspice ;;
   report) report ;;
   time)
-    time_runs bash "$0" unceff "$scratch"
-    time_runs bash "$0" ngspice "$scratch"
+    time_runs unceff bash "$0" unceff "$scratch"
+    time_runs ngspice bash "$0" ngspice "$scratch"
     report
     ;;
   *)

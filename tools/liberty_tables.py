@@ -83,7 +83,7 @@ class _Parser:
         return token
 
     def expect(self, value):
-        if self.current[1] != value or self.current[0] not in ("punct",):
+        if self.current[0] != "punct" or self.current[1] != value:
             self.fail(f"expected '{value}', found '{self.current[1] or 'end of file'}'")
         return self.advance()
 

@@ -436,8 +436,10 @@ def build_page(build, signoff, config_path, pdk_root):
 
     page.lines += ["## Transient cost per cell", "",
                    "From the completion record (done.json) of each characterise job. A job runs in one "
-                   "single-threaded worker process, so its seconds are one core's. The clock starts once the worker "
-                   "has loaded its deck, so the model load of 8 to 10 s a job is not in these seconds.", ""]
+                   "single-threaded worker process, and its seconds are the elapsed time of its point loop, so they "
+                   "are one core's time when every worker has a core to itself and more on a busier machine. The "
+                   "clock starts once the worker has loaded its deck, so the model load of 8 to 10 s a job is not in "
+                   "these seconds.", ""]
     for corner in CORNERS:
         page.section(f"### {corner}", lambda: cost_lines(build, library, cells, corner))
     return "\n".join(page.lines).rstrip("\n") + "\n", page

@@ -8,10 +8,10 @@ On a fresh machine, from the repository root:
 
 ```
 make lib     # main job: refine the index, characterise every cell at both corners, write the libraries, sign off, own checks
-bash .ci/run # tests: build, unit tests, characterise on the committed index, sign-off, own checks, open items
+make test    # tests: build, then the unit tests (ctest) and the report tools' tests (python3 -m unittest)
 ```
 
-`make test` builds and runs the unit tests alone (`ctest --test-dir build/cmake`).
+`bash .ci/run` is what CI runs: it installs what is missing, runs `make test`, characterises on the committed index, writes the libraries afresh, runs `signoff run` whole and the own checks, and prints signoff/pending.
 
 ## What it needs
 
