@@ -69,8 +69,7 @@ input edge of a cell:
 
 The value of each arc, side state and edge, with the Cp floor and the rail capacitance beside it, is in
 doc/results_tables.md. On a22oi_1's A1 the three side states give Cin within 0.4 % of each other at the middle point
-(1.775 to 1.781 fF at ss). The edges part at slow slews and light loads, where the Miller charge of the output
-moving against the input counts: the rise and fall Cin of the state A2=1 B1=0 B2=0 differ by 19 % of their mean at
+(1.775 to 1.781 fF at ss). The edges part most at slow slews and light loads: the rise and fall Cin of the state A2=1 B1=0 B2=0 differ by 19 % of their mean at
 1202 ps and 0.5 fF (2.166 fF and 1.786 fF).
 
 The second simulations of the own checks, on the same build:
