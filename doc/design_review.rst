@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and the cases below are the project's own record of what was found,
-what changed and which test or run covers each. Rows 1 to 13 are the review's findings and row 14 is the probe
+Before any design work, three reviewers who had only the requirements and the plan tried to break it with
+concrete cases. The table below is the project's own record of what they found, what changed and which test or
+run covers each. Rows 1 to 13 are the review's findings and row 14 is the probe
 that followed it. A part that is not built yet points at its row in ``signoff/pending``.
 
 Findings of the first review

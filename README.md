@@ -24,7 +24,7 @@ make test    # tests: build, then the unit tests (ctest) and the report tools' t
 | sky130A in `$PDK_ROOT` | this machine | layouts, the kit's Liberty headers, libs.tech/combined models |
 | `signoff` | this machine | the project's sign-off |
 
-.ci/run installs the Debian packages it lacks. It never compiles with -march=native.
+.ci/run installs the Debian packages it lacks.
 
 ## Sign-off
 
