@@ -2,11 +2,11 @@ unceff design
 =============
 
 unceff characterises standard cells of sky130_fd_sc_hd from the kit's layouts. Each cell is extracted with Magic,
-simulated in process through libngspice at the points of a slew and load index, and written as Liberty that
-OpenSTA and Yosys read. Beside delay and output transition, each simulated point keeps the raw crossing times and
-charges from which the effective input capacitance (Cin) and the output parasitic capacitance (Cp) follow, by the
-charge method of the FinFET inverter-chain study of effective input and parasitic capacitance, section II. Today the
-flow covers inv_1, nand2_1, a22oi_1 and nand3_4 at two corners. Every number in a written library comes from our
+simulated in process through libngspice at the points of a slew and load index, and written as Liberty that OpenSTA
+and Yosys read. Beside delay and output transition, each simulated point keeps the raw crossing times and charges
+from which the effective input capacitance (Cin) and the output parasitic capacitance (Cp) follow, by the charge
+method of the FinFET inverter-chain study of effective input and parasitic capacitance, section II. Today the flow
+covers inv_1, nand2_1, a22oi_1, nand3_4 and buf_8 at two corners. Every number in a written library comes from our
 ngspice runs, and no table is read from a shipped library.
 
 The program is one binary with a subcommand per stage. A stage reads only what the stages before it wrote, so any
@@ -44,6 +44,7 @@ CELL/function.json                         truth table, Liberty functions, arcs 
 CELL/top_PIN.txt, CELL/refine.txt          an output's bisected top load, and the centre misses of each
                                            refinement pass
 CELL/grid.toml                             the copy of the committed index that the characterisation ran on
+CELL/metered.spice                         for a cell of more than one stage, the netlist copy that the benches run
 jobs/CELL.INPUT/points.csv, done.json      one worker job's points and its completion record
                                            (refine/passN/CELL.INPUT/ during refinement)
 CELL/points.csv, CELL/figures.csv          the merged raw points, and the figures of each
@@ -112,10 +113,10 @@ substrate        the node the .ext names as substrate, when it is a port (VNB)
 The arc bench
 -------------
 
-A timing point is a transient of spice/arc.sp, which src/characterise/bench.cpp fills by name. A placeholder
-without a value, or a value without a placeholder, is an error. The deck includes the models and the extracted
-cell exactly as the sign-off simulates them, and sets ``.option klu method=gear reltol=1e-3 chgtol=1e-16
-abstol=1e-12 noinit``. Its ports are driven as follows.
+A timing point is a transient of spice/arc.sp, which src/characterise/bench.cpp fills by name. A placeholder without
+a value, or a value without a placeholder, is an error. The deck includes the models and the extracted cell as the
+sign-off simulates them, or for a cell of more than one stage the metered copy described below. It sets
+``.option klu method=gear reltol=1e-3 chgtol=1e-16 abstol=1e-12 noinit``. Its ports are driven as follows.
 
 ========================  ===========================  ===============================================================
 port                      source or element            role
@@ -127,18 +128,21 @@ VNB, the substrate node   ``vvnb`` at 0 V              body, never integrated
 each input                ``v<pin>``, a PWL source     the ramp on the arc's input and a flat level on each side
                                                        input. Current into the pin is -i(v<pin>).
 each output               ``cl_<pin>`` to ground       the load CL
+VPWR_QUIET, VGND_QUIET    ``vvpwr_quiet`` and          supplies of the inner stages of a cell with more than one
+                          ``vvgnd_quiet``              stage, never integrated
 ========================  ===========================  ===============================================================
 
 ngspice gives a source's current from its plus node through the source, hence the signs. The metered ports are
 named by the kit entry (``power`` and ``ground``), and a cell without them is an error. Any other power or ground
 port sits on a source of its own. We keep the bodies apart because charge into a capacitance whose far end is on a
-metered supply cancels out of Idd - Iss, and Cp then reads far too low. Row 1 of doc/design_review.rst has the
-measurement behind this.
+metered supply cancels out of Idd - Iss, and Cp then reads far too low. Row 1 of the first review in
+doc/design_review.rst has the measurement behind this.
 
 The input is a straight ramp from rail to rail. Its length makes the time between the slew thresholds equal the
 index slew times slew_derate_from_library, so with the kit's thresholds the ramp is the index slew divided by 0.6.
-It starts after a lead of 2 % of the ramp plus 5 ps. Each side input holds a flat PWL at 0 V or at the supply,
-from its side state.
+It starts after a lead of 2 % of the ramp plus 5 ps. ``rampLength`` and ``rampStart`` in src/characterise/bench.h
+are the one place of both, shared by the arc bench and the cin-edges deck. Each side input holds a flat PWL at 0 V
+or at the supply, from its side state.
 
 A worker loads the deck once with ``ngSpice_Circ`` and issues one ``save`` for time, each input node and its
 source branch, each output and the two metered branches. The save stays in force across ``destroy all``. For each
@@ -204,6 +208,9 @@ Cp floor          2 ps divided by the slope of the series' delay against load at
 rail capacitance  railCapacitance of extract/CELL.json, never added into Cp
 ================  ==================================================================================================
 
+``delayOf``, ``cinOf`` and ``cpOf`` in src/measure/measure.h are the one place of these formulas, and the checks
+call them too, so the planted fault of the sign-off patches the line that every Cp comes from.
+
 Cin and Cp follow the FinFET inverter-chain study of effective input and parasitic capacitance, section II. There
 Cin is the charge into the input over the input's change in voltage, and Cp is the charge \|Idd - Iss\| over the
 output's change in voltage, less CL, with both swings taken from 0.1 Vdd to 0.9 Vdd. We depart from it in two
@@ -221,6 +228,29 @@ Capacitance between the output and VPWR or VGND is charged from one metered supp
 the other, so Idd - Iss cannot see it. We keep it in extract/CELL.json as the rail capacitance and never add it into
 Cp. The measure step also refuses an ``ok`` point whose crossing, charge or CL is not finite, and two points of one
 series at the same slew and load.
+
+Cells with more than one stage
+------------------------------
+
+In buf_8 an inner inverter drives the output stage. When both draw from VPWR and VGND, the inner stage switches
+while the output moves and its current lands in Idd - Iss. On buf_8 at ss_n40C_1v28, A rising into 36.5 fF at a
+224 ps slew, Cp reads 4.51 fF with the whole netlist metered and 7.16 fF with the inner stage on quiet supplies
+(row 1 of the second review in doc/design_review.rst).
+
+So the benches of such a cell simulate a copy of its netlist in which only the output stage is metered.
+``meterOutputStage`` (src/characterise/stage.cpp) grows that stage from the outputs along transistor channels and
+stops at VPWR and VGND. Every other transistor has its VPWR or VGND terminal renamed VPWR_QUIET or VGND_QUIET.
+Gates, bodies and the extracted capacitors keep their nets, so a capacitor between an inner node and a rail stays on
+the metered supply. The copy goes to CELL/metered.spice as the subcircuit CELL__metered, with the two quiet nets
+after the cell's own ports. A continuation line in the netlist is an error naming the file and line.
+
+``contextOf`` in src/characterise/flow.cpp puts the copy into the bench context (``BenchContext::subckt``) with the
+quiet nets as a power and a ground port, so the function and arc benches and the checks' decks all instantiate
+CELL__metered. ``supplyLines`` gives each quiet net an unmetered source at the voltage of VPWR or VGND, so delays do
+not move. The signed-off netlist, extract/CELL.spice, is unchanged. A cell of one stage, as the other four are, gets
+no copy. The stage is grown from every output at once, so in a cell with two outputs, such as fa_1, both output
+stages would stay metered while either output is measured. There the metered stage must follow the measured output
+(``own:cp:multi_output``).
 
 Side states and arcs
 --------------------
@@ -242,11 +272,11 @@ B2=0 gives ``when : "A2&!B1&!B2"`` and ``sdf_cond : "A2 == 1'b1 && B1 == 1'b0 &&
 arc is written first, and each of its four tables (cell_rise, rise_transition, cell_fall, fall_transition) is the
 pointwise greatest over the states, which is what the sign-off expects of an arc without ``when``. Each table is
 picked separately, so at one point the delay and the transition can come from different states. An arc with a
-single side state, as in inv_1 and nand2_1, gets the unconditional arc alone.
+single side state, as in inv_1, nand2_1 and buf_8, gets the unconditional arc alone.
 
 A binate input, which the output follows in some states and opposes in others, gets a positive_unate and a
 negative_unate arc, each built from the states of its sense and each with an unconditional arc. None of today's
-four cells has one, and the unit test ``Function.BinateInputGetsBothSenses`` covers it.
+five cells has one, and the unit test ``Function.BinateInputGetsBothSenses`` covers it.
 
 The grid and refinement
 -----------------------
@@ -283,6 +313,11 @@ slew axis, so both are split where they are alike. Misses are taken worst first,
 midpoint of its interval while the axis holds fewer than 13 points (``grid.max_points``). A cell is settled when a
 pass adds nothing. A failed point at an index point or centre stops refinement, naming the point.
 
+A cell whose axes are full settles with the misses that are left, and refine.txt lists them. At tt_025C_1v80 the cap
+left some centres of inv_1, nand2_1, a22oi_1 and nand3_4 beyond half the arc bound, at slow input slews and small
+loads. The sign-off's draws between index points passed there, but its bound is only twice ours, so this stands on
+signoff/pending as ``own:refine:tt_centres``. doc/results.md gives the counts.
+
 ``unceff refine`` runs only in the main job. After each pass it writes grids/sky130_fd_sc_hd/CORNER/CELL.toml,
 whose first line names its generator, and appends the pass's misses to CELL/refine.txt. It resumes from a committed
 index unless given ``--fresh``. ``unceff characterise`` requires the committed file, copies it to CELL/grid.toml and
@@ -310,11 +345,12 @@ points.csv row by row, flushing each row, and writes done.json last. A child exi
 with failed points and 2 on an error. A crash or an error fails the stage, while failed points do not and go on to
 the measure step as failed.
 
-The completion record done.json holds a hash, the count of points and of failed points, and the seconds taken.
-The hash is a 64-bit FNV-1a over the filled arc deck, the netlist text, the text of corner.json and the job's list
-of points. A job is skipped only when its record exists, its hash matches and its points.csv reads back whole.
-Otherwise the record is removed and the job runs from scratch, so a points file cut mid-row is never taken as
-complete.
+The completion record done.json holds a hash, the count of points and of failed points, and the seconds taken. The
+hash is a 64-bit FNV-1a over the filled arc deck, the netlist the benches simulate (the metered copy where there is
+one), the text of corner.json, the engine's step count and window doublings, and the job's list of points. The two
+counts change how every point runs without changing the deck text, hence their place in the hash. A job is skipped
+only when its record exists, its hash matches and its points.csv reads back whole. Otherwise the record is removed
+and the job runs from scratch, so a points file cut mid-row is never taken as complete.
 
 Each worker prints up to ten progress lines on stderr, as ``CELL.INPUT: DONE/TOTAL points, SECONDS s``, and a line
 for each failed point. The parent prints a line as each job ends, as ``[ENDED/JOBS] CORNER CELL.INPUT: VERDICT,
@@ -346,11 +382,11 @@ listed with its reason in lib/left_out.txt. The stage fails only when no cell is
 Checks
 ------
 
-``signoff run signoff/unceff.toml`` is the project's sign-off. It reads the libraries of both corners, simulates
-them again on our extracted netlists (``netlist`` in the configuration) and ends with a verdict line. Only
-``SIGNOFF PASS`` is signed off, and ``SIGNOFF OPEN`` means that everything that failed stands on signoff/pending.
-signoff/unceff.limits.toml is the locked part and keeps the command's default bounds. signoff/unceff.toml also
-holds one planted fault, which must fail.
+``signoff run signoff/unceff.toml`` is the project's sign-off. It reads the libraries of both corners, with the same
+five cells as config/unceff.toml, simulates them again on our extracted netlists (``netlist`` in the configuration)
+and ends with a verdict line. Only ``SIGNOFF PASS`` is signed off, and ``SIGNOFF OPEN`` means that everything that
+failed stands on signoff/pending. signoff/unceff.limits.toml is the locked part and keeps the command's default
+bounds. signoff/unceff.toml also holds one planted fault, which must fail.
 
 =========  ====================================================================  ==================================
 group      what it judges                                                        bound
@@ -370,8 +406,12 @@ fault      tests/faults/cp_keeps_load.patch leaves CL in Cp, and                
 =========  ====================================================================  ==================================
 
 Our own checks are ``unceff check NAME`` subcommands and scripts under tests/ and tcl/. A check that cannot run
-fails. tests/own_checks.sh runs the read and map checks on each written library and then ``unceff check
-cp-load``. It prints a PASS or FAIL line per check and a count, and exits non-zero on any failure.
+fails. tests/own_checks.sh runs all of them except engine_memory and the unit tests, which ``make test`` runs. For
+each written library it runs the read check and both map cases, then ``unceff check`` cp-load, ac, cin-edges, hookup
+and corners, and prints a PASS, FAIL or MISS line for each. A MISS is a failing check whose name matches a row
+``own:checks:NAME`` of signoff/pending (a slash in NAME stands for a space, and ``*`` matches any text), and it
+fails no run. A listed check that passes fails the run instead, so that a stale row gets removed. The script ends
+with ``N listed misses`` and ``N passed, N failed``, and exits non-zero on any failure.
 
 =============  ==============================================================  ======================================
 own check      what it does                                                    bound
@@ -380,12 +420,13 @@ read_check     tcl/read_check.tcl has OpenSTA read one library and scans its   a
                log
 map_check      tests/map_check.sh maps tests/cases/map/small.v with            only library cells are left
                tcl/map_check.ys, and a copy of the library without inv_1 must
-               fail in ABC
+               fail in ABC (cases ``maps`` and ``no_inv_1``)
 cp-load        Cp at the smallest and largest load of the middle slew, for     the change is less than half the
                every arc, side state and edge                                  change in CL
 ac             small-signal Cin and Cp from ``ac`` runs (spice/ac.sp,          within a factor of 1.5, and the two
                ``ngspice -b``) on a22oi_1, A1 rising, Y falling with A2=1      frequencies (100 MHz and 1 GHz) within
-               B1=0 B2=0, at the middle slew and load                          1 % of each other
+               B1=0 B2=0, and on buf_8, A rising, X rising, each at the        1 % of each other
+               middle slew and load
 cin-edges      the input charge of both edges of the same arc, integrated by   each within half our rise to fall
                ngspice's ``meas`` (spice/edge_charge.sp) at the point where    difference, which must be at least 2 %
                our two edges differ most                                       of their mean
@@ -395,17 +436,32 @@ corners        one point of a22oi_1 at both corners                            d
                                                                                the folders differ
 engine_memory  1,000 transients in one session (tests/engine/memory_test.cpp)  200 MB resident, 20 MB of growth
 unit tests     ``unit_tests`` under ctest, on the parsers, the bench           all pass
-               arithmetic, the measure step, tables, the grid, the Liberty
-               writer and the cp-load logic
+               arithmetic, the stage split, the measure step, tables, the
+               grid, the Liberty writer and the logic of the checks
+tools tests    ``python3 -m unittest discover -s tests/tools``, on             all pass
+               tools/liberty_tables.py and tools/results.py
 =============  ==============================================================  ======================================
 
-The ac, cin-edges, hookup and corners checks exist as subcommands, but tests/own_checks.sh does not run them yet.
+The map check is why buf_8 is in the library. With inv_1, nand2_1, a22oi_1 and nand3_4 alone, Yosys's abc lacks a
+buffer cell and stops with ``ABC failed with status B``. With buf_8 the library maps, and the copy without inv_1
+still fails in ABC.
 
-``bash .ci/run`` installs the Debian packages it lacks, fails when ngspice, magic, sta, yosys, signoff or
-``$PDK_ROOT`` is missing, builds, and runs ctest. It then removes build/sky130_fd_sc_hd, runs ``unceff run`` on the
-committed index, runs the whole sign-off and tests/own_checks.sh, and prints signoff/pending. It fails when the
-sign-off verdict is neither PASS nor OPEN, when an own check fails, or when an accuracy item (``arcs``,
-``reference`` or ``accuracy``) stands on signoff/pending, and it prints the time of each part.
+``make test`` builds unceff and runs ctest and the tools tests. ``bash .ci/run`` installs the Debian packages it
+lacks, python3 among them, and fails when ngspice, magic, sta, yosys, signoff or ``$PDK_ROOT`` is missing. It runs
+``make test``, removes build/sky130_fd_sc_hd, runs ``unceff run`` on the committed index, runs the whole sign-off
+and tests/own_checks.sh, and prints signoff/pending. It fails when a test fails, when the sign-off verdict is
+neither PASS nor OPEN, when an own check fails, or when an accuracy item (``arcs``, ``reference`` or ``accuracy``)
+stands on signoff/pending. It ends by printing the time of each part.
+
+Results and the benchmark
+-------------------------
+
+doc/results.md is the results page, and figures belong there rather than here. Its full tables are in
+doc/results_tables.md, which tools/results.py writes from a build folder and its sign-off report, reading the kit's
+tables through tools/liberty_tables.py. An input that is missing or garbled leaves a line naming the file in place
+of its table, and the script then fails. doc/benchmark.md compares the CPU cost of a point in unceff, where one
+worker loads the deck once and alters it for each point, with one ``ngspice -b`` process per deck. bench/points49.sh
+runs it in a scratch folder on the 49 points of one a22oi_1 series at ss_n40C_1v28.
 
 Not built yet
 -------------
@@ -420,10 +476,16 @@ The architecture plans more than is built, and each part below stands on signoff
   (``own:files:spef``) and the SDF writer (``own:files:sdf``).
 - The six timed paths with OpenSTA against ngspice and histograms per arc class (``own:paths:timed``), their case
   analysis (``own:paths:case_analysis``) and the sg13g2_stdcell paths (``own:paths:sg13g2``).
-- The other four cells, mux2i_2, fa_1, ebufn_2 and buf_8 (``own:cells:...``), with the three-state enable and
-  disable benches, and Cp of multi-stage cells (``own:cp:multi_stage``).
+- The other three cells, mux2i_2, fa_1 and ebufn_2 (``own:cells:...``), and for ebufn_2 the three-state enable
+  and disable benches with their disable pull resistor.
+- Cp of a cell with two outputs, where the metered stage must follow the measured output (``own:cp:multi_output``).
 - internal_power and leakage_power groups (``own:power:internal_leakage``), and the release rule that refuses a
   library without every own check passing on it (``own:release:full_library_checks``).
+- Refinement that brings every centre at tt_025C_1v80 within half the arc bound, where the 13-point cap leaves
+  some beyond it (``own:refine:tt_centres``).
+- A committed CI sample, cut by count to fit 45 minutes on 2 cores; CI characterises every configured cell today
+  (``own:ci:sample``).
 
 The off-grid check at unseen points also waits. config/unceff.toml already holds its ``seed``, and nothing draws
-from it yet. signoff/pending has no row for this check.
+from it yet. It is an accuracy gate, and an accuracy gate never stands on signoff/pending, so it has no row there;
+it comes with the arc-level tables.
