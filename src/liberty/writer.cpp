@@ -114,6 +114,8 @@ public:
     std::string temperature = number(corner.temperature, where + " nom_temperature");
     std::string operatingName = plainName(corner.name, "corner");
 
+    line(0, "/* Written by unceff from its own ngspice runs at " + corner.name + ", with the operating values of the"
+            " kit's Liberty header. */");
     line(0, "library (" + libraryName + ") {");
     line(1, "delay_model : table_lookup;");
     line(1, "time_unit : " + quoted(corner.timeUnit, where) + ";");

@@ -376,7 +376,8 @@ Library madeUpLibrary() {
 
 TEST(LibertyWriter, LibraryLayout) {
   std::string text = writeLiberty(madeUpLibrary());
-  EXPECT_TRUE(startsWith(text, "library (unceff_ss_n40C_1v28) {\n"));
+  EXPECT_TRUE(startsWith(text, "/* Written by unceff from its own ngspice runs at ss_n40C_1v28"));
+  EXPECT_NE(text.find("*/\nlibrary (unceff_ss_n40C_1v28) {\n"), std::string::npos);
   EXPECT_EQ(count(text, "lu_table_template ("), 1u);
   EXPECT_EQ(count(text, "lu_table_template (del_1_3_3)"), 1u);
   EXPECT_EQ(count(text, "index_1 ("), 9u);

@@ -123,3 +123,10 @@ They lie at slow input slews (0.9 to 5 ns) and small loads, where the output fol
 curve and the delay turns from negative to positive within a few femtofarads. The sign-off's draws between grid
 points passed, but its full bound is only twice ours there, so this stands on signoff/pending as
 `own:refine:tt_centres`.
+
+## A Liberty sample
+
+doc/samples/unceff_ss_n40C_1v28.inv_1.a22oi_1.lib holds inv_1 and a22oi_1 as unceff writes them, with a22oi_1's
+arc per side state (`when`, `sdf_cond`) beside the unconditional arc. It was written by
+`unceff liberty --cell inv_1 --cell a22oi_1 --corner ss_n40C_1v28` from a copy of the same CI run's figures, and
+OpenSTA reads it with no warning (tcl/read_check.tcl).
