@@ -20,6 +20,18 @@ tests/faults/cp_keeps_load.patch was caught.
 | `signoff run` alone | 146 s |
 | own checks | 11 passed, 0 failed |
 
+A second CI run, on a fresh clone of commit d746c59 with an empty HOME, pinned to two cores (`taskset -c 0,1`) with
+two workers (`UNCEFF_JOBS=2`, so `signoff run -j 2` as well), gives the figure the budget of 45 minutes on 2 cores
+is held to. Its verdict was again `SIGNOFF PASS`, with 11 own checks passed.
+
+| part of `.ci/run`, 2 workers on 2 cores | seconds |
+|---|---|
+| build and tests (`make test`) | 176 |
+| characterisation of the committed index, both corners | 979 |
+| `signoff run` alone | 133 |
+| own checks | 55 |
+| whole run | 1,343 (22 min 23 s; 40.4 CPU minutes) |
+
 ## Kit error at tt_025C_1v80
 
 The sign-off compares our delay and transition tables with the kit's at tt_025C_1v80, the corner where the kit's
