@@ -234,8 +234,8 @@ Cells with more than one stage
 
 In buf_8 an inner inverter drives the output stage. When both draw from VPWR and VGND, the inner stage switches
 while the output moves and its current lands in Idd - Iss. On buf_8 at ss_n40C_1v28, A rising into 36.5 fF at a
-224 ps slew, Cp reads 4.51 fF with the whole netlist metered and 7.16 fF with the inner stage on quiet supplies
-(row 1 of the second review in doc/design_review.rst).
+224 ps slew, two ngspice batch decks of 2026-12-19 gave Cp 4.51 fF with the whole netlist metered and 7.16 fF
+with the inner stage on quiet supplies (row 1 of the second review in doc/design_review.rst).
 
 So the benches of such a cell simulate a copy of its netlist in which only the output stage is metered.
 ``meterOutputStage`` (src/characterise/stage.cpp) grows that stage from the outputs along transistor channels and

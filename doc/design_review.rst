@@ -130,8 +130,9 @@ run that could show it, at ss_n40C_1v28.
    * - 1
      - Cp from whole-cell supply currents is wrong for a cell with more than one stage, because an inner stage
        that switches while the output moves draws from the same supplies.
-     - buf_8, A rising into 36.5 fF at 224 ps slew, Cp by charge with the whole netlist on the metered supplies
-       against the same deck with the inner stage on quiet supplies: 4.51 fF against 7.16 fF.
+     - Two ngspice batch decks of 2026-12-19 on buf_8's extracted netlist, A rising into 36.5 fF at 224 ps
+       slew, Cp by charge with the whole netlist on the metered supplies against the same deck with the inner
+       stage on quiet supplies: 4.51 fF against 7.16 fF.
      - Held, and fixed for cells with one output. ``src/characterise/stage.cpp`` puts every transistor outside
        the channel-connected stage of the output on quiet supplies in a copy of the netlist, which the benches
        simulate (the signed-off netlist is unchanged, and delays do not move). Covered by the ``Stage`` unit
@@ -139,10 +140,11 @@ run that could show it, at ss_n40C_1v28.
        yet: ``own:cp:multi_output``.
    * - 2
      - ``set_case_analysis`` would not deselect the unconditional arc, so OpenSTA would time the slowest state.
-     - OpenSTA 3.1.0 on our ss library, one a22oi_1 with A2=1, B1=0, B2=0 by ``set_case_analysis``, 0.5 ns input
-       transition, 5 fF: A1 falling to Y rising is timed at 1.3464 ns with ``sta_cond_default_arcs_enabled`` at 1
-       and at 0, which is the table of the state A2&!B1&!B2 (1.1705 ns at the grid point 427 ps, 3.72 fF, as in
-       figures.csv), not the slowest state.
+     - An OpenSTA 3.1.0 run of 2026-12-19 on our ss library, one a22oi_1 with A2=1, B1=0, B2=0 by
+       ``set_case_analysis``, 0.5 ns input transition, 5 fF: A1 falling to Y rising is timed at 1.3464 ns with
+       ``sta_cond_default_arcs_enabled`` at 1 and at 0. ``report_dcalc`` gives that figure from the arc whose
+       table holds 1.1705 ns at the grid point 427 ps, 3.72 fF, which figures.csv gives for the state
+       A2&!B1&!B2; the slowest state there is A2&B1&!B2 at 1.4855 ns.
      - Did not show with this OpenSTA. The path scripts are not built yet; they will still set the variable to 0
        and fail a stage that misses its ``when`` arc: ``own:paths:case_analysis``.
    * - 3
