@@ -159,8 +159,9 @@ run that could show it, at ss_n40C_1v28.
        written. Refusing a release without that result is not built yet: ``own:release:full_library_checks``.
    * - 5
      - The ``ac`` comparisons of Cin and Cp cannot see swapped edges.
-     - a22oi_1 A1, state A2=1 B1=0 B2=0, at the grid point where our rise and fall Cin differ most (1202 ps,
-       0.5 fF): ours 2.166 fF rising and 1.786 fF falling.
+     - ``unceff check cin-edges`` in the CI run of commit a064e91 (2026-12-19): a22oi_1 A1, state A2=1 B1=0
+       B2=0, at the grid point where our rise and fall Cin differ most (1202 ps, 0.5 fF): ours 2.166 fF rising and
+       1.786 fF falling.
      - Fixed. ``unceff check cin-edges`` runs one transient per edge with the charge integrated by ngspice's own
        ``meas ... integ`` and holds each edge to less than half the rise-fall difference (0.19 fF here); ngspice
        gave 2.166 fF and 1.786 fF. The ``ac`` check stays.

@@ -104,24 +104,28 @@ def short(cell, library):
 
 # kit error at tt_025C_1v80, from sign-off's reference rows
 
-def read_reference(path):
+def csv_rows(path, columns):
+    """(where, row as a dict) for each line of a CSV file whose header must be columns."""
     need_file(path)
-    rows = []
     with open(path, encoding="utf-8", newline="") as stream:
         reader = csv.reader(stream)
-        header = next(reader, None)
-        if header != REFERENCE_COLUMNS:
-            raise InputError(f"{shown(path)}:1: header is not {','.join(REFERENCE_COLUMNS)}")
+        if next(reader, None) != columns:
+            raise InputError(f"{shown(path)}:1: header is not {','.join(columns)}")
         for line, fields in enumerate(reader, start=2):
             where = f"{shown(path)}:{line}"
-            if len(fields) != len(REFERENCE_COLUMNS):
-                raise InputError(f"{where}: {len(fields)} fields, expected {len(REFERENCE_COLUMNS)}")
-            row = dict(zip(REFERENCE_COLUMNS, fields))
-            row["own_ps"] = number(row["own_ps"], where)
-            row["kit_ps"] = number(row["kit_ps"], where)
-            if not (math.isfinite(row["own_ps"]) and math.isfinite(row["kit_ps"])):
-                raise InputError(f"{where}: a value is not finite")
-            rows.append(row)
+            if len(fields) != len(columns):
+                raise InputError(f"{where}: {len(fields)} fields, expected {len(columns)}")
+            yield where, dict(zip(columns, fields))
+
+
+def read_reference(path):
+    rows = []
+    for where, row in csv_rows(path, REFERENCE_COLUMNS):
+        row["own_ps"] = number(row["own_ps"], where)
+        row["kit_ps"] = number(row["kit_ps"], where)
+        if not (math.isfinite(row["own_ps"]) and math.isfinite(row["kit_ps"])):
+            raise InputError(f"{where}: a value is not finite")
+        rows.append(row)
     if not rows:
         raise InputError(f"{shown(path)} holds no entries")
     return rows
@@ -248,25 +252,16 @@ def kit_error_section(build, library, pdk_root):
 # Cin and Cp at the middle point
 
 def read_figures(path):
-    need_file(path)
     rows = []
-    with open(path, encoding="utf-8", newline="") as stream:
-        reader = csv.reader(stream)
-        if next(reader, None) != FIGURES_COLUMNS:
-            raise InputError(f"{shown(path)}:1: header is not {','.join(FIGURES_COLUMNS)}")
-        for line, fields in enumerate(reader, start=2):
-            where = f"{shown(path)}:{line}"
-            if len(fields) != len(FIGURES_COLUMNS):
-                raise InputError(f"{where}: {len(fields)} fields, expected {len(FIGURES_COLUMNS)}")
-            row = dict(zip(FIGURES_COLUMNS, fields))
-            if row["ok"] not in ("0", "1"):
-                raise InputError(f"{where}: ok is '{row['ok']}', not 0 or 1")
-            row["ok"] = row["ok"] == "1"
-            for name in ("slew", "load", "cin", "cp", "cp_floor"):
-                row[name] = number(row[name], where)
-                if row["ok"] and not math.isfinite(row[name]):
-                    raise InputError(f"{where}: {name} is not finite on a good point")
-            rows.append(row)
+    for where, row in csv_rows(path, FIGURES_COLUMNS):
+        if row["ok"] not in ("0", "1"):
+            raise InputError(f"{where}: ok is '{row['ok']}', not 0 or 1")
+        row["ok"] = row["ok"] == "1"
+        for name in ("slew", "load", "cin", "cp", "cp_floor"):
+            row[name] = number(row[name], where)
+            if row["ok"] and not math.isfinite(row[name]):
+                raise InputError(f"{where}: {name} is not finite on a good point")
+        rows.append(row)
     return rows
 
 

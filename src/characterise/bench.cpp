@@ -1,6 +1,7 @@
 #include "characterise/bench.h"
 #include "common/error.h"
 #include "common/text.h"
+#include "measure/measure.h"
 #include "spice/deck.h"
 
 #include <algorithm>
@@ -11,9 +12,6 @@ namespace unceff {
 
 namespace {
 
-// Share of the swing at which the charges start and stop, and the first input edge.
-constexpr double chargeStart = 0.1;
-constexpr double chargeStop = 0.9;
 // The output must end this far along its swing, or the window was too short.
 constexpr double settledShare = 0.95;
 // Time before the ramp starts, as a share of the ramp, on top of a fixed lead in seconds
@@ -149,16 +147,16 @@ std::string measureWaveforms(const Waveforms &waves, const Corner &corner, bool 
   double outputShare = outputRises ? outputDelay : 1 - outputDelay;
   double inputShare = inputRises ? inputDelay : 1 - inputDelay;
 
-  point.inputAt10 = lastCrossing(waves.time, in, chargeStart);
+  point.inputAt10 = lastCrossing(waves.time, in, kChargeStart);
   point.inputAtDelay = lastCrossing(waves.time, in, inputShare);
-  point.inputAt90 = lastCrossing(waves.time, in, chargeStop);
-  point.outputAt10 = lastCrossing(waves.time, out, chargeStart);
+  point.inputAt90 = lastCrossing(waves.time, in, kChargeStop);
+  point.outputAt10 = lastCrossing(waves.time, out, kChargeStart);
   double first = lastCrossing(waves.time, out, firstSlew);
   point.outputAtDelay = lastCrossing(waves.time, out, outputShare);
   double second = lastCrossing(waves.time, out, secondSlew);
   point.outputAtLower = outputRises ? first : second;
   point.outputAtUpper = outputRises ? second : first;
-  point.outputAt90 = lastCrossing(waves.time, out, chargeStop);
+  point.outputAt90 = lastCrossing(waves.time, out, kChargeStop);
   for (double at : {point.inputAt10, point.inputAtDelay, point.inputAt90, point.outputAt10, point.outputAtLower,
                     point.outputAtDelay, point.outputAtUpper, point.outputAt90})
     if (std::isnan(at))

@@ -42,11 +42,6 @@ constexpr double kHookupSlew = 0.5e-9;
 constexpr double kHookupLoad = 5e-15;
 constexpr double kHookupWindow = 2e-9;
 
-// Charges run between 10 % and 90 % of the swing
-constexpr double kChargeStart = 0.1;
-constexpr double kChargeStop = 0.9;
-constexpr double kChargeSwing = 0.8;
-
 constexpr double kIndexMatch = 1e-9;
 constexpr int kDigits = 10;
 
@@ -582,7 +577,7 @@ int checkCinEdges(const Run &run, bool verbose, std::ostream &out, std::ostream 
                                            point.stop, step));
       auto measures = parseMeasures(runBatch(deck, context.kit.spiceInit), {"input_10", "input_90", "input_charge"},
                                     deck);
-      double theirs = std::fabs(measures.at("input_charge")) / (kChargeSwing * context.corner.voltage);
+      double theirs = chargeCapacitance(measures.at("input_charge"), context.corner.voltage);
       double ours = rises ? gap.rise : gap.fall;
       bool agrees = edgeAgrees(ours, theirs, gap);
       out << "  " << (rises ? "rise" : "fall") << ": ours " << femtofarads(ours) << ", ngspice " << femtofarads(theirs)

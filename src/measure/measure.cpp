@@ -21,8 +21,6 @@ namespace {
 
 // Cp floor: the load that moves the cell's own delay by this much
 constexpr double kFloorDelay = 2e-12; // s
-// Share of Vdd between the 10 % and 90 % crossings
-constexpr double kChargeSwing = 0.8;
 // Index values this close (as a share of the value) are one grid point
 constexpr double kIndexMatch = 1e-9;
 constexpr int kNumberDigits = 10;
@@ -218,9 +216,11 @@ std::string describeSeries(const SeriesKey &key) {
 
 double delayOf(const PointRecord &point) { return point.outputAtDelay - point.inputAtDelay; }
 
-double cinOf(const PointRecord &point) { return std::fabs(point.inputCharge) / (kChargeSwing * point.vdd); }
+double chargeCapacitance(double charge, double vdd) { return std::fabs(charge) / ((kChargeStop - kChargeStart) * vdd); }
 
-double cpOf(const PointRecord &point) { return std::fabs(point.supplyCharge) / (kChargeSwing * point.vdd) - point.cl; }
+double cinOf(const PointRecord &point) { return chargeCapacitance(point.inputCharge, point.vdd); }
+
+double cpOf(const PointRecord &point) { return chargeCapacitance(point.supplyCharge, point.vdd) - point.cl; }
 
 std::vector<Figures> measurePoints(const std::vector<PointRecord> &points, double slewDerate) {
   if (!std::isfinite(slewDerate) || !(slewDerate > 0))

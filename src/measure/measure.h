@@ -18,6 +18,13 @@ struct SeriesKey {
 SeriesKey seriesOf(const PointRecord &point);
 std::string describeSeries(const SeriesKey &key);
 
+// Charges are integrated while a signal moves from 10 % to 90 % of its swing
+constexpr double kChargeStart = 0.1;
+constexpr double kChargeStop = 0.9;
+
+// A charge over the swing between those shares of vdd, as a capacitance
+double chargeCapacitance(double charge, double vdd);
+
 // Delay, Cin and Cp of one point, with no check of its fields.
 double delayOf(const PointRecord &point);
 double cinOf(const PointRecord &point);

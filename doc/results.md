@@ -102,16 +102,19 @@ moving, so we expect them to differ. We have not run anything that separates the
 
 ## Transient cost
 
-Seconds a point of each job's point loop, from its completion record (one single-threaded worker each, with
-8 workers on 8 cores, so these are close to one core's time):
+Seconds a point of each job's point loop, from its completion record. Each job is one single-threaded worker, but
+the seconds are elapsed time, so they run above one core's time when the machine is busy. The first columns are
+from the CI run of a064e91, while other work shared the machine. The last two are from the CI run of commit
+3f45b90 on the same machine with nothing else running (8 workers, 2026-12-19, tables rebuilt by tools/results.py
+from that run's build).
 
-| cell | ss_n40C_1v28 | tt_025C_1v80 |
-|---|---|---|
-| inv_1 | 0.095 s | 0.055 s |
-| nand2_1 | 0.124 s | 0.101 s |
-| a22oi_1 | 0.183 s | 0.203 s |
-| nand3_4 | 0.421 s | 0.501 s |
-| buf_8 | 0.371 s | 0.476 s |
+| cell | ss, a064e91 | tt, a064e91 | ss, 3f45b90 | tt, 3f45b90 |
+|---|---|---|---|---|
+| inv_1 | 0.095 s | 0.055 s | 0.037 s | 0.050 s |
+| nand2_1 | 0.124 s | 0.101 s | 0.072 s | 0.067 s |
+| a22oi_1 | 0.183 s | 0.203 s | 0.116 s | 0.135 s |
+| nand3_4 | 0.421 s | 0.501 s | 0.286 s | 0.337 s |
+| buf_8 | 0.371 s | 0.476 s | 0.272 s | 0.312 s |
 
 Each job also loads the models once, 8 to 10 s. doc/benchmark.md measures what that saves: on a22oi_1's 49 points,
 a point costs 0.169 CPU seconds in unceff against 7.30 in a separate ngspice process per deck.
