@@ -218,6 +218,7 @@ void characteriseStage(const Run &run) {
       if (!fs::exists(path))
         throw Error("no committed index " + path + " for " + cell + " at " + corner + " (the main job's `unceff refine` writes it)");
       CellGrid grid = readGrid(path);
+      requireSlewAxisEnd(grid, cornerFromJson(nlohmann::json::parse(readFile(run.paths(corner).cornerJson()))), path);
       std::map<std::string, std::vector<std::pair<double, double>>> points;
       for (const auto &[output, loads] : grid.loads)
         points[output] = gridPoints(grid.slews, loads);
@@ -424,13 +425,15 @@ void refineStage(const Run &run, bool fresh) {
       if (fresh || !fs::exists(path)) {
         grid.cell = cell;
         grid.corner = corner;
-        grid.slews = geometricAxis(settings.slewMin, settings.slewMax, settings.slews);
+        Corner limits = cornerFromJson(nlohmann::json::parse(readFile(run.paths(corner).cornerJson())));
+        grid.slews = baseSlewAxis(settings, limits);
         for (const std::string &output : readCellView(run.paths(corner).extract() + "/" + cell + ".json").outputs()) {
           double top = parseNumber(readFile(run.paths(corner).cell(cell) + "/top_" + output + ".txt"), "top load");
           grid.loads[output] = geometricAxis(settings.loadMin, top, settings.loads);
         }
       } else {
         grid = readGrid(path);
+        requireSlewAxisEnd(grid, cornerFromJson(nlohmann::json::parse(readFile(run.paths(corner).cornerJson()))), path);
       }
       grids[corner + "/" + cell] = grid;
     }

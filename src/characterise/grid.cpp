@@ -1,6 +1,7 @@
 #include "characterise/grid.h"
 #include "common/error.h"
 #include "common/text.h"
+#include "measure/table.h"
 
 #include <algorithm>
 #include <cmath>
@@ -19,6 +20,9 @@ const std::vector<double> &CellGrid::loadsOf(const std::string &output) const {
 }
 
 namespace {
+
+// An index value read back from its ten digits matches the exact one within this share.
+constexpr double kAxisEndMatch = 1e-9;
 
 std::vector<double> axis(const toml::node *node, double scale, const std::string &where) {
   const toml::array *array = node ? node->as_array() : nullptr;
@@ -65,6 +69,23 @@ CellGrid readGrid(const std::string &path) {
   for (const auto &[pin, node] : *loads)
     grid.loads[std::string(pin.str())] = axis(&node, 1e-15, path + " load_ff." + std::string(pin.str()));
   return grid;
+}
+
+std::vector<double> baseSlewAxis(const GridSettings &settings, const Corner &corner) {
+  if (!(corner.defaultMaxTransition > settings.slewMin))
+    throw Error("corner " + corner.name + ": default_max_transition " +
+                formatNumber(corner.defaultMaxTransition * 1e12, 10) + " ps is not above the first slew " +
+                formatNumber(settings.slewMin * 1e12, 10) + " ps");
+  return geometricAxis(settings.slewMin, corner.defaultMaxTransition, settings.slews);
+}
+
+void requireSlewAxisEnd(const CellGrid &grid, const Corner &corner, const std::string &path) {
+  double end = grid.slews.empty() ? 0 : grid.slews.back();
+  double limit = corner.defaultMaxTransition;
+  if (!(std::fabs(end - limit) <= kAxisEndMatch * limit))
+    throw Error(path + ": the slew axis ends at " + formatNumber(end * 1e12, 10) + " ps, but default_max_transition of " +
+                corner.name + " is " + formatNumber(limit * 1e12, 10) + " ps (refine the corner again with `unceff refine --fresh --corner " +
+                corner.name + "`)");
 }
 
 void writeGrid(const std::string &path, const CellGrid &grid, const std::string &generator) {

@@ -1,5 +1,8 @@
 #pragma once
 
+#include "common/config.h"
+#include "liberty/header.h"
+
 #include <map>
 #include <string>
 #include <vector>
@@ -19,6 +22,14 @@ CellGrid readGrid(const std::string &path);
 void writeGrid(const std::string &path, const CellGrid &grid, const std::string &generator);
 std::string gridPath(const std::string &gridsFolder, const std::string &library, const std::string &corner,
                      const std::string &cell);
+
+// The base slew axis of a corner: geometric from the configured first slew to the corner's
+// default_max_transition, which is its last point exactly.
+std::vector<double> baseSlewAxis(const GridSettings &settings, const Corner &corner);
+
+// A committed index must end its slew axis at the corner's default_max_transition; an index made for another
+// limit is an Error naming the file.
+void requireSlewAxisEnd(const CellGrid &grid, const Corner &corner, const std::string &path);
 
 // A grid cell whose centre missed bilinear interpolation, and by how much (1 is the bound).
 struct CentreMiss {

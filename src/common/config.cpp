@@ -2,6 +2,7 @@
 #include "common/error.h"
 #include "common/text.h"
 
+#include <algorithm>
 #include <filesystem>
 #include <toml++/toml.hpp>
 
@@ -53,6 +54,19 @@ template <typename T> void number(const toml::table &table, const char *key, T &
     target = static_cast<T>(*value * scale);
 }
 
+// A key that nothing reads is an error, so that a stale setting is not silently ignored.
+void onlyKnownKeys(const toml::table &table, const std::vector<std::string> &known, const std::string &where) {
+  for (const auto &[key, value] : table) {
+    std::string name(key.str());
+    if (std::find(known.begin(), known.end(), name) == known.end()) {
+      std::string list;
+      for (const std::string &each : known)
+        list += (list.empty() ? "" : ", ") + each;
+      throw Error(where + "." + name + " is not a setting (known: " + list + ")");
+    }
+  }
+}
+
 } // namespace
 
 Config loadConfig(const std::string &path, const std::string &kitName) {
@@ -101,15 +115,17 @@ Config loadConfig(const std::string &path, const std::string &kitName) {
     throw Error(path + ": 'seed' is missing");
 
   if (const toml::table *grid = file["grid"].as_table()) {
+    onlyKnownKeys(*grid, {"slews", "slew_min_ps", "loads", "load_min_ff", "bisection_steps", "max_points"},
+                  path + " grid");
     number(*grid, "slews", config.grid.slews);
     number(*grid, "slew_min_ps", config.grid.slewMin, 1e-12);
-    number(*grid, "slew_max_ps", config.grid.slewMax, 1e-12);
     number(*grid, "loads", config.grid.loads);
     number(*grid, "load_min_ff", config.grid.loadMin, 1e-15);
     number(*grid, "bisection_steps", config.grid.bisectionSteps);
     number(*grid, "max_points", config.grid.maxPoints);
   }
   if (const toml::table *engine = file["engine"].as_table()) {
+    onlyKnownKeys(*engine, {"steps", "window_doublings"}, path + " engine");
     number(*engine, "steps", config.engine.steps);
     number(*engine, "window_doublings", config.engine.windowDoublings);
   }

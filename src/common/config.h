@@ -26,8 +26,7 @@ struct Kit {
 
 struct GridSettings {
   int slews = 7;
-  double slewMin = 10e-12;
-  double slewMax = 5e-9;
+  double slewMin = 10e-12; // the slew axis ends at the corner's default_max_transition
   int loads = 7;
   double loadMin = 0.5e-15;
   int bisectionSteps = 12;

@@ -1,7 +1,12 @@
 #include "common/config.h"
 #include "common/error.h"
+#include "common/text.h"
+#include "support.h"
 
+#include <filesystem>
 #include <gtest/gtest.h>
+#include <regex>
+#include <unistd.h>
 
 using namespace unceff;
 
@@ -17,7 +22,16 @@ TEST(Config, ReadsTheKitEntry) {
   EXPECT_EQ(config.kit.section("tt_025C_1v80"), "tt");
   EXPECT_EQ(config.kit.cellName("a22oi_1"), "sky130_fd_sc_hd__a22oi_1");
   EXPECT_EQ(config.grid.maxPoints, 13);
-  EXPECT_NEAR(config.grid.slewMax, 5e-9, 1e-18);
+  EXPECT_NEAR(config.grid.slewMin, 10e-12, 1e-24);
+}
+
+TEST(Config, UnknownGridSettingFailsNamingIt) {
+  std::string path = std::filesystem::temp_directory_path() / ("unceff_config_" + std::to_string(getpid()) + ".toml");
+  std::string text = readFile(configPath);
+  writeFileAtomic(path, std::regex_replace(text, std::regex("slew_min_ps = 10\n"), "slew_min_ps = 10\nslew_max_ps = 5000\n"));
+  std::string reason = test::errorOf([&] { loadConfig(path); });
+  std::filesystem::remove(path);
+  EXPECT_NE(reason.find("grid.slew_max_ps is not a setting"), std::string::npos) << reason;
 }
 
 TEST(Config, UnknownKitFailsNamingIt) {
