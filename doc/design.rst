@@ -78,7 +78,8 @@ slew_derate_from_library                        input ramp and transition scalin
 time_unit and the five other units              units of the written library (time_unit, capacitive_load_unit,
                                                 voltage_unit, current_unit, leakage_power_unit,
                                                 pulling_resistance_unit)
-default_max_transition                          the top of the load axis
+default_max_transition                          the end of the slew axis, and the output transition
+                                                that sets the top of the load axis
 ==============================================  ===================================================================
 
 The model section comes from the process token of the file name (ss or tt, the text before the first underscore)
@@ -286,12 +287,19 @@ load index is the total output net capacitance, as OpenSTA looks it up. ``deckLo
 is the one place that turns it into the CL of the deck, and for today's cells, none of them three-state, the two
 are equal.
 
-=========  ======  =========  ======  ===================
+=========  ======  =========  ======  ========================================
 base axis  points  spacing    from    to
-=========  ======  =========  ======  ===================
-slew       7       geometric  10 ps   5 ns
+=========  ======  =========  ======  ========================================
+slew       7       geometric  10 ps   the corner's default_max_transition
 load       7       geometric  0.5 fF  the output's top load
-=========  ======  =========  ======  ===================
+=========  ======  =========  ======  ========================================
+
+The slew axis ends at default_max_transition from the corner's header (5 ns at ss_n40C_1v28, 1.5 ns at
+tt_025C_1v80), because a timer that honours the limit never looks up a slower input. ``baseSlewAxis`` in
+src/characterise/grid.cpp makes that value the last point exactly. ``unceff characterise`` and ``unceff refine``
+refuse a committed index whose slew axis ends anywhere else, naming the file, so an index made for another limit is
+never used. The configuration has no setting for the end of the axis, and an unknown key under ``[grid]`` or
+``[engine]`` is an error.
 
 The top load is found by bisection on the cell itself. At the first slew of the axis, each series into the output
 is simulated, and the slowest output transition counts. Starting from 10 fF the load is doubled until that
