@@ -1,9 +1,10 @@
-# Main job and tests. The main job refines the index, characterises every cell of config/unceff.toml at both
-# corners, writes the libraries and runs the sign-off and the own checks on them.
+# Main job, tests and release. The main job refines the index, characterises every cell of config/unceff.toml at
+# both corners, writes the libraries and runs the sign-off and the own checks on them. The release is run by hand
+# after the main job and refuses the libraries unless tools/release.py finds them whole and signed off.
 JOBS ?= $(shell nproc)
 UNCEFF = build/cmake/unceff
 
-.PHONY: all lib test binary
+.PHONY: all lib test binary release
 
 all: lib
 
@@ -23,3 +24,6 @@ lib: binary
 test: binary
 	ctest --test-dir build/cmake --output-on-failure -j $(JOBS)
 	python3 -m unittest discover -s tests/tools
+
+release:
+	python3 tools/release.py --jobs $(JOBS)

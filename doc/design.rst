@@ -407,8 +407,9 @@ fault      tests/faults/cp_keeps_load.patch leaves CL in Cp, and                
 
 Our own checks are ``unceff check NAME`` subcommands and scripts under tests/ and tcl/. A check that cannot run
 fails. tests/own_checks.sh runs all of them except engine_memory and the unit tests, which ``make test`` runs. For
-each written library it runs the read check and both map cases, then ``unceff check`` cp-load, ac, cin-edges, hookup
-and corners, and prints a PASS, FAIL or MISS line for each. A MISS is a failing check whose name matches a row
+each written library (every build/sky130_fd_sc_hd/\*/lib/\*.lib, the files that the sign-off reads) it runs the read
+check and both map cases, then ``unceff check`` cp-load, ac, cin-edges, hookup and corners, and prints a PASS, FAIL
+or MISS line for each. A MISS is a failing check whose name matches a row
 ``own:checks:NAME`` of signoff/pending (a slash in NAME stands for a space, and ``*`` matches any text), and it
 fails no run. A listed check that passes fails the run instead, so that a stale row gets removed. The script ends
 with ``N listed misses`` and ``N passed, N failed``, and exits non-zero on any failure.
@@ -439,7 +440,8 @@ unit tests     ``unit_tests`` under ctest, on the parsers, the bench           a
                arithmetic, the stage split, the measure step, tables, the
                grid, the Liberty writer and the logic of the checks
 tools tests    ``python3 -m unittest discover -s tests/tools``, on             all pass
-               tools/liberty_tables.py and tools/results.py
+               tools/liberty_tables.py, tools/results.py, tools/release.py
+               and the report of tests/own_checks.sh
 =============  ==============================================================  ======================================
 
 The map check is why buf_8 is in the library. With inv_1, nand2_1, a22oi_1 and nand3_4 alone, Yosys's abc lacks a
@@ -452,6 +454,46 @@ lacks, python3 among them, and fails when ngspice, magic, sta, yosys, signoff or
 and tests/own_checks.sh, and prints signoff/pending. It fails when a test fails, when the sign-off verdict is
 neither PASS nor OPEN, when an own check fails, or when an accuracy item (``arcs``, ``reference`` or ``accuracy``)
 stands on signoff/pending. It ends by printing the time of each part.
+
+The release rule
+~~~~~~~~~~~~~~~~
+
+A library is released only when the own checks and the release sign-off have passed on exactly the files that are
+on disk. ``make release`` runs tools/release.py after ``make lib``, by hand and on the full library. It checks the
+following in this order, and the first that fails ends the run with one line ``release refused:`` giving the reason
+and exit status 1.
+
+1. signoff/pending holds no row. Blank lines and lines starting with ``#`` are no rows, and the refusal counts the
+   rows and names their keys.
+2. build/own_checks/report.txt is whole and holds no FAIL or MISS line, and its sha256 list matches the files that
+   the ``lib`` globs of signoff/unceff.toml and its includes give now, with no file more or less.
+3. Every lib/left_out.txt beside a library is empty, because a library with a cell left out is not the full library.
+4. ``signoff run --release signoff/unceff.toml`` exits 0 with a ``SIGNOFF PASS`` verdict as its last line, and no
+   library changes while it runs. Its output is shown as it runs.
+
+A release prints ``release:`` lines giving the sha256 and path of each library. For the tests the sign-off program
+can be replaced with ``--signoff``, and tests/tools/test_release.py puts the stub scripts of tests/cases/release/
+there.
+
+tests/own_checks.sh writes the report. It hashes the libraries before the checks and again after them, and a library
+that changed in between fails a check named ``libraries``. The report is drafted in build/own_checks/ and renamed to
+report.txt when the script ends, and the script removes any earlier report when it starts, so a cut run leaves no
+report at all. Its lines come in this order:
+
+============================================  =================================================================
+line                                          holds
+============================================  =================================================================
+``generator tests/own_checks.sh``             the first line, naming the script
+``library SHA256 PATH``                       one for each library found when the checks started
+``PASS NAME``, ``FAIL NAME``, ``MISS NAME``   one for each check, named as on the console
+``summary P passed F failed L listed``        the last line, with the counts of the three kinds
+============================================  =================================================================
+
+A report is refused when its last line has no newline, when a line does not parse or stands out of this order, when a
+library is named twice, or when the summary disagrees with the lines.
+
+CI runs ``make release`` after the own checks while rows stand on signoff/pending, and fails unless the release is
+refused for that reason. This refusal passes nothing else. With no row left, CI does not run the release.
 
 Results and the benchmark
 -------------------------
@@ -479,8 +521,7 @@ The architecture plans more than is built, and each part below stands on signoff
 - The other three cells, mux2i_2, fa_1 and ebufn_2 (``own:cells:...``), and for ebufn_2 the three-state enable
   and disable benches with their disable pull resistor.
 - Cp of a cell with two outputs, where the metered stage must follow the measured output (``own:cp:multi_output``).
-- internal_power and leakage_power groups (``own:power:internal_leakage``), and the release rule that refuses a
-  library without every own check passing on it (``own:release:full_library_checks``).
+- internal_power and leakage_power groups (``own:power:internal_leakage``).
 - Refinement that brings every centre at tt_025C_1v80 within half the arc bound, where the 13-point cap leaves
   some beyond it (``own:refine:tt_centres``).
 - A committed CI sample, cut by count to fit 45 minutes on 2 cores; CI characterises every configured cell today

@@ -2,7 +2,8 @@
 # The project's own checks on a finished `unceff run`, from the repository root:
 #   bash tests/own_checks.sh
 # UNCEFF names the binary (default build/cmake/unceff). UNCEFF_OPTIONS adds options to every `unceff check`, such
-# as --corner and --cell when the build holds only part of the configuration.
+# as --corner and --cell when the build holds only part of the configuration. The result of every check, with the
+# sha256 of every library checked, goes to build/own_checks/report.txt, which `make release` reads.
 set -uo pipefail
 shopt -s nullglob
 
@@ -12,6 +13,7 @@ unceff_checks=(cp-load ac cin-edges hookup corners)
 unceff=${UNCEFF:-build/cmake/unceff}
 read -r -a unceff_options <<<"${UNCEFF_OPTIONS:-}"
 logs=build/own_checks
+report=$logs/report.txt
 export TMPDIR=/tmp
 
 passed=0
@@ -40,10 +42,12 @@ pass() {
   local row
   if row=$(listed_row "$1"); then
     echo "FAIL $1 (it passes, but signoff/pending still lists own:checks:$row; remove the row)"
+    echo "FAIL $1" >>"$draft"
     failed=$((failed + 1))
     return
   fi
   echo "PASS $1"
+  echo "PASS $1" >>"$draft"
   passed=$((passed + 1))
 }
 
@@ -52,9 +56,11 @@ fail() {
   local row
   if row=$(listed_row "$1"); then
     echo "MISS $1 ($2; listed in signoff/pending as own:checks:$row: ${pending_rows[$row]})"
+    echo "MISS $1" >>"$draft"
     listed=$((listed + 1))
   else
     echo "FAIL $1 ($2)"
+    echo "FAIL $1" >>"$draft"
     failed=$((failed + 1))
   fi
   if [ $# -ge 3 ] && [ -s "$3" ]; then
@@ -62,12 +68,37 @@ fail() {
   fi
 }
 
+# sha256 and path of each library, one line each
+hashes() {
+  [ $# -eq 0 ] || sha256sum -- "$@"
+}
+
+# paths whose lines differ between two hash lists
+moved() {
+  diff <(echo "$1") <(echo "$2") | sed -n 's/^[<>] [0-9a-f]* *//p' | sort -u | paste -sd ' ' -
+}
+
 mkdir -p "$logs" || { echo "own_checks: cannot make $logs"; exit 1; }
 
+# The report is drafted beside its final name and moved into place only when whole. An earlier report goes first,
+# so that a cut run leaves none.
+rm -f "$report" || { echo "own_checks: cannot remove $report"; exit 1; }
+draft=$(mktemp "$logs/report.XXXXXX") || { echo "own_checks: cannot write in $logs"; exit 1; }
+trap 'rm -f "$draft"' EXIT
+echo "generator tests/own_checks.sh" >"$draft"
+
+# every library that the sign-off reads
+libraries=(build/sky130_fd_sc_hd/*/lib/*.lib)
+hashes_before=$(hashes "${libraries[@]}")
+hashed=$?
+while read -r hash path; do
+  [ -n "$hash" ] && echo "library $hash $path" >>"$draft"
+done <<<"$hashes_before"
+[ "$hashed" -eq 0 ] || fail "libraries" "sha256sum failed on the libraries"
+
 # Liberty read and map checks of every written library
-libraries=(build/sky130_fd_sc_hd/*/lib/unceff_*.lib)
 if [ ${#libraries[@]} -eq 0 ]; then
-  fail "libraries" "no build/sky130_fd_sc_hd/*/lib/unceff_*.lib written"
+  fail "libraries" "no build/sky130_fd_sc_hd/*/lib/*.lib written"
 fi
 for liberty in "${libraries[@]}"; do
   name=$(basename "$liberty" .lib)
@@ -105,6 +136,16 @@ for check in "${unceff_checks[@]}"; do
   fi
 done
 
+# a library that changed under the checks was not the one checked
+libraries_after=(build/sky130_fd_sc_hd/*/lib/*.lib)
+if ! hashes_after=$(hashes "${libraries_after[@]}"); then
+  fail "libraries" "sha256sum failed on the libraries after the checks"
+elif [ "$hashes_after" != "$hashes_before" ]; then
+  fail "libraries" "changed while the checks ran: $(moved "$hashes_before" "$hashes_after")"
+fi
+
 echo "$listed listed misses"
 echo "$passed passed, $failed failed"
+echo "summary $passed passed $failed failed $listed listed" >>"$draft"
+mv -f "$draft" "$report" || { echo "own_checks: cannot write $report"; exit 1; }
 [ "$failed" -eq 0 ]

@@ -2,14 +2,17 @@
 
 unceff characterises sky130_fd_sc_hd cells at the kit's lowest-supply Liberty corner (today ss_n40C_1v28, 1.28 V, -40 C) and at tt_025C_1v80, and measures how the effective input capacitance (Cin) and the output parasitic capacitance (Cp) of each arc move with input slew and load. Cells are re-extracted from their layouts with Magic, simulated in process through libngspice, and written as Liberty that OpenSTA and Yosys read. Cin and Cp come from the charge method of section II of the FinFET inverter-chain study of effective input and parasitic capacitance. The design is in doc/design.rst and the results in doc/results.md.
 
-## Two commands
+## Commands
 
 On a fresh machine, from the repository root:
 
 ```
 make lib     # main job: refine the index, characterise every cell at both corners, write the libraries, sign off, own checks
 make test    # tests: build, then the unit tests (ctest) and the report tools' tests (python3 -m unittest)
+make release # release: refused unless the libraries that make lib wrote are whole and signed off
 ```
+
+`make release` is run by hand after `make lib` and prints `release refused:` with the reason unless signoff/pending holds no row, every own check passed on the libraries now on disk, no cell was left out and `signoff run --release signoff/unceff.toml` ends in `SIGNOFF PASS` on the same files.
 
 `bash .ci/run` is what CI runs: it installs what is missing, runs `make test`, characterises on the committed index, writes the libraries afresh, runs `signoff run` whole and the own checks, and prints signoff/pending.
 
