@@ -282,9 +282,17 @@ The grid and refinement
 -----------------------
 
 Each cell and corner has one index, with a slew axis shared by all outputs and a load axis for each output. The
-load index is the total output net capacitance, as OpenSTA looks it up. ``deckLoad`` in src/characterise/jobs.cpp
-is the one place that turns it into the CL of the deck, and for today's cells, none of them three-state, the two
-are equal.
+load index is the total output net capacitance, as OpenSTA looks it up. OpenSTA adds a three-state output's own pin
+capacitance to that net, so ``deckLoad`` (src/characterise/jobs.cpp) takes it off the index to give the deck's CL,
+and for any other output the two are equal. The own capacitance comes from own_capacitance_OUTPUT.txt (farads) in
+the cell's build folder, which nothing writes yet. An output that floats in the truth table without that file, or a
+driven output with one, is an error.
+
+ngspice runs a negative capacitor without a warning, so a deck whose CL is not a positive number is refused before
+it is simulated, with the cell, the series and the index point in the message. Every job is checked while the stage
+is planned, before any worker starts, and ``ArcBench::simulate`` checks again for its other callers. A three-state
+output's load axis starts at its own capacitance plus the first load (2.93 fF for ebufn_2's Z at about 2.43 fF), and
+its top-load bisection starts at its own capacitance.
 
 =========  ======  =========  ======  ===================
 base axis  points  spacing    from    to

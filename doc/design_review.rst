@@ -113,6 +113,43 @@ Findings of the first review
      - The kit median at tt_025C_1v80 in ``signoff run``; the kit's error per arc class at ss_n40C_1v28 in
        ``doc/results.md``.
 
+Findings of the review of the changed plan
+------------------------------------------
+
+A later reviewer worked cases through the plan's changed study, grid and net sections and found rows 15 to 19 of
+that review. Row 17 is the one with part of its fix built. The others wait for the study, the nets and the paths.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 17
+     - ebufn_2 as stage 2 of E4 has none of the three-state bench's provisions, so 4 of its 6 series fail at every
+       point (disable never crosses 10 %, enable starts from leakage). On the arc bench's load axis an index of
+       0.5 fF less Z's own capacitance is CL = -1.93 fF, which ngspice runs without a warning (d2 672 ps).
+     - medium
+     - Three-state arcs in the study report d1 and Cin2 only and list d2 and Cp2 by name. ``deckLoad`` takes the
+       output's own capacitance (own_capacitance_OUTPUT.txt in the cell's build folder) off the index. A deck whose
+       CL is not a finite positive number is refused before it is simulated, naming cell, series and index point:
+       every job is checked while the stage is planned, before any worker starts or any job folder changes, and
+       ``ArcBench::simulate`` checks again for the bisection and the checks. A three-state output's base load axis
+       starts at its own capacitance plus the first load (``loadAxisStart``), and its top-load bisection starts at
+       its own capacitance.
+     - The CL refusal: ``DeckLoad.IndexAtOwnCapacitanceIsRefused``, ``DeckLoad.IndexJustBelowOwnCapacitanceIsRefused``,
+       ``DeckLoad.IndexJustAboveOwnCapacitancePasses``, ``DeckLoad.RefusalNamesCellArcAndPoint``,
+       ``DeckLoad.NonFiniteLoadIsRefused``, ``DeckLoad.JobWithABadPointIsRefusedWhole``,
+       ``DeckLoad.RefusedJobLeavesItsFolderAlone`` and ``DeckLoad.SimulateRefusesBeforeAnyTransient``. The axis
+       start: ``DeckLoad.AxisStartsAboveOwnCapacitance``. The own capacitance file:
+       ``DeckLoad.OwnCapacitanceFiles`` and ``DeckLoad.FloatingOutputNeedsOwnCapacitance``. The test that every deck
+       load of ebufn_2 is positive waits for ebufn_2 (``own:cells:sky130_fd_sc_hd__ebufn_2``), and the E4 part
+       (finite d1 in all six series of ebufn_2, a named exclusion for the rest) waits for the study
+       (``own:study:size_ratio``).
+
 Cases of the second review
 --------------------------
 

@@ -259,7 +259,17 @@ PointRecord ArcBench::attempt(const Series &series, double slew, double load, do
   return point;
 }
 
+void checkDeckLoad(const CellView &cell, const Series &series, double slew, double load, double cl) {
+  if (std::isfinite(cl) && cl > 0)
+    return;
+  throw Error(cell.name + " " + series.label() + " at slew " + formatNumber(slew * 1e12, 4) + " ps, index load " +
+              formatNumber(load * 1e15, 4) + " fF, own capacitance " +
+              formatNumber(cell.ownCapacitanceOf(series.arc.output) * 1e15, 4) + " fF: CL " +
+              formatNumber(cl * 1e15, 4) + " fF is not a positive capacitance, so the deck is refused");
+}
+
 PointRecord ArcBench::simulate(const Series &series, double slew, double load, double cl, double window) {
+  checkDeckLoad(context_.cell, series, slew, load, cl);
   PointRecord point;
   for (int tries = 1; tries <= 2; ++tries) {
     int steps = context_.engine.steps * tries;

@@ -44,6 +44,10 @@ struct Waveforms {
 std::string measureWaveforms(const Waveforms &waves, const Corner &corner, bool inputRises, bool outputRises,
                              PointRecord &point);
 
+// Refuses a deck load that is not a finite positive capacitance, naming the cell, the series and the index point
+// (slew, index load, the output's own capacitance and cl). ngspice runs a negative capacitor without a warning.
+void checkDeckLoad(const CellView &cell, const Series &series, double slew, double load, double cl);
+
 // A loaded arc bench: one deck in one session, points changed by alter.
 class ArcBench {
 public:
@@ -51,7 +55,8 @@ public:
   // The same bench on a deck of the caller's, which must keep arcDeck's sources and load names.
   ArcBench(Session &session, const BenchContext &context, const std::string &deckText);
   // Simulates one point with the output loaded by cl; the index load is recorded beside it. A point that fails is
-  // rerun once with half the time step and then returned failed with its reason.
+  // rerun once with half the time step and then returned failed with its reason. A cl that checkDeckLoad refuses
+  // is an Error before anything is sent to ngspice.
   PointRecord simulate(const Series &series, double slew, double load, double cl, double window);
   std::string deck() const { return deckText_; }
 

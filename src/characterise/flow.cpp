@@ -103,6 +103,14 @@ void headerStage(const Run &run) {
   }
 }
 
+// The extracted view of a cell with the own capacitance of its three-state outputs.
+static CellView benchView(const Run &run, const std::string &corner, const std::string &cell) {
+  BuildPaths paths = run.paths(corner);
+  CellView view = readCellView(paths.extract() + "/" + cell + ".json");
+  view.ownCapacitance = readOwnCapacitance(paths.cell(cell), view);
+  return view;
+}
+
 static BenchContext contextOf(const Run &run, const std::string &corner, const std::string &cell) {
   BuildPaths paths = run.paths(corner);
   BenchContext context;
@@ -110,7 +118,7 @@ static BenchContext contextOf(const Run &run, const std::string &corner, const s
   context.kit = run.config.kit;
   context.engine = run.config.engine;
   context.corner = cornerFromJson(nlohmann::json::parse(readFile(paths.cornerJson())));
-  context.cell = readCellView(paths.extract() + "/" + cell + ".json");
+  context.cell = benchView(run, corner, cell);
   context.cell.netlist = absolute(paths.extract() + "/" + cell + ".spice");
   MeteredNetlist metered = meterOutputStage(context.cell.netlist, cell, context.cell.outputs(), context.kit.power,
                                             context.kit.ground, absolute(paths.cell(cell) + "/metered.spice"));
@@ -150,6 +158,7 @@ CellInputs cellInputs(const Run &run, const std::string &corner, const std::stri
   inputs.context = contextOf(run, corner, cell);
   BuildPaths paths = run.paths(corner);
   inputs.function = functionFromJson(nlohmann::json::parse(readFile(paths.cell(cell) + "/function.json")));
+  requireOwnCapacitance(inputs.function, inputs.context.cell);
   inputs.cornerJson = readFile(paths.cornerJson());
   inputs.netlist = readFile(inputs.context.cell.netlist);
   return inputs;
@@ -162,7 +171,8 @@ struct PlannedJob {
   JobSpec spec;
 };
 
-// Runs the planned jobs whose folders hold no matching completion record, in forked workers.
+// Runs the planned jobs whose folders hold no matching completion record, in forked workers. Every job's deck loads
+// are checked first, so a bad index fails the stage before any worker starts or any folder changes.
 void runJobs(const Run &run, const std::vector<PlannedJob> &planned) {
   std::map<std::string, CellInputs> inputs;
   std::vector<size_t> pending;
@@ -172,6 +182,7 @@ void runJobs(const Run &run, const std::vector<PlannedJob> &planned) {
     std::string id = job.corner + "/" + job.cell;
     if (!inputs.count(id))
       inputs[id] = cellInputs(run, job.corner, job.cell);
+    checkJobLoads(inputs[id], job.spec);
     if (jobComplete(job.folder, jobHash(inputs[id], job.spec))) {
       std::cout << "job " << job.corner << " " << job.spec.name << ": complete record, reused" << std::endl;
       continue;
@@ -294,14 +305,16 @@ double topLoad(const CellInputs &inputs, const std::string &output, double slew,
   auto slowestTransition = [&](double load) {
     double worst = 0;
     for (const Series &series : all) {
-      PointRecord point = bench.simulate(series, slew, load, load, 4 * limit);
+      PointRecord point = bench.simulate(series, slew, load, deckLoad(inputs.context.cell, output, load), 4 * limit);
       if (!point.ok)
         throw Error("bisection for the top load: " + point.reason);
       worst = std::max(worst, std::fabs(point.outputAtUpper - point.outputAtLower) / inputs.context.corner.slewDerate);
     }
     return worst;
   };
-  double low = 0, high = firstTopLoad;
+  // a three-state output's search starts at its own capacitance, where the deck load is zero
+  double own = inputs.context.cell.ownCapacitanceOf(output);
+  double low = own, high = own + firstTopLoad;
   int doublings = 0;
   while (slowestTransition(high) < limit) {
     low = high;
@@ -427,9 +440,10 @@ void refineStage(const Run &run, bool fresh) {
         grid.corner = corner;
         Corner limits = cornerFromJson(nlohmann::json::parse(readFile(run.paths(corner).cornerJson())));
         grid.slews = baseSlewAxis(settings, limits);
-        for (const std::string &output : readCellView(run.paths(corner).extract() + "/" + cell + ".json").outputs()) {
+        CellView view = benchView(run, corner, cell);
+        for (const std::string &output : view.outputs()) {
           double top = parseNumber(readFile(run.paths(corner).cell(cell) + "/top_" + output + ".txt"), "top load");
-          grid.loads[output] = geometricAxis(settings.loadMin, top, settings.loads);
+          grid.loads[output] = geometricAxis(loadAxisStart(settings, view, output), top, settings.loads);
         }
       } else {
         grid = readGrid(path);

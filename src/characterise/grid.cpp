@@ -50,6 +50,10 @@ std::string list(const std::vector<double> &values, double scale) {
 
 } // namespace
 
+double loadAxisStart(const GridSettings &settings, const CellView &cell, const std::string &output) {
+  return cell.ownCapacitanceOf(output) + settings.loadMin;
+}
+
 CellGrid readGrid(const std::string &path) {
   toml::table file;
   try {

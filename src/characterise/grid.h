@@ -1,6 +1,7 @@
 #pragma once
 
 #include "common/config.h"
+#include "extract/cellview.h"
 #include "liberty/header.h"
 
 #include <map>
@@ -26,6 +27,10 @@ std::string gridPath(const std::string &gridsFolder, const std::string &library,
 // The base slew axis of a corner: geometric from the configured first slew to the corner's
 // default_max_transition, which is its last point exactly.
 std::vector<double> baseSlewAxis(const GridSettings &settings, const Corner &corner);
+
+// First point of an output's base load axis: the configured first load, above the output's own capacitance for a
+// three-state output, so that its smallest deck load equals the first load of any other output.
+double loadAxisStart(const GridSettings &settings, const CellView &cell, const std::string &output);
 
 // A committed index must end its slew axis at the corner's default_max_transition; an index made for another
 // limit is an Error naming the file.

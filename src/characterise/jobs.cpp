@@ -2,6 +2,7 @@
 #include "common/error.h"
 #include "common/text.h"
 
+#include <algorithm>
 #include <chrono>
 #include <cmath>
 #include <cstdio>
@@ -39,6 +40,9 @@ nlohmann::json toJson(const JobSpec &spec) {
 std::string jobHash(const CellInputs &inputs, const JobSpec &spec) {
   const EngineSettings &engine = inputs.context.engine;
   std::string counts = std::to_string(engine.steps) + " " + std::to_string(engine.windowDoublings);
+  // only a cell with an own capacitance hashes it, so the records of every other job stay valid
+  for (const auto &[output, farads] : inputs.context.cell.ownCapacitance)
+    counts += " own " + output + " " + formatNumber(farads, 12);
   return hashText(arcDeck(inputs.context) + "\n" + inputs.netlist + "\n" + inputs.cornerJson + "\n" + counts + "\n" +
                   toJson(spec).dump());
 }
@@ -58,9 +62,55 @@ bool jobComplete(const std::string &folder, const std::string &hash) {
   }
 }
 
-double deckLoad(const CellView &, const std::string &, double load) { return load; }
+double deckLoad(const CellView &cell, const std::string &output, double load) {
+  return load - cell.ownCapacitanceOf(output);
+}
+
+void checkJobLoads(const CellInputs &inputs, const JobSpec &spec) {
+  const CellView &cell = inputs.context.cell;
+  for (const Series &one : seriesOf(inputs.function, spec.input)) {
+    auto found = spec.points.find(one.arc.output);
+    if (found == spec.points.end())
+      continue;
+    for (const auto &[slew, load] : found->second)
+      checkDeckLoad(cell, one, slew, load, deckLoad(cell, one.arc.output, load));
+  }
+}
+
+std::string ownCapacitanceFile(const std::string &output) { return "own_capacitance_" + output + ".txt"; }
+
+std::map<std::string, double> readOwnCapacitance(const std::string &cellFolder, const CellView &cell) {
+  std::map<std::string, double> found;
+  for (const std::string &output : cell.outputs()) {
+    std::string path = cellFolder + "/" + ownCapacitanceFile(output);
+    if (!std::filesystem::exists(path))
+      continue;
+    double farads = parseNumber(readFile(path), path);
+    if (!(farads > 0))
+      throw Error(path + ": own capacitance " + formatNumber(farads * 1e15, 4) + " fF of " + cell.name + " " + output +
+                  " is not positive");
+    found[output] = farads;
+  }
+  return found;
+}
+
+void requireOwnCapacitance(const CellFunction &function, const CellView &cell) {
+  for (size_t column = 0; column < function.outputs.size(); ++column) {
+    const std::string &output = function.outputs[column];
+    bool floats = std::any_of(function.truth.begin(), function.truth.end(),
+                              [&](const std::vector<int> &row) { return column < row.size() && row[column] < 0; });
+    bool has = cell.ownCapacitance.count(output) > 0;
+    if (floats && !has)
+      throw Error(cell.name + ": " + output + " floats in some input state and has no own capacitance (" +
+                  ownCapacitanceFile(output) + " in the cell's build folder, measured with the driver off)");
+    if (!floats && has)
+      throw Error(cell.name + ": " + output + " never floats but has an own capacitance of " +
+                  formatNumber(cell.ownCapacitance.at(output) * 1e15, 4) + " fF");
+  }
+}
 
 int runJob(const CellInputs &inputs, const JobSpec &spec, const std::string &folder) {
+  checkJobLoads(inputs, spec);
   std::filesystem::create_directories(folder);
   std::filesystem::remove(folder + "/done.json");
   std::string hash = jobHash(inputs, spec);

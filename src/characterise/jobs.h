@@ -40,7 +40,19 @@ int runJob(const CellInputs &inputs, const JobSpec &spec, const std::string &fol
 std::vector<std::string> runForked(const std::vector<std::string> &names, int width,
                                    const std::function<int(size_t)> &task);
 
-// The output capacitance placed in the deck for an index load.
+// The output capacitance placed in the deck for an index load: the index is the whole net as OpenSTA looks it up,
+// so the output's own capacitance comes off it.
 double deckLoad(const CellView &cell, const std::string &output, double load);
+
+// Refuses a job with any point whose deck load is not positive, before its folder is touched.
+void checkJobLoads(const CellInputs &inputs, const JobSpec &spec);
+
+// Own capacitance of three-state outputs, from own_capacitance_OUTPUT.txt (farads) in the cell's build folder.
+// An output without that file gets none; a file that is not a positive number is an Error.
+std::string ownCapacitanceFile(const std::string &output);
+std::map<std::string, double> readOwnCapacitance(const std::string &cellFolder, const CellView &cell);
+
+// An output that floats in some row of the truth table must have an own capacitance, and no other output may.
+void requireOwnCapacitance(const CellFunction &function, const CellView &cell);
 
 } // namespace unceff

@@ -49,6 +49,11 @@ const Port &CellView::port(const std::string &portName) const {
   throw Error("cell " + name + " has no port " + portName);
 }
 
+double CellView::ownCapacitanceOf(const std::string &output) const {
+  auto found = ownCapacitance.find(output);
+  return found == ownCapacitance.end() ? 0 : found->second;
+}
+
 nlohmann::json toJson(const CellView &cell) {
   nlohmann::json ports = nlohmann::json::array();
   for (const Port &port : cell.ports)
