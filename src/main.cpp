@@ -1,7 +1,6 @@
 #include "characterise/flow.h"
-#include "characterise/second.h"
+#include "check/registry.h"
 #include "common/error.h"
-#include "measure/loadcheck.h"
 
 #include <CLI/CLI.hpp>
 #include <iostream>
@@ -9,20 +8,6 @@
 #include <thread>
 
 using namespace unceff;
-
-namespace {
-
-// Own checks on a finished build, by the name `unceff check` takes. Each returns the exit status.
-using CheckFunction = int (*)(const Run &run, bool verbose, std::ostream &out, std::ostream &error);
-const std::map<std::string, CheckFunction> checks = {
-    {"cp-load", checkCpLoad},
-    {"ac", checkAc},
-    {"cin-edges", checkCinEdges},
-    {"hookup", checkHookup},
-    {"corners", checkCorners},
-};
-
-} // namespace
 
 int main(int argc, char **argv) {
   CLI::App app{"unceff: cell characterisation with effective input and parasitic capacitance"};
@@ -48,6 +33,7 @@ int main(int argc, char **argv) {
   refine->add_flag("--fresh", fresh, "start from the base index even where one is committed");
   std::string checkName;
   bool verbose = false;
+  const std::map<std::string, CheckFunction> &checks = ownChecks();
   std::string checkNames;
   for (const auto &[name, function] : checks)
     checkNames += (checkNames.empty() ? "" : ", ") + name;

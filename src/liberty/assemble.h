@@ -1,9 +1,9 @@
 #pragma once
 
 #include "cell/function.h"
-#include "characterise/grid.h"
 #include "extract/cellview.h"
 #include "liberty/library.h"
+#include "measure/index.h"
 #include "measure/point.h"
 
 #include <vector>

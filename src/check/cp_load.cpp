@@ -1,4 +1,5 @@
-#include "measure/loadcheck.h"
+#include "check/cp_load.h"
+#include "check/support.h"
 #include "common/error.h"
 #include "common/text.h"
 #include "liberty/assemble.h"
@@ -11,28 +12,25 @@ namespace unceff {
 namespace {
 
 // figures.csv and grid.toml keep ten digits, so an index value is matched to this share of itself
-constexpr double kIndexMatch = 1e-6;
+constexpr double kStoredIndexMatch = 1e-6;
 
-std::string picoseconds(double seconds) { return formatNumber(seconds * 1e12, 4) + " ps"; }
-std::string femtofarads(double farads) { return formatNumber(farads * 1e15, 4) + " fF"; }
-
-bool sameIndex(double a, double b) { return std::fabs(a - b) <= kIndexMatch * std::max(std::fabs(a), std::fabs(b)); }
+bool sameStoredIndex(double a, double b) { return sameIndex(a, b, kStoredIndexMatch); }
 
 // The index point at the middle of the slew axis
 double middleSlew(const CellGrid &grid) {
   double middle = middleOf(grid.slews);
   for (double slew : grid.slews)
-    if (sameIndex(slew, middle))
+    if (sameStoredIndex(slew, middle))
       return slew;
   throw Error("index of " + grid.cell + " at " + grid.corner + ": the middle slew " + picoseconds(middle) +
               " is not an index point");
 }
 
-const Figures &pointAt(const std::vector<const Figures *> &series, const std::string &name, double slew,
-                       double load) {
+const Figures &uniquePointAt(const std::vector<const Figures *> &series, const std::string &name, double slew,
+                             double load) {
   const Figures *found = nullptr;
   for (const Figures *figure : series)
-    if (sameIndex(figure->point.slew, slew) && sameIndex(figure->point.load, load)) {
+    if (sameStoredIndex(figure->point.slew, slew) && sameStoredIndex(figure->point.load, load)) {
       if (found)
         throw Error(name + ": two points at slew " + picoseconds(slew) + " load " + femtofarads(load));
       found = figure;
@@ -83,8 +81,8 @@ std::vector<LoadSpan> loadSpans(const CellFunction &function, const CellGrid &gr
         if (series.empty())
           throw Error(name + ": no figures for the series");
 
-        const Figures &low = pointAt(series, name, slew, span.lowLoad);
-        const Figures &high = pointAt(series, name, slew, span.highLoad);
+        const Figures &low = uniquePointAt(series, name, slew, span.lowLoad);
+        const Figures &high = uniquePointAt(series, name, slew, span.highLoad);
         span.lowCl = low.point.cl;
         span.highCl = high.point.cl;
         span.lowCp = low.cp;

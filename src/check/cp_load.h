@@ -2,7 +2,7 @@
 
 #include "cell/function.h"
 #include "characterise/flow.h"
-#include "characterise/grid.h"
+#include "measure/index.h"
 #include "measure/measure.h"
 #include "measure/point.h"
 

@@ -1,6 +1,6 @@
+#include "check/cp_load.h"
 #include "common/error.h"
 #include "common/text.h"
-#include "measure/loadcheck.h"
 #include "measure/measure.h"
 #include "support.h"
 
@@ -108,7 +108,7 @@ struct Build {
   std::string root;
   Run run;
   explicit Build(const std::string &name) {
-    root = (fs::temp_directory_path() / ("unceff_loadcheck_" + name + "_" + std::to_string(getpid()))).string();
+    root = (fs::temp_directory_path() / ("unceff_cp_load_" + name + "_" + std::to_string(getpid()))).string();
     fs::remove_all(root);
     run.config.kit.library = "sky130_fd_sc_hd";
     run.options.build = root;
@@ -119,7 +119,7 @@ struct Build {
   std::string folder() const { return run.paths(kCorner).cell(kCell); }
   void write(const std::vector<Figures> &all) const {
     writeFileAtomic(folder() + "/function.json", toJson(nand2()).dump(2) + "\n");
-    writeGrid(folder() + "/grid.toml", grid(), "test_loadcheck");
+    writeGrid(folder() + "/grid.toml", grid(), "test_cp_load");
     writeFigures(folder() + "/figures.csv", all);
   }
 };

@@ -1,0 +1,21 @@
+#include "check/registry.h"
+#include "check/ac.h"
+#include "check/cin_edges.h"
+#include "check/corners.h"
+#include "check/cp_load.h"
+#include "check/hookup.h"
+
+namespace unceff {
+
+const std::map<std::string, CheckFunction> &ownChecks() {
+  static const std::map<std::string, CheckFunction> checks = {
+      {"cp-load", checkCpLoad},
+      {"ac", checkAc},
+      {"cin-edges", checkCinEdges},
+      {"hookup", checkHookup},
+      {"corners", checkCorners},
+  };
+  return checks;
+}
+
+} // namespace unceff
