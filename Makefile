@@ -21,5 +21,6 @@ lib: binary
 	bash tests/own_checks.sh
 
 test: binary
+	python3 tools/include_order.py
 	ctest --test-dir build/cmake --output-on-failure -j $(JOBS)
 	python3 -m unittest discover -s tests/tools

@@ -453,6 +453,20 @@ and tests/own_checks.sh, and prints signoff/pending. It fails when a test fails,
 neither PASS nor OPEN, when an own check fails, or when an accuracy item (``arcs``, ``reference`` or ``accuracy``)
 stands on signoff/pending. It ends by printing the time of each part.
 
+Source layout
+-------------
+
+The sources lie in one folder of src/ per part. A file includes headers of its own folder or of a folder below it,
+never of one above, and src/main.cpp sits on top of them all. The order, lowest first, is this line, which
+tools/include_order.py reads::
+
+    folder order: common spice extract cell measure liberty characterise check
+
+Each part lies below the parts that call it. characterise/flow.cpp runs every stage and calls the Liberty writer,
+so liberty and measure lie below characterise, and our own checks run the stages they check, so src/check/ is on
+top. ``make test`` runs tools/include_order.py on src/. It fails on an include of a higher folder, naming the file,
+the line and the include, and on an include of a folder that the line does not name.
+
 Results and the benchmark
 -------------------------
 

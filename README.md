@@ -34,7 +34,7 @@ make test    # tests: build, then the unit tests (ctest) and the report tools' t
 
 | path | holds |
 |---|---|
-| src/ | the program: spice, extract, cell, measure, characterise, liberty |
+| src/ | the program in layered folders, lowest first: common, spice, extract, cell, measure, liberty, characterise, check (our own checks), with src/main.cpp on top |
 | spice/ | deck templates, filled by name |
 | tcl/ | Magic, OpenSTA and Yosys scripts |
 | config/unceff.toml | kit entry, cells, corners, grid and engine counts, seed |
