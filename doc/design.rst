@@ -511,6 +511,20 @@ library is named twice, or when the summary disagrees with the lines.
 CI runs ``make release`` after the own checks while rows stand on signoff/pending, and fails unless the release is
 refused for that reason. This refusal passes nothing else. With no row left, CI does not run the release.
 
+Source layout
+-------------
+
+The sources lie in one folder of src/ per part. A file includes headers of its own folder or of a folder below it,
+never of one above, and src/main.cpp sits on top of them all. The order, lowest first, is this line, which
+tools/include_order.py reads::
+
+    folder order: common spice extract cell measure liberty characterise check
+
+Each part lies below the parts that call it. characterise/flow.cpp runs every stage and calls the Liberty writer,
+so liberty and measure lie below characterise, and our own checks run the stages they check, so src/check/ is on
+top. ``make test`` runs tools/include_order.py on src/. It fails on an include of a higher folder, naming the file,
+the line and the include, and on an include of a folder that the line does not name.
+
 Results and the benchmark
 -------------------------
 

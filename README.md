@@ -37,7 +37,7 @@ make release # release: refused unless the libraries that make lib wrote are who
 
 | path | holds |
 |---|---|
-| src/ | the program: spice, extract, cell, measure, characterise, liberty |
+| src/ | the program in layered folders, lowest first: common, spice, extract, cell, measure, liberty, characterise, check (our own checks), with src/main.cpp on top |
 | spice/ | deck templates, filled by name |
 | tcl/ | Magic, OpenSTA and Yosys scripts |
 | config/unceff.toml | kit entry, cells, corners, grid and engine counts, seed |
