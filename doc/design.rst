@@ -329,10 +329,10 @@ slew axis, so both are split where they are alike. Misses are taken worst first,
 midpoint of its interval while the axis holds fewer than 13 points (``grid.max_points``). A cell is settled when a
 pass adds nothing. A failed point at an index point or centre stops refinement, naming the point.
 
-A cell whose axes are full settles with the misses that are left, and refine.txt lists them. At tt_025C_1v80 the cap
-left some centres of inv_1, nand2_1, a22oi_1 and nand3_4 beyond half the arc bound, at slow input slews and small
-loads. The sign-off's draws between index points passed there, but its bound is only twice ours, so this stands on
-signoff/pending as ``own:refine:tt_centres``. doc/results.md gives the counts.
+A cell whose axes are full settles with the misses that are left, and refine.txt lists them. A miss left by the cap
+is an unmet figure and goes on signoff/pending with its counts. Today none is left at either corner. At
+tt_025C_1v80 the cap used to leave some, all at input slews between 0.9 and 5 ns, beyond the corner's limit of
+1.5 ns, and they went when the slew axis was cut at default_max_transition. doc/results.md gives the counts.
 
 ``unceff refine`` runs only in the main job. After each pass it writes grids/sky130_fd_sc_hd/CORNER/CELL.toml,
 whose first line names its generator, and appends the pass's misses to CELL/refine.txt. It resumes from a committed
@@ -552,8 +552,6 @@ The architecture plans more than is built, and each part below stands on signoff
   and disable benches with their disable pull resistor.
 - Cp of a cell with two outputs, where the metered stage must follow the measured output (``own:cp:multi_output``).
 - internal_power and leakage_power groups (``own:power:internal_leakage``).
-- Refinement that brings every centre at tt_025C_1v80 within half the arc bound, where the 13-point cap leaves
-  some beyond it (``own:refine:tt_centres``).
 - A committed CI sample, cut by count to fit 45 minutes on 2 cores; CI characterises every configured cell today
   (``own:ci:sample``).
 

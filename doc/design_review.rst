@@ -192,8 +192,11 @@ run that could show it, at ss_n40C_1v28.
    * - 4
      - The own accuracy checks run on the CI sample, not on the released library.
      - Today the CI sample is the whole configured library, so both are the same five cells.
-     - Held for the plan. ``make lib`` now ends with ``tests/own_checks.sh`` on the full library it has just
-       written. Refusing a release without that result is not built yet: ``own:release:full_library_checks``.
+     - Held for the plan. ``make lib`` ends with ``tests/own_checks.sh`` on the full library it has just
+       written, and the script's report holds the sha256 of each library it checked. ``make release``
+       (tools/release.py) refuses unless signoff/pending is empty, that report shows every own check passed on
+       the libraries now on disk, no cell is left out, and ``signoff run --release`` ends in ``SIGNOFF PASS`` on
+       the same files. tests/tools/test_release.py covers each refusal, and CI shows the refusal on main.
    * - 5
      - The ``ac`` comparisons of Cin and Cp cannot see swapped edges.
      - ``unceff check cin-edges`` in the CI run of commit a064e91 (2026-12-19): a22oi_1 A1, state A2=1 B1=0
