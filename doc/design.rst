@@ -456,15 +456,17 @@ unit tests     ``unit_tests`` under ctest, on the parsers, the bench           a
                arithmetic, the stage split, the measure step, tables, the
                grid, the Liberty writer and the logic of the checks
 tools tests    ``python3 -m unittest discover -s tests/tools``, on             all pass
-               tools/liberty_tables.py, tools/results.py, tools/release.py
-               and the report of tests/own_checks.sh
+               tools/liberty_tables.py, tools/results.py, tools/release.py,
+               tools/include_order.py and the report of
+               tests/own_checks.sh
+include order  tools/include_order.py on src/ (Source layout, below)           no include of a higher folder
 =============  ==============================================================  ======================================
 
 The map check is why buf_8 is in the library. With inv_1, nand2_1, a22oi_1 and nand3_4 alone, Yosys's abc lacks a
 buffer cell and stops with ``ABC failed with status B``. With buf_8 the library maps, and the copy without inv_1
 still fails in ABC.
 
-``make test`` builds unceff and runs ctest and the tools tests. ``bash .ci/run`` installs the Debian packages it
+``make test`` builds unceff and runs the include-order check, ctest and the tools tests. ``bash .ci/run`` installs the Debian packages it
 lacks, python3 among them, and fails when ngspice, magic, sta, yosys, signoff or ``$PDK_ROOT`` is missing. It runs
 ``make test``, removes build/sky130_fd_sc_hd, runs ``unceff run`` on the committed index, runs the whole sign-off
 and tests/own_checks.sh, and prints signoff/pending. It fails when a test fails, when the sign-off verdict is

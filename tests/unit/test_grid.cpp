@@ -1,27 +1,16 @@
 #include "characterise/grid.h"
 #include "common/error.h"
 #include "common/text.h"
+#include "grid_fixture.h"
 
 #include <cmath>
 #include <gtest/gtest.h>
 
 using namespace unceff;
-
-namespace {
-
-CellGrid sample() {
-  CellGrid grid;
-  grid.cell = "cell";
-  grid.corner = "ss_n40C_1v28";
-  grid.slews = {10e-12, 100e-12, 1e-9};
-  grid.loads["Y"] = {1e-15, 2e-15, 4e-15, 8e-15};
-  return grid;
-}
-
-} // namespace
+using namespace unceff::test;
 
 TEST(Grid, RefinementAddsMidpoints) {
-  CellGrid grid = sample();
+  CellGrid grid = sampleGrid();
   int added = refineGrid(grid, {{"Y", 1, 2, 3.0}}, 13);
   EXPECT_EQ(added, 2);
   EXPECT_EQ(grid.slews.size(), 4u);
@@ -30,7 +19,7 @@ TEST(Grid, RefinementAddsMidpoints) {
 }
 
 TEST(Grid, RefinementStopsAtTheCount) {
-  CellGrid grid = sample();
+  CellGrid grid = sampleGrid();
   // room for one more slew and one more load: the worst miss is served first, in either order of the list
   std::vector<CentreMiss> misses = {{"Y", 0, 0, 1.5}, {"Y", 1, 2, 4.0}};
   CellGrid other = grid;
@@ -46,7 +35,7 @@ TEST(Grid, RefinementStopsAtTheCount) {
 }
 
 TEST(Grid, MissOutsideTheIndexFails) {
-  CellGrid grid = sample();
+  CellGrid grid = sampleGrid();
   EXPECT_THROW(refineGrid(grid, {{"Y", 2, 0, 2}}, 13), Error);
   EXPECT_THROW(refineGrid(grid, {{"Y", 0, 3, 2}}, 13), Error);
   EXPECT_THROW(refineGrid(grid, {{"Z", 0, 0, 2}}, 13), Error);
@@ -65,7 +54,7 @@ TEST(Grid, MidpointErrorFromCurvature) {
 }
 
 TEST(Grid, RefinementSplitsOnlyTheAskedAxis) {
-  CellGrid grid = sample();
+  CellGrid grid = sampleGrid();
   CentreMiss miss{"Y", 1, 2, 3.0};
   miss.splitSlew = false;
   EXPECT_EQ(refineGrid(grid, {miss}, 13), 1);

@@ -1,28 +1,17 @@
 #include "common/error.h"
 #include "common/text.h"
+#include "grid_fixture.h"
 #include "measure/index.h"
 
 #include <filesystem>
 #include <gtest/gtest.h>
 
 using namespace unceff;
-
-namespace {
-
-CellGrid sample() {
-  CellGrid grid;
-  grid.cell = "cell";
-  grid.corner = "ss_n40C_1v28";
-  grid.slews = {10e-12, 100e-12, 1e-9};
-  grid.loads["Y"] = {1e-15, 2e-15, 4e-15, 8e-15};
-  return grid;
-}
-
-} // namespace
+using namespace unceff::test;
 
 TEST(Grid, RoundTrip) {
   std::string path = std::filesystem::temp_directory_path() / "unceff_grid_test.toml";
-  writeGrid(path, sample(), "test");
+  writeGrid(path, sampleGrid(), "test");
   CellGrid back = readGrid(path);
   EXPECT_EQ(back.slews.size(), 3u);
   EXPECT_NEAR(back.slews[1], 100e-12, 1e-21);

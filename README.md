@@ -8,13 +8,13 @@ On a fresh machine, from the repository root:
 
 ```
 make lib     # main job: refine the index, characterise every cell at both corners, write the libraries, sign off, own checks
-make test    # tests: build, then the unit tests (ctest) and the report tools' tests (python3 -m unittest)
+make test    # tests: build, the include order of src/, the unit tests (ctest) and the tools' tests (python3 -m unittest)
 make release # release: refused unless the libraries that make lib wrote are whole and signed off
 ```
 
 `make release` is run by hand after `make lib` and prints `release refused:` with the reason unless signoff/pending holds no row, every own check passed on the libraries now on disk, no cell was left out and `signoff run --release signoff/unceff.toml` ends in `SIGNOFF PASS` on the same files.
 
-`bash .ci/run` is what CI runs: it installs what is missing, runs `make test`, characterises on the committed index, writes the libraries afresh, runs `signoff run` whole and the own checks, and prints signoff/pending.
+`bash .ci/run` is what CI runs: it installs what is missing, runs `make test`, characterises on the committed index, writes the libraries afresh, runs `signoff run` whole and the own checks, prints signoff/pending, and shows that `make release` refuses while that list holds a row.
 
 ## What it needs
 
