@@ -63,6 +63,10 @@ BuildPaths Run::paths(const std::string &corner) const {
   return buildPaths(options.build, config.kit.library, corner);
 }
 
+Corner Run::cornerValues(const std::string &corner) const {
+  return cornerFromJson(nlohmann::json::parse(readFile(paths(corner).cornerJson())));
+}
+
 Run prepareRun(const RunOptions &options) {
   Run run;
   run.options = options;
@@ -117,7 +121,7 @@ static BenchContext contextOf(const Run &run, const std::string &corner, const s
   context.root = run.config.root;
   context.kit = run.config.kit;
   context.engine = run.config.engine;
-  context.corner = cornerFromJson(nlohmann::json::parse(readFile(paths.cornerJson())));
+  context.corner = run.cornerValues(corner);
   context.cell = benchView(run, corner, cell);
   context.cell.netlist = absolute(paths.extract() + "/" + cell + ".spice");
   MeteredNetlist metered = meterOutputStage(context.cell.netlist, cell, context.cell.outputs(), context.kit.power,
@@ -229,7 +233,7 @@ void characteriseStage(const Run &run) {
       if (!fs::exists(path))
         throw Error("no committed index " + path + " for " + cell + " at " + corner + " (the main job's `unceff refine` writes it)");
       CellGrid grid = readGrid(path);
-      requireSlewAxisEnd(grid, cornerFromJson(nlohmann::json::parse(readFile(run.paths(corner).cornerJson()))), path);
+      requireSlewAxisEnd(grid, run.cornerValues(corner), path);
       std::map<std::string, std::vector<std::pair<double, double>>> points;
       for (const auto &[output, loads] : grid.loads)
         points[output] = gridPoints(grid.slews, loads);
@@ -251,7 +255,7 @@ void characteriseStage(const Run &run) {
 
 void measureStage(const Run &run) {
   for (const std::string &corner : run.corners) {
-    Corner read = cornerFromJson(nlohmann::json::parse(readFile(run.paths(corner).cornerJson())));
+    Corner read = run.cornerValues(corner);
     for (const std::string &cell : run.cells) {
       std::string folder = run.paths(corner).cell(cell);
       std::vector<Figures> figures = measurePoints(readPoints(folder + "/points.csv"), read.slewDerate);
@@ -268,7 +272,7 @@ void libertyStage(const Run &run) {
     BuildPaths paths = run.paths(corner);
     Library library;
     library.name = "unceff_" + corner;
-    library.corner = cornerFromJson(nlohmann::json::parse(readFile(paths.cornerJson())));
+    library.corner = run.cornerValues(corner);
     std::string leftOut;
     for (const std::string &cell : run.cells) {
       std::string folder = paths.cell(cell);
@@ -438,7 +442,7 @@ void refineStage(const Run &run, bool fresh) {
       if (fresh || !fs::exists(path)) {
         grid.cell = cell;
         grid.corner = corner;
-        Corner limits = cornerFromJson(nlohmann::json::parse(readFile(run.paths(corner).cornerJson())));
+        Corner limits = run.cornerValues(corner);
         grid.slews = baseSlewAxis(settings, limits);
         CellView view = benchView(run, corner, cell);
         for (const std::string &output : view.outputs()) {
@@ -447,7 +451,7 @@ void refineStage(const Run &run, bool fresh) {
         }
       } else {
         grid = readGrid(path);
-        requireSlewAxisEnd(grid, cornerFromJson(nlohmann::json::parse(readFile(run.paths(corner).cornerJson()))), path);
+        requireSlewAxisEnd(grid, run.cornerValues(corner), path);
       }
       grids[corner + "/" + cell] = grid;
     }
@@ -491,7 +495,7 @@ void refineStage(const Run &run, bool fresh) {
     for (auto &[id, grid] : grids) {
       if (settled.count(id))
         continue;
-      Corner corner = cornerFromJson(nlohmann::json::parse(readFile(run.paths(grid.corner).cornerJson())));
+      Corner corner = run.cornerValues(grid.corner);
       CentreCheck check = checkCentres(grid, caches[id], corner.slewDerate);
       int added = refineGrid(grid, check.misses, settings.maxPoints);
       std::string report = run.paths(grid.corner).cell(grid.cell) + "/refine.txt";

@@ -3,6 +3,7 @@
 #include "characterise/grid.h"
 #include "characterise/jobs.h"
 #include "common/config.h"
+#include "liberty/header.h"
 
 #include <string>
 #include <vector>
@@ -28,6 +29,8 @@ struct Run {
   std::vector<std::string> corners;
   std::vector<std::string> cells;
   BuildPaths paths(const std::string &corner) const;
+  // The corner's header values, from the corner.json that the header stage wrote.
+  Corner cornerValues(const std::string &corner) const;
 };
 
 Run prepareRun(const RunOptions &options);

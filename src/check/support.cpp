@@ -34,7 +34,7 @@ std::string lowestCorner(const Run &run) {
   std::string lowest;
   double voltage = 0;
   for (const std::string &corner : run.corners) {
-    Corner read = cornerFromJson(nlohmann::json::parse(readFile(run.paths(corner).cornerJson())));
+    Corner read = run.cornerValues(corner);
     if (lowest.empty() || read.voltage < voltage) {
       lowest = corner;
       voltage = read.voltage;

@@ -77,6 +77,16 @@ std::string refusal(double index) {
   return errorOf([&] { checkDeckLoad(cell, zSeries(), 50e-12, index, deckLoad(cell, "Z", index)); });
 }
 
+// One job of ebufn_2's A input at the given (slew, index load) points of Z.
+JobSpec ebufnJob(const std::vector<std::pair<double, double>> &points) {
+  JobSpec spec;
+  spec.name = kCell + ".A";
+  spec.cell = kCell;
+  spec.input = "A";
+  spec.points["Z"] = points;
+  return spec;
+}
+
 } // namespace
 
 TEST(DeckLoad, IndexLessOwnCapacitance) {
@@ -134,11 +144,7 @@ TEST(DeckLoad, AxisStartsAboveOwnCapacitance) {
 
 TEST(DeckLoad, JobWithABadPointIsRefusedWhole) {
   CellInputs inputs = ebufnInputs();
-  JobSpec spec;
-  spec.name = kCell + ".A";
-  spec.cell = kCell;
-  spec.input = "A";
-  spec.points["Z"] = {{50e-12, 5e-15}, {50e-12, 0.5e-15}};
+  JobSpec spec = ebufnJob({{50e-12, 5e-15}, {50e-12, 0.5e-15}});
   EXPECT_NE(errorOf([&] { checkJobLoads(inputs, spec); }).find("CL -1.93 fF"), std::string::npos);
   spec.points["Z"] = {{50e-12, 5e-15}, {500e-12, 2.93e-15}};
   EXPECT_EQ(errorOf([&] { checkJobLoads(inputs, spec); }), "");
@@ -155,11 +161,7 @@ TEST(DeckLoad, RefusedJobLeavesItsFolderAlone) {
 
   // the good point comes first, so a check made point by point would already have opened the folder
   CellInputs inputs = ebufnInputs();
-  JobSpec spec;
-  spec.name = kCell + ".A";
-  spec.cell = kCell;
-  spec.input = "A";
-  spec.points["Z"] = {{50e-12, 5e-15}, {50e-12, 0.5e-15}};
+  JobSpec spec = ebufnJob({{50e-12, 5e-15}, {50e-12, 0.5e-15}});
   std::string reason = errorOf([&] { runJob(inputs, spec, folder); });
   EXPECT_NE(reason.find("CL -1.93 fF"), std::string::npos) << reason;
 
