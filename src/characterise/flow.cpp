@@ -70,6 +70,9 @@ Corner Run::cornerValues(const std::string &corner) const {
 Run prepareRun(const RunOptions &options) {
   Run run;
   run.options = options;
+  // workers run in folders of their own, so every path they are handed must be absolute
+  run.options.build = absolute(options.build);
+  run.options.grids = absolute(options.grids);
   run.config = loadConfig(options.config, options.kit);
   std::vector<std::string> corners = options.corners.empty() ? run.config.corners : options.corners;
   for (const std::string &corner : corners) {
@@ -148,6 +151,7 @@ void functionStage(const Run &run) {
   auto failed = runForked(names, run.options.jobs, [&](size_t index) {
     const auto &[corner, cell] = tasks[index];
     BenchContext context = contextOf(run, corner, cell);
+    enterRunFolder(run.paths(corner).cell(cell));
     Session session(context.kit.spiceInit);
     CellFunction function = truthTable(session, context);
     writeFileAtomic(run.paths(corner).cell(cell) + "/function.json", toJson(function).dump(2) + "\n");
@@ -428,7 +432,9 @@ void refineStage(const Run &run, bool fresh) {
     names.push_back("top load " + corner + " " + cell + " " + output);
   auto failed = runForked(names, run.options.jobs, [&](size_t index) {
     const auto &[corner, cell, output] = bisections[index];
-    double top = topLoad(cellInputs(run, corner, cell), output, settings.slewMin, settings.bisectionSteps);
+    CellInputs inputs = cellInputs(run, corner, cell);
+    enterRunFolder(run.paths(corner).cell(cell));
+    double top = topLoad(inputs, output, settings.slewMin, settings.bisectionSteps);
     writeFileAtomic(run.paths(corner).cell(cell) + "/top_" + output + ".txt", formatNumber(top, 10) + "\n");
     return 0;
   });

@@ -109,9 +109,15 @@ void requireOwnCapacitance(const CellFunction &function, const CellView &cell) {
   }
 }
 
+void enterRunFolder(const std::string &folder) {
+  std::filesystem::create_directories(folder);
+  if (chdir(folder.c_str()) != 0)
+    throw Error("cannot enter the run folder " + folder);
+}
+
 int runJob(const CellInputs &inputs, const JobSpec &spec, const std::string &folder) {
   checkJobLoads(inputs, spec);
-  std::filesystem::create_directories(folder);
+  enterRunFolder(folder);
   std::filesystem::remove(folder + "/done.json");
   std::string hash = jobHash(inputs, spec);
 

@@ -31,8 +31,12 @@ struct CellInputs {
 std::string jobHash(const CellInputs &inputs, const JobSpec &spec);
 bool jobComplete(const std::string &folder, const std::string &hash);
 
-// Runs a job in the calling process: loads the deck once, simulates every point, writes folder/points.csv row by
-// row and then folder/done.json. Returns the count of failed points.
+// Creates a run folder and makes it the working directory, because ngspice writes side files (bsim4v5.out) there.
+void enterRunFolder(const std::string &folder);
+
+// Runs a job in the calling process, which it moves into the job's folder, so it belongs in a forked worker. Loads
+// the deck once, simulates every point, writes folder/points.csv row by row and then folder/done.json. Returns the
+// count of failed points.
 int runJob(const CellInputs &inputs, const JobSpec &spec, const std::string &folder);
 
 // Runs each task in a forked child, at most width at a time, and prints one line as each ends.
