@@ -129,6 +129,17 @@ Config loadConfig(const std::string &path, const std::string &kitName) {
     number(*engine, "steps", config.engine.steps);
     number(*engine, "window_doublings", config.engine.windowDoublings);
   }
+  if (const toml::table *unseen = file["unseen"].as_table()) {
+    onlyKnownKeys(*unseen, {"points", "clearance"}, path + " unseen");
+    number(*unseen, "points", config.unseen.points);
+    number(*unseen, "clearance", config.unseen.clearance);
+  }
+  // a clearance of a quarter leaves no room between an index line and a midpoint line
+  if (config.unseen.points < 1)
+    throw Error(path + ": unseen.points must be at least 1");
+  if (!(config.unseen.clearance > 0 && config.unseen.clearance < 0.25))
+    throw Error(path + ": unseen.clearance " + formatNumber(config.unseen.clearance) +
+                " must lie between 0 and 0.25");
   return config;
 }
 

@@ -38,6 +38,13 @@ struct EngineSettings {
   int windowDoublings = 5;
 };
 
+// The off-grid gate: points drawn a series, and how far a drawn point keeps from an index or midpoint line, as a
+// share of its interval.
+struct UnseenSettings {
+  int points = 10;
+  double clearance = 0.1;
+};
+
 struct Config {
   std::string path;
   std::string root; // folder that holds config/
@@ -47,6 +54,7 @@ struct Config {
   uint64_t seed = 0;
   GridSettings grid;
   EngineSettings engine;
+  UnseenSettings unseen;
 };
 
 // Reads config/unceff.toml; kitName overrides the file's kit when not empty.

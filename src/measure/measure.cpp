@@ -19,8 +19,6 @@ namespace unceff {
 
 namespace {
 
-// Cp floor: the load that moves the cell's own delay by this much
-constexpr double kFloorDelay = 2e-12; // s
 // Index values this close (as a share of the value) are one grid point
 constexpr double kIndexMatch = 1e-9;
 constexpr int kNumberDigits = 10;
@@ -163,7 +161,7 @@ void applyFloors(const SeriesKey &key, const std::vector<size_t> &members, std::
                        formatNumber(slope * 1e-3, 4) + " ps/fF) at " + describePoint(figure.point));
       continue;
     }
-    figure.cpFloor = kFloorDelay / slope;
+    figure.cpFloor = kCpFloorDelay / slope;
     if (figure.cp < -figure.cpFloor)
       fail(figure, "Cp " + femtofarads(figure.cp) + " is below minus its floor " + femtofarads(figure.cpFloor) +
                        " at " + describePoint(figure.point));

@@ -22,6 +22,9 @@ std::string describeSeries(const SeriesKey &key);
 constexpr double kChargeStart = 0.1;
 constexpr double kChargeStop = 0.9;
 
+// Cp floor: the load that moves the cell's own delay by this much
+constexpr double kCpFloorDelay = 2e-12; // s
+
 // A charge over the swing between those shares of vdd, as a capacitance
 double chargeCapacitance(double charge, double vdd);
 

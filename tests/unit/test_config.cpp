@@ -49,3 +49,23 @@ TEST(Config, ProcessWithoutSectionFails) {
 }
 
 TEST(Config, MissingFileFails) { EXPECT_THROW(loadConfig(configPath + ".missing"), Error); }
+
+TEST(Config, UnseenSettingsAreReadAndHeldInRange) {
+  Config config = loadConfig(configPath);
+  EXPECT_EQ(config.unseen.points, 10);
+  EXPECT_DOUBLE_EQ(config.unseen.clearance, 0.1);
+
+  std::string path = std::filesystem::temp_directory_path() / ("unceff_config_" + std::to_string(getpid()) + ".toml");
+  std::string text = readFile(configPath);
+  auto reason = [&](const std::string &from, const std::string &to) {
+    writeFileAtomic(path, std::regex_replace(text, std::regex(from), to));
+    std::string found = test::errorOf([&] { loadConfig(path); });
+    std::filesystem::remove(path);
+    return found;
+  };
+  EXPECT_NE(reason("clearance = 0.1\n", "clearance = 0.25\n").find("unseen.clearance"), std::string::npos);
+  EXPECT_NE(reason("clearance = 0.1\n", "clearance = 0\n").find("unseen.clearance"), std::string::npos);
+  EXPECT_EQ(reason("clearance = 0.1\n", "clearance = 0.249\n"), "");
+  EXPECT_NE(reason("points = 10\n", "points = 0\n").find("unseen.points"), std::string::npos);
+  EXPECT_NE(reason("points = 10\n", "points = 10\nseed = 3\n").find("unseen.seed is not a setting"), std::string::npos);
+}
