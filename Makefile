@@ -17,6 +17,7 @@ lib: binary
 	$(UNCEFF) refine --jobs $(JOBS)
 	$(UNCEFF) characterise --jobs $(JOBS)
 	$(UNCEFF) measure --jobs $(JOBS)
+	$(UNCEFF) unseen --jobs $(JOBS)
 	$(UNCEFF) liberty --jobs $(JOBS)
 	signoff run signoff/unceff.toml -j $(JOBS)
 	bash tests/own_checks.sh

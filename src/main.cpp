@@ -27,8 +27,9 @@ int main(int argc, char **argv) {
   CLI::App *extract = app.add_subcommand("extract", "extract the cells from their layouts with Magic");
   CLI::App *characterise = app.add_subcommand("characterise", "read the corner, find each function, simulate the committed index");
   CLI::App *measure = app.add_subcommand("measure", "delay, slew, Cin and Cp from the recorded points, no simulator");
-  CLI::App *liberty = app.add_subcommand("liberty", "write the Liberty of each corner");
-  CLI::App *run = app.add_subcommand("run", "extract, characterise, measure and liberty in order");
+  CLI::App *unseen = app.add_subcommand("unseen", "direct runs at seeded unseen points against the Cin and Cp tables");
+  CLI::App *liberty = app.add_subcommand("liberty", "write the Liberty of each corner, leaving out arcs that missed");
+  CLI::App *run = app.add_subcommand("run", "extract, characterise, measure, unseen and liberty in order");
   CLI::App *refine = app.add_subcommand("refine", "main job: base index by bisection, then refinement of the committed index");
   refine->add_flag("--fresh", fresh, "start from the base index even where one is committed");
   std::string checkName;
@@ -40,7 +41,7 @@ int main(int argc, char **argv) {
   CLI::App *check = app.add_subcommand("check", "an own check on the build, no simulator");
   check->add_option("name", checkName, "check to run: " + checkNames)->required();
   check->add_flag("-v,--verbose", verbose, "a line for every item checked");
-  for (CLI::App *command : {extract, characterise, measure, liberty, run, refine, check})
+  for (CLI::App *command : {extract, characterise, measure, unseen, liberty, run, refine, check})
     common(command);
   CLI11_PARSE(app, argc, argv);
 
@@ -62,6 +63,8 @@ int main(int argc, char **argv) {
       characteriseStage(prepared);
     if (measure->parsed() || run->parsed())
       measureStage(prepared);
+    if (unseen->parsed() || run->parsed())
+      unseenStage(prepared);
     if (liberty->parsed() || run->parsed())
       libertyStage(prepared);
   } catch (const Error &error) {

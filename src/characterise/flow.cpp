@@ -5,8 +5,10 @@
 #include "extract/extract.h"
 #include "liberty/assemble.h"
 #include "liberty/header.h"
+#include "liberty/leave_out.h"
 #include "measure/measure.h"
 #include "measure/table.h"
+#include "measure/unseen.h"
 
 #include <algorithm>
 #include <cmath>
@@ -168,15 +170,6 @@ CellInputs cellInputs(const Run &run, const std::string &corner, const std::stri
   return inputs;
 }
 
-namespace {
-
-struct PlannedJob {
-  std::string corner, cell, folder;
-  JobSpec spec;
-};
-
-// Runs the planned jobs whose folders hold no matching completion record, in forked workers. Every job's deck loads
-// are checked first, so a bad index fails the stage before any worker starts or any folder changes.
 void runJobs(const Run &run, const std::vector<PlannedJob> &planned) {
   std::map<std::string, CellInputs> inputs;
   std::vector<size_t> pending;
@@ -204,6 +197,8 @@ void runJobs(const Run &run, const std::vector<PlannedJob> &planned) {
     if (line.find("failed points") == std::string::npos)
       throw Error("job " + line);
 }
+
+namespace {
 
 std::vector<PlannedJob> planJobs(const Run &run, const std::string &corner, const std::string &cell,
                                  const std::string &folder, const std::map<std::string, std::vector<std::pair<double, double>>> &points) {
@@ -280,7 +275,14 @@ void libertyStage(const Run &run) {
         CellView view = readCellView(paths.extract() + "/" + cell + ".json");
         CellFunction function = functionFromJson(nlohmann::json::parse(readFile(folder + "/function.json")));
         CellGrid grid = readGrid(folder + "/grid.toml");
-        library.cells.push_back(assembleCell(view, function, grid, readFigures(folder + "/figures.csv")));
+        std::vector<Figures> figures = readFigures(folder + "/figures.csv");
+        CellGroup group = assembleCell(view, function, grid, figures);
+        std::vector<UnseenPoint> planned = unseenPoints(function, grid, run.config.seed, run.config.unseen);
+        for (const std::string &line : leaveOutMissedArcs(group, verifiedUnseen(folder + "/unseen.csv", planned, figures))) {
+          leftOut += line + "\n";
+          std::cerr << "liberty " << corner << ": " << line << std::endl;
+        }
+        library.cells.push_back(group);
       } catch (const Error &error) {
         leftOut += cell + ": " + error.what() + "\n";
         std::cerr << "liberty " << corner << ": " << cell << " is left out: " << error.what() << std::endl;

@@ -40,10 +40,21 @@ void headerStage(const Run &run);
 void functionStage(const Run &run);
 void characteriseStage(const Run &run);
 void measureStage(const Run &run);
+// Direct runs at the seeded unseen points of every series, judged against the interpolated Cin and Cp tables
+void unseenStage(const Run &run);
 void libertyStage(const Run &run);
 // Main job only: base index by bisection where none is committed, then centre checks and added points.
 void refineStage(const Run &run, bool fresh);
 
 CellInputs cellInputs(const Run &run, const std::string &corner, const std::string &cell);
+
+struct PlannedJob {
+  std::string corner, cell, folder;
+  JobSpec spec;
+};
+
+// Runs the planned jobs whose folders hold no matching completion record, in forked workers. Every job's deck loads
+// are checked first, so a bad index fails the stage before any worker starts or any folder changes.
+void runJobs(const Run &run, const std::vector<PlannedJob> &planned);
 
 } // namespace unceff

@@ -34,7 +34,28 @@ nlohmann::json toJson(const JobSpec &spec) {
       list.push_back({formatNumber(slew, 12), formatNumber(load, 12)});
     points[output] = list;
   }
-  return {{"name", spec.name}, {"cell", spec.cell}, {"input", spec.input}, {"points", points}};
+  nlohmann::json result = {{"name", spec.name}, {"cell", spec.cell}, {"input", spec.input}, {"points", points}};
+  // only a job with points a series writes them, so the records of every other job stay valid
+  if (!spec.seriesPoints.empty()) {
+    nlohmann::json series = nlohmann::json::object();
+    for (const auto &[label, pairs] : spec.seriesPoints) {
+      nlohmann::json list = nlohmann::json::array();
+      for (const auto &[slew, load] : pairs)
+        list.push_back({formatNumber(slew, 12), formatNumber(load, 12)});
+      series[label] = list;
+    }
+    result["series"] = series;
+  }
+  return result;
+}
+
+const std::vector<std::pair<double, double>> *pointsOf(const JobSpec &spec, const Series &series) {
+  if (!spec.seriesPoints.empty()) {
+    auto found = spec.seriesPoints.find(series.label());
+    return found == spec.seriesPoints.end() ? nullptr : &found->second;
+  }
+  auto found = spec.points.find(series.arc.output);
+  return found == spec.points.end() ? nullptr : &found->second;
 }
 
 std::string jobHash(const CellInputs &inputs, const JobSpec &spec) {
@@ -69,10 +90,10 @@ double deckLoad(const CellView &cell, const std::string &output, double load) {
 void checkJobLoads(const CellInputs &inputs, const JobSpec &spec) {
   const CellView &cell = inputs.context.cell;
   for (const Series &one : seriesOf(inputs.function, spec.input)) {
-    auto found = spec.points.find(one.arc.output);
-    if (found == spec.points.end())
+    const auto *points = pointsOf(spec, one);
+    if (!points)
       continue;
-    for (const auto &[slew, load] : found->second)
+    for (const auto &[slew, load] : *points)
       checkDeckLoad(cell, one, slew, load, deckLoad(cell, one.arc.output, load));
   }
 }
@@ -119,11 +140,9 @@ int runJob(const CellInputs &inputs, const JobSpec &spec, const std::string &fol
   ArcBench bench(session, inputs.context);
   std::vector<Series> series = seriesOf(inputs.function, spec.input);
   size_t total = 0;
-  for (const Series &one : series) {
-    auto found = spec.points.find(one.arc.output);
-    if (found != spec.points.end())
-      total += found->second.size();
-  }
+  for (const Series &one : series)
+    if (const auto *points = pointsOf(spec, one))
+      total += points->size();
 
   std::ofstream stream(folder + "/points.csv", std::ios::trunc);
   stream << pointsHeader() << "\n";
@@ -131,12 +150,12 @@ int runJob(const CellInputs &inputs, const JobSpec &spec, const std::string &fol
   size_t done = 0, nextReport = 1;
   auto started = std::chrono::steady_clock::now();
   for (const Series &one : series) {
-    auto found = spec.points.find(one.arc.output);
-    if (found == spec.points.end())
+    const auto *points = pointsOf(spec, one);
+    if (!points)
       continue;
     // the window follows the last good point of the series, scaled up by the load
     double lastSpan = 0, lastLoad = 0;
-    for (const auto &[slew, load] : found->second) {
+    for (const auto &[slew, load] : *points) {
       double window = firstWindow;
       if (lastSpan > 0)
         window = std::max(shortestWindow, windowMargin * lastSpan * std::max(1.0, load / lastLoad));

@@ -15,7 +15,12 @@ struct JobSpec {
   std::string cell, input;
   // (slew, load) pairs by output; every series of that output runs at each
   std::map<std::string, std::vector<std::pair<double, double>>> points;
+  // (slew, load) pairs of one series by Series::label(), in place of the output's list when a job has any
+  std::map<std::string, std::vector<std::pair<double, double>>> seriesPoints;
 };
+
+// The points a series runs at in a job, or nullptr when it runs at none.
+const std::vector<std::pair<double, double>> *pointsOf(const JobSpec &spec, const Series &series);
 
 nlohmann::json toJson(const JobSpec &spec);
 

@@ -1,0 +1,130 @@
+#include "characterise/flow.h"
+#include "common/error.h"
+#include "common/text.h"
+#include "measure/measure.h"
+#include "measure/unseen.h"
+
+#include <algorithm>
+#include <cmath>
+#include <filesystem>
+#include <iostream>
+#include <map>
+
+namespace unceff {
+
+namespace {
+
+namespace fs = std::filesystem;
+
+// Points read back from ten digits are matched to the planned ones within this share
+constexpr double kRecordMatch = 1e-8;
+
+bool close(double a, double b) { return std::fabs(a - b) <= kRecordMatch * std::max(std::fabs(a), std::fabs(b)); }
+
+struct CellPlan {
+  std::string corner, cell;
+  std::vector<UnseenPoint> points;
+  std::vector<std::string> jobFolders;
+};
+
+SeriesKey keyOf(const Series &series) {
+  return {series.cell, series.arc.input, series.arc.output, series.state.label(), series.inputEdge()};
+}
+
+CellPlan planCell(const Run &run, const std::string &corner, const std::string &cell, std::vector<PlannedJob> &jobs) {
+  std::string folder = run.paths(corner).cell(cell);
+  CellFunction function = functionFromJson(nlohmann::json::parse(readFile(folder + "/function.json")));
+  CellGrid grid = readGrid(folder + "/grid.toml");
+  CellPlan plan{corner, cell, unseenPoints(function, grid, run.config.seed, run.config.unseen), {}};
+
+  for (const std::string &input : function.inputs) {
+    JobSpec spec;
+    spec.cell = cell;
+    spec.input = input;
+    spec.name = cell + "." + input;
+    for (const Series &series : seriesOf(function, input))
+      for (const UnseenPoint &point : plan.points)
+        if (point.series == keyOf(series))
+          spec.seriesPoints[series.label()].push_back({point.slew, point.load});
+    if (spec.seriesPoints.empty())
+      continue;
+    std::string jobFolder = run.paths(corner).root + "/unseen/" + spec.name;
+    plan.jobFolders.push_back(jobFolder);
+    jobs.push_back({corner, cell, jobFolder, spec});
+  }
+  return plan;
+}
+
+// The direct run of each planned point, in plan order. A point with no record counts as a failed run, and a
+// record that was not planned is an Error, because the job folder then belongs to another plan.
+std::vector<DirectRun> directRuns(const CellPlan &plan) {
+  std::vector<PointRecord> records;
+  for (const std::string &folder : plan.jobFolders)
+    for (const PointRecord &point : readPoints(folder + "/points.csv"))
+      records.push_back(point);
+
+  std::vector<DirectRun> runs;
+  std::vector<bool> used(records.size(), false);
+  for (const UnseenPoint &point : plan.points) {
+    DirectRun run;
+    run.reason = "direct run failed: no record of the run";
+    for (size_t k = 0; k < records.size(); ++k)
+      if (!used[k] && seriesOf(records[k]) == point.series && close(records[k].slew, point.slew) &&
+          close(records[k].load, point.load)) {
+        used[k] = true;
+        run = directRunOf(records[k]);
+        break;
+      }
+    runs.push_back(run);
+  }
+  size_t extra = static_cast<size_t>(std::count(used.begin(), used.end(), false));
+  if (extra > 0)
+    throw Error(plan.cell + " at " + plan.corner + ": " + std::to_string(extra) +
+                " direct runs in the job folders were not planned");
+  return runs;
+}
+
+double jobSeconds(const std::string &folder) {
+  auto record = nlohmann::json::parse(readFile(folder + "/done.json"));
+  return record.at("seconds").get<double>();
+}
+
+} // namespace
+
+void unseenStage(const Run &run) {
+  std::vector<PlannedJob> jobs;
+  std::vector<CellPlan> plans;
+  size_t points = 0;
+  for (const std::string &corner : run.corners)
+    for (const std::string &cell : run.cells) {
+      plans.push_back(planCell(run, corner, cell, jobs));
+      points += plans.back().points.size();
+    }
+  std::cout << "unseen: " << points << " points in " << jobs.size() << " jobs on " << run.options.jobs << " workers"
+            << std::endl;
+  runJobs(run, jobs);
+
+  double seconds = 0;
+  for (const PlannedJob &job : jobs)
+    seconds += jobSeconds(job.folder);
+  std::cout << "unseen: " << points << " direct runs, " << formatNumber(seconds, 4) << " s in the workers" << std::endl;
+
+  // A cell that cannot be judged gets no unseen.csv, so the liberty stage leaves it out and the check fails.
+  for (const CellPlan &plan : plans) {
+    std::string path = run.paths(plan.corner).cell(plan.cell) + "/unseen.csv";
+    try {
+      std::vector<Figures> figures = readFigures(run.paths(plan.corner).cell(plan.cell) + "/figures.csv");
+      std::vector<UnseenRow> rows = judgeCell(plan.points, directRuns(plan), figures);
+      writeUnseen(path, rows);
+      for (const UnseenRow &row : rows)
+        if (!row.pass)
+          std::cout << "unseen miss " << plan.corner << " " << describeRow(row) << std::endl;
+      std::cout << unseenSummary(plan.corner, plan.cell, rows) << std::endl;
+    } catch (const Error &error) {
+      fs::remove(path);
+      std::cerr << "unseen " << plan.corner << " " << plan.cell << ": not judged: " << error.what() << std::endl;
+    }
+  }
+}
+
+} // namespace unceff

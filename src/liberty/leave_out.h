@@ -1,0 +1,16 @@
+#pragma once
+
+#include "liberty/library.h"
+#include "measure/unseen.h"
+
+#include <string>
+#include <vector>
+
+namespace unceff {
+
+// Takes every timing group of each arc with an unseen miss (related pin, output and sense, the conditional groups
+// and the unconditional one) out of the cell, and returns a line for lib/left_out.txt for each arc taken out. The
+// rest of the cell, its pin capacitances included, stays.
+std::vector<std::string> leaveOutMissedArcs(CellGroup &cell, const std::vector<UnseenRow> &rows);
+
+} // namespace unceff
