@@ -4,6 +4,7 @@
 #include "check/corners.h"
 #include "check/cp_load.h"
 #include "check/hookup.h"
+#include "check/unseen.h"
 
 namespace unceff {
 
@@ -14,6 +15,7 @@ const std::map<std::string, CheckFunction> &ownChecks() {
       {"cin-edges", checkCinEdges},
       {"hookup", checkHookup},
       {"corners", checkCorners},
+      {"unseen", checkUnseen},
   };
   return checks;
 }
