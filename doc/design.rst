@@ -22,14 +22,16 @@ refine        refine (main job only)     netlist, function, corner.json         
 characterise  characterise, run          committed index, function, netlist,       jobs/CELL.INPUT/, CELL/grid.toml,
                                          corner.json                               CELL/points.csv
 measure       measure, run               CELL/points.csv                           CELL/figures.csv
-liberty       liberty, run               figures, function, index, cell view,      lib/unceff_CORNER.lib,
-                                         corner.json                               lib/left_out.txt
+unseen        unseen, run                figures, function, index, netlist,        unseen/CELL.INPUT/,
+                                         corner.json                               CELL/unseen.csv
+liberty       liberty, run               figures, unseen points, function, index,  lib/unceff_CORNER.lib,
+                                         cell view, corner.json                    lib/left_out.txt
 ============  =========================  ========================================  =================================
 
 Every subcommand takes ``--config`` (default config/unceff.toml), ``--corner`` (a name or ``lowest``,
 repeatable), ``--cell`` (repeatable, short names such as a22oi_1 work), ``--build`` (default build), ``--grids``
 (default grids) and ``--jobs`` (worker processes, by default one per core). ``make lib`` is the main job. It runs
-extract, refine, characterise, measure and liberty in that order, then the sign-off and our own checks.
+extract, refine, characterise, measure, unseen and liberty in that order, then the sign-off and our own checks.
 
 The files of a build lie under build/LIBRARY/CORNER/, today build/sky130_fd_sc_hd/ss_n40C_1v28/ and its
 tt_025C_1v80 sibling, so two corners never share a result.
@@ -48,7 +50,8 @@ CELL/metered.spice                         for a cell of more than one stage, th
 jobs/CELL.INPUT/points.csv, done.json      one worker job's points and its completion record
                                            (refine/passN/CELL.INPUT/ during refinement)
 CELL/points.csv, CELL/figures.csv          the merged raw points, and the figures of each
-lib/unceff_CORNER.lib, lib/left_out.txt    the written library, and each cell left out with its reason
+unseen/CELL.INPUT/, CELL/unseen.csv        the direct runs at the unseen points, and their judgement
+lib/unceff_CORNER.lib, lib/left_out.txt    the written library, and each cell or arc left out with its reason
 =========================================  ==========================================================================
 
 The corner
@@ -372,6 +375,56 @@ Each worker prints up to ten progress lines on stderr, as ``CELL.INPUT: DONE/TOT
 for each failed point. The parent prints a line as each job ends, as ``[ENDED/JOBS] CORNER CELL.INPUT: VERDICT,
 SECONDS s``. When all children have exited, each cell's job files are merged into CELL/points.csv.
 
+The unseen-points gate
+----------------------
+
+Refinement judges the index only at the centres it checks, so we also hold every series' Cin and Cp tables
+against direct runs at points that refinement never saw. ``unceff unseen`` runs after the measure step. For each
+series it draws ``[unseen] points`` points (10 in config/unceff.toml) inside the series' index from the
+configuration's ``seed``, simulates each on the arc bench and compares the direct Cin and Cp with the bilinear
+lookup of the series' tables, the interpolation that OpenSTA uses.
+
+The draw is uniform in log slew and log load between the ends of the axes of CELL/grid.toml. Each coordinate's
+position in its interval must keep ``[unseen] clearance`` (0.1 of the interval) away from both index values and
+from the interval's arithmetic midpoint, or it is drawn again, so a point never lies on an index line or on a line
+through the centres. The generator is mt19937_64, seeded with the FNV-1a hash of the seed, the corner and the
+series (cell, input, output, side state and input edge). Its doubles are made from the top 53 bits of each draw,
+because the standard library's distributions differ between implementations. A point therefore depends on the
+seed, the series and the committed index only, and never on the commit, the order of the jobs or the count of
+workers.
+
+The direct runs are planned as characterisation plans its jobs, one job per cell and input under
+unseen/CELL.INPUT/, and run in the same forked workers with the same progress lines and completion records. Each
+series runs its points by rising slew, so the window follows them as it follows a grid row. Cin and Cp come from
+``cinOf`` and ``cpOf``, the formulas of the measure step. A direct run that fails is a miss and is never skipped.
+
+=======  ============================================  ===========================================================
+figure   error                                         passes within
+=======  ============================================  ===========================================================
+Cin      (table - direct) / direct                     5 %
+Cp       table - direct, as a capacitance              5 % of the direct Cp or the Cp floor, whichever is larger
+=======  ============================================  ===========================================================
+
+The Cp floor at an unseen point is 2 ps over the slope of the series' delay table along the load at that point, as
+in the measure step. A point also misses when its direct Cp lies below minus its floor, or when the delay table
+does not rise with load there. CELL/unseen.csv holds a row for every point, with the series and its sense, slew,
+load and CL, the direct and table values of Cin and Cp, both errors, the floor, the Cp bound, the verdict
+(``pass`` or ``miss``) and the reason of a miss. The stage prints a line for each miss and a summary line for each
+cell with its worst Cin and Cp errors and where they lie. A cell whose figures give no full table is not judged and
+gets no unseen.csv.
+
+An arc (cell, input, output and sense) that misses at any point of any of its side states or edges is left out of
+the written library by the liberty stage. All of its timing groups go, the unconditional one too, and
+lib/left_out.txt gets a line naming the arc with its count of misses and its worst Cin and Cp errors. The rest of
+the cell stays. Its pin capacitances are kept, because they are looked up at index points that were simulated
+directly.
+
+The liberty stage and ``unceff check unseen`` read unseen.csv through the same verification. Its rows must be
+exactly the points that the seed draws on CELL/grid.toml, in their order. Their table values and floors must match
+those that figures.csv gives now, and each verdict must match the one that the row's own direct values give. A
+missing, cut, garbled or stale file leaves the cell out and fails the check, which also fails on any miss. This
+gate is an accuracy gate, so it never stands on signoff/pending.
+
 Liberty assembly and pin capacitance
 ------------------------------------
 
@@ -393,7 +446,8 @@ falling input, and capacitance is their mean. The middle of an axis is the geome
 fourth point of the base axis, and it stays an index point because refinement only adds points.
 
 A cell with a missing or failed point, or with figures that do not lie on the committed index, is left out and
-listed with its reason in lib/left_out.txt. The stage fails only when no cell is left.
+listed with its reason in lib/left_out.txt. So is a cell whose unseen.csv is missing or does not verify, and an
+arc that missed at an unseen point is left out on its own (see The unseen-points gate below). The stage fails only when no cell is left.
 
 Checks
 ------
@@ -424,7 +478,7 @@ fault      tests/faults/cp_keeps_load.patch leaves CL in Cp, and                
 Our own checks are ``unceff check NAME`` subcommands and scripts under tests/ and tcl/. A check that cannot run
 fails. tests/own_checks.sh runs all of them except engine_memory and the unit tests, which ``make test`` runs. For
 each written library (every build/sky130_fd_sc_hd/\*/lib/\*.lib, the files that the sign-off reads) it runs the read
-check and both map cases, then ``unceff check`` cp-load, ac, cin-edges, hookup and corners, and prints a PASS, FAIL
+check and both map cases, then ``unceff check`` cp-load, ac, cin-edges, hookup, corners and unseen, and prints a PASS, FAIL
 or MISS line for each. A MISS is a failing check whose name matches a row
 ``own:checks:NAME`` of signoff/pending (a slash in NAME stands for a space, and ``*`` matches any text), and it
 fails no run. A listed check that passes fails the run instead, so that a stale row gets removed. The script ends
@@ -451,6 +505,8 @@ hookup         Cp on the same arc at 0.5 ns and 5 fF with the bodies apart     t
                and with them tied to the metered supplies
 corners        one point of a22oi_1 at both corners                            delays differ by more than 5 %, and
                                                                                the folders differ
+unseen         CELL/unseen.csv of every cell, verified against the seeded      no miss, and every file present and
+               draw and figures.csv                                            verified
 engine_memory  1,000 transients in one session (tests/engine/memory_test.cpp)  200 MB resident, 20 MB of growth
 unit tests     ``unit_tests`` under ctest, on the parsers, the bench           all pass
                arithmetic, the stage split, the measure step, tables, the
@@ -556,7 +612,3 @@ The architecture plans more than is built, and each part below stands on signoff
 - internal_power and leakage_power groups (``own:power:internal_leakage``).
 - A committed CI sample, cut by count to fit 45 minutes on 2 cores; CI characterises every configured cell today
   (``own:ci:sample``).
-
-The off-grid check at unseen points also waits. config/unceff.toml already holds its ``seed``, and nothing draws
-from it yet. It is an accuracy gate, and an accuracy gate never stands on signoff/pending, so it has no row there;
-it comes with the arc-level tables.

@@ -40,7 +40,7 @@ make release # release: refused unless the libraries that make lib wrote are who
 | src/ | the program in layered folders, lowest first: common, spice, extract, cell, measure, liberty, characterise, check (our own checks), with src/main.cpp on top |
 | spice/ | deck templates, filled by name |
 | tcl/ | Magic, OpenSTA and Yosys scripts |
-| config/unceff.toml | kit entry, cells, corners, grid and engine counts, seed |
+| config/unceff.toml | kit entry, cells, corners, grid and engine counts, the seed and count of the unseen points |
 | grids/ | the committed index of every cell and corner, written by `unceff refine` |
 | signoff/ | configuration, locked limits, open items |
 | tests/ | unit tests, own checks, cases we wrote, fixtures, fault patches |
