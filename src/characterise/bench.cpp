@@ -129,6 +129,9 @@ double rampStart(double ramp) { return leadShare * ramp + leadTime; }
 std::string measureWaveforms(const Waveforms &waves, const Corner &corner, bool inputRises, bool outputRises,
                              PointRecord &point) {
   double vdd = corner.voltage;
+  double inputDelay = inputRises ? corner.inputThresholdRise : corner.inputThresholdFall;
+  double inputShare = inputRises ? inputDelay : 1 - inputDelay;
+  point.inputDelayShare = inputShare;
   if (waves.time.size() < 3)
     return "no time points";
   for (const auto *vector : {&waves.input, &waves.output, &waves.inputCurrent, &waves.supplyCurrent})
@@ -138,14 +141,12 @@ std::string measureWaveforms(const Waveforms &waves, const Corner &corner, bool 
   if (out.back() < settledShare)
     return "output ends at " + formatNumber(100 * out.back(), 3) + " % of its swing";
 
-  double inputDelay = inputRises ? corner.inputThresholdRise : corner.inputThresholdFall;
   double outputDelay = outputRises ? corner.outputThresholdRise : corner.outputThresholdFall;
   double lower = outputRises ? corner.slewLowerRise : corner.slewLowerFall;
   double upper = outputRises ? corner.slewUpperRise : corner.slewUpperFall;
   // slew thresholds are voltages as a share of the supply; on a falling edge the upper one is passed first
   double firstSlew = outputRises ? lower : 1 - upper, secondSlew = outputRises ? upper : 1 - lower;
   double outputShare = outputRises ? outputDelay : 1 - outputDelay;
-  double inputShare = inputRises ? inputDelay : 1 - inputDelay;
 
   point.inputAt10 = lastCrossing(waves.time, in, kChargeStart);
   point.inputAtDelay = lastCrossing(waves.time, in, inputShare);
@@ -163,6 +164,8 @@ std::string measureWaveforms(const Waveforms &waves, const Corner &corner, bool 
       return "no crossing of a threshold";
 
   point.inputCharge = integral(waves.time, waves.inputCurrent, point.inputAt10, point.inputAt90);
+  point.inputChargeToDelay = integral(waves.time, waves.inputCurrent, point.inputAt10, point.inputAtDelay);
+  point.inputChargeFromDelay = integral(waves.time, waves.inputCurrent, point.inputAtDelay, point.inputAt90);
   point.supplyCharge = integral(waves.time, waves.supplyCurrent, point.outputAt10, point.outputAt90);
   std::vector<double> standing(waves.inputCurrent.size());
   for (size_t k = 0; k < standing.size(); ++k)

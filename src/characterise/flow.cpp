@@ -5,6 +5,7 @@
 #include "extract/extract.h"
 #include "liberty/assemble.h"
 #include "liberty/header.h"
+#include "measure/arc_tables.h"
 #include "measure/measure.h"
 #include "measure/table.h"
 
@@ -273,20 +274,31 @@ void libertyStage(const Run &run) {
     Library library;
     library.name = "unceff_" + corner;
     library.corner = run.cornerValues(corner);
-    std::string leftOut;
+    std::string leftOut, arcTables = arcTablesHeader() + "\n";
     for (const std::string &cell : run.cells) {
       std::string folder = paths.cell(cell);
       try {
         CellView view = readCellView(paths.extract() + "/" + cell + ".json");
         CellFunction function = functionFromJson(nlohmann::json::parse(readFile(folder + "/function.json")));
         CellGrid grid = readGrid(folder + "/grid.toml");
-        library.cells.push_back(assembleCell(view, function, grid, readFigures(folder + "/figures.csv")));
+        std::vector<Figures> figures = readFigures(folder + "/figures.csv");
+
+        // arc tables keep every whole series, even of a cell that the library leaves out
+        ArcTableRows rows = arcTableRows(function, grid, figures);
+        arcTables += rows.rows;
+        for (const std::string &line : rows.leftOut) {
+          leftOut += line + "\n";
+          std::cerr << "liberty " << corner << ": " << line << std::endl;
+        }
+
+        library.cells.push_back(assembleCell(view, function, grid, figures));
       } catch (const Error &error) {
         leftOut += cell + ": " + error.what() + "\n";
         std::cerr << "liberty " << corner << ": " << cell << " is left out: " << error.what() << std::endl;
       }
     }
     writeFileAtomic(paths.root + "/lib/left_out.txt", leftOut);
+    writeFileAtomic(paths.arcTables(corner), arcTables);
     if (library.cells.empty())
       throw Error("no cell of " + corner + " could be written");
     writeFileAtomic(paths.liberty(corner), writeLiberty(library));

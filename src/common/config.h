@@ -59,6 +59,7 @@ struct BuildPaths {
   std::string cornerJson() const { return root + "/corner.json"; }
   std::string cell(const std::string &cell) const { return root + "/" + cell; }
   std::string liberty(const std::string &corner) const { return root + "/lib/unceff_" + corner + ".lib"; }
+  std::string arcTables(const std::string &corner) const { return root + "/lib/cin_cp_" + corner + ".csv"; }
   std::string jobs() const { return root + "/jobs"; }
 };
 

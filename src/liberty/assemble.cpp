@@ -65,6 +65,7 @@ CellGroup assembleCell(const CellView &cell, const CellFunction &function, const
       inputs[pin] = group;
     }
   std::map<std::string, double> riseCap, fallCap;
+  std::map<std::string, ReceiverTables<Table1>> pinReceivers;
 
   for (const std::string &output : function.outputs) {
     PinGroup pin;
@@ -97,6 +98,24 @@ CellGroup assembleCell(const CellView &cell, const CellFunction &function, const
           double cin = tableOf(series, &Figures::cin).lookup(middleSlew, middleLoad);
           double &pinCap = rises ? riseCap[arc.input] : fallCap[arc.input];
           pinCap = std::max(pinCap, cin);
+
+          // receiver capacitance, per arc and at the pin's middle load
+          for (int part : {1, 2}) {
+            size_t slot = receiverSlot(part, rises);
+            Table2 receiver = tableOf(series, part == 1 ? &Figures::receiverCapacitance1 : &Figures::receiverCapacitance2);
+            timing.receivers[slot] = receiver;
+            Table1 atMiddle;
+            atMiddle.index1 = grid.slews;
+            for (double slew : grid.slews)
+              atMiddle.values.push_back(receiver.lookup(slew, middleLoad));
+            std::optional<Table1> &pinTable = pinReceivers[arc.input][slot];
+            if (!pinTable) {
+              pinTable = atMiddle;
+              continue;
+            }
+            for (size_t k = 0; k < atMiddle.values.size(); ++k)
+              pinTable->values[k] = std::max(pinTable->values[k], atMiddle.values[k]);
+          }
         }
         conditional.push_back(timing);
       }
@@ -115,6 +134,14 @@ CellGroup assembleCell(const CellView &cell, const CellFunction &function, const
         if (!tables.empty())
           slowestArc.*member = slowest(tables);
       }
+      for (size_t slot = 0; slot < slowestArc.receivers.size(); ++slot) {
+        std::vector<Table2> tables;
+        for (const TimingGroup &timing : conditional)
+          if (timing.receivers[slot])
+            tables.push_back(*timing.receivers[slot]);
+        if (!tables.empty())
+          slowestArc.receivers[slot] = slowest(tables);
+      }
       pin.timings.push_back(slowestArc);
       if (conditional.size() > 1)
         for (const TimingGroup &timing : conditional)
@@ -131,6 +158,7 @@ CellGroup assembleCell(const CellView &cell, const CellFunction &function, const
     pin.riseCapacitance = riseCap[name];
     pin.fallCapacitance = fallCap[name];
     pin.capacitance = 0.5 * (pin.riseCapacitance + pin.fallCapacitance);
+    pin.receivers = pinReceivers[name];
     ordered.push_back(pin);
   }
   ordered.insert(ordered.end(), group.pins.begin(), group.pins.end());

@@ -11,8 +11,9 @@
 namespace unceff {
 
 // A cell's Liberty group from its measured figures: an arc per side state with when and sdf_cond, and the
-// unconditional arc as the pointwise slowest state. A missing or failed point is an error naming it, and the
-// caller leaves the cell out.
+// unconditional arc as the pointwise slowest state, each with its receiver capacitance. An input's pin-level
+// receiver capacitance is the largest over its arcs and side states at the middle load of each. A missing or
+// failed point is an error naming it, and the caller leaves the cell out.
 CellGroup assembleCell(const CellView &cell, const CellFunction &function, const CellGrid &grid,
                        const std::vector<Figures> &figures);
 

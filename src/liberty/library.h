@@ -3,11 +3,18 @@
 #include "liberty/header.h"
 #include "measure/table.h"
 
+#include <array>
 #include <optional>
 #include <string>
 #include <vector>
 
 namespace unceff {
+
+// Liberty's receiver_capacitance1_rise, receiver_capacitance1_fall, receiver_capacitance2_rise and
+// receiver_capacitance2_fall, in that order, where rise and fall are the edge of the input pin.
+template <class Table> using ReceiverTables = std::array<std::optional<Table>, 4>;
+size_t receiverSlot(int part, bool inputRises);
+extern const char *const receiverNames[4];
 
 struct TimingGroup {
   std::string relatedPin;
@@ -16,6 +23,7 @@ struct TimingGroup {
   std::string when;    // empty for the unconditional arc
   std::string sdfCond;
   std::optional<Table2> cellRise, riseTransition, cellFall, fallTransition;
+  ReceiverTables<Table2> receivers;
 };
 
 struct PinGroup {
@@ -24,6 +32,7 @@ struct PinGroup {
   double capacitance = 0, riseCapacitance = 0, fallCapacitance = 0; // farads, inputs only
   std::string function;                                           // outputs only
   double maxCapacitance = 0;                                      // farads, outputs only
+  ReceiverTables<Table1> receivers;                               // inputs only, at the middle load
   std::vector<TimingGroup> timings;
 };
 

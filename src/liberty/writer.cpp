@@ -86,6 +86,25 @@ std::string templateName(const Table2 &table) {
   return "del_1_" + std::to_string(table.index1.size()) + "_" + std::to_string(table.index2.size());
 }
 
+std::string templateName(const Table1 &table) { return "receiver_" + std::to_string(table.index1.size()); }
+
+// Receiver capacitance is a charge over a voltage change, so it is never negative.
+void checkReceiver(const Table1 &table, const std::string &what) {
+  table.check(what);
+  if (table.index1.front() < 0)
+    throw Error(what + ": negative index value");
+  for (double value : table.values)
+    if (value < 0)
+      throw Error(what + ": negative capacitance");
+}
+
+void checkReceiver(const Table2 &table, const std::string &what) {
+  checkTable(table, what);
+  for (double value : table.values)
+    if (value < 0)
+      throw Error(what + ": negative capacitance");
+}
+
 class Writer {
 public:
   explicit Writer(const Library &library) : library_(library) {}
@@ -100,8 +119,9 @@ public:
 
     // Every table is checked before any text is made, so that a fault never leaves half a library.
     std::map<std::string, const Table2 *> templates;
+    std::map<std::string, const Table1 *> slewTemplates;
     for (const CellGroup &cell : library_.cells)
-      checkCell(cell, templates);
+      checkCell(cell, templates, slewTemplates);
 
     Unit load = parseUnit(corner.capacitiveLoadUnit, "f", "capacitive_load_unit of corner " + corner.name);
     Unit voltage = parseUnit(corner.voltageUnit, "v", "voltage_unit of corner " + corner.name);
@@ -159,6 +179,12 @@ public:
       writeIndices(2, *table, name);
       line(1, "}");
     }
+    for (const auto &[name, table] : slewTemplates) {
+      line(1, "lu_table_template (" + name + ") {");
+      line(2, "variable_1 : input_net_transition;");
+      writeIndex(2, *table, name);
+      line(1, "}");
+    }
 
     for (const CellGroup &cell : library_.cells)
       writeCell(cell);
@@ -187,7 +213,8 @@ private:
     return name + (timing.when.empty() ? " (unconditional)" : " when " + timing.when);
   }
 
-  void checkCell(const CellGroup &cell, std::map<std::string, const Table2 *> &templates) {
+  void checkCell(const CellGroup &cell, std::map<std::string, const Table2 *> &templates,
+                 std::map<std::string, const Table1 *> &slewTemplates) {
     std::string where = "cell " + cell.name;
     plainName(cell.name, "cell");
     if (!(cell.area > 0))
@@ -231,8 +258,16 @@ private:
         for (double value : {pin.capacitance, pin.riseCapacitance, pin.fallCapacitance})
           if (!(value > 0))
             throw Error(what + ": pin capacitance " + number(value, what + " capacitance") + " is not positive");
+        for (size_t slot = 0; slot < pin.receivers.size(); ++slot)
+          if (pin.receivers[slot]) {
+            checkReceiver(*pin.receivers[slot], what + " " + receiverNames[slot]);
+            slewTemplates.emplace(templateName(*pin.receivers[slot]), &*pin.receivers[slot]);
+          }
         continue;
       }
+      for (const auto &receiver : pin.receivers)
+        if (receiver)
+          throw Error(what + ": an output pin holds receiver capacitance");
 
       if (pin.function.empty())
         throw Error(what + ": output has no function");
@@ -267,6 +302,11 @@ private:
         }
         if (!any)
           throw Error(arc + ": timing group without any table");
+        for (size_t slot = 0; slot < timing.receivers.size(); ++slot)
+          if (timing.receivers[slot]) {
+            checkReceiver(*timing.receivers[slot], arc + " " + receiverNames[slot]);
+            templates.emplace(templateName(*timing.receivers[slot]), &*timing.receivers[slot]);
+          }
       }
     }
   }
@@ -295,18 +335,49 @@ private:
     line(depth, "index_2 (\"" + loads + "\");");
   }
 
-  void writeTable(int depth, const char *name, const Table2 &table, const std::string &what) {
+  void writeIndex(int depth, const Table1 &table, const std::string &what) {
+    std::string slews;
+    for (double slew : table.index1)
+      slews += (slews.empty() ? "" : ", ") + time(slew, what + " index_1");
+    line(depth, "index_1 (\"" + slews + "\");");
+  }
+
+  void writeTable(int depth, const char *name, const Table2 &table, const std::string &what, bool capacitances = false) {
     line(depth, std::string(name) + " (" + templateName(table) + ") {");
     writeIndices(depth + 1, table, what);
 
     size_t columns = table.index2.size();
     for (size_t row = 0; row < table.index1.size(); ++row) {
       std::string values;
-      for (size_t column = 0; column < columns; ++column)
-        values += (column ? ", " : "") + time(table.at(row, column), what);
+      for (size_t column = 0; column < columns; ++column) {
+        double value = table.at(row, column);
+        values += (column ? ", " : "") + (capacitances ? capacitance(value, what) : time(value, what));
+      }
       bool first = row == 0, last = row + 1 == table.index1.size();
       line(depth + 1, std::string(first ? "values (" : "        ") + "\"" + values + "\"" +
                           (last ? ");" : ", \\"));
+    }
+    line(depth, "}");
+  }
+
+  void writeReceivers(int depth, const ReceiverTables<Table1> &receivers, const std::string &what) {
+    bool any = false;
+    for (const auto &receiver : receivers)
+      any = any || receiver;
+    if (!any)
+      return;
+    line(depth, "receiver_capacitance () {");
+    for (size_t slot = 0; slot < receivers.size(); ++slot) {
+      if (!receivers[slot])
+        continue;
+      const Table1 &table = *receivers[slot];
+      std::string name = receiverNames[slot], values;
+      line(depth + 1, name + " (" + templateName(table) + ") {");
+      writeIndex(depth + 2, table, what + " " + name);
+      for (double value : table.values)
+        values += (values.empty() ? "" : ", ") + capacitance(value, what + " " + name);
+      line(depth + 2, "values (\"" + values + "\");");
+      line(depth + 1, "}");
     }
     line(depth, "}");
   }
@@ -332,6 +403,7 @@ private:
         line(3, "capacitance : " + capacitance(pin.capacitance, what + " capacitance") + ";");
         line(3, "rise_capacitance : " + capacitance(pin.riseCapacitance, what + " rise_capacitance") + ";");
         line(3, "fall_capacitance : " + capacitance(pin.fallCapacitance, what + " fall_capacitance") + ";");
+        writeReceivers(3, pin.receivers, what);
       } else {
         line(3, "function : " + quoted(pin.function, what) + ";");
         if (pin.capacitance > 0)
@@ -357,6 +429,9 @@ private:
         for (int i = 0; i < 4; ++i)
           if (*tables[i])
             writeTable(4, tableNames[i], **tables[i], arc + " " + tableNames[i]);
+        for (size_t slot = 0; slot < timing.receivers.size(); ++slot)
+          if (timing.receivers[slot])
+            writeTable(4, receiverNames[slot], *timing.receivers[slot], arc + " " + receiverNames[slot], true);
         line(3, "}");
       }
       line(2, "}");
@@ -369,6 +444,15 @@ private:
 };
 
 } // namespace
+
+const char *const receiverNames[4] = {"receiver_capacitance1_rise", "receiver_capacitance1_fall",
+                                      "receiver_capacitance2_rise", "receiver_capacitance2_fall"};
+
+size_t receiverSlot(int part, bool inputRises) {
+  if (part != 1 && part != 2)
+    throw Error("receiver capacitance has parts 1 and 2, not " + std::to_string(part));
+  return size_t(2 * (part - 1) + (inputRises ? 0 : 1));
+}
 
 std::string writeLiberty(const Library &library) { return Writer(library).write(); }
 

@@ -27,8 +27,9 @@ constexpr int kNumberDigits = 10;
 constexpr size_t kNone = std::numeric_limits<size_t>::max();
 
 const std::string kFiguresHeader =
-    "cell,input,output,state,input_edge,output_edge,slew,load,cl,delay,transition,cin,cp,cp_floor,ok,reason";
-constexpr size_t kFiguresFields = 16;
+    "cell,input,output,state,input_edge,output_edge,slew,load,cl,delay,transition,cin,cp,cp_floor,"
+    "receiver_capacitance1,receiver_capacitance2,ok,reason";
+constexpr size_t kFiguresFields = 18;
 
 double notANumber() { return std::numeric_limits<double>::quiet_NaN(); }
 
@@ -218,6 +219,14 @@ double delayOf(const PointRecord &point) { return point.outputAtDelay - point.in
 
 double chargeCapacitance(double charge, double vdd) { return std::fabs(charge) / ((kChargeStop - kChargeStart) * vdd); }
 
+double receiverCapacitance1Of(const PointRecord &point) {
+  return std::fabs(point.inputChargeToDelay) / ((point.inputDelayShare - kChargeStart) * point.vdd);
+}
+
+double receiverCapacitance2Of(const PointRecord &point) {
+  return std::fabs(point.inputChargeFromDelay) / ((kChargeStop - point.inputDelayShare) * point.vdd);
+}
+
 double cinOf(const PointRecord &point) { return chargeCapacitance(point.inputCharge, point.vdd); }
 
 double cpOf(const PointRecord &point) { return chargeCapacitance(point.supplyCharge, point.vdd) - point.cl; }
@@ -236,19 +245,26 @@ std::vector<Figures> measurePoints(const std::vector<PointRecord> &points, doubl
 
     if (!point.ok) {
       figure.delay = figure.transition = figure.cin = figure.cp = figure.cpFloor = notANumber();
+      figure.receiverCapacitance1 = figure.receiverCapacitance2 = notANumber();
       fail(figure, point.reason.empty() ? "failed in simulation with no reason recorded" : point.reason);
       continue;
     }
 
     if (!std::isfinite(point.vdd) || !(point.vdd > 0))
       throw Error("point " + describePoint(point) + " has vdd " + formatNumber(point.vdd));
+    if (!(point.inputDelayShare > kChargeStart && point.inputDelayShare < kChargeStop))
+      throw Error("point " + describePoint(point) + " splits its input charge at " +
+                  formatNumber(point.inputDelayShare) + " of the swing, outside the 10 % to 90 % window");
     figure.delay = delayOf(point);
     figure.transition = std::fabs(point.outputAtUpper - point.outputAtLower) / slewDerate;
     figure.cin = cinOf(point);
     figure.cp = cpOf(point);
     figure.cpFloor = notANumber();
+    figure.receiverCapacitance1 = receiverCapacitance1Of(point);
+    figure.receiverCapacitance2 = receiverCapacitance2Of(point);
     if (!std::isfinite(figure.delay) || !std::isfinite(figure.transition) || !std::isfinite(figure.cin) ||
-        !std::isfinite(figure.cp) || !std::isfinite(point.cl))
+        !std::isfinite(figure.cp) || !std::isfinite(point.cl) || !std::isfinite(figure.receiverCapacitance1) ||
+        !std::isfinite(figure.receiverCapacitance2))
       throw Error("point " + describePoint(point) + " is marked ok but a crossing, charge or cl is not finite");
     figure.ok = true;
   }
@@ -343,6 +359,8 @@ void writeFigures(const std::string &path, const std::vector<Figures> &figures) 
         numberField(figure.cin, missing, "cin", point),
         numberField(figure.cp, missing, "cp", point),
         numberField(figure.cpFloor, missing, "cp_floor", point),
+        numberField(figure.receiverCapacitance1, missing, "receiver_capacitance1", point),
+        numberField(figure.receiverCapacitance2, missing, "receiver_capacitance2", point),
         figure.ok ? "1" : "0",
         cleanReason(figure.reason),
     };
@@ -383,11 +401,11 @@ std::vector<Figures> readFigures(const std::string &path) {
                   std::to_string(kFiguresFields));
 
     Figures figure;
-    std::string flag = trim(fields[14]);
+    std::string flag = trim(fields[16]);
     if (flag != "0" && flag != "1")
       throw Error(where + ": ok '" + flag + "' is neither 0 nor 1");
     figure.ok = flag == "1";
-    figure.reason = fields[15];
+    figure.reason = fields[17];
 
     PointRecord &point = figure.point;
     point.cell = fields[0];
@@ -410,6 +428,8 @@ std::vector<Figures> readFigures(const std::string &path) {
     figure.cin = measured(11, "cin");
     figure.cp = measured(12, "cp");
     figure.cpFloor = measured(13, "cp_floor");
+    figure.receiverCapacitance1 = measured(14, "receiver_capacitance1");
+    figure.receiverCapacitance2 = measured(15, "receiver_capacitance2");
     figures.push_back(figure);
   }
   return figures;

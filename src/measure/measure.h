@@ -29,11 +29,15 @@ double chargeCapacitance(double charge, double vdd);
 double delayOf(const PointRecord &point);
 double cinOf(const PointRecord &point);
 double cpOf(const PointRecord &point);
+// Liberty's receiver capacitances: the input charge up to the delay threshold and the charge after it, each over
+// its own change in voltage.
+double receiverCapacitance1Of(const PointRecord &point);
+double receiverCapacitance2Of(const PointRecord &point);
 
 // Figures of every point, in the order given. A point that failed in simulation stays failed with its reason and
 // nan figures. A point whose Cp lies below minus its floor, or whose series gives no delay slope for the floor,
-// fails with a reason naming it. A point marked ok with a field that is not finite, or two points on the same
-// slew and load of one series, is an error.
+// fails with a reason naming it. A point marked ok with a field that is not finite or a delay share outside the
+// charge window, or two points on the same slew and load of one series, is an error.
 std::vector<Figures> measurePoints(const std::vector<PointRecord> &points, double slewDerate);
 
 // One series' figures laid out on its slew (index_1) and load (index_2). A missing or failed point is an error.

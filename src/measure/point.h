@@ -16,6 +16,7 @@ struct PointRecord {
   double load = 0; // index load: total output net capacitance
   double cl = 0;   // capacitance placed on the output in the deck
   double vdd = 0;
+  double inputDelayShare = 0; // the input's delay threshold as a share of its swing, where its charge is split
   bool ok = false;
   std::string reason; // why a failed point failed
   // input crossings: 10 %, delay threshold, 90 %
@@ -23,6 +24,8 @@ struct PointRecord {
   // output crossings: 10 %, slew lower, delay threshold, slew upper, 90 %
   double outputAt10 = 0, outputAtLower = 0, outputAtDelay = 0, outputAtUpper = 0, outputAt90 = 0;
   double inputCharge = 0;  // into the input pin while the input moves from 10 % to 90 %
+  double inputChargeToDelay = 0;   // the part of inputCharge up to the input's delay threshold
+  double inputChargeFromDelay = 0; // the part from the delay threshold on
   double supplyCharge = 0; // integral of Idd - Iss while the output moves from 10 % to 90 %
   double inputChargeTotal = 0; // into the input pin over the whole run, less its standing current
   double stop = 0;             // simulated window
@@ -41,6 +44,7 @@ struct Figures {
   PointRecord point;
   double delay = 0, transition = 0, cin = 0, cp = 0;
   double cpFloor = 0; // the capacitance that moves the driving cell's delay by 2 ps at this point
+  double receiverCapacitance1 = 0, receiverCapacitance2 = 0; // Liberty's, before and after the delay threshold
   bool ok = false;
   std::string reason;
 };

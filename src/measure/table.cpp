@@ -107,6 +107,16 @@ void Table2::check(const std::string &what) const {
                     formatNumber(index2[i2], 10) + " is not finite");
 }
 
+void Table1::check(const std::string &what) const {
+  checkAxis(index1, what, "index_1");
+  if (values.size() != index1.size())
+    throw Error(what + ": " + std::to_string(values.size()) + " values for " + std::to_string(index1.size()) +
+                " indices");
+  for (size_t i1 = 0; i1 < index1.size(); ++i1)
+    if (!std::isfinite(values[i1]))
+      throw Error(what + ": value at index_1 " + formatNumber(index1[i1], 10) + " is not finite");
+}
+
 double interpolate1(const std::vector<double> &index, const std::vector<double> &values, double x) {
   if (index.empty() || values.size() != index.size())
     throw Error("interpolate1 on " + std::to_string(index.size()) + " index points and " +

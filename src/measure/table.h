@@ -19,6 +19,12 @@ struct Table2 {
   void check(const std::string &what) const; // sizes agree, indices strictly rising, values finite
 };
 
+// A one-axis table on index_1 (input slew).
+struct Table1 {
+  std::vector<double> index1, values;
+  void check(const std::string &what) const; // sizes agree, index strictly rising, values finite
+};
+
 // 1-D linear interpolation with the same edge rule.
 double interpolate1(const std::vector<double> &index, const std::vector<double> &values, double x);
 

@@ -23,7 +23,8 @@ void expectRelative(double got, double want, double tolerance, const std::string
   EXPECT_LE(std::fabs(got - want), tolerance * std::fabs(want)) << what << ": got " << got << ", want " << want;
 }
 
-// A good point whose figures come out as the delay and Cp given, with Cin 1.5 fF.
+// A good point whose figures come out as the delay and Cp given, with Cin 1.5 fF, and receiver capacitances
+// 1.4 fF before the 50 % threshold and 1.6 fF after it.
 PointRecord makePoint(const std::string &state, double slew, double load, double delay, double cp = 1e-15) {
   PointRecord point;
   point.cell = "sky130_fd_sc_hd__nand2_1";
@@ -36,6 +37,7 @@ PointRecord makePoint(const std::string &state, double slew, double load, double
   point.load = load;
   point.cl = load;
   point.vdd = kVdd;
+  point.inputDelayShare = 0.5;
   point.ok = true;
   point.inputAt10 = 1e-9;
   point.inputAtDelay = 1e-9 + 0.5 * slew;
@@ -46,6 +48,8 @@ PointRecord makePoint(const std::string &state, double slew, double load, double
   point.outputAtLower = point.inputAtDelay + 1.3 * delay;
   point.outputAt90 = point.inputAtDelay + 1.5 * delay;
   point.inputCharge = 1.5e-15 * 0.8 * kVdd;
+  point.inputChargeToDelay = 1.4e-15 * 0.4 * kVdd;
+  point.inputChargeFromDelay = 1.6e-15 * 0.4 * kVdd;
   point.supplyCharge = -(point.cl + cp) * 0.8 * kVdd;
   point.inputChargeTotal = 2.0e-15 * kVdd;
   point.stop = 5e-9;
@@ -331,13 +335,16 @@ TEST(MeasureStep, SeriesKey) {
 
 TEST(PointsCsv, HeaderFollowsTheRecord) {
   std::vector<std::string> columns = split(pointsHeader(), ',');
-  ASSERT_EQ(columns.size(), 26u);
+  ASSERT_EQ(columns.size(), 29u);
   EXPECT_EQ(columns[0], "cell");
   EXPECT_EQ(columns[4], "input_edge");
-  EXPECT_EQ(columns[10], "ok");
-  EXPECT_EQ(columns[11], "reason");
-  EXPECT_EQ(columns[20], "input_charge");
-  EXPECT_EQ(columns[25], "attempts");
+  EXPECT_EQ(columns[10], "input_delay_share");
+  EXPECT_EQ(columns[11], "ok");
+  EXPECT_EQ(columns[12], "reason");
+  EXPECT_EQ(columns[21], "input_charge");
+  EXPECT_EQ(columns[22], "input_charge_to_delay");
+  EXPECT_EQ(columns[23], "input_charge_from_delay");
+  EXPECT_EQ(columns[28], "attempts");
 }
 
 TEST(PointsCsv, RowReadsBack) {
@@ -351,7 +358,8 @@ TEST(PointsCsv, RowReadsBack) {
   EXPECT_EQ(back.steps, 2000);
   EXPECT_EQ(back.attempts, 2);
   for (auto field : {&PointRecord::slew, &PointRecord::load, &PointRecord::cl, &PointRecord::vdd,
-                     &PointRecord::inputAt10, &PointRecord::inputAtDelay, &PointRecord::inputAt90,
+                     &PointRecord::inputDelayShare, &PointRecord::inputChargeToDelay,
+                     &PointRecord::inputChargeFromDelay, &PointRecord::inputAt10, &PointRecord::inputAtDelay, &PointRecord::inputAt90,
                      &PointRecord::outputAt10, &PointRecord::outputAtLower, &PointRecord::outputAtDelay,
                      &PointRecord::outputAtUpper, &PointRecord::outputAt90, &PointRecord::inputCharge,
                      &PointRecord::supplyCharge, &PointRecord::inputChargeTotal, &PointRecord::stop})
@@ -367,7 +375,7 @@ TEST(PointsCsv, FailedPointKeepsNoValues) {
   point.outputAtDelay = NAN;
   point.supplyCharge = NAN;
   std::string row = toCsvRow(point);
-  EXPECT_EQ(split(row, ',').size(), 26u);
+  EXPECT_EQ(split(row, ',').size(), 29u);
   PointRecord back = pointFromCsv(row, "test");
   EXPECT_FALSE(back.ok);
   EXPECT_EQ(back.reason, "nand2_1 A to Y at slew 10 ps; load 1 fF: no crossing");
@@ -404,20 +412,26 @@ TEST(PointsCsv, GarbledRowsFail) {
   EXPECT_THROW(pointFromCsv(joined(longRow), "points.csv:7"), Error);
 
   std::vector<std::string> garbled = fields;
-  garbled[14] = "1.2e-9x";
+  garbled[15] = "1.2e-9x";
   std::string message = errorOf([&] { pointFromCsv(joined(garbled), "points.csv:9"); });
   EXPECT_NE(message.find("points.csv:9"), std::string::npos) << message;
   EXPECT_NE(message.find("input_at_90"), std::string::npos) << message;
 
   std::vector<std::string> flag = fields;
-  flag[10] = "yes";
+  flag[11] = "yes";
   EXPECT_THROW(pointFromCsv(joined(flag), "points.csv:3"), Error);
   std::vector<std::string> count = fields;
-  count[24] = "2000.5";
+  count[27] = "2000.5";
   EXPECT_THROW(pointFromCsv(joined(count), "points.csv:3"), Error);
   std::vector<std::string> nanInGoodRow = fields;
-  nanInGoodRow[17] = "nan";
+  nanInGoodRow[18] = "nan";
   EXPECT_THROW(pointFromCsv(joined(nanInGoodRow), "points.csv:3"), Error);
+  std::vector<std::string> splitMissing = fields;
+  splitMissing[23] = "nan";
+  EXPECT_THROW(pointFromCsv(joined(splitMissing), "points.csv:3"), Error);
+  std::vector<std::string> shareMissing = fields;
+  shareMissing[10] = "nan";
+  EXPECT_THROW(pointFromCsv(joined(shareMissing), "points.csv:3"), Error);
   EXPECT_THROW(pointFromCsv("", "points.csv:3"), Error);
 }
 
@@ -485,7 +499,8 @@ TEST(FiguresCsv, WritesAndReadsBack) {
   writeFigures(path, figures);
   std::string text = readFile(path);
   EXPECT_EQ(text.substr(0, text.find('\n')),
-            "cell,input,output,state,input_edge,output_edge,slew,load,cl,delay,transition,cin,cp,cp_floor,ok,reason");
+            "cell,input,output,state,input_edge,output_edge,slew,load,cl,delay,transition,cin,cp,cp_floor,"
+            "receiver_capacitance1,receiver_capacitance2,ok,reason");
 
   std::vector<Figures> back = readFigures(path);
   ASSERT_EQ(back.size(), figures.size());
@@ -498,6 +513,8 @@ TEST(FiguresCsv, WritesAndReadsBack) {
       expectRelative(back[i].delay, figures[i].delay, 1e-9, "delay");
       expectRelative(back[i].cp, figures[i].cp, 1e-9, "Cp");
       expectRelative(back[i].cpFloor, figures[i].cpFloor, 1e-9, "Cp floor");
+      expectRelative(back[i].receiverCapacitance1, 1.4e-15, 1e-9, "receiver capacitance 1");
+      expectRelative(back[i].receiverCapacitance2, 1.6e-15, 1e-9, "receiver capacitance 2");
     }
   }
   EXPECT_FALSE(back[3].ok);
