@@ -60,6 +60,40 @@ TEST(Bench, CrossingsAndChargesByHand) {
   EXPECT_NEAR(point.supplyCharge, -320e-18, 1e-21);
 }
 
+// The input current grows in step with time from 10 ps (1 uA at 60 ps), so the trapezoids are exact and the
+// charge up to a crossing at t is (t - 10 ps)^2 / 100 ps in uA ps.
+Waveforms growingInputCurrent(bool inputRises) {
+  Waveforms waves = straightEdges();
+  for (size_t k = 0; k < waves.time.size(); ++k) {
+    waves.inputCurrent[k] = std::max(0.0, (waves.time[k] - 10e-12) / 50e-12) * 1e-6;
+    if (!inputRises)
+      waves.input[k] = 1.28 - waves.input[k];
+  }
+  return waves;
+}
+
+TEST(Bench, InputChargeSplitsAtTheDelayThreshold) {
+  PointRecord point;
+  ASSERT_EQ(measureWaveforms(growingInputCurrent(true), plainCorner(), true, false, point), "");
+  EXPECT_DOUBLE_EQ(point.inputDelayShare, 0.5);
+  // 10 % at 20 ps, 50 % at 60 ps, 90 % at 100 ps
+  EXPECT_NEAR(point.inputChargeToDelay, 24e-18, 1e-24);
+  EXPECT_NEAR(point.inputChargeFromDelay, 56e-18, 1e-24);
+  EXPECT_NEAR(point.inputCharge, 80e-18, 1e-24);
+}
+
+TEST(Bench, FallingInputSplitsAtItsOwnThreshold) {
+  // a falling input passes 30 % of the supply 70 % of the way along its swing, at 80 ps
+  Corner corner = plainCorner();
+  corner.inputThresholdFall = 0.3;
+  PointRecord point;
+  ASSERT_EQ(measureWaveforms(growingInputCurrent(false), corner, false, false, point), "");
+  EXPECT_NEAR(point.inputDelayShare, 0.7, 1e-15);
+  EXPECT_NEAR(point.inputAtDelay, 80e-12, 1e-18);
+  EXPECT_NEAR(point.inputChargeToDelay, 48e-18, 1e-24);
+  EXPECT_NEAR(point.inputChargeFromDelay, 32e-18, 1e-24);
+}
+
 TEST(Bench, UnsettledOutputIsRefused) {
   Waveforms waves = straightEdges();
   waves.time.resize(200);

@@ -372,6 +372,22 @@ Library madeUpLibrary() {
   return library;
 }
 
+// The made-up library with receiver capacitance on input A and on the arc from A.
+Library withReceivers() {
+  Library library = madeUpLibrary();
+  PinGroup &a = library.cells[0].pins[0];
+  for (int part : {1, 2})
+    for (bool rises : {true, false}) {
+      Table1 pinTable;
+      pinTable.index1 = {12e-12, 150e-12, 1.8e-9};
+      double base = (part == 1 ? 2.1e-15 : 2.6e-15) + (rises ? 0 : 0.05e-15);
+      pinTable.values = {base, base + 0.1e-15, base + 0.3e-15};
+      a.receivers[receiverSlot(part, rises)] = pinTable;
+      library.cells[0].pins[2].timings[0].receivers[receiverSlot(part, rises)] = madeUpTable(base, 0.01e-15);
+    }
+  return library;
+}
+
 } // namespace
 
 TEST(LibertyWriter, LibraryLayout) {
@@ -510,4 +526,101 @@ TEST(LibertyWriter, UnknownRelatedPinIsRefused) {
   Library library = madeUpLibrary();
   library.cells[0].pins[2].timings[1].relatedPin = "C";
   EXPECT_NE(failure([&] { writeLiberty(library); }).find("related_pin 'C'"), std::string::npos);
+}
+
+// receiver capacitance
+
+TEST(LibertyWriter, ReceiverGroupOfAnInputPin) {
+  std::string text = writeLiberty(withReceivers());
+  EXPECT_NE(text.find("  lu_table_template (receiver_3) {\n"
+                      "    variable_1 : input_net_transition;\n"
+                      "    index_1 (\"0.012, 0.15, 1.8\");\n"
+                      "  }\n"),
+            std::string::npos)
+      << text;
+  EXPECT_NE(text.find("      fall_capacitance : 0.00227;\n"
+                      "      receiver_capacitance () {\n"
+                      "        receiver_capacitance1_rise (receiver_3) {\n"
+                      "          index_1 (\"0.012, 0.15, 1.8\");\n"
+                      "          values (\"0.0021, 0.0022, 0.0024\");\n"
+                      "        }\n"
+                      "        receiver_capacitance1_fall (receiver_3) {\n"
+                      "          index_1 (\"0.012, 0.15, 1.8\");\n"
+                      "          values (\"0.00215, 0.00225, 0.00245\");\n"
+                      "        }\n"
+                      "        receiver_capacitance2_rise (receiver_3) {\n"),
+            std::string::npos)
+      << text;
+  EXPECT_EQ(count(text, "receiver_capacitance () {"), 1u);
+  EXPECT_EQ(count(text, "receiver_capacitance2_fall (receiver_3)"), 1u);
+}
+
+TEST(LibertyWriter, ReceiverTablesOfAnArcAreCapacitances) {
+  std::string text = writeLiberty(withReceivers());
+  size_t timing = text.find("timing () {");
+  size_t end = text.find("timing () {", timing + 1);
+  std::string arc = text.substr(timing, end - timing);
+  size_t fall = arc.find("fall_transition (del_1_3_3)");
+  size_t receiver = arc.find("receiver_capacitance1_rise (del_1_3_3) {");
+  ASSERT_NE(receiver, std::string::npos) << arc;
+  EXPECT_GT(receiver, fall);
+  // 2.1 fF plus 0.01 fF times (1 + row) (1 + 2 column), in pF
+  EXPECT_NE(arc.find("values (\"0.00211, 0.00213, 0.00215\", \\", receiver), std::string::npos) << arc;
+  EXPECT_EQ(count(arc, "receiver_capacitance2_fall (del_1_3_3)"), 1u);
+  EXPECT_EQ(count(text, "receiver_capacitance1_rise (del_1_3_3)"), 1u);
+}
+
+TEST(LibertyWriter, ReceiverCapacitanceIsReadWithoutWarning) {
+  ASSERT_TRUE(toolExists("sta")) << "OpenSTA (sta) is not on PATH";
+  ASSERT_TRUE(toolExists("yosys")) << "Yosys is not on PATH";
+  ScratchFolder folder("receivers");
+  std::string path = folder.file("unceff_ss_n40C_1v28.lib");
+  writeFileAtomic(path, writeLiberty(withReceivers()));
+  ToolRun sta = run("READ_CHECK_LIBERTY='" + path + "' sta -no_init -no_splash -exit '" +
+                    std::string(UNCEFF_SOURCE_DIR) + "/tcl/read_check.tcl'");
+  EXPECT_EQ(sta.status, 0) << sta.output;
+  EXPECT_NE(sta.output.find("read without warnings"), std::string::npos) << sta.output;
+  ToolRun yosys = run("yosys -p 'read_liberty -lib " + path + "'");
+  EXPECT_EQ(yosys.status, 0) << yosys.output;
+  EXPECT_EQ(yosys.output.find("ERROR"), std::string::npos) << yosys.output;
+  EXPECT_EQ(yosys.output.find("Warning"), std::string::npos) << yosys.output;
+}
+
+TEST(LibertyWriter, ReadCheckSeesAMisshapenReceiverTable) {
+  ASSERT_TRUE(toolExists("sta")) << "OpenSTA (sta) is not on PATH";
+  ScratchFolder folder("receiverwarning");
+  std::string path = folder.file("unceff_ss_n40C_1v28.lib");
+  // one row short of its index draws OpenSTA's warning, so the receiver tables are read and not skipped
+  std::string text = writeLiberty(withReceivers());
+  size_t table = text.find("receiver_capacitance2_fall (del_1_3_3)");
+  size_t values = text.find("values (", table);
+  size_t end = text.find(");\n", values);
+  text.replace(values, end + 2 - values, "values (\"0.002, 0.002, 0.002\", \"0.002, 0.002, 0.002\");");
+  writeFileAtomic(path, text);
+  ToolRun result = run("READ_CHECK_LIBERTY='" + path + "' sta -no_init -no_splash -exit '" +
+                       std::string(UNCEFF_SOURCE_DIR) + "/tcl/read_check.tcl'");
+  EXPECT_EQ(result.status, 1) << result.output << text.substr(table, 400);
+  EXPECT_NE(result.output.find("receiver_capacitance2_fall"), std::string::npos) << result.output;
+}
+
+TEST(LibertyWriter, BadReceiverTablesAreRefused) {
+  Library library = withReceivers();
+  library.cells[0].pins[0].receivers[receiverSlot(2, false)]->values[1] = -1e-16;
+  std::string reason = failure([&] { writeLiberty(library); });
+  for (const char *part : {"pin A", "receiver_capacitance2_fall", "negative"})
+    EXPECT_NE(reason.find(part), std::string::npos) << part << ": " << reason;
+
+  library = withReceivers();
+  library.cells[0].pins[0].receivers[receiverSlot(1, true)]->values.pop_back();
+  EXPECT_NE(failure([&] { writeLiberty(library); }).find("receiver_capacitance1_rise"), std::string::npos);
+
+  library = withReceivers();
+  library.cells[0].pins[2].timings[0].receivers[receiverSlot(1, false)]->at(2, 2) = std::nan("");
+  reason = failure([&] { writeLiberty(library); });
+  for (const char *part : {"A -> Y", "receiver_capacitance1_fall"})
+    EXPECT_NE(reason.find(part), std::string::npos) << part << ": " << reason;
+
+  library = withReceivers();
+  library.cells[0].pins[2].receivers = library.cells[0].pins[0].receivers;
+  EXPECT_NE(failure([&] { writeLiberty(library); }).find("output pin holds receiver"), std::string::npos);
 }

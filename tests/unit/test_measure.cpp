@@ -108,6 +108,51 @@ TEST(MeasureStep, HandCalculationOfOnePoint) {
   expectRelative(derated[0].transition, 48e-12, 1e-9, "derated transition");
 }
 
+TEST(MeasureStep, ReceiverCapacitanceByHand) {
+  // 24 aC over 0.4 * 1.28 V and 56 aC over 0.4 * 1.28 V, then the same charges split at 70 % of the swing
+  PointRecord point = makePoint("B=1", 10e-12, 1e-15, 40e-12);
+  point.inputChargeToDelay = -24e-18;
+  point.inputChargeFromDelay = -56e-18;
+  expectRelative(receiverCapacitance1Of(point), 46.875e-18, 1e-12, "receiver capacitance 1");
+  expectRelative(receiverCapacitance2Of(point), 109.375e-18, 1e-12, "receiver capacitance 2");
+
+  point.inputDelayShare = 0.7;
+  point.inputChargeToDelay = 48e-18;
+  point.inputChargeFromDelay = 32e-18;
+  expectRelative(receiverCapacitance1Of(point), 62.5e-18, 1e-12, "receiver capacitance 1 at 70 %");
+  expectRelative(receiverCapacitance2Of(point), 125e-18, 1e-12, "receiver capacitance 2 at 70 %");
+
+  std::vector<Figures> figures = measurePoints(linearSeries("B=1"), 1.0);
+  ASSERT_TRUE(figures[0].ok) << figures[0].reason;
+  expectRelative(figures[0].receiverCapacitance1, 1.4e-15, 1e-12, "figure 1");
+  expectRelative(figures[0].receiverCapacitance2, 1.6e-15, 1e-12, "figure 2");
+}
+
+TEST(MeasureStep, DelayShareMustLieInsideTheChargeWindow) {
+  for (double share : {0.1, 0.9, 0.0, 1.0, double(NAN)}) {
+    std::vector<PointRecord> points = linearSeries("B=1");
+    points[1].inputDelayShare = share;
+    std::string message = errorOf([&] { measurePoints(points, 1.0); });
+    EXPECT_NE(message.find("splits its input charge"), std::string::npos) << share << ": " << message;
+  }
+  for (double share : {0.1 + 1e-9, 0.9 - 1e-9}) {
+    std::vector<PointRecord> points = linearSeries("B=1");
+    points[1].inputDelayShare = share;
+    std::vector<Figures> figures = measurePoints(points, 1.0);
+    EXPECT_TRUE(figures[1].ok) << share << ": " << figures[1].reason;
+    EXPECT_TRUE(std::isfinite(figures[1].receiverCapacitance1) && std::isfinite(figures[1].receiverCapacitance2));
+  }
+}
+
+TEST(MeasureStep, FailedPointHasNoReceiverCapacitance) {
+  std::vector<PointRecord> points = linearSeries("B=1");
+  points[2].ok = false;
+  points[2].reason = "no crossing of a threshold";
+  std::vector<Figures> figures = measurePoints(points, 1.0);
+  EXPECT_TRUE(std::isnan(figures[2].receiverCapacitance1));
+  EXPECT_TRUE(std::isnan(figures[2].receiverCapacitance2));
+}
+
 TEST(MeasureStep, RefusesBadDerate) {
   EXPECT_THROW(measurePoints(linearSeries("B=1"), 0), Error);
   EXPECT_THROW(measurePoints(linearSeries("B=1"), -1), Error);
@@ -433,6 +478,14 @@ TEST(PointsCsv, GarbledRowsFail) {
   shareMissing[10] = "nan";
   EXPECT_THROW(pointFromCsv(joined(shareMissing), "points.csv:3"), Error);
   EXPECT_THROW(pointFromCsv("", "points.csv:3"), Error);
+
+  // a row written before the split was recorded
+  std::vector<std::string> withoutSplit;
+  for (size_t i = 0; i < fields.size(); ++i)
+    if (i != 10 && i != 22 && i != 23)
+      withoutSplit.push_back(fields[i]);
+  std::string old = errorOf([&] { pointFromCsv(joined(withoutSplit), "points.csv:4"); });
+  EXPECT_NE(old.find("points.csv:4: 26 fields, expected 29"), std::string::npos) << old;
 }
 
 TEST(PointsCsv, ReadCaseFile) {
