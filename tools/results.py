@@ -20,7 +20,13 @@ CORNERS = (KIT_ERROR_CORNER, REFERENCE_CORNER)
 TABLE_KINDS = liberty_tables.TABLE_NAMES
 REFERENCE_COLUMNS = ["cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps"]
 FIGURES_COLUMNS = ["cell", "input", "output", "state", "input_edge", "output_edge", "slew", "load", "cl", "delay",
-                   "transition", "cin", "cp", "cp_floor", "ok", "reason"]
+                   "transition", "cin", "cp", "cp_floor", "receiver_capacitance1", "receiver_capacitance2", "ok",
+                   "reason"]
+ARC_TABLE_SERIES = ["cell", "input", "output", "sense", "state", "input_edge"]
+ARC_TABLE_FIGURES = ["cin", "cp", "cp_floor", "receiver_capacitance1", "receiver_capacitance2"]
+ARC_TABLE_COLUMNS = ARC_TABLE_SERIES + ["output_edge", "slew", "load"] + ARC_TABLE_FIGURES
+# the liberty stage's left_out.txt marks a series it left out of the arc tables with these words
+ARC_TABLE_LEFT_OUT = "left out of the arc tables"
 # the least kit value a relative error is taken against, as sign-off takes it (1e-15 s)
 LEAST_KIT_PS = 1e-3
 # index text is rounded to ten digits, so the middle point and the kit's range are matched this closely
@@ -336,6 +342,77 @@ def middle_rows(corner_folder, cell):
     return rows
 
 
+# arc-level Cin and Cp tables
+
+def read_arc_tables(path):
+    """{series key: rows} of the liberty stage's long-form arc tables, keyed as in ARC_TABLE_SERIES."""
+    series = {}
+    for where, row in csv_rows(path, ARC_TABLE_COLUMNS):
+        for name in ["slew", "load", *ARC_TABLE_FIGURES]:
+            row[name] = number(row[name], where)
+            if not math.isfinite(row[name]):
+                raise InputError(f"{where}: {name} is not finite")
+        series.setdefault(tuple(row[name] for name in ARC_TABLE_SERIES), []).append(row)
+    if not series:
+        raise InputError(f"{shown(path)} holds no rows")
+    return series
+
+
+def near(value, wanted):
+    return abs(value - wanted) <= INDEX_TOLERANCE * wanted
+
+
+def arc_table_rows(corner_folder, corner, cells):
+    """One row per arc, side state and input edge: the range of Cin and Cp over the grid, and Cin, Cp and both
+    receiver capacitances at the grid's middle slew and load."""
+    path = os.path.join(corner_folder, "lib", f"cin_cp_{corner}.csv")
+    series = read_arc_tables(path)
+    rows = []
+    for cell in cells:
+        keys = sorted(key for key in series if key[0] == cell)
+        if not keys:
+            raise InputError(f"{shown(path)} holds no series of {cell}")
+        grid_path = os.path.join(corner_folder, cell, "grid.toml")
+        slews, loads = read_grid(grid_path)
+        slew = middle_of(slews, f"{shown(grid_path)} slew_ps")
+        for key in keys:
+            name = " ".join(key[1:3]) + f" state {key[4]} input {key[5]}"
+            if key[2] not in loads:
+                raise InputError(f"{shown(grid_path)}: no load axis for output {key[2]}")
+            load = middle_of(loads[key[2]], f"{shown(grid_path)} load_ff.{key[2]}")
+            found = series[key]
+            middle = [row for row in found if near(row["slew"], slew) and near(row["load"], load)]
+            if len(middle) != 1:
+                raise InputError(f"{shown(path)}: {cell} {name} has {len(middle)} rows at the middle slew "
+                                 f"{slew * 1e12:.4g} ps and load {load * 1e15:.4g} fF")
+            ranges = {name: (min(row[name] for row in found), max(row[name] for row in found))
+                      for name in ("cin", "cp")}
+            rows.append([*key[1:5], key[5], f"{femto(ranges['cin'][0])} to {femto(ranges['cin'][1])}",
+                         femto(middle[0]["cin"]), f"{femto(ranges['cp'][0])} to {femto(ranges['cp'][1])}",
+                         femto(middle[0]["cp"]), femto(middle[0]["receiver_capacitance1"]),
+                         femto(middle[0]["receiver_capacitance2"])])
+    return rows
+
+
+def arc_table_lines(build, library, cells, corner):
+    corner_folder = os.path.join(build, library, corner)
+    path = os.path.join(corner_folder, "lib", f"cin_cp_{corner}.csv")
+    rows = []
+    for cell in cells:
+        rows += [[short(cell, library), *row] for row in arc_table_rows(corner_folder, corner, [cell])]
+    lines = [f"From `{shown(path)}`.", ""] + table(
+        ["Cell", "Input", "Output", "Sense", "Side state", "Input edge", "Cin over the grid", "Cin", "Cp over the grid",
+         "Cp", "Receiver 1", "Receiver 2"], rows)
+    left_out = os.path.join(corner_folder, "lib", "left_out.txt")
+    need_file(left_out)
+    missing = [line.strip() for line in pathlib.Path(left_out).read_text(encoding="utf-8").splitlines()
+               if ARC_TABLE_LEFT_OUT in line]
+    if missing:
+        lines += ["", f"Series left out of the arc tables, from `{shown(left_out)}`:", ""]
+        lines += [f"- {line}" for line in missing]
+    return lines
+
+
 # transient cost
 
 def job_cost(corner_folder, cells):
@@ -428,6 +505,14 @@ def build_page(build, signoff, config_path, pdk_root):
                    "added into it. Capacitances are in fF.", ""]
     for corner in CORNERS:
         page.section(f"### {corner}", lambda: capacitance_lines(build, library, cells, corner))
+
+    page.lines += ["## Arc-level Cin and Cp tables", "",
+                   "Each row is one arc, side state and input edge of the liberty stage's arc tables. The ranges run "
+                   "over every index point of the series. Cin, Cp and the two receiver capacitances (before and after "
+                   "the input's delay threshold) are given at the grid's middle slew and load. Capacitances are in "
+                   "fF.", ""]
+    for corner in CORNERS:
+        page.section(f"### {corner}", lambda: arc_table_lines(build, library, cells, corner))
 
     page.lines += ["## Transient cost per cell", "",
                    "From the completion record (done.json) of each characterise job. A job runs in one "

@@ -188,6 +188,55 @@ class Capacitances(unittest.TestCase):
             results.middle_rows(self.corner(figures="figures_garbled.csv"), "gate_a")
 
 
+class ArcTables(unittest.TestCase):
+    def corner(self, tables="cin_cp.csv", left_out="left_out.txt"):
+        """A corner folder as build/lib_small/ss_n40C_1v28 of a scratch build."""
+        folder = pathlib.Path(self.enterContext(tempfile.TemporaryDirectory())) / "lib_small" / "ss_n40C_1v28"
+        (folder / "gate_a").mkdir(parents=True)
+        (folder / "lib").mkdir()
+        shutil.copy(CASES / "grid.toml", folder / "gate_a" / "grid.toml")
+        shutil.copy(CASES / tables, folder / "lib" / "cin_cp_ss_n40C_1v28.csv")
+        if left_out:
+            shutil.copy(CASES / left_out, folder / "lib" / "left_out.txt")
+        return str(folder)
+
+    def test_range_and_middle_per_series(self):
+        rows = results.arc_table_rows(self.corner(), "ss_n40C_1v28", ["gate_a"])
+        self.assertEqual(rows, [
+            ["A", "Y", "negative_unate", "-", "fall", "1.400 to 1.550", "1.500", "1.000 to 1.000", "1.000", "1.450",
+             "1.550"],
+            ["A", "Y", "negative_unate", "-", "rise", "1.500 to 1.820", "1.710", "0.750 to 0.940", "0.820", "1.660",
+             "1.760"],
+        ])
+
+    def test_left_out_series_are_listed(self):
+        build = pathlib.Path(self.corner()).parents[1]
+        lines = results.arc_table_lines(str(build), "lib_small", ["gate_a"], "ss_n40C_1v28")
+        self.assertEqual(lines[-1], "- gate_a A to Y negative_unate state B=1 input fall: left out of the arc tables, "
+                                    "gate_a A to Y state B=1 input fall: point at slew 100 ps load 2 fF failed: no "
+                                    "crossing of a threshold")
+        self.assertEqual(sum(line.startswith("- ") for line in lines), 1)
+
+    def test_garbled_row_fails_naming_line(self):
+        with self.assertRaisesRegex(results.InputError, r"cin_cp_ss_n40C_1v28\.csv:5: '0\.9e-15x' is not a number"):
+            results.arc_table_rows(self.corner(tables="cin_cp_garbled.csv"), "ss_n40C_1v28", ["gate_a"])
+
+    def test_series_without_its_middle_point_fails(self):
+        with self.assertRaisesRegex(results.InputError, r"gate_a A Y state - input rise has 0 rows at the middle"):
+            results.arc_table_rows(self.corner(tables="cin_cp_no_middle.csv"), "ss_n40C_1v28", ["gate_a"])
+
+    def test_cell_without_series_fails(self):
+        with self.assertRaisesRegex(results.InputError, "holds no series of gate_b"):
+            results.arc_table_rows(self.corner(), "ss_n40C_1v28", ["gate_a", "gate_b"])
+
+    def test_missing_files_fail(self):
+        with self.assertRaisesRegex(results.InputError, r"cin_cp_tt_025C_1v80\.csv is missing"):
+            results.arc_table_rows(self.corner(), "tt_025C_1v80", ["gate_a"])
+        build = pathlib.Path(self.corner(left_out=None)).parents[1]
+        with self.assertRaisesRegex(results.InputError, r"left_out\.txt is missing"):
+            results.arc_table_lines(str(build), "lib_small", ["gate_a"], "ss_n40C_1v28")
+
+
 class Costs(unittest.TestCase):
     def corner(self, records):
         folder = pathlib.Path(self.enterContext(tempfile.TemporaryDirectory()))
@@ -222,7 +271,9 @@ class WholePage(unittest.TestCase):
             shutil.copy(CASES / "figures.csv", cell / "figures.csv")
             shutil.copy(CASES / "extract.json", build / corner / "extract" / "gate_a.json")
             shutil.copy(CASES / "done_a.json", build / corner / "jobs" / "gate_a.A" / "done.json")
-        (build / results.KIT_ERROR_CORNER / "lib").mkdir()
+            (build / corner / "lib").mkdir()
+            shutil.copy(CASES / "cin_cp.csv", build / corner / "lib" / f"cin_cp_{corner}.csv")
+            shutil.copy(CASES / "left_out.txt", build / corner / "lib" / "left_out.txt")
         shutil.copy(CASES / "ours.lib", build / results.KIT_ERROR_CORNER / "lib" / "unceff_ss_n40C_1v28.lib")
         kit = self.folder / "pdk" / "sky130A" / "libs.ref" / "lib_small" / "lib"
         kit.mkdir(parents=True)
@@ -248,6 +299,8 @@ class WholePage(unittest.TestCase):
         self.assertRegex(text, r"\| combinational \| negative_unate \| fall \| -20\.4 % \| -34\.\d % \| -14\.\d % \| 4 \| 2 \|")
         self.assertIn("| gate_a | 4 | 10.0 % |", text)
         self.assertIn("| gate_a | 1 | 18 | 1 | 9.0 | 0.500 |", text)
+        self.assertIn("| gate_a | A | Y | negative_unate | - | rise | 1.500 to 1.820 | 1.710 | 0.750 to 0.940 | 0.820 | "
+                      "1.660 | 1.760 |", text)
         self.assertIn("$PDK_ROOT/sky130A/libs.ref/lib_small/lib/lib_small__ss_n40C_1v28.lib", text)
         self.assertNotIn("Not written", text)
 
@@ -257,7 +310,7 @@ class WholePage(unittest.TestCase):
         self.assertEqual(status, 1)
         self.assertIn("reference.tt_025C_1v80.csv is missing", text)
         self.assertIn("reference.tt_025C_1v80.csv is missing", printed)
-        self.assertIn("with 5 of 6 tables", printed)
+        self.assertIn("with 7 of 8 tables", printed)
 
 
 if __name__ == "__main__":
