@@ -23,7 +23,8 @@ characterise  characterise, run          committed index, function, netlist,    
                                          corner.json                               CELL/points.csv
 measure       measure, run               CELL/points.csv                           CELL/figures.csv
 liberty       liberty, run               figures, function, index, cell view,      lib/unceff_CORNER.lib,
-                                         corner.json                               lib/left_out.txt
+                                         corner.json                               lib/cin_cp_CORNER.csv,
+                                                                                   lib/left_out.txt
 ============  =========================  ========================================  =================================
 
 Every subcommand takes ``--config`` (default config/unceff.toml), ``--corner`` (a name or ``lowest``,
@@ -48,7 +49,9 @@ CELL/metered.spice                         for a cell of more than one stage, th
 jobs/CELL.INPUT/points.csv, done.json      one worker job's points and its completion record
                                            (refine/passN/CELL.INPUT/ during refinement)
 CELL/points.csv, CELL/figures.csv          the merged raw points, and the figures of each
-lib/unceff_CORNER.lib, lib/left_out.txt    the written library, and each cell left out with its reason
+lib/unceff_CORNER.lib, lib/left_out.txt    the written library, and each cell or arc table series left out with
+                                           its reason
+lib/cin_cp_CORNER.csv                      the arc-level Cin and Cp tables
 =========================================  ==========================================================================
 
 The corner
@@ -187,10 +190,13 @@ trapezoidal integrals. A row of points.csv (``PointRecord`` in src/measure/point
 fields            hold
 ================  ==================================================================================================
 identity          cell, input, output, side state label (``A2=1 B1=0 B2=0``), input edge and output edge
-setup             index slew, index load, the CL placed in the deck, and Vdd
+setup             index slew, index load, the CL placed in the deck, Vdd, and inputDelayShare, the input's delay
+                  threshold as a share of its swing (0.5 with the kit's thresholds)
 input crossings   10 %, delay threshold and 90 % of the input's swing
 output crossings  10 %, lower slew threshold, delay threshold, upper slew threshold and 90 % of the output's swing
 inputCharge       the integral of the current into the input pin between the input's 10 % and 90 % crossings
+split charges     inputChargeToDelay from the input's 10 % crossing to its delay crossing, and
+                  inputChargeFromDelay from there to its 90 % crossing
 supplyCharge      the integral of Idd - Iss between the output's 10 % and 90 % crossings
 inputChargeTotal  the charge into the input pin over the whole run, less its standing current
 run               ok, reason, simulated stop time, time points kept, and attempts (2 after a rerun)
@@ -206,11 +212,14 @@ transition        time between the output's lower and upper slew crossings, divi
 Cin               \|inputCharge\| / (0.8 Vdd)
 Cp                \|supplyCharge\| / (0.8 Vdd) - CL
 Cp floor          2 ps divided by the slope of the series' delay against load at the point
+receiver          receiver_capacitance1 is \|inputChargeToDelay\| / ((inputDelayShare - 0.1) Vdd), and
+capacitance       receiver_capacitance2 is \|inputChargeFromDelay\| / ((0.9 - inputDelayShare) Vdd)
 rail capacitance  railCapacitance of extract/CELL.json, never added into Cp
 ================  ==================================================================================================
 
-``delayOf``, ``cinOf`` and ``cpOf`` in src/measure/measure.h are the one place of these formulas, and the checks
-call them too, so the planted fault of the sign-off patches the line that every Cp comes from.
+``delayOf``, ``cinOf``, ``cpOf``, ``receiverCapacitance1Of`` and ``receiverCapacitance2Of`` in
+src/measure/measure.h are the one place of these formulas, and the checks call them too, so the planted fault of the
+sign-off patches the line that every Cp comes from.
 
 Cin and Cp follow the FinFET inverter-chain study of effective input and parasitic capacitance, section II. There
 Cin is the charge into the input over the input's change in voltage, and Cp is the charge \|Idd - Iss\| over the
@@ -227,8 +236,15 @@ the point, and so does a slope that is not positive.
 
 Capacitance between the output and VPWR or VGND is charged from one metered supply and returned to it, or passed to
 the other, so Idd - Iss cannot see it. We keep it in extract/CELL.json as the rail capacitance and never add it into
-Cp. The measure step also refuses an ``ok`` point whose crossing, charge or CL is not finite, and two points of one
-series at the same slew and load.
+Cp. The measure step also refuses an ``ok`` point whose crossing, charge or CL is not finite, an ``ok`` point whose
+inputDelayShare does not lie strictly between 0.1 and 0.9, and two points of one series at the same slew and load.
+A points.csv row without the split fields is refused like any short row, so points recorded before the split must be
+simulated again.
+
+The split gives Liberty's receiver capacitances, which describe the input as two capacitors, one charged up to the
+delay threshold and one after it. With the kit's 50 % thresholds both parts span 0.4 Vdd, so Cin is their mean. In
+a trial of inv_1 at ss_n40C_1v28 on the base axes, at the middle slew and load, the two parts were 1.72 fF and
+1.87 fF with A rising, and 1.75 fF and 1.65 fF with A falling.
 
 Cells with more than one stage
 ------------------------------
@@ -395,6 +411,50 @@ fourth point of the base axis, and it stays an index point because refinement on
 A cell with a missing or failed point, or with figures that do not lie on the committed index, is left out and
 listed with its reason in lib/left_out.txt. The stage fails only when no cell is left.
 
+Arc-level tables and receiver capacitance
+-----------------------------------------
+
+The liberty stage also writes lib/cin_cp_CORNER.csv, the arc-level Cin and Cp tables of every cell of the run.
+There is one table per arc, side state and input edge, on the committed index of the delay tables, written in long
+form with one row per index point. Values are in seconds and farads, as in figures.csv.
+
+===============================  ====================================================================================
+column                           holds
+===============================  ====================================================================================
+cell, input, output, sense       the arc, with its sense as in the timing group (positive_unate or negative_unate)
+state                            side state label, ``-`` where the arc has no side input
+input_edge, output_edge          rise or fall
+slew, load                       the index point, load as the total output net capacitance
+cin, cp, cp_floor                Cin, Cp and the Cp floor beside it
+receiver_capacitance1, 2         the two receiver capacitances of the input
+===============================  ====================================================================================
+
+A series with a missing or failed point, or whose points do not lie on the committed index, is left out of the CSV
+whole and never filled with a default. lib/left_out.txt gets a line for it, as ``CELL INPUT to OUTPUT SENSE state
+STATE input EDGE: left out of the arc tables, REASON``, where the reason names the point. The good series of such a
+cell stay in the CSV, while the library leaves the cell out as before.
+
+The library carries receiver capacitance in two places, by Liberty's own names (receiver_capacitance1_rise,
+receiver_capacitance1_fall, receiver_capacitance2_rise and receiver_capacitance2_fall, where rise and fall are the
+edge of the input).
+
+- Each input pin holds a ``receiver_capacitance ()`` group of four tables on input_net_transition alone, with the
+  template ``receiver_N`` for an axis of N slews. Each entry is the largest over every arc and side state from that
+  input, each looked up at the middle load of its output, in the same way as rise_capacitance and fall_capacitance.
+- Each timing group holds the four tables on input_net_transition and total_output_net_capacitance, on the template
+  of its delay tables. A conditional group has its own side state, and the unconditional arc is the pointwise
+  largest over the states, as for its delay tables.
+
+OpenSTA 3.1.0 (tcl/read_check.tcl) and Yosys 0.69 read both forms without a warning, and the map check passes on a
+library of inv_1, nand2_1 and buf_8 that carries them. The unit test
+``LibertyWriter.ReadCheckSeesAMisshapenReceiverTable`` shows that OpenSTA parses the timing group tables rather than
+skipping them. A pin-level table one value short draws no warning from OpenSTA, so its log cannot tell whether the
+pin-level group is read. On an inv_1 into inv_1 chain of that library, the arrival times that OpenSTA reported with
+dmp_ceff_elmore and with ccs_ceff did not change when every receiver table was scaled tenfold. The sign-off
+(``signoff run`` with ``--only liberty,arcs``) on that library gave the same items and verdicts with and without the
+receiver tables, and added only the note ``entry types that are not simulated: receiver_capacitance,
+receiver_capacitance1, receiver_capacitance2``.
+
 Checks
 ------
 
@@ -454,7 +514,8 @@ corners        one point of a22oi_1 at both corners                            d
 engine_memory  1,000 transients in one session (tests/engine/memory_test.cpp)  200 MB resident, 20 MB of growth
 unit tests     ``unit_tests`` under ctest, on the parsers, the bench           all pass
                arithmetic, the stage split, the measure step, tables, the
-               grid, the Liberty writer and the logic of the checks
+               grid, the arc tables, the Liberty writer and the logic of
+               the checks
 tools tests    ``python3 -m unittest discover -s tests/tools``, on             all pass
                tools/liberty_tables.py, tools/results.py, tools/release.py,
                tools/include_order.py and the report of
@@ -544,8 +605,6 @@ The architecture plans more than is built, and each part below stands on signoff
 
 - The size-ratio study of section III of the FinFET study, with inv_1 drivers at several multipliers
   (``own:study:size_ratio``).
-- Arc-level Cin and Cp tables per arc, side state and edge, and receiver capacitance in Liberty
-  (``own:tables:arc_cin_cp``).
 - RC nets, moments, pi models and effective capacitance (``own:nets:pi_ceff``), the SPEF writer and reader
   (``own:files:spef``) and the SDF writer (``own:files:sdf``).
 - The six timed paths with OpenSTA against ngspice and histograms per arc class (``own:paths:timed``), their case

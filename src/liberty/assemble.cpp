@@ -102,7 +102,8 @@ CellGroup assembleCell(const CellView &cell, const CellFunction &function, const
           // receiver capacitance, per arc and at the pin's middle load
           for (int part : {1, 2}) {
             size_t slot = receiverSlot(part, rises);
-            Table2 receiver = tableOf(series, part == 1 ? &Figures::receiverCapacitance1 : &Figures::receiverCapacitance2);
+            double Figures::*field = part == 1 ? &Figures::receiverCapacitance1 : &Figures::receiverCapacitance2;
+            Table2 receiver = tableOf(series, field);
             timing.receivers[slot] = receiver;
             Table1 atMiddle;
             atMiddle.index1 = grid.slews;

@@ -342,7 +342,8 @@ private:
     line(depth, "index_1 (\"" + slews + "\");");
   }
 
-  void writeTable(int depth, const char *name, const Table2 &table, const std::string &what, bool capacitances = false) {
+  void writeTable(int depth, const char *name, const Table2 &table, const std::string &what,
+                  bool capacitances = false) {
     line(depth, std::string(name) + " (" + templateName(table) + ") {");
     writeIndices(depth + 1, table, what);
 

@@ -404,8 +404,8 @@ TEST(PointsCsv, RowReadsBack) {
   EXPECT_EQ(back.attempts, 2);
   for (auto field : {&PointRecord::slew, &PointRecord::load, &PointRecord::cl, &PointRecord::vdd,
                      &PointRecord::inputDelayShare, &PointRecord::inputChargeToDelay,
-                     &PointRecord::inputChargeFromDelay, &PointRecord::inputAt10, &PointRecord::inputAtDelay, &PointRecord::inputAt90,
-                     &PointRecord::outputAt10, &PointRecord::outputAtLower, &PointRecord::outputAtDelay,
+                     &PointRecord::inputChargeFromDelay, &PointRecord::inputAt10, &PointRecord::inputAtDelay,
+                     &PointRecord::inputAt90, &PointRecord::outputAt10, &PointRecord::outputAtLower, &PointRecord::outputAtDelay,
                      &PointRecord::outputAtUpper, &PointRecord::outputAt90, &PointRecord::inputCharge,
                      &PointRecord::supplyCharge, &PointRecord::inputChargeTotal, &PointRecord::stop})
     expectRelative(back.*field, point.*field, 1e-9, "field");
