@@ -6,6 +6,7 @@
 #include "liberty/assemble.h"
 #include "liberty/header.h"
 #include "liberty/leave_out.h"
+#include "measure/arc_tables.h"
 #include "measure/measure.h"
 #include "measure/table.h"
 #include "measure/unseen.h"
@@ -272,7 +273,7 @@ void libertyStage(const Run &run) {
     Library library;
     library.name = "unceff_" + corner;
     library.corner = run.cornerValues(corner);
-    std::string leftOut;
+    std::string leftOut, arcTables = arcTablesHeader() + "\n";
     for (const std::string &cell : run.cells) {
       std::string folder = paths.cell(cell);
       try {
@@ -280,6 +281,14 @@ void libertyStage(const Run &run) {
         CellFunction function = functionFromJson(nlohmann::json::parse(readFile(folder + "/function.json")));
         CellGrid grid = readGrid(folder + "/grid.toml");
         std::vector<Figures> figures = readFigures(folder + "/figures.csv");
+        // arc tables keep every whole series, even of a cell that the library leaves out
+        ArcTableRows rows = arcTableRows(function, grid, figures);
+        arcTables += rows.rows;
+        for (const std::string &line : rows.leftOut) {
+          leftOut += line + "\n";
+          std::cerr << "liberty " << corner << ": " << line << std::endl;
+        }
+
         CellGroup group = assembleCell(view, function, grid, figures);
         std::vector<UnseenPoint> planned = unseenPoints(function, grid, run.config.seed, run.config.unseen);
         for (const std::string &line : leaveOutMissedArcs(group, verifiedUnseen(folder + "/unseen.csv", planned, figures))) {
@@ -293,6 +302,7 @@ void libertyStage(const Run &run) {
       }
     }
     writeFileAtomic(paths.root + "/lib/left_out.txt", leftOut);
+    writeFileAtomic(paths.arcTables(corner), arcTables);
     if (library.cells.empty())
       throw Error("no cell of " + corner + " could be written");
     writeFileAtomic(paths.liberty(corner), writeLiberty(library));

@@ -23,7 +23,8 @@ void expectRelative(double got, double want, double tolerance, const std::string
   EXPECT_LE(std::fabs(got - want), tolerance * std::fabs(want)) << what << ": got " << got << ", want " << want;
 }
 
-// A good point whose figures come out as the delay and Cp given, with Cin 1.5 fF.
+// A good point whose figures come out as the delay and Cp given, with Cin 1.5 fF, and receiver capacitances
+// 1.4 fF before the 50 % threshold and 1.6 fF after it.
 PointRecord makePoint(const std::string &state, double slew, double load, double delay, double cp = 1e-15) {
   PointRecord point;
   point.cell = "sky130_fd_sc_hd__nand2_1";
@@ -36,6 +37,7 @@ PointRecord makePoint(const std::string &state, double slew, double load, double
   point.load = load;
   point.cl = load;
   point.vdd = kVdd;
+  point.inputDelayShare = 0.5;
   point.ok = true;
   point.inputAt10 = 1e-9;
   point.inputAtDelay = 1e-9 + 0.5 * slew;
@@ -46,6 +48,8 @@ PointRecord makePoint(const std::string &state, double slew, double load, double
   point.outputAtLower = point.inputAtDelay + 1.3 * delay;
   point.outputAt90 = point.inputAtDelay + 1.5 * delay;
   point.inputCharge = 1.5e-15 * 0.8 * kVdd;
+  point.inputChargeToDelay = 1.4e-15 * 0.4 * kVdd;
+  point.inputChargeFromDelay = 1.6e-15 * 0.4 * kVdd;
   point.supplyCharge = -(point.cl + cp) * 0.8 * kVdd;
   point.inputChargeTotal = 2.0e-15 * kVdd;
   point.stop = 5e-9;
@@ -102,6 +106,51 @@ TEST(MeasureStep, HandCalculationOfOnePoint) {
 
   std::vector<Figures> derated = measurePoints({point, other}, 0.5);
   expectRelative(derated[0].transition, 48e-12, 1e-9, "derated transition");
+}
+
+TEST(MeasureStep, ReceiverCapacitanceByHand) {
+  // 24 aC over 0.4 * 1.28 V and 56 aC over 0.4 * 1.28 V, then the same charges split at 70 % of the swing
+  PointRecord point = makePoint("B=1", 10e-12, 1e-15, 40e-12);
+  point.inputChargeToDelay = -24e-18;
+  point.inputChargeFromDelay = -56e-18;
+  expectRelative(receiverCapacitance1Of(point), 46.875e-18, 1e-12, "receiver capacitance 1");
+  expectRelative(receiverCapacitance2Of(point), 109.375e-18, 1e-12, "receiver capacitance 2");
+
+  point.inputDelayShare = 0.7;
+  point.inputChargeToDelay = 48e-18;
+  point.inputChargeFromDelay = 32e-18;
+  expectRelative(receiverCapacitance1Of(point), 62.5e-18, 1e-12, "receiver capacitance 1 at 70 %");
+  expectRelative(receiverCapacitance2Of(point), 125e-18, 1e-12, "receiver capacitance 2 at 70 %");
+
+  std::vector<Figures> figures = measurePoints(linearSeries("B=1"), 1.0);
+  ASSERT_TRUE(figures[0].ok) << figures[0].reason;
+  expectRelative(figures[0].receiverCapacitance1, 1.4e-15, 1e-12, "figure 1");
+  expectRelative(figures[0].receiverCapacitance2, 1.6e-15, 1e-12, "figure 2");
+}
+
+TEST(MeasureStep, DelayShareMustLieInsideTheChargeWindow) {
+  for (double share : {0.1, 0.9, 0.0, 1.0, double(NAN)}) {
+    std::vector<PointRecord> points = linearSeries("B=1");
+    points[1].inputDelayShare = share;
+    std::string message = errorOf([&] { measurePoints(points, 1.0); });
+    EXPECT_NE(message.find("splits its input charge"), std::string::npos) << share << ": " << message;
+  }
+  for (double share : {0.1 + 1e-9, 0.9 - 1e-9}) {
+    std::vector<PointRecord> points = linearSeries("B=1");
+    points[1].inputDelayShare = share;
+    std::vector<Figures> figures = measurePoints(points, 1.0);
+    EXPECT_TRUE(figures[1].ok) << share << ": " << figures[1].reason;
+    EXPECT_TRUE(std::isfinite(figures[1].receiverCapacitance1) && std::isfinite(figures[1].receiverCapacitance2));
+  }
+}
+
+TEST(MeasureStep, FailedPointHasNoReceiverCapacitance) {
+  std::vector<PointRecord> points = linearSeries("B=1");
+  points[2].ok = false;
+  points[2].reason = "no crossing of a threshold";
+  std::vector<Figures> figures = measurePoints(points, 1.0);
+  EXPECT_TRUE(std::isnan(figures[2].receiverCapacitance1));
+  EXPECT_TRUE(std::isnan(figures[2].receiverCapacitance2));
 }
 
 TEST(MeasureStep, RefusesBadDerate) {
@@ -331,13 +380,16 @@ TEST(MeasureStep, SeriesKey) {
 
 TEST(PointsCsv, HeaderFollowsTheRecord) {
   std::vector<std::string> columns = split(pointsHeader(), ',');
-  ASSERT_EQ(columns.size(), 26u);
+  ASSERT_EQ(columns.size(), 29u);
   EXPECT_EQ(columns[0], "cell");
   EXPECT_EQ(columns[4], "input_edge");
-  EXPECT_EQ(columns[10], "ok");
-  EXPECT_EQ(columns[11], "reason");
-  EXPECT_EQ(columns[20], "input_charge");
-  EXPECT_EQ(columns[25], "attempts");
+  EXPECT_EQ(columns[10], "input_delay_share");
+  EXPECT_EQ(columns[11], "ok");
+  EXPECT_EQ(columns[12], "reason");
+  EXPECT_EQ(columns[21], "input_charge");
+  EXPECT_EQ(columns[22], "input_charge_to_delay");
+  EXPECT_EQ(columns[23], "input_charge_from_delay");
+  EXPECT_EQ(columns[28], "attempts");
 }
 
 TEST(PointsCsv, RowReadsBack) {
@@ -351,8 +403,9 @@ TEST(PointsCsv, RowReadsBack) {
   EXPECT_EQ(back.steps, 2000);
   EXPECT_EQ(back.attempts, 2);
   for (auto field : {&PointRecord::slew, &PointRecord::load, &PointRecord::cl, &PointRecord::vdd,
-                     &PointRecord::inputAt10, &PointRecord::inputAtDelay, &PointRecord::inputAt90,
-                     &PointRecord::outputAt10, &PointRecord::outputAtLower, &PointRecord::outputAtDelay,
+                     &PointRecord::inputDelayShare, &PointRecord::inputChargeToDelay,
+                     &PointRecord::inputChargeFromDelay, &PointRecord::inputAt10, &PointRecord::inputAtDelay,
+                     &PointRecord::inputAt90, &PointRecord::outputAt10, &PointRecord::outputAtLower, &PointRecord::outputAtDelay,
                      &PointRecord::outputAtUpper, &PointRecord::outputAt90, &PointRecord::inputCharge,
                      &PointRecord::supplyCharge, &PointRecord::inputChargeTotal, &PointRecord::stop})
     expectRelative(back.*field, point.*field, 1e-9, "field");
@@ -367,7 +420,7 @@ TEST(PointsCsv, FailedPointKeepsNoValues) {
   point.outputAtDelay = NAN;
   point.supplyCharge = NAN;
   std::string row = toCsvRow(point);
-  EXPECT_EQ(split(row, ',').size(), 26u);
+  EXPECT_EQ(split(row, ',').size(), 29u);
   PointRecord back = pointFromCsv(row, "test");
   EXPECT_FALSE(back.ok);
   EXPECT_EQ(back.reason, "nand2_1 A to Y at slew 10 ps; load 1 fF: no crossing");
@@ -404,21 +457,35 @@ TEST(PointsCsv, GarbledRowsFail) {
   EXPECT_THROW(pointFromCsv(joined(longRow), "points.csv:7"), Error);
 
   std::vector<std::string> garbled = fields;
-  garbled[14] = "1.2e-9x";
+  garbled[15] = "1.2e-9x";
   std::string message = errorOf([&] { pointFromCsv(joined(garbled), "points.csv:9"); });
   EXPECT_NE(message.find("points.csv:9"), std::string::npos) << message;
   EXPECT_NE(message.find("input_at_90"), std::string::npos) << message;
 
   std::vector<std::string> flag = fields;
-  flag[10] = "yes";
+  flag[11] = "yes";
   EXPECT_THROW(pointFromCsv(joined(flag), "points.csv:3"), Error);
   std::vector<std::string> count = fields;
-  count[24] = "2000.5";
+  count[27] = "2000.5";
   EXPECT_THROW(pointFromCsv(joined(count), "points.csv:3"), Error);
   std::vector<std::string> nanInGoodRow = fields;
-  nanInGoodRow[17] = "nan";
+  nanInGoodRow[18] = "nan";
   EXPECT_THROW(pointFromCsv(joined(nanInGoodRow), "points.csv:3"), Error);
+  std::vector<std::string> splitMissing = fields;
+  splitMissing[23] = "nan";
+  EXPECT_THROW(pointFromCsv(joined(splitMissing), "points.csv:3"), Error);
+  std::vector<std::string> shareMissing = fields;
+  shareMissing[10] = "nan";
+  EXPECT_THROW(pointFromCsv(joined(shareMissing), "points.csv:3"), Error);
   EXPECT_THROW(pointFromCsv("", "points.csv:3"), Error);
+
+  // a row written before the split was recorded
+  std::vector<std::string> withoutSplit;
+  for (size_t i = 0; i < fields.size(); ++i)
+    if (i != 10 && i != 22 && i != 23)
+      withoutSplit.push_back(fields[i]);
+  std::string old = errorOf([&] { pointFromCsv(joined(withoutSplit), "points.csv:4"); });
+  EXPECT_NE(old.find("points.csv:4: 26 fields, expected 29"), std::string::npos) << old;
 }
 
 TEST(PointsCsv, ReadCaseFile) {
@@ -485,7 +552,8 @@ TEST(FiguresCsv, WritesAndReadsBack) {
   writeFigures(path, figures);
   std::string text = readFile(path);
   EXPECT_EQ(text.substr(0, text.find('\n')),
-            "cell,input,output,state,input_edge,output_edge,slew,load,cl,delay,transition,cin,cp,cp_floor,ok,reason");
+            "cell,input,output,state,input_edge,output_edge,slew,load,cl,delay,transition,cin,cp,cp_floor,"
+            "receiver_capacitance1,receiver_capacitance2,ok,reason");
 
   std::vector<Figures> back = readFigures(path);
   ASSERT_EQ(back.size(), figures.size());
@@ -498,6 +566,8 @@ TEST(FiguresCsv, WritesAndReadsBack) {
       expectRelative(back[i].delay, figures[i].delay, 1e-9, "delay");
       expectRelative(back[i].cp, figures[i].cp, 1e-9, "Cp");
       expectRelative(back[i].cpFloor, figures[i].cpFloor, 1e-9, "Cp floor");
+      expectRelative(back[i].receiverCapacitance1, 1.4e-15, 1e-9, "receiver capacitance 1");
+      expectRelative(back[i].receiverCapacitance2, 1.6e-15, 1e-9, "receiver capacitance 2");
     }
   }
   EXPECT_FALSE(back[3].ok);
