@@ -106,6 +106,8 @@ std::string supplyLines(const BenchContext &context) {
       continue;
     double level = port.use == "power" ? context.corner.voltage : 0;
     bool metered = port.name == kit.power || port.name == kit.ground;
+    for (const auto &[output, pair] : context.outputSupplies)
+      metered = metered || port.name == pair.power || port.name == pair.ground;
     lines += "v" + nodeOf(port.name) + " " + nodeOf(port.name) + " 0 " + volts(level) +
              (metered ? "" : " $ not metered") + "\n";
   }
@@ -116,6 +118,32 @@ std::string supplyLines(const BenchContext &context) {
       throw Error(context.cell.name + " has no port " + name + ", the kit's metered supply");
   }
   return lines;
+}
+
+MeteredSources meteredSources(const BenchContext &context, const std::string &output) {
+  MeteredSources sources;
+  sources.power.push_back("v" + nodeOf(context.kit.power));
+  sources.ground.push_back("v" + nodeOf(context.kit.ground));
+  if (context.outputSupplies.empty())
+    return sources;
+  auto pair = context.outputSupplies.find(output);
+  if (pair == context.outputSupplies.end())
+    throw Error(context.cell.name + ": output " + output + " has no metered supply pair of its own");
+  sources.power.push_back("v" + nodeOf(pair->second.power));
+  sources.ground.push_back("v" + nodeOf(pair->second.ground));
+  return sources;
+}
+
+bool isBody(const BenchContext &context, const Port &port) {
+  if (port.use != "power" && port.use != "ground")
+    return false;
+  if (port.name == context.kit.power || port.name == context.kit.ground)
+    return false;
+  for (const auto &[output, pair] : context.outputSupplies)
+    if (port.name == pair.power || port.name == pair.ground)
+      return false;
+  return std::find(context.quietSupplies.begin(), context.quietSupplies.end(), port.name) ==
+         context.quietSupplies.end();
 }
 
 double rampLength(const Corner &corner, bool rises, double slew) {
@@ -197,6 +225,8 @@ ArcBench::ArcBench(Session &session, const BenchContext &context, const std::str
   for (const std::string &pin : context_.cell.outputs())
     save += " " + nodeOf(pin);
   save += " v" + nodeOf(context_.kit.power) + "#branch v" + nodeOf(context_.kit.ground) + "#branch";
+  for (const auto &[output, pair] : context_.outputSupplies)
+    save += " v" + nodeOf(pair.power) + "#branch v" + nodeOf(pair.ground) + "#branch";
   session_.command(save);
 }
 
@@ -239,8 +269,12 @@ PointRecord ArcBench::attempt(const Series &series, double slew, double load, do
   session_.command("tran " + formatNumber(step, 6) + " " + formatNumber(stop, 10) + " 0 " + formatNumber(step, 6));
   std::string input = nodeOf(series.arc.input), output = nodeOf(series.arc.output);
   std::string inputSource = "v" + input + "#branch";
-  std::string power = "v" + nodeOf(context_.kit.power) + "#branch", ground = "v" + nodeOf(context_.kit.ground) + "#branch";
-  Session::Vectors vectors = session_.take({input, output, inputSource, power, ground});
+  MeteredSources metered = meteredSources(context_, series.arc.output);
+  std::vector<std::string> names = {input, output, inputSource};
+  for (const auto *sources : {&metered.power, &metered.ground})
+    for (const std::string &source : *sources)
+      names.push_back(source + "#branch");
+  Session::Vectors vectors = session_.take(names);
 
   // ngspice gives a source's current from its plus node through the source, so a supply delivers negative current
   Waveforms waves;
@@ -251,7 +285,9 @@ PointRecord ArcBench::attempt(const Series &series, double slew, double load, do
   waves.supplyCurrent.resize(waves.time.size());
   for (size_t k = 0; k < waves.time.size(); ++k) {
     waves.inputCurrent[k] = -vectors.values.at(inputSource)[k];
-    waves.supplyCurrent[k] = -vectors.values.at(power)[k] - vectors.values.at(ground)[k];
+    for (const auto *sources : {&metered.power, &metered.ground})
+      for (const std::string &source : *sources)
+        waves.supplyCurrent[k] -= vectors.values.at(source + "#branch")[k];
   }
   std::string problem = measureWaveforms(waves, corner, series.inputRises, series.outputRises(), point);
   point.ok = problem.empty();

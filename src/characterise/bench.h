@@ -2,6 +2,7 @@
 
 #include "cell/function.h"
 #include "characterise/series.h"
+#include "characterise/stage.h"
 #include "common/config.h"
 #include "extract/cellview.h"
 #include "liberty/header.h"
@@ -22,14 +23,27 @@ struct BenchContext {
   CellView cell;
   EngineSettings engine;
   std::string subckt; // the subcircuit the benches instantiate, when it is not the cell's own
+  // supplies that the metered copy adds after the cell's own ports
+  std::map<std::string, SupplyPair> outputSupplies;
+  std::vector<std::string> quietSupplies;
 };
 
 // Values every deck template of a cell shares: cell, corner, models, section, netlist, temperature, supplies, pins.
 std::map<std::string, std::string> benchValues(const BenchContext &context);
 
 std::string nodeOf(const std::string &port);
-// Supply lines: the kit's power and ground ports metered, every other power or ground port on its own source.
+// Supply lines: the kit's power and ground ports and each output's own pair metered, every other power or ground
+// port on its own source.
 std::string supplyLines(const BenchContext &context);
+
+// Sources whose currents make up Idd - Iss of one output: the kit's pair, and the output's own pair where the
+// metered copy gives it one.
+struct MeteredSources {
+  std::vector<std::string> power, ground;
+};
+MeteredSources meteredSources(const BenchContext &context, const std::string &output);
+// A power or ground port that is neither metered nor a quiet supply: a body or the substrate.
+bool isBody(const BenchContext &context, const Port &port);
 
 // The straight input ramp of a slew: its time between the slew thresholds equals slew times the derate.
 double rampLength(const Corner &corner, bool rises, double slew);

@@ -129,10 +129,9 @@ static BenchContext contextOf(const Run &run, const std::string &corner, const s
   if (metered.split) {
     context.cell.netlist = metered.path;
     context.subckt = metered.subckt;
-    for (const std::string &port : metered.quietPower)
-      context.cell.ports.push_back({port, "inout", "power"});
-    for (const std::string &port : metered.quietGround)
-      context.cell.ports.push_back({port, "inout", "ground"});
+    context.cell.ports.insert(context.cell.ports.end(), metered.addedPorts.begin(), metered.addedPorts.end());
+    context.outputSupplies = metered.outputSupplies;
+    context.quietSupplies = metered.quietSupplies;
   }
   return context;
 }

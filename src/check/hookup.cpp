@@ -21,11 +21,13 @@ constexpr double kHookupWindow = 2e-9;
 
 } // namespace
 
-std::string tieBodies(const std::string &deck, const CellView &cell, const Kit &kit) {
+std::string tieBodies(const std::string &deck, const BenchContext &context) {
+  const CellView &cell = context.cell;
+  const Kit &kit = context.kit;
   std::vector<std::string> lines = split(deck, '\n');
   int tied = 0;
   for (const Port &port : cell.ports) {
-    if ((port.use != "power" && port.use != "ground") || port.name == kit.power || port.name == kit.ground)
+    if (!isBody(context, port))
       continue;
     std::string source = "v" + nodeOf(port.name);
     std::string rail = nodeOf(port.use == "power" ? kit.power : kit.ground);
@@ -57,7 +59,7 @@ int checkHookup(const Run &run, bool verbose, std::ostream &out, std::ostream &e
     std::string checks = checksFolder(run, corner);
     std::string apartDeck = arcDeck(context);
     std::vector<std::string> names = {"hookup apart", "hookup tied"};
-    std::vector<std::string> decks = {apartDeck, tieBodies(apartDeck, context.cell, context.kit)};
+    std::vector<std::string> decks = {apartDeck, tieBodies(apartDeck, context)};
     std::vector<std::string> files = {checks + "/hookup_apart.csv", checks + "/hookup_tied.csv"};
     for (size_t k = 0; k < decks.size(); ++k) {
       fs::remove(files[k]);

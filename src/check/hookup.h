@@ -1,5 +1,6 @@
 #pragma once
 
+#include "characterise/bench.h"
 #include "characterise/flow.h"
 #include "common/config.h"
 #include "extract/cellview.h"
@@ -15,8 +16,8 @@ constexpr double kHookupSplit = 1e-15;
 
 // The arc deck with every body source moved onto the metered supply of its kind, so that power bodies sit on the
 // kit's power node and ground bodies on its ground node. Charge into the bodies then cancels out of Idd - Iss. A
-// body source line that is not found is an Error.
-std::string tieBodies(const std::string &deck, const CellView &cell, const Kit &kit);
+// body source line that is not found is an Error. Quiet supplies and the metered pairs of outputs are no bodies.
+std::string tieBodies(const std::string &deck, const BenchContext &context);
 
 // The two hookups give Cp further apart than kHookupSplit.
 bool hookupSplits(double tied, double apart);

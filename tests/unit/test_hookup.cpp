@@ -19,7 +19,7 @@ using namespace unceff::test;
 TEST(Hookup, TiesBothBodiesToTheMeteredRails) {
   BenchContext bench = context();
   std::string deck = "* title\n" + supplyLines(bench) + "xdut a1 a2 b1 b2 vgnd vnb vpb vpwr y cell\n.end\n";
-  std::string tied = tieBodies(deck, bench.cell, bench.kit);
+  std::string tied = tieBodies(deck, bench);
   EXPECT_TRUE(hasLine(tied, "vvpb vpb vpwr 0")) << tied;
   EXPECT_TRUE(hasLine(tied, "vvnb vnb vgnd 0")) << tied;
   EXPECT_TRUE(hasLine(tied, "vvpwr vpwr 0 1.28")) << tied;
@@ -31,7 +31,7 @@ TEST(Hookup, TiesBothBodiesToTheMeteredRails) {
 TEST(Hookup, MissingBodySourceFails) {
   BenchContext bench = context();
   std::string deck = "* title\nvvpwr vpwr 0 1.28\nvvgnd vgnd 0 0\nvvpb vpb 0 1.28\n.end\n";
-  std::string message = errorOf([&] { tieBodies(deck, bench.cell, bench.kit); });
+  std::string message = errorOf([&] { tieBodies(deck, bench); });
   EXPECT_NE(message.find("vvnb"), std::string::npos) << message;
 }
 
@@ -42,7 +42,7 @@ TEST(Hookup, CellWithoutBodiesFails) {
     if (port.name != "VPB" && port.name != "VNB")
       ports.push_back(port);
   bench.cell.ports = ports;
-  std::string message = errorOf([&] { tieBodies("* title\n.end\n", bench.cell, bench.kit); });
+  std::string message = errorOf([&] { tieBodies("* title\n.end\n", bench); });
   EXPECT_NE(message.find("no body pin"), std::string::npos) << message;
 }
 
