@@ -47,9 +47,11 @@ std::string acDeck(const BenchContext &context, const std::map<std::string, doub
 
 namespace {
 
-// check ac also takes buf_8, whose inner stage runs on the quiet supplies
+// check ac also takes buf_8, whose inner stage runs on the quiet supplies, and fa_1's SUM, whose stage has a metered
+// pair of its own
 const CheckArc kBuf8 = {"buf_8", "A", "X", {}, true, true};
-const std::vector<CheckArc> kAcArcs = {kA22oi, kBuf8};
+const CheckArc kFullAdder = {"fa_1", "A", "SUM", {{"B", 1}, {"CIN", 0}}, true, false};
+const std::vector<CheckArc> kAcArcs = {kA22oi, kBuf8, kFullAdder};
 
 // Small-signal runs use a 1 V source at 100 MHz and 1 GHz, where a22oi_1 and buf_8 at ss give a flat Cin and Cp
 constexpr double kAcFrequency = 100e6;
@@ -89,19 +91,22 @@ bool checkAcArc(const Run &run, const std::string &corner, const CheckArc &arc, 
   double vdd = context.corner.voltage;
   std::string checks = checksFolder(run, corner);
 
-  // Cin: the input biased at mid-supply, side inputs at their state, the point's load on the output
-  std::map<std::string, double> levels;
+  // Cin: the input biased at mid-supply, side inputs at their state, the point's load on every output
+  std::map<std::string, double> levels, loads;
   for (const auto &[pin, level] : arc.sideLevels)
     levels[pin] = level * vdd;
+  for (const std::string &pin : context.cell.outputs())
+    loads[pin] = ours.point.cl;
   std::string cinDeck = checks + "/ac_cin_" + arc.cell + ".sp";
-  writeFileAtomic(cinDeck, acDeck(context, levels, arc.input, 0.5 * vdd, kAcAmplitude, kAcFrequency,
-                                  {{arc.output, ours.point.cl}}, "Cin of " + arc.input));
+  writeFileAtomic(cinDeck, acDeck(context, levels, arc.input, 0.5 * vdd, kAcAmplitude, kAcFrequency, loads,
+                                  "Cin of " + arc.input));
   SmallSignal cin = smallSignalOf(parseAcTable(runBatch(cinDeck, context.kit.spiceInit), cinDeck), cinDeck);
 
   // Cp: the input at its level after the edge, the output on the AC source at mid-supply
   levels[arc.input] = arc.inputRises ? vdd : 0;
+  loads.erase(arc.output);
   std::string cpDeck = checks + "/ac_cp_" + arc.cell + ".sp";
-  writeFileAtomic(cpDeck, acDeck(context, levels, arc.output, 0.5 * vdd, kAcAmplitude, kAcFrequency, {},
+  writeFileAtomic(cpDeck, acDeck(context, levels, arc.output, 0.5 * vdd, kAcAmplitude, kAcFrequency, loads,
                                  "Cp of " + arc.output));
   SmallSignal cp = smallSignalOf(parseAcTable(runBatch(cpDeck, context.kit.spiceInit), cpDeck), cpDeck);
 

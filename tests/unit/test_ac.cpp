@@ -57,6 +57,65 @@ TEST_F(ScratchBuild, AcWithoutMiddlePointFails) {
   // buf_8 has no build here, and its failure is reported beside a22oi_1's
   EXPECT_NE(error.str().find("check ac: sky130_fd_sc_hd__buf_8: "), std::string::npos) << error.str();
   EXPECT_NE(error.str().find("sky130_fd_sc_hd__buf_8.json"), std::string::npos) << error.str();
+  EXPECT_NE(error.str().find("check ac: sky130_fd_sc_hd__fa_1: "), std::string::npos) << error.str();
+  EXPECT_NE(error.str().find("sky130_fd_sc_hd__fa_1.json"), std::string::npos) << error.str();
+}
+
+namespace {
+
+// fa_1 as far as check ac reads it before the middle point, with A to SUM in the state B=1 CIN=0 of the given sense
+void writeAdder(const Run &run, const std::string &corner, const std::string &sense) {
+  const std::string cell = "sky130_fd_sc_hd__fa_1";
+  BuildPaths paths = run.paths(corner);
+  CellView view;
+  view.name = cell;
+  view.netlist = cell + ".spice";
+  view.area = 20.0192;
+  view.ports = {{"A", "input", "signal"},   {"B", "input", "signal"},   {"CIN", "input", "signal"},
+                {"VGND", "inout", "ground"}, {"VNB", "inout", "ground"}, {"VPB", "inout", "power"},
+                {"VPWR", "inout", "power"},  {"COUT", "output", "signal"}, {"SUM", "output", "signal"}};
+  writeFileAtomic(paths.extract() + "/" + cell + ".json", toJson(view).dump(2) + "\n");
+  writeFileAtomic(paths.extract() + "/" + cell + ".spice",
+                  "* netlist not simulated here\n.subckt " + cell + " A B CIN VGND VNB VPB VPWR COUT SUM\n.ends\n");
+  CellFunction function;
+  function.cell = cell;
+  function.inputs = {"A", "B", "CIN"};
+  function.outputs = {"COUT", "SUM"};
+  function.arcs = {Arc{"A", "SUM", sense, {SideState{{{"B", 1}, {"CIN", 0}}}}}};
+  writeFileAtomic(paths.cell(cell) + "/function.json", toJson(function).dump(2) + "\n");
+}
+
+} // namespace
+
+TEST_F(ScratchBuild, AcAdderRisingSumFails) {
+  writeCell("ss_n40C_1v28", 1.28);
+  writeCell("tt_025C_1v80", 1.8);
+  writeAdder(run, "ss_n40C_1v28", "positive_unate");
+  std::ostringstream out, error;
+  EXPECT_EQ(checkAc(run, false, out, error), 1);
+  EXPECT_NE(error.str().find("check ac: sky130_fd_sc_hd__fa_1: A rise -> SUM rise [B=1 CIN=0]"), std::string::npos)
+      << error.str();
+  EXPECT_NE(error.str().find("wants SUM falling"), std::string::npos) << error.str();
+}
+
+TEST_F(ScratchBuild, AcAdderWithoutFiguresFails) {
+  writeCell("ss_n40C_1v28", 1.28);
+  writeCell("tt_025C_1v80", 1.8);
+  writeAdder(run, "ss_n40C_1v28", "negative_unate");
+  CellGrid grid;
+  grid.cell = "sky130_fd_sc_hd__fa_1";
+  grid.corner = "ss_n40C_1v28";
+  grid.slews = {1e-11, 1e-10, 1e-9};
+  grid.loads["COUT"] = {0.5e-15, 5e-15, 50e-15};
+  grid.loads["SUM"] = {0.5e-15, 5e-15, 50e-15};
+  writeGrid(cellFolderOf("ss_n40C_1v28", grid.cell) + "/grid.toml", grid, "test_ac.cpp");
+  std::ostringstream out, error;
+  EXPECT_EQ(checkAc(run, false, out, error), 1);
+  EXPECT_NE(error.str().find(cellFolderOf("ss_n40C_1v28", grid.cell) + "/figures.csv"), std::string::npos)
+      << error.str();
+  // the metered copy gives SUM a pair of its own
+  std::string metered = readFile(cellFolderOf("ss_n40C_1v28", grid.cell) + "/metered.spice");
+  EXPECT_NE(metered.find(" VPWR_COUT VGND_COUT VPWR_SUM VGND_SUM\n"), std::string::npos) << metered;
 }
 
 TEST_F(ScratchBuild, AcBufferFallingOutputFails) {
