@@ -131,6 +131,8 @@ each input                ``v<pin>``, a PWL source     the ramp on the arc's inp
 each output               ``cl_<pin>`` to ground       the load CL
 VPWR_QUIET, VGND_QUIET    ``vvpwr_quiet`` and          supplies of the inner stages of a cell with more than one
                           ``vvgnd_quiet``              stage, never integrated
+VPWR_OUTPUT, VGND_OUTPUT  ``vvpwr_output`` and         in a cell of more than one output, the output stage's own
+                          ``vvgnd_output``             pair, metered only in that output's series
 ========================  ===========================  ===============================================================
 
 ngspice gives a source's current from its plus node through the source, hence the signs. The metered ports are
@@ -146,7 +148,7 @@ are the one place of both, shared by the arc bench and the cin-edges deck. Each 
 or at the supply, from its side state.
 
 A worker loads the deck once with ``ngSpice_Circ`` and issues one ``save`` for time, each input node and its
-source branch, each output and the two metered branches. The save stays in force across ``destroy all``. For each
+source branch, each output and the metered branches (two, or two more for each output of a cell of several). The save stays in force across ``destroy all``. For each
 point the worker then
 
 1. sets each input with ``alter @v<pin>[pwl] = [ ... ]`` and each load with ``alter cl_<pin> = CL``,
@@ -248,10 +250,40 @@ after the cell's own ports. A continuation line in the netlist is an error namin
 ``contextOf`` in src/characterise/flow.cpp puts the copy into the bench context (``BenchContext::subckt``) with the
 quiet nets as a power and a ground port, so the function and arc benches and the checks' decks all instantiate
 CELL__metered. ``supplyLines`` gives each quiet net an unmetered source at the voltage of VPWR or VGND, so delays do
-not move. The signed-off netlist, extract/CELL.spice, is unchanged. A cell of one stage, as the other four are, gets
-no copy. The stage is grown from every output at once, so in a cell with two outputs, such as fa_1, both output
-stages would stay metered while either output is measured. There the metered stage must follow the measured output
-(``own:cp:multi_output``).
+not move. The signed-off netlist, extract/CELL.spice, is unchanged. A cell of one output and one stage, such as
+inv_1 or a22oi_1, gets no copy.
+
+Cells with two outputs
+~~~~~~~~~~~~~~~~~~~~~~
+
+In fa_1 an input edge often moves both COUT and SUM, and when COUT is slow their transitions overlap. A series that
+measures SUM must then leave out the charge of COUT's stage. A worker still loads one deck for a whole job, which
+holds the series of both outputs, so the copy gives every output's stage a metered pair of its own and the bench
+picks the pair by the series' output.
+
+In a cell of more than one output, ``meterOutputStage`` grows each output's stage on its own. The VPWR and VGND
+terminals of that stage's transistors become VPWR_OUTPUT and VGND_OUTPUT (VPWR_SUM and VGND_SUM in fa_1), and every
+transistor in no output stage goes to the quiet nets as before. A capacitor between VPWR or VGND and a net of an
+output's stage moves onto that output's pair, so the output's rail capacitance cancels within its own meters as it
+does in a cell of one output. All other capacitors keep their nets. The pairs follow the cell's ports in the order
+of the outputs, then the quiet nets, as in this header of fa_1's copy::
+
+    .subckt sky130_fd_sc_hd__fa_1__metered A B CIN VGND VNB VPB VPWR COUT SUM VPWR_COUT VGND_COUT VPWR_SUM VGND_SUM VPWR_QUIET VGND_QUIET
+
+Each pair has a metered source of its own (``vvpwr_sum`` and ``vvgnd_sum``), and the worker saves the branches of
+every pair beside those of VPWR and VGND. A series of output SUM integrates Idd - Iss over the sources of VPWR, VGND
+and SUM's pair, because the kit's pair still carries the capacitors of the inner nets and inputs, as it does in
+buf_8. ``meteredSources`` in src/characterise/bench.h names them. COUT's pair is left out of SUM's series and the
+other way round. A cell of one output keeps the names, decks and hashes it had.
+
+Two stages that share a transistor cannot be metered apart, so the split fails with the cell's name and the
+transistor. A net of the cell that already carries the name of an added supply is an error too. The hookup check
+ties only the bodies, never a quiet net or an output's pair.
+
+The split matters where the two transitions overlap. On fa_1 at ss_n40C_1v28, A rising with B=1 and CIN=0 at a
+224 ps slew, SUM falls while COUT rises. With 0.5 fF on SUM and 60 fF on COUT, one ngspice batch deck gave a SUM Cp
+of 1.47 fF from SUM's own meters and 1.65 fF from both stages' meters, and the charge of both stages together has
+the wrong sign. With 5.5 fF on both, COUT settles before SUM starts and the two agree within 0.1 %.
 
 Side states and arcs
 --------------------
@@ -442,8 +474,9 @@ cp-load        Cp at the smallest and largest load of the middle slew, for     t
                every arc, side state and edge                                  change in CL
 ac             small-signal Cin and Cp from ``ac`` runs (spice/ac.sp,          within a factor of 1.5, and the two
                ``ngspice -b``) on a22oi_1, A1 rising, Y falling with A2=1      frequencies (100 MHz and 1 GHz) within
-               B1=0 B2=0, and on buf_8, A rising, X rising, each at the        1 % of each other
-               middle slew and load
+               B1=0 B2=0, on buf_8, A rising, X rising, and on fa_1, A         1 % of each other
+               rising, SUM falling with B=1 CIN=0, each at the middle slew
+               and load, with the point's load on every other output
 cin-edges      the input charge of both edges of the same arc, integrated by   each within half our rise to fall
                ngspice's ``meas`` (spice/edge_charge.sp) at the point where    difference, which must be at least 2 %
                our two edges differ most                                       of their mean
@@ -552,7 +585,6 @@ The architecture plans more than is built, and each part below stands on signoff
   analysis (``own:paths:case_analysis``) and the sg13g2_stdcell paths (``own:paths:sg13g2``).
 - The other three cells, mux2i_2, fa_1 and ebufn_2 (``own:cells:...``), and for ebufn_2 the three-state enable
   and disable benches with their disable pull resistor.
-- Cp of a cell with two outputs, where the metered stage must follow the measured output (``own:cp:multi_output``).
 - internal_power and leakage_power groups (``own:power:internal_leakage``).
 - A committed CI sample, cut by count to fit 45 minutes on 2 cores; CI characterises every configured cell today
   (``own:ci:sample``).
