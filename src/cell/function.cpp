@@ -27,6 +27,20 @@ std::string SideState::label() const {
   return text.empty() ? "-" : text;
 }
 
+bool Arc::outputRises(const SideState &state, bool inputRises) const {
+  if (type == "three_state_enable")
+    return state.driven == 1;
+  if (type == "three_state_disable")
+    return state.driven == 0;
+  return outputRises(inputRises);
+}
+
+std::vector<bool> Arc::inputEdges() const {
+  if (threeState())
+    return {sense == "positive_unate"};
+  return {true, false};
+}
+
 std::vector<Arc> findArcs(const std::vector<std::string> &inputs, const std::vector<std::string> &outputs,
                           const std::vector<std::vector<int>> &truth) {
   size_t rows = size_t(1) << inputs.size();
@@ -37,20 +51,33 @@ std::vector<Arc> findArcs(const std::vector<std::string> &inputs, const std::vec
     for (size_t in = 0; in < inputs.size(); ++in) {
       Arc positive{inputs[in], outputs[out], "positive_unate", {}};
       Arc negative{inputs[in], outputs[out], "negative_unate", {}};
+      Arc enableRising{inputs[in], outputs[out], "positive_unate", {}, "three_state_enable"};
+      Arc enableFalling{inputs[in], outputs[out], "negative_unate", {}, "three_state_enable"};
+      Arc disableRising{inputs[in], outputs[out], "positive_unate", {}, "three_state_disable"};
+      Arc disableFalling{inputs[in], outputs[out], "negative_unate", {}, "three_state_disable"};
       size_t bit = size_t(1) << in;
       for (size_t row = 0; row < rows; ++row) {
         if (row & bit)
           continue;
         int low = truth[row].at(out), high = truth[row | bit].at(out);
-        if (low < 0 || high < 0 || low == high)
+        if ((low < 0 && high < 0) || low == high)
           continue;
         SideState state;
         for (size_t side = 0; side < inputs.size(); ++side)
           if (side != in)
             state.levels[inputs[side]] = (row >> side) & 1;
-        (high ? positive : negative).states.push_back(state);
+        if (low >= 0 && high >= 0) {
+          (high ? positive : negative).states.push_back(state);
+          continue;
+        }
+
+        // the input moves the output between a level and floating
+        state.driven = high >= 0 ? high : low;
+        bool risingEnables = high >= 0;
+        (risingEnables ? enableRising : enableFalling).states.push_back(state);
+        (risingEnables ? disableFalling : disableRising).states.push_back(state);
       }
-      for (Arc *arc : {&negative, &positive})
+      for (Arc *arc : {&negative, &positive, &enableRising, &enableFalling, &disableRising, &disableFalling})
         if (!arc->states.empty())
           arcs.push_back(*arc);
     }
@@ -74,28 +101,21 @@ std::string termText(const Term &term, const std::vector<std::string> &inputs) {
   return text;
 }
 
-} // namespace
-
-std::string functionString(const std::vector<std::string> &inputs, const std::vector<int> &column) {
+// Sum of prime implicants that covers every row of ones, where the free rows may be covered or not.
+std::string coverOf(const std::vector<std::string> &inputs, const std::vector<unsigned> &ones,
+                    const std::vector<unsigned> &free) {
   size_t rows = size_t(1) << inputs.size();
-  if (column.size() != rows)
-    throw Error("function column has " + std::to_string(column.size()) + " rows, " + std::to_string(rows) + " expected");
   unsigned full = unsigned(rows - 1);
-  std::vector<unsigned> ones;
-  for (unsigned row = 0; row < rows; ++row) {
-    if (column[row] < 0)
-      throw Error("function of a floating output is not written as a Boolean function");
-    if (column[row])
-      ones.push_back(row);
-  }
   if (ones.empty())
     return "0";
-  if (ones.size() == rows)
+  if (ones.size() + free.size() == rows)
     return "1";
 
   // Quine-McCluskey: merge terms that differ in one fixed bit until none merge
   std::set<Term> current, primes;
   for (unsigned row : ones)
+    current.insert({full, row});
+  for (unsigned row : free)
     current.insert({full, row});
   while (!current.empty()) {
     std::set<Term> next, merged;
@@ -157,16 +177,67 @@ std::string functionString(const std::vector<std::string> &inputs, const std::ve
   return text;
 }
 
+void checkColumn(const std::vector<std::string> &inputs, const std::vector<int> &column) {
+  size_t rows = size_t(1) << inputs.size();
+  if (column.size() != rows)
+    throw Error("function column has " + std::to_string(column.size()) + " rows, " + std::to_string(rows) + " expected");
+}
+
+} // namespace
+
+std::string functionString(const std::vector<std::string> &inputs, const std::vector<int> &column) {
+  checkColumn(inputs, column);
+  std::vector<unsigned> ones;
+  for (unsigned row = 0; row < column.size(); ++row) {
+    if (column[row] < 0)
+      throw Error("function of a floating output is not written as a Boolean function");
+    if (column[row])
+      ones.push_back(row);
+  }
+  return coverOf(inputs, ones, {});
+}
+
+std::string drivenFunctionString(const std::vector<std::string> &inputs, const std::vector<int> &column) {
+  checkColumn(inputs, column);
+  std::vector<unsigned> ones, free;
+  for (unsigned row = 0; row < column.size(); ++row)
+    if (column[row] < 0)
+      free.push_back(row);
+    else if (column[row])
+      ones.push_back(row);
+  if (free.size() == column.size())
+    throw Error("an output that floats in every row has no function");
+  return coverOf(inputs, ones, free);
+}
+
+std::string floatingCondition(const std::vector<std::string> &inputs, const std::vector<int> &column) {
+  checkColumn(inputs, column);
+  std::vector<int> floats;
+  for (int level : column)
+    floats.push_back(level < 0 ? 1 : 0);
+  if (std::find(floats.begin(), floats.end(), 1) == floats.end())
+    throw Error("an output that never floats has no three-state condition");
+  return functionString(inputs, floats);
+}
+
 nlohmann::json toJson(const CellFunction &function) {
   nlohmann::json arcs = nlohmann::json::array();
   for (const Arc &arc : function.arcs) {
     nlohmann::json states = nlohmann::json::array();
-    for (const SideState &state : arc.states)
+    nlohmann::json driven = nlohmann::json::array();
+    for (const SideState &state : arc.states) {
       states.push_back(state.levels);
-    arcs.push_back({{"input", arc.input}, {"output", arc.output}, {"sense", arc.sense}, {"states", states}});
+      driven.push_back(state.driven);
+    }
+    nlohmann::json entry = {{"input", arc.input}, {"output", arc.output}, {"sense", arc.sense},
+                            {"type", arc.type},   {"states", states}};
+    if (arc.threeState())
+      entry["driven"] = driven;
+    arcs.push_back(entry);
   }
-  return {{"cell", function.cell},     {"inputs", function.inputs},     {"outputs", function.outputs},
-          {"truth", function.truth},   {"function", function.function}, {"arcs", arcs}};
+  return {{"cell", function.cell},         {"inputs", function.inputs},     {"outputs", function.outputs},
+          {"truth", function.truth},       {"function", function.function}, {"three_state", function.threeState},
+          {"arcs", arcs}};
 }
 
 CellFunction functionFromJson(const nlohmann::json &json) {
@@ -177,11 +248,30 @@ CellFunction functionFromJson(const nlohmann::json &json) {
     function.outputs = json.at("outputs").get<std::vector<std::string>>();
     function.truth = json.at("truth").get<std::vector<std::vector<int>>>();
     function.function = json.at("function").get<std::map<std::string, std::string>>();
+    if (json.contains("three_state"))
+      function.threeState = json.at("three_state").get<std::map<std::string, std::string>>();
     for (const auto &entry : json.at("arcs")) {
       Arc arc{entry.at("input").get<std::string>(), entry.at("output").get<std::string>(),
               entry.at("sense").get<std::string>(), {}};
+      if (entry.contains("type"))
+        arc.type = entry.at("type").get<std::string>();
+      if (arc.type != "combinational" && arc.type != "three_state_enable" && arc.type != "three_state_disable")
+        throw Error("function.json: arc " + arc.input + " -> " + arc.output + " has timing type " + arc.type);
       for (const auto &levels : entry.at("states"))
         arc.states.push_back({levels.get<std::map<std::string, int>>()});
+      if (arc.threeState()) {
+        auto driven = entry.at("driven").get<std::vector<int>>();
+        if (driven.size() != arc.states.size())
+          throw Error("function.json: three-state arc " + arc.input + " -> " + arc.output + " has " +
+                      std::to_string(driven.size()) + " driven levels for " + std::to_string(arc.states.size()) +
+                      " states");
+        for (size_t k = 0; k < driven.size(); ++k) {
+          if (driven[k] != 0 && driven[k] != 1)
+            throw Error("function.json: three-state arc " + arc.input + " -> " + arc.output +
+                        " has a driven level that is neither 0 nor 1");
+          arc.states[k].driven = driven[k];
+        }
+      }
       function.arcs.push_back(arc);
     }
   } catch (const nlohmann::json::exception &error) {

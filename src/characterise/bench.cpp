@@ -345,7 +345,13 @@ CellFunction truthTable(Session &session, const BenchContext &context) {
     std::vector<int> column;
     for (const auto &row : function.truth)
       column.push_back(row[out]);
-    function.function[function.outputs[out]] = functionString(function.inputs, column);
+    const std::string &output = function.outputs[out];
+    if (std::find(column.begin(), column.end(), -1) == column.end()) {
+      function.function[output] = functionString(function.inputs, column);
+      continue;
+    }
+    function.function[output] = drivenFunctionString(function.inputs, column);
+    function.threeState[output] = floatingCondition(function.inputs, column);
   }
   function.arcs = findArcs(function.inputs, function.outputs, function.truth);
   if (function.arcs.empty())

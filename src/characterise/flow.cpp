@@ -1,5 +1,6 @@
 #include "characterise/flow.h"
 #include "characterise/stage.h"
+#include "characterise/tristate.h"
 #include "common/error.h"
 #include "common/text.h"
 #include "extract/extract.h"
@@ -155,6 +156,35 @@ void functionStage(const Run &run) {
   });
   if (!failed.empty())
     throw Error("function stage failed: " + failed.front());
+
+  // own capacitance of three-state outputs, in a worker of its own because it loads another deck
+  std::vector<std::pair<std::string, std::string>> floating;
+  names.clear();
+  for (const auto &[corner, cell] : tasks) {
+    CellFunction function = functionFromJson(nlohmann::json::parse(readFile(run.paths(corner).cell(cell) + "/function.json")));
+    if (function.threeState.empty())
+      continue;
+    floating.push_back({corner, cell});
+    names.push_back("own capacitance " + corner + " " + cell);
+  }
+  failed = runForked(names, run.options.jobs, [&](size_t index) {
+    const auto &[corner, cell] = floating[index];
+    std::string folder = run.paths(corner).cell(cell);
+    CellFunction function = functionFromJson(nlohmann::json::parse(readFile(folder + "/function.json")));
+    BenchContext context = contextOf(run, corner, cell);
+    Session session(context.kit.spiceInit);
+    double slew = ownCapacitanceSlew(run.config.grid, context.corner);
+    for (const auto &[output, own] : measureOwnCapacitance(session, context, function, slew)) {
+      writeFileAtomic(folder + "/" + ownCapacitanceFile(output), formatNumber(own.value(), 10) + "\n");
+      std::cout << "own capacitance " << corner << " " << cell << " " << output << ": "
+                << formatNumber(own.value() * 1e15, 4) << " fF (rise " << formatNumber(own.rise * 1e15, 4)
+                << " fF, fall " << formatNumber(own.fall * 1e15, 4) << " fF at slew "
+                << formatNumber(slew * 1e12, 4) << " ps)" << std::endl;
+    }
+    return 0;
+  });
+  if (!failed.empty())
+    throw Error("own capacitance failed: " + failed.front());
 }
 
 CellInputs cellInputs(const Run &run, const std::string &corner, const std::string &cell) {
@@ -278,6 +308,7 @@ void libertyStage(const Run &run) {
       std::string folder = paths.cell(cell);
       try {
         CellView view = readCellView(paths.extract() + "/" + cell + ".json");
+        view.ownCapacitance = readOwnCapacitance(folder, view);
         CellFunction function = functionFromJson(nlohmann::json::parse(readFile(folder + "/function.json")));
         CellGrid grid = readGrid(folder + "/grid.toml");
         library.cells.push_back(assembleCell(view, function, grid, readFigures(folder + "/figures.csv")));
@@ -301,10 +332,11 @@ double topLoad(const CellInputs &inputs, const std::string &output, double slew,
   Session session(inputs.context.kit.spiceInit);
   ArcBench bench(session, inputs.context);
   double limit = inputs.context.corner.defaultMaxTransition;
+  // A disable's transition is set by the pull resistor and not by the cell, so driven arcs alone set the top.
   std::vector<Series> all;
   for (const std::string &input : inputs.function.inputs)
     for (const Series &series : seriesOf(inputs.function, input))
-      if (series.arc.output == output)
+      if (series.arc.output == output && !series.arc.threeState())
         all.push_back(series);
   auto slowestTransition = [&](double load) {
     double worst = 0;

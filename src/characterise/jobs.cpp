@@ -1,4 +1,5 @@
 #include "characterise/jobs.h"
+#include "characterise/tristate.h"
 #include "common/error.h"
 #include "common/text.h"
 
@@ -10,6 +11,7 @@
 #include <fstream>
 #include <iostream>
 #include <map>
+#include <memory>
 #include <sys/wait.h>
 #include <unistd.h>
 
@@ -43,7 +45,11 @@ std::string jobHash(const CellInputs &inputs, const JobSpec &spec) {
   // only a cell with an own capacitance hashes it, so the records of every other job stay valid
   for (const auto &[output, farads] : inputs.context.cell.ownCapacitance)
     counts += " own " + output + " " + formatNumber(farads, 12);
-  return hashText(arcDeck(inputs.context) + "\n" + inputs.netlist + "\n" + inputs.cornerJson + "\n" + counts + "\n" +
+  bool threeState = false;
+  for (const Series &one : seriesOf(inputs.function, spec.input))
+    threeState = threeState || one.arc.threeState();
+  std::string deck = threeState ? tristateDeck(inputs.context) : arcDeck(inputs.context);
+  return hashText(deck + "\n" + inputs.netlist + "\n" + inputs.cornerJson + "\n" + counts + "\n" +
                   toJson(spec).dump());
 }
 
@@ -115,9 +121,18 @@ int runJob(const CellInputs &inputs, const JobSpec &spec, const std::string &fol
   std::filesystem::remove(folder + "/done.json");
   std::string hash = jobHash(inputs, spec);
 
-  Session session(inputs.context.kit.spiceInit);
-  ArcBench bench(session, inputs.context);
+  // a worker loads one deck, so an input's series are either all three-state or none
   std::vector<Series> series = seriesOf(inputs.function, spec.input);
+  size_t threeState = std::count_if(series.begin(), series.end(), [](const Series &one) { return one.arc.threeState(); });
+  if (threeState > 0 && threeState < series.size())
+    throw Error(spec.name + ": the input has three-state and other arcs, which need two decks in one worker");
+  Session session(inputs.context.kit.spiceInit);
+  std::unique_ptr<ArcBench> arcBench;
+  std::unique_ptr<TristateBench> tristateBench;
+  if (threeState > 0)
+    tristateBench = std::make_unique<TristateBench>(session, inputs.context);
+  else
+    arcBench = std::make_unique<ArcBench>(session, inputs.context);
   size_t total = 0;
   for (const Series &one : series) {
     auto found = spec.points.find(one.arc.output);
@@ -140,7 +155,9 @@ int runJob(const CellInputs &inputs, const JobSpec &spec, const std::string &fol
       double window = firstWindow;
       if (lastSpan > 0)
         window = std::max(shortestWindow, windowMargin * lastSpan * std::max(1.0, load / lastLoad));
-      PointRecord point = bench.simulate(one, slew, load, deckLoad(inputs.context.cell, one.arc.output, load), window);
+      double cl = deckLoad(inputs.context.cell, one.arc.output, load);
+      PointRecord point = tristateBench ? tristateBench->simulate(one, slew, load, cl, window)
+                                        : arcBench->simulate(one, slew, load, cl, window);
       if (point.ok) {
         lastSpan = std::max(point.outputAt90, point.inputAt90) - point.inputAtDelay;
         lastLoad = load;

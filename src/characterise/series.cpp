@@ -12,7 +12,7 @@ std::vector<Series> seriesOf(const CellFunction &function, const std::string &in
     if (arc.input != input)
       continue;
     for (const SideState &state : arc.states)
-      for (bool rises : {true, false}) {
+      for (bool rises : arc.inputEdges()) {
         Series series{function.cell, arc, state, rises};
         series.arc.states.clear();
         found.push_back(series);

@@ -62,10 +62,10 @@ std::vector<LoadSpan> loadSpans(const CellFunction &function, const CellGrid &gr
                   " holds one point");
 
     for (const SideState &state : arc.states)
-      for (bool rises : {true, false}) {
+      for (bool rises : arc.inputEdges()) {
         LoadSpan span;
         span.series = {function.cell, arc.input, arc.output, state.label(), rises ? "rise" : "fall"};
-        span.outputEdge = arc.outputRises(rises) ? "rise" : "fall";
+        span.outputEdge = arc.outputRises(state, rises) ? "rise" : "fall";
         span.slew = slew;
         span.lowLoad = loads.front();
         span.highLoad = loads.back();

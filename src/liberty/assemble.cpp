@@ -2,6 +2,7 @@
 #include "common/error.h"
 #include "measure/measure.h"
 
+#include <algorithm>
 #include <cmath>
 #include <map>
 
@@ -72,6 +73,13 @@ CellGroup assembleCell(const CellView &cell, const CellFunction &function, const
     pin.direction = "output";
     pin.function = function.function.at(output);
     pin.maxCapacitance = grid.loadsOf(output).back();
+    auto floating = function.threeState.find(output);
+    if (floating != function.threeState.end()) {
+      pin.threeState = floating->second;
+      pin.capacitance = cell.ownCapacitanceOf(output);
+      if (!(pin.capacitance > 0))
+        throw Error(cell.name + ": three-state output " + output + " has no own capacitance");
+    }
     double middleSlew = middleOf(grid.slews), middleLoad = middleOf(grid.loadsOf(output));
 
     for (const Arc &arc : function.arcs) {
@@ -82,18 +90,22 @@ CellGroup assembleCell(const CellView &cell, const CellFunction &function, const
         TimingGroup timing;
         timing.relatedPin = arc.input;
         timing.sense = arc.sense;
-        timing.type = "combinational";
+        timing.type = arc.type;
         timing.when = state.when();
         timing.sdfCond = state.sdfCond();
-        for (bool rises : {true, false}) {
+        for (bool rises : arc.inputEdges()) {
           std::vector<Figures> series = seriesFigures(figures, arc, state, rises);
           std::string what = cell.name + " " + arc.input + (rises ? " rise" : " fall") + " -> " + output + " [" +
                              state.label() + "]";
           Table2 delay = tableOf(series, &Figures::delay), transition = tableOf(series, &Figures::transition);
           checkIndex(delay, grid, output, what);
-          bool outputRises = arc.outputRises(rises);
+          bool outputRises = arc.outputRises(state, rises);
           (outputRises ? timing.cellRise : timing.cellFall) = delay;
-          (outputRises ? timing.riseTransition : timing.fallTransition) = transition;
+          if (arc.type == "three_state_disable")
+            (outputRises ? timing.riseTransitionScalar : timing.fallTransitionScalar) =
+                transition.lookup(middleSlew, middleLoad);
+          else
+            (outputRises ? timing.riseTransition : timing.fallTransition) = transition;
           double cin = tableOf(series, &Figures::cin).lookup(middleSlew, middleLoad);
           double &pinCap = rises ? riseCap[arc.input] : fallCap[arc.input];
           pinCap = std::max(pinCap, cin);
@@ -104,7 +116,11 @@ CellGroup assembleCell(const CellView &cell, const CellFunction &function, const
       TimingGroup slowestArc;
       slowestArc.relatedPin = arc.input;
       slowestArc.sense = arc.sense;
-      slowestArc.type = "combinational";
+      slowestArc.type = arc.type;
+      for (auto member : {&TimingGroup::riseTransitionScalar, &TimingGroup::fallTransitionScalar})
+        for (const TimingGroup &timing : conditional)
+          if (timing.*member)
+            slowestArc.*member = std::max(*(timing.*member), (slowestArc.*member).value_or(*(timing.*member)));
       using Member = std::optional<Table2> TimingGroup::*;
       for (Member member :
            {&TimingGroup::cellRise, &TimingGroup::riseTransition, &TimingGroup::cellFall, &TimingGroup::fallTransition}) {

@@ -12,17 +12,20 @@ namespace unceff {
 struct TimingGroup {
   std::string relatedPin;
   std::string sense;   // positive_unate, negative_unate
-  std::string type;    // combinational (empty writes no timing_type)
+  std::string type;    // combinational, three_state_enable, three_state_disable (empty writes no timing_type)
   std::string when;    // empty for the unconditional arc
   std::string sdfCond;
   std::optional<Table2> cellRise, riseTransition, cellFall, fallTransition;
+  // a disable arc's transitions, each one number in seconds, written as scalar tables
+  std::optional<double> riseTransitionScalar, fallTransitionScalar;
 };
 
 struct PinGroup {
   std::string name;
   std::string direction; // input, output
-  double capacitance = 0, riseCapacitance = 0, fallCapacitance = 0; // farads, inputs only
+  double capacitance = 0, riseCapacitance = 0, fallCapacitance = 0; // farads, inputs and three-state outputs
   std::string function;                                           // outputs only
+  std::string threeState;                                         // outputs only, when it floats
   double maxCapacitance = 0;                                      // farads, outputs only
   std::vector<TimingGroup> timings;
 };

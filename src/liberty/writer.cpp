@@ -241,6 +241,11 @@ private:
         throw Error(what + ": max_capacitance " + number(pin.maxCapacitance, what + " max_capacitance") +
                     " is not positive");
       number(pin.capacitance, what + " capacitance");
+      if (!pin.threeState.empty()) {
+        quoted(pin.threeState, what + " three_state");
+        if (!(pin.capacitance > 0))
+          throw Error(what + ": three-state output has no positive capacitance");
+      }
 
       for (const TimingGroup &timing : pin.timings) {
         std::string arc = arcName(cell, pin, timing);
@@ -264,6 +269,17 @@ private:
           any = true;
           checkTable(**tables[i], arc + " " + tableNames[i]);
           templates.emplace(templateName(**tables[i]), &**tables[i]);
+        }
+        const std::optional<double> *scalars[] = {&timing.riseTransitionScalar, &timing.fallTransitionScalar};
+        for (int i = 0; i < 2; ++i) {
+          if (!*scalars[i])
+            continue;
+          if (*tables[2 * i + 1])
+            throw Error(arc + ": " + tableNames[2 * i + 1] + " is both a table and a scalar");
+          if (!(**scalars[i] >= 0))
+            throw Error(arc + ": scalar " + tableNames[2 * i + 1] + " " + number(**scalars[i], arc) +
+                        " is not a transition");
+          any = true;
         }
         if (!any)
           throw Error(arc + ": timing group without any table");
@@ -334,6 +350,8 @@ private:
         line(3, "fall_capacitance : " + capacitance(pin.fallCapacitance, what + " fall_capacitance") + ";");
       } else {
         line(3, "function : " + quoted(pin.function, what) + ";");
+        if (!pin.threeState.empty())
+          line(3, "three_state : " + quoted(pin.threeState, what) + ";");
         if (pin.capacitance > 0)
           line(3, "capacitance : " + capacitance(pin.capacitance, what + " capacitance") + ";");
         line(3, "max_capacitance : " + capacitance(pin.maxCapacitance, what + " max_capacitance") + ";");
@@ -354,9 +372,16 @@ private:
           line(4, "sdf_cond : " + quoted(timing.sdfCond, arc) + ";");
         const std::optional<Table2> *tables[] = {&timing.cellRise, &timing.riseTransition, &timing.cellFall,
                                                  &timing.fallTransition};
-        for (int i = 0; i < 4; ++i)
+        const std::optional<double> *scalars[] = {&timing.riseTransitionScalar, &timing.fallTransitionScalar};
+        for (int i = 0; i < 4; ++i) {
           if (*tables[i])
             writeTable(4, tableNames[i], **tables[i], arc + " " + tableNames[i]);
+          if (i % 2 == 1 && *scalars[i / 2]) {
+            line(4, std::string(tableNames[i]) + " (scalar) {");
+            line(5, "values (\"" + time(**scalars[i / 2], arc + " " + tableNames[i]) + "\");");
+            line(4, "}");
+          }
+        }
         line(3, "}");
       }
       line(2, "}");
