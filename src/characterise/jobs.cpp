@@ -49,6 +49,9 @@ std::string jobHash(const CellInputs &inputs, const JobSpec &spec) {
   for (const Series &one : seriesOf(inputs.function, spec.input))
     threeState = threeState || one.arc.threeState();
   std::string deck = threeState ? tristateDeck(inputs.context) : arcDeck(inputs.context);
+  // the deck holds the pull open, and the disable points alter it to this value
+  if (threeState)
+    counts += " pull " + formatNumber(kDisablePull, 12);
   return hashText(deck + "\n" + inputs.netlist + "\n" + inputs.cornerJson + "\n" + counts + "\n" +
                   toJson(spec).dump());
 }

@@ -14,6 +14,9 @@ namespace {
 // The forcing switch opens within the lead before the input ramp, between these shares of the lead.
 constexpr double releaseFrom = 0.25;
 constexpr double releaseTo = 0.5;
+// A disable window spans at least this many time constants of the pull on the whole net, because the output must
+// settle to 95 % of its swing (three of them) wherever in the series the point comes.
+constexpr double pullTimeConstants = 4;
 
 std::string volts(double value) { return formatNumber(value, 10); }
 
@@ -168,6 +171,19 @@ PointRecord TristateBench::attempt(const Series &series, double slew, double loa
     waves.supplyCurrent[k] = enable ? -vectors.values.at(power)[k] - vectors.values.at(ground)[k]
                                     : -vectors.values.at(pullSource)[k];
   }
+  // an output that never leaves its held rail has no disable delay, however long it settles
+  if (!enable) {
+    double reached = 0;
+    for (double level : waves.output)
+      reached = std::max(reached, series.outputRises() ? level / vdd : 1 - level / vdd);
+    if (reached < kChargeStart) {
+      point.ok = false;
+      point.reason = "no crossing of 10 % of the swing away from the held rail (output ends at " +
+                     formatNumber(100 * (series.outputRises() ? waves.output.back() / vdd : 1 - waves.output.back() / vdd), 3) +
+                     " % of its swing)";
+      return point;
+    }
+  }
   std::string problem = measureWaveforms(waves, corner, series.inputRises, series.outputRises(), point);
   if (problem.empty() && !enable)
     point.outputAtDelay = point.outputAt10;
@@ -180,6 +196,8 @@ PointRecord TristateBench::simulate(const Series &series, double slew, double lo
   checkDeckLoad(context_.cell, series, slew, load, cl);
   std::string what = series.label() + " at slew " + formatNumber(slew * 1e12, 4) + " ps, load " +
                      formatNumber(load * 1e15, 4) + " fF";
+  if (series.arc.type == "three_state_disable" && pull_ < kOpen)
+    window = std::max(window, pullTimeConstants * pull_ * load);
   return withRetries(context_.engine, window, what, [&](double span, int steps) {
     return attempt(series, slew, load, cl, span, steps);
   });

@@ -4,6 +4,7 @@
 #include "check/corners.h"
 #include "check/cp_load.h"
 #include "check/hookup.h"
+#include "check/tristate.h"
 
 namespace unceff {
 
@@ -14,6 +15,8 @@ const std::map<std::string, CheckFunction> &ownChecks() {
       {"cin-edges", checkCinEdges},
       {"hookup", checkHookup},
       {"corners", checkCorners},
+      {"disable", checkDisable},
+      {"dcalc", checkDcalc},
   };
   return checks;
 }
