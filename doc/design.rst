@@ -45,6 +45,8 @@ CELL/top_PIN.txt, CELL/refine.txt          an output's bisected top load, and th
                                            refinement pass
 CELL/grid.toml                             the copy of the committed index that the characterisation ran on
 CELL/metered.spice                         for a cell of more than one stage, the netlist copy that the benches run
+CELL/own_capacitance_PIN.txt               a three-state output's own capacitance in farads, measured with the
+                                           driver off
 jobs/CELL.INPUT/points.csv, done.json      one worker job's points and its completion record
                                            (refine/passN/CELL.INPUT/ during refinement)
 CELL/points.csv, CELL/figures.csv          the merged raw points, and the figures of each
@@ -424,8 +426,8 @@ fault      tests/faults/cp_keeps_load.patch leaves CL in Cp, and                
 Our own checks are ``unceff check NAME`` subcommands and scripts under tests/ and tcl/. A check that cannot run
 fails. tests/own_checks.sh runs all of them except engine_memory and the unit tests, which ``make test`` runs. For
 each written library (every build/sky130_fd_sc_hd/\*/lib/\*.lib, the files that the sign-off reads) it runs the read
-check and both map cases, then ``unceff check`` cp-load, ac, cin-edges, hookup and corners, and prints a PASS, FAIL
-or MISS line for each. A MISS is a failing check whose name matches a row
+check and both map cases, then ``unceff check`` cp-load, ac, cin-edges, hookup, corners, disable and dcalc,
+and prints a PASS, FAIL or MISS line for each. A MISS is a failing check whose name matches a row
 ``own:checks:NAME`` of signoff/pending (a slash in NAME stands for a space, and ``*`` matches any text), and it
 fails no run. A listed check that passes fails the run instead, so that a stale row gets removed. The script ends
 with ``N listed misses`` and ``N passed, N failed``, and exits non-zero on any failure.
@@ -451,6 +453,13 @@ hookup         Cp on the same arc at 0.5 ns and 5 fF with the bodies apart     t
                and with them tied to the metered supplies
 corners        one point of a22oi_1 at both corners                            delays differ by more than 5 %, and
                                                                                the folders differ
+disable        ebufn_2's disable in both states at the middle slew and at      delays finite, both open-pull points
+               the smallest and largest load, the same at the smallest load    fail with ``no crossing``, and within
+               with the pull open, and at the first slew and largest load      a factor of 1.5 of the hand figure
+               against R C ln(1/0.9) on the whole net
+dcalc          OpenSTA's report_dcalc of ebufn_2, A to Z on both edges, at     5 % or 2 ps
+               the middle slew with ``set_load 0.0005`` and TE_B held at 0,
+               against the arc bench with CL 0.5 fF on Z
 engine_memory  1,000 transients in one session (tests/engine/memory_test.cpp)  200 MB resident, 20 MB of growth
 unit tests     ``unit_tests`` under ctest, on the parsers, the bench           all pass
                arithmetic, the stage split, the measure step, tables, the
