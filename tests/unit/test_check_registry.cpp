@@ -4,6 +4,7 @@
 #include "check/cp_load.h"
 #include "check/hookup.h"
 #include "check/registry.h"
+#include "check/tristate.h"
 #include "check_fixture.h"
 #include "support.h"
 
@@ -33,12 +34,14 @@ TEST(CheckRegistry, EveryCheckByItsName) {
   std::vector<std::string> names;
   for (const auto &[name, function] : checks)
     names.push_back(name);
-  EXPECT_EQ(names, (std::vector<std::string>{"ac", "cin-edges", "corners", "cp-load", "hookup"}));
+  EXPECT_EQ(names, (std::vector<std::string>{"ac", "cin-edges", "corners", "cp-load", "dcalc", "disable", "hookup"}));
   EXPECT_EQ(checks.at("cp-load"), &checkCpLoad);
   EXPECT_EQ(checks.at("ac"), &checkAc);
   EXPECT_EQ(checks.at("cin-edges"), &checkCinEdges);
   EXPECT_EQ(checks.at("hookup"), &checkHookup);
   EXPECT_EQ(checks.at("corners"), &checkCorners);
+  EXPECT_EQ(checks.at("disable"), &checkDisable);
+  EXPECT_EQ(checks.at("dcalc"), &checkDcalc);
 }
 
 TEST_F(ScratchBuild, EveryRegisteredCheckFailsOnAnEmptyBuild) {
