@@ -4,6 +4,7 @@
 #include "check/corners.h"
 #include "check/cp_load.h"
 #include "check/hookup.h"
+#include "check/tristate.h"
 #include "check/unseen.h"
 
 namespace unceff {
@@ -16,6 +17,8 @@ const std::map<std::string, CheckFunction> &ownChecks() {
       {"hookup", checkHookup},
       {"corners", checkCorners},
       {"unseen", checkUnseen},
+      {"disable", checkDisable},
+      {"dcalc", checkDcalc},
   };
   return checks;
 }
