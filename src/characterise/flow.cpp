@@ -325,6 +325,12 @@ void libertyStage(const Run &run) {
           leftOut += line + "\n";
           std::cerr << "liberty " << corner << ": " << line << std::endl;
         }
+        auto reason = run.config.leaveOut.find(cell);
+        if (reason != run.config.leaveOut.end()) {
+          leftOut += cell + ": left out by the configuration: " + reason->second + "\n";
+          std::cerr << "liberty " << corner << ": " << cell << " is left out by the configuration" << std::endl;
+          continue;
+        }
         library.cells.push_back(group);
       } catch (const Error &error) {
         leftOut += cell + ": " + error.what() + "\n";

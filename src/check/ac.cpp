@@ -47,11 +47,10 @@ std::string acDeck(const BenchContext &context, const std::map<std::string, doub
 
 namespace {
 
-// check ac also takes buf_8, whose inner stage runs on the quiet supplies, and fa_1's SUM, whose stage has a metered
-// pair of its own
+// check ac also takes buf_8, whose inner stage runs on the quiet supplies. fa_1's SUM, whose stage has a metered
+// pair of its own, is check ac-fa_1, so that its result stands apart from the other two.
 const CheckArc kBuf8 = {"buf_8", "A", "X", {}, true, true};
 const CheckArc kFullAdder = {"fa_1", "A", "SUM", {{"B", 1}, {"CIN", 0}}, true, false};
-const std::vector<CheckArc> kAcArcs = {kA22oi, kBuf8, kFullAdder};
 
 // Small-signal runs use a 1 V source at 100 MHz and 1 GHz, where a22oi_1 and buf_8 at ss give a flat Cin and Cp
 constexpr double kAcFrequency = 100e6;
@@ -138,26 +137,39 @@ bool checkAcArc(const Run &run, const std::string &corner, const CheckArc &arc, 
 
 } // namespace
 
-int checkAc(const Run &run, bool verbose, std::ostream &out, std::ostream &error) {
+namespace {
+
+int checkAcArcs(const Run &run, const std::string &name, const std::vector<CheckArc> &arcs, bool verbose,
+                std::ostream &out, std::ostream &error) {
   std::string corner;
   try {
     corner = lowestCorner(run);
   } catch (const std::exception &failure) {
-    error << "check ac: " << failure.what() << "\n";
+    error << "check " << name << ": " << failure.what() << "\n";
     return 1;
   }
   // every arc runs, so that one that cannot run still leaves the others' figures
   bool pass = true;
-  for (const CheckArc &arc : kAcArcs) {
+  for (const CheckArc &arc : arcs) {
     try {
       pass = checkAcArc(run, corner, arc, verbose, out, error) && pass;
     } catch (const std::exception &failure) {
       std::string cell = run.config.kit.cellName(arc.cell), why = failure.what();
-      error << "check ac: " << (startsWith(why, cell) ? why : cell + ": " + why) << "\n";
+      error << "check " << name << ": " << (startsWith(why, cell) ? why : cell + ": " + why) << "\n";
       pass = false;
     }
   }
   return pass ? 0 : 1;
+}
+
+} // namespace
+
+int checkAc(const Run &run, bool verbose, std::ostream &out, std::ostream &error) {
+  return checkAcArcs(run, "ac", {kA22oi, kBuf8}, verbose, out, error);
+}
+
+int checkAcFullAdder(const Run &run, bool verbose, std::ostream &out, std::ostream &error) {
+  return checkAcArcs(run, "ac-fa_1", {kFullAdder}, verbose, out, error);
 }
 
 } // namespace unceff

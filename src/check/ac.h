@@ -20,9 +20,11 @@ std::string acDeck(const BenchContext &context, const std::map<std::string, doub
                    const std::string &probe, double bias, double amplitude, double low,
                    const std::map<std::string, double> &loads, const std::string &purpose);
 
-// `unceff check ac`: small-signal Cin and Cp of a22oi_1, buf_8 and fa_1 at the middle slew and load, against ours.
+// `unceff check ac`: small-signal Cin and Cp of a22oi_1 and buf_8 at the middle slew and load, against ours.
 // Prints its figures on out and returns 0 on a pass; a miss, or an arc that cannot run, prints why on error and
 // returns 1.
 int checkAc(const Run &run, bool verbose, std::ostream &out, std::ostream &error);
+// `unceff check ac-fa_1`: the same for fa_1, A rising to SUM falling with B=1 CIN=0.
+int checkAcFullAdder(const Run &run, bool verbose, std::ostream &out, std::ostream &error);
 
 } // namespace unceff

@@ -13,6 +13,7 @@ const std::map<std::string, CheckFunction> &ownChecks() {
   static const std::map<std::string, CheckFunction> checks = {
       {"cp-load", checkCpLoad},
       {"ac", checkAc},
+      {"ac-fa_1", checkAcFullAdder},
       {"cin-edges", checkCinEdges},
       {"hookup", checkHookup},
       {"corners", checkCorners},

@@ -187,10 +187,21 @@ int checkDcalc(const Run &run, bool verbose, std::ostream &out, std::ostream &er
     const Corner &values = context.corner;
     CellGrid grid = readGrid(run.paths(corner).cell(cell) + "/grid.toml");
     double slew = middleOf(grid.slews);
-    std::string liberty = run.paths(corner).liberty(corner);
-    if (!fs::exists(liberty))
-      throw Error("no library " + liberty);
     std::string checks = checksFolder(run, corner);
+
+    // The cell's library is assembled here from the build's figures, as the liberty stage does, because the
+    // configuration can leave the cell out of the written library.
+    std::string liberty = checks + "/dcalc.lib";
+    {
+      BuildPaths paths = run.paths(corner);
+      CellView view = readCellView(paths.extract() + "/" + cell + ".json");
+      view.ownCapacitance = readOwnCapacitance(paths.cell(cell), view);
+      Library library;
+      library.name = "unceff_dcalc_" + corner;
+      library.corner = values;
+      library.cells.push_back(assembleCell(view, inputs.function, grid, readFigures(paths.cell(cell) + "/figures.csv")));
+      writeFileAtomic(liberty, writeLiberty(library));
+    }
 
     // OpenSTA
     std::string verilog = checks + "/dcalc.v", script = checks + "/dcalc.tcl", log = checks + "/dcalc.log";

@@ -134,6 +134,16 @@ Config loadConfig(const std::string &path, const std::string &kitName) {
     number(*unseen, "points", config.unseen.points);
     number(*unseen, "clearance", config.unseen.clearance);
   }
+  if (const toml::table *leaveOut = file["leave_out"].as_table())
+    for (const auto &[key, value] : *leaveOut) {
+      std::string cell = kit.cellName(std::string(key.str())), where = path + " leave_out." + std::string(key.str());
+      if (std::find(config.cells.begin(), config.cells.end(), cell) == config.cells.end())
+        throw Error(where + ": not a configured cell");
+      auto reason = value.value<std::string>();
+      if (!reason || reason->find_first_not_of(" \t") == std::string::npos)
+        throw Error(where + ": the reason must be a text that is not empty");
+      config.leaveOut[cell] = *reason;
+    }
   // a clearance of a quarter leaves no room between an index line and a midpoint line
   if (config.unseen.points < 1)
     throw Error(path + ": unseen.points must be at least 1");

@@ -55,6 +55,8 @@ struct Config {
   GridSettings grid;
   EngineSettings engine;
   UnseenSettings unseen;
+  // cells characterised and checked but not written into the libraries, by full name, with the reason
+  std::map<std::string, std::string> leaveOut;
 };
 
 // Reads config/unceff.toml; kitName overrides the file's kit when not empty.

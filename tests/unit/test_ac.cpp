@@ -57,8 +57,11 @@ TEST_F(ScratchBuild, AcWithoutMiddlePointFails) {
   // buf_8 has no build here, and its failure is reported beside a22oi_1's
   EXPECT_NE(error.str().find("check ac: sky130_fd_sc_hd__buf_8: "), std::string::npos) << error.str();
   EXPECT_NE(error.str().find("sky130_fd_sc_hd__buf_8.json"), std::string::npos) << error.str();
-  EXPECT_NE(error.str().find("check ac: sky130_fd_sc_hd__fa_1: "), std::string::npos) << error.str();
-  EXPECT_NE(error.str().find("sky130_fd_sc_hd__fa_1.json"), std::string::npos) << error.str();
+  EXPECT_EQ(error.str().find("sky130_fd_sc_hd__fa_1"), std::string::npos) << error.str();
+  std::ostringstream adderOut, adderError;
+  EXPECT_EQ(checkAcFullAdder(run, false, adderOut, adderError), 1);
+  EXPECT_NE(adderError.str().find("check ac-fa_1: sky130_fd_sc_hd__fa_1: "), std::string::npos) << adderError.str();
+  EXPECT_NE(adderError.str().find("sky130_fd_sc_hd__fa_1.json"), std::string::npos) << adderError.str();
 }
 
 namespace {
@@ -92,8 +95,8 @@ TEST_F(ScratchBuild, AcAdderRisingSumFails) {
   writeCell("tt_025C_1v80", 1.8);
   writeAdder(run, "ss_n40C_1v28", "positive_unate");
   std::ostringstream out, error;
-  EXPECT_EQ(checkAc(run, false, out, error), 1);
-  EXPECT_NE(error.str().find("check ac: sky130_fd_sc_hd__fa_1: A rise -> SUM rise [B=1 CIN=0]"), std::string::npos)
+  EXPECT_EQ(checkAcFullAdder(run, false, out, error), 1);
+  EXPECT_NE(error.str().find("check ac-fa_1: sky130_fd_sc_hd__fa_1: A rise -> SUM rise [B=1 CIN=0]"), std::string::npos)
       << error.str();
   EXPECT_NE(error.str().find("wants SUM falling"), std::string::npos) << error.str();
 }
@@ -110,7 +113,7 @@ TEST_F(ScratchBuild, AcAdderWithoutFiguresFails) {
   grid.loads["SUM"] = {0.5e-15, 5e-15, 50e-15};
   writeGrid(cellFolderOf("ss_n40C_1v28", grid.cell) + "/grid.toml", grid, "test_ac.cpp");
   std::ostringstream out, error;
-  EXPECT_EQ(checkAc(run, false, out, error), 1);
+  EXPECT_EQ(checkAcFullAdder(run, false, out, error), 1);
   EXPECT_NE(error.str().find(cellFolderOf("ss_n40C_1v28", grid.cell) + "/figures.csv"), std::string::npos)
       << error.str();
   // the metered copy gives SUM a pair of its own

@@ -35,9 +35,10 @@ TEST(CheckRegistry, EveryCheckByItsName) {
   std::vector<std::string> names;
   for (const auto &[name, function] : checks)
     names.push_back(name);
-  EXPECT_EQ(names, (std::vector<std::string>{"ac", "cin-edges", "corners", "cp-load", "dcalc", "disable", "hookup", "unseen"}));
+  EXPECT_EQ(names, (std::vector<std::string>{"ac", "ac-fa_1", "cin-edges", "corners", "cp-load", "dcalc", "disable", "hookup", "unseen"}));
   EXPECT_EQ(checks.at("cp-load"), &checkCpLoad);
   EXPECT_EQ(checks.at("ac"), &checkAc);
+  EXPECT_EQ(checks.at("ac-fa_1"), &checkAcFullAdder);
   EXPECT_EQ(checks.at("cin-edges"), &checkCinEdges);
   EXPECT_EQ(checks.at("hookup"), &checkHookup);
   EXPECT_EQ(checks.at("corners"), &checkCorners);

@@ -69,3 +69,24 @@ TEST(Config, UnseenSettingsAreReadAndHeldInRange) {
   EXPECT_NE(reason("points = 10\n", "points = 0\n").find("unseen.points"), std::string::npos);
   EXPECT_NE(reason("points = 10\n", "points = 10\nseed = 3\n").find("unseen.seed is not a setting"), std::string::npos);
 }
+
+TEST(Config, LeaveOutNamesConfiguredCellsWithReasons) {
+  std::string path = std::filesystem::temp_directory_path() / ("unceff_config_" + std::to_string(getpid()) + ".toml");
+  std::string text = std::regex_replace(readFile(configPath), std::regex("\\[leave_out\\][^\\[]*"), "");
+  auto load = [&](const std::string &table) {
+    writeFileAtomic(path, text + "\n[leave_out]\n" + table);
+    return loadConfig(path);
+  };
+
+  Config config = load("nand2_1 = \"held back for a test\"\n");
+  ASSERT_EQ(config.leaveOut.size(), 1u);
+  EXPECT_EQ(config.leaveOut.at("sky130_fd_sc_hd__nand2_1"), "held back for a test");
+
+  std::string reason = test::errorOf([&] { load("xor2_1 = \"not configured\"\n"); });
+  EXPECT_NE(reason.find("leave_out.xor2_1: not a configured cell"), std::string::npos) << reason;
+  reason = test::errorOf([&] { load("nand2_1 = \" \"\n"); });
+  EXPECT_NE(reason.find("leave_out.nand2_1: the reason must be a text"), std::string::npos) << reason;
+  reason = test::errorOf([&] { load("nand2_1 = 3\n"); });
+  EXPECT_NE(reason.find("leave_out.nand2_1: the reason must be a text"), std::string::npos) << reason;
+  std::filesystem::remove(path);
+}
