@@ -39,14 +39,22 @@ Findings of the first review
    * - 3
      - ebufn_2's disable never crosses 50 %, so every disable point fails.
      - high
-     - Disable arcs get their own bench with a stated pull resistor, and a 10 % move from the held rail.
-     - Not built yet: ``own:cells:sky130_fd_sc_hd__ebufn_2``.
+     - Disable arcs get their own bench (spice/tristate.sp) with a 1 Mohm pull resistor to the opposite rail
+       beside CL, delay from TE_B at the delay threshold to the output moving 10 % from its held rail, and
+       scalar transitions. Enable arcs start with the output forced to the opposite rail and released.
+     - ``unceff check disable``: finite disable delays in both states at the smallest and largest load, the same
+       deck with the pull open must fail with ``no crossing``, and one point at the largest load within a factor
+       of 1.5 of R C ln(1/0.9) on the whole net. Unit tests ``Tristate.HandDisableDelay``,
+       ``Tristate.DisableFactorJustInsideAndOutside`` and ``Tristate.NoCrossingIsTheOnlyRefusalThatCounts``.
    * - 4
      - OpenSTA adds a three-state output's own pin capacitance to the load it looks up.
      - high
      - The load index is the total output net capacitance, and the simulated CL is the index less the output's
        own capacitance (``deckLoad`` in ``src/characterise/jobs.cpp`` is the one place that maps them).
-     - Not built yet for three-state cells: ``own:cells:sky130_fd_sc_hd__ebufn_2``.
+     - ``unceff check dcalc``: OpenSTA's report_dcalc of ebufn_2, A to Z on both edges with ``set_load 0.0005``,
+       against ngspice with CL 0.5 fF on Z, within 5 % or 2 ps; ``Tristate.DcalcBoundJustInsideAndOutside`` and
+       the report parser tests. The sign-off's arcs check places the whole index on Z instead, so ebufn_2 is
+       left out of the written libraries under a ``tool:`` row of ``signoff/pending``, and these checks stand in.
    * - 5
      - A path held at one side state disagrees with an arc that carries the slowest state (a22oi_1 A1 to Y).
      - high
@@ -65,8 +73,8 @@ Findings of the first review
      - The cost of a transient was taken from a22oi_1 alone; fa_1 and nand3_4 cost several times more.
      - high
      - A fixed count of steps per simulated window (2,000), and budgets per cell from measured cost.
-     - Transient cost per cell and corner in ``doc/results.md``; fa_1 waits for issue 3
-       (``own:cells:sky130_fd_sc_hd__fa_1``).
+     - Transient cost per cell and corner in ``doc/results.md``, fa_1 and nand3_4 included, from the completion
+       records of the run that the page names.
    * - 8
      - Worker memory grows with every transient unless only the measured vectors are saved and the plots are
        destroyed.
@@ -145,8 +153,8 @@ that review. Row 17 is the one with part of its fix built. The others wait for t
        ``DeckLoad.NonFiniteLoadIsRefused``, ``DeckLoad.JobWithABadPointIsRefusedWhole``,
        ``DeckLoad.RefusedJobLeavesItsFolderAlone`` and ``DeckLoad.SimulateRefusesBeforeAnyTransient``. The axis
        start: ``DeckLoad.AxisStartsAboveOwnCapacitance``. The own capacitance file:
-       ``DeckLoad.OwnCapacitanceFiles`` and ``DeckLoad.FloatingOutputNeedsOwnCapacitance``. The test that every deck
-       load of ebufn_2 is positive waits for ebufn_2 (``own:cells:sky130_fd_sc_hd__ebufn_2``), and the E4 part
+       ``DeckLoad.OwnCapacitanceFiles`` and ``DeckLoad.FloatingOutputNeedsOwnCapacitance``. Every deck load of
+       ebufn_2 is positive: ``Tristate.EveryDeckLoadOfEbufnIsPositive``. The E4 part
        (finite d1 in all six series of ebufn_2, a named exclusion for the rest) waits for the study
        (``own:study:size_ratio``).
 
