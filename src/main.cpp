@@ -42,6 +42,8 @@ int main(int argc, char **argv) {
   check->add_flag("-v,--verbose", verbose, "a line for every item checked");
   for (CLI::App *command : {extract, characterise, measure, liberty, run, refine, check})
     common(command);
+  for (CLI::App *command : {characterise, run})
+    command->add_option("--sample", options.sample, "CI sample: the inputs characterised in full (config/ci_sample.toml)");
   CLI11_PARSE(app, argc, argv);
 
   try {

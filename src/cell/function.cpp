@@ -163,7 +163,8 @@ nlohmann::json toJson(const CellFunction &function) {
     nlohmann::json states = nlohmann::json::array();
     for (const SideState &state : arc.states)
       states.push_back(state.levels);
-    arcs.push_back({{"input", arc.input}, {"output", arc.output}, {"sense", arc.sense}, {"states", states}});
+    arcs.push_back({{"input", arc.input}, {"output", arc.output}, {"sense", arc.sense}, {"type", arc.type},
+                    {"states", states}});
   }
   return {{"cell", function.cell},     {"inputs", function.inputs},     {"outputs", function.outputs},
           {"truth", function.truth},   {"function", function.function}, {"arcs", arcs}};
@@ -180,6 +181,7 @@ CellFunction functionFromJson(const nlohmann::json &json) {
     for (const auto &entry : json.at("arcs")) {
       Arc arc{entry.at("input").get<std::string>(), entry.at("output").get<std::string>(),
               entry.at("sense").get<std::string>(), {}};
+      arc.type = entry.value("type", arc.type);
       for (const auto &levels : entry.at("states"))
         arc.states.push_back({levels.get<std::map<std::string, int>>()});
       function.arcs.push_back(arc);

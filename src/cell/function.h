@@ -19,6 +19,7 @@ struct Arc {
   std::string input, output;
   std::string sense; // positive_unate or negative_unate
   std::vector<SideState> states;
+  std::string type = "combinational"; // Liberty timing_type
   // Output edge for an input edge: a positive-unate arc follows the input.
   bool outputRises(bool inputRises) const { return (sense == "positive_unate") == inputRises; }
 };

@@ -49,6 +49,13 @@ std::vector<std::pair<double, double>> gridPoints(const std::vector<double> &sle
   return points;
 }
 
+std::string listOf(const std::vector<std::string> &names) {
+  std::string text;
+  for (size_t k = 0; k < names.size(); ++k)
+    text += (k == 0 ? "" : k + 1 == names.size() ? " and " : ", ") + names[k];
+  return text;
+}
+
 void mergePoints(const std::vector<std::string> &files, const std::string &target) {
   std::string text = pointsHeader() + "\n";
   for (const std::string &file : files)
@@ -83,6 +90,8 @@ Run prepareRun(const RunOptions &options) {
     run.cells.push_back(run.config.kit.cellName(cell));
   if (run.corners.empty() || run.cells.empty())
     throw Error("no corner or no cell to run");
+  if (!options.sample.empty())
+    run.sample = readSample(options.sample, run.config);
   return run;
 }
 
@@ -226,21 +235,40 @@ std::vector<PlannedJob> planJobs(const Run &run, const std::string &corner, cons
 } // namespace
 
 void characteriseStage(const Run &run) {
+  const Sample *sample = run.sample ? &*run.sample : nullptr;
   std::vector<PlannedJob> planned;
-  for (const std::string &corner : run.corners)
+  std::map<std::string, CellSample> records;
+  for (const std::string &corner : run.corners) {
+    long transients = 0;
     for (const std::string &cell : run.cells) {
       std::string path = gridPath(run.options.grids, run.config.kit.library, corner, cell);
       if (!fs::exists(path))
         throw Error("no committed index " + path + " for " + cell + " at " + corner + " (the main job's `unceff refine` writes it)");
       CellGrid grid = readGrid(path);
       requireSlewAxisEnd(grid, run.cornerValues(corner), path);
-      std::map<std::string, std::vector<std::pair<double, double>>> points;
-      for (const auto &[output, loads] : grid.loads)
-        points[output] = gridPoints(grid.slews, loads);
-      auto jobs = planJobs(run, corner, cell, run.paths(corner).jobs(), points);
-      planned.insert(planned.end(), jobs.begin(), jobs.end());
-      writeFileAtomic(run.paths(corner).cell(cell) + "/grid.toml", readFile(path));
+      std::string folder = run.paths(corner).cell(cell);
+      CellFunction function = functionFromJson(nlohmann::json::parse(readFile(folder + "/function.json")));
+
+      // inputs in full, and the class rule of the sample
+      std::set<std::string> full = fullInputs(sample, function);
+      if (sample)
+        requireCoverage(*sample, function, full);
+      CellSample &record = records[folder];
+      record.sample = sample ? sample->path : "";
+      for (const std::string &input : function.inputs)
+        (full.count(input) ? record.full : record.pin).push_back(input);
+
+      std::vector<JobSpec> specs = planCell(function, grid, full);
+      transients += transientsOf(function, specs);
+      for (const JobSpec &spec : specs)
+        planned.push_back({corner, cell, run.paths(corner).jobs() + "/" + spec.name, spec});
+      writeFileAtomic(folder + "/grid.toml", readFile(path));
     }
+    std::set<std::string> configured(run.config.cells.begin(), run.config.cells.end());
+    bool everyCell = std::set<std::string>(run.cells.begin(), run.cells.end()) == configured;
+    std::cout << "characterise " << corner << ": " << transientsLine(sample, corner, transients, everyCell)
+              << std::endl;
+  }
   std::cout << "characterise: " << planned.size() << " jobs on " << run.options.jobs << " workers" << std::endl;
   runJobs(run, planned);
   for (const std::string &corner : run.corners)
@@ -249,7 +277,9 @@ void characteriseStage(const Run &run) {
       for (const PlannedJob &job : planned)
         if (job.corner == corner && job.cell == cell)
           files.push_back(job.folder + "/points.csv");
-      mergePoints(files, run.paths(corner).cell(cell) + "/points.csv");
+      std::string folder = run.paths(corner).cell(cell);
+      mergePoints(files, folder + "/points.csv");
+      writeFileAtomic(cellSampleFile(folder), toJson(records.at(folder)).dump(2) + "\n");
     }
 }
 
@@ -280,7 +310,13 @@ void libertyStage(const Run &run) {
         CellView view = readCellView(paths.extract() + "/" + cell + ".json");
         CellFunction function = functionFromJson(nlohmann::json::parse(readFile(folder + "/function.json")));
         CellGrid grid = readGrid(folder + "/grid.toml");
-        library.cells.push_back(assembleCell(view, function, grid, readFigures(folder + "/figures.csv")));
+        CellSample record = readCellSample(folder, function);
+        CellGroup group = assembleCell(view, function, grid, readFigures(folder + "/figures.csv"),
+                                       {record.pin.begin(), record.pin.end()});
+        if (!record.pin.empty())
+          group.comment = "CI sample " + record.sample + ": " + listOf(record.full) + " in full, and " +
+                          listOf(record.pin) + " with pin capacitance only and no timing groups";
+        library.cells.push_back(group);
       } catch (const Error &error) {
         leftOut += cell + ": " + error.what() + "\n";
         std::cerr << "liberty " << corner << ": " << cell << " is left out: " << error.what() << std::endl;

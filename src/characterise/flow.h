@@ -2,9 +2,11 @@
 
 #include "characterise/grid.h"
 #include "characterise/jobs.h"
+#include "characterise/sample.h"
 #include "common/config.h"
 #include "liberty/header.h"
 
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -18,6 +20,7 @@ struct RunOptions {
   std::vector<std::string> cells;   // overrides the configuration's cells
   std::string build = "build";
   std::string grids = "grids";
+  std::string sample; // the CI sample; empty characterises every input in full
   int jobs = 1;
 };
 
@@ -28,6 +31,7 @@ struct Run {
   RunOptions options;
   std::vector<std::string> corners;
   std::vector<std::string> cells;
+  std::optional<Sample> sample;
   BuildPaths paths(const std::string &corner) const;
   // The corner's header values, from the corner.json that the header stage wrote.
   Corner cornerValues(const std::string &corner) const;

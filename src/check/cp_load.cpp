@@ -1,9 +1,11 @@
 #include "check/cp_load.h"
+#include "characterise/sample.h"
 #include "check/support.h"
 #include "common/error.h"
 #include "common/text.h"
 #include "liberty/assemble.h"
 
+#include <algorithm>
 #include <cmath>
 #include <nlohmann/json.hpp>
 
@@ -109,7 +111,7 @@ std::string describeSpan(const std::string &corner, const LoadSpan &span) {
 }
 
 int checkCpLoad(const Run &run, bool verbose, std::ostream &out, std::ostream &error) {
-  size_t checked = 0, follow = 0, unchecked = 0;
+  size_t checked = 0, follow = 0, unchecked = 0, sampledOut = 0;
   for (const std::string &corner : run.corners)
     for (const std::string &cell : run.cells) {
       std::string folder = run.paths(corner).cell(cell);
@@ -122,6 +124,13 @@ int checkCpLoad(const Run &run, bool verbose, std::ostream &out, std::ostream &e
         } catch (const nlohmann::json::exception &garbled) {
           throw Error(functionPath + ": " + garbled.what());
         }
+        // an input outside the CI sample has no load axis to check
+        CellSample record = readCellSample(folder, function);
+        std::set<std::string> pin(record.pin.begin(), record.pin.end());
+        function.arcs.erase(std::remove_if(function.arcs.begin(), function.arcs.end(),
+                                           [&](const Arc &arc) { return pin.count(arc.input) > 0; }),
+                            function.arcs.end());
+        sampledOut += pin.size();
         CellGrid grid = readGrid(folder + "/grid.toml");
         spans = loadSpans(function, grid, readFigures(folder + "/figures.csv"));
       } catch (const Error &reason) {
@@ -142,7 +151,7 @@ int checkCpLoad(const Run &run, bool verbose, std::ostream &out, std::ostream &e
     }
 
   out << "cp-load: " << checked << " series checked, " << follow << " with Cp following the load, " << unchecked
-      << " cells not checked" << std::endl;
+      << " cells not checked, " << sampledOut << " inputs outside the CI sample" << std::endl;
   return follow > 0 || unchecked > 0 || checked == 0 ? 1 : 0;
 }
 

@@ -2,6 +2,7 @@
 #include "common/error.h"
 #include "measure/measure.h"
 
+#include <algorithm>
 #include <cmath>
 #include <map>
 
@@ -42,10 +43,23 @@ void checkIndex(const Table2 &table, const CellGrid &grid, const std::string &ou
     throw Error(what + ": the figures do not lie on the committed index");
 }
 
+// The series of an input outside the sample holds the middle slew at the middle load and the next load up.
+void checkPinIndex(const Table2 &table, const CellGrid &grid, const std::string &output, double middleSlew,
+                   double middleLoad, const std::string &what) {
+  const std::vector<double> &loads = grid.loadsOf(output);
+  auto close = [](double a, double b) { return std::fabs(a - b) <= 1e-6 * std::fabs(b); };
+  auto above = std::upper_bound(loads.begin(), loads.end(), middleLoad * (1 + 1e-6));
+  bool pinPoints = table.index1.size() == 1 && close(table.index1[0], middleSlew) && table.index2.size() == 2 &&
+                   close(table.index2[0], middleLoad) && above != loads.end() && close(table.index2[1], *above);
+  if (!pinPoints)
+    throw Error(what + ": an input with pin capacitance only must hold the middle slew at the middle load and the "
+                       "next load up, and nothing else");
+}
+
 } // namespace
 
 CellGroup assembleCell(const CellView &cell, const CellFunction &function, const CellGrid &grid,
-                       const std::vector<Figures> &figures) {
+                       const std::vector<Figures> &figures, const std::set<std::string> &pinOnly) {
   CellGroup group;
   group.name = cell.name;
   group.area = cell.area;
@@ -77,6 +91,21 @@ CellGroup assembleCell(const CellView &cell, const CellFunction &function, const
     for (const Arc &arc : function.arcs) {
       if (arc.output != output)
         continue;
+
+      // pin capacitance only
+      if (pinOnly.count(arc.input)) {
+        for (const SideState &state : arc.states)
+          for (bool rises : {true, false}) {
+            std::string what = cell.name + " " + arc.input + (rises ? " rise" : " fall") + " -> " + output + " [" +
+                               state.label() + "]";
+            Table2 cin = tableOf(seriesFigures(figures, arc, state, rises), &Figures::cin);
+            checkPinIndex(cin, grid, output, middleSlew, middleLoad, what);
+            double &pinCap = rises ? riseCap[arc.input] : fallCap[arc.input];
+            pinCap = std::max(pinCap, cin.lookup(middleSlew, middleLoad));
+          }
+        continue;
+      }
+
       std::vector<TimingGroup> conditional;
       for (const SideState &state : arc.states) {
         TimingGroup timing;

@@ -35,6 +35,7 @@ struct PgPin {
 
 struct CellGroup {
   std::string name;
+  std::string comment; // written as a comment at the top of the group
   double area = 0;
   std::vector<PgPin> pgPins;
   std::vector<PinGroup> pins;

@@ -190,6 +190,8 @@ private:
   void checkCell(const CellGroup &cell, std::map<std::string, const Table2 *> &templates) {
     std::string where = "cell " + cell.name;
     plainName(cell.name, "cell");
+    if (cell.comment.find("*/") != std::string::npos || cell.comment.find('\n') != std::string::npos)
+      throw Error(where + ": the comment holds */ or a line break: " + cell.comment);
     if (!(cell.area > 0))
       throw Error(where + ": area " + number(cell.area, where + " area") + " is not positive");
 
@@ -316,6 +318,8 @@ private:
     std::string power = supplyOf(cell, "primary_power"), ground = supplyOf(cell, "primary_ground");
 
     line(1, "cell (" + cell.name + ") {");
+    if (!cell.comment.empty())
+      line(2, "/* " + cell.comment + " */");
     line(2, "area : " + number(cell.area, where + " area") + ";");
     for (const PgPin &pgPin : cell.pgPins) {
       line(2, "pg_pin (" + pgPin.name + ") {");

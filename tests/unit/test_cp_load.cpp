@@ -1,3 +1,4 @@
+#include "characterise/sample.h"
 #include "check/cp_load.h"
 #include "common/error.h"
 #include "common/text.h"
@@ -117,8 +118,9 @@ struct Build {
   }
   ~Build() { fs::remove_all(root); }
   std::string folder() const { return run.paths(kCorner).cell(kCell); }
-  void write(const std::vector<Figures> &all) const {
+  void write(const std::vector<Figures> &all, const CellSample &record = {"", {"A", "B"}, {}}) const {
     writeFileAtomic(folder() + "/function.json", toJson(nand2()).dump(2) + "\n");
+    writeFileAtomic(cellSampleFile(folder()), toJson(record).dump(2) + "\n");
     writeGrid(folder() + "/grid.toml", grid(), "test_cp_load");
     writeFigures(folder() + "/figures.csv", all);
   }
@@ -249,7 +251,7 @@ TEST(LoadCheck, CheckPassesOnCpThatHolds) {
   EXPECT_EQ(outcome.status, 0) << outcome.out << outcome.error;
   EXPECT_EQ(count(outcome.out, "Cp follows the load"), 0u) << outcome.out;
   EXPECT_EQ(linesStarting(outcome.out, "ok "), 2u) << outcome.out;
-  EXPECT_NE(outcome.out.find("2 series checked, 0 with Cp following the load, 0 cells not checked"),
+  EXPECT_NE(outcome.out.find("2 series checked, 0 with Cp following the load, 0 cells not checked, 0 inputs outside the CI sample"),
             std::string::npos)
       << outcome.out;
 }
@@ -296,4 +298,50 @@ TEST(LoadCheck, CellWithoutArcsFails) {
   Outcome outcome = check(build);
   EXPECT_EQ(outcome.status, 1);
   EXPECT_NE(outcome.error.find("no arc to check"), std::string::npos) << outcome.error;
+}
+
+// CI sample
+
+TEST(LoadCheck, InputOutsideTheSampleIsNotChecked) {
+  Build build("sampled");
+  CellFunction function = nand2();
+  Arc fromB = function.arcs.front();
+  fromB.input = "B";
+  fromB.states.front().levels = {{"A", 1}};
+  function.arcs.push_back(fromB);
+
+  // B holds only its two pin capacitance points, where Cp would follow the load
+  std::vector<Figures> all = figures(0.2);
+  for (const std::string edge : {"rise", "fall"})
+    for (double load : {kLoads[1], kLoads[2]}) {
+      Figures figure = *find(all, edge, kSlews[1], load);
+      figure.point.input = "B";
+      figure.point.state = "A=1";
+      figure.cp = 2e-15 + load;
+      all.push_back(figure);
+    }
+  build.write(all, {"ci_sample.toml", {"A"}, {"B"}});
+  writeFileAtomic(build.folder() + "/function.json", toJson(function).dump(2) + "\n");
+  Outcome outcome = check(build);
+  EXPECT_EQ(outcome.status, 0) << outcome.out << outcome.error;
+  EXPECT_NE(outcome.out.find("2 series checked, 0 with Cp following the load, 0 cells not checked, 1 inputs outside "
+                             "the CI sample"),
+            std::string::npos)
+      << outcome.out;
+
+  // the same input in full is checked and has no smallest load
+  build.write(all, {"", {"A", "B"}, {}});
+  writeFileAtomic(build.folder() + "/function.json", toJson(function).dump(2) + "\n");
+  outcome = check(build);
+  EXPECT_EQ(outcome.status, 1);
+  EXPECT_NE(outcome.error.find(" B to Y state A=1"), std::string::npos) << outcome.error;
+}
+
+TEST(LoadCheck, MissingSampleRecordFails) {
+  Build build("norecord");
+  build.write(figures(0.2));
+  fs::remove(cellSampleFile(build.folder()));
+  Outcome outcome = check(build);
+  EXPECT_EQ(outcome.status, 1);
+  EXPECT_NE(outcome.error.find("sample.json is missing"), std::string::npos) << outcome.error;
 }

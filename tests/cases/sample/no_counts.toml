@@ -1,0 +1,2 @@
+[full]
+nand2_1 = ["A"]

@@ -1,0 +1,5 @@
+[full]
+nand2_1 = ["A"]
+
+[transients]
+ss_n40C_1v28 = 0
