@@ -395,6 +395,67 @@ fourth point of the base axis, and it stays an index point because refinement on
 A cell with a missing or failed point, or with figures that do not lie on the committed index, is left out and
 listed with its reason in lib/left_out.txt. The stage fails only when no cell is left.
 
+The CI sample
+-------------
+
+CI cannot characterise every input of every cell within its budget of 45 minutes on 2 cores, so it characterises a
+sample named in config/ci_sample.toml, which .ci/run passes as ``--sample`` to ``unceff run``. ``unceff
+characterise`` takes the same option. Without it every input is characterised in full, as the main job does.
+``unceff refine`` takes no sample, because the committed index is refined on every series.
+
+The sample names inputs, one job CELL.INPUT each, and a sampled input brings every series it drives (each output,
+sense, side state and both edges). We cannot cut finer, because the sign-off requires an unconditional arc to be
+the slowest of every side state its ``when`` allows. The inputs in full sit under ``[full]``, by cell, and
+``[transients]`` gives the count of transients that the sample costs at each corner::
+
+    [full]
+    a22oi_1 = ["A1"]
+    ebufn_2 = ["A", "TE_B"]
+
+Every configured cell stays in the CI library, because the sign-off names all of them and wants a capacitance on
+every input pin. An input outside the sample is simulated in every series it drives at the middle slew of the
+committed index, at the middle load and at the next load up. The middle point gives its pin capacitance as above.
+The second load is there for the measure step, which takes the delay slope of the Cp floor from two loads and
+would fail a point that stands alone. The written cell carries the pin capacitance of such an input and no timing
+group from it, and a comment at the top of the cell names the inputs in full and those with pin capacitance only.
+The sign-off's liberty check only notes a missing arc in a library of kind models.
+
+A sample must reach every arc class of every cell it characterises, as the cell's function.json shows them. The
+class of an arc is its timing type, sense and output (``combinational negative_unate to Y``,
+``three_state_enable negative_unate to Z``), and one input with arcs of both senses and one timing type into an
+output adds a class of its own (``combinational both senses of one input to Y``). So mux2i_2 needs S, fa_1 needs
+an input that reaches COUT and both senses of SUM, and ebufn_2 needs both A and TE_B. The characterise stage checks
+this before anything is simulated and fails on a missed class, naming the sample, the cell and the class.
+
+The count of transients is taken on the committed index as the points of each series, summed over the series of
+the plan. The stage counts the same from its plan and fails when the file states another number, on any run of
+every configured cell. A run of fewer cells prints its count and compares nothing. A new committed index changes
+the count, so the file is updated with it, and the message of the failure gives the new number. An unknown cell
+or input, an unknown key, an empty or repeated input, a count that is not a positive whole number and a file that
+does not parse are errors naming the file and the entry.
+
+The stage writes CELL/sample.json beside points.csv with the inputs in full and those with pin capacitance only.
+The Liberty stage and ``unceff check cp-load`` read it, so they follow what was simulated rather than the command
+line, and a cell folder without it is an error. The off-grid check at unseen points takes its inputs from the same
+list of inputs in full.
+
+Today's sample takes one input of each cell with more than one, and both inputs of ebufn_2.
+
+==========  ==============  ================================  ==============================================
+cell        in full         pin capacitance only              why this input
+==========  ==============  ================================  ==============================================
+inv_1       A                                                 the only input
+nand2_1     A               B
+a22oi_1     A1              A2, B1, B2                        the input of the own checks ac, cin-edges,
+                                                              hookup and corners
+nand3_4     A               B, C
+buf_8       A                                                 the only input
+mux2i_2     S               A0, A1                            binate, so it reaches both senses into Y
+fa_1        CIN             A, B                              reaches COUT and both senses of SUM, and it
+                                                              is the carry of a ripple adder
+ebufn_2     A, TE_B                                           A to Z, and the enable and disable arcs
+==========  ==============  ================================  ==============================================
+
 Checks
 ------
 
@@ -439,7 +500,7 @@ map_check      tests/map_check.sh maps tests/cases/map/small.v with            o
                tcl/map_check.ys, and a copy of the library without inv_1 must
                fail in ABC (cases ``maps`` and ``no_inv_1``)
 cp-load        Cp at the smallest and largest load of the middle slew, for     the change is less than half the
-               every arc, side state and edge                                  change in CL
+               every arc, side state and edge of each input in full            change in CL
 ac             small-signal Cin and Cp from ``ac`` runs (spice/ac.sp,          within a factor of 1.5, and the two
                ``ngspice -b``) on a22oi_1, A1 rising, Y falling with A2=1      frequencies (100 MHz and 1 GHz) within
                B1=0 B2=0, and on buf_8, A rising, X rising, each at the        1 % of each other
@@ -468,8 +529,9 @@ still fails in ABC.
 
 ``make test`` builds unceff and runs the include-order check, ctest and the tools tests. ``bash .ci/run`` installs the Debian packages it
 lacks, python3 among them, and fails when ngspice, magic, sta, yosys, signoff or ``$PDK_ROOT`` is missing. It runs
-``make test``, removes build/sky130_fd_sc_hd, runs ``unceff run`` on the committed index, runs the whole sign-off
-and tests/own_checks.sh, and prints signoff/pending. It fails when a test fails, when the sign-off verdict is
+``make test``, removes build/sky130_fd_sc_hd, runs ``unceff run --sample config/ci_sample.toml`` on the committed
+index, runs the whole sign-off and tests/own_checks.sh on the library it has just written, and prints
+signoff/pending. It fails when a test fails, when the sign-off verdict is
 neither PASS nor OPEN, when an own check fails, or when an accuracy item (``arcs``, ``reference`` or ``accuracy``)
 stands on signoff/pending. It ends by printing the time of each part.
 
@@ -554,8 +616,6 @@ The architecture plans more than is built, and each part below stands on signoff
   and disable benches with their disable pull resistor.
 - Cp of a cell with two outputs, where the metered stage must follow the measured output (``own:cp:multi_output``).
 - internal_power and leakage_power groups (``own:power:internal_leakage``).
-- A committed CI sample, cut by count to fit 45 minutes on 2 cores; CI characterises every configured cell today
-  (``own:ci:sample``).
 
 The off-grid check at unseen points also waits. config/unceff.toml already holds its ``seed``, and nothing draws
 from it yet. It is an accuracy gate, and an accuracy gate never stands on signoff/pending, so it has no row there;

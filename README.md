@@ -14,7 +14,7 @@ make release # release: refused unless the libraries that make lib wrote are who
 
 `make release` is run by hand after `make lib` and prints `release refused:` with the reason unless signoff/pending holds no row, every own check passed on the libraries now on disk, no cell was left out and `signoff run --release signoff/unceff.toml` ends in `SIGNOFF PASS` on the same files.
 
-`bash .ci/run` is what CI runs: it installs what is missing, runs `make test`, characterises on the committed index, writes the libraries afresh, runs `signoff run` whole and the own checks, prints signoff/pending, and shows that `make release` refuses while that list holds a row.
+`bash .ci/run` is what CI runs: it installs what is missing, runs `make test`, characterises the inputs of config/ci_sample.toml on the committed index (every other input for its pin capacitance only), writes the libraries afresh, runs `signoff run` whole and the own checks, prints signoff/pending, and shows that `make release` refuses while that list holds a row.
 
 ## What it needs
 
@@ -41,6 +41,7 @@ make release # release: refused unless the libraries that make lib wrote are who
 | spice/ | deck templates, filled by name |
 | tcl/ | Magic, OpenSTA and Yosys scripts |
 | config/unceff.toml | kit entry, cells, corners, grid and engine counts, seed |
+| config/ci_sample.toml | the CI sample, the inputs that CI characterises in full, and its count of transients |
 | grids/ | the committed index of every cell and corner, written by `unceff refine` |
 | signoff/ | configuration, locked limits, open items |
 | tests/ | unit tests, own checks, cases we wrote, fixtures, fault patches |
