@@ -1,4 +1,5 @@
 #include "characterise/flow.h"
+#include "characterise/sample.h"
 #include "common/error.h"
 #include "common/text.h"
 #include "measure/measure.h"
@@ -34,6 +35,7 @@ SeriesKey keyOf(const Series &series) {
 CellPlan planCell(const Run &run, const std::string &corner, const std::string &cell, std::vector<PlannedJob> &jobs) {
   std::string folder = run.paths(corner).cell(cell);
   CellFunction function = functionFromJson(nlohmann::json::parse(readFile(folder + "/function.json")));
+  function = fullArcsOf(function, readCellSample(folder, function));
   CellGrid grid = readGrid(folder + "/grid.toml");
   CellPlan plan{corner, cell, unseenPoints(function, grid, run.config.seed, run.config.unseen), {}};
 

@@ -1,4 +1,5 @@
 #include "check/unseen.h"
+#include "characterise/sample.h"
 #include "common/error.h"
 #include "common/text.h"
 #include "measure/unseen.h"
@@ -23,7 +24,8 @@ int checkUnseen(const Run &run, bool verbose, std::ostream &out, std::ostream &e
           throw Error(functionPath + ": " + garbled.what());
         }
         CellGrid grid = readGrid(folder + "/grid.toml");
-        std::vector<UnseenPoint> planned = unseenPoints(function, grid, run.config.seed, run.config.unseen);
+        CellFunction full = fullArcsOf(function, readCellSample(folder, function));
+        std::vector<UnseenPoint> planned = unseenPoints(full, grid, run.config.seed, run.config.unseen);
         rows = verifiedUnseen(folder + "/unseen.csv", planned, readFigures(folder + "/figures.csv"));
       } catch (const Error &reason) {
         error << "unseen: cannot check " << cell << " at " << corner << ": " << reason.what() << std::endl;

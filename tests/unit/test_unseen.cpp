@@ -1,4 +1,5 @@
 #include "check/unseen.h"
+#include "characterise/sample.h"
 #include "check_fixture.h"
 #include "common/error.h"
 #include "common/text.h"
@@ -428,6 +429,9 @@ protected:
     run.config.unseen = settings(3);
     std::string cell = cellFolder(kCorner);
     writeFileAtomic(cell + "/function.json", toJson(function).dump(2) + "\n");
+    CellSample record;
+    record.full = function.inputs;
+    writeFileAtomic(cellSampleFile(cell), toJson(record).dump(2) + "\n");
     writeGrid(cell + "/grid.toml", smallGrid(), "the unseen test");
     writeFigures(cell + "/figures.csv", figures);
     path = cell + "/unseen.csv";
