@@ -1,6 +1,7 @@
 #include "check/tristate.h"
 #include "check/batch.h"
 #include "check/support.h"
+#include "characterise/sample.h"
 #include "characterise/tristate.h"
 #include "common/error.h"
 #include "common/text.h"
@@ -199,7 +200,9 @@ int checkDcalc(const Run &run, bool verbose, std::ostream &out, std::ostream &er
       Library library;
       library.name = "unceff_dcalc_" + corner;
       library.corner = values;
-      library.cells.push_back(assembleCell(view, inputs.function, grid, readFigures(paths.cell(cell) + "/figures.csv")));
+      CellSample record = readCellSample(paths.cell(cell), inputs.function);
+      library.cells.push_back(assembleCell(view, inputs.function, grid, readFigures(paths.cell(cell) + "/figures.csv"),
+                                           {record.pin.begin(), record.pin.end()}));
       writeFileAtomic(liberty, writeLiberty(library));
     }
 
