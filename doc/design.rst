@@ -383,8 +383,9 @@ midpoint of its interval while the axis holds fewer than 13 points (``grid.max_p
 pass adds nothing. A failed point at an index point or centre stops refinement, naming the point.
 
 A cell whose axes are full settles with the misses that are left, and refine.txt lists them. A miss left by the cap
-is an unmet figure and goes on signoff/pending with its counts. Today none is left at either corner. At
-tt_025C_1v80 the cap used to leave some, all at input slews between 0.9 and 5 ns, beyond the corner's limit of
+is an unmet figure and goes on signoff/pending with its counts. Today one cell keeps such misses, ebufn_2 at
+ss_n40C_1v28 on its disable arc with A=1 at slow slews, where the disable delay passes through zero
+(``own:refine:ebufn_2_disable_ss``). At tt_025C_1v80 the cap used to leave some, all at input slews between 0.9 and 5 ns, beyond the corner's limit of
 1.5 ns, and they went when the slew axis was cut at default_max_transition. doc/results.md gives the counts.
 
 ``unceff refine`` runs only in the main job. After each pass it writes grids/sky130_fd_sc_hd/CORNER/CELL.toml,
