@@ -233,9 +233,7 @@ ArcBench::ArcBench(Session &session, const BenchContext &context, const std::str
   session_.command(save);
 }
 
-PointRecord ArcBench::attempt(const Series &series, double slew, double load, double cl, double window, int steps) {
-  const Corner &corner = context_.corner;
-  double vdd = corner.voltage;
+PointRecord pointOf(const Series &series, double slew, double load, double cl, double vdd) {
   PointRecord point;
   point.cell = series.cell;
   point.input = series.arc.input;
@@ -247,12 +245,13 @@ PointRecord ArcBench::attempt(const Series &series, double slew, double load, do
   point.load = load;
   point.cl = cl;
   point.vdd = vdd;
+  return point;
+}
 
-  session_.clearLog();
-  double ramp = rampLength(corner, series.inputRises, slew);
-  double start = rampStart(ramp);
-  double stop = start + ramp + window;
-  for (const std::string &pin : context_.cell.inputs()) {
+void driveInputs(Session &session, const BenchContext &context, const Series &series, double start, double ramp,
+                 double stop) {
+  double vdd = context.corner.voltage;
+  for (const std::string &pin : context.cell.inputs()) {
     std::vector<std::pair<double, double>> points;
     if (pin == series.arc.input) {
       double from = series.inputRises ? 0 : vdd, to = series.inputRises ? vdd : 0;
@@ -263,8 +262,20 @@ PointRecord ArcBench::attempt(const Series &series, double slew, double load, do
         throw Error(series.label() + ": side state has no level for " + pin);
       points = {{0, level->second * vdd}, {stop * 10, level->second * vdd}};
     }
-    session_.command("alter @v" + nodeOf(pin) + "[pwl] = [ " + pwl(points) + " ]");
+    session.command("alter @v" + nodeOf(pin) + "[pwl] = [ " + pwl(points) + " ]");
   }
+}
+
+PointRecord ArcBench::attempt(const Series &series, double slew, double load, double cl, double window, int steps) {
+  const Corner &corner = context_.corner;
+  double vdd = corner.voltage;
+  PointRecord point = pointOf(series, slew, load, cl, vdd);
+
+  session_.clearLog();
+  double ramp = rampLength(corner, series.inputRises, slew);
+  double start = rampStart(ramp);
+  double stop = start + ramp + window;
+  driveInputs(session_, context_, series, start, ramp, stop);
   for (const std::string &pin : context_.cell.outputs())
     session_.command("alter cl_" + nodeOf(pin) + " = " + formatNumber(cl, 10));
 

@@ -50,6 +50,13 @@ double rampLength(const Corner &corner, bool rises, double slew);
 // When an input ramp of that length starts, after the bench's lead.
 double rampStart(double ramp);
 
+// One point's identity and setup, before anything is simulated.
+PointRecord pointOf(const Series &series, double slew, double load, double cl, double vdd);
+// Sets every input source of a bench for a series: the ramp on the arc's input from start to start + ramp, and
+// each side input flat at its level until past stop.
+void driveInputs(Session &session, const BenchContext &context, const Series &series, double start, double ramp,
+                 double stop);
+
 // Crossing times and charges of one transient, as the workers record them.
 struct Waveforms {
   std::vector<double> time, input, output, inputCurrent, supplyCurrent; // currents into the pin, Idd - Iss

@@ -29,22 +29,6 @@ std::string pwl(const std::vector<std::pair<double, double>> &points) {
 
 std::vector<std::pair<double, double>> flat(double level, double stop) { return {{0, level}, {stop * 10, level}}; }
 
-// One point's identity and setup, before anything is simulated.
-PointRecord pointOf(const Series &series, double slew, double load, double cl, double vdd) {
-  PointRecord point;
-  point.cell = series.cell;
-  point.input = series.arc.input;
-  point.output = series.arc.output;
-  point.state = series.state.label();
-  point.inputEdge = series.inputEdge();
-  point.outputEdge = series.outputEdge();
-  point.slew = slew;
-  point.load = load;
-  point.cl = cl;
-  point.vdd = vdd;
-  return point;
-}
-
 // Reruns a point as ArcBench::simulate does: the window doubles while the output has not settled, and a point that
 // still fails is run once more with twice the steps.
 template <typename Attempt>
@@ -124,19 +108,7 @@ PointRecord TristateBench::attempt(const Series &series, double slew, double loa
   double ramp = rampLength(corner, series.inputRises, slew);
   double start = rampStart(ramp);
   double stop = start + ramp + window;
-  for (const std::string &pin : context_.cell.inputs()) {
-    std::vector<std::pair<double, double>> points;
-    if (pin == series.arc.input) {
-      double from = series.inputRises ? 0 : vdd, to = series.inputRises ? vdd : 0;
-      points = {{0, from}, {start, from}, {start + ramp, to}, {stop * 10, to}};
-    } else {
-      auto level = series.state.levels.find(pin);
-      if (level == series.state.levels.end())
-        throw Error(series.label() + ": side state has no level for " + pin);
-      points = flat(level->second * vdd, stop);
-    }
-    session_.command("alter @v" + nodeOf(pin) + "[pwl] = [ " + pwl(points) + " ]");
-  }
+  driveInputs(session_, context_, series, start, ramp, stop);
 
   for (const std::string &pin : context_.cell.outputs()) {
     std::string node = nodeOf(pin);
