@@ -103,7 +103,7 @@ CellGroup assembleCell(const CellView &cell, const CellFunction &function, const
       // pin capacitance only
       if (pinOnly.count(arc.input)) {
         for (const SideState &state : arc.states)
-          for (bool rises : {true, false}) {
+          for (bool rises : arc.inputEdges()) {
             std::string what = cell.name + " " + arc.input + (rises ? " rise" : " fall") + " -> " + output + " [" +
                                state.label() + "]";
             Table2 cin = tableOf(seriesFigures(figures, arc, state, rises), &Figures::cin);

@@ -51,7 +51,7 @@ ArcTableRows arcTableRows(const CellFunction &function, const CellGrid &grid, co
   ArcTableRows result;
   for (const Arc &arc : function.arcs)
     for (const SideState &state : arc.states)
-      for (bool rises : {true, false}) {
+      for (bool rises : arc.inputEdges()) {
         std::string label = state.label();
         std::string name = function.cell + " " + arc.input + " to " + arc.output + " " + arc.sense + " state " +
                            label + " input " + edgeName(rises);
@@ -78,7 +78,7 @@ ArcTableRows arcTableRows(const CellFunction &function, const CellGrid &grid, co
         }
 
         std::string identity = function.cell + "," + arc.input + "," + arc.output + "," + arc.sense + "," + label +
-                               "," + edgeName(rises) + "," + edgeName(arc.outputRises(rises));
+                               "," + edgeName(rises) + "," + edgeName(arc.outputRises(state, rises));
         const Table2 &layout = tables.front();
         for (size_t row = 0; row < layout.index1.size(); ++row)
           for (size_t column = 0; column < layout.index2.size(); ++column) {

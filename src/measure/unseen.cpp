@@ -132,11 +132,11 @@ std::vector<UnseenPoint> unseenPoints(const CellFunction &function, const CellGr
   std::vector<UnseenPoint> planned;
   for (const Arc &arc : function.arcs)
     for (const SideState &state : arc.states)
-      for (bool rises : {true, false}) {
+      for (bool rises : arc.inputEdges()) {
         UnseenPoint point;
         point.series = {function.cell, arc.input, arc.output, state.label(), rises ? "rise" : "fall"};
         point.sense = arc.sense;
-        point.outputEdge = arc.outputRises(rises) ? "rise" : "fall";
+        point.outputEdge = arc.outputRises(state, rises) ? "rise" : "fall";
         for (const auto &[slew, load] :
              drawUnseen(seed, grid.corner, point.series, grid.slews, grid.loadsOf(arc.output), settings)) {
           point.slew = slew;

@@ -280,3 +280,40 @@ TEST(ArcReceivers, SlotsFollowLibertyNames) {
   EXPECT_THROW(receiverSlot(0, true), Error);
   EXPECT_THROW(receiverSlot(3, false), Error);
 }
+
+namespace {
+
+// TE_B to Z of a made-up three-state buffer: the enable runs on TE_B falling and the disable on TE_B rising
+CellFunction threeStateFunction() {
+  CellFunction function;
+  function.cell = kCell;
+  function.inputs = {"A", "TE_B"};
+  function.outputs = {"Y"};
+  SideState low = stateOf("A", 0), high = stateOf("A", 1);
+  low.driven = 0;
+  high.driven = 1;
+  function.arcs = {{"TE_B", "Y", "negative_unate", {low, high}, "three_state_enable"},
+                   {"TE_B", "Y", "positive_unate", {low, high}, "three_state_disable"}};
+  return function;
+}
+
+} // namespace
+
+TEST(ArcTables, ThreeStateArcKeepsItsOneEdge) {
+  std::vector<Figures> figures;
+  for (Figures figure : madeUpFigures())
+    if (figure.point.input == "A" && figure.point.state == "B=0")
+      for (const char *state : {"A=0", "A=1"}) {
+        figure.point.input = "TE_B";
+        figure.point.state = state;
+        figures.push_back(figure);
+      }
+  ArcTableRows tables = arcTableRows(threeStateFunction(), madeUpGrid(), figures);
+  EXPECT_TRUE(tables.leftOut.empty());
+  EXPECT_EQ(linesOf(tables.rows).size(), 24u);
+  EXPECT_EQ(rowsOf(tables.rows, "made_nand2,TE_B,Y,negative_unate,A=0,fall,fall,"), 6u);
+  EXPECT_EQ(rowsOf(tables.rows, "made_nand2,TE_B,Y,negative_unate,A=1,fall,rise,"), 6u);
+  EXPECT_EQ(rowsOf(tables.rows, "made_nand2,TE_B,Y,positive_unate,A=0,rise,rise,"), 6u);
+  EXPECT_EQ(rowsOf(tables.rows, "made_nand2,TE_B,Y,positive_unate,A=1,rise,fall,"), 6u);
+  EXPECT_EQ(rowsOf(tables.rows, "made_nand2,TE_B,Y,negative_unate,A=0,rise,"), 0u);
+}

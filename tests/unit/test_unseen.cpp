@@ -513,3 +513,23 @@ TEST(UnseenLeaveOut, MissOfAnArcTheCellLacksFails) {
     each.at.sense = "positive_unate";
   EXPECT_NE(errorOf([&] { leaveOutMissedArcs(cell, rows); }).find("no timing group"), std::string::npos);
 }
+
+TEST(UnseenDraw, ThreeStateArcDrawsOnlyItsEdge) {
+  CellFunction function;
+  function.cell = kCell;
+  function.inputs = {"A1", "TE_B"};
+  function.outputs = {"Y"};
+  SideState low{{{"A1", 0}}}, high{{{"A1", 1}}};
+  low.driven = 0;
+  high.driven = 1;
+  function.arcs = {Arc{"TE_B", "Y", "negative_unate", {low, high}, "three_state_enable"},
+                   Arc{"TE_B", "Y", "positive_unate", {low, high}, "three_state_disable"}};
+  std::vector<UnseenPoint> planned = unseenPoints(function, smallGrid(), 7, settings(2));
+  ASSERT_EQ(planned.size(), 8u);
+  for (const UnseenPoint &point : planned) {
+    bool enable = point.sense == "negative_unate";
+    EXPECT_EQ(point.series.inputEdge, enable ? "fall" : "rise");
+    bool drivenHigh = point.series.state == "A1=1";
+    EXPECT_EQ(point.outputEdge, (enable == drivenHigh) ? "rise" : "fall") << point.series.state;
+  }
+}
