@@ -25,10 +25,12 @@ namespace fs = std::filesystem;
 
 namespace {
 
-// Refinement: a centre misses when it is further from bilinear interpolation than half the arc bound of the
-// sign-off (5 % or 2 ps), and passes stop after this many.
+// Refinement: a centre misses when its delay or transition is further from bilinear interpolation than half the arc
+// bound of the sign-off (5 % or 2 ps), or its Cin or Cp further than half the bound of the unseen-points gate (5 %,
+// and for Cp the larger of that and the Cp floor). Passes stop after this many.
 constexpr double centreShare = 0.025;
 constexpr double centreFloor = 1e-12;
+constexpr double centreGateShare = 0.5;
 constexpr int refinePasses = 8;
 // An axis is split for a miss when its estimated midpoint error is at least this share of the other axis's.
 constexpr double axisShare = 0.5;
@@ -455,34 +457,56 @@ CentreCheck checkCentres(const CellGrid &grid, const std::map<std::string, Point
       if (found == at.end() || !found->second->ok)
         throw Error("refine: no good point for " + series + " at " + key(slew, load) + (found == at.end() ? "" : ": " + found->second->reason));
       const PointRecord &point = *found->second;
-      return which == 0 ? point.outputAtDelay - point.inputAtDelay : std::fabs(point.outputAtUpper - point.outputAtLower) / derate;
+      switch (which) {
+      case 0:
+        return delayOf(point);
+      case 1:
+        return std::fabs(point.outputAtUpper - point.outputAtLower) / derate;
+      case 2:
+        return cinOf(point);
+      default:
+        return cpOf(point);
+      }
     };
     for (size_t i = 0; i + 1 < grid.slews.size(); ++i)
       for (size_t j = 0; j + 1 < loads.size(); ++j) {
         double slew = 0.5 * (grid.slews[i] + grid.slews[i + 1]), load = 0.5 * (loads[j] + loads[j + 1]);
-        double worst = 0;
-        for (int which : {0, 1}) {
+        // the Cp floor at the centre, from the delay's slope along the load in this interval
+        double slope = 0.5 * (figure(grid.slews[i], loads[j + 1], 0) - figure(grid.slews[i], loads[j], 0) +
+                              figure(grid.slews[i + 1], loads[j + 1], 0) - figure(grid.slews[i + 1], loads[j], 0)) /
+                       (loads[j + 1] - loads[j]);
+        double floor = slope > 0 ? kCpFloorDelay / slope : 0;
+        double worst = 0, bounds[4] = {0, 0, 0, 0};
+        for (int which : {0, 1, 2, 3}) {
           double corners = 0.25 * (figure(grid.slews[i], loads[j], which) + figure(grid.slews[i + 1], loads[j], which) +
                                    figure(grid.slews[i], loads[j + 1], which) + figure(grid.slews[i + 1], loads[j + 1], which));
           double centre = figure(slew, load, which);
-          double bound = std::max(centreShare * std::fabs(centre), centreFloor);
+          double &bound = bounds[which];
+          bound = std::max(centreShare * std::fabs(centre), centreFloor);
+          if (which == 2)
+            bound = centreGateShare * kUnseenShare * std::fabs(centre);
+          if (which == 3)
+            bound = centreGateShare * std::max(kUnseenShare * std::fabs(centre), floor);
+          if (!(bound > 0))
+            throw Error("refine: no bound for " + series + " at the centre " + key(slew, load));
           worst = std::max(worst, std::fabs(corners - centre) / bound);
         }
         if (worst > 1) {
-          // split the axis whose curvature explains the miss, or both where they are alike
+          // split the axis whose curvature explains the miss, or both where they are alike; each figure's estimate
+          // is taken in units of its own bound, so that times and capacitances compare
           double alongSlew = 0, alongLoad = 0;
-          for (int which : {0, 1}) {
+          for (int which : {0, 1, 2, 3}) {
             for (size_t line : {j, j + 1}) {
               std::vector<double> values;
               for (double each : grid.slews)
                 values.push_back(figure(each, loads[line], which));
-              alongSlew = std::max(alongSlew, midpointError(grid.slews, values, i));
+              alongSlew = std::max(alongSlew, midpointError(grid.slews, values, i) / bounds[which]);
             }
             for (size_t line : {i, i + 1}) {
               std::vector<double> values;
               for (double each : loads)
                 values.push_back(figure(grid.slews[line], each, which));
-              alongLoad = std::max(alongLoad, midpointError(loads, values, j));
+              alongLoad = std::max(alongLoad, midpointError(loads, values, j) / bounds[which]);
             }
           }
           CentreMiss miss{output, i, j, worst};

@@ -48,6 +48,16 @@ nlohmann::json toJson(const JobSpec &spec) {
     }
     result["series"] = series;
   }
+  if (!spec.seriesSpans.empty()) {
+    nlohmann::json spans = nlohmann::json::object();
+    for (const auto &[label, values] : spec.seriesSpans) {
+      nlohmann::json list = nlohmann::json::array();
+      for (double span : values)
+        list.push_back(formatNumber(span, 12));
+      spans[label] = list;
+    }
+    result["spans"] = spans;
+  }
   return result;
 }
 
@@ -177,11 +187,20 @@ int runJob(const CellInputs &inputs, const JobSpec &spec, const std::string &fol
     const auto *points = pointsOf(spec, one);
     if (!points)
       continue;
-    // the window follows the last good point of the series, scaled up by the load
+    // The window follows the last good point of the series, scaled up by the load, or the span that the tables
+    // give where the job holds one. Points drawn across the index jump in load, and a window scaled by the jump
+    // (200 times on buf_8) leaves too few steps on the output's edge for Cp.
+    auto spans = spec.seriesSpans.find(one.label());
+    if (spans != spec.seriesSpans.end() && spans->second.size() != points->size())
+      throw Error(spec.name + ": " + one.label() + " has " + std::to_string(spans->second.size()) + " spans for " +
+                  std::to_string(points->size()) + " points");
     double lastSpan = 0, lastLoad = 0;
-    for (const auto &[slew, load] : *points) {
+    for (size_t k = 0; k < points->size(); ++k) {
+      auto [slew, load] = (*points)[k];
       double window = firstWindow;
-      if (lastSpan > 0)
+      if (spans != spec.seriesSpans.end())
+        window = std::max(shortestWindow, windowMargin * spans->second[k]);
+      else if (lastSpan > 0)
         window = std::max(shortestWindow, windowMargin * lastSpan * std::max(1.0, load / lastLoad));
       double cl = deckLoad(inputs.context.cell, one.arc.output, load);
       PointRecord point = tristateBench ? tristateBench->simulate(one, slew, load, cl, window)

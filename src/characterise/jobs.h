@@ -17,6 +17,9 @@ struct JobSpec {
   std::map<std::string, std::vector<std::pair<double, double>>> points;
   // (slew, load) pairs of one series by Series::label(), in place of the output's list when a job has any
   std::map<std::string, std::vector<std::pair<double, double>>> seriesPoints;
+  // the span that the series' tables give at each of its seriesPoints (input delay crossing to the later 90 %
+  // crossing), which sets the point's window in place of the last point's span
+  std::map<std::string, std::vector<double>> seriesSpans;
 };
 
 // The points a series runs at in a job, or nullptr when it runs at none.

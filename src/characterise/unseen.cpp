@@ -32,22 +32,56 @@ SeriesKey keyOf(const Series &series) {
   return {series.cell, series.arc.input, series.arc.output, series.state.label(), series.inputEdge()};
 }
 
+// The span of a series' characterised points (input delay crossing to the later 90 % crossing) as a table on the
+// index.
+Table2 spanTable(const std::vector<PointRecord> &points, const SeriesKey &key, const std::string &job) {
+  std::vector<Figures> series;
+  for (const PointRecord &point : points)
+    if (seriesOf(point) == key) {
+      if (!point.ok)
+        throw Error(job + ": no span for the windows, a point of the series failed: " + point.reason);
+      Figures spanned;
+      spanned.point = point;
+      spanned.ok = true;
+      spanned.delay = std::max(point.outputAt90, point.inputAt90) - point.inputAtDelay;
+      series.push_back(spanned);
+    }
+  if (series.empty())
+    throw Error(job + ": no figures of the series for the windows of its unseen points");
+  return tableOf(series, &Figures::delay);
+}
+
 CellPlan planCell(const Run &run, const std::string &corner, const std::string &cell, std::vector<PlannedJob> &jobs) {
   std::string folder = run.paths(corner).cell(cell);
   CellFunction function = functionFromJson(nlohmann::json::parse(readFile(folder + "/function.json")));
   function = fullArcsOf(function, readCellSample(folder, function));
   CellGrid grid = readGrid(folder + "/grid.toml");
   CellPlan plan{corner, cell, unseenPoints(function, grid, run.config.seed, run.config.unseen), {}};
+  std::vector<PointRecord> characterised = readPoints(folder + "/points.csv");
 
   for (const std::string &input : function.inputs) {
     JobSpec spec;
     spec.cell = cell;
     spec.input = input;
     spec.name = cell + "." + input;
-    for (const Series &series : seriesOf(function, input))
+    for (const Series &series : seriesOf(function, input)) {
+      std::vector<std::pair<double, double>> points;
       for (const UnseenPoint &point : plan.points)
         if (point.series == keyOf(series))
-          spec.seriesPoints[series.label()].push_back({point.slew, point.load});
+          points.push_back({point.slew, point.load});
+      if (points.empty())
+        continue;
+      spec.seriesPoints[series.label()] = points;
+
+      // A series without whole tables has its cell left out anyway; its windows then follow the last point.
+      try {
+        Table2 span = spanTable(characterised, keyOf(series), spec.name);
+        for (const auto &[slew, load] : points)
+          spec.seriesSpans[series.label()].push_back(span.lookup(slew, load));
+      } catch (const Error &error) {
+        std::cerr << "unseen " << corner << " " << error.what() << "; the windows follow the last point" << std::endl;
+      }
+    }
     if (spec.seriesPoints.empty())
       continue;
     std::string jobFolder = run.paths(corner).root + "/unseen/" + spec.name;
