@@ -25,12 +25,7 @@ namespace fs = std::filesystem;
 
 namespace {
 
-// Refinement: a centre misses when its delay or transition is further from bilinear interpolation than half the arc
-// bound of the sign-off (5 % or 2 ps), or its Cin or Cp further than half the bound of the unseen-points gate (5 %,
-// and for Cp the larger of that and the Cp floor). Passes stop after this many.
-constexpr double centreShare = 0.025;
-constexpr double centreFloor = 1e-12;
-constexpr double centreGateShare = 0.5;
+// Refinement passes stop after this many.
 constexpr int refinePasses = 8;
 // An axis is split for a miss when its estimated midpoint error is at least this share of the other axis's.
 constexpr double axisShare = 0.5;
@@ -452,50 +447,51 @@ CentreCheck checkCentres(const CellGrid &grid, const std::map<std::string, Point
     std::map<std::string, const PointRecord *> at;
     for (const PointRecord *point : points)
       at[key(point->slew, point->load)] = point;
-    auto figure = [&](double slew, double load, int which) -> double {
+    auto figure = [&](double slew, double load, CentreFigure which) -> double {
       auto found = at.find(key(slew, load));
       if (found == at.end() || !found->second->ok)
         throw Error("refine: no good point for " + series + " at " + key(slew, load) + (found == at.end() ? "" : ": " + found->second->reason));
       const PointRecord &point = *found->second;
       switch (which) {
-      case 0:
+      case CentreFigure::delay:
         return delayOf(point);
-      case 1:
+      case CentreFigure::transition:
         return std::fabs(point.outputAtUpper - point.outputAtLower) / derate;
-      case 2:
+      case CentreFigure::cin:
         return cinOf(point);
-      default:
+      case CentreFigure::cp:
         return cpOf(point);
       }
+      return 0.0;
     };
+    const CentreFigure every[] = {CentreFigure::delay, CentreFigure::transition, CentreFigure::cin, CentreFigure::cp};
     for (size_t i = 0; i + 1 < grid.slews.size(); ++i)
       for (size_t j = 0; j + 1 < loads.size(); ++j) {
         double slew = 0.5 * (grid.slews[i] + grid.slews[i + 1]), load = 0.5 * (loads[j] + loads[j + 1]);
         // the Cp floor at the centre, from the delay's slope along the load in this interval
-        double slope = 0.5 * (figure(grid.slews[i], loads[j + 1], 0) - figure(grid.slews[i], loads[j], 0) +
-                              figure(grid.slews[i + 1], loads[j + 1], 0) - figure(grid.slews[i + 1], loads[j], 0)) /
+        const CentreFigure delay = CentreFigure::delay;
+        double slope = 0.5 *
+                       (figure(grid.slews[i], loads[j + 1], delay) - figure(grid.slews[i], loads[j], delay) +
+                        figure(grid.slews[i + 1], loads[j + 1], delay) - figure(grid.slews[i + 1], loads[j], delay)) /
                        (loads[j + 1] - loads[j]);
         double floor = slope > 0 ? kCpFloorDelay / slope : 0;
-        double worst = 0, bounds[4] = {0, 0, 0, 0};
-        for (int which : {0, 1, 2, 3}) {
+        double worst = 0;
+        std::map<CentreFigure, double> bounds;
+        for (CentreFigure which : every) {
           double corners = 0.25 * (figure(grid.slews[i], loads[j], which) + figure(grid.slews[i + 1], loads[j], which) +
                                    figure(grid.slews[i], loads[j + 1], which) + figure(grid.slews[i + 1], loads[j + 1], which));
           double centre = figure(slew, load, which);
-          double &bound = bounds[which];
-          bound = std::max(centreShare * std::fabs(centre), centreFloor);
-          if (which == 2)
-            bound = centreGateShare * kUnseenShare * std::fabs(centre);
-          if (which == 3)
-            bound = centreGateShare * std::max(kUnseenShare * std::fabs(centre), floor);
+          double bound = centreBound(which, centre, floor);
           if (!(bound > 0))
             throw Error("refine: no bound for " + series + " at the centre " + key(slew, load));
+          bounds[which] = bound;
           worst = std::max(worst, std::fabs(corners - centre) / bound);
         }
         if (worst > 1) {
           // split the axis whose curvature explains the miss, or both where they are alike; each figure's estimate
           // is taken in units of its own bound, so that times and capacitances compare
           double alongSlew = 0, alongLoad = 0;
-          for (int which : {0, 1, 2, 3}) {
+          for (CentreFigure which : every) {
             for (size_t line : {j, j + 1}) {
               std::vector<double> values;
               for (double each : grid.slews)

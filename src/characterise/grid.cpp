@@ -2,6 +2,7 @@
 #include "common/error.h"
 #include "common/text.h"
 #include "measure/table.h"
+#include "measure/unseen.h"
 
 #include <algorithm>
 #include <cmath>
@@ -12,6 +13,12 @@
 namespace unceff {
 
 namespace {
+
+// A centre misses when its delay or transition is further from bilinear interpolation than half the sign-off's arc
+// bound (5 % or 2 ps), or its Cin or Cp further than half the unseen gate's bound.
+constexpr double kCentreShare = 0.025;
+constexpr double kCentreFloor = 1e-12; // s
+constexpr double kCentreGateShare = 0.5;
 
 // An index value read back from its ten digits matches the exact one within this share.
 constexpr double kAxisEndMatch = 1e-9;
@@ -95,6 +102,19 @@ int refineGrid(CellGrid &grid, const std::vector<CentreMiss> &misses, int maxPoi
   for (auto &[output, intervals] : loadIntervals)
     split(grid.loads[output], intervals);
   return added;
+}
+
+double centreBound(CentreFigure figure, double centre, double cpFloor) {
+  switch (figure) {
+  case CentreFigure::delay:
+  case CentreFigure::transition:
+    return std::max(kCentreShare * std::fabs(centre), kCentreFloor);
+  case CentreFigure::cin:
+    return kCentreGateShare * kUnseenShare * std::fabs(centre);
+  case CentreFigure::cp:
+    return kCentreGateShare * std::max(kUnseenShare * std::fabs(centre), cpFloor);
+  }
+  return 0;
 }
 
 } // namespace unceff

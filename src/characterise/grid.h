@@ -31,6 +31,14 @@ struct CentreMiss {
   bool splitSlew = true, splitLoad = true;
 };
 
+// The figures that refinement holds at the centre of every grid cell, each to half its own gate: delay and
+// transition to half the sign-off's arc bound (5 % or 2 ps), Cin and Cp to half the unseen-points gate (5 %, and
+// for Cp the larger of that and the Cp floor).
+enum class CentreFigure { delay, transition, cin, cp };
+// How far a centre's figure may lie from bilinear interpolation. cpFloor is the capacitance that moves the cell's
+// delay by 2 ps at the centre, 0 where the delay does not rise with the load.
+double centreBound(CentreFigure figure, double centre, double cpFloor);
+
 // Interpolation error at the middle of interval k of a line of values, estimated from the second divided
 // differences over the neighbouring index points (h^2 / 8 times the second derivative).
 double midpointError(const std::vector<double> &axis, const std::vector<double> &values, size_t k);

@@ -61,3 +61,24 @@ TEST(Grid, RefinementSplitsOnlyTheAskedAxis) {
   EXPECT_EQ(grid.slews.size(), 3u);
   EXPECT_EQ(grid.loadsOf("Y").size(), 5u);
 }
+
+TEST(Grid, CentreBoundIsHalfOfEachGate) {
+  // delay and transition: 2.5 % or 1 ps, whichever is larger
+  EXPECT_NEAR(centreBound(CentreFigure::delay, 200e-12, 0), 5e-12, 1e-24);
+  EXPECT_NEAR(centreBound(CentreFigure::transition, 20e-12, 0), 1e-12, 1e-24);
+  EXPECT_NEAR(centreBound(CentreFigure::delay, -200e-12, 0), 5e-12, 1e-24);
+  // Cin: 2.5 %
+  EXPECT_NEAR(centreBound(CentreFigure::cin, 2e-15, 0), 0.05e-15, 1e-27);
+  // Cp: half the larger of 5 % and the floor, in either order
+  EXPECT_NEAR(centreBound(CentreFigure::cp, 8e-15, 0.1e-15), 0.2e-15, 1e-27);
+  EXPECT_NEAR(centreBound(CentreFigure::cp, 8e-15, 1.2e-15), 0.6e-15, 1e-27);
+  EXPECT_NEAR(centreBound(CentreFigure::cp, 0.5e-15, 0.0322e-15), 0.0161e-15, 1e-27);
+}
+
+TEST(Grid, CentreJustPastItsCpBoundMisses) {
+  double cp = 0.5e-15, floor = 0.04e-15;
+  double cpBound = centreBound(CentreFigure::cp, cp, floor);
+  EXPECT_NEAR(cpBound, 0.02e-15, 1e-30);
+  EXPECT_GT(0.0201e-15 / cpBound, 1.0);
+  EXPECT_LT(0.0199e-15 / cpBound, 1.0);
+}
