@@ -370,13 +370,29 @@ just under the limit. These points get a window of 4 times default_max_transitio
 
 Refinement runs in passes, at most 8. Each pass simulates whatever index points and centres are missing, then
 checks the centre of each grid cell of each series. A centre lies at the arithmetic midpoints of both intervals,
-where bilinear interpolation, the one OpenSTA uses, gives the mean of the four corners. The centre misses when its
-simulated delay or transition is further from that mean than 2.5 % of its value or 1 ps, whichever is larger. That
-is half the sign-off's arc bound.
+where bilinear interpolation, the one OpenSTA uses, gives the mean of the four corners. The centre misses when one
+of its four tabled figures lies further from that mean than half the gate that judges the figure
+(``centreBound`` in src/characterise/grid.cpp).
+
+==========================  ===================================================  ==================================
+figure                      bound at the centre                                  half of
+==========================  ===================================================  ==================================
+delay, transition           2.5 % of its value or 1 ps, whichever is larger      the sign-off's arc bound
+Cin                         2.5 % of its value                                   the unseen-points gate
+Cp                          half the larger of 5 % of its value and the Cp       the unseen-points gate
+                            floor, with the floor from the delay's slope
+                            along the load in that grid cell
+==========================  ===================================================  ==================================
+
+Cin and Cp joined the centre check when their tables became a product. On ebufn_2 at ss_n40C_1v28, Cp of the
+enable with A=1 falls from 0.81 fF at the first load (CL 0.5 fF) to 0.28 fF at the second (CL 2.9 fF), and an
+index refined on delay and transition alone missed the unseen-points gate there by up to 0.12 fF against a bound of
+0.03 fF.
 
 For each miss we choose the axis by curvature. Along each axis, the interpolation error at the midpoint of the
 interval is estimated as h²/8 times the second divided difference over the neighbouring index points, taking the
-worst over the two grid lines that bound the cell and over delay and transition. The slew axis is split when its
+worst over the two grid lines that bound the cell and over the four figures, each in units of its own bound so that
+times and capacitances compare. The slew axis is split when its
 estimate is at least half that of the load axis, and the load axis when its estimate is at least half that of the
 slew axis, so both are split where they are alike. Misses are taken worst first, and each adds the arithmetic
 midpoint of its interval while the axis holds fewer than 13 points (``grid.max_points``). A cell is settled when a
@@ -446,7 +462,11 @@ workers.
 
 The direct runs are planned as characterisation plans its jobs, one job per cell and input under
 unseen/CELL.INPUT/, and run in the same forked workers with the same progress lines and completion records. Each
-series runs its points by rising slew, so the window follows them as it follows a grid row. Cin and Cp come from
+point's window is twice the span that the series' characterised points give there (input delay crossing to the
+later 90 % crossing, interpolated on the index), because drawn points jump in load and a window scaled by the jump
+leaves the output's edge too few steps for Cp. buf_8 at ss_n40C_1v28, A falling into 245 fF after a point at
+1.2 fF, ran in a 282 ns window and gave Cp 21.8 fF against 8.5 fF from the table, and 7.5 fF with the span
+window. Cin and Cp come from
 ``cinOf`` and ``cpOf``, the formulas of the measure step. A direct run that fails is a miss and is never skipped.
 
 =======  ============================================  ===========================================================
