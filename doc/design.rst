@@ -465,7 +465,7 @@ unseen/CELL.INPUT/, and run in the same forked workers with the same progress li
 point's window is twice the span that the series' characterised points give there (input delay crossing to the
 later 90 % crossing, interpolated on the index), because drawn points jump in load and a window scaled by the jump
 leaves the output's edge too few steps for Cp. buf_8 at ss_n40C_1v28, A falling into 245 fF after a point at
-1.2 fF, ran in a 282 ns window and gave Cp 21.8 fF against 8.5 fF from the table, and 7.5 fF with the span
+1.2 fF, ran in a 282 ns window and gave Cp 21.8 fF against 8.52 fF from the table, and 8.51 fF with the span
 window. Cin and Cp come from
 ``cinOf`` and ``cpOf``, the formulas of the measure step. A direct run that fails is a miss and is never skipped.
 
