@@ -493,8 +493,13 @@ directly.
 The liberty stage and ``unceff check unseen`` read unseen.csv through the same verification. Its rows must be
 exactly the points that the seed draws on CELL/grid.toml, in their order. Their table values and floors must match
 those that figures.csv gives now, and each verdict must match the one that the row's own direct values give. A
-missing, cut, garbled or stale file leaves the cell out and fails the check, which also fails on any miss. This
-gate is an accuracy gate, so it never stands on signoff/pending.
+missing, cut, garbled or stale file leaves the cell out and fails the check.
+
+The gate is an accuracy gate, so it never stands on signoff/pending, and it judges the models that are written. An
+arc that missed is already out of the library, and it must stand on signoff/pending by name with its measured error,
+as ``own:unseen:CELL/INPUT/OUTPUT/SENSE/CORNER``, until it passes. The check fails on a missed arc without that row,
+on a row whose arc passed in the run (a stale row), on a cell it cannot check, and when it checks no point. A row
+whose arc the run did not check (an input outside the CI sample) is printed and judged by the next full run.
 
 Liberty assembly and pin capacitance
 ------------------------------------

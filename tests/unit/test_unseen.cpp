@@ -435,6 +435,13 @@ protected:
     writeGrid(cell + "/grid.toml", smallGrid(), "the unseen test");
     writeFigures(cell + "/figures.csv", figures);
     path = cell + "/unseen.csv";
+    // a project root of the test's own, for its signoff/pending
+    run.config.root = folder.string() + "/project";
+    writePending("");
+  }
+
+  void writePending(const std::string &rows) {
+    writeFileAtomic(run.config.root + "/signoff/pending", "# Open items.\n" + rows);
   }
 
   int check(std::string &out, std::string &error) {
@@ -450,7 +457,7 @@ TEST_F(UnseenCheck, PassesWhenEveryPointPasses) {
   writeRows(directRuns(planned));
   std::string out, error;
   EXPECT_EQ(check(out, error), 0) << out << error;
-  EXPECT_NE(out.find("18 points checked, 0 missed, 0 cells not checked"), std::string::npos) << out;
+  EXPECT_NE(out.find("18 points checked, 0 missed, 0 missed arcs not listed, 0 listed arcs that passed, 0 cells not checked"), std::string::npos) << out;
 }
 
 TEST_F(UnseenCheck, OneMissFailsNamingTheArc) {
@@ -532,4 +539,54 @@ TEST(UnseenDraw, ThreeStateArcDrawsOnlyItsEdge) {
     bool drivenHigh = point.series.state == "A1=1";
     EXPECT_EQ(point.outputEdge, (enable == drivenHigh) ? "rise" : "fall") << point.series.state;
   }
+}
+
+namespace {
+const std::string kA2Row = "own:unseen:" + kCell + "/A2/Y/negative_unate/" + kCorner;
+} // namespace
+
+TEST_F(UnseenCheck, ListedMissPassesAndNamesItsRow) {
+  auto runs = directRuns(planned);
+  runs[10].cp += 1e-15;
+  writeRows(runs);
+  writePending(kA2Row + "  Cp off by 1 fF in the test\n");
+  std::string out, error;
+  EXPECT_EQ(check(out, error), 0) << out << error;
+  EXPECT_NE(out.find("LISTED " + kCorner + " " + kCell + " A2 -> Y negative_unate: 1 of 12"), std::string::npos) << out;
+  EXPECT_NE(out.find("1 missed, 0 missed arcs not listed, 0 listed arcs that passed"), std::string::npos) << out;
+}
+
+TEST_F(UnseenCheck, ListedArcThatPassesFails) {
+  writeRows(directRuns(planned));
+  writePending(kA2Row + "  left from an earlier run\n");
+  std::string out, error;
+  EXPECT_EQ(check(out, error), 1);
+  EXPECT_NE(out.find("STALE " + kA2Row), std::string::npos) << out;
+}
+
+TEST_F(UnseenCheck, RowOfAnotherArcDoesNotListTheMiss) {
+  auto runs = directRuns(planned);
+  runs[10].cp += 1e-15;
+  writeRows(runs);
+  writePending("own:unseen:" + kCell + "/A1/Y/negative_unate/" + kCorner + "  the other arc\n");
+  std::string out, error;
+  EXPECT_EQ(check(out, error), 1);
+  EXPECT_NE(out.find("it is not listed as " + kA2Row), std::string::npos) << out;
+  EXPECT_NE(out.find("STALE own:unseen:" + kCell + "/A1/Y/negative_unate/"), std::string::npos) << out;
+}
+
+TEST_F(UnseenCheck, MissingOrGarbledPendingFails) {
+  writeRows(directRuns(planned));
+  std::filesystem::remove(run.config.root + "/signoff/pending");
+  std::string out, error;
+  EXPECT_EQ(check(out, error), 1);
+  EXPECT_NE(error.find("signoff/pending"), std::string::npos) << error;
+
+  writePending(kA2Row + "\n");
+  EXPECT_EQ(check(out, error), 1);
+  EXPECT_NE(error.find("gives no reason"), std::string::npos) << error;
+
+  writePending(kA2Row + "  once\n" + kA2Row + "  twice\n");
+  EXPECT_EQ(check(out, error), 1);
+  EXPECT_NE(error.find("stands twice"), std::string::npos) << error;
 }
