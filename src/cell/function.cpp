@@ -1,5 +1,6 @@
 #include "cell/function.h"
 #include "common/error.h"
+#include "common/text.h"
 
 #include <algorithm>
 #include <set>
@@ -278,6 +279,14 @@ CellFunction functionFromJson(const nlohmann::json &json) {
     throw Error(std::string("function.json: ") + error.what());
   }
   return function;
+}
+
+CellFunction readFunction(const std::string &path) {
+  try {
+    return functionFromJson(nlohmann::json::parse(readFile(path)));
+  } catch (const nlohmann::json::exception &garbled) {
+    throw Error(path + ": " + garbled.what());
+  }
 }
 
 } // namespace unceff

@@ -58,5 +58,7 @@ std::string floatingCondition(const std::vector<std::string> &inputs, const std:
 
 nlohmann::json toJson(const CellFunction &function);
 CellFunction functionFromJson(const nlohmann::json &json);
+// CELL/function.json of a build; a garbled file is an Error naming it.
+CellFunction readFunction(const std::string &path);
 
 } // namespace unceff

@@ -173,7 +173,7 @@ void functionStage(const Run &run) {
   std::vector<std::pair<std::string, std::string>> floating;
   names.clear();
   for (const auto &[corner, cell] : tasks) {
-    CellFunction function = functionFromJson(nlohmann::json::parse(readFile(run.paths(corner).cell(cell) + "/function.json")));
+    CellFunction function = readFunction(run.paths(corner).cell(cell) + "/function.json");
     if (function.threeState.empty())
       continue;
     floating.push_back({corner, cell});
@@ -182,7 +182,7 @@ void functionStage(const Run &run) {
   failed = runForked(names, run.options.jobs, [&](size_t index) {
     const auto &[corner, cell] = floating[index];
     std::string folder = run.paths(corner).cell(cell);
-    CellFunction function = functionFromJson(nlohmann::json::parse(readFile(folder + "/function.json")));
+    CellFunction function = readFunction(folder + "/function.json");
     BenchContext context = contextOf(run, corner, cell);
     Session session(context.kit.spiceInit);
     double slew = ownCapacitanceSlew(run.config.grid, context.corner);
@@ -203,7 +203,7 @@ CellInputs cellInputs(const Run &run, const std::string &corner, const std::stri
   CellInputs inputs;
   inputs.context = contextOf(run, corner, cell);
   BuildPaths paths = run.paths(corner);
-  inputs.function = functionFromJson(nlohmann::json::parse(readFile(paths.cell(cell) + "/function.json")));
+  inputs.function = readFunction(paths.cell(cell) + "/function.json");
   requireOwnCapacitance(inputs.function, inputs.context.cell);
   inputs.cornerJson = readFile(paths.cornerJson());
   inputs.netlist = readFile(inputs.context.cell.netlist);
@@ -242,7 +242,7 @@ namespace {
 
 std::vector<PlannedJob> planJobs(const Run &run, const std::string &corner, const std::string &cell,
                                  const std::string &folder, const std::map<std::string, std::vector<std::pair<double, double>>> &points) {
-  CellFunction function = functionFromJson(nlohmann::json::parse(readFile(run.paths(corner).cell(cell) + "/function.json")));
+  CellFunction function = readFunction(run.paths(corner).cell(cell) + "/function.json");
   std::vector<PlannedJob> jobs;
   for (const std::string &input : function.inputs) {
     JobSpec spec;
@@ -273,7 +273,7 @@ void characteriseStage(const Run &run) {
       CellGrid grid = readGrid(path);
       requireSlewAxisEnd(grid, run.cornerValues(corner), path);
       std::string folder = run.paths(corner).cell(cell);
-      CellFunction function = functionFromJson(nlohmann::json::parse(readFile(folder + "/function.json")));
+      CellFunction function = readFunction(folder + "/function.json");
 
       // inputs in full, and the class rule of the sample
       std::set<std::string> full = fullInputs(sample, function);
@@ -335,7 +335,7 @@ void libertyStage(const Run &run) {
       try {
         CellView view = readCellView(paths.extract() + "/" + cell + ".json");
         view.ownCapacitance = readOwnCapacitance(folder, view);
-        CellFunction function = functionFromJson(nlohmann::json::parse(readFile(folder + "/function.json")));
+        CellFunction function = readFunction(folder + "/function.json");
         CellGrid grid = readGrid(folder + "/grid.toml");
         std::vector<Figures> figures = readFigures(folder + "/figures.csv");
         CellSample record = readCellSample(folder, function);

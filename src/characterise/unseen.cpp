@@ -53,7 +53,7 @@ Table2 spanTable(const std::vector<PointRecord> &points, const SeriesKey &key, c
 
 CellPlan planCell(const Run &run, const std::string &corner, const std::string &cell, std::vector<PlannedJob> &jobs) {
   std::string folder = run.paths(corner).cell(cell);
-  CellFunction function = functionFromJson(nlohmann::json::parse(readFile(folder + "/function.json")));
+  CellFunction function = readFunction(folder + "/function.json");
   function = fullArcsOf(function, readCellSample(folder, function));
   CellGrid grid = readGrid(folder + "/grid.toml");
   CellPlan plan{corner, cell, unseenPoints(function, grid, run.config.seed, run.config.unseen), {}};

@@ -117,13 +117,7 @@ int checkCpLoad(const Run &run, bool verbose, std::ostream &out, std::ostream &e
       std::string folder = run.paths(corner).cell(cell);
       std::vector<LoadSpan> spans;
       try {
-        std::string functionPath = folder + "/function.json";
-        CellFunction function;
-        try {
-          function = functionFromJson(nlohmann::json::parse(readFile(functionPath)));
-        } catch (const nlohmann::json::exception &garbled) {
-          throw Error(functionPath + ": " + garbled.what());
-        }
+        CellFunction function = readFunction(folder + "/function.json");
         // an input outside the CI sample has no load axis to check
         CellSample record = readCellSample(folder, function);
         std::set<std::string> pin(record.pin.begin(), record.pin.end());

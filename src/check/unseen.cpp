@@ -52,13 +52,7 @@ int checkUnseen(const Run &run, bool verbose, std::ostream &out, std::ostream &e
       std::string folder = run.paths(corner).cell(cell);
       std::vector<UnseenRow> rows;
       try {
-        std::string functionPath = folder + "/function.json";
-        CellFunction function;
-        try {
-          function = functionFromJson(nlohmann::json::parse(readFile(functionPath)));
-        } catch (const nlohmann::json::exception &garbled) {
-          throw Error(functionPath + ": " + garbled.what());
-        }
+        CellFunction function = readFunction(folder + "/function.json");
         CellGrid grid = readGrid(folder + "/grid.toml");
         CellFunction full = fullArcsOf(function, readCellSample(folder, function));
         std::vector<UnseenPoint> planned = unseenPoints(full, grid, run.config.seed, run.config.unseen);
