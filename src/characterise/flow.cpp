@@ -225,8 +225,14 @@ void runJobs(const Run &run, const std::vector<PlannedJob> &planned) {
       continue;
     }
     pending.push_back(k);
-    names.push_back(job.corner + " " + job.spec.name);
   }
+  // longest first, so that the last jobs to end are short ones
+  std::map<size_t, double> work;
+  for (size_t k : pending)
+    work[k] = jobWork(inputs.at(planned[k].corner + "/" + planned[k].cell), planned[k].spec);
+  std::stable_sort(pending.begin(), pending.end(), [&](size_t a, size_t b) { return work[a] > work[b]; });
+  for (size_t k : pending)
+    names.push_back(planned[k].corner + " " + planned[k].spec.name);
   auto failed = runForked(names, run.options.jobs, [&](size_t index) {
     const PlannedJob &job = planned[pending[index]];
     return runJob(inputs.at(job.corner + "/" + job.cell), job.spec, job.folder);

@@ -102,6 +102,18 @@ bool jobComplete(const std::string &folder, const std::string &hash) {
   }
 }
 
+double jobWork(const CellInputs &inputs, const JobSpec &spec) {
+  size_t transients = 0;
+  for (const Series &one : seriesOf(inputs.function, spec.input))
+    if (const auto *points = pointsOf(spec, one))
+      transients += points->size();
+  size_t devices = 0;
+  for (const std::string &line : split(inputs.netlist, '\n'))
+    if (!line.empty() && (line[0] == 'X' || line[0] == 'x' || line[0] == 'M' || line[0] == 'm'))
+      ++devices;
+  return double(transients) * double(std::max<size_t>(1, devices));
+}
+
 double deckLoad(const CellView &cell, const std::string &output, double load) {
   return load - cell.ownCapacitanceOf(output);
 }

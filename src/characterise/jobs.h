@@ -38,6 +38,9 @@ struct CellInputs {
 // Hash of the deck, netlist, corner and the job's points: a job folder is reused only when its record holds it.
 std::string jobHash(const CellInputs &inputs, const JobSpec &spec);
 bool jobComplete(const std::string &folder, const std::string &hash);
+// A job's expected cost for ordering the work, longest first: its transients times the transistors of the netlist
+// that the benches simulate.
+double jobWork(const CellInputs &inputs, const JobSpec &spec);
 
 // Creates a run folder and makes it the working directory, because ngspice writes side files (bsim4v5.out) there.
 void enterRunFolder(const std::string &folder);

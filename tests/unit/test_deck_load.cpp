@@ -262,3 +262,15 @@ TEST(DeckLoad, SimulateRefusesBeforeAnyTransient) {
   // 2: not refused, 3: ngspice was sent something, 4: no transient for the good load, 5: the bench failed
   EXPECT_EQ(WEXITSTATUS(status), 0);
 }
+
+TEST(JobWork, TransientsTimesTransistors) {
+  CellInputs inputs = ebufnInputs();
+  inputs.netlist = ".subckt made A Z\nX0 a b c d sky130_fd_pr__nfet_01v8 w=1\nX1 a b c d sky130_fd_pr__pfet_01v8 w=1\n"
+                   "C0 a b 1f\n.ends\n";
+  JobSpec small = ebufnJob({{50e-12, 5e-15}, {50e-12, 10e-15}});
+  JobSpec large = ebufnJob({{50e-12, 5e-15}, {50e-12, 10e-15}, {100e-12, 5e-15}});
+  // one series a point (A rising and falling into Z), two transistors
+  EXPECT_DOUBLE_EQ(jobWork(inputs, small), 2 * 2 * 2.0);
+  EXPECT_DOUBLE_EQ(jobWork(inputs, large), 3 * 2 * 2.0);
+  EXPECT_GT(jobWork(inputs, large), jobWork(inputs, small));
+}
