@@ -6,7 +6,7 @@ simulated in process through libngspice at the points of a slew and load index, 
 and Yosys read. Beside delay and output transition, each simulated point keeps the raw crossing times and charges
 from which the effective input capacitance (Cin) and the output parasitic capacitance (Cp) follow, by the charge
 method of the FinFET inverter-chain study of effective input and parasitic capacitance, section II. Today the flow
-covers inv_1, nand2_1, a22oi_1, nand3_4 and buf_8 at two corners. Every number in a written library comes from our
+covers inv_1, nand2_1, a22oi_1, nand3_4, buf_8, mux2i_2, fa_1 and ebufn_2 at two corners. Every number in a written library comes from our
 ngspice runs, and no table is read from a shipped library.
 
 The program is one binary with a subcommand per stage. A stage reads only what the stages before it wrote, so any
@@ -329,8 +329,9 @@ picked separately, so at one point the delay and the transition can come from di
 single side state, as in inv_1, nand2_1 and buf_8, gets the unconditional arc alone.
 
 A binate input, which the output follows in some states and opposes in others, gets a positive_unate and a
-negative_unate arc, each built from the states of its sense and each with an unconditional arc. None of today's
-five cells has one, and the unit test ``Function.BinateInputGetsBothSenses`` covers it.
+negative_unate arc, each built from the states of its sense and each with an unconditional arc. mux2i_2's S and
+fa_1's three inputs into SUM are binate, and the unit test ``Function.BinateInputGetsBothSenses`` covers the rule.
+In mux2i_2 each sense of S has a single side state, so each gets the unconditional arc alone.
 
 The grid and refinement
 -----------------------
@@ -384,10 +385,11 @@ Cp                          half the larger of 5 % of its value and the Cp      
                             along the load in that grid cell
 ==========================  ===================================================  ==================================
 
-Cin and Cp joined the centre check when their tables became a product. On ebufn_2 at ss_n40C_1v28, Cp of the
-enable with A=1 falls from 0.81 fF at the first load (CL 0.5 fF) to 0.28 fF at the second (CL 2.9 fF), and an
-index refined on delay and transition alone missed the unseen-points gate there by up to 0.12 fF against a bound of
-0.03 fF.
+Cin and Cp joined the centre check when their tables became a product. On ebufn_2 at ss_n40C_1v28, Cp of the enable
+with A=1 falls from 0.81 fF at the first load (CL 0.5 fF) to 0.28 fF at the second (CL 2.9 fF). In runs of
+2026-12-20, an index refined on delay and transition alone missed the unseen-points gate there by up to 0.12 fF
+against a bound of 0.03 fF, and the index refined on all four figures by 0.038 fF at one point, because its load
+axis is full (doc/results.md).
 
 For each miss we choose the axis by curvature. Along each axis, the interpolation error at the midpoint of the
 interval is estimated as h²/8 times the second divided difference over the neighbouring index points, taking the
@@ -461,14 +463,14 @@ because the standard library's distributions differ between implementations. A p
 seed, the series and the committed index only, and never on the commit, the order of the jobs or the count of
 workers.
 
-The direct runs are planned as characterisation plans its jobs, one job per cell and input under
-unseen/CELL.INPUT/, and run in the same forked workers with the same progress lines and completion records. Each
-point's window is twice the span that the series' characterised points give there (input delay crossing to the
-later 90 % crossing, interpolated on the index), because drawn points jump in load and a window scaled by the jump
-leaves the output's edge too few steps for Cp. buf_8 at ss_n40C_1v28, A falling into 245 fF after a point at
-1.2 fF, ran in a 282 ns window and gave Cp 21.8 fF against 8.52 fF from the table, and 8.51 fF with the span
-window. Cin and Cp come from
-``cinOf`` and ``cpOf``, the formulas of the measure step. A direct run that fails is a miss and is never skipped.
+The direct runs are planned as characterisation plans its jobs, one job per cell and input under unseen/CELL.INPUT/,
+and run in the same forked workers with the same progress lines and completion records. Each point's window is twice
+the span that the series' characterised points give there (input delay crossing to the later 90 % crossing,
+interpolated on the index), because drawn points jump in load and a window scaled by the jump leaves the output's
+edge too few steps for Cp. In two runs of ``unceff unseen`` on one build of 2026-12-20, before and after the change,
+buf_8 at ss_n40C_1v28, A falling into 245 fF after a point at 1.2 fF, ran in a 282 ns window and gave Cp 21.8 fF
+against 8.52 fF from the table, and 8.51 fF with the span window. Cin and Cp come from ``cinOf`` and ``cpOf``, the
+formulas of the measure step. A direct run that fails is a miss and is never skipped.
 
 =======  ============================================  ===========================================================
 figure   error                                         passes within
@@ -644,7 +646,8 @@ Checks
 ------
 
 ``signoff run signoff/unceff.toml`` is the project's sign-off. It reads the libraries of both corners, with the same
-five cells as config/unceff.toml, simulates them again on our extracted netlists (``netlist`` in the configuration)
+eight cells as config/unceff.toml (ebufn_2 is left out of both libraries, so its presence stands on
+signoff/pending), simulates them again on our extracted netlists (``netlist`` in the configuration)
 and ends with a verdict line. Only ``SIGNOFF PASS`` is signed off, and ``SIGNOFF OPEN`` means that everything that
 failed stands on signoff/pending. signoff/unceff.limits.toml is the locked part and keeps the command's default
 bounds. signoff/unceff.toml also holds one planted fault, which must fail.

@@ -184,6 +184,7 @@ void functionStage(const Run &run) {
     std::string folder = run.paths(corner).cell(cell);
     CellFunction function = readFunction(folder + "/function.json");
     BenchContext context = contextOf(run, corner, cell);
+    enterRunFolder(folder);
     Session session(context.kit.spiceInit);
     double slew = ownCapacitanceSlew(run.config.grid, context.corner);
     for (const auto &[output, own] : measureOwnCapacitance(session, context, function, slew)) {

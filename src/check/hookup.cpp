@@ -67,6 +67,7 @@ int checkHookup(const Run &run, bool verbose, std::ostream &out, std::ostream &e
     }
     double cl = deckLoad(context.cell, kA22oi.output, kHookupLoad);
     auto failed = runForked(names, std::min(2, run.options.jobs), [&](size_t index) {
+      enterRunFolder(checks + "/hookup_" + (index == 0 ? "apart" : "tied"));
       Session session(context.kit.spiceInit);
       ArcBench bench(session, context, decks[index]);
       PointRecord point = bench.simulate(series, kHookupSlew, kHookupLoad, cl, kHookupWindow);

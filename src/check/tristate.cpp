@@ -117,6 +117,7 @@ int checkDisable(const Run &run, bool verbose, std::ostream &out, std::ostream &
 
     // one worker: both loads with the pull, the smallest without it, the largest at the fastest slew
     auto failed = runForked({"disable " + cell}, 1, [&](size_t) {
+      enterRunFolder(checks + "/disable");
       Session session(context.kit.spiceInit);
       TristateBench bench(session, context);
       writeFileAtomic(checks + "/disable.sp", bench.deck());
@@ -245,6 +246,7 @@ int checkDcalc(const Run &run, bool verbose, std::ostream &out, std::ostream &er
     std::string file = checks + "/dcalc.csv";
     fs::remove(file);
     auto failed = runForked({"dcalc " + cell}, 1, [&](size_t) {
+      enterRunFolder(checks + "/dcalc");
       Session session(context.kit.spiceInit);
       ArcBench bench(session, context);
       std::string text = pointsHeader() + "\n";
