@@ -320,28 +320,10 @@ void checkDeckLoad(const CellView &cell, const Series &series, double slew, doub
 
 PointRecord ArcBench::simulate(const Series &series, double slew, double load, double cl, double window) {
   checkDeckLoad(context_.cell, series, slew, load, cl);
-  PointRecord point;
-  for (int tries = 1; tries <= 2; ++tries) {
-    int steps = context_.engine.steps * tries;
-    double span = window;
-    for (int doubling = 0; doubling <= context_.engine.windowDoublings; ++doubling, span *= 2) {
-      try {
-        point = attempt(series, slew, load, cl, span, steps);
-      } catch (const Error &error) {
-        point.ok = false;
-        point.reason = error.what();
-        break;
-      }
-      if (point.ok || point.reason.find("output ends at") == std::string::npos)
-        break;
-    }
-    point.attempts = tries;
-    if (point.ok)
-      return point;
-  }
-  point.reason = series.label() + " at slew " + formatNumber(slew * 1e12, 4) + " ps, load " +
-                 formatNumber(load * 1e15, 4) + " fF: " + point.reason;
-  return point;
+  std::string what = series.label() + " at slew " + formatNumber(slew * 1e12, 4) + " ps, load " +
+                     formatNumber(load * 1e15, 4) + " fF";
+  return withRetries(context_.engine, window, what,
+                     [&](double span, int steps) { return attempt(series, slew, load, cl, span, steps); });
 }
 
 std::string functionDeck(const BenchContext &context) {

@@ -4,6 +4,7 @@
 #include "characterise/series.h"
 #include "characterise/stage.h"
 #include "common/config.h"
+#include "common/error.h"
 #include "extract/cellview.h"
 #include "liberty/header.h"
 #include "measure/point.h"
@@ -68,6 +69,34 @@ std::string measureWaveforms(const Waveforms &waves, const Corner &corner, bool 
 // Refuses a deck load that is not a finite positive capacitance, naming the cell, the series and the index point
 // (slew, index load, the output's own capacitance and cl). ngspice runs a negative capacitor without a warning.
 void checkDeckLoad(const CellView &cell, const Series &series, double slew, double load, double cl);
+
+// Runs one point by attempt(window, steps) as every bench does: the window doubles while the output has not settled,
+// and a point that still fails is run once more with twice the steps. A point that fails at the end has what put
+// before its reason.
+template <typename Attempt>
+PointRecord withRetries(const EngineSettings &engine, double window, const std::string &what, Attempt attempt) {
+  PointRecord point;
+  for (int tries = 1; tries <= 2; ++tries) {
+    int steps = engine.steps * tries;
+    double span = window;
+    for (int doubling = 0; doubling <= engine.windowDoublings; ++doubling, span *= 2) {
+      try {
+        point = attempt(span, steps);
+      } catch (const Error &error) {
+        point.ok = false;
+        point.reason = error.what();
+        break;
+      }
+      if (point.ok || point.reason.find("output ends at") == std::string::npos)
+        break;
+    }
+    point.attempts = tries;
+    if (point.ok)
+      return point;
+  }
+  point.reason = what + ": " + point.reason;
+  return point;
+}
 
 // A loaded arc bench: one deck in one session, points changed by alter.
 class ArcBench {

@@ -29,33 +29,6 @@ std::string pwl(const std::vector<std::pair<double, double>> &points) {
 
 std::vector<std::pair<double, double>> flat(double level, double stop) { return {{0, level}, {stop * 10, level}}; }
 
-// Reruns a point as ArcBench::simulate does: the window doubles while the output has not settled, and a point that
-// still fails is run once more with twice the steps.
-template <typename Attempt>
-PointRecord withRetries(const EngineSettings &engine, double window, const std::string &what, Attempt attempt) {
-  PointRecord point;
-  for (int tries = 1; tries <= 2; ++tries) {
-    int steps = engine.steps * tries;
-    double span = window;
-    for (int doubling = 0; doubling <= engine.windowDoublings; ++doubling, span *= 2) {
-      try {
-        point = attempt(span, steps);
-      } catch (const Error &error) {
-        point.ok = false;
-        point.reason = error.what();
-        break;
-      }
-      if (point.ok || point.reason.find("output ends at") == std::string::npos)
-        break;
-    }
-    point.attempts = tries;
-    if (point.ok)
-      return point;
-  }
-  point.reason = what + ": " + point.reason;
-  return point;
-}
-
 } // namespace
 
 std::string tristateDeck(const BenchContext &context) {
