@@ -313,8 +313,9 @@ The function stage finds each cell's logic with spice/function.sp. The inputs ar
 a weak 1e8 ohm pull to the node of ``vpull``. For each of the 2^n input vectors the stage runs ``op`` twice, with
 ``vpull`` at 0 V and at the supply. An output reads 0 at or below 10 % of the supply and 1 at or above 90 %, and it
 floats when it reads neither or when the two pulls disagree. Each output's function is written in Liberty syntax as
-a sum of prime implicants. An output that floats in any row has no such function, so today the stage fails on a
-three-state cell.
+a sum of prime implicants. An output that floats in some rows is a three-state output. Its function is written over
+the rows where it is driven (``A`` for ebufn_2's Z), and its ``three_state`` condition is the sum of the rows where
+it floats (``TE_B``).
 
 For each input and output, each pair of rows that differ only in that input and give two different defined levels
 is a side state of an arc. The arc is positive_unate where the output follows the input and negative_unate where it
@@ -333,6 +334,55 @@ negative_unate arc, each built from the states of its sense and each with an unc
 fa_1's three inputs into SUM are binate, and the unit test ``Function.BinateInputGetsBothSenses`` covers the rule.
 In mux2i_2 each sense of S has a single side state, so each gets the unconditional arc alone.
 
+Three-state cells
+-----------------
+
+ebufn_2 drives Z from A while TE_B is 0 and lets it float while TE_B is 1. Its three-state output gets three kinds
+of arc, each in Liberty's own terms.
+
+==================================  ==============  ======================  ===================================
+arc                                 timing_sense    side states             input edge simulated
+==================================  ==============  ======================  ===================================
+A to Z, combinational               positive_unate  TE_B=0                  both
+TE_B to Z, three_state_enable       negative_unate  A=0 and A=1             falling, which turns the driver on
+TE_B to Z, three_state_disable      positive_unate  A=0 and A=1             rising, which turns the driver off
+==================================  ==============  ======================  ===================================
+
+An enable or disable arc is simulated on its one edge only, and the output edge follows the driven level of the
+state rather than the sense. The benches of a three-state input are spice/tristate.sp (``TristateBench`` in
+src/characterise/tristate.cpp). A job whose input has only three-state arcs loads that deck, a job with only other
+arcs loads the arc deck, and an input with both kinds is an error. The three-state deck holds, on each output, the
+load, a pull resistor to a rail that ``vpull`` sets, and a forcing source behind a switch.
+
+An enable starts with Z forced to the rail opposite its driven level through the switch, which opens between a
+quarter and half of the lead before the input ramp. The enabled output therefore starts at the other rail, as the
+sign-off also expects, and delay and transition are measured as for any arc.
+
+A disabled driver no longer moves Z, and without a load to pull it Z stays where it was (0.045 V in 29 ns on a
+probe, design review finding 3). So the disable bench puts a 1 Mohm resistor (``kDisablePull``) from Z to the rail
+opposite its held level, beside CL. Against 1 Mohm the hvt pull-up of ebufn_2 at ss_n40C_1v28 holds Z 1.4 % below
+the supply, and against 300 kohm 5 % below it, so a smaller resistor would start the disable away from the rail. The
+disable delay runs from TE_B at the delay threshold to Z moving 10 % of the swing away from its held rail, which is
+recorded as the output's delay crossing. The window spans at least four time constants of the pull on the whole
+net, so that Z settles at every load. The supply charge of a disable point is the charge through the pull resistor,
+because the pull moves Z, so its Cp is Z's whole capacitance as the pull sees it. A disable's transition is the pull's
+RC and not the cell's, so Liberty carries it as a scalar, the 20 to 80 % time at the middle slew and load (the
+largest over the states for the unconditional arc), and the top-load bisection uses the driven arcs alone.
+
+Z's own capacitance is measured in the function stage, in a worker of its own, before any bisection or job needs
+it. With the driver off, Z is driven by a ramp at the middle slew of the base slew axis (223.6 ps at ss_n40C_1v28)
+and its charge is taken between Z's 10 % and 90 % crossings, as Cin is at an input. It is measured in each state in
+which Z floats (A=0 and A=1 with TE_B=1) and on both edges. The largest of each edge over the states is kept, and the
+own capacitance is the mean of the two edges: 3.629 fF at ss_n40C_1v28 and 4.540 fF at tt_025C_1v80 (full run of
+doc/results.md), where the kit's Liberty gives 2.434 fF. Z's charge depends strongly on its voltage, so this figure
+holds for a full swing only. The written Z carries exactly that number as ``capacitance``, and ``deckLoad`` takes the
+same number off the index.
+
+The Liberty writer gives Z its function, ``three_state``, ``capacitance`` and max_capacitance, then the combinational
+group and the two three-state groups with their ``timing_type``, each with a ``when`` group per state beside the
+unconditional one. Today the configuration leaves ebufn_2 out of the written libraries (Liberty assembly and pin
+capacitance, below), and the own checks disable and dcalc hold its benches and its tables.
+
 The grid and refinement
 -----------------------
 
@@ -340,14 +390,14 @@ Each cell and corner has one index, with a slew axis shared by all outputs and a
 load index is the total output net capacitance, as OpenSTA looks it up. OpenSTA adds a three-state output's own pin
 capacitance to that net, so ``deckLoad`` (src/characterise/jobs.cpp) takes it off the index to give the deck's CL,
 and for any other output the two are equal. The own capacitance comes from own_capacitance_OUTPUT.txt (farads) in
-the cell's build folder, which nothing writes yet. An output that floats in the truth table without that file, or a
-driven output with one, is an error.
+the cell's build folder, which the function stage writes (Three-state cells, below). An output that floats in the
+truth table without that file, or a driven output with one, is an error.
 
 ngspice runs a negative capacitor without a warning, so a deck whose CL is not a positive number is refused before
 it is simulated, with the cell, the series and the index point in the message. Every job is checked while the stage
 is planned, before any worker starts, and ``ArcBench::simulate`` checks again for its other callers. A three-state
-output's load axis starts at its own capacitance plus the first load (2.93 fF for ebufn_2's Z at about 2.43 fF), and
-its top-load bisection starts at its own capacitance.
+output's load axis starts at its own capacitance plus the first load (4.129 fF for ebufn_2's Z at 3.629 fF at
+ss_n40C_1v28), and its top-load bisection starts at its own capacitance.
 
 =========  ======  =========  ======  ========================================
 base axis  points  spacing    from    to
@@ -487,11 +537,10 @@ load and CL, the direct and table values of Cin and Cp, both errors, the floor, 
 cell with its worst Cin and Cp errors and where they lie. A cell whose figures give no full table is not judged and
 gets no unseen.csv.
 
-An arc (cell, input, output and sense) that misses at any point of any of its side states or edges is left out of
-the written library by the liberty stage. All of its timing groups go, the unconditional one too, and
-lib/left_out.txt gets a line naming the arc with its count of misses and its worst Cin and Cp errors. The rest of
-the cell stays. Its pin capacitances are kept, because they are looked up at index points that were simulated
-directly.
+An arc (cell, input, output and sense) that misses at any point of any of its side states or edges is named in
+lib/left_out.txt with its count of misses and its worst Cin and Cp errors, and its whole cell is left out of the
+written library. A cell without one of its arcs would still link, and a design that uses it would run that path
+untimed without a word (with one sense of mux2i_2's S gone, the other edge of S), so the link must fail instead.
 
 The liberty stage and ``unceff check unseen`` read unseen.csv through the same verification. Its rows must be
 exactly the points that the seed draws on CELL/grid.toml, in their order. Their table values and floors must match
@@ -499,10 +548,11 @@ those that figures.csv gives now, and each verdict must match the one that the r
 missing, cut, garbled or stale file leaves the cell out and fails the check.
 
 The gate is an accuracy gate, so it never stands on signoff/pending, and it judges the models that are written. An
-arc that missed is already out of the library, and it must stand on signoff/pending by name with its measured error,
-as ``own:unseen:CELL/INPUT/OUTPUT/SENSE/CORNER``, until it passes. The check fails on a missed arc without that row,
-on a row whose arc passed in the run (a stale row), on a cell it cannot check, and when it checks no point. A row
-whose arc the run did not check (an input outside the CI sample) is printed and judged by the next full run.
+arc that missed is already out of the library with its cell, and it must stand on signoff/pending by name with its
+measured error, as ``own:unseen:CELL/INPUT/OUTPUT/SENSE/CORNER``, until it passes. A cell left out so stands on the
+sign-off's own list as well, under ``unceff:liberty:CELL/CORNER/present``. The check fails on a missed arc without
+its row, on a row whose arc passed in the run (a stale row), on a cell it cannot check, and when it checks no point.
+A row whose arc the run did not check (an input outside the CI sample) is printed and judged by the next full run.
 
 Liberty assembly and pin capacitance
 ------------------------------------
@@ -525,9 +575,9 @@ falling input, and capacitance is their mean. The middle of an axis is the geome
 fourth point of the base axis, and it stays an index point because refinement only adds points.
 
 A cell with a missing or failed point, or with figures that do not lie on the committed index, is left out and
-listed with its reason in lib/left_out.txt. So is a cell whose unseen.csv is missing or does not verify, and an
-arc that missed at an unseen point is left out on its own (see The unseen-points gate below). The stage fails only
-when no cell is left.
+listed with its reason in lib/left_out.txt. So is a cell whose unseen.csv is missing or does not verify, and a cell
+with an arc that missed at an unseen point (The unseen-points gate, above). The stage fails only when no cell is
+left.
 
 A cell can also be left out by the configuration, with a written reason under ``[leave_out]`` in config/unceff.toml.
 It is characterised, measured and checked as every other cell, its arc tables go into the CSV, and only the library
@@ -603,7 +653,8 @@ every input pin. An input outside the sample is simulated in every series it dri
 committed index, at the middle load and at the next load up. The middle point gives its pin capacitance as above.
 The second load is there for the measure step, which takes the delay slope of the Cp floor from two loads and
 would fail a point that stands alone. The written cell carries the pin capacitance of such an input and no timing
-group from it, and a comment at the top of the cell names the inputs in full and those with pin capacitance only.
+group or receiver capacitance group from it, and a comment at the top of the cell names the inputs in full and those
+with pin capacitance only.
 The sign-off's liberty check only notes a missing arc in a library of kind models.
 
 A sample must reach every arc class of every cell it characterises, as the cell's function.json shows them. The

@@ -213,3 +213,73 @@ run that could show it, at ss_n40C_1v28.
      - Fixed. ``unceff check cin-edges`` runs one transient per edge with the charge integrated by ngspice's own
        ``meas ... integ`` and holds each edge to less than half the rise-fall difference (0.19 fF here); ngspice
        gave 2.166 fF and 1.786 fF. The ``ac`` check stays.
+
+Review of the remaining cells
+-----------------------------
+
+Once ebufn_2, mux2i_2 and fa_1, the arc-level tables, the unseen-points gate and the CI sample were built, one
+reviewer who had no part in them got the requirements of that work and doc/design.rst as it then stood, ran five
+short ngspice probes at ss_n40C_1v28 on the extracted netlists, and stopped at five findings. The review came after
+the build rather than before it. Each row says what changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - what changed
+     - test or run
+   * - 1
+     - A miss at the unseen points does not fail CI once its arc stands on signoff/pending as
+       ``own:unseen:...``. ebufn_2's enable with A=1 at ss_n40C_1v28 misses by 0.038 fF against 0.032 fF and CI
+       passes. Leaving out one arc also leaves a path untimed without a word: with one sense of mux2i_2's S gone,
+       OpenSTA would not time the other edge of S.
+     - high
+     - The first part is not changed. The gate judges what is written: every arc in a written library must pass
+       it, and an arc that missed is left out and stands on the list by name with its measured error until it
+       passes, which is the rule for a model that misses. The check fails on a missed arc without its row and on a
+       row whose arc passed. The second part is taken: a cell with an arc that missed is now left out whole, so a
+       design that uses it fails at link instead of running that path untimed.
+     - ``UnseenCheck.ListedMissPassesAndNamesItsRow``, ``UnseenCheck.ListedArcThatPassesFails``,
+       ``UnseenCheck.RowOfAnotherArcDoesNotListTheMiss``; the full run in doc/results.md.
+   * - 2
+     - The plan did not describe ebufn_2 as built: it still said the function stage fails on a three-state cell and
+       that nothing writes own_capacitance_Z.txt, gave Z as about 2.43 fF where the build has 3.63 fF (A=0 alone
+       gives 3.87 fF on a probe, and Z's charge depends strongly on its voltage), and did not say what Cp means on a
+       disable.
+     - high
+     - doc/design.rst has a section Three-state cells: the arcs and their edges, the enable's release, the 1 Mohm
+       disable pull and why, the disable's Cp and scalar transitions, and how Z's own capacitance is taken (largest
+       over the floating states for each edge, mean of the edges, full swing only).
+     - ``unceff check disable`` and ``unceff check dcalc``; ``Tristate.OwnCapacitanceIsTheMeanOfTheEdges``.
+   * - 3
+     - With ebufn_2 out of both libraries, its delay tables are held by the own check dcalc at one index point
+       only, while A to Z rising moves from 521 ps to 763 ps over the first 3.6 fF of load.
+     - medium
+     - Open. The sign-off's arcs check cannot serve a three-state output indexed by its whole net
+       (``unceff:liberty:sky130_fd_sc_hd__ebufn_2/*/present``, a ``tool:`` row), and dcalc is the smallest own
+       check that stands in. Writing Z's capacitance as 0 and indexing by CL would please the sign-off but hide the
+       disabled driver's load from other drivers of a shared net, and the sign-off wants a capacitance on a
+       three-state output.
+     - none yet
+   * - 4
+     - The plan did not say which receiver groups an input outside the CI sample gets. The split of the input
+       charge uses 10 % and 90 % ends while the header's slew thresholds are 20 % and 80 %, which moves C1 of inv_1
+       by about 5 % on a probe, and the library states no receiver threshold.
+     - medium
+     - The first part is answered: such an input gets no receiver group (doc/design.rst, The CI sample), as the CI
+       libraries show. The choice of ends stands open.
+     - The CI library of the 2-core run in doc/results.md (nand2_1's B has no receiver group).
+   * - 5
+     - fa_1's other output carries the same CL as the output that is measured, so SUM's tables are taken with COUT
+       at SUM's index load, which can exceed COUT's own max_capacitance. SUM's delay moves by 15 ps between 0.5 fF
+       and 60 fF on COUT, inside 5 %. Cp does not move (1.469 fF either way).
+     - low
+     - Open.
+     - The probe named in the failing case.
+
+Checked and found sound by the reviewer: the metering split of fa_1 (SUM's Cp does not follow COUT's load), the hand
+figure R C ln(1/0.9) of the disable, the load that dcalc compares, the Cp bound of refinement against the unseen
+bound, the seeded draws, and the pin capacitance of an input outside the sample.

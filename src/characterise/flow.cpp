@@ -361,9 +361,18 @@ void libertyStage(const Run &run) {
           group.comment = "CI sample " + record.sample + ": " + listOf(record.full) + " in full, and " +
                           listOf(record.pin) + " with pin capacitance only and no timing groups";
         std::vector<UnseenPoint> planned = unseenPoints(full, grid, run.config.seed, run.config.unseen);
-        for (const std::string &line : leaveOutMissedArcs(group, verifiedUnseen(folder + "/unseen.csv", planned, figures))) {
+        std::vector<std::string> missed =
+            leaveOutMissedArcs(group, verifiedUnseen(folder + "/unseen.csv", planned, figures));
+        for (const std::string &line : missed) {
           leftOut += line + "\n";
           std::cerr << "liberty " << corner << ": " << line << std::endl;
+        }
+        // A cell without one of its arcs would link and run that path untimed, so the whole cell goes.
+        if (!missed.empty()) {
+          leftOut += cell + ": left out, because " + std::to_string(missed.size()) +
+                     " of its arcs missed at unseen points and a design must not link to it without them\n";
+          std::cerr << "liberty " << corner << ": " << cell << " is left out for its arcs that missed" << std::endl;
+          continue;
         }
         auto reason = run.config.leaveOut.find(cell);
         if (reason != run.config.leaveOut.end()) {
