@@ -162,7 +162,8 @@ each corner.
 
 One point missed: ebufn_2's enable with A=1 at ss_n40C_1v28, 173.6 ps and 4.879 fF, where its Cp table gives 0.038 fF
 more than the direct run against a bound of 0.032 fF (the Cp floor). That Cp falls from 0.81 fF at CL 0.5 fF to 0.28
-fF at CL 2.9 fF, and ebufn_2's load axis is full at 13 points. The arc is left out and stands on signoff/pending by
+fF at CL 2.9 fF, and ebufn_2's load axis is full at 13 points. The cell is left out for it (as the configuration
+leaves it out anyway), and the arc stands on signoff/pending by
 name with that error.
 
 ## Second simulations
