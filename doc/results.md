@@ -160,11 +160,10 @@ each corner.
 | fa_1 | -1.46 % | 0.39 | -1.81 % | 0.26 |
 | ebufn_2 | +0.38 % | 1.20 | -1.01 % | 0.24 |
 
-One point missed: ebufn_2's enable with A=1 at ss_n40C_1v28, 173.6 ps and 4.879 fF, where its Cp table gives 0.038 fF
-more than the direct run against a bound of 0.032 fF (the Cp floor). That Cp falls from 0.81 fF at CL 0.5 fF to 0.28
-fF at CL 2.9 fF, and ebufn_2's load axis is full at 13 points. The cell is left out for it (as the configuration
-leaves it out anyway), and the arc stands on signoff/pending by
-name with that error.
+One point missed: ebufn_2's enable with A=1 at ss_n40C_1v28, 173.6 ps and 4.879 fF, where its Cp table gives 0.038
+fF more than the direct run against a bound of 0.032 fF (the Cp floor). That Cp falls from 0.81 fF at CL 0.5 fF to
+0.28 fF at CL 2.9 fF, and ebufn_2's load axis is full at 13 points. The cell is left out for it (as the
+configuration leaves it out anyway), and the arc stands on signoff/pending by name with that error.
 
 ## Second simulations
 
