@@ -760,10 +760,12 @@ disable        ebufn_2's disable in both states at the middle slew and at      d
                with the pull open, and at the first slew and largest load      a factor of 1.5 of the hand figure
                against R C ln(1/0.9) on the whole net
 dcalc          OpenSTA's report_dcalc of ebufn_2, A to Z on both edges, at     5 % or 2 ps
-               the middle slew with ``set_load 0.0005`` and TE_B held at 0,
-               against the arc bench with CL 0.5 fF on Z. The check writes
-               its own library of ebufn_2 from the build's figures, because
-               the configuration leaves the cell out of the written ones.
+               the middle slew with TE_B held at 0, with ``set_load 0.0005``
+               (the first index point) and with the load of the middle of
+               the first load interval (between index points), against the
+               arc bench with that set load as CL on Z. The check writes its
+               own library of ebufn_2 from the build's figures, because the
+               configuration leaves the cell out of the written ones.
 engine_memory  1,000 transients in one session (tests/engine/memory_test.cpp)  200 MB resident, 20 MB of growth
 unit tests     ``unit_tests`` under ctest, on the parsers, the bench           all pass
                arithmetic, the stage split, the measure step, tables, the

@@ -258,12 +258,14 @@ the build rather than before it. Each row says what changed.
      - With ebufn_2 out of both libraries, its delay tables are held by the own check dcalc at one index point
        only, while A to Z rising moves from 521 ps to 763 ps over the first 3.6 fF of load.
      - medium
-     - Open. The sign-off's arcs check cannot serve a three-state output indexed by its whole net
-       (``unceff:liberty:sky130_fd_sc_hd__ebufn_2/*/present``, a ``tool:`` row), and dcalc is the smallest own
-       check that stands in. Writing Z's capacitance as 0 and indexing by CL would please the sign-off but hide the
+     - Partly taken. dcalc now also compares OpenSTA and ngspice at the middle of Z's first load interval, between
+       index points, where the delay bends most (562.8 ps against 563.2 ps rising at ss_n40C_1v28, on the full
+       run's build). The rest stands open. The sign-off's arcs check cannot serve a three-state output indexed by
+       its whole net (``unceff:liberty:sky130_fd_sc_hd__ebufn_2/*/present``, a ``tool:`` row), and dcalc is the
+       smallest own check that stands in. Writing Z's capacitance as 0 and indexing by CL would please the sign-off but hide the
        disabled driver's load from other drivers of a shared net, and the sign-off wants a capacitance on a
        three-state output.
-     - none yet
+     - ``unceff check dcalc``
    * - 4
      - The plan did not say which receiver groups an input outside the CI sample gets. The split of the input
        charge uses 10 % and 90 % ends while the header's slew thresholds are 20 % and 80 %, which moves C1 of inv_1

@@ -207,29 +207,44 @@ int checkDcalc(const Run &run, bool verbose, std::ostream &out, std::ostream &er
       writeFileAtomic(liberty, writeLiberty(library));
     }
 
-    // OpenSTA
-    std::string verilog = checks + "/dcalc.v", script = checks + "/dcalc.tcl", log = checks + "/dcalc.log";
+    // Loads on Z outside the cell, as set_load gives them: the first index point, and the middle of the first
+    // interval, where the delay bends most and OpenSTA interpolates.
+    double own = context.cell.ownCapacitanceOf("Z");
+    const std::vector<double> &axis = grid.loadsOf("Z");
+    if (axis.size() < 2)
+      throw Error(cell + ": Z's load axis has fewer than two points");
+    std::vector<double> setLoads = {kDcalcLoad, 0.5 * (axis[0] + axis[1]) - own};
+
+    // OpenSTA, one run a load
+    std::string verilog = checks + "/dcalc.v";
     writeFileAtomic(verilog, "module dcalc (a, te_b, z);\n  input a, te_b;\n  output z;\n  " + cell +
                                  " dut (.A(a), .TE_B(te_b), .Z(z));\nendmodule\n");
-    writeFileAtomic(script, "read_liberty " + liberty + "\nread_verilog " + verilog +
-                                "\nlink_design dcalc\nset_input_transition " +
-                                formatNumber(slew / values.timeScale, 10) + " [get_ports a]\nset_load " +
-                                formatNumber(kDcalcLoad / values.capacitanceScale, 10) +
-                                " [get_ports z]\nset_case_analysis 0 [get_ports te_b]\n"
-                                "report_dcalc -from [get_pins dut/A] -to [get_pins dut/Z] -digits 8\n");
-    fs::remove(log);
-    int status = std::system(("sta -no_init -no_splash -exit " + shellQuoted(script) + " > " + shellQuoted(log) +
-                              " 2>&1 < /dev/null").c_str());
-    if (status == -1 || !WIFEXITED(status) || WEXITSTATUS(status) == 127)
-      throw Error("sta did not run (is it on the PATH?), see " + log);
-    if (WEXITSTATUS(status) != 0)
-      throw Error("sta exited with " + std::to_string(WEXITSTATUS(status)) + ", see " + log);
-    std::string report = readFile(log);
-    for (const std::string &line : split(report, '\n'))
-      if (startsWith(line, "Warning") || startsWith(line, "Error"))
-        throw Error(log + ": " + line);
+    std::vector<std::string> reports, logs;
+    for (size_t n = 0; n < setLoads.size(); ++n) {
+      std::string script = checks + "/dcalc_" + std::to_string(n) + ".tcl";
+      std::string log = checks + "/dcalc_" + std::to_string(n) + ".log";
+      writeFileAtomic(script, "read_liberty " + liberty + "\nread_verilog " + verilog +
+                                  "\nlink_design dcalc\nset_input_transition " +
+                                  formatNumber(slew / values.timeScale, 10) + " [get_ports a]\nset_load " +
+                                  formatNumber(setLoads[n] / values.capacitanceScale, 10) +
+                                  " [get_ports z]\nset_case_analysis 0 [get_ports te_b]\n"
+                                  "report_dcalc -from [get_pins dut/A] -to [get_pins dut/Z] -digits 8\n");
+      fs::remove(log);
+      int status = std::system(("sta -no_init -no_splash -exit " + shellQuoted(script) + " > " + shellQuoted(log) +
+                                " 2>&1 < /dev/null").c_str());
+      if (status == -1 || !WIFEXITED(status) || WEXITSTATUS(status) == 127)
+        throw Error("sta did not run (is it on the PATH?), see " + log);
+      if (WEXITSTATUS(status) != 0)
+        throw Error("sta exited with " + std::to_string(WEXITSTATUS(status)) + ", see " + log);
+      std::string report = readFile(log);
+      for (const std::string &line : split(report, '\n'))
+        if (startsWith(line, "Warning") || startsWith(line, "Error"))
+          throw Error(log + ": " + line);
+      reports.push_back(report);
+      logs.push_back(log);
+    }
 
-    // ngspice with 0.5 fF in the deck, at the index load OpenSTA should look up
+    // ngspice with the set load in the deck, at the index load OpenSTA should look up
     SideState driven{{{"TE_B", 0}}};
     std::vector<Series> series;
     for (const Arc &arc : inputs.function.arcs)
@@ -242,7 +257,6 @@ int checkDcalc(const Run &run, bool verbose, std::ostream &out, std::ostream &er
         }
     if (series.size() != 2)
       throw Error(cell + ": no single combinational arc A -> Z in state TE_B=0");
-    double index = kDcalcLoad + context.cell.ownCapacitanceOf("Z");
     std::string file = checks + "/dcalc.csv";
     fs::remove(file);
     auto failed = runForked({"dcalc " + cell}, 1, [&](size_t) {
@@ -250,33 +264,36 @@ int checkDcalc(const Run &run, bool verbose, std::ostream &out, std::ostream &er
       Session session(context.kit.spiceInit);
       ArcBench bench(session, context);
       std::string text = pointsHeader() + "\n";
-      for (const Series &one : series)
-        text += toCsvRow(bench.simulate(one, slew, index, kDcalcLoad, 2e-9)) + "\n";
+      for (double load : setLoads)
+        for (const Series &one : series)
+          text += toCsvRow(bench.simulate(one, slew, load + own, load, 2e-9)) + "\n";
       writeFileAtomic(file, text);
       return 0;
     });
     if (!failed.empty())
       throw Error("dcalc run " + failed.front());
-    std::vector<PointRecord> points = readOne(file, 2);
+    std::vector<PointRecord> points = readOne(file, 2 * setLoads.size());
 
     bool pass = true;
-    out << "dcalc " << corner << " " << cell << " A -> Z at slew " << picoseconds(slew) << ", set_load "
-        << femtofarads(kDcalcLoad) << ", own capacitance " << femtofarads(context.cell.ownCapacitanceOf("Z")) << "\n";
-    for (size_t k = 0; k < 2; ++k) {
-      const PointRecord &point = points[k];
-      std::string arc = std::string("A ") + (k == 0 ? "^" : "v") + " -> Z " + (k == 0 ? "^" : "v");
-      DcalcEdge edge = parseDcalc(report, arc, log);
-      double sta = edge.delay * values.timeScale, looked = edge.load * values.capacitanceScale;
-      if (!point.ok)
-        throw Error("ngspice point " + series[k].label() + " failed: " + point.reason);
-      double spice = delayOf(point);
-      bool agrees = dcalcAgrees(sta, spice);
-      out << "  " << arc << ": OpenSTA " << picoseconds(sta) << " at " << femtofarads(looked) << ", ngspice "
-          << picoseconds(spice) << " with CL " << femtofarads(point.cl) << ": " << verdict(agrees) << "\n";
-      pass = pass && agrees;
-    }
+    out << "dcalc " << corner << " " << cell << " A -> Z at slew " << picoseconds(slew) << ", own capacitance "
+        << femtofarads(own) << "\n";
+    for (size_t n = 0; n < setLoads.size(); ++n)
+      for (size_t k = 0; k < 2; ++k) {
+        const PointRecord &point = points[2 * n + k];
+        std::string arc = std::string("A ") + (k == 0 ? "^" : "v") + " -> Z " + (k == 0 ? "^" : "v");
+        DcalcEdge edge = parseDcalc(reports[n], arc, logs[n]);
+        double sta = edge.delay * values.timeScale, looked = edge.load * values.capacitanceScale;
+        if (!point.ok)
+          throw Error("ngspice point " + series[k].label() + " failed: " + point.reason);
+        double spice = delayOf(point);
+        bool agrees = dcalcAgrees(sta, spice);
+        out << "  " << arc << ", set_load " << femtofarads(setLoads[n]) << ": OpenSTA " << picoseconds(sta) << " at "
+            << femtofarads(looked) << ", ngspice " << picoseconds(spice) << " with CL " << femtofarads(point.cl)
+            << ": " << verdict(agrees) << "\n";
+        pass = pass && agrees;
+      }
     if (verbose)
-      out << "    script " << script << ", report " << log << ", points " << file << "\n";
+      out << "    scripts and reports " << checks << "/dcalc_N.tcl and .log, points " << file << "\n";
     if (!pass)
       error << "check dcalc: OpenSTA and ngspice differ by more than " << percent(kDcalcShare) << " or "
             << picoseconds(kDcalcFloor) << "\n";
