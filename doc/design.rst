@@ -753,8 +753,10 @@ hookup         Cp on the same arc at 0.5 ns and 5 fF with the bodies apart     t
                and with them tied to the metered supplies
 corners        one point of a22oi_1 at both corners                            delays differ by more than 5 %, and
                                                                                the folders differ
-unseen         CELL/unseen.csv of every cell, verified against the seeded      no miss, and every file present and
-               draw and figures.csv                                            verified
+unseen         CELL/unseen.csv of every cell, verified against the seeded      no missed arc without its row on
+               draw and figures.csv, and the ``own:unseen:`` rows of           signoff/pending, no row whose arc
+               signoff/pending                                                 passed, every file present and
+                                                                               verified
 disable        ebufn_2's disable in both states at the middle slew and at      delays finite, both open-pull points
                the smallest and largest load, the same at the smallest load    fail with ``no crossing``, and within
                with the pull open, and at the first slew and largest load      a factor of 1.5 of the hand figure
