@@ -134,6 +134,31 @@ MeteredSources meteredSources(const BenchContext &context, const std::string &ou
   return sources;
 }
 
+std::string meteredSaves(const BenchContext &context) {
+  std::string save = " v" + nodeOf(context.kit.power) + "#branch v" + nodeOf(context.kit.ground) + "#branch";
+  for (const auto &[output, pair] : context.outputSupplies)
+    save += " v" + nodeOf(pair.power) + "#branch v" + nodeOf(pair.ground) + "#branch";
+  return save;
+}
+
+std::vector<std::string> meteredBranches(const MeteredSources &metered) {
+  std::vector<std::string> names;
+  for (const auto *sources : {&metered.power, &metered.ground})
+    for (const std::string &source : *sources)
+      names.push_back(source + "#branch");
+  return names;
+}
+
+std::vector<double> meteredCurrent(const Session::Vectors &vectors, const MeteredSources &metered) {
+  std::vector<double> current(vectors.time.size(), 0.0);
+  for (const std::string &branch : meteredBranches(metered)) {
+    const std::vector<double> &values = vectors.values.at(branch);
+    for (size_t k = 0; k < current.size(); ++k)
+      current[k] -= values[k];
+  }
+  return current;
+}
+
 bool isBody(const BenchContext &context, const Port &port) {
   if (port.use != "power" && port.use != "ground")
     return false;
@@ -227,9 +252,7 @@ ArcBench::ArcBench(Session &session, const BenchContext &context, const std::str
     save += " " + nodeOf(pin) + " v" + nodeOf(pin) + "#branch";
   for (const std::string &pin : context_.cell.outputs())
     save += " " + nodeOf(pin);
-  save += " v" + nodeOf(context_.kit.power) + "#branch v" + nodeOf(context_.kit.ground) + "#branch";
-  for (const auto &[output, pair] : context_.outputSupplies)
-    save += " v" + nodeOf(pair.power) + "#branch v" + nodeOf(pair.ground) + "#branch";
+  save += meteredSaves(context_);
   session_.command(save);
 }
 
@@ -285,24 +308,18 @@ PointRecord ArcBench::attempt(const Series &series, double slew, double load, do
   std::string inputSource = "v" + input + "#branch";
   MeteredSources metered = meteredSources(context_, series.arc.output);
   std::vector<std::string> names = {input, output, inputSource};
-  for (const auto *sources : {&metered.power, &metered.ground})
-    for (const std::string &source : *sources)
-      names.push_back(source + "#branch");
+  for (const std::string &branch : meteredBranches(metered))
+    names.push_back(branch);
   Session::Vectors vectors = session_.take(names);
 
-  // ngspice gives a source's current from its plus node through the source, so a supply delivers negative current
   Waveforms waves;
   waves.time = vectors.time;
   waves.input = vectors.values.at(input);
   waves.output = vectors.values.at(output);
   waves.inputCurrent.resize(waves.time.size());
-  waves.supplyCurrent.resize(waves.time.size());
-  for (size_t k = 0; k < waves.time.size(); ++k) {
+  for (size_t k = 0; k < waves.time.size(); ++k)
     waves.inputCurrent[k] = -vectors.values.at(inputSource)[k];
-    for (const auto *sources : {&metered.power, &metered.ground})
-      for (const std::string &source : *sources)
-        waves.supplyCurrent[k] -= vectors.values.at(source + "#branch")[k];
-  }
+  waves.supplyCurrent = meteredCurrent(vectors, metered);
   std::string problem = measureWaveforms(waves, corner, series.inputRises, series.outputRises(), point);
   point.ok = problem.empty();
   point.reason = problem;

@@ -43,6 +43,13 @@ struct MeteredSources {
   std::vector<std::string> power, ground;
 };
 MeteredSources meteredSources(const BenchContext &context, const std::string &output);
+// The save list of every metered branch of the bench, each output's pair included.
+std::string meteredSaves(const BenchContext &context);
+// The branch vectors that a bench takes for Idd - Iss.
+std::vector<std::string> meteredBranches(const MeteredSources &metered);
+// Idd - Iss at each time point. ngspice gives a source's current from its plus node through the source, so a
+// supply delivers negative current.
+std::vector<double> meteredCurrent(const Session::Vectors &vectors, const MeteredSources &metered);
 // A power or ground port that is neither metered nor a quiet supply: a body or the substrate.
 bool isBody(const BenchContext &context, const Port &port);
 

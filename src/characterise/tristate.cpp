@@ -63,7 +63,7 @@ TristateBench::TristateBench(Session &session, const BenchContext &context, cons
     save += " " + nodeOf(pin) + " v" + nodeOf(pin) + "#branch";
   for (const std::string &pin : context_.cell.outputs())
     save += " " + nodeOf(pin) + " vpull_" + nodeOf(pin) + "#branch vforce_" + nodeOf(pin) + "#branch";
-  save += " v" + nodeOf(context_.kit.power) + "#branch v" + nodeOf(context_.kit.ground) + "#branch";
+  save += meteredSaves(context_);
   session_.command(save);
 }
 
@@ -100,8 +100,11 @@ PointRecord TristateBench::attempt(const Series &series, double slew, double loa
   session_.command("tran " + formatNumber(step, 6) + " " + formatNumber(stop, 10) + " 0 " + formatNumber(step, 6));
   std::string input = nodeOf(series.arc.input), output = nodeOf(series.arc.output);
   std::string inputSource = "v" + input + "#branch", pullSource = "vpull_" + output + "#branch";
-  std::string power = "v" + nodeOf(context_.kit.power) + "#branch", ground = "v" + nodeOf(context_.kit.ground) + "#branch";
-  Session::Vectors vectors = session_.take({input, output, inputSource, pullSource, power, ground});
+  MeteredSources metered = meteredSources(context_, series.arc.output);
+  std::vector<std::string> names = {input, output, inputSource, pullSource};
+  for (const std::string &branch : meteredBranches(metered))
+    names.push_back(branch);
+  Session::Vectors vectors = session_.take(names);
 
   // A disabled driver no longer moves the output, the pull does, so a disable point integrates the pull's current
   // where any other point integrates Idd - Iss.
@@ -110,11 +113,14 @@ PointRecord TristateBench::attempt(const Series &series, double slew, double loa
   waves.input = vectors.values.at(input);
   waves.output = vectors.values.at(output);
   waves.inputCurrent.resize(waves.time.size());
-  waves.supplyCurrent.resize(waves.time.size());
-  for (size_t k = 0; k < waves.time.size(); ++k) {
+  for (size_t k = 0; k < waves.time.size(); ++k)
     waves.inputCurrent[k] = -vectors.values.at(inputSource)[k];
-    waves.supplyCurrent[k] = enable ? -vectors.values.at(power)[k] - vectors.values.at(ground)[k]
-                                    : -vectors.values.at(pullSource)[k];
+  if (enable) {
+    waves.supplyCurrent = meteredCurrent(vectors, metered);
+  } else {
+    waves.supplyCurrent.resize(waves.time.size());
+    for (size_t k = 0; k < waves.time.size(); ++k)
+      waves.supplyCurrent[k] = -vectors.values.at(pullSource)[k];
   }
   // an output that never leaves its held rail has no disable delay, however long it settles
   if (!enable) {

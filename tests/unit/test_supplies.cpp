@@ -77,3 +77,21 @@ TEST(Supplies, HookupTiesBodiesAndLeavesPairsAndQuietSupplies) {
   EXPECT_TRUE(hasLine(tied, "vvpwr_y vpwr_y 0 1.28")) << tied;
   EXPECT_TRUE(hasLine(tied, "vvgnd_quiet vgnd_quiet 0 0 $ not metered")) << tied;
 }
+
+TEST(Supplies, MeteredCurrentIsIddLessIss) {
+  BenchContext context;
+  context.kit.power = "VPWR";
+  context.kit.ground = "VGND";
+  MeteredSources metered = meteredSources(context, "Y");
+  EXPECT_EQ(meteredBranches(metered), (std::vector<std::string>{"vvpwr#branch", "vvgnd#branch"}));
+  Session::Vectors vectors;
+  vectors.time = {0, 1e-9};
+  // VPWR delivers 3 uA then 1 uA (negative through its source), VGND takes 2 uA then 0.5 uA
+  vectors.values["vvpwr#branch"] = {-3e-6, -1e-6};
+  vectors.values["vvgnd#branch"] = {2e-6, 0.5e-6};
+  std::vector<double> current = meteredCurrent(vectors, metered);
+  ASSERT_EQ(current.size(), 2u);
+  EXPECT_DOUBLE_EQ(current[0], 3e-6 - 2e-6);
+  EXPECT_DOUBLE_EQ(current[1], 1e-6 - 0.5e-6);
+  EXPECT_EQ(meteredSaves(context), " vvpwr#branch vvgnd#branch");
+}
