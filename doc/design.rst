@@ -6,8 +6,8 @@ simulated in process through libngspice at the points of a slew and load index, 
 and Yosys read. Beside delay and output transition, each simulated point keeps the raw crossing times and charges
 from which the effective input capacitance (Cin) and the output parasitic capacitance (Cp) follow, by the charge
 method of the FinFET inverter-chain study of effective input and parasitic capacitance, section II. Today the flow
-covers inv_1, nand2_1, a22oi_1, nand3_4, buf_8, mux2i_2, fa_1 and ebufn_2 at two corners. Every number in a written library comes from our
-ngspice runs, and no table is read from a shipped library.
+covers inv_1, nand2_1, a22oi_1, nand3_4, buf_8, mux2i_2, fa_1 and ebufn_2 at two corners. Every number in a written
+library comes from our ngspice runs, and no table is read from a shipped library.
 
 The program is one binary with a subcommand per stage. A stage reads only what the stages before it wrote, so any
 stage can be rerun alone.
@@ -249,9 +249,9 @@ A points.csv row without the split fields is refused like any short row, so poin
 simulated again.
 
 The split gives Liberty's receiver capacitances, which describe the input as two capacitors, one charged up to the
-delay threshold and one after it. With the kit's 50 % thresholds both parts span 0.4 Vdd, so Cin is their mean. In
-a trial of inv_1 at ss_n40C_1v28 on the base axes, at the middle slew and load, the two parts were 1.72 fF and
-1.87 fF with A rising, and 1.75 fF and 1.65 fF with A falling.
+delay threshold and one after it. With the kit's 50 % thresholds both parts span 0.4 Vdd, so Cin is their mean. In a
+trial run of inv_1 at ss_n40C_1v28 on 2026-12-20, on a 7 by 7 index, at the middle slew and load, the two parts were
+1.72 fF and 1.87 fF with A rising, and 1.75 fF and 1.65 fF with A falling.
 
 Cells with more than one stage
 ------------------------------
@@ -301,10 +301,10 @@ Two stages that share a transistor cannot be metered apart, so the split fails w
 transistor. A net of the cell that already carries the name of an added supply is an error too. The hookup check
 ties only the bodies, never a quiet net or an output's pair.
 
-The split matters where the two transitions overlap. On fa_1 at ss_n40C_1v28, A rising with B=1 and CIN=0 at a
-224 ps slew, SUM falls while COUT rises. With 0.5 fF on SUM and 60 fF on COUT, one ngspice batch deck gave a SUM Cp
-of 1.47 fF from SUM's own meters and 1.65 fF from both stages' meters, and the charge of both stages together has
-the wrong sign. With 5.5 fF on both, COUT settles before SUM starts and the two agree within 0.1 %.
+The split matters where the two transitions overlap. On fa_1 at ss_n40C_1v28, A rising with B=1 and CIN=0 at a 224
+ps slew, SUM falls while COUT rises. With 0.5 fF on SUM and 60 fF on COUT, one ngspice batch deck of 2026-12-20 gave
+a SUM Cp of 1.47 fF from SUM's own meters and 1.65 fF from both stages' meters, and the charge of both stages
+together has the wrong sign. With 5.5 fF on both, COUT settles before SUM starts and the two agree within 0.1 %.
 
 Side states and arcs
 --------------------
@@ -360,14 +360,15 @@ sign-off also expects, and delay and transition are measured as for any arc.
 
 A disabled driver no longer moves Z, and without a load to pull it Z stays where it was (0.045 V in 29 ns on a
 probe, design review finding 3). So the disable bench puts a 1 Mohm resistor (``kDisablePull``) from Z to the rail
-opposite its held level, beside CL. Against 1 Mohm the hvt pull-up of ebufn_2 at ss_n40C_1v28 holds Z 1.4 % below
-the supply, and against 300 kohm 5 % below it, so a smaller resistor would start the disable away from the rail. The
-disable delay runs from TE_B at the delay threshold to Z moving 10 % of the swing away from its held rail, which is
-recorded as the output's delay crossing. The window spans at least four time constants of the pull on the whole
-net, so that Z settles at every load. The supply charge of a disable point is the charge through the pull resistor,
-because the pull moves Z, so its Cp is Z's whole capacitance as the pull sees it. A disable's transition is the pull's
-RC and not the cell's, so Liberty carries it as a scalar, the 20 to 80 % time at the middle slew and load (the
-largest over the states for the unconditional arc), and the top-load bisection uses the driven arcs alone.
+opposite its held level, beside CL. In ngspice probes of 2026-12-20 at ss_n40C_1v28, against 1 Mohm the hvt pull-up
+of ebufn_2 holds Z 1.4 % below the supply, and against 300 kohm 5 % below it, so a smaller resistor would start the
+disable away from the rail. The disable delay runs from TE_B at the delay threshold to Z moving 10 % of the swing
+away from its held rail, which is recorded as the output's delay crossing. The window spans at least four time
+constants of the pull on the whole net, so that Z settles at every load. The supply charge of a disable point is the
+charge through the pull resistor, because the pull moves Z, so its Cp is Z's whole capacitance as the pull sees it.
+A disable's transition is the pull's RC and not the cell's, so Liberty carries it as a scalar, the 20 to 80 % time
+at the middle slew and load (the largest over the states for the unconditional arc), and the top-load bisection uses
+the driven arcs alone.
 
 Z's own capacitance is measured in the function stage, in a worker of its own, before any bisection or job needs
 it. With the driver off, Z is driven by a ramp at the middle slew of the base slew axis (223.6 ps at ss_n40C_1v28)
