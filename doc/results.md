@@ -52,10 +52,11 @@ longest first, which shortens the tail where one worker waits for the other.
 ebufn_2 is characterised, measured and held to every own check, and the configuration leaves it out of both written
 libraries. OpenSTA adds a three-state output's own pin capacitance to the net it looks up, so our tables are indexed
 by the whole net and each deck holds the index less Z's own capacitance (design review, finding 4). The sign-off's
-arcs check places the whole index on Z instead. On small trial indices of ebufn_2 it missed at light loads, A to Z
-rising at 15 fF by 17 % (table 1116 ps, its ngspice 1350 ps), and agreed at 55 fF. A missed delay cannot stand on
-the pending list, so ebufn_2 is left out under the row `unceff:liberty:sky130_fd_sc_hd__ebufn_2/*/present`, whose
-reason starts with `tool:`. The own checks dcalc and disable stand in for it.
+arcs check places the whole index on Z instead. In a sign-off run of 2026-12-20 on a trial build of ebufn_2 alone,
+on 3 by 3 indices, it missed at light loads, A to Z rising at 15 fF by 17 % (table 1116 ps, its ngspice 1350 ps),
+and agreed at 55 fF. A missed delay cannot stand on the pending list, so ebufn_2 is left out under the row
+`unceff:liberty:sky130_fd_sc_hd__ebufn_2/*/present`, whose reason starts with `tool:`. The own checks dcalc and
+disable stand in for it.
 
 | figure (full run, ss_n40C_1v28) | value |
 |---|---|
