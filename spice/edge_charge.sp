@@ -9,7 +9,7 @@
 
 xdut {pins} {cell}
 
-* the input ramp as the arc bench builds it, side inputs held
+* the input edge as the arc bench builds it, side inputs held
 {inputs}
 
 {loads}

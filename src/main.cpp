@@ -22,6 +22,8 @@ int main(int argc, char **argv) {
     command->add_option("--build", options.build, "build folder")->capture_default_str();
     command->add_option("--grids", options.grids, "folder of committed indices")->capture_default_str();
     command->add_option("--jobs", options.jobs, "worker processes")->check(CLI::PositiveNumber);
+    command->add_option("--edge", options.edge, "input edge instead of the configuration's: ramp or driver")
+        ->check(CLI::IsMember({"ramp", "driver"}));
   };
   bool fresh = false;
   CLI::App *extract = app.add_subcommand("extract", "extract the cells from their layouts with Magic");

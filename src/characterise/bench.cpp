@@ -76,14 +76,14 @@ std::string pinList(const CellView &cell) {
   return text;
 }
 
+} // namespace
+
 std::string pwl(const std::vector<std::pair<double, double>> &points) {
   std::string text;
   for (const auto &[time, value] : points)
     text += (text.empty() ? "" : " ") + formatNumber(time, 12) + " " + volts(value);
   return text;
 }
-
-} // namespace
 
 std::map<std::string, std::string> benchValues(const BenchContext &context) {
   return {{"cell", context.subckt.empty() ? context.cell.name : context.subckt},
@@ -171,13 +171,27 @@ bool isBody(const BenchContext &context, const Port &port) {
          context.quietSupplies.end();
 }
 
-double rampLength(const Corner &corner, bool rises, double slew) {
-  double lower = rises ? corner.slewLowerRise : corner.slewLowerFall;
-  double upper = rises ? corner.slewUpperRise : corner.slewUpperFall;
-  return slew * corner.slewDerate / (upper - lower);
+std::vector<EdgePoint> edgeOf(const InputEdge &edge, const Corner &corner, bool rises, double slew) {
+  // thresholds are voltages as a share of the supply, and the edge's shares count the swing done
+  double first = rises ? corner.slewLowerRise : 1 - corner.slewUpperFall;
+  double second = rises ? corner.slewUpperRise : 1 - corner.slewLowerFall;
+  return stretchEdge(edge, first, second, slew * corner.slewDerate);
 }
 
-double rampStart(double ramp) { return leadShare * ramp + leadTime; }
+double edgeLength(const InputEdge &edge, const Corner &corner, bool rises, double slew) {
+  return edgeOf(edge, corner, rises, slew).back().time;
+}
+
+double rampStart(double length) { return leadShare * length + leadTime; }
+
+std::vector<std::pair<double, double>> edgeVolts(const InputEdge &edge, const Corner &corner, bool rises, double slew,
+                                                 double start) {
+  double vdd = corner.voltage;
+  std::vector<std::pair<double, double>> points;
+  for (const EdgePoint &point : edgeOf(edge, corner, rises, slew))
+    points.push_back({start + point.time, (rises ? point.share : 1 - point.share) * vdd});
+  return points;
+}
 
 std::string measureWaveforms(const Waveforms &waves, const Corner &corner, bool inputRises, bool outputRises,
                              PointRecord &point) {
@@ -271,14 +285,16 @@ PointRecord pointOf(const Series &series, double slew, double load, double cl, d
   return point;
 }
 
-void driveInputs(Session &session, const BenchContext &context, const Series &series, double start, double ramp,
+void driveInputs(Session &session, const BenchContext &context, const Series &series, double start, double slew,
                  double stop) {
   double vdd = context.corner.voltage;
   for (const std::string &pin : context.cell.inputs()) {
     std::vector<std::pair<double, double>> points;
     if (pin == series.arc.input) {
-      double from = series.inputRises ? 0 : vdd, to = series.inputRises ? vdd : 0;
-      points = {{0, from}, {start, from}, {start + ramp, to}, {stop * 10, to}};
+      auto edge = edgeVolts(context.edge, context.corner, series.inputRises, slew, start);
+      points.push_back({0, edge.front().second});
+      points.insert(points.end(), edge.begin(), edge.end());
+      points.push_back({stop * 10, edge.back().second});
     } else {
       auto level = series.state.levels.find(pin);
       if (level == series.state.levels.end())
@@ -295,10 +311,10 @@ PointRecord ArcBench::attempt(const Series &series, double slew, double load, do
   PointRecord point = pointOf(series, slew, load, cl, vdd);
 
   session_.clearLog();
-  double ramp = rampLength(corner, series.inputRises, slew);
-  double start = rampStart(ramp);
-  double stop = start + ramp + window;
-  driveInputs(session_, context_, series, start, ramp, stop);
+  double length = edgeLength(context_.edge, corner, series.inputRises, slew);
+  double start = rampStart(length);
+  double stop = start + length + window;
+  driveInputs(session_, context_, series, start, slew, stop);
   for (const std::string &pin : context_.cell.outputs())
     session_.command("alter cl_" + nodeOf(pin) + " = " + formatNumber(cl, 10));
 

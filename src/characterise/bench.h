@@ -7,6 +7,7 @@
 #include "common/error.h"
 #include "extract/cellview.h"
 #include "liberty/header.h"
+#include "measure/edge.h"
 #include "measure/point.h"
 #include "spice/session.h"
 
@@ -27,6 +28,7 @@ struct BenchContext {
   // supplies that the metered copy adds after the cell's own ports
   std::map<std::string, SupplyPair> outputSupplies;
   std::vector<std::string> quietSupplies;
+  InputEdge edge; // what drives the timed input
 };
 
 // Values every deck template of a cell shares: cell, corner, models, section, netlist, temperature, supplies, pins.
@@ -53,16 +55,24 @@ std::vector<double> meteredCurrent(const Session::Vectors &vectors, const Metere
 // A power or ground port that is neither metered nor a quiet supply: a body or the substrate.
 bool isBody(const BenchContext &context, const Port &port);
 
-// The straight input ramp of a slew: its time between the slew thresholds equals slew times the derate.
-double rampLength(const Corner &corner, bool rises, double slew);
-// When an input ramp of that length starts, after the bench's lead.
-double rampStart(double ramp);
+// The input edge of a slew as (time, share of the swing) from its first point, stretched so that its time between
+// the slew thresholds equals slew times the derate. A falling input passes the upper threshold first.
+std::vector<EdgePoint> edgeOf(const InputEdge &edge, const Corner &corner, bool rises, double slew);
+// Time from the edge's first point to its last
+double edgeLength(const InputEdge &edge, const Corner &corner, bool rises, double slew);
+// When an input edge of that length starts, after the bench's lead.
+double rampStart(double length);
+// Time and value pairs as a PWL source takes them
+std::string pwl(const std::vector<std::pair<double, double>> &points);
+// The edge's PWL in volts from start, for a rising or falling input
+std::vector<std::pair<double, double>> edgeVolts(const InputEdge &edge, const Corner &corner, bool rises, double slew,
+                                                 double start);
 
 // One point's identity and setup, before anything is simulated.
 PointRecord pointOf(const Series &series, double slew, double load, double cl, double vdd);
-// Sets every input source of a bench for a series: the ramp on the arc's input from start to start + ramp, and
-// each side input flat at its level until past stop.
-void driveInputs(Session &session, const BenchContext &context, const Series &series, double start, double ramp,
+// Sets every input source of a bench for a series: the edge of the slew on the arc's input from start, and each side
+// input flat at its level until past stop.
+void driveInputs(Session &session, const BenchContext &context, const Series &series, double start, double slew,
                  double stop);
 
 // Crossing times and charges of one transient, as the workers record them.

@@ -75,6 +75,21 @@ Corner Run::cornerValues(const std::string &corner) const {
   return cornerFromJson(nlohmann::json::parse(readFile(paths(corner).cornerJson())));
 }
 
+InputEdge inputEdgeOf(EdgeSettings settings, const std::string &kind) {
+  if (!kind.empty())
+    settings.kind = kind;
+  InputEdge edge;
+  if (settings.kind == "ramp")
+    return edge;
+  if (settings.kind != "driver")
+    throw Error("input edge '" + settings.kind + "' is not ramp or driver");
+  if (settings.shape.empty())
+    throw Error("the driver edge needs a shape file, and the configuration's [edge] names none");
+  edge.kind = InputEdge::Kind::driver;
+  edge.shape = readShape(settings.shape);
+  return edge;
+}
+
 Run prepareRun(const RunOptions &options) {
   Run run;
   run.options = options;
@@ -96,6 +111,7 @@ Run prepareRun(const RunOptions &options) {
     throw Error("no corner or no cell to run");
   if (!options.sample.empty())
     run.sample = readSample(options.sample, run.config);
+  run.edge = inputEdgeOf(run.config.edge, options.edge);
   return run;
 }
 
@@ -134,6 +150,7 @@ static BenchContext contextOf(const Run &run, const std::string &corner, const s
   context.root = run.config.root;
   context.kit = run.config.kit;
   context.engine = run.config.engine;
+  context.edge = run.edge;
   context.corner = run.cornerValues(corner);
   context.cell = benchView(run, corner, cell);
   context.cell.netlist = absolute(paths.extract() + "/" + cell + ".spice");

@@ -5,6 +5,7 @@
 #include "characterise/sample.h"
 #include "common/config.h"
 #include "liberty/header.h"
+#include "measure/edge.h"
 
 #include <optional>
 #include <string>
@@ -21,6 +22,7 @@ struct RunOptions {
   std::string build = "build";
   std::string grids = "grids";
   std::string sample; // the CI sample; empty characterises every input in full
+  std::string edge;   // overrides the configuration's input edge: ramp or driver
   int jobs = 1;
 };
 
@@ -32,10 +34,14 @@ struct Run {
   std::vector<std::string> corners;
   std::vector<std::string> cells;
   std::optional<Sample> sample;
+  InputEdge edge; // of every bench, and named in the Liberty
   BuildPaths paths(const std::string &corner) const;
   // The corner's header values, from the corner.json that the header stage wrote.
   Corner cornerValues(const std::string &corner) const;
 };
+
+// The edge of the configuration, or of kind when it is given; a driver edge reads and checks its shape file.
+InputEdge inputEdgeOf(EdgeSettings settings, const std::string &kind);
 
 Run prepareRun(const RunOptions &options);
 

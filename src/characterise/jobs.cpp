@@ -83,6 +83,12 @@ std::string jobHash(const CellInputs &inputs, const JobSpec &spec) {
   // the deck holds the pull open, and the disable points alter it to this value
   if (threeState)
     counts += " pull " + formatNumber(kDisablePull, 12);
+  // a ramp adds nothing, so the records of a ramp build stay valid
+  if (inputs.context.edge.kind != InputEdge::Kind::ramp) {
+    counts += " edge " + inputs.context.edge.name();
+    for (const EdgePoint &point : inputs.context.edge.shape.points)
+      counts += " " + formatNumber(point.time, 10) + " " + formatNumber(point.share, 10);
+  }
   return hashText(deck + "\n" + inputs.netlist + "\n" + inputs.cornerJson + "\n" + counts + "\n" +
                   toJson(spec).dump());
 }

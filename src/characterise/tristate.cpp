@@ -20,13 +20,6 @@ constexpr double pullTimeConstants = 4;
 
 std::string volts(double value) { return formatNumber(value, 10); }
 
-std::string pwl(const std::vector<std::pair<double, double>> &points) {
-  std::string text;
-  for (const auto &[time, value] : points)
-    text += (text.empty() ? "" : " ") + formatNumber(time, 12) + " " + volts(value);
-  return text;
-}
-
 std::vector<std::pair<double, double>> flat(double level, double stop) { return {{0, level}, {stop * 10, level}}; }
 
 } // namespace
@@ -78,10 +71,10 @@ PointRecord TristateBench::attempt(const Series &series, double slew, double loa
   double opposite = series.state.driven ? 0 : vdd;
 
   session_.clearLog();
-  double ramp = rampLength(corner, series.inputRises, slew);
-  double start = rampStart(ramp);
-  double stop = start + ramp + window;
-  driveInputs(session_, context_, series, start, ramp, stop);
+  double length = edgeLength(context_.edge, corner, series.inputRises, slew);
+  double start = rampStart(length);
+  double stop = start + length + window;
+  driveInputs(session_, context_, series, start, slew, stop);
 
   for (const std::string &pin : context_.cell.outputs()) {
     std::string node = nodeOf(pin);
@@ -168,9 +161,9 @@ PointRecord TristateBench::attemptPin(const std::string &output, const std::map<
   point.vdd = vdd;
 
   session_.clearLog();
-  double ramp = rampLength(corner, rises, slew);
-  double start = rampStart(ramp);
-  double stop = start + ramp + window;
+  double length = edgeLength(context_.edge, corner, rises, slew);
+  double start = rampStart(length);
+  double stop = start + length + window;
   for (const std::string &pin : context_.cell.inputs()) {
     auto level = levels.find(pin);
     if (level == levels.end())
@@ -180,11 +173,12 @@ PointRecord TristateBench::attemptPin(const std::string &output, const std::map<
   for (const std::string &pin : context_.cell.outputs()) {
     std::string node = nodeOf(pin);
     bool measured = pin == output;
-    double from = rises ? 0 : vdd, to = rises ? vdd : 0;
     session_.command("alter cl_" + node + " = 0");
     session_.command("alter rpull_" + node + " = " + formatNumber(kOpen, 10));
     session_.command("alter vpull_" + node + " = 0");
-    std::vector<std::pair<double, double>> force = {{0, from}, {start, from}, {start + ramp, to}, {stop * 10, to}};
+    std::vector<std::pair<double, double>> force = edgeVolts(context_.edge, corner, rises, slew, start);
+    force.insert(force.begin(), {0, force.front().second});
+    force.push_back({stop * 10, force.back().second});
     session_.command("alter @vforce_" + node + "[pwl] = [ " + pwl(measured ? force : flat(0, stop)) + " ]");
     session_.command("alter @vcontrol_" + node + "[pwl] = [ " + pwl(flat(measured ? 1 : 0, stop)) + " ]");
   }
@@ -224,8 +218,8 @@ double ownCapacitanceSlew(const GridSettings &settings, const Corner &corner) {
 
 std::map<std::string, OwnCapacitance> measureOwnCapacitance(Session &session, const BenchContext &context,
                                                             const CellFunction &function, double slew) {
-  // the pin's own RC is tiny, so a window of a few ramps settles it
-  double window = 2 * rampLength(context.corner, true, slew) + 100e-12;
+  // the pin's own RC is tiny, so a window of a few edges settles it
+  double window = 2 * edgeLength(context.edge, context.corner, true, slew) + 100e-12;
   std::map<std::string, OwnCapacitance> found;
   TristateBench bench(session, context);
   for (size_t out = 0; out < function.outputs.size(); ++out) {

@@ -55,18 +55,18 @@ std::string edgeChargeDeck(const BenchContext &context, const std::string &input
                            const std::map<std::string, int> &sideLevels, const std::string &output, double slew,
                            double cl, double stop, double step) {
   double vdd = context.corner.voltage;
-  double ramp = rampLength(context.corner, inputRises, slew);
-  double start = rampStart(ramp);
+  double start = rampStart(edgeLength(context.edge, context.corner, inputRises, slew));
   std::string inputs;
   bool driven = false;
   for (const std::string &pin : context.cell.inputs()) {
     std::string node = nodeOf(pin);
     if (pin == input) {
-      double from = inputRises ? 0 : vdd, to = inputRises ? vdd : 0;
-      inputs += "v" + node + " " + node + " 0 pwl(0 " + formatNumber(from, kDeckDigits) + " " +
-                formatNumber(start, 12) + " " + formatNumber(from, kDeckDigits) + " " + formatNumber(start + ramp, 12) +
-                " " + formatNumber(to, kDeckDigits) + " " + formatNumber(10 * stop, 12) + " " +
-                formatNumber(to, kDeckDigits) + ")\n";
+      auto edge = edgeVolts(context.edge, context.corner, inputRises, slew, start);
+      std::string points = "0 " + formatNumber(edge.front().second, kDeckDigits);
+      for (const auto &[time, value] : edge)
+        points += " " + formatNumber(time, 12) + " " + formatNumber(value, kDeckDigits);
+      points += " " + formatNumber(10 * stop, 12) + " " + formatNumber(edge.back().second, kDeckDigits);
+      inputs += "v" + node + " " + node + " 0 pwl(" + points + ")\n";
       driven = true;
       continue;
     }

@@ -45,6 +45,12 @@ struct UnseenSettings {
   double clearance = 0.1;
 };
 
+// What drives the timed input of every bench: "ramp", or "driver" with the shape file (config/edge.toml)
+struct EdgeSettings {
+  std::string kind = "ramp";
+  std::string shape; // absolute path, driver only
+};
+
 struct Config {
   std::string path;
   std::string root; // folder that holds config/
@@ -55,6 +61,7 @@ struct Config {
   GridSettings grid;
   EngineSettings engine;
   UnseenSettings unseen;
+  EdgeSettings edge;
   // cells characterised and checked but not written into the libraries, by full name, with the reason
   std::map<std::string, std::string> leaveOut;
 };

@@ -37,9 +37,10 @@ Waveforms straightEdges() {
 
 TEST(Bench, RampLengthFromSlewThresholds) {
   Corner corner = plainCorner();
-  EXPECT_NEAR(rampLength(corner, true, 100e-12), 100e-12 / 0.6, 1e-21);
+  InputEdge ramp;
+  EXPECT_NEAR(edgeLength(ramp, corner, true, 100e-12), 100e-12 / 0.6, 1e-21);
   corner.slewDerate = 0.5;
-  EXPECT_NEAR(rampLength(corner, false, 100e-12), 50e-12 / 0.6, 1e-21);
+  EXPECT_NEAR(edgeLength(ramp, corner, false, 100e-12), 50e-12 / 0.6, 1e-21);
 }
 
 TEST(Bench, CrossingsAndChargesByHand) {
