@@ -33,6 +33,7 @@ int main(int argc, char **argv) {
   CLI::App *liberty = app.add_subcommand("liberty", "write the Liberty of each corner, leaving out arcs that missed");
   CLI::App *run = app.add_subcommand("run", "extract, characterise, measure, unseen and liberty in order");
   CLI::App *refine = app.add_subcommand("refine", "main job: base index by bisection, then refinement of the committed index");
+  CLI::App *edge = app.add_subcommand("edge", "measure the pre-driver input edge and write the configuration's shape file");
   refine->add_flag("--fresh", fresh, "start from the base index even where one is committed");
   std::string checkName;
   bool verbose = false;
@@ -43,7 +44,7 @@ int main(int argc, char **argv) {
   CLI::App *check = app.add_subcommand("check", "an own check on the build, no simulator");
   check->add_option("name", checkName, "check to run: " + checkNames)->required();
   check->add_flag("-v,--verbose", verbose, "a line for every item checked");
-  for (CLI::App *command : {extract, characterise, measure, unseen, liberty, run, refine, check})
+  for (CLI::App *command : {extract, characterise, measure, unseen, liberty, run, refine, check, edge})
     common(command);
   for (CLI::App *command : {characterise, run})
     command->add_option("--sample", options.sample, "CI sample: the inputs characterised in full (config/ci_sample.toml)");
@@ -52,9 +53,16 @@ int main(int argc, char **argv) {
   try {
     if (check->parsed() && !checks.count(checkName))
       throw Error("no check named " + checkName + " (known: " + checkNames + ")");
+    // the shape file is what `unceff edge` writes, so it must not be read first
+    if (edge->parsed())
+      options.edge = "ramp";
     Run prepared = prepareRun(options);
     if (check->parsed())
       return checks.at(checkName)(prepared, verbose, std::cout, std::cerr);
+    if (edge->parsed()) {
+      shapeStage(prepared);
+      return 0;
+    }
     if (extract->parsed() || run->parsed())
       extractStage(prepared);
     if (characterise->parsed() || run->parsed() || refine->parsed()) {

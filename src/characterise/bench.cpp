@@ -27,13 +27,6 @@ const double notFound = std::numeric_limits<double>::quiet_NaN();
 
 std::string volts(double value) { return formatNumber(value, 10); }
 
-// Last time that share crosses upward through level, by linear interpolation between samples.
-double lastCrossing(const std::vector<double> &time, const std::vector<double> &share, double level) {
-  for (size_t k = share.size() - 1; k > 0; --k)
-    if (share[k - 1] < level && share[k] >= level)
-      return time[k - 1] + (time[k] - time[k - 1]) * (level - share[k - 1]) / (share[k] - share[k - 1]);
-  return notFound;
-}
 
 double valueAt(const std::vector<double> &time, const std::vector<double> &values, double at) {
   auto upper = std::lower_bound(time.begin(), time.end(), at);
@@ -62,12 +55,6 @@ double integral(const std::vector<double> &time, const std::vector<double> &valu
   return total;
 }
 
-std::vector<double> shareOf(const std::vector<double> &volts, double vdd, bool rises) {
-  std::vector<double> share(volts.size());
-  for (size_t k = 0; k < volts.size(); ++k)
-    share[k] = rises ? volts[k] / vdd : 1 - volts[k] / vdd;
-  return share;
-}
 
 std::string pinList(const CellView &cell) {
   std::string text;
@@ -77,6 +64,20 @@ std::string pinList(const CellView &cell) {
 }
 
 } // namespace
+
+double lastCrossing(const std::vector<double> &time, const std::vector<double> &share, double level) {
+  for (size_t k = share.size() - 1; k > 0; --k)
+    if (share[k - 1] < level && share[k] >= level)
+      return time[k - 1] + (time[k] - time[k - 1]) * (level - share[k - 1]) / (share[k] - share[k - 1]);
+  return notFound;
+}
+
+std::vector<double> shareOf(const std::vector<double> &volts, double vdd, bool rises) {
+  std::vector<double> share(volts.size());
+  for (size_t k = 0; k < volts.size(); ++k)
+    share[k] = rises ? volts[k] / vdd : 1 - volts[k] / vdd;
+  return share;
+}
 
 std::string pwl(const std::vector<std::pair<double, double>> &points) {
   std::string text;

@@ -62,6 +62,10 @@ std::vector<EdgePoint> edgeOf(const InputEdge &edge, const Corner &corner, bool 
 double edgeLength(const InputEdge &edge, const Corner &corner, bool rises, double slew);
 // When an input edge of that length starts, after the bench's lead.
 double rampStart(double length);
+// Last time that share crosses upward through level, by linear interpolation between samples; NaN if it never does
+double lastCrossing(const std::vector<double> &time, const std::vector<double> &share, double level);
+// Volts as the share of the swing done by an edge of that direction
+std::vector<double> shareOf(const std::vector<double> &volts, double vdd, bool rises);
 // Time and value pairs as a PWL source takes them
 std::string pwl(const std::vector<std::pair<double, double>> &points);
 // The edge's PWL in volts from start, for a rising or falling input

@@ -53,6 +53,8 @@ void measureStage(const Run &run);
 // Direct runs at the seeded unseen points of every series, judged against the interpolated Cin and Cp tables
 void unseenStage(const Run &run);
 void libertyStage(const Run &run);
+// Measures the pre-driver edge of kShapeDriver at kShapeCorner and writes the configuration's shape file.
+void shapeStage(const Run &run);
 // Main job only: base index by bisection where none is committed, then centre checks and added points.
 void refineStage(const Run &run, bool fresh);
 

@@ -137,14 +137,13 @@ Config loadConfig(const std::string &path, const std::string &kitName) {
   if (const toml::table *edge = file["edge"].as_table()) {
     onlyKnownKeys(*edge, {"kind", "shape"}, path + " edge");
     config.edge.kind = need(*edge, "kind", path + " edge");
-    if (config.edge.kind == "driver")
+    if (config.edge.kind != "ramp" && config.edge.kind != "driver")
+      throw Error(path + " edge.kind is '" + config.edge.kind + "', not ramp or driver");
+    // a ramp configuration may still name the shape, for `unceff edge` and for --edge driver
+    if (config.edge.kind == "driver" || edge->contains("shape"))
       config.edge.shape = (std::filesystem::path(config.root) / expandVariables(need(*edge, "shape", path + " edge")))
                               .lexically_normal()
                               .string();
-    else if (config.edge.kind != "ramp")
-      throw Error(path + " edge.kind is '" + config.edge.kind + "', not ramp or driver");
-    else if (edge->contains("shape"))
-      throw Error(path + " edge.shape is given, but a ramp has no shape");
   }
   if (const toml::table *leaveOut = file["leave_out"].as_table())
     for (const auto &[key, value] : *leaveOut) {
