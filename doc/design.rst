@@ -134,7 +134,7 @@ VPWR                      ``vvpwr`` at nom_voltage     metered, Idd = -i(vvpwr)
 VGND                      ``vvgnd`` at 0 V             metered, Iss = i(vvgnd)
 VPB                       ``vvpb`` at nom_voltage      body, never integrated
 VNB, the substrate node   ``vvnb`` at 0 V              body, never integrated
-each input                ``v<pin>``, a PWL source     the ramp on the arc's input and a flat level on each side
+each input                ``v<pin>``, a PWL source     the edge on the arc's input and a flat level on each side
                                                        input. Current into the pin is -i(v<pin>).
 each output               ``cl_<pin>`` to ground       the load CL
 VPWR_QUIET, VGND_QUIET    ``vvpwr_quiet`` and          supplies of the inner stages of a cell with more than one
@@ -149,11 +149,10 @@ port sits on a source of its own. We keep the bodies apart because charge into a
 metered supply cancels out of Idd - Iss, and Cp then reads far too low. Row 1 of the first review in
 doc/design_review.rst has the measurement behind this.
 
-The input is a straight ramp from rail to rail. Its length makes the time between the slew thresholds equal the
-index slew times slew_derate_from_library, so with the kit's thresholds the ramp is the index slew divided by 0.6.
-It starts after a lead of 2 % of the ramp plus 5 ps. ``rampLength`` and ``rampStart`` in src/characterise/bench.h
-are the one place of both, shared by the arc bench and the cin-edges deck. Each side input holds a flat PWL at 0 V
-or at the supply, from its side state.
+The timed input is driven by the run's input edge (next section), placed after a lead of 2 % of the edge's length
+plus 5 ps. ``edgeOf``, ``edgeLength`` and ``rampStart`` in src/characterise/bench.h are the one place of both, shared
+by the arc bench, the three-state bench, Z's own capacitance and the cin-edges deck. Each side input holds a flat
+PWL at 0 V or at the supply, from its side state.
 
 A worker loads the deck once with ``ngSpice_Circ`` and issues one ``save`` for time, each input node and its
 source branch, each output and the metered branches (two, or two more for each output of a cell of several). The save stays in force across ``destroy all``. For each
@@ -171,7 +170,7 @@ global state and a second circuit in one process loads several times slower than
 line holding ``Error``, ``error:``, ``Timestep too small``, ``simulation(s) aborted`` or ``no such command`` fails
 the call that produced it, and a controlled exit of ngspice ends the worker.
 
-A transient stops at STOP, the lead plus the ramp plus a window. Its step and maximum step are STOP divided by
+A transient stops at STOP, the lead plus the edge plus a window. Its step and maximum step are STOP divided by
 2,000 (``engine.steps``), so the count of steps is the same for any window. The first point of a series gets a
 window of 2 ns. Each later point gets twice the span of the last good point of the series, measured from the
 input's delay crossing to the later of the input's and the output's 90 % crossings, scaled up by the ratio of the
@@ -184,6 +183,46 @@ with twice the steps, which halves the step, and the same window doublings. If t
 recorded as failed with a reason naming the series, slew, load and the ngspice line. Every limit is a count, and
 there is no wall-clock time-out. A failed point never gets a value. It stays in points.csv with ``ok`` 0 and its
 reason, the measure step gives it no figures, the Liberty stage leaves its cell out and refinement stops on it.
+
+The input edge
+--------------
+
+In a path every cell is driven by another cell, and a real edge has a slow tail toward the rail that a straight
+ramp of the same 20 to 80 % slew lacks. At 1.28 V the next stage's transistors are still turning on in that tail,
+so tables made with a ramp were fast by up to 17 % on a five-stage path of our cells (design review, finding 20).
+The bench therefore drives the timed input with one normalized pre-driver edge, and the straight ramp stays a
+choice of the configuration for comparison.
+
+The edge is the falling output of the kit's inv_1 at ss_n40C_1v28, our extraction of it driven by a 50 ps ramp
+into 15 fF. ``unceff edge`` (src/characterise/shape.cpp) simulates it, takes the last upward crossing of 29 shares
+from 0.5 % to 99.5 % of the swing, and writes them as time after the 50 % crossing in units of the edge's own 20 to
+80 % time (143 ps). The rails are added by extending the end segments, so the list runs from share 0 at -0.777 to
+share 1 at +1.794. It also measures the same edge into 5 fF and 45 fF and fails when any share moves by more than
+0.1 units between loads, because the shape is meant to be a property of the driver and not of its load. The run of
+commit 970800d moved it by at most 0.033 units (99.5 % at 5 fF). The list goes to config/edge.toml, which is
+generated, committed, and read in three places:
+
+================================  ========================================================================
+reader                            how
+================================  ========================================================================
+every bench of ours               ``[edge]`` of config/unceff.toml, ``kind = "driver"`` and ``shape``
+each Liberty we write             ``normalized_driver_waveform``, named by ``driver_waveform_rise`` and
+                                  ``driver_waveform_fall`` in every cell
+the sign-off                      signoff/unceff.toml includes the file, whose only table is
+                                  ``[models] waveform``
+================================  ========================================================================
+
+A rising input follows the shares and a falling input their mirror, and tt_025C_1v80 uses the same list, because
+the sign-off takes one input edge for the whole configuration (finding 22). The bench stretches the list linearly in
+time so that its time between the library's slew thresholds equals the index slew times slew_derate_from_library,
+which is how the sign-off stretches it too (seen in its decks). With the kit's 20 and 80 % thresholds, the edge of a
+slew runs for 2.57 slews, against 1.67 for the ramp. Each point of the list is a PWL corner, so the deck hits the 20
+and 80 % shares exactly. ``--edge ramp`` or ``--edge driver`` on any subcommand overrides the configuration, and a
+driver edge changes every job's hash, so a build folder never mixes records of the two edges.
+
+A shape file is refused, naming the file and the point, when its times do not increase, its shares do not rise or
+leave 0 to 1, it lacks one of the shares 0, 0.005, 0.2, 0.5, 0.8, 0.995 and 1, or its 20 to 80 % time is not 1 and
+its 50 % crossing not 0.
 
 The recorded point and the measure step
 ---------------------------------------
