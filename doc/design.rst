@@ -694,6 +694,46 @@ fa_1        CIN             A, B                              reaches COUT and b
 ebufn_2     A, TE_B                                           A to Z, and the enable and disable arcs
 ==========  ==============  ================================  ==============================================
 
+The path case
+-------------
+
+A path case times one short path of the library's own cells in OpenSTA and in ngspice, stage by stage.
+tests/cases/paths/five_stage.toml is the first: inv_1 A to Y, nand2_1 B to Y with A=1, a22oi_1 A1 to Y with A2=1
+B1=0 B2=0, nand3_4 A to Y with B=C=1 and buf_8 A to X, into 5 fF, at input slews of 50 ps and 500 ps on both
+input edges. Each stage's output drives the next stage's timed input with no wire between them. A case names each
+stage's cell, timed input, output and held side inputs with their levels, then the load, the slews and the edges.
+The reader refuses an unknown cell, a pin that the cell's function.json lacks, a side input without a level, a
+timed input that is also held, and a held state in which the timed input does not move the output, naming the file
+and the stage.
+
+``unceff path --case FILE --build BUILD --corner CORNER`` writes the path's Verilog, in which every side input is
+a top-level port (u2_a for A of stage 2) and net pK is the output of stage K, and fills tcl/path_case.tcl. OpenSTA
+reads lib/unceff_CORNER.lib, holds every side port with ``set_case_analysis``, sets the input transition of each
+slew and ``set_load`` on the output, and prints the arrival and slew of every stage pin and report_dcalc of every
+timing edge of each stage. The same deck then runs in ngspice (spice/path.sp). It holds the kit's models, the
+extracted cells, VPWR and VPB at the supply and VGND and VNB at 0 with no metering, a DC source on each side port and
+the path input's edge, stretched so that its 20 to 80 % time is the input slew. Today that edge is the arc bench's
+straight ramp, from ``pathInputEdge`` in src/path/simulate.cpp. The transient runs in a forked worker, one thread,
+with a step of 1/20,000 of a window that is twice OpenSTA's path delay. Crossings are taken at the library's
+thresholds, and the results go to path/CASE.CORNER.csv under the corner's build folder, one row per stage, edge and
+slew and one for the whole path.
+
+Case analysis alone does not time a stage by its held state in OpenSTA 3.1.0. It still merges into the output's
+slew the slews of arcs it has made false, from the held pins and from the timed pin's ``when`` arcs of other
+states. On the five-stage path at 50 ps falling it gives a22oi_1's Y a rising slew of 1,678.7 ps against 1,196.2 ps
+from the held state's own arc, and nand3_4 behind it inherits that slew (unit test
+``PathSlew.FiveStagePathAtFiftyPicosecondsFallingNeedsTheDisables``, on a slice of a full ramp library in
+tests/cases/paths/). Disabling the top-level ports does not remove the merge. So OpenSTA runs twice. The first run
+with case analysis alone lists every timing edge of each timed pin with its ``cond``. We keep the edge whose cond
+holds in the held state and disable each other one by its cond, the unconditional edge too, while a pin whose edges
+carry no cond keeps its one edge. The second run adds ``set_disable_timing`` on every held instance pin and on those
+edges. A stage's output slew in that run must equal the slew that report_dcalc gives for the kept edge at the
+stage's own input slew and load, within 0.5 % or 0.1 ps, whichever is larger, and a stage that differs fails the
+run by name.
+
+``unceff check path-case`` runs the five-stage case at each corner of the run and passes when every stage and the
+whole path lie within 10 % of ngspice and every slew agrees. A miss names the corner, edge, slew, stage and error.
+
 Checks
 ------
 
@@ -725,7 +765,7 @@ Our own checks are ``unceff check NAME`` subcommands and scripts under tests/ an
 fails. tests/own_checks.sh runs all of them except engine_memory and the unit tests, which ``make test`` runs. For
 each written library (every build/sky130_fd_sc_hd/\*/lib/\*.lib, the files that the sign-off reads) it runs the read
 check and both map cases, then ``unceff check`` cp-load, ac, ac-fa_1, cin-edges, hookup, corners, unseen,
-disable and dcalc, and prints a PASS, FAIL or MISS line for each. A MISS is a failing check whose name matches a row
+disable, dcalc and path-case, and prints a PASS, FAIL or MISS line for each. A MISS is a failing check whose name matches a row
 ``own:checks:NAME`` of signoff/pending (a slash in NAME stands for a space, and ``*`` matches any text), and it
 fails no run. A listed check that passes fails the run instead, so that a stale row gets removed. The script ends
 with ``N listed misses`` and ``N passed, N failed``, and exits non-zero on any failure.
@@ -769,6 +809,9 @@ dcalc          OpenSTA's report_dcalc of ebufn_2, A to Z on both edges, at     5
                arc bench with that set load as CL on Z. The check writes its
                own library of ebufn_2 from the build's figures, because the
                configuration leaves the cell out of the written ones.
+path-case      tests/cases/paths/five_stage.toml at each corner, OpenSTA       every stage and the whole path within
+               against ngspice (The path case, above)                          10 %, every OpenSTA slew on its held
+                                                                               arc within 0.5 % or 0.1 ps
 engine_memory  1,000 transients in one session (tests/engine/memory_test.cpp)  200 MB resident, 20 MB of growth
 unit tests     ``unit_tests`` under ctest, on the parsers, the bench           all pass
                arithmetic, the stage split, the measure step, tables, the
@@ -840,7 +883,7 @@ The sources lie in one folder of src/ per part. A file includes headers of its o
 never of one above, and src/main.cpp sits on top of them all. The order, lowest first, is this line, which
 tools/include_order.py reads::
 
-    folder order: common spice extract cell measure liberty characterise check
+    folder order: common spice extract cell measure liberty characterise path check
 
 Each part lies below the parts that call it. characterise/flow.cpp runs every stage and calls the Liberty writer,
 so liberty and measure lie below characterise, and our own checks run the stages they check, so src/check/ is on

@@ -1,6 +1,7 @@
 #include "characterise/flow.h"
 #include "check/registry.h"
 #include "common/error.h"
+#include "path/compare.h"
 
 #include <CLI/CLI.hpp>
 #include <iostream>
@@ -41,7 +42,10 @@ int main(int argc, char **argv) {
   CLI::App *check = app.add_subcommand("check", "an own check on the build, no simulator");
   check->add_option("name", checkName, "check to run: " + checkNames)->required();
   check->add_flag("-v,--verbose", verbose, "a line for every item checked");
-  for (CLI::App *command : {extract, characterise, measure, unseen, liberty, run, refine, check})
+  std::string pathCase;
+  CLI::App *path = app.add_subcommand("path", "time a path case in OpenSTA and ngspice, stage by stage");
+  path->add_option("--case", pathCase, "path case file (tests/cases/paths/CASE.toml)")->required();
+  for (CLI::App *command : {extract, characterise, measure, unseen, liberty, run, refine, check, path})
     common(command);
   for (CLI::App *command : {characterise, run})
     command->add_option("--sample", options.sample, "CI sample: the inputs characterised in full (config/ci_sample.toml)");
@@ -53,6 +57,14 @@ int main(int argc, char **argv) {
     Run prepared = prepareRun(options);
     if (check->parsed())
       return checks.at(checkName)(prepared, verbose, std::cout, std::cerr);
+    if (path->parsed()) {
+      bool agrees = true;
+      for (const std::string &corner : prepared.corners)
+        agrees = runPathCase(prepared, pathCase, corner, std::cout).slewMisses().empty() && agrees;
+      if (!agrees)
+        std::cerr << "unceff: OpenSTA's slew differs from the held arc's at a stage, see above" << std::endl;
+      return agrees ? 0 : 1;
+    }
     if (extract->parsed() || run->parsed())
       extractStage(prepared);
     if (characterise->parsed() || run->parsed() || refine->parsed()) {

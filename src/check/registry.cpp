@@ -4,6 +4,7 @@
 #include "check/corners.h"
 #include "check/cp_load.h"
 #include "check/hookup.h"
+#include "check/path_case.h"
 #include "check/tristate.h"
 #include "check/unseen.h"
 
@@ -20,6 +21,7 @@ const std::map<std::string, CheckFunction> &ownChecks() {
       {"unseen", checkUnseen},
       {"disable", checkDisable},
       {"dcalc", checkDcalc},
+      {"path-case", checkPathCase},
   };
   return checks;
 }

@@ -3,6 +3,7 @@
 #include "check/corners.h"
 #include "check/cp_load.h"
 #include "check/hookup.h"
+#include "check/path_case.h"
 #include "check/registry.h"
 #include "check/tristate.h"
 #include "check/unseen.h"
@@ -35,7 +36,7 @@ TEST(CheckRegistry, EveryCheckByItsName) {
   std::vector<std::string> names;
   for (const auto &[name, function] : checks)
     names.push_back(name);
-  EXPECT_EQ(names, (std::vector<std::string>{"ac", "ac-fa_1", "cin-edges", "corners", "cp-load", "dcalc", "disable", "hookup", "unseen"}));
+  EXPECT_EQ(names, (std::vector<std::string>{"ac", "ac-fa_1", "cin-edges", "corners", "cp-load", "dcalc", "disable", "hookup", "path-case", "unseen"}));
   EXPECT_EQ(checks.at("cp-load"), &checkCpLoad);
   EXPECT_EQ(checks.at("ac"), &checkAc);
   EXPECT_EQ(checks.at("ac-fa_1"), &checkAcFullAdder);
@@ -45,6 +46,7 @@ TEST(CheckRegistry, EveryCheckByItsName) {
   EXPECT_EQ(checks.at("unseen"), &checkUnseen);
   EXPECT_EQ(checks.at("disable"), &checkDisable);
   EXPECT_EQ(checks.at("dcalc"), &checkDcalc);
+  EXPECT_EQ(checks.at("path-case"), &checkPathCase);
 }
 
 TEST_F(ScratchBuild, EveryRegisteredCheckFailsOnAnEmptyBuild) {

@@ -1,0 +1,20 @@
+* unceff path case {design} at {corner}
+.lib "{models}" {section}
+{netlists}
+.temp {temperature}
+.option klu method=gear reltol=1e-3 chgtol=1e-16 abstol=1e-12 noinit
+
+* supplies and bodies, none metered
+vvpwr vpwr 0 {vdd}
+vvgnd vgnd 0 0
+
+* held side inputs
+{sides}
+
+* the path input, set by alter before each run
+vp0 p0 0 pwl(0 0 1 0)
+
+{stages}
+
+cl_out {output} 0 {load}
+.end

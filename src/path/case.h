@@ -1,0 +1,41 @@
+#pragma once
+
+#include "cell/function.h"
+#include "common/config.h"
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace unceff {
+
+// One cell of a path, timed from one input to one output while its other inputs are held.
+struct PathStage {
+  std::string cell; // full name
+  std::string input, output;
+  std::map<std::string, int> side; // held inputs and their levels
+  bool inverting = true;           // the output moves against the input in the held state
+  std::string label() const;       // "3 a22oi_1 A1 -> Y"
+};
+
+// A path case of tests/cases/paths/: each stage's output drives the next stage's timed input directly.
+struct PathCase {
+  std::string path, name; // name is the file's stem and the design's name
+  std::vector<PathStage> stages;
+  double load = 0;            // farads at the path output
+  std::vector<double> slews;  // seconds at the path input
+  std::vector<bool> edges;    // the path input rises
+  // The edge at a stage's output for an edge at the path input.
+  bool outputRises(size_t stage, bool inputRises) const;
+  bool inputRises(size_t stage, bool pathRises) const;
+};
+
+// Reads a case against the functions of the build's cells, keyed by full name. A garbled file, an unknown key, an
+// unknown cell, a pin the cell does not have, a side input without a level, a timed input that is also held, or a
+// held state in which the timed input does not move the output is an Error naming the file and the stage.
+PathCase readPathCase(const std::string &path, const Kit &kit, const std::map<std::string, CellFunction> &functions);
+
+// Short cell name, without the library prefix.
+std::string shortCellName(const std::string &cell);
+
+} // namespace unceff
