@@ -183,7 +183,7 @@ double edgeLength(const InputEdge &edge, const Corner &corner, bool rises, doubl
   return edgeOf(edge, corner, rises, slew).back().time;
 }
 
-double rampStart(double length) { return leadShare * length + leadTime; }
+double edgeStart(double length) { return leadShare * length + leadTime; }
 
 std::vector<std::pair<double, double>> edgeVolts(const InputEdge &edge, const Corner &corner, bool rises, double slew,
                                                  double start) {
@@ -313,7 +313,7 @@ PointRecord ArcBench::attempt(const Series &series, double slew, double load, do
 
   session_.clearLog();
   double length = edgeLength(context_.edge, corner, series.inputRises, slew);
-  double start = rampStart(length);
+  double start = edgeStart(length);
   double stop = start + length + window;
   driveInputs(session_, context_, series, start, slew, stop);
   for (const std::string &pin : context_.cell.outputs())

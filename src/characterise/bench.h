@@ -61,7 +61,7 @@ std::vector<EdgePoint> edgeOf(const InputEdge &edge, const Corner &corner, bool 
 // Time from the edge's first point to its last
 double edgeLength(const InputEdge &edge, const Corner &corner, bool rises, double slew);
 // When an input edge of that length starts, after the bench's lead.
-double rampStart(double length);
+double edgeStart(double length);
 // Last time that share crosses upward through level, by linear interpolation between samples; NaN if it never does
 double lastCrossing(const std::vector<double> &time, const std::vector<double> &share, double level);
 // Volts as the share of the swing done by an edge of that direction

@@ -82,7 +82,7 @@ OutputEdge driverEdge(Session &session, const BenchContext &context, double load
     throw Error(context.cell.name + " is not an inverter with one input and one output");
   std::string input = nodeOf(inputs.front()), output = nodeOf(outputs.front());
   InputEdge ramp;
-  auto edge = edgeVolts(ramp, context.corner, true, kShapeSlew, rampStart(edgeLength(ramp, context.corner, true, kShapeSlew)));
+  auto edge = edgeVolts(ramp, context.corner, true, kShapeSlew, edgeStart(edgeLength(ramp, context.corner, true, kShapeSlew)));
   edge.insert(edge.begin(), {0, 0});
   edge.push_back({kShapeStop * 10, context.corner.voltage});
 

@@ -72,7 +72,7 @@ PointRecord TristateBench::attempt(const Series &series, double slew, double loa
 
   session_.clearLog();
   double length = edgeLength(context_.edge, corner, series.inputRises, slew);
-  double start = rampStart(length);
+  double start = edgeStart(length);
   double stop = start + length + window;
   driveInputs(session_, context_, series, start, slew, stop);
 
@@ -162,7 +162,7 @@ PointRecord TristateBench::attemptPin(const std::string &output, const std::map<
 
   session_.clearLog();
   double length = edgeLength(context_.edge, corner, rises, slew);
-  double start = rampStart(length);
+  double start = edgeStart(length);
   double stop = start + length + window;
   for (const std::string &pin : context_.cell.inputs()) {
     auto level = levels.find(pin);

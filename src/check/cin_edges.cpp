@@ -55,7 +55,7 @@ std::string edgeChargeDeck(const BenchContext &context, const std::string &input
                            const std::map<std::string, int> &sideLevels, const std::string &output, double slew,
                            double cl, double stop, double step) {
   double vdd = context.corner.voltage;
-  double start = rampStart(edgeLength(context.edge, context.corner, inputRises, slew));
+  double start = edgeStart(edgeLength(context.edge, context.corner, inputRises, slew));
   std::string inputs;
   bool driven = false;
   for (const std::string &pin : context.cell.inputs()) {
