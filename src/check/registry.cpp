@@ -3,6 +3,7 @@
 #include "check/cin_edges.h"
 #include "check/corners.h"
 #include "check/cp_load.h"
+#include "check/edge.h"
 #include "check/hookup.h"
 #include "check/tristate.h"
 #include "check/unseen.h"
@@ -15,6 +16,7 @@ const std::map<std::string, CheckFunction> &ownChecks() {
       {"ac", checkAc},
       {"ac-fa_1", checkAcFullAdder},
       {"cin-edges", checkCinEdges},
+      {"edge", checkEdge},
       {"hookup", checkHookup},
       {"corners", checkCorners},
       {"unseen", checkUnseen},

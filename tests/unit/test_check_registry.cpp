@@ -2,6 +2,7 @@
 #include "check/cin_edges.h"
 #include "check/corners.h"
 #include "check/cp_load.h"
+#include "check/edge.h"
 #include "check/hookup.h"
 #include "check/registry.h"
 #include "check/tristate.h"
@@ -35,11 +36,12 @@ TEST(CheckRegistry, EveryCheckByItsName) {
   std::vector<std::string> names;
   for (const auto &[name, function] : checks)
     names.push_back(name);
-  EXPECT_EQ(names, (std::vector<std::string>{"ac", "ac-fa_1", "cin-edges", "corners", "cp-load", "dcalc", "disable", "hookup", "unseen"}));
+  EXPECT_EQ(names, (std::vector<std::string>{"ac", "ac-fa_1", "cin-edges", "corners", "cp-load", "dcalc", "disable", "edge", "hookup", "unseen"}));
   EXPECT_EQ(checks.at("cp-load"), &checkCpLoad);
   EXPECT_EQ(checks.at("ac"), &checkAc);
   EXPECT_EQ(checks.at("ac-fa_1"), &checkAcFullAdder);
   EXPECT_EQ(checks.at("cin-edges"), &checkCinEdges);
+  EXPECT_EQ(checks.at("edge"), &checkEdge);
   EXPECT_EQ(checks.at("hookup"), &checkHookup);
   EXPECT_EQ(checks.at("corners"), &checkCorners);
   EXPECT_EQ(checks.at("unseen"), &checkUnseen);
