@@ -724,7 +724,7 @@ fault      tests/faults/cp_keeps_load.patch leaves CL in Cp, and                
 Our own checks are ``unceff check NAME`` subcommands and scripts under tests/ and tcl/. A check that cannot run
 fails. tests/own_checks.sh runs all of them except engine_memory and the unit tests, which ``make test`` runs. For
 each written library (every build/sky130_fd_sc_hd/\*/lib/\*.lib, the files that the sign-off reads) it runs the read
-check and both map cases, then ``unceff check`` cp-load, ac, ac-fa_1, cin-edges, hookup, corners, unseen,
+check and both map cases, then ``unceff check`` cp-load, ac, ac-fa_1, cin-edges, edge, hookup, corners, unseen,
 disable and dcalc, and prints a PASS, FAIL or MISS line for each. A MISS is a failing check whose name matches a row
 ``own:checks:NAME`` of signoff/pending (a slash in NAME stands for a space, and ``*`` matches any text), and it
 fails no run. A listed check that passes fails the run instead, so that a stale row gets removed. The script ends
@@ -750,6 +750,9 @@ ac-fa_1        the same on fa_1, A rising, SUM falling with B=1 CIN=0, a       a
 cin-edges      the input charge of both edges of the same arc, integrated by   each within half our rise to fall
                ngspice's ``meas`` (spice/edge_charge.sp) at the point where    difference, which must be at least 2 %
                our two edges differ most                                       of their mean
+edge           a22oi_1 A1 behind inv_1 against the stored edge stretched to    the delay within 2 % of inv_1's, a
+               the same slew (spice/edge_driver.sp), and the stretched edge's  ramp outside 2 %, and each slew
+               slew on a deck at both ends of the base slew axis               within 0.5 %
 hookup         Cp on the same arc at 0.5 ns and 5 fF with the bodies apart     the two differ by more than 1 fF
                and with them tied to the metered supplies
 corners        one point of a22oi_1 at both corners                            delays differ by more than 5 %, and
@@ -780,6 +783,15 @@ tools tests    ``python3 -m unittest discover -s tests/tools``, on             a
                tests/own_checks.sh
 include order  tools/include_order.py on src/ (Source layout, below)           no include of a higher folder
 =============  ==============================================================  ======================================
+
+The edge check holds the stored pre-driver edge against the cell it stands for, at ss_n40C_1v28 on both input
+edges of a22oi_1 A1 (A2=1 B1=0 B2=0) into the middle load of its index. In one deck, a22oi_1 is driven by our
+extracted inv_1, whose own input is the 50 ps ramp the shape was measured with, and beside it by the stored edge and
+by a ramp, each stretched to the slew measured at the first copy's input. The slew is 300 ps, where the edge's tail
+still moves the delay, and inv_1's load is found by up to four search decks of nine loads each, until the slew lies
+within 2 % of 300 ps. A ramp of the same slew must miss by more than 2 %, or the check fails as unable to tell the two
+apart. The check refuses a run whose edge is a ramp. It keeps its decks and logs (edge_search_N, edge_driver and
+edge_slews) in the corner's checks folder.
 
 The map check is why buf_8 is in the library. With inv_1, nand2_1, a22oi_1 and nand3_4 alone, Yosys's abc lacks a
 buffer cell and stops with ``ABC failed with status B``. With buf_8 the library maps, and the copy without inv_1
