@@ -751,8 +751,8 @@ reads lib/unceff_CORNER.lib, holds every side port with ``set_case_analysis``, s
 slew and ``set_load`` on the output, and prints the arrival and slew of every stage pin and report_dcalc of every
 timing edge of each stage. The same deck then runs in ngspice (spice/path.sp). It holds the kit's models, the
 extracted cells, VPWR and VPB at the supply and VGND and VNB at 0 with no metering, a DC source on each side port and
-the path input's edge, stretched so that its 20 to 80 % time is the input slew. Today that edge is the arc bench's
-straight ramp, from ``pathInputEdge`` in src/path/simulate.cpp. The transient runs in a forked worker, one thread,
+the path input's edge, the run's input edge stretched to the input slew exactly as the arc bench stretches it
+(``pathInputEdge`` in src/path/simulate.cpp). The transient runs in a forked worker, one thread,
 with a step of 1/20,000 of a window that is twice OpenSTA's path delay. Crossings are taken at the library's
 thresholds, and the results go to path/CASE.CORNER.csv under the corner's build folder, one row per stage, edge and
 slew and one for the whole path.
