@@ -193,6 +193,46 @@ std::vector<std::pair<double, double>> edgeVolts(const InputEdge &edge, const Co
   return points;
 }
 
+DriverWaveform driverWaveform(const InputEdge &edge, const Corner &corner, bool rises,
+                              const std::vector<double> &slews) {
+  DriverWaveform waveform;
+  waveform.name = edge.name();
+  waveform.slews = slews;
+  for (double slew : slews) {
+    std::vector<EdgePoint> points = edgeOf(edge, corner, rises, slew);
+    if (edge.kind == InputEdge::Kind::ramp)
+      points.insert(points.begin() + 1, {points.back().time / 2, 0.5});
+    std::vector<double> times, shares;
+    for (const EdgePoint &point : points) {
+      times.push_back(point.time);
+      shares.push_back(point.share);
+    }
+    waveform.shares = shares;
+    waveform.times.push_back(times);
+  }
+  return waveform;
+}
+
+void setDriverWaveforms(Library &library, const InputEdge &edge, const std::vector<double> &slews) {
+  DriverWaveform rise = driverWaveform(edge, library.corner, true, slews);
+  DriverWaveform fall = driverWaveform(edge, library.corner, false, slews);
+  bool same = true;
+  for (size_t row = 0; row < rise.times.size(); ++row)
+    for (size_t k = 0; k < rise.times[row].size(); ++k)
+      same = same && std::fabs(rise.times[row][k] - fall.times[row][k]) <= 1e-9 * rise.times[row].back();
+  library.waveforms.clear();
+  if (same) {
+    library.waveforms.push_back(rise);
+    library.waveformRise = library.waveformFall = rise.name;
+    return;
+  }
+  rise.name += "_rise";
+  fall.name += "_fall";
+  library.waveforms = {rise, fall};
+  library.waveformRise = rise.name;
+  library.waveformFall = fall.name;
+}
+
 std::string measureWaveforms(const Waveforms &waves, const Corner &corner, bool inputRises, bool outputRises,
                              PointRecord &point) {
   double vdd = corner.voltage;

@@ -7,6 +7,7 @@
 #include "common/error.h"
 #include "extract/cellview.h"
 #include "liberty/header.h"
+#include "liberty/library.h"
 #include "measure/edge.h"
 #include "measure/point.h"
 #include "spice/session.h"
@@ -67,6 +68,14 @@ std::string pwl(const std::vector<std::pair<double, double>> &points);
 // The edge's PWL in volts from start, for a rising or falling input
 std::vector<std::pair<double, double>> edgeVolts(const InputEdge &edge, const Corner &corner, bool rises, double slew,
                                                  double start);
+
+// The library's normalized_driver_waveform on a slew axis: each row is edgeOf at that slew, so the Liberty names
+// exactly the edge the benches ran. A ramp gives the kit's form, shares 0, 0.5 and 1.
+DriverWaveform driverWaveform(const InputEdge &edge, const Corner &corner, bool rises,
+                              const std::vector<double> &slews);
+// The library's waveforms and the names its cells use: one group named edge.name() when rising and falling inputs
+// give the same rows, as mirrored slew thresholds do, and otherwise one for each named with _rise and _fall.
+void setDriverWaveforms(Library &library, const InputEdge &edge, const std::vector<double> &slews);
 
 // One point's identity and setup, before anything is simulated.
 PointRecord pointOf(const Series &series, double slew, double load, double cl, double vdd);

@@ -353,6 +353,7 @@ void libertyStage(const Run &run) {
     Library library;
     library.name = "unceff_" + corner;
     library.corner = run.cornerValues(corner);
+    setDriverWaveforms(library, run.edge, baseSlewAxis(run.config.grid, library.corner));
     std::string leftOut, arcTables = arcTablesHeader() + "\n";
     for (const std::string &cell : run.cells) {
       std::string folder = paths.cell(cell);

@@ -201,6 +201,7 @@ int checkDcalc(const Run &run, bool verbose, std::ostream &out, std::ostream &er
       Library library;
       library.name = "unceff_dcalc_" + corner;
       library.corner = values;
+      setDriverWaveforms(library, context.edge, baseSlewAxis(run.config.grid, values));
       CellSample record = readCellSample(paths.cell(cell), inputs.function);
       library.cells.push_back(assembleCell(view, inputs.function, grid, readFigures(paths.cell(cell) + "/figures.csv"),
                                            {record.pin.begin(), record.pin.end()}));

@@ -53,9 +53,21 @@ struct CellGroup {
   std::vector<PinGroup> pins;
 };
 
+// A normalized_driver_waveform group: the input edge at each slew, as times from its first point (share 0) at each
+// share of the swing. A falling input is the mirror, so one group serves both edges.
+struct DriverWaveform {
+  std::string name;                       // driver_waveform_name, as the cells name it
+  std::vector<double> slews;              // index_1, seconds
+  std::vector<double> shares;             // index_2, 0 to 1
+  std::vector<std::vector<double>> times; // values, seconds, a row per slew
+};
+
 struct Library {
   std::string name; // unceff_CORNER
   Corner corner;
+  // every cell's driver_waveform_rise and driver_waveform_fall name one of these
+  std::vector<DriverWaveform> waveforms;
+  std::string waveformRise, waveformFall;
   std::vector<CellGroup> cells;
 };
 

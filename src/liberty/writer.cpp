@@ -88,6 +88,10 @@ std::string templateName(const Table2 &table) {
 
 std::string templateName(const Table1 &table) { return "receiver_" + std::to_string(table.index1.size()); }
 
+std::string templateName(const DriverWaveform &waveform) {
+  return "driver_waveform_" + std::to_string(waveform.slews.size()) + "_" + std::to_string(waveform.shares.size());
+}
+
 // Receiver capacitance is a charge over a voltage change, so it is never negative.
 void checkReceiver(const Table1 &table, const std::string &what) {
   table.check(what);
@@ -122,6 +126,8 @@ public:
     std::map<std::string, const Table1 *> slewTemplates;
     for (const CellGroup &cell : library_.cells)
       checkCell(cell, templates, slewTemplates);
+    std::map<std::string, const DriverWaveform *> waveformTemplates;
+    checkWaveforms(waveformTemplates);
 
     Unit load = parseUnit(corner.capacitiveLoadUnit, "f", "capacitive_load_unit of corner " + corner.name);
     Unit voltage = parseUnit(corner.voltageUnit, "v", "voltage_unit of corner " + corner.name);
@@ -185,6 +191,17 @@ public:
       writeIndex(2, *table, name);
       line(1, "}");
     }
+    for (const auto &[name, waveform] : waveformTemplates) {
+      line(1, "lu_table_template (" + name + ") {");
+      line(2, "variable_1 : input_net_transition;");
+      line(2, "variable_2 : normalized_voltage;");
+      writeWaveformIndices(2, *waveform);
+      line(1, "}");
+    }
+
+    // the input edge that every table assumes
+    for (const DriverWaveform &waveform : library_.waveforms)
+      writeWaveform(waveform);
 
     for (const CellGroup &cell : library_.cells)
       writeCell(cell);
@@ -329,6 +346,85 @@ private:
     }
   }
 
+  // Every waveform is checked as the tables are, and both cell-level names must be defined, because OpenSTA
+  // takes an undefined driver_waveform name without a warning.
+  void checkWaveforms(std::map<std::string, const DriverWaveform *> &waveformTemplates) {
+    std::string where = "library " + library_.name;
+    if (library_.waveforms.empty())
+      throw Error(where + " has no normalized_driver_waveform, so it does not say which input edge its tables assume");
+    std::set<std::string> names;
+    for (const DriverWaveform &waveform : library_.waveforms) {
+      std::string what = where + " normalized_driver_waveform '" + waveform.name + "'";
+      if (waveform.name.empty())
+        throw Error(where + ": a normalized_driver_waveform has no name");
+      quoted(waveform.name, what);
+      if (!names.insert(waveform.name).second)
+        throw Error(what + " is defined twice");
+      checkWaveform(waveform, what);
+      waveformTemplates.emplace(templateName(waveform), &waveform);
+    }
+    const std::pair<const char *, const std::string *> uses[] = {{"driver_waveform_rise", &library_.waveformRise},
+                                                                 {"driver_waveform_fall", &library_.waveformFall}};
+    for (const auto &[attribute, name] : uses)
+      if (!names.count(*name))
+        throw Error(where + ": " + attribute + " '" + *name + "' names no normalized_driver_waveform of the library");
+  }
+
+  void checkWaveform(const DriverWaveform &waveform, const std::string &what) {
+    const auto &slews = waveform.slews, &shares = waveform.shares;
+    if (slews.empty())
+      throw Error(what + ": index_1 holds no slew");
+    for (size_t k = 0; k < slews.size(); ++k)
+      if (!(slews[k] > 0) || !std::isfinite(slews[k]) || (k > 0 && !(slews[k] > slews[k - 1])))
+        throw Error(what + ": index_1 is not positive slews that rise");
+    if (shares.size() < 2 || shares.front() != 0 || shares.back() != 1)
+      throw Error(what + ": index_2 does not run from share 0 to share 1 of the swing");
+    for (size_t k = 1; k < shares.size(); ++k)
+      if (!(shares[k] > shares[k - 1]))
+        throw Error(what + ": index_2 does not rise");
+    if (waveform.times.size() != slews.size())
+      throw Error(what + ": " + std::to_string(waveform.times.size()) + " rows of values for " +
+                  std::to_string(slews.size()) + " slews");
+    for (size_t row = 0; row < slews.size(); ++row) {
+      const std::vector<double> &times = waveform.times[row];
+      std::string at = what + " row " + std::to_string(row + 1);
+      if (times.size() != shares.size())
+        throw Error(at + ": " + std::to_string(times.size()) + " times for " + std::to_string(shares.size()) +
+                    " shares");
+      for (size_t k = 0; k < times.size(); ++k)
+        number(times[k], at);
+      if (times.front() != 0)
+        throw Error(at + ": the edge does not start at time 0");
+      for (size_t k = 1; k < times.size(); ++k)
+        if (!(times[k] > times[k - 1]))
+          throw Error(at + ": the times do not rise");
+    }
+  }
+
+  void writeWaveformIndices(int depth, const DriverWaveform &waveform) {
+    std::string slews, shares;
+    for (double slew : waveform.slews)
+      slews += (slews.empty() ? "" : ", ") + time(slew, waveform.name + " index_1");
+    for (double share : waveform.shares)
+      shares += (shares.empty() ? "" : ", ") + number(share, waveform.name + " index_2");
+    line(depth, "index_1 (\"" + slews + "\");");
+    line(depth, "index_2 (\"" + shares + "\");");
+  }
+
+  void writeWaveform(const DriverWaveform &waveform) {
+    line(1, "normalized_driver_waveform (" + templateName(waveform) + ") {");
+    line(2, "driver_waveform_name : " + quoted(waveform.name, waveform.name) + ";");
+    writeWaveformIndices(2, waveform);
+    for (size_t row = 0; row < waveform.times.size(); ++row) {
+      std::string values;
+      for (double value : waveform.times[row])
+        values += (values.empty() ? "" : ", ") + time(value, waveform.name + " values");
+      bool first = row == 0, last = row + 1 == waveform.times.size();
+      line(2, std::string(first ? "values (" : "        ") + "\"" + values + "\"" + (last ? ");" : ", \\"));
+    }
+    line(1, "}");
+  }
+
   static bool hasPgType(const CellGroup &cell, const std::string &type) {
     for (const PgPin &pgPin : cell.pgPins)
       if (pgPin.type == type)
@@ -409,6 +505,8 @@ private:
     if (!cell.comment.empty())
       line(2, "/* " + cell.comment + " */");
     line(2, "area : " + number(cell.area, where + " area") + ";");
+    line(2, "driver_waveform_rise : " + quoted(library_.waveformRise, where) + ";");
+    line(2, "driver_waveform_fall : " + quoted(library_.waveformFall, where) + ";");
     for (const PgPin &pgPin : cell.pgPins) {
       line(2, "pg_pin (" + pgPin.name + ") {");
       line(3, "pg_type : " + pgPin.type + ";");

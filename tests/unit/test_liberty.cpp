@@ -1,3 +1,5 @@
+#include "characterise/bench.h"
+#include "characterise/grid.h"
 #include "common/error.h"
 #include "common/text.h"
 #include "liberty/header.h"
@@ -9,7 +11,9 @@
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
+#include <functional>
 #include <regex>
+#include <set>
 #include <sys/wait.h>
 #include <unistd.h>
 
@@ -340,6 +344,7 @@ Library madeUpLibrary() {
   library.name = "unceff_ss_n40C_1v28";
   library.corner = readHeader(kitLiberty("ss_n40C_1v28"));
   library.corner.section = "ss";
+  setDriverWaveforms(library, InputEdge(), baseSlewAxis(GridSettings(), library.corner));
 
   CellGroup cell;
   cell.name = "made_nand2";
@@ -394,9 +399,10 @@ TEST(LibertyWriter, LibraryLayout) {
   std::string text = writeLiberty(madeUpLibrary());
   EXPECT_TRUE(startsWith(text, "/* Written by unceff from its own ngspice runs at ss_n40C_1v28"));
   EXPECT_NE(text.find("*/\nlibrary (unceff_ss_n40C_1v28) {\n"), std::string::npos);
-  EXPECT_EQ(count(text, "lu_table_template ("), 1u);
+  // the delay template and the ramp's driver_waveform_7_3, whose group holds an index_1 of its own
+  EXPECT_EQ(count(text, "lu_table_template ("), 2u);
   EXPECT_EQ(count(text, "lu_table_template (del_1_3_3)"), 1u);
-  EXPECT_EQ(count(text, "index_1 ("), 9u);
+  EXPECT_EQ(count(text, "index_1 ("), 11u);
   EXPECT_EQ(count(text, "index_1 (\"0.02, 0.3, 3\")"), 1u);
   EXPECT_NE(text.find("capacitive_load_unit (1, pf);"), std::string::npos);
   EXPECT_NE(text.find("nom_voltage : 1.28;"), std::string::npos);
@@ -623,4 +629,329 @@ TEST(LibertyWriter, BadReceiverTablesAreRefused) {
   library = withReceivers();
   library.cells[0].pins[2].receivers = library.cells[0].pins[0].receivers;
   EXPECT_NE(failure([&] { writeLiberty(library); }).find("output pin holds receiver"), std::string::npos);
+}
+
+// the input edge in the written library
+
+namespace {
+
+const std::string shapeCase = std::string(UNCEFF_SOURCE_DIR) + "/tests/cases/edge/gompertz.toml";
+
+// A normalized_driver_waveform group as read back from Liberty text, in the text's own units
+struct WrittenWaveform {
+  std::string name, templateName;
+  std::vector<double> slews, shares;
+  std::vector<std::vector<double>> rows;
+};
+
+std::vector<double> numbersOf(const std::string &list, const std::string &where) {
+  std::vector<double> values;
+  for (const std::string &word : split(list, ','))
+    values.push_back(parseNumber(trim(word), where));
+  return values;
+}
+
+// The text from an opening brace to its own closing one
+std::string groupBody(const std::string &text, size_t open) {
+  int depth = 0;
+  for (size_t at = open; at < text.size(); ++at) {
+    depth += (text[at] == '{') - (text[at] == '}');
+    if (depth == 0)
+      return text.substr(open + 1, at - open - 1);
+  }
+  throw Error("a group opened at " + std::to_string(open) + " is never closed");
+}
+
+// Every normalized_driver_waveform of Liberty text, in the writer's layout or the kit's. A group that lacks a
+// part is an Error.
+std::vector<WrittenWaveform> writtenWaveforms(const std::string &text) {
+  static const std::regex head("normalized_driver_waveform\\s*\\(\\s*\"?(\\w+)\"?\\s*\\)\\s*\\{");
+  static const std::regex name("driver_waveform_name\\s*:\\s*\"([^\"]*)\"\\s*;");
+  static const std::regex index1("index_1\\s*\\(\\s*\"([^\"]*)\"\\s*\\)\\s*;");
+  static const std::regex index2("index_2\\s*\\(\\s*\"([^\"]*)\"\\s*\\)\\s*;");
+  static const std::regex values("values\\s*\\(([^;]*)\\)\\s*;");
+  static const std::regex row("\"([^\"]*)\"");
+  std::vector<WrittenWaveform> found;
+  for (std::sregex_iterator match(text.begin(), text.end(), head), end; match != end; ++match) {
+    std::string body = groupBody(text, match->position(0) + match->length(0) - 1);
+    std::smatch part;
+    WrittenWaveform waveform;
+    waveform.templateName = (*match)[1];
+    if (!std::regex_search(body, part, name))
+      throw Error("a normalized_driver_waveform has no driver_waveform_name");
+    waveform.name = part[1];
+    std::string where = "normalized_driver_waveform " + waveform.name;
+    if (!std::regex_search(body, part, index1))
+      throw Error(where + " has no index_1");
+    waveform.slews = numbersOf(part[1], where + " index_1");
+    if (!std::regex_search(body, part, index2))
+      throw Error(where + " has no index_2");
+    waveform.shares = numbersOf(part[1], where + " index_2");
+    if (!std::regex_search(body, part, values))
+      throw Error(where + " has no values");
+    std::string rows = part[1];
+    for (std::sregex_iterator each(rows.begin(), rows.end(), row); each != end; ++each)
+      waveform.rows.push_back(numbersOf((*each)[1], where + " values"));
+    found.push_back(waveform);
+  }
+  return found;
+}
+
+// driver_waveform_rise and driver_waveform_fall names, one entry a use
+std::vector<std::string> waveformUses(const std::string &text) {
+  static const std::regex use("driver_waveform_(rise|fall)\\s*:\\s*\"([^\"]*)\"\\s*;");
+  std::vector<std::string> names;
+  for (std::sregex_iterator match(text.begin(), text.end(), use), end; match != end; ++match)
+    names.push_back((*match)[2]);
+  return names;
+}
+
+// Names that a cell uses and no normalized_driver_waveform of the text defines
+std::set<std::string> undefinedWaveforms(const std::string &text) {
+  std::set<std::string> defined, missing;
+  for (const WrittenWaveform &waveform : writtenWaveforms(text))
+    defined.insert(waveform.name);
+  for (const std::string &name : waveformUses(text))
+    if (!defined.count(name))
+      missing.insert(name);
+  return missing;
+}
+
+InputEdge shapeEdge() {
+  InputEdge edge;
+  edge.kind = InputEdge::Kind::driver;
+  edge.shape = readShape(shapeCase);
+  return edge;
+}
+
+Library libraryWithEdge(const InputEdge &edge, const std::string &corner) {
+  Library library = madeUpLibrary();
+  library.name = "unceff_" + corner;
+  library.corner = readHeader(kitLiberty(corner));
+  setDriverWaveforms(library, edge, baseSlewAxis(GridSettings(), library.corner));
+  return library;
+}
+
+// Time between two shares of a row, by linear interpolation as a PWL source runs it
+double rowTime(const std::vector<double> &shares, const std::vector<double> &times, double share) {
+  for (size_t k = 1; k < shares.size(); ++k)
+    if (share <= shares[k])
+      return times[k - 1] + (times[k] - times[k - 1]) * (share - shares[k - 1]) / (shares[k] - shares[k - 1]);
+  return NAN;
+}
+
+// Ten significant digits of the written text, on a figure of about one unit
+constexpr double printed = 1e-8;
+
+} // namespace
+
+TEST(DriverWaveform, RampInTheKitsForm) {
+  std::string text = writeLiberty(madeUpLibrary());
+  EXPECT_NE(text.find("  lu_table_template (driver_waveform_7_3) {\n    variable_1 : input_net_transition;\n"
+                      "    variable_2 : normalized_voltage;\n"),
+            std::string::npos)
+      << text;
+  EXPECT_NE(text.find("  normalized_driver_waveform (driver_waveform_7_3) {\n    driver_waveform_name : \"ramp\";\n"),
+            std::string::npos);
+  EXPECT_NE(text.find("    area : 3.7536;\n    driver_waveform_rise : \"ramp\";\n"
+                      "    driver_waveform_fall : \"ramp\";\n"),
+            std::string::npos);
+
+  std::vector<WrittenWaveform> ours = writtenWaveforms(text);
+  ASSERT_EQ(ours.size(), 1u);
+  EXPECT_EQ(ours[0].shares, (std::vector<double>{0, 0.5, 1}));
+  ASSERT_EQ(ours[0].slews.size(), 7u);
+  EXPECT_DOUBLE_EQ(ours[0].slews.front(), 0.01);
+  EXPECT_DOUBLE_EQ(ours[0].slews.back(), 5);
+
+  // the kit's ramp rows at the two slews its axis shares with ours (0.01 and 5 ns), to the kit's eight digits
+  std::vector<WrittenWaveform> kit = writtenWaveforms(readFile(kitLiberty("ss_n40C_1v28")));
+  ASSERT_EQ(kit.size(), 1u);
+  EXPECT_EQ(kit[0].name, "ramp");
+  EXPECT_EQ(kit[0].shares, ours[0].shares);
+  for (auto [our, their] : {std::pair<size_t, size_t>{0, 0}, {6, 7}}) {
+    ASSERT_DOUBLE_EQ(ours[0].slews[our], kit[0].slews[their]);
+    for (size_t k = 0; k < 3; ++k)
+      EXPECT_NEAR(ours[0].rows[our][k], kit[0].rows[their][k], 1e-7 * (1 + kit[0].rows[their][k])) << our << " " << k;
+  }
+}
+
+// Design review finding 22: the bench's PWL, the written waveform and the shape file are the same numbers, each row
+// divided by its slew and shifted by its first time.
+TEST(DriverWaveform, BenchLibertyAndShapeFileAgree) {
+  InputEdge edge = shapeEdge();
+  const std::vector<EdgePoint> &file = edge.shape.points;
+  ASSERT_EQ(file.size(), 17u);
+  for (const std::string &cornerName : {std::string("ss_n40C_1v28"), std::string("tt_025C_1v80")}) {
+    Library library = libraryWithEdge(edge, cornerName);
+    const Corner &corner = library.corner;
+    std::vector<double> axis = baseSlewAxis(GridSettings(), corner);
+    std::string text = writeLiberty(library);
+
+    std::vector<WrittenWaveform> written = writtenWaveforms(text);
+    ASSERT_EQ(written.size(), 1u) << cornerName;
+    const WrittenWaveform &waveform = written[0];
+    EXPECT_EQ(waveform.name, "unceff_inv_1_edge");
+    ASSERT_EQ(waveform.slews.size(), axis.size());
+    ASSERT_EQ(waveform.shares.size(), file.size());
+    ASSERT_EQ(waveform.rows.size(), axis.size());
+
+    for (size_t row = 0; row < axis.size(); ++row) {
+      double slew = waveform.slews[row];
+      EXPECT_NEAR(slew * corner.timeScale / axis[row], 1, printed);
+      ASSERT_EQ(waveform.rows[row].size(), file.size());
+      for (bool rises : {true, false}) {
+        auto volts = edgeVolts(edge, corner, rises, axis[row], 2e-9);
+        ASSERT_EQ(volts.size(), file.size());
+        for (size_t k = 0; k < file.size(); ++k) {
+          std::string at = cornerName + " row " + std::to_string(row) + " point " + std::to_string(k) +
+                           (rises ? " rising" : " falling");
+          double fromFile = file[k].time - file.front().time;
+          double fromLiberty = waveform.rows[row][k] / slew;
+          double fromBench = (volts[k].first - volts.front().first) / axis[row];
+          EXPECT_NEAR(fromLiberty, fromFile, printed * (1 + fromFile)) << at;
+          EXPECT_NEAR(fromBench, fromFile, printed * (1 + fromFile)) << at;
+
+          double share = volts[k].second / corner.voltage;
+          EXPECT_NEAR(rises ? share : 1 - share, file[k].share, 1e-12) << at;
+          EXPECT_NEAR(waveform.shares[k], file[k].share, 1e-12) << at;
+        }
+      }
+      // the slew thresholds of the row are exactly one slew apart
+      std::vector<double> times = waveform.rows[row];
+      EXPECT_NEAR(rowTime(waveform.shares, times, 0.8) - rowTime(waveform.shares, times, 0.2), slew, printed * slew);
+    }
+    for (const std::string &name : waveformUses(text))
+      EXPECT_EQ(name, waveform.name);
+  }
+}
+
+TEST(DriverWaveform, EveryNameTheCellsUseIsDefined) {
+  Library twoCells = libraryWithEdge(shapeEdge(), "ss_n40C_1v28");
+  twoCells.cells.push_back(twoCells.cells[0]);
+  twoCells.cells[1].name = "made_nand2_copy";
+  Library split = madeUpLibrary();
+  split.corner.slewLowerRise = 0.1;
+  split.corner.slewUpperRise = 0.9;
+  setDriverWaveforms(split, shapeEdge(), baseSlewAxis(GridSettings(), split.corner));
+
+  for (const Library &library : {madeUpLibrary(), twoCells, split}) {
+    std::string text = writeLiberty(library);
+    EXPECT_EQ(waveformUses(text).size(), 2 * library.cells.size()) << library.name;
+    EXPECT_TRUE(undefinedWaveforms(text).empty()) << library.name;
+
+    // OpenSTA reads a name that is defined nowhere without a warning, so the test itself must see it
+    std::string renamed =
+        std::regex_replace(text, std::regex("driver_waveform_fall : \""), "driver_waveform_fall : \"x");
+    EXPECT_EQ(undefinedWaveforms(renamed), std::set<std::string>{"x" + library.waveformFall}) << library.name;
+  }
+}
+
+TEST(DriverWaveform, GarbledWaveformTextFails) {
+  std::string text = writeLiberty(libraryWithEdge(shapeEdge(), "ss_n40C_1v28"));
+  std::string noName = std::regex_replace(text, std::regex("driver_waveform_name : [^;]*;"), "");
+  EXPECT_NE(failure([&] { writtenWaveforms(noName); }).find("no driver_waveform_name"), std::string::npos);
+  std::string letters = std::regex_replace(text, std::regex("index_2 \\(\"0, "), "index_2 (\"zero, ");
+  EXPECT_NE(failure([&] { writtenWaveforms(letters); }).find("index_2"), std::string::npos);
+  std::string cut = text.substr(0, text.find("driver_waveform_name"));
+  EXPECT_NE(failure([&] { writtenWaveforms(cut); }).find("never closed"), std::string::npos);
+}
+
+TEST(DriverWaveform, UnequalThresholdsGiveOneWaveformForEachEdge) {
+  // wider thresholds on either edge, in both orders
+  for (bool widerRise : {true, false}) {
+    Library library = madeUpLibrary();
+    Corner &corner = library.corner;
+    (widerRise ? corner.slewLowerRise : corner.slewLowerFall) = 0.1;
+    (widerRise ? corner.slewUpperRise : corner.slewUpperFall) = 0.9;
+    setDriverWaveforms(library, shapeEdge(), baseSlewAxis(GridSettings(), corner));
+    ASSERT_EQ(library.waveforms.size(), 2u);
+    EXPECT_EQ(library.waveformRise, "unceff_inv_1_edge_rise");
+    EXPECT_EQ(library.waveformFall, "unceff_inv_1_edge_fall");
+
+    std::string text = writeLiberty(library);
+    std::vector<WrittenWaveform> written = writtenWaveforms(text);
+    ASSERT_EQ(written.size(), 2u);
+    for (const WrittenWaveform &waveform : written) {
+      bool rises = waveform.name == library.waveformRise;
+      // a falling input passes the upper threshold first, which is share 1 - upper of the swing
+      double first = rises ? corner.slewLowerRise : 1 - corner.slewUpperFall;
+      double second = rises ? corner.slewUpperRise : 1 - corner.slewLowerFall;
+      for (size_t row = 0; row < waveform.rows.size(); ++row) {
+        double span = rowTime(waveform.shares, waveform.rows[row], second) -
+                      rowTime(waveform.shares, waveform.rows[row], first);
+        EXPECT_NEAR(span, waveform.slews[row], printed * waveform.slews[row]) << waveform.name << " " << row;
+      }
+    }
+  }
+}
+
+TEST(DriverWaveform, ToolsReadTheDriverEdge) {
+  ASSERT_TRUE(toolExists("sta")) << "OpenSTA (sta) is not on PATH";
+  ASSERT_TRUE(toolExists("yosys")) << "Yosys is not on PATH";
+  for (const std::string &corner : {std::string("ss_n40C_1v28"), std::string("tt_025C_1v80")}) {
+    ScratchFolder folder("driver_" + corner);
+    std::string path = folder.file("unceff_" + corner + ".lib");
+    writeFileAtomic(path, writeLiberty(libraryWithEdge(shapeEdge(), corner)));
+    ToolRun sta = run("READ_CHECK_LIBERTY='" + path + "' sta -no_init -no_splash -exit '" +
+                      std::string(UNCEFF_SOURCE_DIR) + "/tcl/read_check.tcl'");
+    EXPECT_EQ(sta.status, 0) << sta.output;
+    EXPECT_NE(sta.output.find("read without warnings"), std::string::npos) << sta.output;
+    ToolRun yosys = run("yosys -p 'read_liberty -lib " + path + "'");
+    EXPECT_EQ(yosys.status, 0) << yosys.output;
+    EXPECT_EQ(yosys.output.find("Warning"), std::string::npos) << yosys.output;
+  }
+}
+
+TEST(DriverWaveform, ReadCheckSeesAMisshapenWaveform) {
+  ASSERT_TRUE(toolExists("sta")) << "OpenSTA (sta) is not on PATH";
+  ScratchFolder folder("driver_short_row");
+  std::string path = folder.file("unceff_ss_n40C_1v28.lib");
+  std::string text = writeLiberty(libraryWithEdge(shapeEdge(), "ss_n40C_1v28"));
+  // the last time of the first row left out
+  std::string cut = std::regex_replace(text, std::regex("(values \\(\"[^\"]*), [0-9.e-]+\""), "$1\"",
+                                       std::regex_constants::format_first_only);
+  ASSERT_NE(cut, text);
+  writeFileAtomic(path, cut);
+  ToolRun sta = run("READ_CHECK_LIBERTY='" + path + "' sta -no_init -no_splash -exit '" +
+                    std::string(UNCEFF_SOURCE_DIR) + "/tcl/read_check.tcl'");
+  EXPECT_EQ(sta.status, 1) << sta.output;
+}
+
+TEST(DriverWaveform, BadWaveformsAreRefused) {
+  auto refused = [](const std::function<void(Library &)> &change, const std::string &says) {
+    Library library = libraryWithEdge(shapeEdge(), "ss_n40C_1v28");
+    change(library);
+    std::string reason = failure([&] { writeLiberty(library); });
+    EXPECT_NE(reason.find(says), std::string::npos) << says << ": " << reason;
+  };
+  refused([](Library &library) { library.waveforms.clear(); }, "has no normalized_driver_waveform");
+  refused([](Library &library) { library.waveformRise = "ramp"; }, "driver_waveform_rise 'ramp' names no");
+  refused([](Library &library) { library.waveformFall = ""; }, "driver_waveform_fall '' names no");
+  refused([](Library &library) { library.waveforms.push_back(library.waveforms[0]); }, "defined twice");
+  refused([](Library &library) { library.waveforms[0].name = "say \"ramp\""; }, "quote");
+  refused([](Library &library) { library.waveforms[0].times.pop_back(); }, "6 rows of values for 7 slews");
+  refused([](Library &library) { library.waveforms[0].times[3].pop_back(); }, "row 4: 16 times for 17 shares");
+  refused([](Library &library) { library.waveforms[0].times[2][0] = 1e-15; }, "row 3: the edge does not start");
+  refused([](Library &library) { std::swap(library.waveforms[0].times[1][5], library.waveforms[0].times[1][6]); },
+          "row 2: the times do not rise");
+  refused([](Library &library) { library.waveforms[0].times[6][9] = std::nan(""); }, "not a finite number");
+  refused([](Library &library) { library.waveforms[0].shares.front() = 0.001; }, "does not run from share 0");
+  refused([](Library &library) { library.waveforms[0].shares.back() = 0.999; }, "does not run from share 0");
+  refused([](Library &library) { std::swap(library.waveforms[0].shares[3], library.waveforms[0].shares[4]); },
+          "index_2 does not rise");
+  refused([](Library &library) { library.waveforms[0].slews[0] = 0; }, "index_1 is not positive slews");
+  refused([](Library &library) { std::swap(library.waveforms[0].slews[2], library.waveforms[0].slews[3]); },
+          "index_1 is not positive slews");
+}
+
+TEST(DriverWaveform, ThresholdsThatAlmostMirrorGiveOneWaveform) {
+  // rows that differ by 1e-9 of their length are one waveform, and by 1e-7 two
+  for (auto [offset, groups] : {std::pair<double, size_t>{1e-12, 1}, {1e-7, 2}}) {
+    Library library = madeUpLibrary();
+    library.corner.slewLowerRise = 0.2 + offset;
+    setDriverWaveforms(library, shapeEdge(), baseSlewAxis(GridSettings(), library.corner));
+    EXPECT_EQ(library.waveforms.size(), groups) << offset;
+    EXPECT_NO_THROW(writeLiberty(library));
+  }
 }

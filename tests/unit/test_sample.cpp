@@ -1,3 +1,5 @@
+#include "characterise/bench.h"
+#include "characterise/grid.h"
 #include "characterise/sample.h"
 #include "common/error.h"
 #include "common/text.h"
@@ -410,6 +412,7 @@ TEST(SampledLiberty, ToolsReadTheSampledCell) {
   Library library;
   library.name = "unceff_ss_n40C_1v28";
   library.corner = readHeader(expandVariables("$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v28.lib"));
+  setDriverWaveforms(library, InputEdge(), baseSlewAxis(GridSettings(), library.corner));
   library.cells = {cell};
   std::string text = writeLiberty(library);
   EXPECT_NE(text.find("  cell (" + nand2Name + ") {\n    /* CI sample config/ci_sample.toml: A in full"),

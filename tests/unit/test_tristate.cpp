@@ -1,3 +1,4 @@
+#include "characterise/bench.h"
 #include "characterise/grid.h"
 #include "characterise/jobs.h"
 #include "characterise/tristate.h"
@@ -204,6 +205,7 @@ Library ebufnLibrary() {
   library.name = "unceff_ss_n40C_1v28";
   library.corner = readHeader(expandVariables("$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/"
                                               "sky130_fd_sc_hd__ss_n40C_1v28.lib"));
+  setDriverWaveforms(library, InputEdge(), baseSlewAxis(GridSettings(), library.corner));
   CellGroup cell;
   cell.name = "made_ebufn";
   cell.area = 11.2608;
