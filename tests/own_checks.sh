@@ -124,6 +124,14 @@ for liberty in "${libraries[@]}"; do
   done
 done
 
+# one input edge in the configuration, the sign-off and every written library
+log=$logs/edge_files.log
+if python3 tools/edge_files.py "${libraries[@]}" >"$log" 2>&1; then
+  pass "edge_files"
+else
+  fail "edge_files" "see $log" "$log"
+fi
+
 # unceff's own checks on the build
 for check in "${unceff_checks[@]}"; do
   log=$logs/$check.log

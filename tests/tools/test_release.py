@@ -306,6 +306,8 @@ class OwnChecksReport(unittest.TestCase):
         self.tree.path(release.REPORT).unlink()
         self.tree.write("tests/own_checks.sh", (ROOT / "tests" / "own_checks.sh").read_text())
         shutil.copy(CASES / "map_check.sh", self.tree.path("tests/map_check.sh"))
+        self.tree.path("tools").mkdir()
+        shutil.copy(CASES / "edge_files.py", self.tree.path("tools/edge_files.py"))
 
     def run_checks(self, unceff):
         environment = dict(os.environ, PATH=f"{CASES / 'bin'}{os.pathsep}{os.environ['PATH']}",
@@ -316,11 +318,12 @@ class OwnChecksReport(unittest.TestCase):
     def test_report_of_a_passing_run_releases(self):
         run = self.run_checks("unceff_pass")
         self.assertEqual(run.returncode, 0, run.stdout + run.stderr)
-        self.assertTrue(run.stdout.endswith("0 listed misses\n15 passed, 0 failed\n"), run.stdout)
+        self.assertTrue(run.stdout.endswith("0 listed misses\n16 passed, 0 failed\n"), run.stdout)
         libraries, checks = release.read_report(self.tree.root)
         self.assertEqual(libraries, {library_path(corner): sha256(self.tree.path(library_path(corner)))
                                      for corner in CORNERS})
-        self.assertEqual(len(checks), 15)
+        self.assertEqual(len(checks), 16)
+        self.assertIn(("PASS", "edge_files"), checks)
         self.assertIn(("PASS", f"map_check unceff_{CORNERS[1]} no_inv_1"), checks)
         self.assertEqual([path.name for path in self.tree.path("build/own_checks").glob("report*")], ["report.txt"])
         status, printed = self.tree.release()
@@ -335,7 +338,7 @@ class OwnChecksReport(unittest.TestCase):
         report = self.tree.path(release.REPORT).read_text().splitlines()
         self.assertIn("MISS cin-edges", report)
         self.assertIn("FAIL ac", report)
-        self.assertEqual(report[-1], "summary 13 passed 1 failed 1 listed")
+        self.assertEqual(report[-1], "summary 14 passed 1 failed 1 listed")
 
     def test_library_changed_during_the_checks_fails(self):
         run = self.run_checks("unceff_edits_library")
