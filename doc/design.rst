@@ -570,6 +570,17 @@ related power and ground pins, and its timing groups. Each group lists related_p
 combinational, when and sdf_cond, then the four tables, in that order. Numbers keep ten significant digits. Each
 table is checked before any text is made, so a fault never leaves half a library.
 
+The library says which input edge its tables assume, as the kit's libraries do. The header holds one
+``normalized_driver_waveform`` group, named by ``driver_waveform_name`` (``InputEdge::name()``), and every cell names
+it in ``driver_waveform_rise`` and ``driver_waveform_fall``. Its index_1 is the corner's base slew axis, its index_2
+the shares of the swing, and each row of values is the edge that the benches ran at that slew, in the library's time
+unit from the edge's first point. Both come from ``edgeOf`` in src/characterise/bench.h, so the rows cannot drift
+from the decks. A ramp is written in the kit's form, named ``ramp``, with shares 0, 0.5 and 1 (at 10 ps the row is
+0, 0.008333333333 and 0.01666666667 ns). The driver edge is named ``unceff_inv_1_edge`` and holds every point of the
+shape file, so a rising and a falling input share one group, the falling input being its mirror. Only slew
+thresholds that do not mirror each other give two groups, named with ``_rise`` and ``_fall``. The writer refuses a
+cell-level name that no group defines, because OpenSTA takes such a name without a warning.
+
 An input's rise_capacitance is the largest Cin over every arc and side state from that input with the input
 rising, each looked up at the middle slew and the middle load of its series. fall_capacitance is the same for the
 falling input, and capacitance is their mean. The middle of an axis is the geometric mean of its ends. That is the
@@ -724,7 +735,7 @@ fault      tests/faults/cp_keeps_load.patch leaves CL in Cp, and                
 Our own checks are ``unceff check NAME`` subcommands and scripts under tests/ and tcl/. A check that cannot run
 fails. tests/own_checks.sh runs all of them except engine_memory and the unit tests, which ``make test`` runs. For
 each written library (every build/sky130_fd_sc_hd/\*/lib/\*.lib, the files that the sign-off reads) it runs the read
-check and both map cases, then ``unceff check`` cp-load, ac, ac-fa_1, cin-edges, hookup, corners, unseen,
+check and both map cases, then the edge_files check of the configuration and every library, then ``unceff check`` cp-load, ac, ac-fa_1, cin-edges, hookup, corners, unseen,
 disable and dcalc, and prints a PASS, FAIL or MISS line for each. A MISS is a failing check whose name matches a row
 ``own:checks:NAME`` of signoff/pending (a slash in NAME stands for a space, and ``*`` matches any text), and it
 fails no run. A listed check that passes fails the run instead, so that a stale row gets removed. The script ends
@@ -738,6 +749,11 @@ read_check     tcl/read_check.tcl has OpenSTA read one library and scans its   a
 map_check      tests/map_check.sh maps tests/cases/map/small.v with            only library cells are left
                tcl/map_check.ys, and a copy of the library without inv_1 must
                fail in ABC (cases ``maps`` and ``no_inv_1``)
+edge_files     tools/edge_files.py on config/unceff.toml's [edge], config/     one file names the edge, and every
+               edge.toml, signoff/unceff.toml's include and every written      row is the edge within 1e-7 of its
+               library: a driver edge must be config/edge.toml in all three,   span between the slew thresholds
+               and a ramp must give the sign-off no ``[models] waveform``.
+               Each cell must name a defined ``normalized_driver_waveform``.
 cp-load        Cp at the smallest and largest load of the middle slew, for     the change is less than half the
                every arc, side state and edge of each input in full            change in CL
 ac             small-signal Cin and Cp from ``ac`` runs (spice/ac.sp,          within a factor of 1.5, and the two
@@ -776,7 +792,7 @@ unit tests     ``unit_tests`` under ctest, on the parsers, the bench           a
                the checks
 tools tests    ``python3 -m unittest discover -s tests/tools``, on             all pass
                tools/liberty_tables.py, tools/results.py, tools/release.py,
-               tools/include_order.py and the report of
+               tools/include_order.py, tools/edge_files.py and the report of
                tests/own_checks.sh
 include order  tools/include_order.py on src/ (Source layout, below)           no include of a higher folder
 =============  ==============================================================  ======================================
