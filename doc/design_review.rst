@@ -285,3 +285,72 @@ the build rather than before it. Each row says what changed.
 Checked and found sound by the reviewer: the metering split of fa_1 (SUM's Cp does not follow COUT's load), the hand
 figure R C ln(1/0.9) of the disable, the load that dcalc compares, the Cp bound of refinement against the unseen
 bound, the seeded draws, and the pin capacitance of an input outside the sample.
+
+Findings of the review of the input edge
+----------------------------------------
+
+A five-stage path of the first library's cells (inv_1, nand2_1, a22oi_1, nand3_4, buf_8 into 5 fF, side inputs
+held) was timed in OpenSTA and in ngspice on the same extracted cells before the input edge was built. It showed
+the faults of rows 20 and 21, the plan was changed, and a reviewer who had no part in the change worked cases
+through it and found rows 22 to 24. Each row says what was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - what was built
+     - test or run
+   * - 20
+     - Tables made with a straight ramp are fast against real edges at 1.28 V. The path's rising input at 50 ps
+       timed 11.5 % fast in OpenSTA with every false arc disabled, beyond the 10 % path bound, while the tables
+       agreed with direct ramp runs within about 2 %. nand3_4 behind a22oi_1 takes 394.6 ps, a ramp of the same
+       slew gives -17.4 %.
+     - high
+     - Every bench drives its timed input with one normalized pre-driver edge, inv_1's falling output at
+       ss_n40C_1v28 into 15 fF, mirrored for a rising input and stretched to each slew (``unceff edge``,
+       config/edge.toml). The ramp stays a configuration choice (``[edge] kind``, ``--edge``). The written
+       libraries use the edge with the smaller worst stage error on the path case, among the libraries that pass
+       every gate.
+     - ``unceff check path-case`` on tests/cases/paths/five_stage.toml at both corners, both edges, 50 and 500 ps;
+       the comparison of both libraries in doc/results.md.
+   * - 21
+     - OpenSTA 3.1.0 merges into an output's slew the slews of arcs that case analysis made false: from held side
+       pins (nand3_4's Y rising slew 288.1 ps from C's arc against 230.7 ps from A's) and from the timed pin's
+       ``when`` arcs of other states (a22oi_1's Y rising slew 1.604 ns from state 10 instead of 1.196 ns).
+       Disabling the top-level ports does not help.
+     - high
+     - The path case runs OpenSTA twice. The second run disables every held instance pin and every timing edge of
+       a timed pin whose ``cond`` does not hold in the held state, found from the first run's
+       ``get_timing_edges``. Each stage's output slew must equal report_dcalc's slew of the kept edge, or the
+       run fails naming the stage.
+     - ``PathSlew.FiveStagePathAtFiftyPicosecondsFallingNeedsTheDisables`` (1678.7 ps with case analysis alone,
+       1196.2 ps with the disables, equal to the held arc); the slew test in every ``unceff path`` run.
+   * - 22
+     - The sign-off takes one input edge for the whole configuration (``[models] waveform``), while the plan had a
+       shape per corner and edge. OpenSTA reads an undefined ``driver_waveform_rise`` name with no warning, so its
+       read check cannot catch a mismatch.
+     - high
+     - One shape for both edges and both corners, in one generated file that the configuration names as its
+       shape and that signoff/unceff.toml includes. Liberty's ``normalized_driver_waveform`` rows are stretched
+       by the bench's own ``edgeOf``, and every cell names the waveform for both edges.
+     - ``DriverWaveform.BenchLibertyAndShapeFileAgree`` (the written text parsed back against ``edgeVolts`` and
+       ``readShape``), ``DriverWaveform.EveryNameTheCellsUseIsDefined``, the own check edge_files on every
+       written library, and ``signoff run`` on the new libraries.
+   * - 23
+     - The size-ratio study drove stage 1 with a straight ramp while the driver's tables assume the pre-driver
+       edge: inv_1 into 2 fF at ss_n40C_1v28 is 5.7 to 18.0 % fast with a ramp for a falling input.
+     - high
+     - The study is not built yet (``own:study:size_ratio`` on signoff/pending). Its E4 is to drive stage 1 with
+       the run's edge through ``edgeVolts``, the function the arc bench uses.
+     - To come with the study: E4 with no stage 2, inv_1 into a fixed capacitor at three slews.
+   * - 24
+     - The shape is not the same at every load: the 99 % point of inv_1's rising output moves by 0.18 slew units
+       between 0.3 and 15 fF.
+     - low
+     - The shape is taken at a named drive and load (a 50 ps ramp, 15 fF). ``unceff edge`` also measures it into
+       5 fF and 45 fF and fails when any measured share moves by more than 0.1 slew units.
+     - ``unceff edge`` of commit 970800d: at most 0.033 units (99.5 % at 5 fF) and 0.013 units (99.5 % at 45 fF);
+       ``Shape.SpreadPicksTheLargestDifferenceInBothOrders``.
