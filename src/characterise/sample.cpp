@@ -1,5 +1,6 @@
 #include "characterise/sample.h"
 #include "characterise/series.h"
+#include "common/config.h"
 #include "common/error.h"
 #include "common/text.h"
 
@@ -36,13 +37,7 @@ double indexPoint(const std::vector<double> &axis, double wanted, const std::str
 } // namespace
 
 Sample readSample(const std::string &path, const Config &config) {
-  toml::table file;
-  try {
-    file = toml::parse_file(path);
-  } catch (const toml::parse_error &error) {
-    throw Error(path + ": " + std::string(error.description()) + " (line " +
-                std::to_string(error.source().begin.line) + ")");
-  }
+  toml::table file = readTomlFile(path);
   Sample sample;
   sample.path = path;
   for (const auto &[key, value] : file)

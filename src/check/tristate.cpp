@@ -21,13 +21,6 @@ const std::string kEbufn = "ebufn_2";
 // the disable's first window after the ramp, doubled as the bench needs
 constexpr double kDisableWindow = 2e-9;
 
-std::string shellQuoted(const std::string &text) {
-  std::string result = "'";
-  for (char c : text)
-    result += c == '\'' ? std::string("'\\''") : std::string(1, c);
-  return result + "'";
-}
-
 // The series of one three-state arc of ebufn_2 in the state A=level.
 Series threeStateSeries(const CellFunction &function, const std::string &type, int level) {
   for (const Arc &arc : function.arcs) {
@@ -230,13 +223,7 @@ int checkDcalc(const Run &run, bool verbose, std::ostream &out, std::ostream &er
                                   formatNumber(setLoads[n] / values.capacitanceScale, 10) +
                                   " [get_ports z]\nset_case_analysis 0 [get_ports te_b]\n"
                                   "report_dcalc -from [get_pins dut/A] -to [get_pins dut/Z] -digits 8\n");
-      fs::remove(log);
-      int status = std::system(("sta -no_init -no_splash -exit " + shellQuoted(script) + " > " + shellQuoted(log) +
-                                " 2>&1 < /dev/null").c_str());
-      if (status == -1 || !WIFEXITED(status) || WEXITSTATUS(status) == 127)
-        throw Error("sta did not run (is it on the PATH?), see " + log);
-      if (WEXITSTATUS(status) != 0)
-        throw Error("sta exited with " + std::to_string(WEXITSTATUS(status)) + ", see " + log);
+      runStaScript(script, log);
       std::string report = readFile(log);
       for (const std::string &line : split(report, '\n'))
         if (startsWith(line, "Warning") || startsWith(line, "Error"))

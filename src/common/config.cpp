@@ -69,13 +69,17 @@ void onlyKnownKeys(const toml::table &table, const std::vector<std::string> &kno
 
 } // namespace
 
-Config loadConfig(const std::string &path, const std::string &kitName) {
-  toml::table file;
+toml::table readTomlFile(const std::string &path) {
   try {
-    file = toml::parse_file(path);
+    return toml::parse_file(path);
   } catch (const toml::parse_error &error) {
-    throw Error(path + ": " + std::string(error.description()));
+    throw Error(path + ": " + std::string(error.description()) + " (line " +
+                std::to_string(error.source().begin.line) + ")");
   }
+}
+
+Config loadConfig(const std::string &path, const std::string &kitName) {
+  toml::table file = readTomlFile(path);
   Config config;
   config.path = path;
   config.root = std::filesystem::absolute(path).parent_path().parent_path().string();

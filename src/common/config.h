@@ -5,6 +5,8 @@
 #include <string>
 #include <vector>
 
+#include <toml++/toml.hpp>
+
 namespace unceff {
 
 struct Kit {
@@ -65,6 +67,9 @@ struct Config {
   // cells characterised and checked but not written into the libraries, by full name, with the reason
   std::map<std::string, std::string> leaveOut;
 };
+
+// Parses a TOML file; a missing file or a syntax error is an Error naming the file and line.
+toml::table readTomlFile(const std::string &path);
 
 // Reads config/unceff.toml; kitName overrides the file's kit when not empty.
 Config loadConfig(const std::string &path, const std::string &kitName = "");

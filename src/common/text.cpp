@@ -10,6 +10,7 @@
 #include <fstream>
 #include <sstream>
 #include <unistd.h>
+#include <sys/wait.h>
 
 namespace unceff {
 
@@ -132,6 +133,23 @@ std::string hashText(const std::string &text) {
   char buffer[17];
   std::snprintf(buffer, sizeof buffer, "%016" PRIx64, hash);
   return buffer;
+}
+
+std::string shellQuoted(const std::string &text) {
+  std::string result = "'";
+  for (char c : text)
+    result += c == '\'' ? std::string("'\\''") : std::string(1, c);
+  return result + "'";
+}
+
+void runStaScript(const std::string &script, const std::string &log) {
+  std::filesystem::remove(log);
+  int status = std::system(("sta -no_init -no_splash -exit " + shellQuoted(script) + " > " + shellQuoted(log) +
+                            " 2>&1 < /dev/null").c_str());
+  if (status == -1 || !WIFEXITED(status) || WEXITSTATUS(status) == 127)
+    throw Error("sta did not run (is it on the PATH?), see " + log);
+  if (WEXITSTATUS(status) != 0)
+    throw Error("sta exited with " + std::to_string(WEXITSTATUS(status)) + ", see " + log);
 }
 
 } // namespace unceff

@@ -15,6 +15,13 @@ std::string readFile(const std::string &path);
 void writeFileAtomic(const std::string &path, const std::string &text);
 // Expands $NAME and ${NAME}; an unset variable is an error.
 std::string expandVariables(const std::string &text);
+
+// A word for /bin/sh, in single quotes
+std::string shellQuoted(const std::string &text);
+
+// Runs an OpenSTA script with `sta -no_init -no_splash -exit`, its output to log. A missing sta or a non-zero exit
+// is an Error naming the log.
+void runStaScript(const std::string &script, const std::string &log);
 double parseNumber(const std::string &text, const std::string &where);
 std::string formatNumber(double value, int digits = 6);
 // FNV-1a over the text, as 16 hex digits.

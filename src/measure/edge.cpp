@@ -1,4 +1,5 @@
 #include "measure/edge.h"
+#include "common/config.h"
 #include "common/error.h"
 #include "common/text.h"
 
@@ -63,12 +64,7 @@ void checkShape(const EdgeShape &shape, const std::string &where) {
 }
 
 EdgeShape readShape(const std::string &path) {
-  toml::table file;
-  try {
-    file = toml::parse_file(path);
-  } catch (const toml::parse_error &error) {
-    throw Error(path + ": " + std::string(error.description()));
-  }
+  toml::table file = readTomlFile(path);
   const toml::array *list = file["models"]["waveform"].as_array();
   if (!list)
     throw Error(path + ": no [models] waveform list");

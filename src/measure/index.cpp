@@ -1,4 +1,5 @@
 #include "measure/index.h"
+#include "common/config.h"
 #include "common/error.h"
 #include "common/text.h"
 
@@ -44,12 +45,7 @@ std::string list(const std::vector<double> &values, double scale) {
 } // namespace
 
 CellGrid readGrid(const std::string &path) {
-  toml::table file;
-  try {
-    file = toml::parse_file(path);
-  } catch (const toml::parse_error &error) {
-    throw Error(path + ": " + std::string(error.description()));
-  }
+  toml::table file = readTomlFile(path);
   CellGrid grid;
   grid.cell = file["cell"].value_or(std::string());
   grid.corner = file["corner"].value_or(std::string());

@@ -1,4 +1,5 @@
 #include "path/case.h"
+#include "common/config.h"
 #include "common/error.h"
 #include "common/text.h"
 
@@ -121,13 +122,7 @@ std::string shortCellName(const std::string &cell) {
 }
 
 PathCase readPathCase(const std::string &path, const Kit &kit, const std::map<std::string, CellFunction> &functions) {
-  toml::table file;
-  try {
-    file = toml::parse_file(path);
-  } catch (const toml::parse_error &error) {
-    throw Error(path + ": " + std::string(error.description()) + " (line " +
-                std::to_string(error.source().begin.line) + ")");
-  }
+  toml::table file = readTomlFile(path);
   PathCase result;
   result.path = path;
   result.name = std::filesystem::path(path).stem().string();

@@ -126,13 +126,6 @@ double staNumber(const std::string &text, const std::string &where) {
   return parseNumber(text, where);
 }
 
-std::string shellQuoted(const std::string &text) {
-  std::string result = "'";
-  for (char c : text)
-    result += c == '\'' ? std::string("'\\''") : std::string(1, c);
-  return result + "'";
-}
-
 std::string pinOf(size_t stage, const std::string &pin) { return pathInstance(stage) + "/" + pin; }
 
 } // namespace
@@ -369,13 +362,7 @@ std::vector<StaStage> staStages(const StaReport &report, const PathCase &path, c
 StaReport runSta(const std::string &scriptPath, const std::string &text) {
   std::string log = scriptPath.substr(0, scriptPath.rfind('.')) + ".log";
   writeFileAtomic(scriptPath, text);
-  std::filesystem::remove(log);
-  int status = std::system(("sta -no_init -no_splash -exit " + shellQuoted(scriptPath) + " > " + shellQuoted(log) +
-                            " 2>&1 < /dev/null").c_str());
-  if (status == -1 || !WIFEXITED(status) || WEXITSTATUS(status) == 127)
-    throw Error("sta did not run (is it on the PATH?), see " + log);
-  if (WEXITSTATUS(status) != 0)
-    throw Error("sta exited with " + std::to_string(WEXITSTATUS(status)) + ", see " + log);
+  runStaScript(scriptPath, log);
   return parseStaReport(readFile(log), log);
 }
 
