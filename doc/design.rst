@@ -981,5 +981,3 @@ The architecture plans more than is built, and each part below stands on signoff
 - The six timed paths with OpenSTA against ngspice and histograms per arc class (``own:paths:timed``), their case
   analysis (``own:paths:case_analysis``) and the sg13g2_stdcell paths (``own:paths:sg13g2``).
 - internal_power and leakage_power groups (``own:power:internal_leakage``).
-- The pre-driver input edge of the architecture, with ``normalized_driver_waveform`` in Liberty and the same list in
-  the sign-off's ``[models] waveform`` (``own:edge:pre_driver``). The bench drives a straight ramp today.
