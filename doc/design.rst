@@ -491,11 +491,13 @@ midpoint of its interval while the axis holds fewer than 13 points (``grid.max_p
 pass adds nothing. A failed point at an index point or centre stops refinement, naming the point.
 
 A cell whose axes are full settles with the misses that are left, and refine.txt lists them. A miss left by the cap
-is an unmet figure and goes on signoff/pending with its counts. Today one cell keeps such misses, ebufn_2 at
-ss_n40C_1v28 on TE_B to Z with A=1: Cp of the enable at light loads, and the delay of the disable at slow slews,
-where it passes through zero (``own:refine:ebufn_2_ss``). At tt_025C_1v80 the cap used to leave some, all at
-input slews between 0.9 and 5 ns, beyond the corner's limit of 1.5 ns, and they went when the slew axis was cut at
-default_max_transition. doc/results.md gives the counts.
+is an unmet figure and goes on signoff/pending with its counts. Today one cell keeps such misses, ebufn_2 on TE_B to
+Z with A=1. At ss_n40C_1v28 they are in the enable at light loads and in the disable at slow slews, where its delay
+passes through zero (``own:refine:ebufn_2_ss``), and at tt_025C_1v80 one centre of the disable stays just past its
+bound (``own:refine:ebufn_2_tt``). At tt_025C_1v80 the cap used to leave more, all at input slews between 0.9 and
+5 ns, beyond the corner's limit of 1.5 ns, and they went when the slew axis was cut at default_max_transition. A
+change of input edge reruns refinement from the committed index, because the centres' errors change with it.
+doc/results.md gives the counts.
 
 ``unceff refine`` runs only in the main job. After each pass it writes grids/sky130_fd_sc_hd/CORNER/CELL.toml,
 whose first line names its generator, and appends the pass's misses to CELL/refine.txt. It resumes from a committed
