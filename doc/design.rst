@@ -27,11 +27,15 @@ unseen        unseen, run                figures, function, index, netlist,     
 liberty       liberty, run               figures, unseen points, function, index,  lib/unceff_CORNER.lib,
                                          cell view, corner.json                    lib/cin_cp_CORNER.csv,
                                                                                    lib/left_out.txt
+edge          edge (by hand)             inv_1 at ss_n40C_1v28, extracted here     config/edge.toml
+path          path, check path-case      a path case, the corner's library and     path/CASE.CORNER.csv
+                                         extracted cells
 ============  =========================  ========================================  =================================
 
 Every subcommand takes ``--config`` (default config/unceff.toml), ``--corner`` (a name or ``lowest``,
 repeatable), ``--cell`` (repeatable, short names such as a22oi_1 work), ``--build`` (default build), ``--grids``
-(default grids) and ``--jobs`` (worker processes, by default one per core). ``make lib`` is the main job. It runs
+(default grids), ``--jobs`` (worker processes, by default one per core) and ``--edge`` (``ramp`` or ``driver``, in
+place of the configuration's input edge). ``make lib`` is the main job. It runs
 extract, refine, characterise, measure, unseen and liberty in that order, then the sign-off and our own checks.
 
 The files of a build lie under build/LIBRARY/CORNER/, today build/sky130_fd_sc_hd/ss_n40C_1v28/ and its

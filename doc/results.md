@@ -1,31 +1,163 @@
 # Results
 
 These are the results of all eight cells (inv_1, nand2_1, a22oi_1, nand3_4, buf_8, mux2i_2, fa_1 and ebufn_2) at
-ss_n40C_1v28 and tt_025C_1v80. Unless a line names another run, every figure here comes from one run that we call
-the full run: a fresh clone of commit 2daefe6 with an empty HOME, on this machine (8 cores, 24 GiB), pinned to six
-cores (`taskset -c 2-7`), on 2026-12-20. It ran `make binary`, `unceff run --jobs 6` (every input of every cell in
-full at both corners, on the committed index), `signoff run signoff/unceff.toml -j 6` and tests/own_checks.sh. That
-is the main job without `unceff refine`, whose index was already committed (below). Its sign-off report was written
-at 12:10:26 UTC. The full tables of that run are in doc/results_tables.md, written by tools/results.py from the run's
-build folder. The benchmark is in doc/benchmark.md.
+ss_n40C_1v28 and tt_025C_1v80, characterised with the pre-driver input edge. Unless a line names another run, every
+figure here comes from one run that we call the full run: a fresh clone of commit 399d47c with an empty HOME, on
+this machine (8 cores, 24 GiB), with eight workers, on 2026-12-20. It ran `make binary`, `unceff run --jobs 8`
+(every input of every cell in full at both corners, on the committed index), `signoff run signoff/unceff.toml -j 8`
+and tests/own_checks.sh. That is the main job without `unceff refine`, whose index was already committed (below).
+Its sign-off report was written at 15:17:43 UTC. The full tables of that run are in doc/results_tables.md, written
+by tools/results.py from the run's build folder. The benchmark is in doc/benchmark.md.
+
+The libraries of the straight ramp that this page compares with come from the ramp run: a fresh clone of commit
+2daefe6 run the same way, pinned to six cores, on the index as it stood before the pre-driver edge (the same index
+but for one slew point of buf_8 at ss_n40C_1v28).
+
+## The input edge
+
+The edge is inv_1's falling output at ss_n40C_1v28, driven by a 50 ps ramp into 15 fF, measured by `unceff edge`
+(commit 970800d) and stored in config/edge.toml. Its 20 to 80 % time there is 143.0 ps. In units of that time after
+its 50 % crossing, it reaches 90 % of its swing at 0.78 and 99 % at 1.43, where a ramp of the same slew is done at
+0.67 and 0.83. Its 0.5 % point is at -0.77. Into 5 fF and 45 fF the same edge moves by at most 0.033 and 0.013
+units (both at 99.5 %), against the step's limit of 0.1.
+
+The own check edge holds the stored edge against the kit's inv_1 itself as pre-driver, on a22oi_1 A1 at 300 ps, in
+the full run:
+
+| a22oi_1 input | inv_1 as pre-driver | stored edge | ramp of the same slew |
+|---|---|---|---|
+| rising, inv_1 into 1.301 fF | 310.4 ps | 305.5 ps (-1.57 %) | 280.0 ps (-9.8 %) |
+| falling, inv_1 into 31.37 fF | 1166 ps | 1164 ps (-0.17 %) | 1084 ps (-6.98 %) |
+
+The rising case is the closer one to its bound of 2 %, because the stored shape is inv_1's falling output, mirrored.
+
+### The path case
+
+tests/cases/paths/five_stage.toml times inv_1, nand2_1 B with A=1, a22oi_1 A1 with A2=1 B1=0 B2=0, nand3_4 A with
+B=C=1 and buf_8 into 5 fF, in OpenSTA from our Liberty and in ngspice on the same extracted cells, at both corners,
+both path input edges and input slews of 50 ps and 500 ps (`unceff path`, on the ramp run's build with `--edge ramp`
+and on the full run's build with the configured edge). The path input in ngspice is driven by the library's own
+edge, so the first stage of each library sees the edge its tables assume, and stages 2 to 5 are driven by the real
+cells in both. Error is (OpenSTA - ngspice) / ngspice. Stage delays are from the input pin's 50 % crossing to the
+output pin's.
+
+At ss_n40C_1v28:
+
+| path input | slew | stage | ngspice, ramp input | ramp library | ngspice, pre-driver input | pre-driver library |
+|---|---|---|---|---|---|---|
+| rise | 50 ps | 1 inv_1 A | 56.3 ps | -0.7 % | 62.3 ps | -1.9 % |
+| rise | 50 ps | 2 nand2_1 B | 302.5 ps | -5.2 % | 302.8 ps | -1.5 % |
+| rise | 50 ps | 3 a22oi_1 A1 | 322.8 ps | -7.1 % | 322.8 ps | +1.4 % |
+| rise | 50 ps | 4 nand3_4 A | 396.6 ps | -18.6 % | 396.6 ps | -3.2 % |
+| rise | 50 ps | 5 buf_8 A | 400.0 ps | -14.1 % | 400.0 ps | -7.5 % |
+| rise | 50 ps | path | 1478.3 ps | -11.5 % | 1484.6 ps | -3.0 % |
+| rise | 500 ps | 1 inv_1 A | 263.2 ps | -1.2 % | 271.3 ps | -1.2 % |
+| rise | 500 ps | 2 nand2_1 B | 327.4 ps | -1.5 % | 334.3 ps | +5.5 % |
+| rise | 500 ps | 3 a22oi_1 A1 | 322.9 ps | -7.1 % | 323.1 ps | +1.4 % |
+| rise | 500 ps | 4 nand3_4 A | 396.6 ps | -18.6 % | 396.6 ps | -3.2 % |
+| rise | 500 ps | 5 buf_8 A | 400.1 ps | -14.1 % | 400.1 ps | -7.5 % |
+| rise | 500 ps | path | 1710.1 ps | -9.4 % | 1725.4 ps | -1.3 % |
+| fall | 50 ps | 1 inv_1 A | 230.2 ps | +1.6 % | 243.5 ps | +1.8 % |
+| fall | 50 ps | 2 nand2_1 B | 204.8 ps | -9.4 % | 204.8 ps | -3.7 % |
+| fall | 50 ps | 3 a22oi_1 A1 | 1270.6 ps | -4.9 % | 1270.6 ps | -2.1 % |
+| fall | 50 ps | 4 nand3_4 A | 638.9 ps | -9.4 % | 638.9 ps | -6.6 % |
+| fall | 50 ps | 5 buf_8 A | 758.8 ps | -11.2 % | 758.8 ps | -1.9 % |
+| fall | 50 ps | path | 3103.3 ps | -7.2 % | 3116.6 ps | -2.8 % |
+| fall | 500 ps | 1 inv_1 A | 538.7 ps | +0.6 % | 653.4 ps | +0.4 % |
+| fall | 500 ps | 2 nand2_1 B | 204.4 ps | -9.2 % | 217.1 ps | +0.8 % |
+| fall | 500 ps | 3 a22oi_1 A1 | 1270.4 ps | -4.8 % | 1270.3 ps | -1.8 % |
+| fall | 500 ps | 4 nand3_4 A | 638.9 ps | -9.4 % | 638.9 ps | -6.6 % |
+| fall | 500 ps | 5 buf_8 A | 758.8 ps | -11.2 % | 758.8 ps | -1.9 % |
+| fall | 500 ps | path | 3411.2 ps | -6.5 % | 3538.6 ps | -2.1 % |
+
+At tt_025C_1v80:
+
+| path input | slew | stage | ngspice, ramp input | ramp library | ngspice, pre-driver input | pre-driver library |
+|---|---|---|---|---|---|---|
+| rise | 50 ps | 1 inv_1 A | 32.1 ps | +1.6 % | 32.7 ps | +2.0 % |
+| rise | 50 ps | 2 nand2_1 B | 57.0 ps | -3.1 % | 58.0 ps | +0.4 % |
+| rise | 50 ps | 3 a22oi_1 A1 | 103.1 ps | +0.4 % | 103.2 ps | +4.8 % |
+| rise | 50 ps | 4 nand3_4 A | 82.9 ps | -5.6 % | 82.9 ps | +0.6 % |
+| rise | 50 ps | 5 buf_8 A | 82.3 ps | -9.3 % | 82.3 ps | -2.4 % |
+| rise | 50 ps | path | 357.4 ps | -3.7 % | 359.1 ps | +1.2 % |
+| rise | 500 ps | 1 inv_1 A | 61.4 ps | +2.7 % | 61.8 ps | +3.2 % |
+| rise | 500 ps | 2 nand2_1 B | 82.8 ps | +1.2 % | 82.7 ps | +8.5 % |
+| rise | 500 ps | 3 a22oi_1 A1 | 103.4 ps | +0.9 % | 103.4 ps | +7.6 % |
+| rise | 500 ps | 4 nand3_4 A | 82.9 ps | -5.6 % | 82.9 ps | +0.8 % |
+| rise | 500 ps | 5 buf_8 A | 82.3 ps | -9.3 % | 82.3 ps | -2.4 % |
+| rise | 500 ps | path | 412.7 ps | -2.1 % | 413.1 ps | +3.8 % |
+| fall | 50 ps | 1 inv_1 A | 55.5 ps | +1.8 % | 59.5 ps | +1.8 % |
+| fall | 50 ps | 2 nand2_1 B | 46.0 ps | -2.8 % | 46.3 ps | +1.2 % |
+| fall | 50 ps | 3 a22oi_1 A1 | 195.8 ps | -6.2 % | 195.8 ps | -3.4 % |
+| fall | 50 ps | 4 nand3_4 A | 82.9 ps | -1.9 % | 82.9 ps | +0.1 % |
+| fall | 50 ps | 5 buf_8 A | 123.3 ps | -6.9 % | 123.3 ps | -1.4 % |
+| fall | 50 ps | path | 503.5 ps | -4.5 % | 508.0 ps | -1.4 % |
+| fall | 500 ps | 1 inv_1 A | 193.5 ps | +0.0 % | 195.3 ps | +0.2 % |
+| fall | 500 ps | 2 nand2_1 B | 60.2 ps | +4.5 % | 61.1 ps | +5.7 % |
+| fall | 500 ps | 3 a22oi_1 A1 | 197.0 ps | -5.0 % | 197.2 ps | -1.9 % |
+| fall | 500 ps | 4 nand3_4 A | 82.9 ps | -1.9 % | 82.9 ps | +0.1 % |
+| fall | 500 ps | 5 buf_8 A | 123.3 ps | -6.9 % | 123.3 ps | -1.4 % |
+| fall | 500 ps | path | 657.0 ps | -2.6 % | 659.8 ps | -0.2 % |
+
+With the ramp library, seven figures at ss_n40C_1v28 are beyond the specification's 10 %: nand3_4 rising by
+-18.6 %, buf_8 rising by -14.1 % and falling by -11.2 %, each at both slews, and the whole path with a rising input
+at 50 ps by -11.5 %, the figure of the design review. With the pre-driver library every stage and path at both
+corners lies within 10 %. Its worst stage is nand2_1 rising at tt_025C_1v80 and 500 ps, +8.5 %. There nand2_1 is
+driven by inv_1 behind a slow input, whose edge is more like a ramp than the stored shape, as the architecture
+expects of an inverter driven slowly. The worst stage at ss_n40C_1v28 is buf_8 rising, -7.5 %.
+
+Both libraries pass every gate: the ramp run passed the sign-off's arcs check (962 of 962), the kit median (7.05 %)
+and the unseen points with the same listed miss of ebufn_2, and the full run passes them below. The pre-driver
+library has
+the smaller worst stage error on the path case, 8.5 % against 18.6 %, so the written libraries use the pre-driver
+edge at both corners. `unceff check path-case` runs this case in every CI run and in the main job on the written
+library.
+
+OpenSTA's slew on every stage equals report_dcalc's slew of its held arc in all 20 stage runs of each library, once
+the false arcs are disabled. With case analysis alone, 6 of the 20 differ at each corner.
+
+### How the edge moves the tables
+
+Delays and transitions of the full run against the ramp run, at the index points the two share, over every series
+of the seven written cells. A positive change means the pre-driver edge gives the larger figure.
+
+| cell | delay at ss, median (largest) | transition at ss, median | delay at tt, median (largest) | transition at tt, median |
+|---|---|---|---|---|
+| inv_1 | +6.2 % (+21.6 %) | +5.8 % | +1.9 % (+41.2 %) | +1.8 % |
+| nand2_1 | +5.2 % (+21.6 %) | +4.1 % | +1.7 % (+13.3 %) | +1.7 % |
+| a22oi_1 | +4.4 % (+18.7 %) | +1.5 % | +1.8 % (+7.0 %) | +1.1 % |
+| nand3_4 | +4.8 % (+21.8 %) | +4.1 % | +1.6 % (+7.7 %) | +1.4 % |
+| buf_8 | +2.7 % (+20.8 %) | +0.2 % | +0.9 % (+6.3 %) | +0.1 % |
+| mux2i_2 | +4.1 % (+20.3 %) | +0.6 % | +1.6 % (+6.9 %) | +0.9 % |
+| fa_1 | +1.9 % (+16.2 %) | 0.0 % | +0.7 % (+5.6 %) | 0.0 % |
+
+The largest changes are at slow input slews, where the tail is longest in time. inv_1's +41.2 % at tt is at a
+point where the delay itself is small (its smallest change there is -31.0 %, also on a small delay).
+
+### The kit median for both edges
+
+The kit's tables state a ramp (`driver_waveform_rise : "ramp"`), so the kit median at tt_025C_1v80 was measured
+again. It is 7.58 % with the pre-driver edge (full run) against 7.05 % with the ramp (ramp run), both under the
+specification's 10 %.
 
 ## Sign-off
 
-`signoff run signoff/unceff.toml` on the full run's libraries ended with `SIGNOFF OPEN unceff (not signed off): 5
-passed; open: liberty`. The arcs check compared 962 items with fresh ngspice runs (every delay and slew table of the
-seven written cells at one grid point and one point between grid points, and every pin capacitance) and all passed.
-Logic passed 16 of 16 items, the kit reference passed, and the planted fault tests/faults/cp_keeps_load.patch was
-caught. The liberty check passed 50 of 52 items. The two open items are ebufn_2's presence in each library, which
-stand on signoff/pending under a `tool:` row (below).
+`signoff run signoff/unceff.toml` on the full run's libraries, with config/edge.toml as its `[models] waveform`,
+ended with `SIGNOFF OPEN unceff (not signed off): 5 passed; open: liberty`. The arcs check compared 962 items with
+fresh ngspice runs driven by that edge (every delay and slew table of the seven written cells at one grid point and
+one point between grid points, and every pin capacitance), and all passed. Logic passed 16 of 16 items, the kit
+reference passed, and the planted fault tests/faults/cp_keeps_load.patch was caught. The liberty check passed 50 of
+52 items. The two open items are ebufn_2's presence in each library, which stand on signoff/pending under a `tool:`
+row (below).
 
-| part of the full run, 6 workers on 6 cores | seconds |
+| part of the full run, 8 workers on 8 cores | seconds |
 |---|---|
-| build | 114 |
-| `unceff run`: extract, characterise, measure, unseen, liberty | 1,399 |
-| `signoff run` | 303 |
-| own checks | 97 |
+| build | 102 |
+| `unceff run`: extract, characterise, measure, unseen, liberty | 987 |
+| `signoff run` | 349 |
+| own checks | 268 |
 
-The own checks gave 14 passed, 0 failed and 1 listed miss (`ac-fa_1`, below).
+The own checks gave 17 passed, 0 failed and 1 listed miss (`ac-fa_1`, below).
 
 ## CI on two cores
 
@@ -52,43 +184,44 @@ longest first, which shortens the tail where one worker waits for the other.
 ebufn_2 is characterised, measured and held to every own check, and the configuration leaves it out of both written
 libraries. OpenSTA adds a three-state output's own pin capacitance to the net it looks up, so our tables are indexed
 by the whole net and each deck holds the index less Z's own capacitance (design review, finding 4). The sign-off's
-arcs check places the whole index on Z instead. In a sign-off run of 2026-12-20 on a trial build of ebufn_2 alone,
-on 3 by 3 indices, it missed at light loads, A to Z rising at 15 fF by 17 % (table 1116 ps, its ngspice 1350 ps),
-and agreed at 55 fF. A missed delay cannot stand on the pending list, so ebufn_2 is left out under the row
-`unceff:liberty:sky130_fd_sc_hd__ebufn_2/*/present`, whose reason starts with `tool:`. The own checks dcalc and
-disable stand in for it.
+arcs check places the whole index on Z instead. In a sign-off run of 2026-12-20 on a trial build of ebufn_2 alone
+with the straight ramp, on 3 by 3 indices, it missed at light loads, A to Z rising at 15 fF by 17 % (table
+1116 ps, its ngspice 1350 ps), and agreed at 55 fF. A missed delay cannot stand on the pending list, so ebufn_2 is
+left out under the row `unceff:liberty:sky130_fd_sc_hd__ebufn_2/*/present`, whose reason starts with `tool:`. The
+own checks dcalc and disable stand in for it.
 
 | figure (full run, ss_n40C_1v28) | value |
 |---|---|
-| Z's own capacitance with the driver off (mean of both edges at 223.6 ps) | 3.629 fF (kit 2.434 fF) |
-| Z's own capacitance at tt_025C_1v80 | 4.540 fF |
-| OpenSTA report_dcalc, A rising, `set_load 0.0005` (looks up 4.129 fF) | 522.2 ps |
-| ngspice, the same arc with CL 0.5 fF on Z | 522.5 ps |
-| OpenSTA report_dcalc, A falling | 858.6 ps |
-| ngspice, A falling | 858.6 ps |
-| disable through 1 Mohm, A=0, 10 ps, 63.2 fF, against R C ln(1/0.9) | 7586 ps against 6659 ps |
-| disable, A=1, the same point | 6462 ps against 6659 ps |
+| Z's own capacitance with the driver off (mean of both edges at 223.6 ps) | 3.822 fF (ramp run 3.629 fF, kit 2.434 fF) |
+| Z's own capacitance at tt_025C_1v80 | 4.729 fF (ramp run 4.540 fF) |
+| OpenSTA report_dcalc, A rising, `set_load 0.0005` (looks up 4.322 fF) | 549.7 ps |
+| ngspice, the same arc with CL 0.5 fF on Z | 549.9 ps |
+| OpenSTA report_dcalc, A falling | 914.4 ps |
+| ngspice, A falling | 914.9 ps |
+| disable through 1 Mohm, A=0, 10 ps, 63.2 fF, against R C ln(1/0.9) | 7568 ps against 6659 ps |
+| disable, A=1, the same point | 6445 ps against 6659 ps |
 | disable with the pull open | no crossing, as it must |
 
 ## Kit error at tt_025C_1v80
 
 The sign-off compares our delay and transition tables with the kit's at tt_025C_1v80, the corner where the kit's
-tables agree with its own models. The median error over 21,912 entries is 7.1 % (the sign-off's figure
-`kit_median_error_tt_025C_1v80_extracted_pct` is 7.05), against the specification's 10 %. With the first five cells
-alone it was 5.24 (CI run of 302058e).
+tables agree with its own models. The median error over 21,912 entries is 7.6 % (the sign-off's figure
+`kit_median_error_tt_025C_1v80_extracted_pct` is 7.58), against the specification's 10 %. With the ramp it was 7.05
+(ramp run), and with the first five cells alone and the ramp 5.24 (CI run of 302058e).
 
 | cell | entries | median |
 |---|---|---|
-| a22oi_1 | 7,040 | 4.2 % |
-| buf_8 | 400 | 8.8 % |
-| fa_1 | 6,804 | 8.2 % |
-| inv_1 | 676 | 9.4 % |
-| mux2i_2 | 4,160 | 10.0 % |
-| nand2_1 | 1,248 | 8.3 % |
-| nand3_4 | 1,584 | 6.1 % |
+| a22oi_1 | 7,040 | 5.8 % |
+| buf_8 | 400 | 8.0 % |
+| fa_1 | 6,804 | 9.3 % |
+| inv_1 | 676 | 13.3 % |
+| mux2i_2 | 4,160 | 7.8 % |
+| nand2_1 | 1,248 | 11.7 % |
+| nand3_4 | 1,584 | 5.2 % |
 
-Rising outputs carry most of the error (inv_1 cell_rise 26.0 %, nand2_1 17.6 %, mux2i_2 12.7 %), which matches the
-13 to 22 % that plain decks gave in the design review.
+Rising outputs carry most of the error (inv_1 cell_rise 30.0 %, nand2_1 21.2 %, a22oi_1 9.3 %), which matches the
+13 to 22 % that plain decks gave in the design review, and the pre-driver edge adds to it because the kit's tables
+assume a ramp.
 
 ## The kit's error at ss_n40C_1v28
 
@@ -98,14 +231,15 @@ kit's range, over the unconditional arcs of the seven written cells.
 
 | arc class (combinational) | delay, median (P10 to P90) | transition, median | points |
 |---|---|---|---|
-| negative unate, output falling | +26.5 % (+19.2 to +47.6) | +31.2 % | 1,637 |
-| negative unate, output rising | -3.6 % (-22.2 to +10.5) | -18.6 % | 1,637 |
-| positive unate, output falling | +21.7 % (+3.3 to +29.3) | +19.1 % | 612 |
-| positive unate, output rising | -1.9 % (-18.4 to +22.9) | -25.2 % | 612 |
+| negative unate, output falling | +21.1 % (+13.9 to +45.3) | +20.6 % | 1,637 |
+| negative unate, output rising | -18.7 % (-27.4 to +8.3) | -22.7 % | 1,637 |
+| positive unate, output falling | +14.8 % (-11.6 to +28.6) | +18.7 % | 624 |
+| positive unate, output rising | -4.8 % (-18.7 to +20.4) | -25.3 % | 624 |
 
-So at 1.28 V OpenSTA with the kit's library times falling outputs about a quarter slow. Rising outputs are spread
-both ways, and a path of alternating edges partly cancels, which is why the mismatch our user sees moves from path
-to path.
+So at 1.28 V OpenSTA with the kit's library times falling outputs about a fifth slow and rising outputs of
+inverting cells about a fifth fast, against our tables made with the pre-driver edge (with the ramp the falling
+outputs were a quarter slow and the rising ones spread both ways). A path of alternating edges partly cancels,
+which is why the mismatch our user sees moves from path to path.
 
 ## Cin and Cp
 
@@ -115,14 +249,14 @@ geometric middle of each load axis.
 
 | cell | Cin at ss | Cp at ss | Cin at tt | Cp at tt |
 |---|---|---|---|---|
-| inv_1 | 1.70 to 1.79 fF | 1.27 to 1.51 fF | 2.10 to 2.27 fF | 1.59 to 1.71 fF |
-| nand2_1 | 1.72 to 1.86 fF | 1.51 to 2.09 fF | 2.12 to 2.31 fF | 1.79 to 2.61 fF |
-| a22oi_1 | 1.72 to 1.88 fF | 2.82 to 4.39 fF | 1.97 to 2.34 fF | 3.04 to 5.82 fF |
-| nand3_4 | 6.50 to 7.14 fF | 7.13 to 11.77 fF | 8.14 to 9.11 fF | 8.58 to 15.23 fF |
-| buf_8 | 4.93 to 5.38 fF | 7.17 to 7.90 fF | 6.28 to 7.19 fF | 8.89 to 9.18 fF |
-| mux2i_2 | 3.21 to 5.28 fF | 4.18 to 6.70 fF | 3.75 to 6.87 fF | 4.99 to 7.95 fF |
-| fa_1 | 4.20 to 6.12 fF | 1.20 to 1.56 fF | 4.67 to 7.23 fF | 1.31 to 1.77 fF |
-| ebufn_2 | 1.42 to 3.14 fF | 0.57 to 3.97 fF | 1.72 to 4.22 fF | 1.94 to 4.99 fF |
+| inv_1 | 1.70 to 1.83 fF | 1.29 to 1.49 fF | 2.12 to 2.32 fF | 1.62 to 1.64 fF |
+| nand2_1 | 1.73 to 1.87 fF | 1.52 to 2.10 fF | 2.14 to 2.33 fF | 1.82 to 2.65 fF |
+| a22oi_1 | 1.72 to 1.89 fF | 2.81 to 4.46 fF | 1.98 to 2.36 fF | 3.01 to 5.82 fF |
+| nand3_4 | 6.51 to 7.22 fF | 7.25 to 11.81 fF | 8.24 to 9.20 fF | 8.57 to 15.31 fF |
+| buf_8 | 4.94 to 5.57 fF | 7.17 to 7.91 fF | 6.39 to 7.44 fF | 8.98 to 9.31 fF |
+| mux2i_2 | 3.21 to 5.38 fF | 4.26 to 6.69 fF | 3.77 to 6.97 fF | 4.97 to 7.98 fF |
+| fa_1 | 4.21 to 6.15 fF | 1.20 to 1.56 fF | 4.69 to 7.33 fF | 1.31 to 1.77 fF |
+| ebufn_2 | 1.43 to 3.19 fF | 0.56 to 3.97 fF | 1.74 to 4.29 fF | 2.09 to 5.00 fF |
 
 fa_1's Cp is small because each of its outputs is driven by an output inverter alone, the only stage on the metered
 supplies while that output is measured. ebufn_2's range spans its three kinds of arc. At the middle point at ss, Cp
@@ -133,16 +267,17 @@ Z's whole capacitance as the pull resistor sees it.
 
 Every arc, side state and input edge has its Cin, Cp, Cp floor and the two receiver capacitances (before and after
 the input's delay threshold) on the same index as its delay tables, in lib/cin_cp_CORNER.csv beside each library:
-8,806 rows at ss_n40C_1v28 and 9,664 at tt_025C_1v80 in the full run, ebufn_2 included. Their range over the grid
+8,830 rows at ss_n40C_1v28 and 9,664 at tt_025C_1v80 in the full run, ebufn_2 included. Their range over the grid
 and their value at the middle point are in doc/results_tables.md. The library carries them as Liberty receiver
 capacitance, per input pin and per timing group. OpenSTA and Yosys read them with no warning, and the sign-off notes
 them as entry types it does not simulate. doc/samples/unceff_ss_n40C_1v28.inv_1.lib is inv_1 as unceff writes it,
 from a copy of the full run's build (`unceff liberty --cell inv_1 --corner ss_n40C_1v28`), and OpenSTA reads it with
 no warning.
 
-On a22oi_1's A1 the three side states give Cin within 0.4 % of each other at the middle point (1.775 to 1.781 fF at
-ss). The edges part most at slow slews and light loads: the rise and fall Cin of the state A2=1 B1=0 B2=0 differ by
-19 % of their mean at 1202 ps and 0.5 fF (2.166 fF and 1.786 fF).
+On a22oi_1's A1 the three side states give Cin within 0.5 % of each other for each input edge at the middle point
+(1.781 to 1.782 fF falling, 1.794 to 1.803 fF rising, at ss). The edges part most at slow slews and light loads: the
+rise and fall Cin of the state A2=1 B1=0 B2=0 differ by 19 % of their mean at 916 ps and 0.5 fF (2.168 fF and
+1.788 fF).
 
 ## Unseen points
 
@@ -152,19 +287,20 @@ each corner.
 
 | cell | worst Cin error at ss | worst Cp error at ss, share of its bound | worst Cin error at tt | worst Cp error at tt, share of its bound |
 |---|---|---|---|---|
-| inv_1 | -1.26 % | 0.06 | +0.25 % | 0.10 |
-| nand2_1 | -1.51 % | 0.27 | +0.41 % | 0.11 |
-| a22oi_1 | -1.57 % | 0.15 | -1.31 % | 0.18 |
-| nand3_4 | -0.84 % | 0.17 | -1.00 % | 0.22 |
-| buf_8 | -2.45 % | 0.05 | -0.32 % | 0.11 |
-| mux2i_2 | -0.76 % | 0.26 | -1.63 % | 0.19 |
-| fa_1 | -1.46 % | 0.39 | -1.81 % | 0.26 |
-| ebufn_2 | +0.38 % | 1.20 | -1.01 % | 0.24 |
+| inv_1 | -1.61 % | 0.05 | +0.51 % | 0.03 |
+| nand2_1 | -0.56 % | 0.05 | +0.68 % | 0.05 |
+| a22oi_1 | -1.76 % | 0.07 | -0.83 % | 0.08 |
+| nand3_4 | -1.34 % | 0.08 | -0.78 % | 0.08 |
+| buf_8 | -0.81 % | 0.09 | -0.41 % | 0.03 |
+| mux2i_2 | -1.18 % | 0.25 | -1.28 % | 0.19 |
+| fa_1 | -1.12 % | 0.38 | -1.25 % | 0.24 |
+| ebufn_2 | -0.14 % | 1.48 | -0.74 % | 0.23 |
 
-One point missed: ebufn_2's enable with A=1 at ss_n40C_1v28, 173.6 ps and 4.879 fF, where its Cp table gives 0.038
-fF more than the direct run against a bound of 0.032 fF (the Cp floor). That Cp falls from 0.81 fF at CL 0.5 fF to
-0.28 fF at CL 2.9 fF, and ebufn_2's load axis is full at 13 points. The cell is left out for it (as the
-configuration leaves it out anyway), and the arc stands on signoff/pending by name with that error.
+One point missed: ebufn_2's enable with A=1 at ss_n40C_1v28, 173.6 ps and 4.879 fF, where its Cp table gives 0.048
+fF more than the direct run against a bound of 0.032 fF (the Cp floor). It is the point that missed with the ramp
+too (by 0.038 fF then). That Cp falls steeply over the first load intervals, and ebufn_2's load axis is full at 13
+points. The cell is left out for it (as the configuration leaves it out anyway), and the arc stands on
+signoff/pending by name with that error.
 
 ## Second simulations
 
@@ -172,15 +308,16 @@ The own checks' second simulations, on the full run's build:
 
 | check | ours | second simulation | bound |
 |---|---|---|---|
-| a22oi_1 Cin, `ac` | 1.775 fF | 1.598 fF | factor 1.5 |
-| a22oi_1 Cp, `ac` | 3.655 fF | 3.35 fF | factor 1.5 |
-| buf_8 Cin, `ac` | 5.384 fF | 4.371 fF | factor 1.5 |
-| buf_8 Cp, `ac` | 7.166 fF | 9.283 fF | factor 1.5 |
-| fa_1 Cin, A rising, `ac-fa_1` | 6.09 fF | 5.487 fF | factor 1.5 |
+| a22oi_1 Cin, `ac` | 1.794 fF | 1.598 fF | factor 1.5 |
+| a22oi_1 Cp, `ac` | 3.66 fF | 3.35 fF | factor 1.5 |
+| buf_8 Cin, `ac` | 5.566 fF | 4.371 fF | factor 1.5 |
+| buf_8 Cp, `ac` | 7.175 fF | 9.283 fF | factor 1.5 |
+| fa_1 Cin, A rising, `ac-fa_1` | 6.132 fF | 5.487 fF | factor 1.5 |
 | fa_1 Cp, SUM falling, `ac-fa_1` | 1.551 fF | 7.436 fF at 100 MHz, 2.718 fF at 1 GHz | factor 1.5, listed miss |
-| a22oi_1 Cin rising, transient with ngspice's own integral | 2.166 fF | 2.166 fF | 0.19 fF |
-| a22oi_1 Cin falling, the same | 1.786 fF | 1.786 fF | 0.19 fF |
-| a22oi_1 Cp, bodies apart against bodies on the supplies | 3.671 fF | 1.571 fF | must differ by 1 fF |
+| a22oi_1 Cin rising, transient with ngspice's own integral | 2.168 fF | 2.168 fF | 0.19 fF |
+| a22oi_1 Cin falling, the same | 1.788 fF | 1.788 fF | 0.19 fF |
+| a22oi_1 Cp, bodies apart against bodies on the supplies | 3.647 fF | 1.529 fF | must differ by 1 fF |
+| a22oi_1 A1 delay behind inv_1 against the stored edge, `edge` | 305.5 and 1164 ps | 310.4 and 1166 ps | 2 % |
 
 fa_1's small-signal Cp of SUM is not flat in frequency, so it fails the check's own rule that its two frequencies
 agree within 1 %, and it is a factor of 4.8 above ours at 100 MHz. The row `own:checks:ac-fa_1` lists it. buf_8's Cp
@@ -191,20 +328,20 @@ expect them to differ. We have not run anything that separates the two causes.
 ## Transient cost
 
 Seconds a point of each job's point loop in the full run, from the completion records. Each job is one
-single-threaded worker, and the machine also ran the 2-core CI on its other two cores.
+single-threaded worker, eight of them on eight cores.
 
 | cell | points at ss | seconds a point at ss | points at tt | seconds a point at tt |
 |---|---|---|---|---|
-| inv_1 | 286 | 0.058 | 338 | 0.074 |
-| nand2_1 | 528 | 0.093 | 624 | 0.100 |
-| a22oi_1 | 2,304 | 0.160 | 2,640 | 0.176 |
-| nand3_4 | 858 | 0.401 | 864 | 0.488 |
-| buf_8 | 216 | 0.406 | 200 | 0.460 |
-| mux2i_2 | 1,296 | 0.399 | 1,716 | 0.353 |
-| fa_1 | 2,304 | 0.596 | 2,268 | 0.491 |
-| ebufn_2 | 1,014 | 0.260 | 1,014 | 0.206 |
+| inv_1 | 286 | 0.065 | 338 | 0.072 |
+| nand2_1 | 528 | 0.119 | 624 | 0.111 |
+| a22oi_1 | 2,304 | 0.202 | 2,640 | 0.199 |
+| nand3_4 | 858 | 0.440 | 864 | 0.424 |
+| buf_8 | 240 | 0.394 | 200 | 0.460 |
+| mux2i_2 | 1,296 | 0.362 | 1,716 | 0.334 |
+| fa_1 | 2,304 | 0.549 | 2,268 | 0.516 |
+| ebufn_2 | 1,014 | 0.270 | 1,014 | 0.268 |
 
-fa_1 costs 0.60 s a point at 1.28 V, as the design review's probe found (0.64 s), ten times inv_1. Each job also
+fa_1 costs 0.55 s a point at 1.28 V, near the design review's probe (0.64 s) and eight times inv_1. Each job also
 loads the models once, 8 to 10 s. doc/benchmark.md measures what that saves: on a22oi_1's 49 points, a point costs
 0.169 CPU seconds in unceff against 7.30 in a separate ngspice process per deck.
 
@@ -212,22 +349,24 @@ loads the models once, 8 to 10 s. doc/benchmark.md measures what that saves: on 
 
 Refinement holds every tabled figure of a grid cell's centre to half its gate: delay and transition to 2.5 % or
 1 ps, Cin to 2.5 %, and Cp to half the larger of 5 % and its floor. The index of every cell at both corners was
-refined again on 2026-12-20 under that rule with the binary of commit 5695dc9, resuming from the committed index
-(`unceff refine --jobs 5` for the first seven cells, `unceff refine --fresh` for ebufn_2 at ss_n40C_1v28 and a
-resumed one at tt_025C_1v80).
+refined again on 2026-12-20 with the pre-driver edge, with the binary of commit 970800d, resuming from the committed
+index (`unceff refine --edge driver --jobs 6`, 2,193 s). Pass 1 simulated every index point and centre of every
+cell at both corners. It added one slew point to buf_8 at ss_n40C_1v28 (426.8 ps), and pass 2 settled it.
 
 | cell | slews by loads at ss | centres missing at ss, pass 1 | slews by loads at tt | centres missing at tt, pass 1 |
 |---|---|---|---|---|
 | inv_1 | 13 by 11 | 0 | 13 by 13 | 0 |
 | nand2_1 | 12 by 11 | 0 | 13 by 12 | 0 |
-| a22oi_1 | 12 by 8 | 2 | 11 by 10 | 0 |
-| nand3_4 | 13 by 11 | 1 | 12 by 12 | 0 |
-| buf_8 | 9 by 12 | 0 | 10 by 10 | 4 |
-| mux2i_2 | 12 by 9 | 2 | 13 by 11 | 1 |
-| fa_1 | 8 by 10 (COUT) and 7 (SUM) | 57 | 9 by 7 and 7 | 0 |
-| ebufn_2 | 13 by 13 | 46 | 13 by 13 | 9 |
+| a22oi_1 | 12 by 8 | 0 | 11 by 10 | 0 |
+| nand3_4 | 13 by 11 | 0 | 12 by 12 | 0 |
+| buf_8 | 10 by 12 | 2 | 10 by 10 | 0 |
+| mux2i_2 | 12 by 9 | 0 | 13 by 11 | 0 |
+| fa_1 | 8 by 10 (COUT) and 7 (SUM) | 0 | 9 by 7 and 7 | 0 |
+| ebufn_2 | 13 by 13 | 61 | 13 by 13 | 1 |
 
-Every cell settled with no centre beyond half its bound, except ebufn_2 at ss_n40C_1v28. There both axes filled and
-61 centres of TE_B to Z with A=1 stay beyond it, by 1.01 to 3.36 times: 44 in the enable's Cp at light loads, and 17
-in the disable's delay at slews of 773 ps and up, where that delay passes through zero because the pull-up turns off
-before TE_B reaches its delay threshold. They stand on signoff/pending as `own:refine:ebufn_2_ss`.
+Every cell settled with no centre beyond half its bound, except ebufn_2, whose axes are full at both corners. At
+ss_n40C_1v28, 61 centres of TE_B to Z with A=1 stay beyond it, by 1.02 to 3.90 times: 49 of the enable (TE_B
+falling), whose Cp falls steeply at light loads, and 12 of the disable (TE_B rising) at slews of 773 ps and up, where
+its delay passes through zero because the pull-up turns off before TE_B reaches its delay threshold. At
+tt_025C_1v80 one centre of the disable, at 863 ps and 63.8 fF, stays at 1.08 times its bound. They stand on
+signoff/pending as `own:refine:ebufn_2_ss` and `own:refine:ebufn_2_tt`.
