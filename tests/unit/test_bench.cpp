@@ -1,6 +1,7 @@
 #include "characterise/bench.h"
 #include "characterise/jobs.h"
 #include "common/text.h"
+#include "corner_fixture.h"
 
 #include <filesystem>
 #include <gtest/gtest.h>
@@ -8,13 +9,6 @@
 using namespace unceff;
 
 namespace {
-
-Corner plainCorner() {
-  Corner corner;
-  corner.name = "ss_n40C_1v28";
-  corner.voltage = 1.28;
-  return corner;
-}
 
 // An input rising from 10 ps to 110 ps with 1 uA into the pin, and an output falling from 60 ps to 260 ps
 // while the supplies give 2 uA more to ground than they draw.

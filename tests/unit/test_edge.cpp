@@ -1,6 +1,7 @@
 #include "characterise/bench.h"
 #include "common/error.h"
 #include "common/text.h"
+#include "corner_fixture.h"
 #include "measure/edge.h"
 
 #include <cmath>
@@ -19,13 +20,6 @@ EdgeShape tailShape() {
   shape.points = {{-0.9, 0},   {-0.8, 0.005}, {-0.5, 0.2},  {0, 0.5},  {0.5, 0.8},
                   {1.0, 0.95}, {1.6, 0.995},  {2.5, 1}};
   return shape;
-}
-
-Corner plainCorner() {
-  Corner corner;
-  corner.name = "ss_n40C_1v28";
-  corner.voltage = 1.28;
-  return corner;
 }
 
 InputEdge driver() {
