@@ -116,6 +116,13 @@ library.
 OpenSTA's slew on every stage equals report_dcalc's slew of its held arc in all 20 stage runs of each library, once
 the false arcs are disabled. With case analysis alone, 6 of the 20 differ at each corner.
 
+The path case gates delays, not slews. OpenSTA's output slews lie below ngspice's at some stages with either
+library, most at a22oi_1 with a falling path input (-17.8 % at ss_n40C_1v28 and -16.6 % at tt_025C_1v80 with the
+pre-driver library, 1209 ps against 1471 ps at ss) and at nand3_4 behind it at ss_n40C_1v28 (-21.6 %, -27.0 % with
+the ramp). a22oi_1's load there is nand3_4's input, which OpenSTA takes as its Liberty pin capacitance. Whether the
+receiver's larger effective Cin on that slow edge accounts for the gap has not been run yet; the pi models and
+effective capacitance of the path nets take the arc-level Cin as the load (`own:nets:pi_ceff`).
+
 ### How the edge moves the tables
 
 Delays and transitions of the full run against the ramp run, at the index points the two share, over every series
