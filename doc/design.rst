@@ -733,14 +733,14 @@ The Liberty stage and ``unceff check cp-load`` read it, so they follow what was 
 line, and a cell folder without it is an error. The off-grid check at unseen points takes its inputs from the same
 list of inputs in full.
 
-Today's sample takes one input of each cell with more than one, both inputs of ebufn_2, and both inputs of nand2_1,
-whose B is timed by the path case.
+Today's sample takes one input of each cell with more than one, and both inputs of ebufn_2. nand2_1's is B, the
+input that the path case times.
 
 ==========  ==============  ================================  ==============================================
 cell        in full         pin capacitance only              why this input
 ==========  ==============  ================================  ==============================================
 inv_1       A                                                 the only input
-nand2_1     A, B                                              B is the second stage of the path case
+nand2_1     B               A                                 the second stage of the path case
 a22oi_1     A1              A2, B1, B2                        the input of the own checks ac, cin-edges,
                                                               hookup and corners
 nand3_4     A               B, C
