@@ -168,23 +168,24 @@ The own checks gave 17 passed, 0 failed and 1 listed miss (`ac-fa_1`, below).
 
 ## CI on two cores
 
-CI characterises the sample of config/ci_sample.toml (3,954 transients at ss_n40C_1v28 and 4,252 at tt_025C_1v80)
+CI characterises the sample of config/ci_sample.toml (3,978 transients at ss_n40C_1v28 and 4,252 at tt_025C_1v80)
 and runs the whole sign-off and the own checks on it. The run that the budget of 45 minutes on 2 cores is held to
-was `bash .ci/run` on a fresh clone of commit 2daefe6 with an empty HOME, pinned to two cores (`taskset -c 0,1`) with
-two workers (`UNCEFF_JOBS=2`). It ran beside the full run, which held the other six cores.
+was `bash .ci/run` on a fresh clone of commit 22ffddc with an empty HOME, pinned to two cores (`taskset -c 0,1`) with
+two workers (`UNCEFF_JOBS=2`). A CI run of the same commit on six other cores (`taskset -c 2-7`, six workers) ran
+beside it for its first 20 minutes.
 
 | part of `.ci/run`, 2 workers on 2 cores | seconds |
 |---|---|
-| build and tests (`make test`) | 304 |
-| `unceff run --sample`: extract, characterise, measure, unseen, liberty | 1,831 |
-| `signoff run` alone | 277 |
-| own checks | 105 |
-| whole run | 2,518 (41 min 58 s) |
+| build and tests (`make test`) | 412 |
+| `unceff run --sample`: extract, characterise, measure, unseen, liberty | 1,594 |
+| `signoff run` alone | 337 |
+| own checks, the path case and the edge check among them | 205 |
+| whole run | 2,548 (42 min 28 s) |
 
 Its verdict was `SIGNOFF OPEN`, with the same two open items as the full run and 338 of 338 arcs items passed. The
-own checks gave 14 passed and 1 listed miss, and `make release` was refused for the pending list, which is what CI
-expects while that list holds rows. The jobs then ran in the order they were planned. Since commit ee94dab they run
-longest first, which shortens the tail where one worker waits for the other.
+own checks gave 17 passed and 1 listed miss, and `make release` was refused for the pending list, which is what CI
+expects while that list holds rows. The run before the pre-driver edge, of commit 2daefe6 with nand2_1's A in place
+of B, took 2,518 s.
 
 ## ebufn_2 and the sign-off
 
