@@ -770,7 +770,7 @@ slew and ``set_load`` on the output, and prints the arrival and slew of every st
 timing edge of each stage. The same deck then runs in ngspice (spice/path.sp). It holds the kit's models, the
 extracted cells, VPWR and VPB at the supply and VGND and VNB at 0 with no metering, a DC source on each side port and
 the path input's edge, the run's input edge stretched to the input slew exactly as the arc bench stretches it
-(``pathInputEdge`` in src/path/simulate.cpp). The transient runs in a forked worker, one thread,
+(``edgeVolts`` and ``heldEdge`` of src/characterise/bench.h, which every bench uses). The transient runs in a forked worker, one thread,
 with a step of 1/20,000 of a window that is twice OpenSTA's path delay. Crossings are taken at the library's
 thresholds, and the results go to path/CASE.CORNER.csv under the corner's build folder, one row per stage, edge and
 slew and one for the whole path.

@@ -79,6 +79,15 @@ std::vector<double> shareOf(const std::vector<double> &volts, double vdd, bool r
   return share;
 }
 
+std::vector<std::pair<double, double>> heldEdge(std::vector<std::pair<double, double>> points, double stop) {
+  if (points.empty())
+    throw Error("a PWL source needs at least one point");
+  double first = points.front().second, last = points.back().second;
+  points.insert(points.begin(), {0, first});
+  points.push_back({stop * 10, last});
+  return points;
+}
+
 std::string pwl(const std::vector<std::pair<double, double>> &points) {
   std::string text;
   for (const auto &[time, value] : points)
@@ -332,10 +341,7 @@ void driveInputs(Session &session, const BenchContext &context, const Series &se
   for (const std::string &pin : context.cell.inputs()) {
     std::vector<std::pair<double, double>> points;
     if (pin == series.arc.input) {
-      auto edge = edgeVolts(context.edge, context.corner, series.inputRises, slew, start);
-      points.push_back({0, edge.front().second});
-      points.insert(points.end(), edge.begin(), edge.end());
-      points.push_back({stop * 10, edge.back().second});
+      points = heldEdge(edgeVolts(context.edge, context.corner, series.inputRises, slew, start), stop);
     } else {
       auto level = series.state.levels.find(pin);
       if (level == series.state.levels.end())

@@ -67,6 +67,9 @@ double edgeStart(double length);
 double lastCrossing(const std::vector<double> &time, const std::vector<double> &share, double level);
 // Volts as the share of the swing done by an edge of that direction
 std::vector<double> shareOf(const std::vector<double> &volts, double vdd, bool rises);
+// The points held at their first value from time 0 and at their last until ten times stop, as every PWL source of
+// a bench runs
+std::vector<std::pair<double, double>> heldEdge(std::vector<std::pair<double, double>> points, double stop);
 // Time and value pairs as a PWL source takes them
 std::string pwl(const std::vector<std::pair<double, double>> &points);
 // The edge's PWL in volts from start, for a rising or falling input

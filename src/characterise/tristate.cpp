@@ -176,9 +176,7 @@ PointRecord TristateBench::attemptPin(const std::string &output, const std::map<
     session_.command("alter cl_" + node + " = 0");
     session_.command("alter rpull_" + node + " = " + formatNumber(kOpen, 10));
     session_.command("alter vpull_" + node + " = 0");
-    std::vector<std::pair<double, double>> force = edgeVolts(context_.edge, corner, rises, slew, start);
-    force.insert(force.begin(), {0, force.front().second});
-    force.push_back({stop * 10, force.back().second});
+    auto force = heldEdge(edgeVolts(context_.edge, corner, rises, slew, start), stop);
     session_.command("alter @vforce_" + node + "[pwl] = [ " + pwl(measured ? force : flat(0, stop)) + " ]");
     session_.command("alter @vcontrol_" + node + "[pwl] = [ " + pwl(flat(measured ? 1 : 0, stop)) + " ]");
   }

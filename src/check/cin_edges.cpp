@@ -61,12 +61,8 @@ std::string edgeChargeDeck(const BenchContext &context, const std::string &input
   for (const std::string &pin : context.cell.inputs()) {
     std::string node = nodeOf(pin);
     if (pin == input) {
-      auto edge = edgeVolts(context.edge, context.corner, inputRises, slew, start);
-      std::string points = "0 " + formatNumber(edge.front().second, kDeckDigits);
-      for (const auto &[time, value] : edge)
-        points += " " + formatNumber(time, 12) + " " + formatNumber(value, kDeckDigits);
-      points += " " + formatNumber(10 * stop, 12) + " " + formatNumber(edge.back().second, kDeckDigits);
-      inputs += "v" + node + " " + node + " 0 pwl(" + points + ")\n";
+      auto edge = heldEdge(edgeVolts(context.edge, context.corner, inputRises, slew, start), stop);
+      inputs += "v" + node + " " + node + " 0 pwl(" + pwl(edge) + ")\n";
       driven = true;
       continue;
     }

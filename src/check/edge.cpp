@@ -6,6 +6,7 @@
 #include "common/text.h"
 #include "liberty/assemble.h"
 #include "measure/index.h"
+#include "measure/table.h"
 #include "spice/deck.h"
 
 #include <algorithm>
@@ -27,13 +28,6 @@ constexpr double kTimedStep = kDriverSlew / 100;
 constexpr double kSlewsSteps = 2000;
 
 std::string number(double value) { return formatNumber(value, kDeckDigits); }
-
-std::string pwlText(const std::vector<std::pair<double, double>> &points, double stop) {
-  std::string text = "0 " + number(points.front().second);
-  for (const auto &[time, value] : points)
-    text += " " + formatNumber(time, 12) + " " + number(value);
-  return text + " " + formatNumber(10 * stop, 12) + " " + number(points.back().second);
-}
 
 // Share of the supply at the first and second slew threshold an edge passes
 std::pair<double, double> slewLevels(const Corner &corner, bool rises) {
@@ -108,17 +102,6 @@ std::pair<double, double> bracketOf(const std::vector<LoadTrial> &trials, double
   return {trials[trials.size() - 2].load, trials.back().load};
 }
 
-std::vector<double> geometricLoads(double low, double high, int count) {
-  if (!(low > 0) || !(high > low) || count < 2)
-    throw Error("geometric loads need 0 < low < high and at least 2 of them, got " + femtofarads(low) + " to " +
-                femtofarads(high) + " in " + std::to_string(count));
-  std::vector<double> loads;
-  for (int k = 0; k < count; ++k)
-    loads.push_back(low * std::pow(high / low, double(k) / (count - 1)));
-  loads.back() = high;
-  return loads;
-}
-
 std::string edgeDriverDeck(const DriverBench &bench, const std::vector<EdgeCopy> &copies, double stop, double step,
                            const std::string &purpose) {
   const BenchContext &context = bench.receiver;
@@ -165,7 +148,7 @@ std::string edgeDriverDeck(const DriverBench &bench, const std::vector<EdgeCopy>
     lines += "* " + copy.name + "\n";
     if (copy.preDriverLoad > 0) {
       std::string ramp = "ramp_" + copy.name;
-      lines += "vramp_" + copy.name + " " + ramp + " 0 pwl(" + pwlText(copy.source, stop) + ")\n";
+      lines += "vramp_" + copy.name + " " + ramp + " 0 pwl(" + pwl(heldEdge(copy.source, stop)) + ")\n";
       std::string pins;
       for (const Port &port : driver.ports) {
         std::string node = port.use == "power" || port.use == "ground" ? nodeOf(port.name)
@@ -176,7 +159,7 @@ std::string edgeDriverDeck(const DriverBench &bench, const std::vector<EdgeCopy>
       lines += "xdriver_" + copy.name + pins + " " + driver.name + "\n";
       lines += "cdriver_" + copy.name + " " + in + " 0 " + number(copy.preDriverLoad) + "\n";
     } else {
-      lines += "v" + in + " " + in + " 0 pwl(" + pwlText(copy.source, stop) + ")\n";
+      lines += "v" + in + " " + in + " 0 pwl(" + pwl(heldEdge(copy.source, stop)) + ")\n";
     }
     std::string pins;
     for (const Port &port : receiver.ports) {
@@ -280,7 +263,7 @@ std::map<bool, LoadTrial> searchLoads(const DriverBench &bench, const std::map<b
     for (const auto &[rises, bracket] : brackets) {
       if (found.count(rises))
         continue;
-      std::vector<double> loads = geometricLoads(bracket.first, bracket.second, kSearchCopies);
+      std::vector<double> loads = geometricAxis(bracket.first, bracket.second, kSearchCopies);
       for (size_t k = 0; k < loads.size(); ++k)
         copies.push_back(driverCopy(bench, edgeName(rises) + "_" + std::to_string(k), rises, outputRises.at(rises),
                                     loads[k]));

@@ -46,8 +46,6 @@ LoadTrial nearestTrial(const std::vector<LoadTrial> &trials, double target);
 // The loads of neighbouring trials whose slews bracket the target. The trials must come in rising load with rising
 // slew, and the target must lie within their slews, or it is an Error naming where.
 std::pair<double, double> bracketOf(const std::vector<LoadTrial> &trials, double target, const std::string &where);
-// count loads geometric from low to high, both ends included
-std::vector<double> geometricLoads(double low, double high, int count);
 
 // The receiving cell and the pre-driver, as every copy of the edge bench places them
 struct DriverBench {

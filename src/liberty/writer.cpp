@@ -415,13 +415,14 @@ private:
     line(1, "normalized_driver_waveform (" + templateName(waveform) + ") {");
     line(2, "driver_waveform_name : " + quoted(waveform.name, waveform.name) + ";");
     writeWaveformIndices(2, waveform);
-    for (size_t row = 0; row < waveform.times.size(); ++row) {
+    std::vector<std::string> rows;
+    for (const std::vector<double> &times : waveform.times) {
       std::string values;
-      for (double value : waveform.times[row])
+      for (double value : times)
         values += (values.empty() ? "" : ", ") + time(value, waveform.name + " values");
-      bool first = row == 0, last = row + 1 == waveform.times.size();
-      line(2, std::string(first ? "values (" : "        ") + "\"" + values + "\"" + (last ? ");" : ", \\"));
+      rows.push_back(values);
     }
+    writeValueRows(2, rows);
     line(1, "}");
   }
 
@@ -461,18 +462,25 @@ private:
     line(depth, std::string(name) + " (" + templateName(table) + ") {");
     writeIndices(depth + 1, table, what);
 
-    size_t columns = table.index2.size();
+    std::vector<std::string> rows;
     for (size_t row = 0; row < table.index1.size(); ++row) {
       std::string values;
-      for (size_t column = 0; column < columns; ++column) {
+      for (size_t column = 0; column < table.index2.size(); ++column) {
         double value = table.at(row, column);
         values += (column ? ", " : "") + (capacitances ? capacitance(value, what) : time(value, what));
       }
-      bool first = row == 0, last = row + 1 == table.index1.size();
-      line(depth + 1, std::string(first ? "values (" : "        ") + "\"" + values + "\"" +
-                          (last ? ");" : ", \\"));
+      rows.push_back(values);
     }
+    writeValueRows(depth + 1, rows);
     line(depth, "}");
+  }
+
+  // values ("row", \ one row a line
+  void writeValueRows(int depth, const std::vector<std::string> &rows) {
+    for (size_t row = 0; row < rows.size(); ++row) {
+      bool first = row == 0, last = row + 1 == rows.size();
+      line(depth, std::string(first ? "values (" : "        ") + "\"" + rows[row] + "\"" + (last ? ");" : ", \\"));
+    }
   }
 
   void writeReceivers(int depth, const ReceiverTables<Table1> &receivers, const std::string &what) {

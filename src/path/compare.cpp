@@ -1,4 +1,5 @@
 #include "path/compare.h"
+#include "characterise/bench.h"
 #include "common/error.h"
 #include "common/text.h"
 #include "spice/deck.h"
@@ -148,12 +149,9 @@ PathResult runPathCase(const Run &run, const std::string &casePath, const std::s
         std::string reason;
         for (int doubling = 0; doubling <= engine.windowDoublings; ++doubling, window *= 2) {
           double stop = start + length + window;
-          std::string pwl;
-          for (const auto &[time, volts] : pathInputEdge(run.edge, values, rises, path.slews[n], start))
-            pwl += " " + formatNumber(time, 12) + " " + formatNumber(volts, 10);
-          pwl += " " + formatNumber(10 * stop, 12) + " " + formatNumber(rises ? values.voltage : 0, 10);
+          auto edge = heldEdge(edgeVolts(run.edge, values, rises, path.slews[n], start), stop);
           session.clearLog();
-          session.command("alter @vp0[pwl] = [" + pwl + " ]");
+          session.command("alter @vp0[pwl] = [ " + pwl(edge) + " ]");
           double step = stop / pathSteps;
           session.command("tran " + formatNumber(step, 6) + " " + formatNumber(stop, 10) + " 0 " +
                           formatNumber(step, 6));

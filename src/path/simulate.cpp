@@ -6,7 +6,6 @@
 #include "spice/deck.h"
 
 #include <cmath>
-#include <limits>
 #include <set>
 
 namespace unceff {
@@ -15,14 +14,6 @@ namespace {
 
 // Every net must end this far along its swing, or the window was too short.
 constexpr double settledShare = 0.95;
-
-// Last time that share crosses upward through level, by linear interpolation between samples.
-double lastCrossing(const std::vector<double> &time, const std::vector<double> &share, double level) {
-  for (size_t k = share.size() - 1; k > 0; --k)
-    if (share[k - 1] < level && share[k] >= level)
-      return time[k - 1] + (time[k] - time[k - 1]) * (level - share[k - 1]) / (share[k] - share[k - 1]);
-  return std::numeric_limits<double>::quiet_NaN();
-}
 
 struct NetEdge {
   double inputAt, outputAt, slew;
@@ -33,9 +24,7 @@ NetEdge measureNet(const std::vector<double> &time, const std::vector<double> &v
   if (volts.size() != time.size())
     throw Error("net " + net + " has " + std::to_string(volts.size()) + " samples against " +
                 std::to_string(time.size()) + " time points");
-  std::vector<double> share(volts.size());
-  for (size_t k = 0; k < volts.size(); ++k)
-    share[k] = rises ? volts[k] / corner.voltage : 1 - volts[k] / corner.voltage;
+  std::vector<double> share = shareOf(volts, corner.voltage, rises);
   if (share.back() < settledShare)
     throw Error("net " + net + " ends at " + formatNumber(100 * share.back(), 3) + " % of its swing");
 
@@ -55,13 +44,6 @@ NetEdge measureNet(const std::vector<double> &time, const std::vector<double> &v
 }
 
 } // namespace
-
-std::vector<std::pair<double, double>> pathInputEdge(const InputEdge &edge, const Corner &corner, bool rises,
-                                                     double slew, double start) {
-  auto points = edgeVolts(edge, corner, rises, slew, start);
-  points.insert(points.begin(), {0, points.front().second});
-  return points;
-}
 
 std::string pathDeck(const std::string &root, const PathCase &path, const Kit &kit, const Corner &corner,
                      const std::vector<CellView> &views) {

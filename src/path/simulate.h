@@ -3,7 +3,6 @@
 #include "common/config.h"
 #include "extract/cellview.h"
 #include "liberty/header.h"
-#include "measure/edge.h"
 #include "path/case.h"
 
 #include <string>
@@ -11,11 +10,6 @@
 #include <vector>
 
 namespace unceff {
-
-// The path input's source as PWL points (seconds, volts), flat until start and then the run's input edge of one
-// slew, as the arc bench drives its input.
-std::vector<std::pair<double, double>> pathInputEdge(const InputEdge &edge, const Corner &corner, bool rises,
-                                                     double slew, double start);
 
 // spice/path.sp filled for a case: the kit's models, each cell's extracted netlist, VPWR and VPB at the supply and
 // VGND and VNB at 0 on unmetered sources, each held port on a DC source, the path input on vp0 and the load on the

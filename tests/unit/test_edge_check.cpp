@@ -140,18 +140,6 @@ TEST(EdgeCheck, BracketRefusesATargetOutsideOrAFallingSlew) {
   EXPECT_FALSE(errorOf([&] { bracketOf(trials, 300e-12, "search.sp"); }).empty());
 }
 
-TEST(EdgeCheck, GeometricLoads) {
-  std::vector<double> loads = geometricLoads(0.2e-15, 80e-15, 9);
-  ASSERT_EQ(loads.size(), 9u);
-  EXPECT_DOUBLE_EQ(loads.front(), 0.2e-15);
-  EXPECT_DOUBLE_EQ(loads.back(), 80e-15);
-  for (size_t k = 1; k < loads.size(); ++k)
-    EXPECT_NEAR(loads[k] / loads[k - 1], std::pow(400.0, 1.0 / 8), 1e-12);
-  EXPECT_FALSE(errorOf([] { geometricLoads(0, 1e-15, 3); }).empty());
-  EXPECT_FALSE(errorOf([] { geometricLoads(2e-15, 1e-15, 3); }).empty());
-  EXPECT_FALSE(errorOf([] { geometricLoads(1e-15, 2e-15, 1); }).empty());
-}
-
 // the deck, filled without running it
 
 TEST(EdgeCheck, DeckOnTheMadeUpEdge) {

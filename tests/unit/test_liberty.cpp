@@ -74,6 +74,12 @@ ToolRun run(const std::string &command) {
 
 bool toolExists(const std::string &tool) { return run("command -v " + tool).status == 0; }
 
+// tcl/read_check.tcl on one library, as the own checks run it
+ToolRun readCheck(const std::string &path) {
+  return run("READ_CHECK_LIBERTY='" + path + "' sta -no_init -no_splash -exit '" + std::string(UNCEFF_SOURCE_DIR) +
+             "/tcl/read_check.tcl'");
+}
+
 // The handmade header with one attribute taken out, whatever its form (simple, complex, continued).
 std::string withoutAttribute(const std::string &text, const std::string &name) {
   std::regex statement("\\n[ \\t]*" + name + "[ \\t]*[:(][^;]*;");
@@ -443,8 +449,7 @@ TEST(LibertyWriter, OpenStaReadsWithoutWarning) {
   ScratchFolder folder("sta");
   std::string path = folder.file("unceff_ss_n40C_1v28.lib");
   writeFileAtomic(path, writeLiberty(madeUpLibrary()));
-  ToolRun result = run("READ_CHECK_LIBERTY='" + path + "' sta -no_init -no_splash -exit '" +
-                   std::string(UNCEFF_SOURCE_DIR) + "/tcl/read_check.tcl'");
+  ToolRun result = readCheck(path);
   EXPECT_EQ(result.status, 0) << result.output;
   EXPECT_EQ(result.output.find("Warning"), std::string::npos) << result.output;
   EXPECT_NE(result.output.find("read without warnings"), std::string::npos) << result.output;
@@ -457,8 +462,7 @@ TEST(LibertyWriter, ReadCheckFailsOnAWarning) {
   // a related pin that the cell does not have draws a warning and no error from OpenSTA
   std::string text = writeLiberty(madeUpLibrary());
   writeFileAtomic(path, std::regex_replace(text, std::regex("related_pin : \"B\""), "related_pin : \"C\""));
-  ToolRun result = run("READ_CHECK_LIBERTY='" + path + "' sta -no_init -no_splash -exit '" +
-                   std::string(UNCEFF_SOURCE_DIR) + "/tcl/read_check.tcl'");
+  ToolRun result = readCheck(path);
   EXPECT_EQ(result.status, 1) << result.output;
   EXPECT_NE(result.output.find("Warning"), std::string::npos) << result.output;
 }
@@ -582,8 +586,7 @@ TEST(LibertyWriter, ReceiverCapacitanceIsReadWithoutWarning) {
   ScratchFolder folder("receivers");
   std::string path = folder.file("unceff_ss_n40C_1v28.lib");
   writeFileAtomic(path, writeLiberty(withReceivers()));
-  ToolRun sta = run("READ_CHECK_LIBERTY='" + path + "' sta -no_init -no_splash -exit '" +
-                    std::string(UNCEFF_SOURCE_DIR) + "/tcl/read_check.tcl'");
+  ToolRun sta = readCheck(path);
   EXPECT_EQ(sta.status, 0) << sta.output;
   EXPECT_NE(sta.output.find("read without warnings"), std::string::npos) << sta.output;
   ToolRun yosys = run("yosys -p 'read_liberty -lib " + path + "'");
@@ -603,8 +606,7 @@ TEST(LibertyWriter, ReadCheckSeesAMisshapenReceiverTable) {
   size_t end = text.find(");\n", values);
   text.replace(values, end + 2 - values, "values (\"0.002, 0.002, 0.002\", \"0.002, 0.002, 0.002\");");
   writeFileAtomic(path, text);
-  ToolRun result = run("READ_CHECK_LIBERTY='" + path + "' sta -no_init -no_splash -exit '" +
-                       std::string(UNCEFF_SOURCE_DIR) + "/tcl/read_check.tcl'");
+  ToolRun result = readCheck(path);
   EXPECT_EQ(result.status, 1) << result.output << text.substr(table, 400);
   EXPECT_NE(result.output.find("receiver_capacitance2_fall"), std::string::npos) << result.output;
 }
@@ -893,8 +895,7 @@ TEST(DriverWaveform, ToolsReadTheDriverEdge) {
     ScratchFolder folder("driver_" + corner);
     std::string path = folder.file("unceff_" + corner + ".lib");
     writeFileAtomic(path, writeLiberty(libraryWithEdge(shapeEdge(), corner)));
-    ToolRun sta = run("READ_CHECK_LIBERTY='" + path + "' sta -no_init -no_splash -exit '" +
-                      std::string(UNCEFF_SOURCE_DIR) + "/tcl/read_check.tcl'");
+    ToolRun sta = readCheck(path);
     EXPECT_EQ(sta.status, 0) << sta.output;
     EXPECT_NE(sta.output.find("read without warnings"), std::string::npos) << sta.output;
     ToolRun yosys = run("yosys -p 'read_liberty -lib " + path + "'");
@@ -913,8 +914,7 @@ TEST(DriverWaveform, ReadCheckSeesAMisshapenWaveform) {
                                        std::regex_constants::format_first_only);
   ASSERT_NE(cut, text);
   writeFileAtomic(path, cut);
-  ToolRun sta = run("READ_CHECK_LIBERTY='" + path + "' sta -no_init -no_splash -exit '" +
-                    std::string(UNCEFF_SOURCE_DIR) + "/tcl/read_check.tcl'");
+  ToolRun sta = readCheck(path);
   EXPECT_EQ(sta.status, 1) << sta.output;
 }
 
