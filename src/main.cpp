@@ -1,4 +1,5 @@
 #include "characterise/flow.h"
+#include "characterise/shape.h"
 #include "check/registry.h"
 #include "common/error.h"
 #include "path/compare.h"
@@ -16,12 +17,13 @@ int main(int argc, char **argv) {
   RunOptions options;
   options.jobs = int(std::max(1u, std::thread::hardware_concurrency()));
   auto common = [&](CLI::App *command) {
-    command->add_option("--config", options.config, "configuration file")->capture_default_str();
+    command->add_option("--root", options.root, "project root, the folder that holds spice/, tcl/ and config/ (default: the current folder)");
+    command->add_option("--config", options.config, "configuration file (default: ROOT/config/unceff.toml)");
     command->add_option("--kit", options.kit, "kit entry of the configuration");
     command->add_option("--corner", options.corners, "corner name, or lowest (repeatable)");
     command->add_option("--cell", options.cells, "cell name (repeatable)");
-    command->add_option("--build", options.build, "build folder")->capture_default_str();
-    command->add_option("--grids", options.grids, "folder of committed indices")->capture_default_str();
+    command->add_option("--build", options.build, "build folder (default: ROOT/build)");
+    command->add_option("--grids", options.grids, "folder of committed indices (default: ROOT/grids)");
     command->add_option("--jobs", options.jobs, "worker processes")->check(CLI::PositiveNumber);
     command->add_option("--edge", options.edge, "input edge instead of the configuration's: ramp or driver")
         ->check(CLI::IsMember({"ramp", "driver"}));
@@ -38,12 +40,17 @@ int main(int argc, char **argv) {
   refine->add_flag("--fresh", fresh, "start from the base index even where one is committed");
   std::string checkName;
   bool verbose = false;
-  const std::map<std::string, CheckFunction> &checks = ownChecks();
-  std::string checkNames;
-  for (const auto &[name, function] : checks)
+  const std::map<std::string, OwnCheck> &checks = ownChecks();
+  std::string checkNames, simulating, reading;
+  for (const auto &[name, entry] : checks) {
     checkNames += (checkNames.empty() ? "" : ", ") + name;
-  CLI::App *check = app.add_subcommand("check", "an own check on the build, no simulator");
-  check->add_option("name", checkName, "check to run: " + checkNames)->required();
+    std::string &list = entry.simulates ? simulating : reading;
+    list += (list.empty() ? "" : ", ") + name;
+  }
+  CLI::App *check = app.add_subcommand("check", "an own check on a finished build");
+  check->add_option("name", checkName, "check to run. These run ngspice: " + simulating +
+                                           ". These read the build only, no simulator: " + reading)
+      ->required();
   check->add_flag("-v,--verbose", verbose, "a line for every item checked");
   std::string pathCase;
   CLI::App *path = app.add_subcommand("path", "time a path case in OpenSTA and ngspice, stage by stage");
@@ -57,12 +64,18 @@ int main(int argc, char **argv) {
   try {
     if (check->parsed() && !checks.count(checkName))
       throw Error("no check named " + checkName + " (known: " + checkNames + ")");
-    // the shape file is what `unceff edge` writes, so it must not be read first
-    if (edge->parsed())
+    if (edge->parsed()) {
+      for (const auto &[option, given] : {std::pair{"--corner", !options.corners.empty()},
+                                          {"--cell", !options.cells.empty()}, {"--edge", !options.edge.empty()}})
+        if (given)
+          throw Error(std::string("edge takes no ") + option + ": the edge is always measured on the kit's " +
+                      kShapeDriver + " at " + kShapeCorner + ", driven by a ramp");
+      // the shape file is what `unceff edge` writes, so it must not be read first
       options.edge = "ramp";
+    }
     Run prepared = prepareRun(options);
     if (check->parsed())
-      return checks.at(checkName)(prepared, verbose, std::cout, std::cerr);
+      return checks.at(checkName).function(prepared, verbose, std::cout, std::cerr);
     if (edge->parsed()) {
       shapeStage(prepared);
       return 0;

@@ -95,10 +95,19 @@ InputEdge inputEdgeOf(EdgeSettings settings, const std::string &kind) {
 Run prepareRun(const RunOptions &options) {
   Run run;
   run.options = options;
+  std::string root = projectRoot(options.root);
+  // as the root was given, so that messages name the files as typed
+  auto underRoot = [&](const std::string &given, const std::string &name) {
+    if (!given.empty())
+      return given;
+    return options.root.empty() ? name : (fs::path(options.root) / name).string();
+  };
   // workers run in folders of their own, so every path they are handed must be absolute
-  run.options.build = absolute(options.build);
-  run.options.grids = absolute(options.grids);
-  run.config = loadConfig(options.config, options.kit);
+  run.options.root = root;
+  run.options.config = underRoot(options.config, "config/unceff.toml");
+  run.options.build = absolute(underRoot(options.build, "build"));
+  run.options.grids = absolute(underRoot(options.grids, "grids"));
+  run.config = loadConfig(run.options.config, root, options.kit);
   std::vector<std::string> corners = options.corners.empty() ? run.config.corners : options.corners;
   for (const std::string &corner : corners) {
     std::string name = corner == "lowest" ? lowestSupplyCorner(run.config.kit.libertyFolder, run.config.kit.library) : corner;

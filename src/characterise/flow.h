@@ -13,14 +13,16 @@
 
 namespace unceff {
 
-// Options shared by the subcommands.
+// Options shared by the subcommands. An empty root is the current folder, and an empty config, build or grids is
+// config/unceff.toml, build or grids under the root.
 struct RunOptions {
-  std::string config = "config/unceff.toml";
+  std::string root;
+  std::string config;
   std::string kit;                  // overrides the configuration's kit
   std::vector<std::string> corners; // overrides the configuration's corners
   std::vector<std::string> cells;   // overrides the configuration's cells
-  std::string build = "build";
-  std::string grids = "grids";
+  std::string build;
+  std::string grids;
   std::string sample; // the CI sample; empty characterises every input in full
   std::string edge;   // overrides the configuration's input edge: ramp or driver
   int jobs = 1;

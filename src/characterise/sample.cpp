@@ -71,12 +71,8 @@ Sample readSample(const std::string &path, const Config &config) {
   const toml::table *transients = file["transients"].as_table();
   if (!transients || transients->empty())
     throw Error(path + ": no [transients] table of counts by corner");
-  for (const auto &[key, value] : *transients) {
-    auto count = value.as_integer();
-    if (!count || count->get() <= 0)
-      throw Error(path + ": transients." + std::string(key.str()) + " is not a positive whole number");
-    sample.transients[std::string(key.str())] = static_cast<long>(count->get());
-  }
+  for (const auto &[key, value] : *transients)
+    sample.transients[std::string(key.str())] = static_cast<long>(countOf(value, path + ": transients." + std::string(key.str()), 1));
   return sample;
 }
 

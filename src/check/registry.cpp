@@ -11,19 +11,19 @@
 
 namespace unceff {
 
-const std::map<std::string, CheckFunction> &ownChecks() {
-  static const std::map<std::string, CheckFunction> checks = {
-      {"cp-load", checkCpLoad},
-      {"ac", checkAc},
-      {"ac-fa_1", checkAcFullAdder},
-      {"cin-edges", checkCinEdges},
-      {"edge", checkEdge},
-      {"hookup", checkHookup},
-      {"corners", checkCorners},
-      {"unseen", checkUnseen},
-      {"disable", checkDisable},
-      {"dcalc", checkDcalc},
-      {"path-case", checkPathCase},
+const std::map<std::string, OwnCheck> &ownChecks() {
+  static const std::map<std::string, OwnCheck> checks = {
+      {"cp-load", {checkCpLoad, false}},
+      {"ac", {checkAc, true}},
+      {"ac-fa_1", {checkAcFullAdder, true}},
+      {"cin-edges", {checkCinEdges, true}},
+      {"edge", {checkEdge, true}},
+      {"hookup", {checkHookup, true}},
+      {"corners", {checkCorners, false}},
+      {"unseen", {checkUnseen, false}},
+      {"disable", {checkDisable, true}},
+      {"dcalc", {checkDcalc, true}},
+      {"path-case", {checkPathCase, true}},
   };
   return checks;
 }

@@ -12,7 +12,12 @@ namespace unceff {
 // miss or when it cannot run, with the reason on error.
 using CheckFunction = int (*)(const Run &run, bool verbose, std::ostream &out, std::ostream &error);
 
+struct OwnCheck {
+  CheckFunction function;
+  bool simulates; // runs ngspice, in process or as ngspice -b
+};
+
 // Every check by the name `unceff check` takes.
-const std::map<std::string, CheckFunction> &ownChecks();
+const std::map<std::string, OwnCheck> &ownChecks();
 
 } // namespace unceff

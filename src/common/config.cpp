@@ -3,10 +3,13 @@
 #include "common/text.h"
 
 #include <algorithm>
+#include <cmath>
 #include <filesystem>
 #include <toml++/toml.hpp>
 
 namespace unceff {
+
+namespace fs = std::filesystem;
 
 std::string Kit::libertyPath(const std::string &corner) const {
   return libertyFolder + "/" + library + "__" + corner + ".lib";
@@ -49,20 +52,42 @@ std::vector<std::string> strings(const toml::node *node, const std::string &wher
   return found;
 }
 
-template <typename T> void number(const toml::table &table, const char *key, T &target, double scale = 1) {
-  if (auto value = table[key].value<double>())
-    target = static_cast<T>(*value * scale);
+// Settings of one table of the configuration, each kept at its default when absent
+struct Settings {
+  const toml::table &table;
+  std::string where; // "config/unceff.toml: engine"
+
+  void count(const char *key, int &target, int least) const {
+    if (const toml::node *node = table.get(key))
+      target = static_cast<int>(countOf(*node, where + "." + key, least, std::numeric_limits<int>::max()));
+  }
+  void real(const char *key, double &target, double scale = 1) const {
+    if (const toml::node *node = table.get(key))
+      target = realOf(*node, where + "." + key) * scale;
+  }
+  void positive(const char *key, double &target, double scale) const {
+    real(key, target, scale);
+    if (table.get(key) && !(target > 0))
+      throw Error(where + "." + key + " must be above 0, not " + describeValue(*table.get(key)));
+  }
+};
+
+const toml::table *section(const toml::table &file, const char *key, const std::string &path) {
+  const toml::node *node = file.get(key);
+  if (node && !node->is_table())
+    throw Error(path + ": " + key + " must be a table, not " + describeValue(*node));
+  return node ? node->as_table() : nullptr;
 }
 
 // A key that nothing reads is an error, so that a stale setting is not silently ignored.
-void onlyKnownKeys(const toml::table &table, const std::vector<std::string> &known, const std::string &where) {
+void onlyKnownKeys(const toml::table &table, const std::vector<std::string> &known, const std::string &prefix) {
   for (const auto &[key, value] : table) {
     std::string name(key.str());
     if (std::find(known.begin(), known.end(), name) == known.end()) {
       std::string list;
       for (const std::string &each : known)
         list += (list.empty() ? "" : ", ") + each;
-      throw Error(where + "." + name + " is not a setting (known: " + list + ")");
+      throw Error(prefix + name + " is not a setting (known: " + list + ")");
     }
   }
 }
@@ -78,11 +103,77 @@ toml::table readTomlFile(const std::string &path) {
   }
 }
 
-Config loadConfig(const std::string &path, const std::string &kitName) {
+std::string describeValue(const toml::node &node) {
+  switch (node.type()) {
+  case toml::node_type::string:
+    return "the string \"" + *node.value<std::string>() + "\"";
+  case toml::node_type::integer:
+    return "the integer " + std::to_string(*node.value<int64_t>());
+  case toml::node_type::floating_point: {
+    std::string text = formatNumber(*node.value<double>(), 10);
+    if (text.find_first_not_of("-0123456789") == std::string::npos)
+      text += ".0";
+    return "the float " + text;
+  }
+  case toml::node_type::boolean:
+    return std::string("the boolean ") + (*node.value<bool>() ? "true" : "false");
+  case toml::node_type::table:
+    return "a table";
+  case toml::node_type::array:
+    return "an array";
+  default:
+    return "a date or time";
+  }
+}
+
+int64_t countOf(const toml::node &node, const std::string &where, int64_t least, int64_t most) {
+  if (!node.is_integer())
+    throw Error(where + " must be an integer count, not " + describeValue(node));
+  int64_t value = *node.value<int64_t>();
+  if (value < least)
+    throw Error(where + " must be a count of at least " + std::to_string(least) + ", not " + std::to_string(value));
+  if (value > most)
+    throw Error(where + " must be a count of at most " + std::to_string(most) + ", not " + std::to_string(value));
+  return value;
+}
+
+double realOf(const toml::node &node, const std::string &where) {
+  if (!node.is_integer() && !node.is_floating_point())
+    throw Error(where + " must be a number, not " + describeValue(node));
+  double value = *node.value<double>();
+  if (!std::isfinite(value))
+    throw Error(where + " must be a finite number, not " + describeValue(node));
+  return value;
+}
+
+std::string projectRoot(const std::string &given) {
+  fs::path root = given.empty() ? fs::current_path() : fs::absolute(given);
+  root = root.lexically_normal();
+  if (root.has_parent_path() && root.filename().empty())
+    root = root.parent_path();
+  std::vector<std::string> lacking;
+  for (const char *folder : {"spice", "tcl", "config"})
+    if (!fs::is_directory(root / folder))
+      lacking.push_back(std::string(folder) + "/");
+  if (!lacking.empty()) {
+    std::string list;
+    for (size_t k = 0; k < lacking.size(); ++k)
+      list += (k == 0 ? "" : k + 1 == lacking.size() ? " and " : ", ") + lacking[k];
+    throw Error("the project root " + root.string() + " has no " + list + " (a project root holds spice/, tcl/ and " +
+                "config/; run unceff from it or name it with --root)");
+  }
+  return root.string();
+}
+
+Config loadConfig(const std::string &path, const std::string &root, const std::string &kitName) {
+  if (root.empty())
+    throw Error(path + ": read without a project root");
   toml::table file = readTomlFile(path);
+  onlyKnownKeys(file, {"kit", "corners", "cells", "seed", "leave_out", "kits", "grid", "engine", "unseen", "edge"},
+                path + ": ");
   Config config;
   config.path = path;
-  config.root = std::filesystem::absolute(path).parent_path().parent_path().string();
+  config.root = root;
   std::string name = kitName.empty() ? need(file, "kit", path) : kitName;
   const toml::table *kits = file["kits"].as_table();
   const toml::table *entry = kits ? (*kits)[name].as_table() : nullptr;
@@ -101,10 +192,14 @@ Config loadConfig(const std::string &path, const std::string &kitName) {
   kit.layouts = expandVariables(need(*entry, "layouts", where));
   kit.magicrc = expandVariables(need(*entry, "magicrc", where));
   kit.models = expandVariables(need(*entry, "models", where));
-  if (const toml::table *sections = (*entry)["sections"].as_table())
-    for (const auto &[key, value] : *sections)
-      if (auto text = value.value<std::string>())
-        kit.sections[std::string(key.str())] = *text;
+  if (const toml::table *sections = section(*entry, "sections", where))
+    for (const auto &[key, value] : *sections) {
+      auto text = value.value_exact<std::string>();
+      if (!text)
+        throw Error(where + ".sections." + std::string(key.str()) + " must be a model section name, not " +
+                    describeValue(value));
+      kit.sections[std::string(key.str())] = *text;
+    }
   kit.spiceInit = strings(entry->get("spiceinit"), where + ".spiceinit");
   kit.power = need(*entry, "power", where);
   kit.ground = need(*entry, "ground", where);
@@ -113,34 +208,37 @@ Config loadConfig(const std::string &path, const std::string &kitName) {
   config.cells = strings(file.get("cells"), path + " cells");
   for (std::string &cell : config.cells)
     cell = kit.cellName(cell);
-  if (auto seed = file["seed"].value<int64_t>())
-    config.seed = static_cast<uint64_t>(*seed);
+  if (const toml::node *seed = file.get("seed"))
+    config.seed = static_cast<uint64_t>(countOf(*seed, path + ": seed"));
   else
     throw Error(path + ": 'seed' is missing");
 
-  if (const toml::table *grid = file["grid"].as_table()) {
+  if (const toml::table *grid = section(file, "grid", path)) {
     onlyKnownKeys(*grid, {"slews", "slew_min_ps", "loads", "load_min_ff", "bisection_steps", "max_points"},
-                  path + " grid");
-    number(*grid, "slews", config.grid.slews);
-    number(*grid, "slew_min_ps", config.grid.slewMin, 1e-12);
-    number(*grid, "loads", config.grid.loads);
-    number(*grid, "load_min_ff", config.grid.loadMin, 1e-15);
-    number(*grid, "bisection_steps", config.grid.bisectionSteps);
-    number(*grid, "max_points", config.grid.maxPoints);
+                  path + " grid.");
+    Settings settings{*grid, path + ": grid"};
+    settings.count("slews", config.grid.slews, 2);
+    settings.positive("slew_min_ps", config.grid.slewMin, 1e-12);
+    settings.count("loads", config.grid.loads, 2);
+    settings.positive("load_min_ff", config.grid.loadMin, 1e-15);
+    settings.count("bisection_steps", config.grid.bisectionSteps, 1);
+    settings.count("max_points", config.grid.maxPoints, 2);
   }
-  if (const toml::table *engine = file["engine"].as_table()) {
-    onlyKnownKeys(*engine, {"steps", "window_doublings"}, path + " engine");
-    number(*engine, "steps", config.engine.steps);
-    number(*engine, "window_doublings", config.engine.windowDoublings);
+  if (const toml::table *engine = section(file, "engine", path)) {
+    onlyKnownKeys(*engine, {"steps", "window_doublings"}, path + " engine.");
+    Settings settings{*engine, path + ": engine"};
+    settings.count("steps", config.engine.steps, 1);
+    settings.count("window_doublings", config.engine.windowDoublings, 0);
   }
-  if (const toml::table *unseen = file["unseen"].as_table()) {
-    onlyKnownKeys(*unseen, {"points", "clearance"}, path + " unseen");
-    number(*unseen, "points", config.unseen.points);
-    number(*unseen, "clearance", config.unseen.clearance);
+  if (const toml::table *unseen = section(file, "unseen", path)) {
+    onlyKnownKeys(*unseen, {"points", "clearance"}, path + " unseen.");
+    Settings settings{*unseen, path + ": unseen"};
+    settings.count("points", config.unseen.points, 1);
+    settings.real("clearance", config.unseen.clearance);
   }
-  if (const toml::table *edge = file["edge"].as_table()) {
-    onlyKnownKeys(*edge, {"kind", "shape"}, path + " edge");
-    config.edge.kind = need(*edge, "kind", path + " edge");
+  if (const toml::table *edge = section(file, "edge", path)) {
+    onlyKnownKeys(*edge, {"kind", "shape"}, path + " edge.");
+    config.edge.kind = need(*edge, "kind", path + " edge.");
     if (config.edge.kind != "ramp" && config.edge.kind != "driver")
       throw Error(path + " edge.kind is '" + config.edge.kind + "', not ramp or driver");
     // a ramp configuration may still name the shape, for `unceff edge` and for --edge driver
@@ -149,7 +247,7 @@ Config loadConfig(const std::string &path, const std::string &kitName) {
                               .lexically_normal()
                               .string();
   }
-  if (const toml::table *leaveOut = file["leave_out"].as_table())
+  if (const toml::table *leaveOut = section(file, "leave_out", path))
     for (const auto &[key, value] : *leaveOut) {
       std::string cell = kit.cellName(std::string(key.str())), where = path + " leave_out." + std::string(key.str());
       if (std::find(config.cells.begin(), config.cells.end(), cell) == config.cells.end())
@@ -160,8 +258,6 @@ Config loadConfig(const std::string &path, const std::string &kitName) {
       config.leaveOut[cell] = *reason;
     }
   // a clearance of a quarter leaves no room between an index line and a midpoint line
-  if (config.unseen.points < 1)
-    throw Error(path + ": unseen.points must be at least 1");
   if (!(config.unseen.clearance > 0 && config.unseen.clearance < 0.25))
     throw Error(path + ": unseen.clearance " + formatNumber(config.unseen.clearance) +
                 " must lie between 0 and 0.25");

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <cstdint>
+#include <limits>
 #include <map>
 #include <string>
 #include <vector>
@@ -55,7 +56,7 @@ struct EdgeSettings {
 
 struct Config {
   std::string path;
-  std::string root; // folder that holds config/
+  std::string root; // the project root, which holds spice/, tcl/ and config/
   Kit kit;
   std::vector<std::string> corners; // "lowest" or a corner name
   std::vector<std::string> cells;
@@ -71,8 +72,20 @@ struct Config {
 // Parses a TOML file; a missing file or a syntax error is an Error naming the file and line.
 toml::table readTomlFile(const std::string &path);
 
-// Reads config/unceff.toml; kitName overrides the file's kit when not empty.
-Config loadConfig(const std::string &path, const std::string &kitName = "");
+// Numbers of a TOML file, where names the file and key. A count must be a TOML integer from least to most, and a
+// real number an integer or a finite float; anything else is an Error naming where and what was found.
+int64_t countOf(const toml::node &node, const std::string &where, int64_t least = 0,
+                int64_t most = std::numeric_limits<int64_t>::max());
+double realOf(const toml::node &node, const std::string &where);
+// "the string \"500\"", "the float 7.9", "a table"
+std::string describeValue(const toml::node &node);
+
+// The project root: the given folder, or the current one when none is given, as an absolute path. A folder that
+// does not hold spice/, tcl/ and config/ is an Error naming it and what it lacks.
+std::string projectRoot(const std::string &given);
+
+// Reads config/unceff.toml of the project at root; kitName overrides the file's kit when not empty.
+Config loadConfig(const std::string &path, const std::string &root, const std::string &kitName = "");
 
 // Where each stage of one library and corner writes.
 struct BuildPaths {

@@ -253,19 +253,11 @@ int runMagic(const std::vector<std::string> &arguments, const std::string &folde
 }
 
 std::string findRoot(const std::string &root) {
-  if (!root.empty()) {
-    if (!fs::exists(fs::path(root) / "tcl/extract.tcl"))
-      throw Error("no tcl/extract.tcl in " + root);
-    return root;
-  }
-  fs::path start = fs::current_path();
-  for (fs::path folder = start;; folder = folder.parent_path()) {
-    if (fs::exists(folder / "tcl/extract.tcl"))
-      return folder.string();
-    if (folder == folder.parent_path())
-      break;
-  }
-  throw Error("no tcl/extract.tcl in " + start.string() + " or its parents; pass the repository root");
+  if (root.empty())
+    throw Error("no project root given for tcl/extract.tcl");
+  if (!fs::exists(fs::path(root) / "tcl/extract.tcl"))
+    throw Error("no tcl/extract.tcl in " + root);
+  return root;
 }
 
 std::string portDirection(const std::string &magicClass) {

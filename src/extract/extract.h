@@ -12,10 +12,9 @@ namespace unceff {
 // Extracts one cell from the kit's .mag with Magic (C only, coupling capacitance kept) and writes
 // outFolder/CELL.spice and outFolder/CELL.json. The .mag is copied into workFolder and Magic runs
 // there, so nothing is written next to the kit's layouts; Magic's output goes to workFolder/magic.log.
-// root is the repository folder that holds tcl/extract.tcl (Config::root). When it is empty, the
-// current folder and its parents are searched for tcl/extract.tcl.
+// root is the project root that holds tcl/extract.tcl (Config::root).
 CellView extractCell(const Kit &kit, const std::string &cell, const std::string &outFolder,
-                     const std::string &workFolder, const std::string &root = "");
+                     const std::string &workFolder, const std::string &root);
 
 // Ports of the .subckt named cell, in order. Fails on any line that is not a comment, .subckt, .ends
 // or an X, M, C or R element with parseable numbers, and on a .subckt left open.

@@ -77,10 +77,7 @@ EdgeShape readShape(const std::string &path) {
     auto value = [&](size_t k) -> double {
       if (!pair || pair->size() != 2)
         throw Error(path + ": waveform entry " + std::to_string(number) + " is not a pair of time and share");
-      auto read = (*pair)[k].value<double>();
-      if (!read)
-        throw Error(path + ": waveform entry " + std::to_string(number) + " holds something that is not a number");
-      return *read;
+      return realOf((*pair)[k], path + ": waveform entry " + std::to_string(number) + (k == 0 ? " time" : " share"));
     };
     shape.points.push_back({value(0), value(1)});
   }

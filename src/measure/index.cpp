@@ -4,10 +4,13 @@
 #include "common/text.h"
 
 #include <cmath>
+#include <filesystem>
 #include <sstream>
 #include <toml++/toml.hpp>
 
 namespace unceff {
+
+namespace fs = std::filesystem;
 
 const std::vector<double> &CellGrid::loadsOf(const std::string &output) const {
   auto found = loads.find(output);
@@ -23,11 +26,12 @@ std::vector<double> axis(const toml::node *node, double scale, const std::string
   if (!array || array->empty())
     throw Error(where + " is missing or empty");
   std::vector<double> values;
-  for (const auto &item : *array) {
-    auto value = item.value<double>();
-    if (!value || !std::isfinite(*value) || *value <= 0)
-      throw Error(where + " holds a value that is not a positive number");
-    values.push_back(*value * scale);
+  for (size_t k = 0; k < array->size(); ++k) {
+    std::string entry = where + " entry " + std::to_string(k + 1);
+    double value = realOf((*array)[k], entry);
+    if (value <= 0)
+      throw Error(entry + " must be above 0, not " + describeValue((*array)[k]));
+    values.push_back(value * scale);
   }
   for (size_t k = 1; k < values.size(); ++k)
     if (values[k] <= values[k - 1])
@@ -51,6 +55,15 @@ CellGrid readGrid(const std::string &path) {
   grid.corner = file["corner"].value_or(std::string());
   if (grid.cell.empty() || grid.corner.empty())
     throw Error(path + ": cell or corner is missing");
+
+  // a committed index (CORNER/CELL.toml) or the build's copy of it (CORNER/CELL/grid.toml)
+  fs::path location = fs::absolute(path).lexically_normal();
+  bool copy = location.filename() == "grid.toml";
+  std::string cell = copy ? location.parent_path().filename().string() : location.stem().string();
+  std::string corner = (copy ? location.parent_path().parent_path() : location.parent_path()).filename().string();
+  if (grid.cell != cell || grid.corner != corner)
+    throw Error(path + ": the file names " + grid.cell + " at " + grid.corner + ", but its path is the index of " +
+                cell + " at " + corner);
   grid.slews = axis(file.get("slew_ps"), 1e-12, path + " slew_ps");
   const toml::table *loads = file["load_ff"].as_table();
   if (!loads || loads->empty())

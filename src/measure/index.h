@@ -15,6 +15,8 @@ struct CellGrid {
   const std::vector<double> &loadsOf(const std::string &output) const;
 };
 
+// Reads grids/LIBRARY/CORNER/CELL.toml, or the build's copy CORNER/CELL/grid.toml. A file whose own cell or corner
+// is not that of its path is an Error naming both.
 CellGrid readGrid(const std::string &path);
 void writeGrid(const std::string &path, const CellGrid &grid, const std::string &generator);
 std::string gridPath(const std::string &gridsFolder, const std::string &library, const std::string &corner,

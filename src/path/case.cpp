@@ -31,10 +31,12 @@ bool contains(const std::vector<std::string> &names, const std::string &name) {
 }
 
 double positive(const toml::node *node, const std::string &where) {
-  std::optional<double> value = node ? node->value<double>() : std::nullopt;
-  if (!value || !std::isfinite(*value) || *value <= 0)
-    throw Error(where + " is not a positive number");
-  return *value;
+  if (!node)
+    throw Error(where + " is missing");
+  double value = realOf(*node, where);
+  if (value <= 0)
+    throw Error(where + " must be above 0, not " + describeValue(*node));
+  return value;
 }
 
 PathStage readStage(const toml::table &table, const std::string &where, const Kit &kit,
@@ -119,6 +121,17 @@ bool PathCase::outputRises(size_t stage, bool pathRises) const {
 std::string shortCellName(const std::string &cell) {
   size_t at = cell.find("__");
   return at == std::string::npos ? cell : cell.substr(at + 2);
+}
+
+std::vector<std::string> pathCaseCells(const std::string &path, const Kit &kit) {
+  toml::table file = readTomlFile(path);
+  std::vector<std::string> cells;
+  if (const toml::array *stages = file["stage"].as_array())
+    for (const toml::node &stage : *stages)
+      if (auto cell = stage.as_table() ? (*stage.as_table())["cell"].value<std::string>() : std::nullopt)
+        if (!contains(cells, kit.cellName(*cell)))
+          cells.push_back(kit.cellName(*cell));
+  return cells;
 }
 
 PathCase readPathCase(const std::string &path, const Kit &kit, const std::map<std::string, CellFunction> &functions) {

@@ -35,6 +35,10 @@ struct PathCase {
 // held state in which the timed input does not move the output is an Error naming the file and the stage.
 PathCase readPathCase(const std::string &path, const Kit &kit, const std::map<std::string, CellFunction> &functions);
 
+// The cells that a case's stages name, by full name, each once in the order of the stages. Only the stage list is
+// read here; readPathCase checks the rest.
+std::vector<std::string> pathCaseCells(const std::string &path, const Kit &kit);
+
 // Short cell name, without the library prefix.
 std::string shortCellName(const std::string &cell);
 

@@ -5,6 +5,7 @@
 #include "spice/deck.h"
 #include "spice/session.h"
 
+#include <algorithm>
 #include <cmath>
 #include <filesystem>
 #include <iomanip>
@@ -86,9 +87,17 @@ PathResult runPathCase(const Run &run, const std::string &casePath, const std::s
   std::string liberty = paths.liberty(corner);
   if (!fs::exists(liberty))
     throw Error("no library " + liberty);
+  // the functions of the case's own cells only
   std::map<std::string, CellFunction> functions;
-  for (const std::string &cell : run.cells)
+  for (const std::string &cell : pathCaseCells(casePath, run.config.kit)) {
+    if (std::find(run.cells.begin(), run.cells.end(), cell) == run.cells.end()) {
+      std::string known;
+      for (const std::string &each : run.cells)
+        known += (known.empty() ? "" : ", ") + shortCellName(each);
+      throw Error(casePath + ": " + shortCellName(cell) + " is not a cell of the run (cells: " + known + ")");
+    }
     functions[cell] = readFunction(paths.cell(cell) + "/function.json");
+  }
 
   PathResult result;
   result.corner = corner;

@@ -35,26 +35,38 @@ TEST_F(ScratchBuild, EmptyBuildFailsEveryCheck) {
 TEST(CheckRegistry, EveryCheckByItsName) {
   const auto &checks = ownChecks();
   std::vector<std::string> names;
-  for (const auto &[name, function] : checks)
+  for (const auto &[name, entry] : checks)
     names.push_back(name);
   EXPECT_EQ(names, (std::vector<std::string>{"ac", "ac-fa_1", "cin-edges", "corners", "cp-load", "dcalc", "disable", "edge", "hookup", "path-case", "unseen"}));
-  EXPECT_EQ(checks.at("cp-load"), &checkCpLoad);
-  EXPECT_EQ(checks.at("ac"), &checkAc);
-  EXPECT_EQ(checks.at("ac-fa_1"), &checkAcFullAdder);
-  EXPECT_EQ(checks.at("cin-edges"), &checkCinEdges);
-  EXPECT_EQ(checks.at("edge"), &checkEdge);
-  EXPECT_EQ(checks.at("hookup"), &checkHookup);
-  EXPECT_EQ(checks.at("corners"), &checkCorners);
-  EXPECT_EQ(checks.at("unseen"), &checkUnseen);
-  EXPECT_EQ(checks.at("disable"), &checkDisable);
-  EXPECT_EQ(checks.at("dcalc"), &checkDcalc);
-  EXPECT_EQ(checks.at("path-case"), &checkPathCase);
+  EXPECT_EQ(checks.at("cp-load").function, &checkCpLoad);
+  EXPECT_EQ(checks.at("ac").function, &checkAc);
+  EXPECT_EQ(checks.at("ac-fa_1").function, &checkAcFullAdder);
+  EXPECT_EQ(checks.at("cin-edges").function, &checkCinEdges);
+  EXPECT_EQ(checks.at("edge").function, &checkEdge);
+  EXPECT_EQ(checks.at("hookup").function, &checkHookup);
+  EXPECT_EQ(checks.at("corners").function, &checkCorners);
+  EXPECT_EQ(checks.at("unseen").function, &checkUnseen);
+  EXPECT_EQ(checks.at("disable").function, &checkDisable);
+  EXPECT_EQ(checks.at("dcalc").function, &checkDcalc);
+  EXPECT_EQ(checks.at("path-case").function, &checkPathCase);
 }
 
 TEST_F(ScratchBuild, EveryRegisteredCheckFailsOnAnEmptyBuild) {
   for (const auto &[name, check] : ownChecks()) {
     std::ostringstream out, error;
-    EXPECT_EQ(check(run, false, out, error), 1) << name;
+    EXPECT_EQ(check.function(run, false, out, error), 1) << name;
     EXPECT_NE(error.str().find(folder.string()), std::string::npos) << name << ": " << error.str();
   }
+}
+
+// ngspice runs in ac and ac-fa_1 (ngspice -b), cin-edges and edge (ngspice -b), hookup, disable and dcalc (a
+// session) and path-case (a session); cp-load, corners and unseen read the build's files only
+
+TEST(CheckRegistry, EachCheckSaysWhetherItSimulates) {
+  std::vector<std::string> simulating, reading;
+  for (const auto &[name, check] : ownChecks())
+    (check.simulates ? simulating : reading).push_back(name);
+  EXPECT_EQ(simulating, (std::vector<std::string>{"ac", "ac-fa_1", "cin-edges", "dcalc", "disable", "edge", "hookup",
+                                                  "path-case"}));
+  EXPECT_EQ(reading, (std::vector<std::string>{"corners", "cp-load", "unseen"}));
 }

@@ -3,6 +3,7 @@
 #include "common/text.h"
 #include "corner_fixture.h"
 #include "measure/edge.h"
+#include "support.h"
 
 #include <cmath>
 #include <filesystem>
@@ -172,4 +173,15 @@ TEST(Edge, GarbledFilesFailNamingTheFile) {
     }
   }
   EXPECT_THROW(readShape(testing::TempDir() + "/edge_not_there.toml"), Error);
+}
+
+TEST(Edge, WaveformValueOfAnotherTypeFailsNamingTheEntry) {
+  std::string path = writeCase("edge_share_text.toml", "[models]\nwaveform = [[0, 0], [1, \"low\"]]\n");
+  std::string reason = test::errorOf([&] { readShape(path); });
+  EXPECT_NE(reason.find(path + ": waveform entry 2 share must be a number, not the string \"low\""), std::string::npos)
+      << reason;
+  path = writeCase("edge_flag.toml", "[models]\nwaveform = [[false, 0], [1, 1]]\n");
+  reason = test::errorOf([&] { readShape(path); });
+  EXPECT_NE(reason.find(path + ": waveform entry 1 time must be a number, not the boolean false"), std::string::npos)
+      << reason;
 }

@@ -208,7 +208,7 @@ protected:
     const char *pdk = std::getenv("PDK_ROOT");
     ASSERT_TRUE(pdk && *pdk) << "PDK_ROOT is not set, and the extraction tests need the sky130A kit under it";
     if (folder.empty()) {
-      config = loadConfig(std::string(UNCEFF_SOURCE_DIR) + "/config/unceff.toml", "sky130");
+      config = loadConfig(std::string(UNCEFF_SOURCE_DIR) + "/config/unceff.toml", UNCEFF_SOURCE_DIR, "sky130");
       folder = makeTemporaryFolder("unceff_extract_");
     }
   }

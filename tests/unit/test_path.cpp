@@ -2,6 +2,7 @@
 #include "common/error.h"
 #include "common/text.h"
 #include "path/case.h"
+#include "path/compare.h"
 #include "path/simulate.h"
 #include "path/timing.h"
 #include "support.h"
@@ -10,6 +11,7 @@
 
 #include <cmath>
 #include <filesystem>
+#include <sstream>
 #include <unistd.h>
 
 using namespace unceff;
@@ -112,7 +114,7 @@ TEST(PathCase, RefusesEachBadCaseNamingTheFileAndStage) {
       {"unknown_key", "wire_um is not a key of a path case"},
       {"no_stage", "no [[stage]] entries"},
       {"bad_edge", "input_edges holds an entry that is not rise or fall"},
-      {"no_load", "load_ff is not a positive number"},
+      {"no_load", "load_ff must be above 0, not the integer 0"},
       {"garbled", "(line 3)"},
   };
   for (const auto &[name, expected] : refused) {
@@ -397,4 +399,54 @@ TEST(PathCheck, StagesJustPastTheBoundMissInBothDirections) {
   misses = pathMisses(result);
   ASSERT_EQ(misses.size(), 1u);
   EXPECT_NE(misses[0].find("OpenSTA slew of stage 1 inv_1 A -> Y"), std::string::npos) << misses[0];
+}
+
+// the build's files that a case asks for
+
+namespace {
+
+// A build of one corner in which only the five cells of five_stage.toml have a function, while the run holds every
+// configured cell
+struct FiveCellBuild {
+  ScratchFolder folder{"build"};
+  Run run;
+  FiveCellBuild() {
+    run.config.root = root;
+    run.config.kit = kit();
+    run.options.build = folder.path.string();
+    run.corners = {"ss_n40C_1v28"};
+    for (const char *cell : {"inv_1", "nand2_1", "a22oi_1", "nand3_4", "buf_8", "mux2i_2", "fa_1", "ebufn_2"})
+      run.cells.push_back(run.config.kit.cellName(cell));
+    BuildPaths paths = run.paths("ss_n40C_1v28");
+    writeFileAtomic(paths.cornerJson(), toJson(libraryCorner()).dump(2) + "\n");
+    writeFileAtomic(paths.liberty("ss_n40C_1v28"), "library (unceff_ss_n40C_1v28) { }\n");
+    for (const auto &[name, function] : fiveCells())
+      writeFileAtomic(paths.cell(name) + "/function.json", toJson(function).dump(2) + "\n");
+  }
+  std::string reason(const std::string &file) {
+    std::ostringstream out;
+    return errorOf([&] { runPathCase(run, cases + file, "ss_n40C_1v28", out); });
+  }
+};
+
+} // namespace
+
+TEST(PathRun, ReadsTheFunctionsOfTheCasesCellsAlone) {
+  FiveCellBuild build;
+  std::string reason = build.reason("unknown_input.toml");
+  EXPECT_NE(reason.find("unknown_input.toml: stage 1: inv_1 has no input B"), std::string::npos) << reason;
+  EXPECT_EQ(reason.find("function.json"), std::string::npos) << reason;
+}
+
+TEST(PathRun, CellOutsideTheRunOrWithoutItsFunctionFails) {
+  FiveCellBuild build;
+  std::string reason = build.reason("unknown_cell.toml");
+  EXPECT_NE(reason.find("unknown_cell.toml: nand9_1 is not a cell of the run (cells: inv_1, nand2_1, a22oi_1"),
+            std::string::npos)
+      << reason;
+
+  std::string missing = build.run.paths("ss_n40C_1v28").cell("sky130_fd_sc_hd__a22oi_1") + "/function.json";
+  fs::remove(missing);
+  reason = build.reason("five_stage.toml");
+  EXPECT_NE(reason.find(missing), std::string::npos) << reason;
 }

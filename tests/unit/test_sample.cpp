@@ -140,8 +140,8 @@ TEST(SampleFile, BadFilesNameTheFileAndTheEntry) {
       {"input_twice.toml", "names A twice"},
       {"no_input.toml", "full.nand2_1"},
       {"input_not_text.toml", "full.nand2_1"},
-      {"fractional_count.toml", "transients.ss_n40C_1v28"},
-      {"zero_count.toml", "transients.ss_n40C_1v28"},
+      {"fractional_count.toml", "transients.ss_n40C_1v28 must be an integer count, not the float 812.5"},
+      {"zero_count.toml", "transients.ss_n40C_1v28 must be a count of at least 1, not 0"},
       {"no_counts.toml", "[transients]"},
       {"absent.toml", "absent.toml"},
   };

@@ -52,7 +52,7 @@ TEST(SlewAxis, EndsExactlyAtTheHeaderLimit) {
   grid.slews = slews;
   grid.loads["Y"] = {0.5e-15, 5e-15};
   Variant scratch("    default_max_transition : 1.5;\n");
-  std::string index = (scratch.folder / "index.toml").string();
+  std::string index = (scratch.folder / "tt_025C_1v80" / "handmade_stub.toml").string();
   writeGrid(index, grid, "test");
   EXPECT_NE(readFile(index).find(", 1500]"), std::string::npos) << readFile(index);
   requireSlewAxisEnd(readGrid(index), corner, index);
