@@ -32,11 +32,42 @@ path          path, check path-case      a path case, the corner's library and  
                                          extracted cells
 ============  =========================  ========================================  =================================
 
-Every subcommand takes ``--config`` (default config/unceff.toml), ``--corner`` (a name or ``lowest``,
-repeatable), ``--cell`` (repeatable, short names such as a22oi_1 work), ``--build`` (default build), ``--grids``
-(default grids), ``--jobs`` (worker processes, by default one per core) and ``--edge`` (``ramp`` or ``driver``, in
-place of the configuration's input edge). ``make lib`` is the main job. It runs
+Every subcommand takes ``--root`` (the project root, by default the current folder), ``--config`` (default
+ROOT/config/unceff.toml), ``--corner`` (a name or ``lowest``, repeatable), ``--cell`` (repeatable, short names such
+as a22oi_1 work), ``--build`` (default ROOT/build), ``--grids`` (default ROOT/grids), ``--jobs`` (worker processes,
+by default one per core) and ``--edge`` (``ramp`` or ``driver``, in place of the configuration's input edge).
+``unceff edge`` refuses ``--corner``, ``--cell`` and ``--edge``, because the edge is always measured on the kit's
+inv_1 at ss_n40C_1v28 behind a ramp. ``make lib`` is the main job. It runs
 extract, refine, characterise, measure, unseen and liberty in that order, then the sign-off and our own checks.
+
+The project root is the folder that holds spice/, tcl/ and config/. unceff takes it from ``--root``, or else from
+the current folder, and stops before it reads anything when one of the three is missing, naming the folder it tried
+and what it lacks. The deck templates, the Tcl scripts, the shape file that the configuration names and the path
+case of our own checks are read from the root, never from the folder of the configuration, so a configuration copied
+from another checkout still runs this checkout's decks. A relative path given on the command line is taken from the
+current folder, as in a shell. Every script and make target runs from the repository root and passes no ``--root``.
+
+The configuration and the other TOML inputs (the committed indices, the CI sample, the edge shape and the path
+cases) are read strictly. A count must be a TOML integer, and a real number may be an integer or a finite float. A
+value of another type, a fractional count or a count below its least value fails the run with the file and the key,
+for example ``config/unceff.toml: engine.steps must be an integer count, not the string "500"``. The configuration
+also refuses a key or table that nothing reads. An index whose own ``cell`` or ``corner`` differs from its path
+(grids/LIBRARY/CORNER/CELL.toml, or the build's copy CORNER/CELL/grid.toml) is refused, naming both.
+
+=========================  ===========  ======================
+key of config/unceff.toml  kind         least value
+=========================  ===========  ======================
+grid.slews, grid.loads     count        2
+grid.max_points            count        2
+grid.bisection_steps       count        1
+engine.steps               count        1
+engine.window_doublings    count        0
+unseen.points              count        1
+seed                       count        0
+grid.slew_min_ps           real number  above 0
+grid.load_min_ff           real number  above 0
+unseen.clearance           real number  above 0, below 0.25
+=========================  ===========  ======================
 
 The files of a build lie under build/LIBRARY/CORNER/, today build/sky130_fd_sc_hd/ss_n40C_1v28/ and its
 tt_025C_1v80 sibling, so two corners never share a result.
@@ -819,7 +850,7 @@ fault      tests/faults/cp_keeps_load.patch leaves CL in Cp, and                
 =========  ====================================================================  ==================================
 
 Our own checks are ``unceff check NAME`` subcommands and scripts under tests/ and tcl/. A check that cannot run
-fails. tests/own_checks.sh runs all of them except engine_memory and the unit tests, which ``make test`` runs. For
+fails. ``unceff check --help`` lists which of the ``unceff check`` names run ngspice and which read the build only. tests/own_checks.sh runs all of them except engine_memory and the unit tests, which ``make test`` runs. For
 each written library (every build/sky130_fd_sc_hd/\*/lib/\*.lib, the files that the sign-off reads) it runs the read
 check and both map cases, then the edge_files check of the configuration and every library, then ``unceff check``
 cp-load, ac, ac-fa_1, cin-edges, edge, hookup, corners, unseen, disable, dcalc and path-case, and prints a PASS,
