@@ -17,7 +17,8 @@ int main(int argc, char **argv) {
   RunOptions options;
   options.jobs = int(std::max(1u, std::thread::hardware_concurrency()));
   auto common = [&](CLI::App *command) {
-    command->add_option("--root", options.root, "project root, the folder that holds spice/, tcl/ and config/ (default: the current folder)");
+    command->add_option("--root", options.root,
+                        "project root, the folder that holds spice/, tcl/ and config/ (default: the current folder)");
     command->add_option("--config", options.config, "configuration file (default: ROOT/config/unceff.toml)");
     command->add_option("--kit", options.kit, "kit entry of the configuration");
     command->add_option("--corner", options.corners, "corner name, or lowest (repeatable)");

@@ -71,8 +71,10 @@ Sample readSample(const std::string &path, const Config &config) {
   const toml::table *transients = file["transients"].as_table();
   if (!transients || transients->empty())
     throw Error(path + ": no [transients] table of counts by corner");
-  for (const auto &[key, value] : *transients)
-    sample.transients[std::string(key.str())] = static_cast<long>(countOf(value, path + ": transients." + std::string(key.str()), 1));
+  for (const auto &[key, value] : *transients) {
+    std::string corner(key.str());
+    sample.transients[corner] = static_cast<long>(countOf(value, path + ": transients." + corner, 1));
+  }
   return sample;
 }
 

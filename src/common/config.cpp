@@ -238,7 +238,7 @@ Config loadConfig(const std::string &path, const std::string &root, const std::s
   }
   if (const toml::table *edge = section(file, "edge", path)) {
     onlyKnownKeys(*edge, {"kind", "shape"}, path + " edge.");
-    config.edge.kind = need(*edge, "kind", path + " edge.");
+    config.edge.kind = need(*edge, "kind", path + " edge");
     if (config.edge.kind != "ramp" && config.edge.kind != "driver")
       throw Error(path + " edge.kind is '" + config.edge.kind + "', not ramp or driver");
     // a ramp configuration may still name the shape, for `unceff edge` and for --edge driver

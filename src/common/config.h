@@ -73,7 +73,7 @@ struct Config {
 toml::table readTomlFile(const std::string &path);
 
 // Numbers of a TOML file, where names the file and key. A count must be a TOML integer from least to most, and a
-// real number an integer or a finite float; anything else is an Error naming where and what was found.
+// real number an integer or a finite float. Anything else is an Error naming where and what was found.
 int64_t countOf(const toml::node &node, const std::string &where, int64_t least = 0,
                 int64_t most = std::numeric_limits<int64_t>::max());
 double realOf(const toml::node &node, const std::string &where);

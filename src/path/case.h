@@ -36,7 +36,7 @@ struct PathCase {
 PathCase readPathCase(const std::string &path, const Kit &kit, const std::map<std::string, CellFunction> &functions);
 
 // The cells that a case's stages name, by full name, each once in the order of the stages. Only the stage list is
-// read here; readPathCase checks the rest.
+// read here, and readPathCase checks the rest.
 std::vector<std::string> pathCaseCells(const std::string &path, const Kit &kit);
 
 // Short cell name, without the library prefix.
