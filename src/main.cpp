@@ -13,6 +13,7 @@ using namespace unceff;
 int main(int argc, char **argv) {
   CLI::App app{"unceff: cell characterisation with effective input and parasitic capacitance"};
   app.require_subcommand(1);
+  app.footer(exitStatusHelp());
   RunOptions options;
   options.jobs = int(std::max(1u, std::thread::hardware_concurrency()));
   auto common = [&](CLI::App *command) {
@@ -83,14 +84,20 @@ int main(int argc, char **argv) {
     }
     if (refine->parsed())
       refineStage(prepared, fresh);
+
+    // what the stages left out, and the exit status it sets
+    std::vector<LeftOut> leftOut;
+    auto keep = [&](const std::vector<LeftOut> &items) { leftOut.insert(leftOut.end(), items.begin(), items.end()); };
     if (characterise->parsed() || run->parsed())
-      characteriseStage(prepared);
+      keep(characteriseStage(prepared));
     if (measure->parsed() || run->parsed())
-      measureStage(prepared);
+      keep(measureStage(prepared));
     if (unseen->parsed() || run->parsed())
-      unseenStage(prepared);
+      keep(unseenStage(prepared));
     if (liberty->parsed() || run->parsed())
-      libertyStage(prepared);
+      keep(libertyStage(prepared));
+    if (characterise->parsed() || measure->parsed() || unseen->parsed() || liberty->parsed() || run->parsed())
+      return summariseLeftOut(leftOut, prepared.config.leaveOut, std::cout);
   } catch (const Error &error) {
     std::cerr << "unceff: " << error.what() << std::endl;
     return 1;

@@ -19,9 +19,9 @@ REFERENCE_CORNER = "tt_025C_1v80"
 CORNERS = (KIT_ERROR_CORNER, REFERENCE_CORNER)
 TABLE_KINDS = liberty_tables.TABLE_NAMES
 REFERENCE_COLUMNS = ["cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps"]
-FIGURES_COLUMNS = ["cell", "input", "output", "state", "input_edge", "output_edge", "slew", "load", "cl", "delay",
-                   "transition", "cin", "cp", "cp_floor", "receiver_capacitance1", "receiver_capacitance2", "ok",
-                   "reason"]
+FIGURES_COLUMNS = ["cell", "input", "output", "state", "input_edge", "output_edge", "bench_edge", "slew", "load", "cl",
+                   "delay", "transition", "cin", "cp", "cp_floor", "receiver_capacitance1", "receiver_capacitance2",
+                   "ok", "reason"]
 ARC_TABLE_SERIES = ["cell", "input", "output", "sense", "state", "input_edge"]
 ARC_TABLE_FIGURES = ["cin", "cp", "cp_floor", "receiver_capacitance1", "receiver_capacitance2"]
 ARC_TABLE_COLUMNS = ARC_TABLE_SERIES + ["output_edge", "slew", "load"] + ARC_TABLE_FIGURES

@@ -356,6 +356,7 @@ PointRecord ArcBench::attempt(const Series &series, double slew, double load, do
   const Corner &corner = context_.corner;
   double vdd = corner.voltage;
   PointRecord point = pointOf(series, slew, load, cl, vdd);
+  point.benchEdge = context_.edge.identity();
 
   session_.clearLog();
   double length = edgeLength(context_.edge, corner, series.inputRises, slew);

@@ -59,12 +59,16 @@ std::string listOf(const std::vector<std::string> &names) {
   return text;
 }
 
-void mergePoints(const std::vector<std::string> &files, const std::string &target) {
+std::vector<PointRecord> mergePoints(const std::vector<std::string> &files, const std::string &target) {
+  std::vector<PointRecord> points;
   std::string text = pointsHeader() + "\n";
   for (const std::string &file : files)
-    for (const PointRecord &point : readPoints(file))
+    for (const PointRecord &point : readPoints(file)) {
       text += toCsvRow(point) + "\n";
+      points.push_back(point);
+    }
   writeFileAtomic(target, text);
+  return points;
 }
 
 } // namespace
@@ -240,7 +244,7 @@ void runJobs(const Run &run, const std::vector<PlannedJob> &planned) {
     if (!inputs.count(id))
       inputs[id] = cellInputs(run, job.corner, job.cell);
     checkJobLoads(inputs[id], job.spec);
-    if (jobComplete(job.folder, jobHash(inputs[id], job.spec))) {
+    if (jobComplete(job.folder, jobHash(inputs[id], job.spec), run.edge.identity())) {
       std::cout << "job " << job.corner << " " << job.spec.name << ": complete record, reused" << std::endl;
       continue;
     }
@@ -286,7 +290,7 @@ std::vector<PlannedJob> planJobs(const Run &run, const std::string &corner, cons
 
 } // namespace
 
-void characteriseStage(const Run &run) {
+std::vector<LeftOut> characteriseStage(const Run &run) {
   const Sample *sample = run.sample ? &*run.sample : nullptr;
   std::vector<PlannedJob> planned;
   std::map<std::string, CellSample> records;
@@ -323,6 +327,7 @@ void characteriseStage(const Run &run) {
   }
   std::cout << "characterise: " << planned.size() << " jobs on " << run.options.jobs << " workers" << std::endl;
   runJobs(run, planned);
+  std::vector<LeftOut> leftOut;
   for (const std::string &corner : run.corners)
     for (const std::string &cell : run.cells) {
       std::vector<std::string> files;
@@ -330,23 +335,38 @@ void characteriseStage(const Run &run) {
         if (job.corner == corner && job.cell == cell)
           files.push_back(job.folder + "/points.csv");
       std::string folder = run.paths(corner).cell(cell);
-      mergePoints(files, folder + "/points.csv");
+      for (const PointRecord &point : mergePoints(files, folder + "/points.csv"))
+        if (!point.ok)
+          leftOut.push_back(leftOutPoint("characterise", corner, point, point.reason));
       writeFileAtomic(cellSampleFile(folder), toJson(records.at(folder)).dump(2) + "\n");
     }
+  return leftOut;
 }
 
-void measureStage(const Run &run) {
+std::vector<LeftOut> measureStage(const Run &run) {
+  std::string edge = run.edge.identity();
+  std::vector<LeftOut> leftOut;
   for (const std::string &corner : run.corners) {
     Corner read = run.cornerValues(corner);
     for (const std::string &cell : run.cells) {
       std::string folder = run.paths(corner).cell(cell);
-      std::vector<Figures> figures = measurePoints(readPoints(folder + "/points.csv"), read.slewDerate);
+      std::vector<PointRecord> points = readPoints(folder + "/points.csv");
+      std::string refusal = edgeRefusal(points, edge, "measure " + corner + " " + cell);
+      if (!refusal.empty())
+        throw Error(refusal + ", so " + cell + " must be characterised again with that edge");
+      std::vector<Figures> figures = measurePoints(points, read.slewDerate);
       writeFigures(folder + "/figures.csv", figures);
-      size_t failed = std::count_if(figures.begin(), figures.end(), [](const Figures &one) { return !one.ok; });
+      size_t failed = 0;
+      for (const Figures &figure : figures)
+        if (!figure.ok) {
+          ++failed;
+          leftOut.push_back(leftOutPoint("measure", corner, figure.point, figure.reason));
+        }
       std::cout << "measure " << corner << " " << cell << ": " << figures.size() << " points, " << failed << " failed"
                 << std::endl;
     }
   }
+  return leftOut;
 }
 
 void shapeStage(const Run &run) {
@@ -405,70 +425,143 @@ void shapeStage(const Run &run) {
   std::cout << "edge written to " << run.config.edge.shape << " (" << shape.points.size() << " points)" << std::endl;
 }
 
-void libertyStage(const Run &run) {
+std::vector<LeftOut> libertyStage(const Run &run) {
+  std::string edge = run.edge.identity();
+  // every configured cell, then any cell of the run that the configuration lacks
+  std::vector<std::string> cells = run.config.cells;
+  for (const std::string &cell : run.cells)
+    if (std::find(cells.begin(), cells.end(), cell) == cells.end())
+      cells.push_back(cell);
+  std::set<std::string> scope(run.cells.begin(), run.cells.end());
+
+  // Every corner is assembled before any file is written, so that a refusal leaves the libraries alone.
+  struct Assembled {
+    std::string corner;
+    Library library;
+    std::string leftOut, arcTables;
+    std::vector<std::string> absent;
+  };
+  std::vector<Assembled> assembled;
+  std::vector<LeftOut> items;
+  std::vector<std::string> refusals;
   for (const std::string &corner : run.corners) {
     BuildPaths paths = run.paths(corner);
-    Library library;
+    Assembled result;
+    result.corner = corner;
+    Library &library = result.library;
     library.name = "unceff_" + corner;
     library.corner = run.cornerValues(corner);
     setDriverWaveforms(library, run.edge, baseSlewAxis(run.config.grid, library.corner));
-    std::string leftOut, arcTables = arcTablesHeader() + "\n";
-    for (const std::string &cell : run.cells) {
+    result.arcTables = arcTablesHeader() + "\n";
+    auto leaveOut = [&](const std::string &cell, const std::string &reason) {
+      result.leftOut += cell + ": " + reason + "\n";
+      items.push_back({"liberty", corner, cell, "", "", "", "", "", reason});
+      std::cerr << "liberty " << corner << ": " << cell << ": " << reason << std::endl;
+    };
+    for (const std::string &cell : cells) {
       std::string folder = paths.cell(cell);
+      if (!fs::exists(folder + "/figures.csv")) {
+        if (scope.count(cell)) {
+          leaveOut(cell, "left out, no figures.csv, so the cell was not measured in this build");
+        } else {
+          result.leftOut += cell + ": not characterised in this build\n";
+          result.absent.push_back(cell);
+        }
+        continue;
+      }
       try {
+        std::vector<Figures> figures = readFigures(folder + "/figures.csv");
+        std::string refusal = edgeRefusal(figures, edge, corner + " " + cell + " figures.csv");
+        if (!refusal.empty()) {
+          refusals.push_back(refusal);
+          continue;
+        }
         CellView view = readCellView(paths.extract() + "/" + cell + ".json");
         view.ownCapacitance = readOwnCapacitance(folder, view);
         CellFunction function = readFunction(folder + "/function.json");
         CellGrid grid = readGrid(folder + "/grid.toml");
-        std::vector<Figures> figures = readFigures(folder + "/figures.csv");
         CellSample record = readCellSample(folder, function);
         CellFunction full = fullArcsOf(function, record);
 
         // arc tables keep every whole series, even of a cell that the library leaves out
         ArcTableRows rows = arcTableRows(full, grid, figures);
-        arcTables += rows.rows;
+        result.arcTables += rows.rows;
         for (const std::string &line : rows.leftOut) {
-          leftOut += line + "\n";
+          result.leftOut += line + "\n";
           std::cerr << "liberty " << corner << ": " << line << std::endl;
+        }
+        for (LeftOut series : rows.series) {
+          series.stage = "liberty";
+          series.corner = corner;
+          items.push_back(series);
         }
 
         CellGroup group = assembleCell(view, function, grid, figures, {record.pin.begin(), record.pin.end()});
         if (!record.pin.empty())
           group.comment = "CI sample " + record.sample + ": " + listOf(record.full) + " in full, and " +
                           listOf(record.pin) + " with pin capacitance only and no timing groups";
+        std::string unseenPath = folder + "/unseen.csv";
+        refusal = edgeRefusal(readUnseen(unseenPath), edge, corner + " " + cell + " unseen.csv");
+        if (!refusal.empty()) {
+          refusals.push_back(refusal);
+          continue;
+        }
         std::vector<UnseenPoint> planned = unseenPoints(full, grid, run.config.seed, run.config.unseen);
-        std::vector<std::string> missed =
-            leaveOutMissedArcs(group, verifiedUnseen(folder + "/unseen.csv", planned, figures));
+        std::vector<UnseenRow> unseen = verifiedUnseen(unseenPath, planned, figures);
+        std::vector<std::string> missed = leaveOutMissedArcs(group, unseen);
         for (const std::string &line : missed) {
-          leftOut += line + "\n";
+          result.leftOut += line + "\n";
           std::cerr << "liberty " << corner << ": " << line << std::endl;
         }
+        for (const ArcVerdict &arc : arcVerdicts(unseen))
+          if (arc.misses > 0)
+            items.push_back({"liberty", corner, cell, arc.input, arc.output, arc.sense, "", "", arcMisses(arc)});
         // A cell without one of its arcs would link and run that path untimed, so the whole cell goes.
         if (!missed.empty()) {
-          leftOut += cell + ": left out, because " + std::to_string(missed.size()) +
-                     " of its arcs missed at unseen points and a design must not link to it without them\n";
-          std::cerr << "liberty " << corner << ": " << cell << " is left out for its arcs that missed" << std::endl;
+          leaveOut(cell, "left out, because " + std::to_string(missed.size()) +
+                             " of its arcs missed at unseen points and a design must not link to it without them");
           continue;
         }
         auto reason = run.config.leaveOut.find(cell);
         if (reason != run.config.leaveOut.end()) {
-          leftOut += cell + ": left out by the configuration: " + reason->second + "\n";
-          std::cerr << "liberty " << corner << ": " << cell << " is left out by the configuration" << std::endl;
+          leaveOut(cell, "left out by the configuration: " + reason->second);
           continue;
         }
         library.cells.push_back(group);
       } catch (const Error &error) {
-        leftOut += cell + ": " + error.what() + "\n";
-        std::cerr << "liberty " << corner << ": " << cell << " is left out: " << error.what() << std::endl;
+        leaveOut(cell, std::string("left out: ") + error.what());
       }
     }
-    writeFileAtomic(paths.root + "/lib/left_out.txt", leftOut);
-    writeFileAtomic(paths.arcTables(corner), arcTables);
-    if (library.cells.empty())
-      throw Error("no cell of " + corner + " could be written");
-    writeFileAtomic(paths.liberty(corner), writeLiberty(library));
-    std::cout << "liberty " << corner << ": " << library.cells.size() << " cells in " << paths.liberty(corner) << std::endl;
+    assembled.push_back(result);
   }
+
+  if (!refusals.empty()) {
+    std::string text = "liberty refuses the build, because its records were simulated with another input edge than " +
+                       edge + " (--edge or the configuration's [edge]); characterise, measure and unseen must run "
+                       "again with it:";
+    for (const std::string &refusal : refusals)
+      text += "\n  " + refusal;
+    throw Error(text);
+  }
+
+  for (const Assembled &result : assembled) {
+    const std::string &corner = result.corner;
+    BuildPaths paths = run.paths(corner);
+    writeFileAtomic(paths.root + "/lib/left_out.txt", result.leftOut);
+    writeFileAtomic(paths.arcTables(corner), result.arcTables);
+    if (result.library.cells.empty())
+      throw Error("no cell of " + corner + " could be written");
+    writeFileAtomic(paths.liberty(corner), writeLiberty(result.library));
+    std::vector<std::string> names;
+    for (const CellGroup &cell : result.library.cells)
+      names.push_back(cell.name);
+    std::cout << "liberty " << corner << ": " << names.size() << " cells in " << paths.liberty(corner) << ": "
+              << listOf(names) << std::endl;
+    if (!result.absent.empty())
+      std::cout << "liberty " << corner << ": not characterised in this build, so not in the library: "
+                << listOf(result.absent) << std::endl;
+  }
+  return items;
 }
 
 namespace {

@@ -6,6 +6,7 @@
 #include "common/config.h"
 #include "liberty/header.h"
 #include "measure/edge.h"
+#include "measure/left_out.h"
 
 #include <optional>
 #include <string>
@@ -48,11 +49,18 @@ Run prepareRun(const RunOptions &options);
 void extractStage(const Run &run);
 void headerStage(const Run &run);
 void functionStage(const Run &run);
-void characteriseStage(const Run &run);
-void measureStage(const Run &run);
-// Direct runs at the seeded unseen points of every series, judged against the interpolated Cin and Cp tables
-void unseenStage(const Run &run);
-void libertyStage(const Run &run);
+// The stages below return what they left out, for the summary at the end of a run.
+// Simulates the committed index; returns the points that failed.
+std::vector<LeftOut> characteriseStage(const Run &run);
+// Figures of the recorded points, refusing points of another edge than the run's; returns the figures that failed.
+std::vector<LeftOut> measureStage(const Run &run);
+// Direct runs at the seeded unseen points of every series, judged against the interpolated Cin and Cp tables.
+// Refuses figures of another edge than the run's; returns the arcs that missed and the cells not judged.
+std::vector<LeftOut> unseenStage(const Run &run);
+// Writes every configured cell whose figures exist, and any other cell of the run, whatever --cell says. Refuses
+// before it writes anything when a figures or unseen row of such a cell holds another edge than the run's.
+// Returns the cells and series left out.
+std::vector<LeftOut> libertyStage(const Run &run);
 // Measures the pre-driver edge of kShapeDriver at kShapeCorner and writes the configuration's shape file.
 void shapeStage(const Run &run);
 // Main job only: base index by bisection where none is committed, then centre checks and added points.

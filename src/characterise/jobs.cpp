@@ -83,25 +83,22 @@ std::string jobHash(const CellInputs &inputs, const JobSpec &spec) {
   // the deck holds the pull open, and the disable points alter it to this value
   if (threeState)
     counts += " pull " + formatNumber(kDisablePull, 12);
-  // a ramp adds nothing, so the records of a ramp build stay valid
-  if (inputs.context.edge.kind != InputEdge::Kind::ramp) {
-    counts += " edge " + inputs.context.edge.name();
-    for (const EdgePoint &point : inputs.context.edge.shape.points)
-      counts += " " + formatNumber(point.time, 10) + " " + formatNumber(point.share, 10);
-  }
+  counts += " edge " + inputs.context.edge.identity() + inputs.context.edge.pointsText();
   return hashText(deck + "\n" + inputs.netlist + "\n" + inputs.cornerJson + "\n" + counts + "\n" +
                   toJson(spec).dump());
 }
 
-bool jobComplete(const std::string &folder, const std::string &hash) {
+bool jobComplete(const std::string &folder, const std::string &hash, const std::string &edge) {
   std::string record = folder + "/done.json";
   if (!std::filesystem::exists(record) || !std::filesystem::exists(folder + "/points.csv"))
     return false;
   try {
     auto json = nlohmann::json::parse(readFile(record));
-    if (json.at("hash").get<std::string>() != hash)
+    if (json.at("hash").get<std::string>() != hash || json.at("bench_edge").get<std::string>() != edge)
       return false;
-    readPoints(folder + "/points.csv");
+    for (const PointRecord &point : readPoints(folder + "/points.csv"))
+      if (point.benchEdge != edge)
+        return false;
     return true;
   } catch (const std::exception &) {
     return false;
@@ -245,7 +242,8 @@ int runJob(const CellInputs &inputs, const JobSpec &spec, const std::string &fol
   if (!stream)
     throw Error("cannot write " + folder + "/points.csv");
   double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
-  nlohmann::json record = {{"hash", hash}, {"points", done}, {"failed", failed}, {"seconds", seconds}};
+  nlohmann::json record = {{"hash", hash}, {"bench_edge", inputs.context.edge.identity()}, {"points", done},
+                           {"failed", failed}, {"seconds", seconds}};
   writeFileAtomic(folder + "/done.json", record.dump(2) + "\n");
   return failed;
 }

@@ -35,9 +35,12 @@ struct CellInputs {
   std::string netlist;    // text, for the completion record
 };
 
-// Hash of the deck, netlist, corner and the job's points: a job folder is reused only when its record holds it.
+// Hash of the deck, netlist, corner, input edge and the job's points: a job folder is reused only when its record
+// holds it.
 std::string jobHash(const CellInputs &inputs, const JobSpec &spec);
-bool jobComplete(const std::string &folder, const std::string &hash);
+// A job folder whose done.json holds the hash and the edge identity, and whose points.csv reads back whole with
+// every row of that edge.
+bool jobComplete(const std::string &folder, const std::string &hash, const std::string &edge);
 // A job's expected cost for ordering the work, longest first: its transients times the transistors of the netlist
 // that the benches simulate.
 double jobWork(const CellInputs &inputs, const JobSpec &spec);

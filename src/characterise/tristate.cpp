@@ -65,6 +65,7 @@ PointRecord TristateBench::attempt(const Series &series, double slew, double loa
   const Corner &corner = context_.corner;
   double vdd = corner.voltage;
   PointRecord point = pointOf(series, slew, load, cl, vdd);
+  point.benchEdge = context_.edge.identity();
   bool enable = series.arc.type == "three_state_enable";
   if (!series.arc.threeState() || (series.state.driven != 0 && series.state.driven != 1))
     throw Error(series.label() + " is not a series of a three-state arc with a driven level");
@@ -157,6 +158,7 @@ PointRecord TristateBench::attemptPin(const std::string &output, const std::map<
   point.output = output;
   point.state = SideState{levels}.label();
   point.inputEdge = point.outputEdge = rises ? "rise" : "fall";
+  point.benchEdge = context_.edge.identity();
   point.slew = slew;
   point.vdd = vdd;
 

@@ -58,6 +58,13 @@ CellPlan planCell(const Run &run, const std::string &corner, const std::string &
   CellGrid grid = readGrid(folder + "/grid.toml");
   CellPlan plan{corner, cell, unseenPoints(function, grid, run.config.seed, run.config.unseen), {}};
   std::vector<PointRecord> characterised = readPoints(folder + "/points.csv");
+  // A cell without figures is not judged below; figures of another edge refuse the stage before anything runs.
+  if (fs::exists(folder + "/figures.csv")) {
+    std::string refusal = edgeRefusal(readFigures(folder + "/figures.csv"), run.edge.identity(),
+                                      "unseen " + corner + " " + cell + " figures.csv");
+    if (!refusal.empty())
+      throw Error(refusal + ", so " + cell + " must be characterised and measured again with that edge");
+  }
 
   for (const std::string &input : function.inputs) {
     JobSpec spec;
@@ -127,7 +134,7 @@ double jobSeconds(const std::string &folder) {
 
 } // namespace
 
-void unseenStage(const Run &run) {
+std::vector<LeftOut> unseenStage(const Run &run) {
   std::vector<PlannedJob> jobs;
   std::vector<CellPlan> plans;
   size_t points = 0;
@@ -146,6 +153,7 @@ void unseenStage(const Run &run) {
   std::cout << "unseen: " << points << " direct runs, " << formatNumber(seconds, 4) << " s in the workers" << std::endl;
 
   // A cell that cannot be judged gets no unseen.csv, so the liberty stage leaves it out and the check fails.
+  std::vector<LeftOut> leftOut;
   for (const CellPlan &plan : plans) {
     std::string path = run.paths(plan.corner).cell(plan.cell) + "/unseen.csv";
     try {
@@ -156,11 +164,18 @@ void unseenStage(const Run &run) {
         if (!row.pass)
           std::cout << "unseen miss " << plan.corner << " " << describeRow(row) << std::endl;
       std::cout << unseenSummary(plan.corner, plan.cell, rows) << std::endl;
+      for (const ArcVerdict &arc : arcVerdicts(rows))
+        if (arc.misses > 0)
+          leftOut.push_back(
+              {"unseen", plan.corner, plan.cell, arc.input, arc.output, arc.sense, "", "", arcMisses(arc)});
     } catch (const Error &error) {
       fs::remove(path);
       std::cerr << "unseen " << plan.corner << " " << plan.cell << ": not judged: " << error.what() << std::endl;
+      leftOut.push_back(
+          {"unseen", plan.corner, plan.cell, "", "", "", "", "", std::string("not judged: ") + error.what()});
     }
   }
+  return leftOut;
 }
 
 } // namespace unceff

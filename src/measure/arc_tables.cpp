@@ -74,6 +74,8 @@ ArcTableRows arcTableRows(const CellFunction &function, const CellGrid &grid, co
             throw Error("the points do not lie on the committed index");
         } catch (const Error &error) {
           result.leftOut.push_back(name + ": left out of the arc tables, " + error.what());
+          result.series.push_back({"", "", function.cell, arc.input, arc.output, arc.sense, label, edgeName(rises),
+                                   std::string("left out of the arc tables, ") + error.what()});
           continue;
         }
 

@@ -2,6 +2,7 @@
 
 #include "cell/function.h"
 #include "measure/index.h"
+#include "measure/left_out.h"
 #include "measure/point.h"
 
 #include <string>
@@ -14,6 +15,7 @@ namespace unceff {
 struct ArcTableRows {
   std::string rows;                 // CSV lines without the header
   std::vector<std::string> leftOut; // a line for each series that was left out, naming it and the reason
+  std::vector<LeftOut> series;      // the same series for the run's summary, with no stage or corner
 };
 
 std::string arcTablesHeader();

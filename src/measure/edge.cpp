@@ -15,6 +15,8 @@ namespace {
 
 constexpr double kShareTolerance = 1e-9;
 constexpr double kUnitTolerance = 1e-6;
+// Hex digits of the shape's hash in an edge identity
+constexpr size_t kIdentityDigits = 8;
 
 std::string pointText(const EdgePoint &point) {
   return "(" + formatNumber(point.time, 8) + ", " + formatNumber(point.share, 8) + ")";
@@ -112,6 +114,21 @@ double timeAtShare(const EdgeShape &shape, double share) {
 }
 
 std::string InputEdge::name() const { return kind == Kind::ramp ? "ramp" : "unceff_inv_1_edge"; }
+
+std::string InputEdge::pointsText() const {
+  std::string text;
+  if (kind == Kind::ramp)
+    return text;
+  for (const EdgePoint &point : shape.points)
+    text += " " + formatNumber(point.time, 10) + " " + formatNumber(point.share, 10);
+  return text;
+}
+
+std::string InputEdge::identity() const {
+  if (kind == Kind::ramp)
+    return "ramp";
+  return "driver:" + hashText(pointsText()).substr(0, kIdentityDigits);
+}
 
 std::vector<EdgePoint> stretchEdge(const InputEdge &edge, double first, double second, double length) {
   if (!(length > 0) || !(second > first))

@@ -43,6 +43,11 @@ struct InputEdge {
   EdgeShape shape; // driver only
   // Liberty's driver_waveform_name: "ramp", or the shape's name
   std::string name() const;
+  // What the records of a build carry to say which edge they were simulated with: "ramp", or "driver:" and a short
+  // hash of the shape's points as the benches read them
+  std::string identity() const;
+  // The shape's points as the job hash takes them, one " time share" pair after another; empty for a ramp
+  std::string pointsText() const;
 };
 
 // The edge's points from its first (share 0) to its last (share 1), time 0 at the first, stretched so that the

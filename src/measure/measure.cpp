@@ -25,9 +25,9 @@ constexpr int kNumberDigits = 10;
 constexpr size_t kNone = std::numeric_limits<size_t>::max();
 
 const std::string kFiguresHeader =
-    "cell,input,output,state,input_edge,output_edge,slew,load,cl,delay,transition,cin,cp,cp_floor,"
+    "cell,input,output,state,input_edge,output_edge,bench_edge,slew,load,cl,delay,transition,cin,cp,cp_floor,"
     "receiver_capacitance1,receiver_capacitance2,ok,reason";
-constexpr size_t kFiguresFields = 18;
+constexpr size_t kFiguresFields = 19;
 
 double notANumber() { return std::numeric_limits<double>::quiet_NaN(); }
 
@@ -337,6 +337,21 @@ size_t slowestIndex(const std::vector<double> &values) {
   return best;
 }
 
+std::string edgeRefusal(const std::vector<PointRecord> &points, const std::string &edge, const std::string &what) {
+  for (const PointRecord &point : points)
+    if (point.benchEdge != edge)
+      return what + ": job " + point.cell + "." + point.input + " was simulated with the edge " +
+             (point.benchEdge.empty() ? "(none recorded)" : point.benchEdge) + ", but the edge asked for is " + edge;
+  return "";
+}
+
+std::string edgeRefusal(const std::vector<Figures> &figures, const std::string &edge, const std::string &what) {
+  for (const Figures &figure : figures)
+    if (figure.point.benchEdge != edge)
+      return edgeRefusal(std::vector<PointRecord>{figure.point}, edge, what);
+  return "";
+}
+
 void writeFigures(const std::string &path, const std::vector<Figures> &figures) {
   std::string text = kFiguresHeader + "\n";
   for (const Figures &figure : figures) {
@@ -349,6 +364,7 @@ void writeFigures(const std::string &path, const std::vector<Figures> &figures) 
         textField(point.state, "state", point),
         textField(point.inputEdge, "input_edge", point),
         textField(point.outputEdge, "output_edge", point),
+        textField(point.benchEdge, "bench_edge", point),
         numberField(point.slew, false, "slew", point),
         numberField(point.load, false, "load", point),
         numberField(point.cl, false, "cl", point),
@@ -399,11 +415,11 @@ std::vector<Figures> readFigures(const std::string &path) {
                   std::to_string(kFiguresFields));
 
     Figures figure;
-    std::string flag = trim(fields[16]);
+    std::string flag = trim(fields[17]);
     if (flag != "0" && flag != "1")
       throw Error(where + ": ok '" + flag + "' is neither 0 nor 1");
     figure.ok = flag == "1";
-    figure.reason = fields[17];
+    figure.reason = fields[18];
 
     PointRecord &point = figure.point;
     point.cell = fields[0];
@@ -412,22 +428,23 @@ std::vector<Figures> readFigures(const std::string &path) {
     point.state = fields[3];
     point.inputEdge = fields[4];
     point.outputEdge = fields[5];
-    point.slew = parseNumber(fields[6], where + ", slew");
-    point.load = parseNumber(fields[7], where + ", load");
-    point.cl = parseNumber(fields[8], where + ", cl");
+    point.benchEdge = fields[6];
+    point.slew = parseNumber(fields[7], where + ", slew");
+    point.load = parseNumber(fields[8], where + ", load");
+    point.cl = parseNumber(fields[9], where + ", cl");
 
     auto measured = [&](size_t column, const char *name) {
       if (!figure.ok && trim(fields[column]) == "nan")
         return notANumber();
       return parseNumber(fields[column], where + ", " + name);
     };
-    figure.delay = measured(9, "delay");
-    figure.transition = measured(10, "transition");
-    figure.cin = measured(11, "cin");
-    figure.cp = measured(12, "cp");
-    figure.cpFloor = measured(13, "cp_floor");
-    figure.receiverCapacitance1 = measured(14, "receiver_capacitance1");
-    figure.receiverCapacitance2 = measured(15, "receiver_capacitance2");
+    figure.delay = measured(10, "delay");
+    figure.transition = measured(11, "transition");
+    figure.cin = measured(12, "cin");
+    figure.cp = measured(13, "cp");
+    figure.cpFloor = measured(14, "cp_floor");
+    figure.receiverCapacitance1 = measured(15, "receiver_capacitance1");
+    figure.receiverCapacitance2 = measured(16, "receiver_capacitance2");
     figures.push_back(figure);
   }
   return figures;

@@ -50,6 +50,12 @@ Table2 slowest(const std::vector<Table2> &tables);
 // Index of the greatest value, the first of equals.
 size_t slowestIndex(const std::vector<double> &values);
 
+// The first record simulated with another input edge than edge (an InputEdge::identity()), as a refusal naming the
+// cell, its job (CELL.INPUT) and both edges, or empty when every record agrees. what names the records and leads
+// the text.
+std::string edgeRefusal(const std::vector<PointRecord> &points, const std::string &edge, const std::string &what);
+std::string edgeRefusal(const std::vector<Figures> &figures, const std::string &edge, const std::string &what);
+
 // figures.csv keeps the point's identity and setup (cell to cl) and the figures. readFigures fills only those
 // fields of Figures::point.
 void writeFigures(const std::string &path, const std::vector<Figures> &figures);

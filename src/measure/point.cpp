@@ -43,6 +43,7 @@ const std::vector<Column> &columns() {
       textColumn("state", &PointRecord::state),
       textColumn("input_edge", &PointRecord::inputEdge),
       textColumn("output_edge", &PointRecord::outputEdge),
+      textColumn("bench_edge", &PointRecord::benchEdge),
       numberColumn("slew", Kind::setup, &PointRecord::slew),
       numberColumn("load", Kind::setup, &PointRecord::load),
       numberColumn("cl", Kind::setup, &PointRecord::cl),

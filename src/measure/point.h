@@ -12,6 +12,7 @@ struct PointRecord {
   std::string cell, input, output, state; // state as SideState::label()
   std::string inputEdge;                  // rise or fall
   std::string outputEdge;
+  std::string benchEdge; // the edge that drove the input, as InputEdge::identity() gives it
   double slew = 0; // index slew: time between the slew thresholds of the input ramp
   double load = 0; // index load: total output net capacitance
   double cl = 0;   // capacitance placed on the output in the deck

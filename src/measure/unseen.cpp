@@ -20,9 +20,10 @@ constexpr int kNumberDigits = 10;
 // Index values read back from ten digits match the planned ones within this share
 constexpr double kStoredMatch = 1e-8;
 
-const std::string kUnseenHeader = "cell,input,output,sense,state,input_edge,output_edge,slew,load,cl,ran,cin_direct,"
-                                  "cin_table,cin_error,cp_direct,cp_table,cp_error,cp_floor,cp_bound,verdict,reason";
-constexpr size_t kUnseenFields = 21;
+const std::string kUnseenHeader = "cell,input,output,sense,state,input_edge,output_edge,bench_edge,slew,load,cl,ran,"
+                                  "cin_direct,cin_table,cin_error,cp_direct,cp_table,cp_error,cp_floor,cp_bound,"
+                                  "verdict,reason";
+constexpr size_t kUnseenFields = 22;
 
 double notANumber() { return std::numeric_limits<double>::quiet_NaN(); }
 double infinity() { return std::numeric_limits<double>::infinity(); }
@@ -81,6 +82,7 @@ std::string pointName(const UnseenPoint &at) {
 
 struct SeriesTables {
   Table2 cin, cp, delay;
+  std::string benchEdge;
 };
 
 std::string numberField(double value) { return std::isfinite(value) ? formatNumber(value, kNumberDigits) : "nan"; }
@@ -152,6 +154,7 @@ std::vector<UnseenPoint> unseenPoints(const CellFunction &function, const CellGr
 DirectRun directRunOf(const PointRecord &point) {
   DirectRun run;
   run.cl = point.cl;
+  run.benchEdge = point.benchEdge;
   run.ran = point.ok;
   run.reason = point.ok ? "" : "direct run failed: " + (point.reason.empty() ? "no reason recorded" : point.reason);
   run.cin = point.ok ? cinOf(point) : notANumber();
@@ -233,13 +236,21 @@ std::vector<UnseenRow> judgeCell(const std::vector<UnseenPoint> &planned, const 
       auto found = bySeries.find(key);
       if (found == bySeries.end())
         throw Error(describeSeries(key) + ": no figures for the series");
+      std::string edge = found->second.front().point.benchEdge;
+      std::string refusal = edgeRefusal(found->second, edge, describeSeries(key) + ", figures of two edges");
+      if (!refusal.empty())
+        throw Error(refusal);
       tables[key] = {tableOf(found->second, &Figures::cin), tableOf(found->second, &Figures::cp),
-                     tableOf(found->second, &Figures::delay)};
+                     tableOf(found->second, &Figures::delay), edge};
     }
     const SeriesTables &series = tables.at(key);
+    if (!direct[k].benchEdge.empty() && direct[k].benchEdge != series.benchEdge)
+      throw Error(pointName(planned[k]) + ": the direct run was simulated with the edge " + direct[k].benchEdge +
+                  ", but the tables with " + series.benchEdge);
 
     UnseenRow row;
     row.at = planned[k];
+    row.benchEdge = series.benchEdge;
     row.direct = direct[k];
     row.cinTable = series.cin.lookup(row.at.slew, row.at.load);
     row.cpTable = series.cp.lookup(row.at.slew, row.at.load);
@@ -256,7 +267,7 @@ void writeUnseen(const std::string &path, const std::vector<UnseenRow> &rows) {
   for (const UnseenRow &row : rows) {
     const SeriesKey &key = row.at.series;
     for (const std::string *field : {&key.cell, &key.input, &key.output, &row.at.sense, &key.state, &key.inputEdge,
-                                     &row.at.outputEdge})
+                                     &row.at.outputEdge, &row.benchEdge})
       if (field->find_first_of(",\n\r") != std::string::npos)
         throw Error(path + ": '" + *field + "' of " + pointName(row.at) + " holds a comma or a line break");
     std::vector<std::string> fields = {key.cell,
@@ -266,6 +277,7 @@ void writeUnseen(const std::string &path, const std::vector<UnseenRow> &rows) {
                                        key.state,
                                        key.inputEdge,
                                        row.at.outputEdge,
+                                       row.benchEdge,
                                        numberField(row.at.slew),
                                        numberField(row.at.load),
                                        numberField(row.direct.cl),
@@ -315,28 +327,30 @@ std::vector<UnseenRow> readUnseen(const std::string &path) {
     row.at.series = {fields[0], fields[1], fields[2], fields[4], fields[5]};
     row.at.sense = fields[3];
     row.at.outputEdge = fields[6];
-    row.at.slew = parseNumber(fields[7], where + ", slew");
-    row.at.load = parseNumber(fields[8], where + ", load");
-    row.direct.cl = parseNumber(fields[9], where + ", cl");
-    if (fields[10] != "0" && fields[10] != "1")
-      throw Error(where + ": ran '" + fields[10] + "' is neither 0 nor 1");
-    row.direct.ran = fields[10] == "1";
-    row.direct.cin = numberFrom(fields[11], where + ", cin_direct");
-    row.cinTable = parseNumber(fields[12], where + ", cin_table");
-    row.cinError = numberFrom(fields[13], where + ", cin_error");
-    row.direct.cp = numberFrom(fields[14], where + ", cp_direct");
-    row.cpTable = parseNumber(fields[15], where + ", cp_table");
-    row.cpError = numberFrom(fields[16], where + ", cp_error");
-    row.cpFloor = numberFrom(fields[17], where + ", cp_floor");
-    row.cpBound = numberFrom(fields[18], where + ", cp_bound");
-    if (fields[19] != "pass" && fields[19] != "miss")
-      throw Error(where + ": verdict '" + fields[19] + "' is neither pass nor miss");
-    row.pass = fields[19] == "pass";
-    row.reason = fields[20];
+    row.benchEdge = fields[7];
+    row.at.slew = parseNumber(fields[8], where + ", slew");
+    row.at.load = parseNumber(fields[9], where + ", load");
+    row.direct.cl = parseNumber(fields[10], where + ", cl");
+    if (fields[11] != "0" && fields[11] != "1")
+      throw Error(where + ": ran '" + fields[11] + "' is neither 0 nor 1");
+    row.direct.ran = fields[11] == "1";
+    row.direct.cin = numberFrom(fields[12], where + ", cin_direct");
+    row.cinTable = parseNumber(fields[13], where + ", cin_table");
+    row.cinError = numberFrom(fields[14], where + ", cin_error");
+    row.direct.cp = numberFrom(fields[15], where + ", cp_direct");
+    row.cpTable = parseNumber(fields[16], where + ", cp_table");
+    row.cpError = numberFrom(fields[17], where + ", cp_error");
+    row.cpFloor = numberFrom(fields[18], where + ", cp_floor");
+    row.cpBound = numberFrom(fields[19], where + ", cp_bound");
+    if (fields[20] != "pass" && fields[20] != "miss")
+      throw Error(where + ": verdict '" + fields[20] + "' is neither pass nor miss");
+    row.pass = fields[20] == "pass";
+    row.reason = fields[21];
     if (row.direct.ran && (std::isnan(row.direct.cin) || std::isnan(row.direct.cp)))
       throw Error(where + ": a direct run that ran has no Cin or Cp");
     if (!row.direct.ran)
       row.direct.reason = row.reason;
+    row.direct.benchEdge = row.benchEdge;
     rows.push_back(row);
   }
   return rows;
@@ -362,6 +376,9 @@ std::vector<UnseenRow> verifiedUnseen(const std::string &path, const std::vector
   std::vector<UnseenRow> fresh = judgeCell(planned, direct, figures);
   for (size_t k = 0; k < fresh.size(); ++k) {
     const UnseenRow &now = fresh[k], &then = stored[k];
+    if (now.benchEdge != then.benchEdge)
+      throw Error(path + ": " + pointName(now.at) + " was judged with the edge " + then.benchEdge +
+                  ", but figures.csv holds " + now.benchEdge + ", so the file is stale");
     if (!sameNumber(now.cinTable, then.cinTable) || !sameNumber(now.cpTable, then.cpTable) ||
         !sameNumber(now.cpFloor, then.cpFloor))
       throw Error(path + ": the table values of " + pointName(now.at) +
@@ -371,6 +388,14 @@ std::vector<UnseenRow> verifiedUnseen(const std::string &path, const std::vector
                   ", but its own values give " + (now.pass ? "pass" : "miss"));
   }
   return fresh;
+}
+
+std::string edgeRefusal(const std::vector<UnseenRow> &rows, const std::string &edge, const std::string &what) {
+  for (const UnseenRow &row : rows)
+    if (row.benchEdge != edge)
+      return what + ": " + row.at.series.cell + " was judged at unseen points with the edge " +
+             (row.benchEdge.empty() ? "(none recorded)" : row.benchEdge) + ", but the edge asked for is " + edge;
+  return "";
 }
 
 std::vector<ArcVerdict> arcVerdicts(const std::vector<UnseenRow> &rows) {
@@ -424,9 +449,13 @@ std::string worstText(const UnseenRow &cin, const UnseenRow &cp) {
 
 } // namespace
 
+std::string arcMisses(const ArcVerdict &arc) {
+  return std::to_string(arc.misses) + " of " + std::to_string(arc.points) + " unseen points missed, " +
+         worstText(arc.worstCin, arc.worstCp);
+}
+
 std::string describeArc(const ArcVerdict &arc) {
-  return arc.cell + " " + arc.input + " -> " + arc.output + " " + arc.sense + ": " + std::to_string(arc.misses) +
-         " of " + std::to_string(arc.points) + " unseen points missed, " + worstText(arc.worstCin, arc.worstCp);
+  return arc.cell + " " + arc.input + " -> " + arc.output + " " + arc.sense + ": " + arcMisses(arc);
 }
 
 std::string unseenSummary(const std::string &corner, const std::string &cell, const std::vector<UnseenRow> &rows) {

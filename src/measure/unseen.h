@@ -39,6 +39,7 @@ std::vector<UnseenPoint> unseenPoints(const CellFunction &function, const CellGr
 struct DirectRun {
   bool ran = false; // false when the run failed or never happened
   std::string reason;
+  std::string benchEdge; // the edge it was simulated with, empty when it never happened
   double cl = 0, cin = 0, cp = 0;
 };
 
@@ -46,6 +47,7 @@ DirectRun directRunOf(const PointRecord &point);
 
 struct UnseenRow {
   UnseenPoint at;
+  std::string benchEdge; // the edge of the series' figures, which every direct run must share
   DirectRun direct;
   double cinTable = 0, cpTable = 0;
   double cpFloor = 0;  // from the series' delay slope along the load at the point
@@ -69,7 +71,8 @@ size_t worstCinRow(const std::vector<UnseenRow> &rows);
 size_t worstCpRow(const std::vector<UnseenRow> &rows);
 
 // Rows of a cell: each planned point's direct run (direct[k] for planned[k]) against the interpolated Cin and Cp
-// tables of its series. A series without good figures on a full grid is an Error naming it.
+// tables of its series. A series without good figures on a full grid, figures of a series of two edges and a
+// direct run of another edge than its figures are Errors naming them.
 std::vector<UnseenRow> judgeCell(const std::vector<UnseenPoint> &planned, const std::vector<DirectRun> &direct,
                                  const std::vector<Figures> &figures);
 
@@ -90,8 +93,13 @@ struct ArcVerdict {
   UnseenRow worstCin, worstCp;
 };
 
+// The first row of another input edge than edge, as a refusal naming its cell and both edges, or empty.
+std::string edgeRefusal(const std::vector<UnseenRow> &rows, const std::string &edge, const std::string &what);
+
 std::vector<ArcVerdict> arcVerdicts(const std::vector<UnseenRow> &rows);
 std::string describeArc(const ArcVerdict &arc);
+// The misses of an arc and its worst errors, describeArc without the arc's name
+std::string arcMisses(const ArcVerdict &arc);
 // One line for a cell: points, misses and the worst Cin and Cp errors with where they lie
 std::string unseenSummary(const std::string &corner, const std::string &cell, const std::vector<UnseenRow> &rows);
 std::string describeRow(const UnseenRow &row);

@@ -109,7 +109,7 @@ TEST(Bench, WrongEdgeIsRefused) {
 TEST(Jobs, CutPointsFileIsNotComplete) {
   std::string folder = std::filesystem::temp_directory_path() / "unceff_job_cut";
   std::filesystem::create_directories(folder);
-  writeFileAtomic(folder + "/done.json", "{\"hash\": \"abc\"}\n");
+  writeFileAtomic(folder + "/done.json", "{\"hash\": \"abc\", \"bench_edge\": \"ramp\"}\n");
   PointRecord point;
   point.cell = "cell";
   point.input = "A";
@@ -117,14 +117,15 @@ TEST(Jobs, CutPointsFileIsNotComplete) {
   point.state = "-";
   point.inputEdge = "rise";
   point.outputEdge = "fall";
+  point.benchEdge = "ramp";
   point.ok = true;
   std::string row = toCsvRow(point);
   writeFileAtomic(folder + "/points.csv", pointsHeader() + "\n" + row + "\n");
-  EXPECT_TRUE(jobComplete(folder, "abc"));
-  EXPECT_FALSE(jobComplete(folder, "abd"));
+  EXPECT_TRUE(jobComplete(folder, "abc", "ramp"));
+  EXPECT_FALSE(jobComplete(folder, "abd", "ramp"));
   writeFileAtomic(folder + "/points.csv", pointsHeader() + "\n" + row.substr(0, row.size() / 2));
-  EXPECT_FALSE(jobComplete(folder, "abc"));
+  EXPECT_FALSE(jobComplete(folder, "abc", "ramp"));
   std::filesystem::remove(folder + "/done.json");
   writeFileAtomic(folder + "/points.csv", pointsHeader() + "\n" + row + "\n");
-  EXPECT_FALSE(jobComplete(folder, "abc"));
+  EXPECT_FALSE(jobComplete(folder, "abc", "ramp"));
 }

@@ -33,6 +33,7 @@ PointRecord makePoint(const std::string &state, double slew, double load, double
   point.state = state;
   point.inputEdge = "rise";
   point.outputEdge = "fall";
+  point.benchEdge = "ramp";
   point.slew = slew;
   point.load = load;
   point.cl = load;
@@ -380,16 +381,17 @@ TEST(MeasureStep, SeriesKey) {
 
 TEST(PointsCsv, HeaderFollowsTheRecord) {
   std::vector<std::string> columns = split(pointsHeader(), ',');
-  ASSERT_EQ(columns.size(), 29u);
+  ASSERT_EQ(columns.size(), 30u);
   EXPECT_EQ(columns[0], "cell");
   EXPECT_EQ(columns[4], "input_edge");
-  EXPECT_EQ(columns[10], "input_delay_share");
-  EXPECT_EQ(columns[11], "ok");
-  EXPECT_EQ(columns[12], "reason");
-  EXPECT_EQ(columns[21], "input_charge");
-  EXPECT_EQ(columns[22], "input_charge_to_delay");
-  EXPECT_EQ(columns[23], "input_charge_from_delay");
-  EXPECT_EQ(columns[28], "attempts");
+  EXPECT_EQ(columns[6], "bench_edge");
+  EXPECT_EQ(columns[11], "input_delay_share");
+  EXPECT_EQ(columns[12], "ok");
+  EXPECT_EQ(columns[13], "reason");
+  EXPECT_EQ(columns[22], "input_charge");
+  EXPECT_EQ(columns[23], "input_charge_to_delay");
+  EXPECT_EQ(columns[24], "input_charge_from_delay");
+  EXPECT_EQ(columns[29], "attempts");
 }
 
 TEST(PointsCsv, RowReadsBack) {
@@ -399,6 +401,7 @@ TEST(PointsCsv, RowReadsBack) {
   EXPECT_EQ(back.cell, point.cell);
   EXPECT_EQ(back.state, point.state);
   EXPECT_EQ(back.outputEdge, point.outputEdge);
+  EXPECT_EQ(back.benchEdge, "ramp");
   EXPECT_TRUE(back.ok);
   EXPECT_EQ(back.steps, 2000);
   EXPECT_EQ(back.attempts, 2);
@@ -420,7 +423,7 @@ TEST(PointsCsv, FailedPointKeepsNoValues) {
   point.outputAtDelay = NAN;
   point.supplyCharge = NAN;
   std::string row = toCsvRow(point);
-  EXPECT_EQ(split(row, ',').size(), 29u);
+  EXPECT_EQ(split(row, ',').size(), 30u);
   PointRecord back = pointFromCsv(row, "test");
   EXPECT_FALSE(back.ok);
   EXPECT_EQ(back.reason, "nand2_1 A to Y at slew 10 ps; load 1 fF: no crossing");
@@ -457,35 +460,41 @@ TEST(PointsCsv, GarbledRowsFail) {
   EXPECT_THROW(pointFromCsv(joined(longRow), "points.csv:7"), Error);
 
   std::vector<std::string> garbled = fields;
-  garbled[15] = "1.2e-9x";
+  garbled[16] = "1.2e-9x";
   std::string message = errorOf([&] { pointFromCsv(joined(garbled), "points.csv:9"); });
   EXPECT_NE(message.find("points.csv:9"), std::string::npos) << message;
   EXPECT_NE(message.find("input_at_90"), std::string::npos) << message;
 
   std::vector<std::string> flag = fields;
-  flag[11] = "yes";
+  flag[12] = "yes";
   EXPECT_THROW(pointFromCsv(joined(flag), "points.csv:3"), Error);
   std::vector<std::string> count = fields;
-  count[27] = "2000.5";
+  count[28] = "2000.5";
   EXPECT_THROW(pointFromCsv(joined(count), "points.csv:3"), Error);
   std::vector<std::string> nanInGoodRow = fields;
-  nanInGoodRow[18] = "nan";
+  nanInGoodRow[19] = "nan";
   EXPECT_THROW(pointFromCsv(joined(nanInGoodRow), "points.csv:3"), Error);
   std::vector<std::string> splitMissing = fields;
-  splitMissing[23] = "nan";
+  splitMissing[24] = "nan";
   EXPECT_THROW(pointFromCsv(joined(splitMissing), "points.csv:3"), Error);
   std::vector<std::string> shareMissing = fields;
-  shareMissing[10] = "nan";
+  shareMissing[11] = "nan";
   EXPECT_THROW(pointFromCsv(joined(shareMissing), "points.csv:3"), Error);
   EXPECT_THROW(pointFromCsv("", "points.csv:3"), Error);
 
   // a row written before the split was recorded
   std::vector<std::string> withoutSplit;
   for (size_t i = 0; i < fields.size(); ++i)
-    if (i != 10 && i != 22 && i != 23)
+    if (i != 11 && i != 23 && i != 24)
       withoutSplit.push_back(fields[i]);
   std::string old = errorOf([&] { pointFromCsv(joined(withoutSplit), "points.csv:4"); });
-  EXPECT_NE(old.find("points.csv:4: 26 fields, expected 29"), std::string::npos) << old;
+  EXPECT_NE(old.find("points.csv:4: 27 fields, expected 30"), std::string::npos) << old;
+
+  // a row written before the bench edge was recorded
+  std::vector<std::string> withoutEdge = fields;
+  withoutEdge.erase(withoutEdge.begin() + 6);
+  std::string unmarked = errorOf([&] { pointFromCsv(joined(withoutEdge), "points.csv:5"); });
+  EXPECT_NE(unmarked.find("points.csv:5: 29 fields, expected 30"), std::string::npos) << unmarked;
 }
 
 TEST(PointsCsv, ReadCaseFile) {
@@ -552,8 +561,8 @@ TEST(FiguresCsv, WritesAndReadsBack) {
   writeFigures(path, figures);
   std::string text = readFile(path);
   EXPECT_EQ(text.substr(0, text.find('\n')),
-            "cell,input,output,state,input_edge,output_edge,slew,load,cl,delay,transition,cin,cp,cp_floor,"
-            "receiver_capacitance1,receiver_capacitance2,ok,reason");
+            "cell,input,output,state,input_edge,output_edge,bench_edge,slew,load,cl,delay,transition,cin,cp,"
+            "cp_floor,receiver_capacitance1,receiver_capacitance2,ok,reason");
 
   std::vector<Figures> back = readFigures(path);
   ASSERT_EQ(back.size(), figures.size());
@@ -561,6 +570,7 @@ TEST(FiguresCsv, WritesAndReadsBack) {
     EXPECT_EQ(back[i].ok, figures[i].ok);
     EXPECT_EQ(back[i].point.state, "B=1");
     EXPECT_EQ(back[i].point.outputEdge, "fall");
+    EXPECT_EQ(back[i].point.benchEdge, "ramp");
     expectRelative(back[i].point.load, figures[i].point.load, 1e-9, "load");
     if (figures[i].ok) {
       expectRelative(back[i].delay, figures[i].delay, 1e-9, "delay");
