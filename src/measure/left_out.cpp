@@ -19,10 +19,11 @@ LeftOut leftOutPoint(const std::string &stage, const std::string &corner, const 
 }
 
 std::string exitStatusHelp() {
-  return "Exit status: 0 when the run is done, 1 on an error, 2 on any other failure, and " +
+  return "Exit status: 0 when done, 1 on an error and 2 on any other failure. characterise, measure, unseen, "
+         "liberty and run end with a summary of every point, arc and cell left out, and exit with " +
          std::to_string(kLeftOutStatus) +
-         " when characterise, measure, unseen or liberty left out a point, arc or cell of a cell that the "
-         "configuration's [leave_out] does not name. The run ends with a summary of everything left out.";
+         " when one of them lies in a cell that the configuration's [leave_out] does not name. A check exits with 1 "
+         "when it fails.";
 }
 
 std::string describeLeftOut(const LeftOut &item, bool byConfiguration) {

@@ -495,3 +495,72 @@ TEST(LeftOutSummary, StatusInEitherOrderOfTwoCells) {
   EXPECT_NE(kLeftOutStatus, 1);
   EXPECT_NE(kLeftOutStatus, 2);
 }
+
+namespace {
+
+// Runs a command through the shell; returns its exit status and puts its output in output
+int runCommand(const std::string &command, std::string &output) {
+  FILE *pipe = popen((command + " 2>&1").c_str(), "r");
+  if (!pipe)
+    return -1;
+  char buffer[4096];
+  size_t count;
+  while ((count = fread(buffer, 1, sizeof buffer, pipe)) > 0)
+    output.append(buffer, count);
+  int status = pclose(pipe);
+  return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+}
+
+} // namespace
+
+TEST_F(RecordedBuild, LibertyCommandExitsWithTheLeftOutStatus) {
+  const char *binary = std::getenv("UNCEFF_BINARY");
+  ASSERT_NE(binary, nullptr) << "UNCEFF_BINARY names no unceff binary (ctest sets it)";
+  const std::string steady = "sky130_fd_sc_hd__a22oi_4";
+  std::string config = folder.string() + "/project/config/unceff.toml";
+  auto configure = [&](const std::string &leftOutCell) {
+    writeFileAtomic(config, "kit = \"sky130\"\n"
+                            "corners = [\"" + kCorner + "\"]\n"
+                            "cells = [\"" + kFirst + "\", \"" + kSecond + "\", \"" + steady + "\"]\n"
+                            "seed = 7\n"
+                            "[leave_out]\n\"" + leftOutCell + "\" = \"a reason of the test\"\n"
+                            "[kits.sky130]\n"
+                            "library = \"sky130_fd_sc_hd\"\n"
+                            "liberty = \"$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib\"\n"
+                            "layouts = \"$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag\"\n"
+                            "magicrc = \"$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc\"\n"
+                            "models = \"$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice\"\n"
+                            "sections = { ss = \"ss\", tt = \"tt\" }\n"
+                            "spiceinit = [\"set ngbehavior=hsa\"]\n"
+                            "power = \"VPWR\"\n"
+                            "ground = \"VGND\"\n"
+                            "[unseen]\npoints = 3\nclearance = 0.1\n"
+                            "[edge]\nkind = \"ramp\"\n");
+  };
+  std::string command = std::string(binary) + " liberty --jobs 1 --config '" + config + "' --build '" +
+                        folder.string() + "' --cell " + kFirst;
+  record(steady, "ramp");
+
+  for (bool firstLeftOut : {true, false}) {
+    const std::string &configured = firstLeftOut ? kFirst : kSecond, &other = firstLeftOut ? kSecond : kFirst;
+    configure(configured);
+    record(configured, "ramp", 1.2);
+    record(other, "ramp");
+    std::string output;
+    EXPECT_EQ(runCommand(command, output), 0) << output;
+    EXPECT_NE(output.find("unceff: 2 left out, 2 of them in cells that the configuration leaves out\n"),
+              std::string::npos)
+        << output;
+
+    record(other, "ramp", 1.2);
+    output.clear();
+    EXPECT_EQ(runCommand(command, output), kLeftOutStatus) << output;
+    EXPECT_NE(output.find("left out: liberty " + kCorner + " " + other + " A1 to Y negative_unate: 6 of 6"),
+              std::string::npos)
+        << output;
+    EXPECT_NE(output.find("unceff: 4 left out, 2 of them in cells that the configuration leaves out, so the run "
+                          "exits with status 3\n"),
+              std::string::npos)
+        << output;
+  }
+}
