@@ -440,6 +440,7 @@ std::vector<LeftOut> libertyStage(const Run &run) {
     Library library;
     std::string leftOut, arcTables;
     std::vector<std::string> absent;
+    std::string messages; // printed on stderr once the stage writes
   };
   std::vector<Assembled> assembled;
   std::vector<LeftOut> items;
@@ -456,7 +457,7 @@ std::vector<LeftOut> libertyStage(const Run &run) {
     auto leaveOut = [&](const std::string &cell, const std::string &reason) {
       result.leftOut += cell + ": " + reason + "\n";
       items.push_back({"liberty", corner, cell, "", "", "", "", "", reason});
-      std::cerr << "liberty " << corner << ": " << cell << ": " << reason << std::endl;
+      result.messages += "liberty " + corner + ": " + cell + ": " + reason + "\n";
     };
     for (const std::string &cell : cells) {
       std::string folder = paths.cell(cell);
@@ -488,7 +489,7 @@ std::vector<LeftOut> libertyStage(const Run &run) {
         result.arcTables += rows.rows;
         for (const std::string &line : rows.leftOut) {
           result.leftOut += line + "\n";
-          std::cerr << "liberty " << corner << ": " << line << std::endl;
+          result.messages += "liberty " + corner + ": " + line + "\n";
         }
         for (LeftOut series : rows.series) {
           series.stage = "liberty";
@@ -511,7 +512,7 @@ std::vector<LeftOut> libertyStage(const Run &run) {
         std::vector<std::string> missed = leaveOutMissedArcs(group, unseen);
         for (const std::string &line : missed) {
           result.leftOut += line + "\n";
-          std::cerr << "liberty " << corner << ": " << line << std::endl;
+          result.messages += "liberty " + corner + ": " + line + "\n";
         }
         for (const ArcVerdict &arc : arcVerdicts(unseen))
           if (arc.misses > 0)
@@ -547,6 +548,7 @@ std::vector<LeftOut> libertyStage(const Run &run) {
   for (const Assembled &result : assembled) {
     const std::string &corner = result.corner;
     BuildPaths paths = run.paths(corner);
+    std::cerr << result.messages << std::flush;
     writeFileAtomic(paths.root + "/lib/left_out.txt", result.leftOut);
     writeFileAtomic(paths.arcTables(corner), result.arcTables);
     if (result.library.cells.empty())

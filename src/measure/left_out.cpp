@@ -51,6 +51,10 @@ int summariseLeftOut(const std::vector<LeftOut> &items, const std::map<std::stri
     out << "left out: " << describeLeftOut(item, byConfiguration) << "\n";
   }
   size_t others = items.size() - configured;
+  if (items.empty()) {
+    out << "unceff: nothing left out" << std::endl;
+    return 0;
+  }
   out << "unceff: " << items.size() << " left out, " << configured
       << " of them in cells that the configuration leaves out";
   if (others > 0)

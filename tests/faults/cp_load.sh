@@ -32,7 +32,10 @@ for corner_json in build/*/*/corner.json; do
   [ ${#cells[@]} -gt 0 ] || continue
   corners=$((corners + 1))
 
-  if ! "$unceff" measure --corner "$corner" "${cells[@]}" --jobs 1; then
+  # status 3 means that figures were written and some of them failed, which the check judges like any other
+  "$unceff" measure --corner "$corner" "${cells[@]}" --jobs 1
+  measure_status=$?
+  if [ "$measure_status" -ne 0 ] && [ "$measure_status" -ne 3 ]; then
     echo "cp_load: the measure step failed at $corner"
     status=1
     continue

@@ -486,6 +486,7 @@ TEST(LeftOutSummary, StatusInEitherOrderOfTwoCells) {
   LeftOut other{"measure", kCorner, kFirst, "A1", "Y", "", kState, "rise", "slew 10 ps load 1 fF: no crossing"};
   std::ostringstream out;
   EXPECT_EQ(summariseLeftOut({}, leaveOut, out), 0);
+  EXPECT_EQ(out.str(), "unceff: nothing left out\n");
   EXPECT_EQ(summariseLeftOut({configured}, leaveOut, out), 0);
   EXPECT_EQ(summariseLeftOut({configured, other}, leaveOut, out), kLeftOutStatus);
   EXPECT_EQ(summariseLeftOut({other, configured}, leaveOut, out), kLeftOutStatus);
