@@ -38,6 +38,25 @@ repeatable), ``--cell`` (repeatable, short names such as a22oi_1 work), ``--buil
 place of the configuration's input edge). ``make lib`` is the main job. It runs
 extract, refine, characterise, measure, unseen and liberty in that order, then the sign-off and our own checks.
 
+characterise, measure, unseen and liberty each report what they left out: the points that failed in simulation,
+the figures that failed, the arcs that missed at unseen points and the cells not judged there, and the cells and arc
+table series that the library lacks. A subcommand that ran any of them ends with one line for each, as
+``left out: STAGE CORNER CELL INPUT to OUTPUT SENSE state STATE input EDGE: REASON`` with the parts that are known,
+and a closing count. A cell named under ``[leave_out]`` is out by the configuration, and its lines are marked so.
+A script can read the result from the exit status.
+
+======  ===========================================================================================================
+status  meaning
+======  ===========================================================================================================
+0       done, and anything left out lies in a cell that the configuration leaves out
+1       an error of the run, such as a missing or garbled file or a refused record
+2       any other failure
+3       done, but a point, arc or cell was left out in a cell that ``[leave_out]`` does not name
+======  ===========================================================================================================
+
+CI passes as before. ebufn_2, the one cell that misses an unseen point in a full run, is left out by the
+configuration, and the sign-off already fails on any other missing cell that no row of signoff/pending names.
+
 The files of a build lie under build/LIBRARY/CORNER/, today build/sky130_fd_sc_hd/ss_n40C_1v28/ and its
 tt_025C_1v80 sibling, so two corners never share a result.
 
@@ -221,8 +240,28 @@ the sign-off takes one input edge for the whole configuration (finding 22). The 
 time so that its time between the library's slew thresholds equals the index slew times slew_derate_from_library,
 which is how the sign-off stretches it too (seen in its decks). With the kit's 20 and 80 % thresholds, the edge of a
 slew runs for 2.57 slews, against 1.67 for the ramp. Each point of the list is a PWL corner, so the deck hits the 20
-and 80 % shares exactly. ``--edge ramp`` or ``--edge driver`` on any subcommand overrides the configuration, and a
-driver edge changes every job's hash, so a build folder never mixes records of the two edges.
+and 80 % shares exactly. ``--edge ramp`` or ``--edge driver`` on any subcommand overrides the configuration.
+
+Every record of a build names the edge it was simulated with, because tables of one edge under the name of the other
+are wrong on paths by as much as the 17 % above. The name is ``InputEdge::identity()``: ``ramp``, or ``driver:``
+and the first 8 hex digits of the FNV-1a hash of the shape's points as the benches read them (``driver:902d2b31``
+for today's config/edge.toml). Each row of points.csv, figures.csv and unseen.csv holds it in a ``bench_edge``
+column, and each done.json under ``bench_edge``. A file written before the column was added fails on its header, and
+its job runs again. Each stage holds the records against the run's edge (``--edge`` or the configuration).
+
+=============  ====================================================================================================
+stage          on a record of another edge
+=============  ====================================================================================================
+characterise   runs the job again, because the edge is part of the job's hash and its done.json must name the
+               run's edge (Job control, below)
+measure        refuses, naming the cell, the job (CELL.INPUT) and both edges
+unseen         refuses figures of another edge before any direct run starts, and does not judge a cell whose direct
+               runs disagree with its figures
+liberty        refuses before it writes any file, naming the corner, the cell, the file and both edges
+=============  ====================================================================================================
+
+So after ``unceff edge`` rewrites the shape file, or with ``--edge ramp`` on a driver build, the libraries stay as
+they are until characterise, measure and unseen have run again with the new edge.
 
 A shape file is refused, naming the file and the point, when its times do not increase, its shares do not rise or
 leave 0 to 1, it lacks one of the shares 0, 0.005, 0.2, 0.5, 0.8, 0.995 and 1, or its 20 to 80 % time is not 1 and
@@ -239,7 +278,8 @@ trapezoidal integrals. A row of points.csv (``PointRecord`` in src/measure/point
 ================  ==================================================================================================
 fields            hold
 ================  ==================================================================================================
-identity          cell, input, output, side state label (``A2=1 B1=0 B2=0``), input edge and output edge
+identity          cell, input, output, side state label (``A2=1 B1=0 B2=0``), input edge, output edge and bench
+                  edge (the edge identity above)
 setup             index slew, index load, the CL placed in the deck, Vdd, and inputDelayShare, the input's delay
                   threshold as a share of its swing (0.5 with the kit's thresholds)
 input crossings   10 %, delay threshold and 90 % of the input's swing
@@ -530,12 +570,13 @@ points.csv row by row, flushing each row, and writes done.json last. A child exi
 with failed points and 2 on an error. A crash or an error fails the stage, while failed points do not and go on to
 the measure step as failed.
 
-The completion record done.json holds a hash, the count of points and of failed points, and the seconds taken. The
-hash is a 64-bit FNV-1a over the filled arc deck, the netlist the benches simulate (the metered copy where there is
-one), the text of corner.json, the engine's step count and window doublings, and the job's list of points. The two
-counts change how every point runs without changing the deck text, hence their place in the hash. A job is skipped
-only when its record exists, its hash matches and its points.csv reads back whole. Otherwise the record is removed
-and the job runs from scratch, so a points file cut mid-row is never taken as complete.
+The completion record done.json holds a hash, the edge identity, the count of points and of failed points, and the
+seconds taken. The hash is a 64-bit FNV-1a over the filled arc deck, the netlist the benches simulate (the metered
+copy where there is one), the text of corner.json, the engine's step count and window doublings, the edge identity
+with the shape's points, and the job's list of points. The two counts change how every point runs without changing the
+deck text, hence their place in the hash. A job is skipped only when its record exists, its hash matches, its edge is
+the run's edge and its points.csv reads back whole with every row of that edge. Otherwise the record is removed and
+the job runs from scratch, so a points file cut mid-row is never taken as complete.
 
 Each worker prints up to ten progress lines on stderr, as ``CELL.INPUT: DONE/TOTAL points, SECONDS s``, and a line
 for each failed point. The parent prints a line as each job ends, as ``[ENDED/JOBS] CORNER CELL.INPUT: VERDICT,
@@ -575,13 +616,13 @@ Cin      (table - direct) / direct                     5 %
 Cp       table - direct, as a capacitance              5 % of the direct Cp or the Cp floor, whichever is larger
 =======  ============================================  ===========================================================
 
-The Cp floor at an unseen point is 2 ps over the slope of the series' delay table along the load at that point, as
-in the measure step. A point also misses when its direct Cp lies below minus its floor, or when the delay table
-does not rise with load there. CELL/unseen.csv holds a row for every point, with the series and its sense, slew,
-load and CL, the direct and table values of Cin and Cp, both errors, the floor, the Cp bound, the verdict
-(``pass`` or ``miss``) and the reason of a miss. The stage prints a line for each miss and a summary line for each
-cell with its worst Cin and Cp errors and where they lie. A cell whose figures give no full table is not judged and
-gets no unseen.csv.
+The Cp floor at an unseen point is 2 ps over the slope of the series' delay table along the load at that point, as in
+the measure step. A point also misses when its direct Cp lies below minus its floor, or when the delay table does not
+rise with load there. CELL/unseen.csv holds a row for every point, with the series and its sense, the bench edge of
+its figures, slew, load and CL, the direct and table values of Cin and Cp, both errors, the floor, the Cp bound, the
+verdict (``pass`` or ``miss``) and the reason of a miss. The stage prints a line for each miss and a summary line for
+each cell with its worst Cin and Cp errors and where they lie. A cell whose figures give no full table is not judged
+and gets no unseen.csv.
 
 An arc (cell, input, output and sense) that misses at any point of any of its side states or edges is named in
 lib/left_out.txt with its count of misses and its worst Cin and Cp errors, and its whole cell is left out of the
@@ -630,6 +671,13 @@ An input's rise_capacitance is the largest Cin over every arc and side state fro
 rising, each looked up at the middle slew and the middle load of its series. fall_capacitance is the same for the
 falling input, and capacitance is their mean. The middle of an axis is the geometric mean of its ends. That is the
 fourth point of the base axis, and it stays an index point because refinement only adds points.
+
+The stage writes every configured cell of each corner of the run whose figures.csv exists, and any other cell of the
+run, whatever ``--cell`` says. A run narrowed to one cell therefore writes the library with every cell that has
+figures, and never drops the cells of an earlier whole run. When the run names a cell without figures, by ``--cell`` or by
+giving none, it is left out for that reason like any other cell. Any other configured cell without figures is only
+named, on the console and in lib/left_out.txt as ``CELL: not characterised in this build``, and sets no exit status.
+The stage prints the cells it wrote. lib/left_out.txt and lib/cin_cp_CORNER.csv follow the same cells.
 
 A cell with a missing or failed point, or with figures that do not lie on the committed index, is left out and
 listed with its reason in lib/left_out.txt. So is a cell whose unseen.csv is missing or does not verify, and a cell
