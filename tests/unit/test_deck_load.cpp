@@ -186,6 +186,21 @@ TEST(DeckLoad, OwnCapacitanceIsHashed) {
   EXPECT_NE(jobHash(inputs, spec), measured);
 }
 
+TEST(DeckLoad, InputEdgeIsHashed) {
+  CellInputs inputs = ebufnInputs();
+  inputs.context.root = UNCEFF_SOURCE_DIR;
+  JobSpec spec = ebufnJob({{50e-12, 5e-15}});
+  std::string ramp = jobHash(inputs, spec);
+  inputs.context.edge.kind = InputEdge::Kind::driver;
+  inputs.context.edge.shape = readShape(std::string(UNCEFF_SOURCE_DIR) + "/config/edge.toml");
+  std::string driver = jobHash(inputs, spec);
+  inputs.context.edge.shape.points[1].time += 0.01;
+  std::string changed = jobHash(inputs, spec);
+  EXPECT_NE(ramp, driver);
+  EXPECT_NE(driver, changed);
+  EXPECT_NE(ramp, changed);
+}
+
 TEST(DeckLoad, OwnCapacitanceFiles) {
   std::string folder = fs::temp_directory_path() / ("unceff_own_capacitance_" + std::to_string(getpid()));
   fs::remove_all(folder);

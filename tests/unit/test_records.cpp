@@ -10,7 +10,10 @@
 
 #include <gtest/gtest.h>
 
+#include <cstdio>
+#include <cstdlib>
 #include <sstream>
+#include <sys/wait.h>
 
 using namespace unceff;
 using namespace unceff::test;
