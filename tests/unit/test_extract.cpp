@@ -287,6 +287,16 @@ TEST_F(Extraction, JsonOnDiskMatches) {
   EXPECT_TRUE(fs::is_regular_file(read.netlist));
 }
 
+// Magic writes the coupling capacitors in another order on every run, and a job hash covers the netlist.
+TEST_F(Extraction, TwoExtractionsAreIdentical) {
+  const CellView &cell = view("a22oi_1");
+  fs::path again = folder / "again";
+  extractCell(config.kit, cell.name, again.string(), (folder / "work" / "again").string(), config.root);
+  EXPECT_EQ(readFile((again / (cell.name + ".spice")).string()), readFile(cell.netlist));
+  EXPECT_EQ(readFile((again / (cell.name + ".json")).string()),
+            readFile((folder / "out" / (cell.name + ".json")).string()));
+}
+
 TEST_F(Extraction, NetlistLoadsInNgspice) {
   const CellView &cell = view("a22oi_1");
   fs::path run = folder / "ngspice";
