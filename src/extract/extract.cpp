@@ -11,6 +11,7 @@
 #include <filesystem>
 #include <set>
 #include <sys/wait.h>
+#include <tuple>
 #include <unistd.h>
 
 namespace fs = std::filesystem;
@@ -25,6 +26,7 @@ struct Element {
   std::string model;
   int line = 0;
   double value = 0;
+  std::vector<std::pair<std::string, double>> parameters;
 };
 
 struct Subckt {
@@ -59,7 +61,8 @@ double spiceNumber(const std::string &word, const std::string &where) {
 
 // Positional words (nodes, then a value or model) come first and key=value
 // parameters after them, each value a number.
-std::vector<std::string> positionals(const std::vector<std::string> &words, const std::string &where) {
+std::vector<std::string> positionals(const std::vector<std::string> &words, const std::string &where,
+                                     std::vector<std::pair<std::string, double>> &parameters) {
   std::vector<std::string> found;
   bool inParameters = false;
   for (size_t at = 1; at < words.size(); ++at) {
@@ -75,7 +78,7 @@ std::vector<std::string> positionals(const std::vector<std::string> &words, cons
     std::string value = words[at].substr(equals + 1);
     if (key.empty() || value.empty())
       throw Error(where + ": parameter '" + words[at] + "' is cut off");
-    spiceNumber(value, where + " parameter " + key);
+    parameters.push_back({key, spiceNumber(value, where + " parameter " + key)});
   }
   return found;
 }
@@ -84,7 +87,7 @@ Element parseElement(const std::vector<std::string> &words, const std::string &w
   Element element;
   element.name = words[0];
   element.line = line;
-  std::vector<std::string> fields = positionals(words, where);
+  std::vector<std::string> fields = positionals(words, where, element.parameters);
   char kind = static_cast<char>(std::toupper(static_cast<unsigned char>(words[0][0])));
 
   switch (kind) {
@@ -179,6 +182,36 @@ const Subckt &findSubckt(const std::vector<Subckt> &netlist, const std::string &
     if (subckt.name == cell)
       return subckt;
   throw Error(path + ": no .subckt " + cell);
+}
+
+char kindOf(const Element &element) { return static_cast<char>(std::toupper(static_cast<unsigned char>(element.name[0]))); }
+
+// transistors first, as Magic writes them
+int kindRank(char kind) { return static_cast<int>(std::string("MXRC").find(kind)); }
+
+std::string valueText(double value) { return formatNumber(value, 10); }
+
+struct Card {
+  char kind;
+  std::vector<std::string> nodes;
+  std::string body; // everything after the name
+};
+
+// A capacitor or resistor is symmetric, so its nodes are sorted.
+Card cardOf(const Element &element) {
+  Card card{kindOf(element), element.nodes, ""};
+  bool symmetric = card.kind == 'C' || card.kind == 'R';
+  if (symmetric)
+    std::sort(card.nodes.begin(), card.nodes.end());
+  for (const std::string &node : card.nodes)
+    card.body += (card.body.empty() ? "" : " ") + node;
+  if (!element.model.empty())
+    card.body += " " + element.model;
+  if (symmetric)
+    card.body += " " + valueText(element.value);
+  for (const auto &[key, value] : element.parameters)
+    card.body += " " + key + "=" + valueText(value);
+  return card;
 }
 
 std::string executableOnPath(const std::string &name) {
@@ -347,6 +380,32 @@ std::string substrateNode(const std::string &extPath) {
 
 } // namespace
 
+std::string canonicalNetlist(const std::string &netlistPath) {
+  std::vector<Subckt> netlist = parseNetlist(netlistPath);
+  if (netlist.empty())
+    throw Error(netlistPath + ": no .subckt");
+  std::string text = "* extracted by Magic, elements sorted by kind and nodes and named in that order\n";
+  for (const Subckt &subckt : netlist) {
+    text += ".subckt " + subckt.name;
+    for (const std::string &port : subckt.ports)
+      text += " " + port;
+    text += "\n";
+
+    std::vector<Card> cards;
+    for (const Element &element : subckt.elements)
+      cards.push_back(cardOf(element));
+    std::sort(cards.begin(), cards.end(), [](const Card &a, const Card &b) {
+      int first = kindRank(a.kind), second = kindRank(b.kind);
+      return std::tie(first, a.nodes, a.body) < std::tie(second, b.nodes, b.body);
+    });
+    std::map<char, int> counts;
+    for (const Card &card : cards)
+      text += card.kind + std::to_string(counts[card.kind]++) + " " + card.body + "\n";
+    text += ".ends\n";
+  }
+  return text;
+}
+
 std::vector<std::string> readSubcktPorts(const std::string &netlistPath, const std::string &cell) {
   std::vector<Subckt> netlist = parseNetlist(netlistPath);
   return findSubckt(netlist, netlistPath, cell).ports;
@@ -431,8 +490,12 @@ CellView extractCell(const Kit &kit, const std::string &cell, const std::string 
     if (!fs::is_regular_file(work / (name + suffix)) || fs::file_size(work / (name + suffix)) == 0)
       throw Error("Magic gave no " + name + suffix + " in " + work.string() + ", see " + log);
 
+  // Magic writes the coupling capacitors in another order on every run, so the netlist and everything read from it
+  // come from its canonical form
+  std::string netlist = (work / (name + ".canonical.spice")).string();
+  writeFileAtomic(netlist, canonicalNetlist((work / (name + ".spice")).string()));
+
   // cell view from the netlist, the layout ports and the .ext
-  std::string netlist = (work / (name + ".spice")).string();
   Layout layout = readLayout((work / (name + ".layout")).string(), name);
   CellView view;
   view.name = name;

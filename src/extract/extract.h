@@ -17,6 +17,12 @@ namespace unceff {
 CellView extractCell(const Kit &kit, const std::string &cell, const std::string &outFolder,
                      const std::string &workFolder, const std::string &root = "");
 
+// The netlist in canonical form, so that two extractions of one layout give the same text: each .subckt line as it
+// stands, then its elements sorted by kind (transistors, resistors, capacitors) and nodes and named afresh in that
+// order. The two nodes of a capacitor or resistor are sorted and every value is written by one formatter. Fails as
+// readSubcktPorts does, and on a file without a .subckt.
+std::string canonicalNetlist(const std::string &netlistPath);
+
 // Ports of the .subckt named cell, in order. Fails on any line that is not a comment, .subckt, .ends
 // or an X, M, C or R element with parseable numbers, and on a .subckt left open.
 std::vector<std::string> readSubcktPorts(const std::string &netlistPath, const std::string &cell);

@@ -157,13 +157,65 @@ TEST(SubcktPorts, MissingFileFails) {
   EXPECT_NE(message.find("absent.spice"), std::string::npos) << message;
 }
 
-// rail capacitance
-
 std::vector<Port> twinPorts() {
   return {{"A", "input", "signal"},  {"B", "input", "signal"}, {"VGND", "inout", "ground"},
           {"VNB", "inout", "ground"}, {"VPB", "inout", "power"}, {"VPWR", "inout", "power"},
           {"Y", "output", "signal"},  {"Z", "output", "signal"}};
 }
+
+// canonical netlist
+
+TEST(CanonicalNetlist, TwoOrdersGiveOneText) {
+  std::string one = canonicalNetlist(cases + "canonical_one.spice");
+  EXPECT_EQ(one, canonicalNetlist(cases + "canonical_other.spice"));
+  EXPECT_EQ(one, "* extracted by Magic, elements sorted by kind and nodes and named in that order\n"
+                 ".subckt pair Y A VPWR VGND VPB VNB\n"
+                 "X0 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt ad=0.168 pd=1.34 as=0.26 ps=2.52 w=1 l=0.15\n"
+                 "X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.1092 ps=1.18 w=0.65 l=0.15\n"
+                 "X2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0.168 ps=1.34 w=1 l=0.15\n"
+                 "X3 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.27 pd=2.54 as=0.168 ps=1.34 w=1 l=0.15\n"
+                 "R0 A a_27_47# 12.5\n"
+                 "C0 A VGND 2e-18\n"
+                 "C1 A VGND 3e-18\n"
+                 "C2 A VPWR 4.571e-17\n"
+                 "C3 A Y 4.76e-17\n"
+                 "C4 VGND Y 9.986e-17\n"
+                 "C5 VNB a_27_47# 0\n"
+                 "C6 VPB Y 1.774e-17\n"
+                 "C7 VPWR Y 1.2759e-16\n"
+                 ".ends\n");
+}
+
+TEST(CanonicalNetlist, ReadersAgreeWithTheSource) {
+  fs::path folder = makeTemporaryFolder("unceff_canonical_");
+  std::string path = (folder / "twin.spice").string();
+  writeFileAtomic(path, canonicalNetlist(cases + "continued.spice"));
+  EXPECT_EQ(readSubcktPorts(path, "twin"), readSubcktPorts(cases + "continued.spice", "twin"));
+  // the source's 2.5f is 2.5 times 1e-15 and the canonical 2.5e-15 the nearest double, one unit apart
+  std::map<std::string, double> canonical = railCapacitance(path, "twin", twinPorts());
+  std::map<std::string, double> source = railCapacitance(cases + "continued.spice", "twin", twinPorts());
+  ASSERT_EQ(canonical.size(), source.size());
+  for (const auto &[pair, farads] : source)
+    EXPECT_NEAR(canonical.at(pair), farads, 1e-12 * farads) << pair;
+  fs::remove_all(folder);
+}
+
+TEST(CanonicalNetlist, GarbledNetlistFails) {
+  std::string message = errorOf([&] { canonicalNetlist(cases + "garbled.spice"); });
+  EXPECT_NE(message.find("garbled.spice:6:"), std::string::npos) << message;
+}
+
+TEST(CanonicalNetlist, NoSubcktFails) {
+  std::string message = errorOf([&] { canonicalNetlist(cases + "no_subckt.spice"); });
+  EXPECT_NE(message.find("no .subckt"), std::string::npos) << message;
+}
+
+TEST(CanonicalNetlist, MissingFileFails) {
+  std::string message = errorOf([&] { canonicalNetlist(cases + "absent.spice"); });
+  EXPECT_NE(message.find("absent.spice"), std::string::npos) << message;
+}
+
+// rail capacitance
 
 TEST(RailCapacitance, SumsBothNodeOrdersAndSkipsBodies) {
   std::map<std::string, double> rails = railCapacitance(cases + "continued.spice", "twin", twinPorts());
