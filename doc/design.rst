@@ -46,14 +46,16 @@ file under build/LIBRARY/CORNER/           holds
 =========================================  ==========================================================================
 corner.json                                the corner's header values (``Corner`` in src/liberty/header.h)
 extract/CELL.spice, extract/CELL.json      the C-only netlist and the cell view
-extract/work/CELL/                         Magic's copy of the layout, its .ext and magic.log
-CELL/function.json                         truth table, Liberty functions, arcs with their side states
+extract/work/CELL/                         Magic's copy of the layout, its .ext, netlist and magic.log, and the
+                                           canonical netlist
+CELL/function.json, function.done.json     truth table, Liberty functions, arcs with their side states, and the
+                                           completion record of the function stage
 CELL/top_PIN.txt, CELL/refine.txt          an output's bisected top load, and the centre misses of each
                                            refinement pass
 CELL/grid.toml                             the copy of the committed index that the characterisation ran on
 CELL/metered.spice                         for a cell of more than one stage, the netlist copy that the benches run
 CELL/own_capacitance_PIN.txt               a three-state output's own capacitance in farads, measured with the
-                                           driver off
+                                           driver off, and own_capacitance.done.json, its completion record
 jobs/CELL.INPUT/points.csv, done.json      one worker job's points and its completion record
                                            (refine/passN/CELL.INPUT/ during refinement)
 CELL/points.csv, CELL/figures.csv          the merged raw points, and the figures of each
@@ -110,7 +112,17 @@ before ``ext2spice cthresh 0``, because it resets the threshold and would drop e
 lists the ports with their class and use, and the FIXED_BBOX boundary.
 
 unceff reads the netlist back with a strict parser that takes comments, ``.subckt``, ``.ends`` and X, M, C and R
-elements, and fails on anything else naming the file and line. The cell view it writes holds the following.
+elements, and fails on anything else naming the file and line. It then writes the netlist again in a canonical order,
+and extract/CELL.spice and the cell view are taken from that copy. Magic writes the coupling capacitors of a cell in
+another order on every extraction, and their names follow that order. Every job's hash covers the netlist, so without
+the canonical copy a repeated ``unceff run`` would simulate every point again, and the new order alone changes some
+recorded charges in their tenth digit. The canonical netlist keeps the ``.subckt`` line and its port order as Magic
+gives them, because that order is the cell's interface. The elements follow it, sorted by kind (transistors, then
+resistors, then capacitors) and then by their nodes, and are named afresh in that order (X0, X1, C0 and so on). The
+two nodes of a capacitor or resistor are sorted first, since either order means the same element. Every value,
+parameters included, is written by one formatter to ten significant digits without a scale suffix, so Magic's
+``0.00239f`` becomes ``2.39e-18``. A transistor keeps its model and its parameters in Magic's order. Magic's own
+output stays in extract/work/CELL/ beside the canonical copy. The cell view holds the following.
 
 ===============  ===================================================================================================
 field            from
@@ -536,6 +548,14 @@ one), the text of corner.json, the engine's step count and window doublings, and
 counts change how every point runs without changing the deck text, hence their place in the hash. A job is skipped
 only when its record exists, its hash matches and its points.csv reads back whole. Otherwise the record is removed
 and the job runs from scratch, so a points file cut mid-row is never taken as complete.
+
+The function stage and the own capacitance of three-state outputs keep a record of the same kind in the cell's
+folder, function.done.json and own_capacitance.done.json, each holding the hash of what was simulated. The function
+stage hashes its filled deck, the netlist and corner.json. The own capacitance adds the truth table, the slew, the
+engine's two counts and the input edge's shape, and is reused only when a file reads back for every floating output.
+A matching record is reused and printed as ``function CORNER CELL: complete record, reused``, so with the canonical
+netlist a second ``unceff run`` on the same build simulates nothing. Two runs from scratch write byte-identical
+points.csv, figures.csv and Liberty, and tests/unit/test_rerun.cpp runs inv_1 at tt_025C_1v80 to show both.
 
 Each worker prints up to ten progress lines on stderr, as ``CELL.INPUT: DONE/TOTAL points, SECONDS s``, and a line
 for each failed point. The parent prints a line as each job ends, as ``[ENDED/JOBS] CORNER CELL.INPUT: VERDICT,

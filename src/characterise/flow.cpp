@@ -1,4 +1,5 @@
 #include "characterise/flow.h"
+#include "characterise/record.h"
 #include "characterise/shape.h"
 #include "characterise/stage.h"
 #include "characterise/tristate.h"
@@ -19,6 +20,7 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <optional>
 #include <set>
 
 namespace unceff {
@@ -168,51 +170,131 @@ static BenchContext contextOf(const Run &run, const std::string &corner, const s
   return context;
 }
 
+namespace {
+
+std::string functionRecord(const std::string &folder) { return folder + "/function.done.json"; }
+std::string ownCapacitanceRecord(const std::string &folder) { return folder + "/own_capacitance.done.json"; }
+
+std::string functionHash(const BenchContext &context, const std::string &cornerJson) {
+  return hashText(functionDeck(context) + "\n" + readFile(context.cell.netlist) + "\n" + cornerJson);
+}
+
+// The pin is driven by the input edge through the retries of the engine, at one slew in every floating row.
+std::string ownCapacitanceHash(const BenchContext &context, const std::string &cornerJson,
+                               const CellFunction &function, double slew) {
+  std::string text = tristateDeck(context) + "\n" + readFile(context.cell.netlist) + "\n" + cornerJson + "\n" +
+                     toJson(function).dump() + "\nslew " + formatNumber(slew, 12) + " steps " +
+                     std::to_string(context.engine.steps) + " " + std::to_string(context.engine.windowDoublings) +
+                     " edge " + context.edge.name();
+  for (const EdgePoint &point : context.edge.shape.points)
+    text += " " + formatNumber(point.time, 10) + " " + formatNumber(point.share, 10);
+  return hashText(text);
+}
+
+bool functionComplete(const std::string &folder, const std::string &hash) {
+  if (!recordMatches(functionRecord(folder), hash))
+    return false;
+  try {
+    readFunction(folder + "/function.json");
+    return true;
+  } catch (const Error &) {
+    return false;
+  }
+}
+
+// The own capacitance of every floating output, when the record matches and each file reads.
+std::optional<std::map<std::string, double>> ownCapacitanceReused(const std::string &folder, const std::string &hash,
+                                                                  const CellView &view, const CellFunction &function) {
+  if (!recordMatches(ownCapacitanceRecord(folder), hash))
+    return std::nullopt;
+  try {
+    std::map<std::string, double> found = readOwnCapacitance(folder, view);
+    for (const auto &[output, condition] : function.threeState)
+      if (!found.count(output))
+        return std::nullopt;
+    return found;
+  } catch (const Error &) {
+    return std::nullopt;
+  }
+}
+
+} // namespace
+
 void functionStage(const Run &run) {
+  // truth tables, each simulated unless its record matches
+  struct Task {
+    std::string corner, cell, hash;
+    BenchContext context;
+  };
+  std::vector<Task> tasks, pending;
   std::vector<std::string> names;
-  std::vector<std::pair<std::string, std::string>> tasks;
-  for (const std::string &corner : run.corners)
+  for (const std::string &corner : run.corners) {
+    std::string cornerJson = readFile(run.paths(corner).cornerJson());
     for (const std::string &cell : run.cells) {
+      Task task{corner, cell, "", contextOf(run, corner, cell)};
+      task.hash = functionHash(task.context, cornerJson);
+      tasks.push_back(task);
+      if (functionComplete(run.paths(corner).cell(cell), task.hash)) {
+        std::cout << "function " << corner << " " << cell << ": complete record, reused" << std::endl;
+        continue;
+      }
+      pending.push_back(task);
       names.push_back("function " + corner + " " + cell);
-      tasks.push_back({corner, cell});
     }
+  }
   auto failed = runForked(names, run.options.jobs, [&](size_t index) {
-    const auto &[corner, cell] = tasks[index];
-    BenchContext context = contextOf(run, corner, cell);
-    enterRunFolder(run.paths(corner).cell(cell));
-    Session session(context.kit.spiceInit);
-    CellFunction function = truthTable(session, context);
-    writeFileAtomic(run.paths(corner).cell(cell) + "/function.json", toJson(function).dump(2) + "\n");
+    const Task &task = pending[index];
+    std::string folder = run.paths(task.corner).cell(task.cell);
+    std::filesystem::remove(functionRecord(folder));
+    enterRunFolder(folder);
+    Session session(task.context.kit.spiceInit);
+    CellFunction function = truthTable(session, task.context);
+    writeFileAtomic(folder + "/function.json", toJson(function).dump(2) + "\n");
+    writeRecord(functionRecord(folder), task.hash);
     return 0;
   });
   if (!failed.empty())
     throw Error("function stage failed: " + failed.front());
 
   // own capacitance of three-state outputs, in a worker of its own because it loads another deck
-  std::vector<std::pair<std::string, std::string>> floating;
+  struct Floating {
+    Task task;
+    CellFunction function;
+    std::string hash;
+  };
+  std::vector<Floating> floating;
   names.clear();
-  for (const auto &[corner, cell] : tasks) {
-    CellFunction function = readFunction(run.paths(corner).cell(cell) + "/function.json");
+  for (const Task &task : tasks) {
+    std::string folder = run.paths(task.corner).cell(task.cell);
+    CellFunction function = readFunction(folder + "/function.json");
     if (function.threeState.empty())
       continue;
-    floating.push_back({corner, cell});
-    names.push_back("own capacitance " + corner + " " + cell);
+    double slew = ownCapacitanceSlew(run.config.grid, task.context.corner);
+    std::string hash = ownCapacitanceHash(task.context, readFile(run.paths(task.corner).cornerJson()), function, slew);
+    if (auto reused = ownCapacitanceReused(folder, hash, task.context.cell, function)) {
+      for (const auto &[output, farads] : *reused)
+        std::cout << "own capacitance " << task.corner << " " << task.cell << " " << output << ": "
+                  << formatNumber(farads * 1e15, 4) << " fF, complete record, reused" << std::endl;
+      continue;
+    }
+    floating.push_back({task, function, hash});
+    names.push_back("own capacitance " + task.corner + " " + task.cell);
   }
   failed = runForked(names, run.options.jobs, [&](size_t index) {
-    const auto &[corner, cell] = floating[index];
-    std::string folder = run.paths(corner).cell(cell);
-    CellFunction function = readFunction(folder + "/function.json");
-    BenchContext context = contextOf(run, corner, cell);
+    const auto &[task, function, hash] = floating[index];
+    std::string folder = run.paths(task.corner).cell(task.cell);
+    std::filesystem::remove(ownCapacitanceRecord(folder));
     enterRunFolder(folder);
-    Session session(context.kit.spiceInit);
-    double slew = ownCapacitanceSlew(run.config.grid, context.corner);
-    for (const auto &[output, own] : measureOwnCapacitance(session, context, function, slew)) {
+    Session session(task.context.kit.spiceInit);
+    double slew = ownCapacitanceSlew(run.config.grid, task.context.corner);
+    for (const auto &[output, own] : measureOwnCapacitance(session, task.context, function, slew)) {
       writeFileAtomic(folder + "/" + ownCapacitanceFile(output), formatNumber(own.value(), 10) + "\n");
-      std::cout << "own capacitance " << corner << " " << cell << " " << output << ": "
+      std::cout << "own capacitance " << task.corner << " " << task.cell << " " << output << ": "
                 << formatNumber(own.value() * 1e15, 4) << " fF (rise " << formatNumber(own.rise * 1e15, 4)
                 << " fF, fall " << formatNumber(own.fall * 1e15, 4) << " fF at slew "
                 << formatNumber(slew * 1e12, 4) << " ps)" << std::endl;
     }
+    writeRecord(ownCapacitanceRecord(folder), hash);
     return 0;
   });
   if (!failed.empty())
