@@ -184,7 +184,9 @@ const Subckt &findSubckt(const std::vector<Subckt> &netlist, const std::string &
   throw Error(path + ": no .subckt " + cell);
 }
 
-char kindOf(const Element &element) { return static_cast<char>(std::toupper(static_cast<unsigned char>(element.name[0]))); }
+char kindOf(const Element &element) {
+  return static_cast<char>(std::toupper(static_cast<unsigned char>(element.name[0])));
+}
 
 // transistors first, as Magic writes them
 int kindRank(char kind) { return static_cast<int>(std::string("MXRC").find(kind)); }
