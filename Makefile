@@ -12,15 +12,17 @@ binary:
 	cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release >/dev/null
 	cmake --build build/cmake -j $(JOBS)
 
+# A stage that leaves a point, arc or cell out exits with status 3 after writing what it could. The main job then
+# goes on to the sign-off and the own checks, and ends with status 3 once they pass.
 lib: binary
-	$(UNCEFF) extract --jobs $(JOBS)
-	$(UNCEFF) refine --jobs $(JOBS)
-	$(UNCEFF) characterise --jobs $(JOBS)
-	$(UNCEFF) measure --jobs $(JOBS)
-	$(UNCEFF) unseen --jobs $(JOBS)
-	$(UNCEFF) liberty --jobs $(JOBS)
-	signoff run signoff/unceff.toml -j $(JOBS)
-	bash tests/own_checks.sh
+	@left=0; \
+	for stage in extract refine characterise measure unseen liberty; do \
+	  echo "$(UNCEFF) $$stage --jobs $(JOBS)"; \
+	  $(UNCEFF) $$stage --jobs $(JOBS) || { status=$$?; [ $$status -eq 3 ] || exit $$status; left=3; }; \
+	done; \
+	signoff run signoff/unceff.toml -j $(JOBS) && bash tests/own_checks.sh || exit 1; \
+	[ $$left -eq 0 ] || echo "make lib: a stage left something out, see its summary above"; \
+	exit $$left
 
 test: binary
 	python3 tools/include_order.py

@@ -541,7 +541,8 @@ TEST_F(RecordedBuild, LibertyCommandExitsWithTheLeftOutStatus) {
                             "[unseen]\npoints = 3\nclearance = 0.1\n"
                             "[edge]\nkind = \"ramp\"\n");
   };
-  std::string command = std::string(binary) + " liberty --jobs 1 --config '" + config + "' --build '" +
+  std::string command = std::string(binary) + " liberty --jobs 1 --root '" + UNCEFF_SOURCE_DIR + "' --config '" +
+                        config + "' --build '" +
                         folder.string() + "' --cell " + kFirst;
   record(steady, "ramp");
 

@@ -49,8 +49,7 @@ Outcome runInverter(const fs::path &build) {
     throw Error("UNCEFF_BINARY is not set, and ctest sets it to the unceff binary");
   fs::path log = build.string() + ".log";
   std::string command = "cd " + shellQuoted(build.parent_path().string()) + " && " + shellQuoted(binary) +
-                        " run --config " + shellQuoted(source + "/config/unceff.toml") + " --grids " +
-                        shellQuoted(source + "/grids") + " --cell inv_1 --corner " + corner +
+                        " run --root " + shellQuoted(source) + " --cell inv_1 --corner " + corner +
                         " --jobs 1 --build " + shellQuoted(build.string()) + " > " + shellQuoted(log.string()) +
                         " 2>&1 < /dev/null";
   Outcome outcome;
