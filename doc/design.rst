@@ -106,7 +106,8 @@ CELL/grid.toml                             the copy of the committed index that 
 CELL/metered.spice                         for a cell of more than one stage, the netlist copy that the benches run
 CELL/own_capacitance_PIN.txt               a three-state output's own capacitance in farads, measured with the
                                            driver off, and own_capacitance.done.json, its completion record
-jobs/CELL.INPUT/points.csv, done.json      one worker job's points and its completion record
+jobs/CELL.INPUT/points.csv, done.json      one worker job's points and its completion record (jobs/CELL.pin/ for
+                                           the inputs of a CI sample that get their pin capacitance only)
                                            (refine/passN/CELL.INPUT/ during refinement)
 CELL/points.csv, CELL/figures.csv          the merged raw points, and the figures of each
 unseen/CELL.INPUT/, CELL/unseen.csv        the direct runs at the unseen points, and their judgement
@@ -297,7 +298,7 @@ stage          on a record of another edge
 =============  ====================================================================================================
 characterise   runs the job again, because the edge is part of the job's hash and its done.json must name the
                run's edge (Job control, below)
-measure        refuses, naming the cell, the job (CELL.INPUT) and both edges
+measure        refuses, naming the cell, the input (CELL.INPUT) and both edges
 unseen         refuses figures of another edge before any direct run starts, and does not judge a cell whose direct
                runs disagree with its figures
 liberty        refuses before it writes any file, naming the corner, the cell, the file and both edges
@@ -603,7 +604,9 @@ Job control
 -----------
 
 ``unceff characterise`` plans one job per cell and input, named CELL.INPUT. A job holds every series from that
-input (each output, sense, side state and both edges) at every index point of the output. Refinement uses the same
+input (each output, sense, side state and both edges) at every index point of the output. With a CI sample, the
+inputs that get their pin capacitance only share one job, CELL.pin, because each of them needs a few points and
+a model load costs 8 to 10 s. A three-state input keeps a job of its own there, since its deck differs. Refinement uses the same
 jobs, and the function stage and the top-load bisection are forked the same way, because a process may hold only
 one session.
 

@@ -368,7 +368,7 @@ std::vector<PlannedJob> planJobs(const Run &run, const std::string &corner, cons
   for (const std::string &input : function.inputs) {
     JobSpec spec;
     spec.cell = cell;
-    spec.input = input;
+    spec.inputs = {input};
     spec.name = cell + "." + input;
     for (const Arc &arc : function.arcs)
       if (arc.input == input && points.count(arc.output) && !points.at(arc.output).empty())

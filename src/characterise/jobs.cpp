@@ -36,7 +36,7 @@ nlohmann::json toJson(const JobSpec &spec) {
       list.push_back({formatNumber(slew, 12), formatNumber(load, 12)});
     points[output] = list;
   }
-  nlohmann::json result = {{"name", spec.name}, {"cell", spec.cell}, {"input", spec.input}, {"points", points}};
+  nlohmann::json result = {{"name", spec.name}, {"cell", spec.cell}, {"inputs", spec.inputs}, {"points", points}};
   // only a job with points a series writes them, so the records of every other job stay valid
   if (!spec.seriesPoints.empty()) {
     nlohmann::json series = nlohmann::json::object();
@@ -61,6 +61,14 @@ nlohmann::json toJson(const JobSpec &spec) {
   return result;
 }
 
+std::vector<Series> seriesOf(const CellFunction &function, const JobSpec &spec) {
+  std::vector<Series> found;
+  for (const std::string &input : spec.inputs)
+    for (const Series &one : seriesOf(function, input))
+      found.push_back(one);
+  return found;
+}
+
 const std::vector<std::pair<double, double>> *pointsOf(const JobSpec &spec, const Series &series) {
   if (!spec.seriesPoints.empty()) {
     auto found = spec.seriesPoints.find(series.label());
@@ -77,7 +85,7 @@ std::string jobHash(const CellInputs &inputs, const JobSpec &spec) {
   for (const auto &[output, farads] : inputs.context.cell.ownCapacitance)
     counts += " own " + output + " " + formatNumber(farads, 12);
   bool threeState = false;
-  for (const Series &one : seriesOf(inputs.function, spec.input))
+  for (const Series &one : seriesOf(inputs.function, spec))
     threeState = threeState || one.arc.threeState();
   std::string deck = threeState ? tristateDeck(inputs.context) : arcDeck(inputs.context);
   // the deck holds the pull open, and the disable points alter it to this value
@@ -107,7 +115,7 @@ bool jobComplete(const std::string &folder, const std::string &hash, const std::
 
 double jobWork(const CellInputs &inputs, const JobSpec &spec) {
   size_t transients = 0;
-  for (const Series &one : seriesOf(inputs.function, spec.input))
+  for (const Series &one : seriesOf(inputs.function, spec))
     if (const auto *points = pointsOf(spec, one))
       transients += points->size();
   size_t devices = 0;
@@ -123,7 +131,7 @@ double deckLoad(const CellView &cell, const std::string &output, double load) {
 
 void checkJobLoads(const CellInputs &inputs, const JobSpec &spec) {
   const CellView &cell = inputs.context.cell;
-  for (const Series &one : seriesOf(inputs.function, spec.input)) {
+  for (const Series &one : seriesOf(inputs.function, spec)) {
     const auto *points = pointsOf(spec, one);
     if (!points)
       continue;
@@ -176,11 +184,11 @@ int runJob(const CellInputs &inputs, const JobSpec &spec, const std::string &fol
   std::filesystem::remove(folder + "/done.json");
   std::string hash = jobHash(inputs, spec);
 
-  // a worker loads one deck, so an input's series are either all three-state or none
-  std::vector<Series> series = seriesOf(inputs.function, spec.input);
+  // a worker loads one deck, so a job's series are either all three-state or none
+  std::vector<Series> series = seriesOf(inputs.function, spec);
   size_t threeState = std::count_if(series.begin(), series.end(), [](const Series &one) { return one.arc.threeState(); });
   if (threeState > 0 && threeState < series.size())
-    throw Error(spec.name + ": the input has three-state and other arcs, which need two decks in one worker");
+    throw Error(spec.name + ": the job has three-state and other arcs, which need two decks in one worker");
   Session session(inputs.context.kit.spiceInit);
   std::unique_ptr<ArcBench> arcBench;
   std::unique_ptr<TristateBench> tristateBench;

@@ -9,10 +9,13 @@
 
 namespace unceff {
 
-// One worker job: the points of every series from one input of one cell, in a run folder of its own.
+// One worker job: the points of every series from some inputs of one cell, in a run folder of its own. A job of one
+// input is named CELL.INPUT; the inputs of a CI sample that get their pin capacitance only share one job, CELL.pin,
+// so that the cell's model loads once for them.
 struct JobSpec {
-  std::string name; // CELL.INPUT
-  std::string cell, input;
+  std::string name;
+  std::string cell;
+  std::vector<std::string> inputs;
   // (slew, load) pairs by output; every series of that output runs at each
   std::map<std::string, std::vector<std::pair<double, double>>> points;
   // (slew, load) pairs of one series by Series::label(), in place of the output's list when a job has any
@@ -21,6 +24,9 @@ struct JobSpec {
   // crossing), which sets the point's window in place of the last point's span
   std::map<std::string, std::vector<double>> seriesSpans;
 };
+
+// Every series of the job's inputs, input by input in the job's order.
+std::vector<Series> seriesOf(const CellFunction &function, const JobSpec &spec);
 
 // The points a series runs at in a job, or nullptr when it runs at none.
 const std::vector<std::pair<double, double>> *pointsOf(const JobSpec &spec, const Series &series);

@@ -145,14 +145,19 @@ std::vector<std::pair<double, double>> pinPoints(const CellGrid &grid, const std
 
 std::vector<JobSpec> planCell(const CellFunction &function, const CellGrid &grid, const std::set<std::string> &full) {
   std::vector<JobSpec> jobs;
+  JobSpec pin;
+  pin.cell = function.cell;
+  pin.name = function.cell + ".pin";
   for (const std::string &input : function.inputs) {
     JobSpec spec;
     spec.cell = function.cell;
-    spec.input = input;
+    spec.inputs = {input};
     spec.name = function.cell + "." + input;
+    bool threeState = false;
     for (const Arc &arc : function.arcs) {
       if (arc.input != input || !grid.loads.count(arc.output) || spec.points.count(arc.output))
         continue;
+      threeState = threeState || arc.threeState();
       std::vector<std::pair<double, double>> &points = spec.points[arc.output];
       if (!full.count(input)) {
         points = pinPoints(grid, arc.output);
@@ -162,16 +167,25 @@ std::vector<JobSpec> planCell(const CellFunction &function, const CellGrid &grid
         for (double load : grid.loads.at(arc.output))
           points.push_back({slew, load});
     }
-    if (!spec.points.empty())
+    if (spec.points.empty())
+      continue;
+    // A three-state input needs a deck of its own, so it keeps its job.
+    if (full.count(input) || threeState) {
       jobs.push_back(spec);
+      continue;
+    }
+    pin.inputs.push_back(input);
+    pin.points.insert(spec.points.begin(), spec.points.end());
   }
+  if (!pin.inputs.empty())
+    jobs.push_back(pin);
   return jobs;
 }
 
 long transientsOf(const CellFunction &function, const std::vector<JobSpec> &jobs) {
   long count = 0;
   for (const JobSpec &job : jobs)
-    for (const Series &series : seriesOf(function, job.input)) {
+    for (const Series &series : seriesOf(function, job)) {
       auto found = job.points.find(series.arc.output);
       if (found != job.points.end())
         count += static_cast<long>(found->second.size());

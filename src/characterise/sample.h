@@ -45,8 +45,9 @@ void requireCoverage(const Sample &sample, const CellFunction &function, const s
 // be index points.
 std::vector<std::pair<double, double>> pinPoints(const CellGrid &grid, const std::string &output);
 
-// One job for each input that reaches an output of the index: every index point of that output for an input in
-// full, and its pin capacitance points for any other.
+// The jobs of a cell: one for each input in full, with every index point of each output it reaches, and one for
+// the other inputs together (CELL.pin), with the pin capacitance points of each output they reach. A three-state
+// input that is not in full keeps a job of its own, because its deck differs.
 std::vector<JobSpec> planCell(const CellFunction &function, const CellGrid &grid, const std::set<std::string> &full);
 
 // Transients of the planned jobs: each job's points of an output times its series into that output.

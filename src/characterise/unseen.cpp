@@ -69,7 +69,7 @@ CellPlan planCell(const Run &run, const std::string &corner, const std::string &
   for (const std::string &input : function.inputs) {
     JobSpec spec;
     spec.cell = cell;
-    spec.input = input;
+    spec.inputs = {input};
     spec.name = cell + "." + input;
     for (const Series &series : seriesOf(function, input)) {
       std::vector<std::pair<double, double>> points;

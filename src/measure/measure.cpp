@@ -340,7 +340,7 @@ size_t slowestIndex(const std::vector<double> &values) {
 std::string edgeRefusal(const std::vector<PointRecord> &points, const std::string &edge, const std::string &what) {
   for (const PointRecord &point : points)
     if (point.benchEdge != edge)
-      return what + ": job " + point.cell + "." + point.input + " was simulated with the edge " +
+      return what + ": input " + point.cell + "." + point.input + " was simulated with the edge " +
              (point.benchEdge.empty() ? "(none recorded)" : point.benchEdge) + ", but the edge asked for is " + edge;
   return "";
 }

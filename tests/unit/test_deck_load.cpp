@@ -82,7 +82,7 @@ JobSpec ebufnJob(const std::vector<std::pair<double, double>> &points) {
   JobSpec spec;
   spec.name = kCell + ".A";
   spec.cell = kCell;
-  spec.input = "A";
+  spec.inputs = {"A"};
   spec.points["Z"] = points;
   return spec;
 }
@@ -179,7 +179,7 @@ TEST(DeckLoad, OwnCapacitanceIsHashed) {
   JobSpec spec;
   spec.name = kCell + ".A";
   spec.cell = kCell;
-  spec.input = "A";
+  spec.inputs = {"A"};
   spec.points["Z"] = {{50e-12, 5e-15}};
   std::string measured = jobHash(inputs, spec);
   inputs.context.cell.ownCapacitance["Z"] = 2.5e-15;

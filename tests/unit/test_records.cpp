@@ -338,7 +338,7 @@ TEST_F(RecordedBuild, DriverBuildWrittenWithRampIsRefused) {
 
   run.edge = InputEdge();
   std::string refusal = errorOf([&] { liberty(printed); });
-  EXPECT_NE(refusal.find(kCorner + " " + kFirst + " figures.csv: job " + kFirst + ".A1 was simulated with the edge " +
+  EXPECT_NE(refusal.find(kCorner + " " + kFirst + " figures.csv: input " + kFirst + ".A1 was simulated with the edge " +
                          driver + ", but the edge asked for is ramp"),
             std::string::npos)
       << refusal;

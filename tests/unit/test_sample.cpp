@@ -112,7 +112,7 @@ CellFunction twoOutputs() {
 
 const JobSpec &jobOf(const std::vector<JobSpec> &jobs, const std::string &input) {
   for (const JobSpec &job : jobs)
-    if (job.input == input)
+    if (std::find(job.inputs.begin(), job.inputs.end(), input) != job.inputs.end())
       return job;
   throw Error("no job for " + input);
 }
@@ -255,6 +255,33 @@ TEST(SamplePlan, OtherInputGetsExactlyItsPinPoints) {
   // every series of A is 9 points, every series of B 2: A to X 2 states, A to Y 1, B to X 1, each both edges
   EXPECT_EQ(transientsOf(twoOutputs(), jobs), 4 * 9 + 2 * 9 + 2 * 2);
   EXPECT_EQ(transientsOf(twoOutputs(), planCell(twoOutputs(), twoOutputGrid(), {"A", "B"})), 4 * 9 + 2 * 9 + 2 * 9);
+}
+
+TEST(SamplePlan, InputsAtTheirPinPointsShareOneJobAndAThreeStateInputKeepsItsOwn) {
+  CellGrid grid = twoOutputGrid();
+  grid.loads.erase("X");
+  grid.loads["CO"] = {1e-15, 4e-15, 16e-15};
+  grid.loads["Z"] = {4e-15, 8e-15, 16e-15};
+  std::vector<JobSpec> jobs = planCell(everyClass(), grid, {"A"});
+  ASSERT_EQ(jobs.size(), 3u);
+  EXPECT_EQ(jobs[0].name, "made_up.A");
+  EXPECT_EQ(jobs[0].inputs, std::vector<std::string>({"A"}));
+  EXPECT_EQ(jobs[1].name, "made_up.TE_B");
+  EXPECT_EQ(jobs[1].inputs, std::vector<std::string>({"TE_B"}));
+  EXPECT_EQ(jobs[2].name, "made_up.pin");
+  EXPECT_EQ(jobs[2].inputs, std::vector<std::string>({"B", "S"}));
+  std::vector<std::pair<double, double>> expected = {{100e-12, 2e-15}, {100e-12, 8e-15}};
+  ASSERT_EQ(jobs[2].points.size(), 1u);
+  EXPECT_EQ(jobs[2].points.at("Y"), expected);
+
+  // B to Y one state, S to Y two senses of one state each, all at two points on both edges
+  std::vector<Series> series = seriesOf(everyClass(), jobs[2]);
+  EXPECT_EQ(series.size(), 6u);
+  EXPECT_EQ(transientsOf(everyClass(), {jobs[2]}), 6 * 2);
+
+  // with every input in full there is no shared job
+  for (const JobSpec &job : planCell(everyClass(), grid, {"A", "B", "S", "TE_B"}))
+    EXPECT_EQ(job.inputs.size(), 1u) << job.name;
 }
 
 TEST(SamplePlan, MiddleOffTheIndexFails) {

@@ -78,7 +78,7 @@ TEST(Tristate, EveryDeckLoadOfEbufnIsPositive) {
       JobSpec spec;
       spec.name = kCell + "." + input;
       spec.cell = kCell;
-      spec.input = input;
+      spec.inputs = {input};
       for (double slew : slews)
         for (double load : loads)
           spec.points["Z"].push_back({slew, load});
