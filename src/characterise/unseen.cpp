@@ -150,7 +150,9 @@ std::vector<LeftOut> unseenStage(const Run &run) {
   double seconds = 0;
   for (const PlannedJob &job : jobs)
     seconds += jobSeconds(job.folder);
-  std::cout << "unseen: " << points << " direct runs, " << formatNumber(seconds, 4) << " s in the workers" << std::endl;
+  // a reused job's record holds the seconds of the run that made it
+  std::cout << "unseen: " << points << " direct runs, " << formatNumber(seconds, 4)
+            << " s in the workers as their completion records state" << std::endl;
 
   // A cell that cannot be judged gets no unseen.csv, so the liberty stage leaves it out and the check fails.
   std::vector<LeftOut> leftOut;

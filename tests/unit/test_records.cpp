@@ -426,7 +426,7 @@ TEST_F(RecordedBuild, ConfiguredCellWithoutFiguresIsNamed) {
   run.cells = {kFirst};
   std::string printed;
   EXPECT_TRUE(liberty(printed).empty());
-  EXPECT_NE(printed.find("1 cells in " + library() + ": " + kFirst), std::string::npos) << printed;
+  EXPECT_NE(printed.find("1 cell in " + library() + ": " + kFirst), std::string::npos) << printed;
   EXPECT_NE(printed.find("not characterised in this build, so not in the library: " + kSecond), std::string::npos)
       << printed;
   EXPECT_EQ(readFile(leftOutFile()), kSecond + ": not characterised in this build\n");
