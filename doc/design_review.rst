@@ -354,3 +354,87 @@ through it and found rows 22 to 24. Each row says what was built.
        5 fF and 45 fF and fails when any measured share moves by more than 0.1 slew units.
      - ``unceff edge`` of commit 970800d: at most 0.033 units (99.5 % at 5 fF) and 0.013 units (99.5 % at 45 fF);
        ``Shape.SpreadPicksTheLargestDifferenceInBothOrders``.
+
+Probes of the command line
+--------------------------
+
+The landing of the pre-driver edge was tried as a new user would, from a fresh clone, and the command line was then
+probed with bad inputs. Each row below has a test that failed on the code of commit 1444a7a, except where the row
+says the test exercises a function that did not exist then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - ``unceff liberty --edge ramp`` on a build characterised with the pre-driver edge wrote
+       ``driver_waveform_rise : "ramp"`` over the pre-driver tables with no warning, and so did a build after
+       ``unceff edge`` rewrote config/edge.toml. The two edges are up to 17 % apart on a stage at 1.28 V.
+     - high
+     - Every points, figures and unseen row and every job's done.json carry the bench edge (``ramp``, or
+       ``driver:`` and a hash of the shape's points). measure, unseen and liberty refuse records of another edge,
+       naming the cell, the input and both edges, and liberty writes no file then. The edge is part of every job's
+       hash, so characterise runs a stale job again.
+     - ``RecordedBuild.DriverBuildWrittenWithRampIsRefused``,
+       ``RecordedBuild.ChangedShapeIsRefusedUntilCharacteriseRunsAgain``, ``RecordedBuild.BuildOfOneEdgePasses``,
+       ``RecordedBuild.MeasureRefusesPointsOfAnotherEdgeNamingTheJob``,
+       ``RecordedBuild.UnseenRefusesFiguresOfAnotherEdgeBeforeItRuns``,
+       ``RecordedBuild.UnseenRowsOfAnotherEdgeAreRefused``, ``UnseenEdge.DirectRunOfAnotherEdgeThanItsTablesIsRefused``,
+       ``EdgeIdentity.JobRecordOfAnotherEdgeIsNotReused``, ``DeckLoad.InputEdgeIsHashed``. The edge tests use a
+       field that did not exist before; with the refusals taken out, all of them fail.
+   * - 2
+     - ``unceff run --cell nand2_1 --corner lowest`` after a whole run rewrote the library with nand2_1 alone, and
+       left_out.txt stayed empty.
+     - high
+     - The liberty stage writes every configured cell whose figures exist, whatever ``--cell`` says, and prints the
+       cells written and each configured cell without figures, which left_out.txt names too.
+     - ``RecordedBuild.NarrowedRunKeepsTheWholeLibrarysCells``, ``RecordedBuild.ConfiguredCellWithoutFiguresIsNamed``
+   * - 3
+     - With a coarse index inv_1 missed 9 of 20 unseen points and was left out, and every subcommand still exited 0.
+     - medium
+     - characterise, measure, unseen and liberty return what they left out. A subcommand ends with a line for each
+       and exits with status 3 when anything is left out of a cell that ``[leave_out]`` does not name. ``make lib``
+       goes on to the sign-off and the own checks and then ends with that status.
+     - ``RecordedBuild.LibertyCommandExitsWithTheLeftOutStatus``, ``LeftOutSummary.StatusInEitherOrderOfTwoCells``,
+       ``RecordedBuild.MissOfACellLeftOutByTheConfigurationSetsNoStatus``, ``RecordedBuild.MeasureReturnsItsFailedFigures``
+   * - 4
+     - Magic wrote a cell's coupling capacitors in another order on every extraction, so every job hash changed and
+       a repeated run simulated everything again. Points of two fresh runs differed at the tenth digit.
+     - medium
+     - The extracted netlist is written canonically: Magic's port order, elements sorted by kind and nodes and
+       named in that order, every value formatted by one function. The function stage and the three-state own
+       capacitance keep completion records too, so a repeated run simulates nothing.
+     - ``Extraction.TwoExtractionsAreIdentical``, ``Rerun.InverterReusesEveryRecordAndRepeatsItsFiles`` (inv_1 at
+       tt_025C_1v80: a fresh run, its repeat and a second fresh run, byte-identical), ``CanonicalNetlist.*``,
+       ``StageRecord.*``
+   * - 5
+     - ``[engine] steps = "500"`` was ignored and ``slews = 7.9`` cut to 7. A grid file whose own cell or corner
+       differed from its path was simulated.
+     - medium
+     - A count must be a TOML integer at or above its least value, a real number may be an integer or a float, and
+       anything else fails naming the file and key. A grid file is held to its path.
+     - ``ConfigNumbers.CountOfAnotherTypeFailsNamingFileAndKey``, ``ConfigNumbers.CountsJustPastEachLimitFail``,
+       ``ConfigNumbers.SettingsTableOfAnotherTypeOrNameFails``, ``Grid.CellOrCornerOtherThanThePathsFailsNamingBoth``,
+       ``Grid.AxisValueOfAnotherTypeFailsNamingTheEntry``, ``Edge.WaveformValueOfAnotherTypeFailsNamingTheEntry``
+   * - 6
+     - A configuration outside ROOT/config/ took its grandparent as the root, so a copy from another checkout ran
+       that checkout's decks with no word.
+     - medium
+     - The root is ``--root`` or the current folder, and must hold spice/, tcl/ and config/, or the run stops naming
+       the folder it tried and what it lacks.
+     - ``ConfigRoot.CopyInAnotherFolderUsesTheGivenRoot``, ``CommandLine.ConfigurationElsewhereTakesTheRootsFiles``,
+       ``CommandLine.RootWithoutProjectFoldersFailsNamingIt``, ``CommandLine.WithoutRootTheCurrentFolderIsTheRoot``
+   * - 7
+     - ``unceff check --help`` said "no simulator" for checks that run ngspice, ``unceff edge`` ignored
+       ``--corner`` and ``--cell``, and ``unceff path`` asked for the function of every configured cell.
+     - low
+     - Each check in the registry says whether it simulates, and the help lists both groups from it. ``unceff
+       edge`` refuses ``--corner``, ``--cell`` and ``--edge``. The path case reads the functions of its own cells.
+     - ``CommandLine.CheckHelpNamesTheChecksThatRunNgspice``, ``CheckRegistry.EachCheckSaysWhetherItSimulates``,
+       ``CommandLine.EdgeRefusesCornerCellAndEdge``, ``PathRun.ReadsTheFunctionsOfTheCasesCellsAlone``,
+       ``PathRun.CellOutsideTheRunOrWithoutItsFunctionFails``
