@@ -359,8 +359,9 @@ Probes of the command line
 --------------------------
 
 The landing of the pre-driver edge was tried as a new user would, from a fresh clone, and the command line was then
-probed with bad inputs. Each row below has a test that failed on the code of commit 1444a7a, except where the row
-says the test exercises a function that did not exist then.
+probed with bad inputs. The first test named in each row failed on the code of commit 1444a7a, except in row 1,
+whose tests use a field that the fix added and fail with its refusals taken out. The other tests of a row cover
+what the fix added.
 
 .. list-table::
    :header-rows: 1
@@ -385,8 +386,7 @@ says the test exercises a function that did not exist then.
        ``RecordedBuild.MeasureRefusesPointsOfAnotherEdgeNamingTheJob``,
        ``RecordedBuild.UnseenRefusesFiguresOfAnotherEdgeBeforeItRuns``,
        ``RecordedBuild.UnseenRowsOfAnotherEdgeAreRefused``, ``UnseenEdge.DirectRunOfAnotherEdgeThanItsTablesIsRefused``,
-       ``EdgeIdentity.JobRecordOfAnotherEdgeIsNotReused``, ``DeckLoad.InputEdgeIsHashed``. The edge tests use a
-       field that did not exist before; with the refusals taken out, all of them fail.
+       ``EdgeIdentity.JobRecordOfAnotherEdgeIsNotReused``, ``DeckLoad.InputEdgeIsHashed``
    * - 2
      - ``unceff run --cell nand2_1 --corner lowest`` after a whole run rewrote the library with nand2_1 alone, and
        left_out.txt stayed empty.
