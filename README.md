@@ -12,6 +12,8 @@ make test    # tests: build, the include order of src/, the unit tests (ctest) a
 make release # release: refused unless the libraries that make lib wrote are whole and signed off
 ```
 
+The binary (build/cmake/unceff) runs from the repository root, or from anywhere with `--root` naming it. Its subcommands end with a summary of every point, arc and cell left out and why, and exit with status 3 when any is left out of a cell that the configuration's `[leave_out]` does not name. A repeated run reuses every job whose completion record matches, and the library names the edge that its tables were simulated with, or the run refuses.
+
 `unceff edge` measures the input edge again and rewrites config/edge.toml, and `unceff path --case tests/cases/paths/five_stage.toml` times the five-stage path case in OpenSTA against ngspice on a finished build.
 
 `make release` is run by hand after `make lib` and prints `release refused:` with the reason unless signoff/pending holds no row, every own check passed on the libraries now on disk, no cell was left out and `signoff run --release signoff/unceff.toml` ends in `SIGNOFF PASS` on the same files.
