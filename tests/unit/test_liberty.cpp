@@ -53,25 +53,6 @@ struct ScratchFolder {
   std::string file(const std::string &name) const { return (path / name).string(); }
 };
 
-struct ToolRun {
-  int status = -1;
-  std::string output;
-};
-
-ToolRun run(const std::string &command) {
-  ToolRun result;
-  FILE *pipe = popen((command + " 2>&1").c_str(), "r");
-  if (!pipe)
-    return result;
-  char buffer[4096];
-  size_t count;
-  while ((count = fread(buffer, 1, sizeof buffer, pipe)) > 0)
-    result.output.append(buffer, count);
-  int status = pclose(pipe);
-  result.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
-  return result;
-}
-
 bool toolExists(const std::string &tool) { return run("command -v " + tool).status == 0; }
 
 // tcl/read_check.tcl on one library, as the own checks run it

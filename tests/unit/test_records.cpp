@@ -500,23 +500,6 @@ TEST(LeftOutSummary, StatusInEitherOrderOfTwoCells) {
   EXPECT_NE(kLeftOutStatus, 2);
 }
 
-namespace {
-
-// Runs a command through the shell; returns its exit status and puts its output in output
-int runCommand(const std::string &command, std::string &output) {
-  FILE *pipe = popen((command + " 2>&1").c_str(), "r");
-  if (!pipe)
-    return -1;
-  char buffer[4096];
-  size_t count;
-  while ((count = fread(buffer, 1, sizeof buffer, pipe)) > 0)
-    output.append(buffer, count);
-  int status = pclose(pipe);
-  return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
-}
-
-} // namespace
-
 TEST_F(RecordedBuild, LibertyCommandExitsWithTheLeftOutStatus) {
   const char *binary = std::getenv("UNCEFF_BINARY");
   ASSERT_NE(binary, nullptr) << "UNCEFF_BINARY names no unceff binary (ctest sets it)";
@@ -551,21 +534,21 @@ TEST_F(RecordedBuild, LibertyCommandExitsWithTheLeftOutStatus) {
     configure(configured);
     record(configured, "ramp", 1.2);
     record(other, "ramp");
-    std::string output;
-    EXPECT_EQ(runCommand(command, output), 0) << output;
-    EXPECT_NE(output.find("unceff: 2 left out, 2 of them in cells that the configuration leaves out\n"),
+    ToolRun liberty = test::run(command);
+    EXPECT_EQ(liberty.status, 0) << liberty.output;
+    EXPECT_NE(liberty.output.find("unceff: 2 left out, 2 of them in cells that the configuration leaves out\n"),
               std::string::npos)
-        << output;
+        << liberty.output;
 
     record(other, "ramp", 1.2);
-    output.clear();
-    EXPECT_EQ(runCommand(command, output), kLeftOutStatus) << output;
-    EXPECT_NE(output.find("left out: liberty " + kCorner + " " + other + " A1 to Y negative_unate: 6 of 6"),
+    liberty = test::run(command);
+    EXPECT_EQ(liberty.status, kLeftOutStatus) << liberty.output;
+    EXPECT_NE(liberty.output.find("left out: liberty " + kCorner + " " + other + " A1 to Y negative_unate: 6 of 6"),
               std::string::npos)
-        << output;
-    EXPECT_NE(output.find("unceff: 4 left out, 2 of them in cells that the configuration leaves out, so the run "
-                          "exits with status 3\n"),
+        << liberty.output;
+    EXPECT_NE(liberty.output.find("unceff: 4 left out, 2 of them in cells that the configuration leaves out, so the "
+                                  "run exits with status 3\n"),
               std::string::npos)
-        << output;
+        << liberty.output;
   }
 }

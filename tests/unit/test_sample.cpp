@@ -405,18 +405,6 @@ const PinGroup &pinOf(const CellGroup &cell, const std::string &name) {
   throw Error("no pin " + name);
 }
 
-int runTool(const std::string &command, std::string &output) {
-  FILE *pipe = popen((command + " 2>&1").c_str(), "r");
-  if (!pipe)
-    return -1;
-  char buffer[4096];
-  size_t count;
-  while ((count = fread(buffer, 1, sizeof buffer, pipe)) > 0)
-    output.append(buffer, count);
-  int status = pclose(pipe);
-  return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
-}
-
 } // namespace
 
 TEST(SampledLiberty, PinCapacitanceWithoutTimingGroups) {
@@ -453,16 +441,14 @@ TEST(SampledLiberty, ToolsReadTheSampledCell) {
   fs::create_directories(folder);
   std::string path = (folder / "unceff_ss_n40C_1v28.lib").string();
   writeFileAtomic(path, text);
-  std::string sta, yosys;
-  int staStatus = runTool("READ_CHECK_LIBERTY='" + path + "' sta -no_init -no_splash -exit '" +
-                              std::string(UNCEFF_SOURCE_DIR) + "/tcl/read_check.tcl'",
-                          sta);
-  int yosysStatus = runTool("yosys -p 'read_liberty -lib " + path + "'", yosys);
+  ToolRun sta = run("READ_CHECK_LIBERTY='" + path + "' sta -no_init -no_splash -exit '" +
+                     std::string(UNCEFF_SOURCE_DIR) + "/tcl/read_check.tcl'");
+  ToolRun yosys = run("yosys -p 'read_liberty -lib " + path + "'");
   fs::remove_all(folder);
-  EXPECT_EQ(staStatus, 0) << sta;
-  EXPECT_NE(sta.find("read without warnings"), std::string::npos) << sta;
-  EXPECT_EQ(yosysStatus, 0) << yosys;
-  EXPECT_NE(yosys.find("Imported 1 cell types"), std::string::npos) << yosys;
+  EXPECT_EQ(sta.status, 0) << sta.output;
+  EXPECT_NE(sta.output.find("read without warnings"), std::string::npos) << sta.output;
+  EXPECT_EQ(yosys.status, 0) << yosys.output;
+  EXPECT_NE(yosys.output.find("Imported 1 cell types"), std::string::npos) << yosys.output;
 
   cell.comment = "ends the comment */ early";
   library.cells = {cell};
