@@ -648,8 +648,8 @@ std::vector<LeftOut> libertyStage(const Run &run) {
     std::vector<std::string> names;
     for (const CellGroup &cell : result.library.cells)
       names.push_back(cell.name);
-    std::cout << "liberty " << corner << ": " << names.size() << (names.size() == 1 ? " cell in " : " cells in ") << paths.liberty(corner) << ": "
-              << listOf(names) << std::endl;
+    std::cout << "liberty " << corner << ": " << names.size() << (names.size() == 1 ? " cell in " : " cells in ")
+              << paths.liberty(corner) << ": " << listOf(names) << std::endl;
     if (!result.absent.empty())
       std::cout << "liberty " << corner << ": not characterised in this build, so not in the library: "
                 << listOf(result.absent) << std::endl;
