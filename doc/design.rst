@@ -36,9 +36,10 @@ Every subcommand takes ``--root`` (the project root, by default the current fold
 ROOT/config/unceff.toml), ``--corner`` (a name or ``lowest``, repeatable), ``--cell`` (repeatable, short names such
 as a22oi_1 work), ``--build`` (default ROOT/build), ``--grids`` (default ROOT/grids), ``--jobs`` (worker processes,
 by default one per core) and ``--edge`` (``ramp`` or ``driver``, in place of the configuration's input edge).
-``unceff edge`` refuses ``--corner``, ``--cell`` and ``--edge``, because the edge is always measured on the kit's
-inv_1 at ss_n40C_1v28 behind a ramp. ``make lib`` is the main job. It runs
-extract, refine, characterise, measure, unseen and liberty in that order, then the sign-off and our own checks.
+``unceff edge`` refuses ``--corner``, ``--cell``, ``--edge``, ``--grids`` and ``--jobs``, because the edge is
+always measured on the kit's inv_1 at ss_n40C_1v28 behind a ramp, in one ngspice session. ``make lib`` is the
+main job. It runs extract, refine, characterise, measure, unseen and liberty in that order, then the sign-off and our
+own checks.
 
 The project root is the folder that holds spice/, tcl/ and config/. unceff takes it from ``--root``, or else from
 the current folder, and stops before it reads anything when one of the three is missing, naming the folder it tried

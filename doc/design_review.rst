@@ -434,7 +434,7 @@ what the fix added.
        ``--corner`` and ``--cell``, and ``unceff path`` asked for the function of every configured cell.
      - low
      - Each check in the registry says whether it simulates, and the help lists both groups from it. ``unceff
-       edge`` refuses ``--corner``, ``--cell`` and ``--edge``. The path case reads the functions of its own cells.
+       edge`` refuses ``--corner``, ``--cell``, ``--edge``, ``--grids`` and ``--jobs``. The path case reads the functions of its own cells.
      - ``CommandLine.CheckHelpNamesTheChecksThatRunNgspice``, ``CheckRegistry.EachCheckSaysWhetherItSimulates``,
        ``CommandLine.EdgeRefusesCornerCellAndEdge``, ``PathRun.ReadsTheFunctionsOfTheCasesCellsAlone``,
        ``PathRun.CellOutsideTheRunOrWithoutItsFunctionFails``

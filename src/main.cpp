@@ -67,11 +67,11 @@ int main(int argc, char **argv) {
     if (check->parsed() && !checks.count(checkName))
       throw Error("no check named " + checkName + " (known: " + checkNames + ")");
     if (edge->parsed()) {
-      for (const auto &[option, given] : {std::pair{"--corner", !options.corners.empty()},
-                                          {"--cell", !options.cells.empty()}, {"--edge", !options.edge.empty()}})
-        if (given)
+      // one deck in one process, so the index and the worker count have nothing to set either
+      for (const char *option : {"--corner", "--cell", "--edge", "--grids", "--jobs"})
+        if (edge->count(option) > 0)
           throw Error(std::string("edge takes no ") + option + ": the edge is always measured on the kit's " +
-                      kShapeDriver + " at " + kShapeCorner + ", driven by a ramp");
+                      kShapeDriver + " at " + kShapeCorner + ", driven by a ramp, in one ngspice session");
       // the shape file is what `unceff edge` writes, so it must not be read first
       options.edge = "ramp";
     }

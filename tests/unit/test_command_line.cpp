@@ -66,7 +66,7 @@ TEST(CommandLine, CheckHelpNamesTheChecksThatRunNgspice) {
 
 TEST(CommandLine, EdgeRefusesCornerCellAndEdge) {
   Scratch scratch;
-  for (std::string option : {"--corner tt_025C_1v80", "--cell nand2_1", "--edge driver"}) {
+  for (std::string option : {"--corner tt_025C_1v80", "--cell nand2_1", "--edge driver", "--grids grids", "--jobs 2"}) {
     Outcome edge = runUnceff(scratch.path.string(), "edge " + option);
     EXPECT_EQ(edge.status, 1) << option << ": " << edge.output;
     std::string name = option.substr(0, option.find(' '));
