@@ -4,12 +4,18 @@
 JOBS ?= $(shell nproc)
 UNCEFF = build/cmake/unceff
 
+# ccache keeps its objects in build/ccache with paths taken relative to the project, so that the fault build in a
+# copy of the project (tests/faults/cp_load.sh) recompiles only the file that its patch changed
+export CCACHE_DIR := $(CURDIR)/build/ccache
+export CCACHE_BASEDIR := $(CURDIR)
+LAUNCHER := $(if $(shell command -v ccache),-DCMAKE_CXX_COMPILER_LAUNCHER=ccache)
+
 .PHONY: all lib test binary release
 
 all: lib
 
 binary:
-	cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release >/dev/null
+	cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release $(LAUNCHER) >/dev/null
 	cmake --build build/cmake -j $(JOBS)
 
 # A stage that leaves a point, arc or cell out exits with status 3 after writing what it could. The main job then

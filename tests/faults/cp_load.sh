@@ -11,7 +11,13 @@ binary_folder=build/fault-check
 log=$binary_folder/build.log
 rm -rf "$binary_folder"
 mkdir -p "$binary_folder" || exit 2
-if ! cmake -S . -B "$binary_folder" -DCMAKE_BUILD_TYPE=Release >"$log" 2>&1 ||
+# the copied build/ccache holds the objects of the original build, as `make binary` made them
+launcher=()
+if command -v ccache >/dev/null; then
+  export CCACHE_DIR=$PWD/build/ccache CCACHE_BASEDIR=$PWD
+  launcher=(-DCMAKE_CXX_COMPILER_LAUNCHER=ccache)
+fi
+if ! cmake -S . -B "$binary_folder" -DCMAKE_BUILD_TYPE=Release "${launcher[@]}" >"$log" 2>&1 ||
   ! cmake --build "$binary_folder" --target unceff -j "${UNCEFF_JOBS:-2}" >>"$log" 2>&1; then
   tail -n 20 "$log"
   echo "cp_load: the build of unceff failed, see $log"

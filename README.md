@@ -25,6 +25,7 @@ The binary (build/cmake/unceff) runs from the repository root, or from anywhere 
 | what | from | why |
 |---|---|---|
 | g++ 12, CMake, make, patch, pkg-config | Debian | build, and the planted fault |
+| ccache | Debian | the planted fault's build in a copy of the project reuses the objects of `make binary` |
 | nlohmann-json3-dev, libcli11-dev, libtomlplusplus-dev, libgtest-dev, libeigen3-dev | Debian | JSON stage files, the command line, TOML configuration and indices, unit tests, linear algebra for the net stages |
 | libngspice 45 (`/usr/local/lib/libngspice.so`) and `ngspice` | this machine's build | simulation in process, and batch decks of the second-simulation checks |
 | Magic 8.3, OpenSTA (`sta`), Yosys | this machine | extraction, read checks, mapping check |
