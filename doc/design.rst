@@ -1009,9 +1009,9 @@ still fails in ABC.
 ``make test`` builds unceff and runs the include-order check, ctest and the tools tests. The build goes through
 ccache where it is installed, with its objects in build/ccache and paths taken relative to the project. The sign-off
 copies the project with its build folder for the planted fault, so tests/faults/cp_load.sh in that copy compiles
-only the file that the patch changed (7.8 s on two cores against about 3 minutes from nothing, timed by hand on
-commit f419eb0 with the fault applied). ``bash .ci/run`` installs the Debian packages it lacks, python3 and ccache
-among them, and fails when ngspice, magic, sta, yosys, signoff or ``$PDK_ROOT`` is missing. It runs
+only the file that the patch changed. Measured with ``time`` on two cores, that build took 7.8 s with the fault
+applied, where the unceff target took 182 s from nothing. ``bash .ci/run`` installs the Debian packages it lacks,
+python3 and ccache among them, and fails when ngspice, magic, sta, yosys, signoff or ``$PDK_ROOT`` is missing. It runs
 ``make test``, removes build/sky130_fd_sc_hd, runs ``unceff run --sample config/ci_sample.toml`` on the committed
 index, runs the whole sign-off and tests/own_checks.sh on the library it has just written, and prints
 signoff/pending. It fails when a test fails, when the sign-off verdict is
