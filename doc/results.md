@@ -170,22 +170,28 @@ The own checks gave 17 passed, 0 failed and 1 listed miss (`ac-fa_1`, below).
 
 CI characterises the sample of config/ci_sample.toml (3,978 transients at ss_n40C_1v28 and 4,252 at tt_025C_1v80)
 and runs the whole sign-off and the own checks on it. The run that the budget of 45 minutes on 2 cores is held to
-was `bash .ci/run` on a fresh clone of commit 22ffddc with an empty HOME, pinned to two cores (`taskset -c 0,1`) with
-two workers (`UNCEFF_JOBS=2`). A CI run of the same commit on six other cores (`taskset -c 2-7`, six workers) ran
-beside it for its first 20 minutes.
+was `bash .ci/run` on a fresh clone of commit cfe7348 with an empty HOME, pinned to two cores (`taskset -c 0,1`) with
+two workers (`UNCEFF_JOBS=2`), with nothing else running on the machine.
 
 | part of `.ci/run`, 2 workers on 2 cores | seconds |
 |---|---|
-| build and tests (`make test`) | 412 |
-| `unceff run --sample`: extract, characterise, measure, unseen, liberty | 1,594 |
-| `signoff run` alone | 337 |
-| own checks, the path case and the edge check among them | 205 |
-| whole run | 2,548 (42 min 28 s) |
+| build and tests (`make test`, 432 ctest tests and 123 tools tests) | 420 |
+| `unceff run --sample`: extract, characterise, measure, unseen, liberty | 1,643 |
+| `signoff run` alone | 49 |
+| own checks, the path case and the edge check among them | 293 |
+| whole run | 2,406 (40 min 6 s) |
 
 Its verdict was `SIGNOFF OPEN`, with the same two open items as the full run and 338 of 338 arcs items passed. The
 own checks gave 17 passed and 1 listed miss, and `make release` was refused for the pending list, which is what CI
-expects while that list holds rows. The run before the pre-driver edge, of commit 2daefe6 with nand2_1's A in place
-of B, took 2,518 s.
+expects while that list holds rows.
+
+Two changes of that commit moved the parts. The sign-off's planted fault builds unceff twice in copies of the
+project, and that build now reuses the objects of `make binary` through ccache; the sign-off took 398 s of a
+3,216 s run of commit f419eb0 on the same two cores, which had a six-core CI beside it for its first 24 minutes,
+and 49 s here. The inputs of the sample that get their pin capacitance only now share one job a cell, which saves
+ten model loads. The test `Rerun.InverterReusesEveryRecordAndRepeatsItsFiles` adds two fresh runs of inv_1 and a
+repeat, 121 s on one core in that run of f419eb0. The earlier budget run, of commit 22ffddc beside a six-core CI for
+its first 20 minutes, took 2,548 s.
 
 ## ebufn_2 and the sign-off
 
