@@ -54,13 +54,6 @@ std::vector<std::pair<double, double>> gridPoints(const std::vector<double> &sle
   return points;
 }
 
-std::string listOf(const std::vector<std::string> &names) {
-  std::string text;
-  for (size_t k = 0; k < names.size(); ++k)
-    text += (k == 0 ? "" : k + 1 == names.size() ? " and " : ", ") + names[k];
-  return text;
-}
-
 std::vector<PointRecord> mergePoints(const std::vector<std::string> &files, const std::string &target) {
   std::vector<PointRecord> points;
   std::string text = pointsHeader() + "\n";

@@ -155,13 +155,9 @@ std::string projectRoot(const std::string &given) {
   for (const char *folder : {"spice", "tcl", "config"})
     if (!fs::is_directory(root / folder))
       lacking.push_back(std::string(folder) + "/");
-  if (!lacking.empty()) {
-    std::string list;
-    for (size_t k = 0; k < lacking.size(); ++k)
-      list += (k == 0 ? "" : k + 1 == lacking.size() ? " and " : ", ") + lacking[k];
-    throw Error("the project root " + root.string() + " has no " + list + " (a project root holds spice/, tcl/ and " +
-                "config/; run unceff from it or name it with --root)");
-  }
+  if (!lacking.empty())
+    throw Error("the project root " + root.string() + " has no " + listOf(lacking) +
+                " (a project root holds spice/, tcl/ and config/; run unceff from it or name it with --root)");
   return root.string();
 }
 

@@ -152,4 +152,11 @@ void runStaScript(const std::string &script, const std::string &log) {
     throw Error("sta exited with " + std::to_string(WEXITSTATUS(status)) + ", see " + log);
 }
 
+std::string listOf(const std::vector<std::string> &names) {
+  std::string text;
+  for (size_t k = 0; k < names.size(); ++k)
+    text += (k == 0 ? "" : k + 1 == names.size() ? " and " : ", ") + names[k];
+  return text;
+}
+
 } // namespace unceff

@@ -26,5 +26,7 @@ double parseNumber(const std::string &text, const std::string &where);
 std::string formatNumber(double value, int digits = 6);
 // FNV-1a over the text, as 16 hex digits.
 std::string hashText(const std::string &text);
+// "A, B and C"
+std::string listOf(const std::vector<std::string> &names);
 
 } // namespace unceff
