@@ -3,6 +3,7 @@
 #include "check/registry.h"
 #include "common/error.h"
 #include "path/compare.h"
+#include "study/study.h"
 
 #include <CLI/CLI.hpp>
 #include <iostream>
@@ -39,6 +40,9 @@ int main(int argc, char **argv) {
   CLI::App *run = app.add_subcommand("run", "extract, characterise, measure, unseen and liberty in order");
   CLI::App *refine = app.add_subcommand("refine", "main job: base index by bisection, then refinement of the committed index");
   CLI::App *edge = app.add_subcommand("edge", "measure the pre-driver input edge and write the configuration's shape file");
+  CLI::App *study = app.add_subcommand("study", "the size-ratio study: chains of stages, Cin and Cp, d1 and d2 against the tables");
+  std::string studyFile;
+  study->add_option("--study", studyFile, "study settings (default: ROOT/config/study.toml)");
   refine->add_flag("--fresh", fresh, "start from the base index even where one is committed");
   std::string checkName;
   bool verbose = false;
@@ -57,9 +61,9 @@ int main(int argc, char **argv) {
   std::string pathCase;
   CLI::App *path = app.add_subcommand("path", "time a path case in OpenSTA and ngspice, stage by stage");
   path->add_option("--case", pathCase, "path case file (tests/cases/paths/CASE.toml)")->required();
-  for (CLI::App *command : {extract, characterise, measure, unseen, liberty, run, refine, check, edge, path})
+  for (CLI::App *command : {extract, characterise, measure, unseen, liberty, run, refine, check, edge, path, study})
     common(command);
-  for (CLI::App *command : {characterise, run})
+  for (CLI::App *command : {characterise, run, study})
     command->add_option("--sample", options.sample, "CI sample: the inputs characterised in full (config/ci_sample.toml)");
   CLI11_PARSE(app, argc, argv);
 
@@ -89,6 +93,11 @@ int main(int argc, char **argv) {
       if (!agrees)
         std::cerr << "unceff: OpenSTA's slew differs from the held arc's at a stage, see above" << std::endl;
       return agrees ? 0 : 1;
+    }
+    if (study->parsed()) {
+      std::string file = studyFile.empty() ? prepared.config.root + "/config/study.toml" : studyFile;
+      StudySettings settings = readStudySettings(file, prepared.config, options.sample);
+      return summariseLeftOut(studyStage(prepared, settings), prepared.config.leaveOut, std::cout);
     }
     if (extract->parsed() || run->parsed())
       extractStage(prepared);

@@ -243,20 +243,62 @@ void setDriverWaveforms(Library &library, const InputEdge &edge, const std::vect
   library.waveformFall = fall.name;
 }
 
-std::string measureWaveforms(const Waveforms &waves, const Corner &corner, bool inputRises, bool outputRises,
-                             PointRecord &point) {
-  double vdd = corner.voltage;
-  double inputDelay = inputRises ? corner.inputThresholdRise : corner.inputThresholdFall;
-  double inputShare = inputRises ? inputDelay : 1 - inputDelay;
-  point.inputDelayShare = inputShare;
+namespace {
+
+std::string checkLengths(const Waveforms &waves) {
   if (waves.time.size() < 3)
     return "no time points";
   for (const auto *vector : {&waves.input, &waves.output, &waves.inputCurrent, &waves.supplyCurrent})
     if (vector->size() != waves.time.size())
       return "vectors of unequal length";
-  std::vector<double> in = shareOf(waves.input, vdd, inputRises), out = shareOf(waves.output, vdd, outputRises);
+  return "";
+}
+
+// input crossings and charges, once the lengths are known to agree
+std::string inputSide(const Waveforms &waves, const Corner &corner, bool inputRises, PointRecord &point) {
+  double inputDelay = inputRises ? corner.inputThresholdRise : corner.inputThresholdFall;
+  double inputShare = inputRises ? inputDelay : 1 - inputDelay;
+  point.inputDelayShare = inputShare;
+  std::vector<double> in = shareOf(waves.input, corner.voltage, inputRises);
+  point.inputAt10 = lastCrossing(waves.time, in, kChargeStart);
+  point.inputAtDelay = lastCrossing(waves.time, in, inputShare);
+  point.inputAt90 = lastCrossing(waves.time, in, kChargeStop);
+  for (double at : {point.inputAt10, point.inputAtDelay, point.inputAt90})
+    if (std::isnan(at))
+      return "no crossing of a threshold";
+
+  point.inputCharge = integral(waves.time, waves.inputCurrent, point.inputAt10, point.inputAt90);
+  point.inputChargeToDelay = integral(waves.time, waves.inputCurrent, point.inputAt10, point.inputAtDelay);
+  point.inputChargeFromDelay = integral(waves.time, waves.inputCurrent, point.inputAtDelay, point.inputAt90);
+  std::vector<double> standing(waves.inputCurrent.size());
+  for (size_t k = 0; k < standing.size(); ++k)
+    standing[k] = waves.inputCurrent[k] - waves.inputCurrent.back();
+  point.inputChargeTotal = integral(waves.time, standing, waves.time.front(), waves.time.back());
+  point.stop = waves.time.back();
+  point.steps = int(waves.time.size());
+  return "";
+}
+
+} // namespace
+
+std::string measureInput(const Waveforms &waves, const Corner &corner, bool inputRises, PointRecord &point) {
+  std::string problem = checkLengths(waves);
+  return problem.empty() ? inputSide(waves, corner, inputRises, point) : problem;
+}
+
+std::string measureWaveforms(const Waveforms &waves, const Corner &corner, bool inputRises, bool outputRises,
+                             PointRecord &point) {
+  double inputDelay = inputRises ? corner.inputThresholdRise : corner.inputThresholdFall;
+  point.inputDelayShare = inputRises ? inputDelay : 1 - inputDelay;
+  std::string problem = checkLengths(waves);
+  if (!problem.empty())
+    return problem;
+  std::vector<double> out = shareOf(waves.output, corner.voltage, outputRises);
   if (out.back() < settledShare)
     return "output ends at " + formatNumber(100 * out.back(), 3) + " % of its swing";
+  problem = inputSide(waves, corner, inputRises, point);
+  if (!problem.empty())
+    return problem;
 
   double outputDelay = outputRises ? corner.outputThresholdRise : corner.outputThresholdFall;
   double lower = outputRises ? corner.slewLowerRise : corner.slewLowerFall;
@@ -265,9 +307,6 @@ std::string measureWaveforms(const Waveforms &waves, const Corner &corner, bool 
   double firstSlew = outputRises ? lower : 1 - upper, secondSlew = outputRises ? upper : 1 - lower;
   double outputShare = outputRises ? outputDelay : 1 - outputDelay;
 
-  point.inputAt10 = lastCrossing(waves.time, in, kChargeStart);
-  point.inputAtDelay = lastCrossing(waves.time, in, inputShare);
-  point.inputAt90 = lastCrossing(waves.time, in, kChargeStop);
   point.outputAt10 = lastCrossing(waves.time, out, kChargeStart);
   double first = lastCrossing(waves.time, out, firstSlew);
   point.outputAtDelay = lastCrossing(waves.time, out, outputShare);
@@ -275,21 +314,10 @@ std::string measureWaveforms(const Waveforms &waves, const Corner &corner, bool 
   point.outputAtLower = outputRises ? first : second;
   point.outputAtUpper = outputRises ? second : first;
   point.outputAt90 = lastCrossing(waves.time, out, kChargeStop);
-  for (double at : {point.inputAt10, point.inputAtDelay, point.inputAt90, point.outputAt10, point.outputAtLower,
-                    point.outputAtDelay, point.outputAtUpper, point.outputAt90})
+  for (double at : {point.outputAt10, point.outputAtLower, point.outputAtDelay, point.outputAtUpper, point.outputAt90})
     if (std::isnan(at))
       return "no crossing of a threshold";
-
-  point.inputCharge = integral(waves.time, waves.inputCurrent, point.inputAt10, point.inputAt90);
-  point.inputChargeToDelay = integral(waves.time, waves.inputCurrent, point.inputAt10, point.inputAtDelay);
-  point.inputChargeFromDelay = integral(waves.time, waves.inputCurrent, point.inputAtDelay, point.inputAt90);
   point.supplyCharge = integral(waves.time, waves.supplyCurrent, point.outputAt10, point.outputAt90);
-  std::vector<double> standing(waves.inputCurrent.size());
-  for (size_t k = 0; k < standing.size(); ++k)
-    standing[k] = waves.inputCurrent[k] - waves.inputCurrent.back();
-  point.inputChargeTotal = integral(waves.time, standing, waves.time.front(), waves.time.back());
-  point.stop = waves.time.back();
-  point.steps = int(waves.time.size());
   return "";
 }
 

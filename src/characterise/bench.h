@@ -96,6 +96,8 @@ struct Waveforms {
   std::vector<double> time, input, output, inputCurrent, supplyCurrent; // currents into the pin, Idd - Iss
 };
 // Fills the crossings and charges of a point from its waveforms; returns an empty string, or why they are unusable.
+// measureInput fills only the input's crossings and charges, for a bench whose output is not measured.
+std::string measureInput(const Waveforms &waves, const Corner &corner, bool inputRises, PointRecord &point);
 std::string measureWaveforms(const Waveforms &waves, const Corner &corner, bool inputRises, bool outputRises,
                              PointRecord &point);
 
@@ -105,10 +107,11 @@ void checkDeckLoad(const CellView &cell, const Series &series, double slew, doub
 
 // Runs one point by attempt(window, steps) as every bench does: the window doubles while the output has not settled,
 // and a point that still fails is run once more with twice the steps. A point that fails at the end has what put
-// before its reason.
+// before its reason. The result is a PointRecord, or any record with the same ok, reason and attempts.
 template <typename Attempt>
-PointRecord withRetries(const EngineSettings &engine, double window, const std::string &what, Attempt attempt) {
-  PointRecord point;
+auto withRetries(const EngineSettings &engine, double window, const std::string &what, Attempt attempt)
+    -> decltype(attempt(0.0, 0)) {
+  decltype(attempt(0.0, 0)) point;
   for (int tries = 1; tries <= 2; ++tries) {
     int steps = engine.steps * tries;
     double span = window;

@@ -41,8 +41,9 @@ Sample readSample(const std::string &path, const Config &config) {
   Sample sample;
   sample.path = path;
   for (const auto &[key, value] : file)
-    if (key.str() != "full" && key.str() != "transients")
-      throw Error(path + ": " + std::string(key.str()) + " is not an entry of a sample (known: full, transients)");
+    if (key.str() != "full" && key.str() != "transients" && key.str() != "study")
+      throw Error(path + ": " + std::string(key.str()) +
+                  " is not an entry of a sample (known: full, transients, study)");
 
   const toml::table *full = file["full"].as_table();
   if (!full || full->empty())

@@ -23,7 +23,7 @@ struct Sample {
 };
 
 // A garbled file, an unknown key, a cell that the configuration does not hold, or an empty or repeated input is an
-// Error naming the file and the entry.
+// Error naming the file and the entry. Its [study] table is the size-ratio study's own, read by src/study.
 Sample readSample(const std::string &path, const Config &config);
 
 // The inputs characterised in full: all of them without a sample. An input that the cell does not have is an
