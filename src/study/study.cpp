@@ -92,6 +92,23 @@ std::string configuredCell(const Config &config, const std::string &name, const 
   return cell;
 }
 
+std::vector<StudyArc> arcsOf(const toml::node &node, const Config &config, const std::string &where) {
+  const toml::array *arcs = node.as_array();
+  if (!arcs || arcs->empty())
+    throw Error(where + " must be a list of tables of cell, input and output that is not empty");
+  std::vector<StudyArc> found;
+  for (size_t k = 0; k < arcs->size(); ++k) {
+    std::string at = where + "[" + std::to_string(k) + "]";
+    const toml::table *arc = arcs->get(k)->as_table();
+    if (!arc)
+      throw Error(at + " must be a table of cell, input and output");
+    knownKeys(*arc, {"cell", "input", "output"}, at + ".");
+    found.push_back({configuredCell(config, text(*arc, "cell", at), at), text(*arc, "input", at),
+                     text(*arc, "output", at)});
+  }
+  return found;
+}
+
 std::string shortName(const Config &config, const std::string &cell) {
   std::string prefix = config.kit.library + "__";
   return startsWith(cell, prefix) ? cell.substr(prefix.size()) : cell;
@@ -190,6 +207,7 @@ StudySettings readStudySettings(const std::string &path, const Config &config, c
   StudySettings settings;
   settings.path = path;
   settings.slews = positiveList(file.get("slews_ps"), path + ": slews_ps", 1e-12);
+  settings.e4Slews = settings.slews;
   settings.cell = configuredCell(config, text(file, "cell", path), path + ": cell");
   const toml::array *copies = file["copies"].as_array();
   if (!copies || copies->empty())
@@ -204,7 +222,7 @@ StudySettings readStudySettings(const std::string &path, const Config &config, c
   knownKeys(e1, {"loads_ff"}, path + ": E1.");
   knownKeys(e2, {"load_per_copy_ff"}, path + ": E2.");
   knownKeys(e3, {"load_ff"}, path + ": E3.");
-  knownKeys(e4, {"drivers"}, path + ": E4.");
+  knownKeys(e4, {"drivers", "arcs"}, path + ": E4.");
   knownKeys(limits, {"transients", "rounds"}, path + ": limits.");
   settings.e1Loads = positiveList(e1.get("loads_ff"), path + ": E1.loads_ff", 1e-15);
   settings.e2LoadPerCopy = positiveValue(e2, "load_per_copy_ff", path + ": E2", 1e-15);
@@ -215,6 +233,8 @@ StudySettings readStudySettings(const std::string &path, const Config &config, c
     throw Error(path + ": limits needs transients and rounds");
   settings.transientLimit = long(countOf(*limits.get("transients"), path + ": limits.transients", 1));
   settings.roundLimit = int(countOf(*limits.get("rounds"), path + ": limits.rounds", 1, 1000));
+  if (e4.get("arcs"))
+    settings.e4Arcs = arcsOf(*e4.get("arcs"), config, path + ": E4.arcs");
   settings.experiments = kExperiments;
   if (samplePath.empty())
     return settings;
@@ -224,7 +244,7 @@ StudySettings readStudySettings(const std::string &path, const Config &config, c
   const toml::table *study = sample["study"].as_table();
   if (!study)
     throw Error(samplePath + ": no [study] table, so the study has no CI part");
-  knownKeys(*study, {"experiments", "E1_loads_ff", "E4"}, samplePath + ": study.");
+  knownKeys(*study, {"experiments", "E1_loads_ff", "E4", "E4_slews_ps"}, samplePath + ": study.");
   settings.sample = samplePath;
   settings.experiments = texts(study->get("experiments"), samplePath + ": study.experiments");
   for (const std::string &experiment : settings.experiments)
@@ -232,19 +252,10 @@ StudySettings readStudySettings(const std::string &path, const Config &config, c
       throw Error(samplePath + ": study.experiments names " + experiment + " (known: " + listOf(kExperiments) + ")");
   if (study->get("E1_loads_ff"))
     settings.e1Loads = positiveList(study->get("E1_loads_ff"), samplePath + ": study.E1_loads_ff", 1e-15);
-  if (const toml::array *arcs = (*study)["E4"].as_array()) {
-    for (size_t k = 0; k < arcs->size(); ++k) {
-      std::string where = samplePath + ": study.E4[" + std::to_string(k) + "]";
-      const toml::table *arc = arcs->get(k)->as_table();
-      if (!arc)
-        throw Error(where + " must be a table of cell, input and output");
-      knownKeys(*arc, {"cell", "input", "output"}, where + ".");
-      settings.e4Arcs.push_back({configuredCell(config, text(*arc, "cell", where), where), text(*arc, "input", where),
-                                 text(*arc, "output", where)});
-    }
-  } else if (study->get("E4")) {
-    throw Error(samplePath + ": study.E4 must be a list of tables of cell, input and output");
-  }
+  if (study->get("E4"))
+    settings.e4Arcs = arcsOf(*study->get("E4"), config, samplePath + ": study.E4");
+  if (study->get("E4_slews_ps"))
+    settings.e4Slews = positiveList(study->get("E4_slews_ps"), samplePath + ": study.E4_slews_ps", 1e-12);
   bool runsE4 = std::find(settings.experiments.begin(), settings.experiments.end(), "E4") != settings.experiments.end();
   if (runsE4 && settings.e4Arcs.empty())
     throw Error(samplePath + ": study.experiments holds E4, so study.E4 must name its arcs");
@@ -364,7 +375,7 @@ std::vector<StudyJob> planStudy(const Run &run, const StudySettings &settings) {
               seriesTables(receiver.figures, one.arc.input, one.arc.output, one.state.label(), one.inputEdge(), what);
           std::vector<double> loads =
               baseLoads(receiver.grid.loadsOf(one.arc.output), run.config.grid.loads, what + " " + one.arc.output);
-          for (double slew : settings.slews)
+          for (double slew : settings.e4Slews)
             for (double load : loads) {
               double cl = deckLoad(receiver.inputs.context.cell, one.arc.output, load);
               checkDeckLoad(receiver.inputs.context.cell, one, slew, load, cl);
@@ -382,7 +393,7 @@ std::vector<StudyJob> planStudy(const Run &run, const StudySettings &settings) {
 
                 // the window from the tables: stage 1 into the receiver's Cin, then stage 2
                 SeriesTables driver = seriesTables(drivers[k].figures, job.chains[k].driverInput,
-                                                   job.chains[k].driverOutput, "", drive.inputRises ? "rise" : "fall",
+                                                   job.chains[k].driverOutput, SideState{}.label(), drive.inputRises ? "rise" : "fall",
                                                    corner + " " + settings.drivers[k]);
                 double cin = std::max(tables.cin.lookup(slew, load), 1e-16);
                 double delay = driver.delay.lookup(slew, cin), transition = driver.transition.lookup(slew, cin);
@@ -400,15 +411,17 @@ std::vector<StudyJob> planStudy(const Run &run, const StudySettings &settings) {
     }
   }
 
-  for (const std::string &corner : run.corners) {
-    long count = studyTransients(jobs, corner);
-    if (count > settings.transientLimit)
-      throw Error("the study plans " + std::to_string(count) + " transients at " + corner + ", above the limit of " +
-                  std::to_string(settings.transientLimit) + " in " + settings.path + " (limits.transients)");
-  }
+  for (const std::string &corner : run.corners)
+    requireTransientLimit(studyTransients(jobs, corner), settings, corner);
   for (StudyJob &job : jobs)
     job.hash = jobHash(job, readFile(run.paths(job.corner).cornerJson()), run.config.engine);
   return jobs;
+}
+
+void requireTransientLimit(long count, const StudySettings &settings, const std::string &corner) {
+  if (count > settings.transientLimit)
+    throw Error("the study plans " + std::to_string(count) + " transients at " + corner + ", above the limit of " +
+                std::to_string(settings.transientLimit) + " in " + settings.path + " (limits.transients)");
 }
 
 long studyTransients(const std::vector<StudyJob> &jobs, const std::string &corner) {
@@ -511,7 +524,8 @@ std::vector<double> magnitudes(const std::vector<double> &values) {
 std::string percent(double share) { return std::isfinite(share) ? formatNumber(100 * share, 3) + " %" : "none"; }
 
 struct Errors {
-  std::vector<double> liberty, cin, d2;
+  std::vector<double> liberty, cin, d2;          // relative
+  std::vector<double> libertyPs, cinPs, d2Ps;    // predicted less measured, ps
   int closer = 0;
 };
 
@@ -607,7 +621,7 @@ std::vector<LeftOut> studyStage(const Run &run, const StudySettings &settings) {
           if (group.name == second.input)
             pin = second.inputEdge == "rise" ? group.riseCapacitance : group.fallCapacitance;
         SeriesTables driverTables =
-            seriesTables(driver.figures, first.input, first.output, "", first.inputEdge, corner + " " + first.cell);
+            seriesTables(driver.figures, first.input, first.output, SideState{}.label(), first.inputEdge, corner + " " + first.cell);
         SeriesTables receiverTables = seriesTables(receiver.figures, second.input, second.output, second.state,
                                                    second.inputEdge, corner + " " + second.cell);
         D1Prediction d1 = predictD1(driverTables, receiverTables.cin, first.slew, second.load, pin,
@@ -630,17 +644,21 @@ std::vector<LeftOut> studyStage(const Run &run, const StudySettings &settings) {
 
         Errors &byCell = d1Errors[second.cell + "," + second.inputEdge];
         byCell.liberty.push_back((d1.withPin - figures.d1) / figures.d1);
+        byCell.libertyPs.push_back((d1.withPin - figures.d1) * 1e12);
         if (d1.settled) {
           byCell.cin.push_back((d1Cin - figures.d1) / figures.d1);
+          byCell.cinPs.push_back((d1Cin - figures.d1) * 1e12);
           byCell.closer += std::fabs(d1Cin - figures.d1) < std::fabs(d1.withPin - figures.d1);
         } else {
           items.push_back({"study", corner, second.cell, second.input, second.output, "", second.state,
                            second.inputEdge, "E4 d1 prediction with the arc-level Cin for " + first.cell + ": " +
                                                  d1.reason});
         }
-        if (point.outputMeasured)
-          d2Errors[second.cell + "," + second.inputEdge + "," + first.cell].d2.push_back((d2 - figures.d2) /
-                                                                                         figures.d2);
+        if (point.outputMeasured) {
+          Errors &byDriver = d2Errors[second.cell + "," + second.inputEdge + "," + first.cell];
+          byDriver.d2.push_back((d2 - figures.d2) / figures.d2);
+          byDriver.d2Ps.push_back((d2 - figures.d2) * 1e12);
+        }
       }
     }
     for (const auto &[experiment, text] : tables)
@@ -649,24 +667,26 @@ std::vector<LeftOut> studyStage(const Run &run, const StudySettings &settings) {
       continue;
 
     // E4 summaries, per cell and edge, and for d2 per driver too
-    std::string d1Text = "cell,input_edge,points,liberty_median_abs_error,liberty_worst_error,cin_points,"
-                         "cin_median_abs_error,cin_worst_error,cin_closer\n";
+    std::string d1Text = "cell,input_edge,points,liberty_median_abs_error,liberty_worst_error,liberty_worst_ps,"
+                         "cin_points,cin_median_abs_error,cin_worst_error,cin_worst_ps,cin_closer\n";
     std::vector<double> allLiberty, allCin;
     int closer = 0;
     for (const auto &[key, errors] : d1Errors) {
       d1Text += key + "," + std::to_string(errors.liberty.size()) + "," +
                 formatNumber(median(magnitudes(errors.liberty)), 6) + "," + formatNumber(worst(errors.liberty), 6) +
-                "," + std::to_string(errors.cin.size()) + "," + number(median(magnitudes(errors.cin)), 1) + "," +
-                number(worst(errors.cin), 1) + "," + std::to_string(errors.closer) + "\n";
+                "," + formatNumber(worst(errors.libertyPs), 6) + "," + std::to_string(errors.cin.size()) + "," +
+                number(median(magnitudes(errors.cin)), 1) + "," + number(worst(errors.cin), 1) + "," +
+                number(worst(errors.cinPs), 1) + "," + std::to_string(errors.closer) + "\n";
       allLiberty.insert(allLiberty.end(), errors.liberty.begin(), errors.liberty.end());
       allCin.insert(allCin.end(), errors.cin.begin(), errors.cin.end());
       closer += errors.closer;
     }
-    std::string d2Text = "cell,input_edge,driver,bench_edge,points,median_abs_error,worst_error\n";
+    std::string d2Text = "cell,input_edge,driver,bench_edge,points,median_abs_error,worst_error,worst_ps\n";
     std::vector<double> allD2;
     for (const auto &[key, errors] : d2Errors) {
       d2Text += key + "," + run.edge.identity() + "," + std::to_string(errors.d2.size()) + "," +
-                formatNumber(median(magnitudes(errors.d2)), 6) + "," + formatNumber(worst(errors.d2), 6) + "\n";
+                formatNumber(median(magnitudes(errors.d2)), 6) + "," + formatNumber(worst(errors.d2), 6) + "," +
+                formatNumber(worst(errors.d2Ps), 6) + "\n";
       allD2.insert(allD2.end(), errors.d2.begin(), errors.d2.end());
     }
     writeFileAtomic(folder + "/E4_d1.csv", d1Text);

@@ -19,6 +19,7 @@ struct StudyArc {
 struct StudySettings {
   std::string path;
   std::vector<double> slews;     // into stage 1, seconds
+  std::vector<double> e4Slews;   // the same, unless a CI sample takes fewer for E4
   std::string cell;              // the cell of E1 to E3
   std::vector<int> copies;       // of the repeated stage in E1 to E3
   std::vector<double> e1Loads;   // farads
@@ -28,7 +29,7 @@ struct StudySettings {
   long transientLimit = 0;       // every experiment at one corner
   int roundLimit = 0;            // of the d1 prediction
   std::vector<std::string> experiments; // E1 to E4, those that run
-  std::vector<StudyArc> e4Arcs;  // the arcs of E4; empty for every arc of every configured cell
+  std::vector<StudyArc> e4Arcs;  // the arcs of E4 ([E4] arcs, or the sample's); empty for every arc of every cell
   std::string sample;            // the sample that restricted the study, or empty
 };
 
@@ -49,6 +50,9 @@ struct StudyJob {
 // Every job of the run's corners, checked against the count limit and for positive deck loads before anything
 // runs. E4 needs the figures of its drivers and cells.
 std::vector<StudyJob> planStudy(const Run &run, const StudySettings &settings);
+
+// An Error naming the count, the corner and the limit when count is above the settings' limit.
+void requireTransientLimit(long count, const StudySettings &settings, const std::string &corner);
 
 // Transients of the jobs at one corner.
 long studyTransients(const std::vector<StudyJob> &jobs, const std::string &corner);
