@@ -1,6 +1,7 @@
 # Main job, tests and release. The main job refines the index, characterises every cell of config/unceff.toml at
-# both corners, writes the libraries and runs the sign-off and the own checks on them. The release is run by hand
-# after the main job and refuses the libraries unless tools/release.py finds them whole and signed off.
+# both corners, writes the libraries, runs the whole size-ratio study and its plots, and runs the sign-off and the
+# own checks on the libraries. The release is run by hand after the main job and refuses the libraries unless
+# tools/release.py finds them whole and signed off.
 JOBS ?= $(shell nproc)
 UNCEFF = build/cmake/unceff
 
@@ -22,10 +23,11 @@ binary:
 # goes on to the sign-off and the own checks, and ends with status 3 once they pass.
 lib: binary
 	@left=0; \
-	for stage in extract refine characterise measure unseen liberty; do \
+	for stage in extract refine characterise measure unseen liberty study; do \
 	  echo "$(UNCEFF) $$stage --jobs $(JOBS)"; \
 	  $(UNCEFF) $$stage --jobs $(JOBS) || { status=$$?; [ $$status -eq 3 ] || exit $$status; left=3; }; \
 	done; \
+	bash tools/study_plots.sh || exit 1; \
 	signoff run signoff/unceff.toml -j $(JOBS) && bash tests/own_checks.sh || exit 1; \
 	[ $$left -eq 0 ] || echo "make lib: a stage left something out, see its summary above"; \
 	exit $$left
