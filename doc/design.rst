@@ -6,7 +6,8 @@ simulated in process through libngspice at the points of a slew and load index, 
 and Yosys read. Beside delay and output transition, each simulated point keeps the raw crossing times and charges
 from which the effective input capacitance (Cin) and the output parasitic capacitance (Cp) follow, by the charge
 method of the FinFET inverter-chain study of effective input and parasitic capacitance, section II. Today the flow
-covers inv_1, nand2_1, a22oi_1, nand3_4, buf_8, mux2i_2, fa_1 and ebufn_2 at two corners. Every number in a written
+covers inv_1, nand2_1, a22oi_1, nand3_4, buf_8, mux2i_2, fa_1 and ebufn_2, and inv_2, inv_4 and inv_8 as the
+drivers of the size-ratio study, at two corners. Every number in a written
 library comes from our ngspice runs, and no table is read from a shipped library.
 
 The program is one binary with a subcommand per stage. A stage reads only what the stages before it wrote, so any
@@ -30,6 +31,8 @@ liberty       liberty, run               figures, unseen points, function, index
 edge          edge (by hand)             inv_1 at ss_n40C_1v28, extracted here     config/edge.toml
 path          path, check path-case      a path case, the corner's library and     path/CASE.CORNER.csv
                                          extracted cells
+study         study                      figures, function, index, cell view of    study/jobs/NAME/, study/EX.csv,
+                                         every cell and driver, corner.json        study/E4_d1.csv, study/E4_d2.csv
 ============  =========================  ========================================  =================================
 
 Every subcommand takes ``--root`` (the project root, by default the current folder), ``--config`` (default
@@ -38,8 +41,8 @@ as a22oi_1 work), ``--build`` (default ROOT/build), ``--grids`` (default ROOT/gr
 by default one per core) and ``--edge`` (``ramp`` or ``driver``, in place of the configuration's input edge).
 ``unceff edge`` refuses ``--corner``, ``--cell``, ``--edge``, ``--grids`` and ``--jobs``, because the edge is
 always measured on the kit's inv_1 at ss_n40C_1v28 behind a ramp, in one ngspice session. ``make lib`` is the
-main job. It runs extract, refine, characterise, measure, unseen and liberty in that order, then the sign-off and our
-own checks.
+main job. It runs extract, refine, characterise, measure, unseen, liberty and study in that order, draws the study's
+plots, then runs the sign-off and our own checks.
 
 The project root is the folder that holds spice/, tcl/ and config/. unceff takes it from ``--root``, or else from
 the current folder, and stops before it reads anything when one of the three is missing, naming the folder it tried
@@ -894,6 +897,137 @@ run by name.
 ``unceff check path-case`` runs the five-stage case at each corner of the run and passes when every stage and the
 whole path lie within 10 % of ngspice and every slew agrees. A miss names the corner, edge, slew, stage and error.
 
+The size-ratio study
+--------------------
+
+The arc tables give Cin and Cp over input slew and load. The study adds the third axis, the size ratio of a driver
+to its load, by repeating the two-stage chain experiments of section III of the FinFET inverter-chain study on our
+cells, and it answers the question our user asked: how far off is a driver's delay when its load is taken as the
+receiver's Liberty pin capacitance rather than the Cin that the receiver shows at its own slew and load.
+
+A chain is an input edge into stage 1, stage 1 through a zero-volt meter into the input of stage 2, and stage 2
+into CL on each of its outputs. spice/chain.sp holds the frame of the deck, and ``chainDeck``
+(src/study/chain.cpp) writes each chain into it with its own sources and loads, so the chains do not touch and one
+transient serves them all. A worker still loads one deck.
+
+==========================  ==========================================================================
+element of chain CHAIN      role
+==========================  ==========================================================================
+``vin_CHAIN``               the input edge of stage 1, a PWL altered for each transient
+``xd_CHAIN_K``              copy K of stage 1, the driver
+``vd_vpwr_CHAIN``           stage 1's supplies, metered (bodies on unmetered ``vd_vpb_CHAIN`` and
+``vd_vgnd_CHAIN``           ``vd_vnb_CHAIN``)
+``vmeter_CHAIN``            zero-volt source from ``mid_CHAIN`` to ``rx_CHAIN``, the charge into stage 2
+``xr_CHAIN_K``              copy K of stage 2, the cell's metered copy where it has one
+``vr_PORT_CHAIN``           stage 2's supplies: the kit's pair and the measured output's own pair
+                            metered, quiet supplies and bodies not
+``vr_PIN_CHAIN``            a side input of stage 2 at its level, altered for each series
+``cl_r_OUT_CHAIN``          CL on each output of stage 2, all at the same value as in the arc bench
+==========================  ==========================================================================
+
+A size multiple is that many parallel X lines of the cell, never ``m=`` on the X line. Each sky130 transistor is a
+subcircuit with its own ``mult``, so an ``m`` on the cell's line would scale only the cell's capacitors (inv_1
+drives 90.07 uA at m=1 and at m=4, and 360.26 uA as four X lines). Identical copies share every node.
+
+Each chain point keeps two recorded points in the form of points.csv, one a stage, side by side in a row of
+jobs/NAME/chains.csv: stage 1 from its input to ``mid`` with the input source's charge and its own supplies, and
+stage 2 from ``mid`` to the measured output with the meter's charge and its supplies. The figures follow without a
+simulator.
+
+======  ==========================================================================================================
+figure  definition
+======  ==========================================================================================================
+Cin1    charge of ``vin`` while the input moves from 10 % to 90 %, over 0.8 Vdd
+Cp1     stage 1's Idd - Iss charge less the meter's charge, both while ``mid`` moves from 10 % to 90 %, over
+        0.8 Vdd, each with the sign of the edge so that more charge into stage 2 than stage 1 delivered is negative
+Cin2    the meter's charge while ``mid`` moves from 10 % to 90 %, over 0.8 Vdd (every copy of stage 2)
+Cp2     stage 2's Idd - Iss charge while its output moves from 10 % to 90 %, over 0.8 Vdd, less CL
+d1, d2  input to ``mid``, and ``mid`` to the output, each at the delay thresholds; the total is their sum
+slew    of ``mid`` between the slew thresholds, over slew_derate_from_library
+======  ==========================================================================================================
+
+Experiments
+~~~~~~~~~~~
+
+config/study.toml sets the experiments. Each runs at input slews of 50 ps, 500 ps and 1.2 ns, both input edges, at
+both corners.
+
+==========  ==========================  ==================================  ==========================  =====================
+experiment  stage 1                     stage 2                             CL                          input edge of stage 1
+==========  ==========================  ==================================  ==========================  =====================
+E1          inv_1                       inv_1 as 1 to 5 copies              2, 5 and 20 fF              straight ramp
+E2          inv_1                       inv_1 as 1 to 5 copies              5 fF times the copies       straight ramp
+E3          inv_1 as 1 to 5 copies      inv_1                               5 fF                        straight ramp
+E4          inv_1, inv_2, inv_4, inv_8  every arc, side state and edge of   the 7 loads of the base     the library's edge
+                                        every configured cell               load axis
+==========  ==========================  ==================================  ==========================  =====================
+
+E1 to E3 drive stage 1 with a straight ramp, as the FinFET study did. E4 drives it with the library's own input
+edge, because its d1 is predicted from the driver's own table and a ramp into inv_1 alone is up to 18 % fast
+against that table at 1.28 V. E4's drivers are the kit's own inverters, characterised into both libraries like
+every other cell, so each d1 is looked up inside its driver's own axes. The base load axis of a cell is the
+configured count of loads, geometric between the ends of its committed axis; each is a point of the committed
+index. A three-state output's loads are the net as OpenSTA looks it up, and the deck gets the index less the
+output's own capacitance (``deckLoad``).
+
+A job is one deck: E1, E2 and E3 one each, and E4 one for each cell and input (E4.CELL.INPUT), holding a chain
+for each driver. The first window of a transient is twice the span that the tables give (d1 and the driver's
+transition at the receiver's Cin, then d2 and stage 2's transition), or 1 ns plus twice the slew in E1 to E3, and
+the engine doubles it while an output is still moving. The completion record and its hash work as in the
+characterise stage: the hash covers the deck, every netlist, corner.json, the edges, the engine's counts and every
+transient's drives.
+
+==========  ==============================  ===================================================
+count       full study, a corner             limit
+==========  ==============================  ===================================================
+E1 to E3    30 transients of 5 chains
+E4          2,058 transients of 4 chains    98 series at 3 slews and 7 loads
+all         2,088                           ``limits.transients`` of config/study.toml, 2,088;
+                                            a larger plan is refused before anything runs
+==========  ==============================  ===================================================
+
+Predictions of E4
+~~~~~~~~~~~~~~~~~
+
+For each E4 point the study predicts the chain's delays from the library's own tables, on the figures of the
+build's edge (a figures file of another edge is refused).
+
+- d1 (a) is the driver's delay table at the input slew and the receiver's Liberty pin capacitance of that edge,
+  ``rise_capacitance`` or ``fall_capacitance`` as ``assembleCell`` writes it.
+- d1 (b) takes stage 2 as the Cin of its own arc-level table (that arc, side state and edge) at the slew and load
+  it sees. The slew depends on the load, so it starts from the pin capacitance, and each round looks up the
+  driver's transition at the last Cin and then the receiver's Cin at that transition and the receiver's load.
+  It settles when Cin moves by at most 0.01 % of itself, within ``limits.rounds`` rounds (20). A prediction that
+  has not settled is not given, and the point stands in the run's left-out list.
+- d2 is stage 2's own delay table at the slew measured at its input and its load. It shows how well the library's
+  input edge stands in for a real driver's edge.
+
+Each is held against the chain, as (predicted - chain) / chain and in ps. study/E4.csv holds every point,
+study/E4_d1.csv the median and worst of (a) and (b) per cell and edge with the count of points where (b) is closer,
+and study/E4_d2.csv the d2 errors per cell, edge and driver with the library's edge. ``unceff study`` prints the
+totals of each corner, and says plainly whether (b) is closer than (a).
+
+A three-state series (ebufn_2's TE_B) reports d1 and Cin2 only. The chain has neither the disable bench's pull
+resistor nor the enable bench's release step, so its d2 and Cp2 are not measured and study/E4_not_measured.txt
+names each such point. A cell of two outputs puts each output's stage on a metered pair of its own, so stage 2's
+Cp2 follows the measured output.
+
+Outputs and runs
+~~~~~~~~~~~~~~~~
+
+``unceff study`` plans, runs the jobs without a matching record, and writes study/E1.csv to study/E4.csv of each
+corner (ps and fF) from the job records. ``make lib`` runs the whole study after the liberty stage, and CI runs
+the part that config/ci_sample.toml names under ``[study]``: E1 at 5 fF, and E4 on buf_8 A to X at 500 ps. A
+failed chain point is never given a default; it is written with its reason, and it stands in the run's left-out
+summary, which sets exit status 3. tools/study_plots.sh draws the study's Figs. 3, 5, 7 and 8 with tools/study.gp
+(gnuplot) into each corner's study folder at 500 ps, for the experiments the build ran, and names those it could
+not draw.
+
+Bad settings fail before any job folder changes: zero copies, a load or slew that is not positive, an E4 pin that
+is not an input, an arc whose input the build holds for its pin capacitance only (no arc-level table), and a
+driver that the configuration does not hold. tests/study_inputs.sh runs these on CI's finished build and checks
+that no file of the study changed.
+
 Checks
 ------
 
@@ -1065,7 +1199,7 @@ The sources lie in one folder of src/ per part. A file includes headers of its o
 never of one above, and src/main.cpp sits on top of them all. The order, lowest first, is this line, which
 tools/include_order.py reads::
 
-    folder order: common spice extract cell measure liberty characterise path check
+    folder order: common spice extract cell measure liberty characterise study path check
 
 Each part lies below the parts that call it. characterise/flow.cpp runs every stage and calls the Liberty writer,
 so liberty and measure lie below characterise, and our own checks run the stages they check, so src/check/ is on
@@ -1087,8 +1221,6 @@ Not built yet
 
 The architecture plans more than is built, and each part below stands on signoff/pending under the row named.
 
-- The size-ratio study of section III of the FinFET study, with inv_1 drivers at several multipliers
-  (``own:study:size_ratio``).
 - RC nets, moments, pi models and effective capacitance (``own:nets:pi_ceff``), the SPEF writer and reader
   (``own:files:spef``) and the SDF writer (``own:files:sdf``).
 - The six timed paths with OpenSTA against ngspice and histograms per arc class (``own:paths:timed``), their case
