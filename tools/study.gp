@@ -4,7 +4,7 @@ set datafile separator ","
 set datafile columnheaders
 set terminal pngcairo size 1100,480 font ",10" noenhanced
 set grid
-set key top left
+set key outside right top
 set xtics 1
 set xrange [0.5:5.5]
 

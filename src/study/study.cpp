@@ -369,6 +369,14 @@ std::vector<StudyJob> planStudy(const Run &run, const StudySettings &settings) {
           chain.receiverInput = input;
           job.chains.push_back(chain);
         }
+        for (size_t k = 0; k < drivers.size(); ++k)
+          for (double slew : settings.e4Slews) {
+            const std::vector<double> &axis = drivers[k].grid.slews;
+            if (slew < axis.front() * (1 - 1e-9) || slew > axis.back() * (1 + 1e-9))
+              throw Error(settings.path + ": the E4 slew " + formatNumber(slew * 1e12, 4) + " ps lies outside the "
+                          "slew axis of " + settings.drivers[k] + " at " + corner + " (" +
+                          formatNumber(axis.front() * 1e12, 4) + " to " + formatNumber(axis.back() * 1e12, 4) + " ps)");
+          }
         for (const Series &one : series) {
           std::string what = corner + " " + arc.cell;
           SeriesTables tables =
@@ -629,8 +637,18 @@ std::vector<LeftOut> studyStage(const Run &run, const StudySettings &settings) {
         double d1Cin = d1.settled ? d1.withCin : std::nan("");
         double d2 = point.outputMeasured ? receiverTables.delay.lookup(figures.slew1, second.load) : std::nan("");
         std::string note = d1.reason;
+        auto outside = [](const std::vector<double> &axis, double value) {
+          return value < axis.front() * (1 - 1e-9) || value > axis.back() * (1 + 1e-9);
+        };
+        auto add = [&](const std::string &text) { note += (note.empty() ? "" : "; ") + text; };
+        if (outside(driverTables.delay.index2, pin) || (d1.settled && outside(driverTables.delay.index2, d1.cin)))
+          add("d1 extrapolated beyond the driver's load axis");
+        if (d1.settled && outside(receiverTables.cin.index1, d1.slew))
+          add("Cin extrapolated beyond the receiver's slew axis");
+        if (point.outputMeasured && outside(receiverTables.delay.index1, figures.slew1))
+          add("d2 extrapolated beyond the receiver's slew axis");
         if (!point.outputMeasured) {
-          note += std::string(note.empty() ? "" : "; ") + "d2 and Cp2 not measured by the chain";
+          add("d2 and Cp2 not measured by the chain");
           unmeasured += second.cell + " " + second.input + " " + second.inputEdge + " -> " + second.output + " [" +
                         second.state + "] driven by " + first.cell + " at " + formatNumber(first.slew * 1e12, 4) +
                         " ps, " + formatNumber(second.load * 1e15, 4) + " fF\n";
