@@ -1065,12 +1065,13 @@ The sources lie in one folder of src/ per part. A file includes headers of its o
 never of one above, and src/main.cpp sits on top of them all. The order, lowest first, is this line, which
 tools/include_order.py reads::
 
-    folder order: common spice extract cell measure liberty characterise path check
+    folder order: common spice extract cell measure liberty characterise path study check
 
 Each part lies below the parts that call it. characterise/flow.cpp runs every stage and calls the Liberty writer,
-so liberty and measure lie below characterise, and our own checks run the stages they check, so src/check/ is on
-top. ``make test`` runs tools/include_order.py on src/. It fails on an include of a higher folder, naming the file,
-the line and the include, and on an include of a folder that the line does not name.
+so liberty and measure lie below characterise. The size-ratio study in src/study/ builds its chains from the
+characterise benches, and our own checks run the stages they check, the study included, so src/check/ is on top.
+``make test`` runs tools/include_order.py on src/. It fails on an include of a higher folder, naming the file, the
+line and the include, and on an include of a folder that the line does not name.
 
 Results and the benchmark
 -------------------------
