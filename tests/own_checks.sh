@@ -8,7 +8,8 @@ set -uo pipefail
 shopt -s nullglob
 
 # `unceff check` names, run in this order after the library checks
-unceff_checks=(cp-load ac ac-fa_1 cin-edges edge hookup corners unseen disable dcalc path-case)
+unceff_checks=(cp-load ac ac-fa_1 cin-edges edge hookup corners unseen disable dcalc path-case study-copies
+  study-fixed-load study-tristate study-batch study)
 
 unceff=${UNCEFF:-build/cmake/unceff}
 read -r -a unceff_options <<<"${UNCEFF_OPTIONS:-}"

@@ -6,6 +6,9 @@
 #include "check/edge.h"
 #include "check/hookup.h"
 #include "check/path_case.h"
+#include "check/study_chain.h"
+#include "check/study_drive.h"
+#include "check/study_results.h"
 #include "check/tristate.h"
 #include "check/unseen.h"
 
@@ -24,6 +27,11 @@ const std::map<std::string, OwnCheck> &ownChecks() {
       {"disable", {checkDisable, true}},
       {"dcalc", {checkDcalc, true}},
       {"path-case", {checkPathCase, true}},
+      {"study-copies", {checkStudyCopies, true}},
+      {"study-fixed-load", {checkStudyFixedLoad, true}},
+      {"study-tristate", {checkStudyTristate, true}},
+      {"study-batch", {checkStudyBatch, true}},
+      {"study", {checkStudy, false}},
   };
   return checks;
 }

@@ -88,6 +88,16 @@ const PointRecord &pointAt(const std::vector<PointRecord> &points, const SeriesK
               femtofarads(load));
 }
 
+size_t worstIndex(const std::vector<double> &misses) {
+  if (misses.empty())
+    throw Error("no item to pick the worst of");
+  size_t worst = 0;
+  for (size_t k = 1; k < misses.size() && !std::isnan(misses[worst]); ++k)
+    if (std::isnan(misses[k]) || misses[k] > misses[worst])
+      worst = k;
+  return worst;
+}
+
 std::string checksFolder(const Run &run, const std::string &corner) {
   std::string folder = run.paths(corner).root + "/checks";
   fs::create_directories(folder);

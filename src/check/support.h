@@ -5,6 +5,7 @@
 #include "measure/measure.h"
 #include "measure/point.h"
 
+#include <cstddef>
 #include <map>
 #include <string>
 #include <vector>
@@ -49,6 +50,10 @@ const Figures &figureAt(const std::vector<Figures> &figures, const SeriesKey &ke
                         const std::string &path);
 const PointRecord &pointAt(const std::vector<PointRecord> &points, const SeriesKey &key, double slew, double load,
                            const std::string &path);
+
+// Index of the largest of misses, the first of equals, where a miss that is not a number counts as the largest. An
+// empty list is an Error.
+size_t worstIndex(const std::vector<double> &misses);
 
 // build/LIBRARY/CORNER/checks, made when missing, where the checks keep their decks and logs.
 std::string checksFolder(const Run &run, const std::string &corner);

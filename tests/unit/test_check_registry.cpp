@@ -5,6 +5,9 @@
 #include "check/edge.h"
 #include "check/hookup.h"
 #include "check/path_case.h"
+#include "check/study_chain.h"
+#include "check/study_drive.h"
+#include "check/study_results.h"
 #include "check/registry.h"
 #include "check/tristate.h"
 #include "check/unseen.h"
@@ -37,7 +40,9 @@ TEST(CheckRegistry, EveryCheckByItsName) {
   std::vector<std::string> names;
   for (const auto &[name, entry] : checks)
     names.push_back(name);
-  EXPECT_EQ(names, (std::vector<std::string>{"ac", "ac-fa_1", "cin-edges", "corners", "cp-load", "dcalc", "disable", "edge", "hookup", "path-case", "unseen"}));
+  EXPECT_EQ(names, (std::vector<std::string>{"ac", "ac-fa_1", "cin-edges", "corners", "cp-load", "dcalc", "disable",
+                                             "edge", "hookup", "path-case", "study", "study-batch", "study-copies",
+                                             "study-fixed-load", "study-tristate", "unseen"}));
   EXPECT_EQ(checks.at("cp-load").function, &checkCpLoad);
   EXPECT_EQ(checks.at("ac").function, &checkAc);
   EXPECT_EQ(checks.at("ac-fa_1").function, &checkAcFullAdder);
@@ -49,6 +54,11 @@ TEST(CheckRegistry, EveryCheckByItsName) {
   EXPECT_EQ(checks.at("disable").function, &checkDisable);
   EXPECT_EQ(checks.at("dcalc").function, &checkDcalc);
   EXPECT_EQ(checks.at("path-case").function, &checkPathCase);
+  EXPECT_EQ(checks.at("study-copies").function, &checkStudyCopies);
+  EXPECT_EQ(checks.at("study-fixed-load").function, &checkStudyFixedLoad);
+  EXPECT_EQ(checks.at("study-tristate").function, &checkStudyTristate);
+  EXPECT_EQ(checks.at("study-batch").function, &checkStudyBatch);
+  EXPECT_EQ(checks.at("study").function, &checkStudy);
 }
 
 TEST_F(ScratchBuild, EveryRegisteredCheckFailsOnAnEmptyBuild) {
@@ -60,13 +70,15 @@ TEST_F(ScratchBuild, EveryRegisteredCheckFailsOnAnEmptyBuild) {
 }
 
 // ngspice runs in ac and ac-fa_1 (ngspice -b), cin-edges and edge (ngspice -b), hookup, disable and dcalc (a
-// session) and path-case (a session); cp-load, corners and unseen read the build's files only
+// session), path-case (a session) and the study's chain checks (a session, and ngspice -b in study-batch); cp-load,
+// corners, unseen and study read the build's files only
 
 TEST(CheckRegistry, EachCheckSaysWhetherItSimulates) {
   std::vector<std::string> simulating, reading;
   for (const auto &[name, check] : ownChecks())
     (check.simulates ? simulating : reading).push_back(name);
   EXPECT_EQ(simulating, (std::vector<std::string>{"ac", "ac-fa_1", "cin-edges", "dcalc", "disable", "edge", "hookup",
-                                                  "path-case"}));
-  EXPECT_EQ(reading, (std::vector<std::string>{"corners", "cp-load", "unseen"}));
+                                                  "path-case", "study-batch", "study-copies", "study-fixed-load",
+                                                  "study-tristate"}));
+  EXPECT_EQ(reading, (std::vector<std::string>{"corners", "cp-load", "study", "unseen"}));
 }
