@@ -268,7 +268,6 @@ int checkStudyTristate(const Run &run, bool verbose, std::ostream &out, std::ost
 int checkStudyBatch(const Run &run, bool verbose, std::ostream &out, std::ostream &error) {
   try {
     std::string corner = lowestCorner(run), cell = run.config.kit.cellName(kDriver);
-    cellInputs(run, corner, cell);
 
     // the study's own E1 point: 5 copies of inv_1 as stage 2, a rising ramp into stage 1
     StudySettings settings = readStudySettings(studySettingsPath(run), run.config, "");

@@ -217,7 +217,7 @@ int checkStudyCopies(const Run &run, bool verbose, std::ostream &out, std::ostre
             << formatNumber(vdd) << " V, output held at " << formatNumber(0.5 * vdd) << " V, sinks "
             << microamps(drive(current)) << "\n";
     out << "study-copies " << corner << " " << cell << ": " << copiesOf(kManyCopies) << " sink " << microamps(many)
-        << ", 1 copy " << microamps(one) << ", ratio " << formatNumber(many / one, 8) << " (must be "
+        << ", 1 copy " << microamps(one) << ", ratio " << formatNumber(many / one, 10) << " (must be "
         << kManyCopies << " within " << percent(kCopiesShare) << "): " << verdict(pass) << "\n";
     if (verbose)
       out << "    deck " << checks << "/study_copies.sp, currents " << file << "\n";
