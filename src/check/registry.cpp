@@ -31,7 +31,8 @@ const std::map<std::string, OwnCheck> &ownChecks() {
       {"study-fixed-load", {checkStudyFixedLoad, true}},
       {"study-tristate", {checkStudyTristate, true}},
       {"study-batch", {checkStudyBatch, true}},
-      {"study", {checkStudy, false}},
+      {"study-cin-ratio", {checkStudyCinRatio, false}},
+      {"study-cp2", {checkStudyCp2, false}},
   };
   return checks;
 }

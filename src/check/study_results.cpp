@@ -154,24 +154,62 @@ std::vector<Cp2Row> cp2Rows(const StudyTable &e4, const std::string &corner, con
 
 bool cp2Agrees(double cp2, double bench) { return withinFactor(cp2, bench, kCp2Factor); }
 
-int checkStudy(const Run &run, bool verbose, std::ostream &out, std::ostream &error) {
+namespace {
+
+// The corners of the run, each with its study folder
+std::vector<std::pair<std::string, std::string>> studyFolders(const Run &run) {
+  if (run.corners.empty())
+    throw Error("the run has no corner");
+  std::vector<std::pair<std::string, std::string>> folders;
+  for (const std::string &corner : run.corners)
+    folders.push_back({corner, run.paths(corner).root + "/study"});
+  return folders;
+}
+
+} // namespace
+
+int checkStudyCinRatio(const Run &run, bool verbose, std::ostream &out, std::ostream &error) {
   try {
-    if (run.corners.empty())
-      throw Error("the run has no corner");
-    std::string cell = run.config.kit.cellName(kCp2Cell);
     std::vector<CopiesRatio> ratios;
+    for (const auto &[corner, folder] : studyFolders(run)) {
+      StudyTable e1 = readStudyTable(folder + "/E1.csv");
+      for (const char *edge : {"rise", "fall"})
+        ratios.push_back(copiesRatio(e1, corner, edge));
+    }
+    bool pass = true;
+    std::vector<double> misses;
+    for (const CopiesRatio &ratio : ratios) {
+      pass = pass && ratio.within();
+      misses.push_back(std::fabs(ratio.ratio() - kRatioCopies));
+      if (verbose || !ratio.within())
+        out << "  " << ratio.corner << " E1 " << ratio.edge << ": Cin2 " << formatNumber(ratio.many, 6) << " fF into "
+            << kRatioCopies << " copies, " << formatNumber(ratio.one, 6) << " fF into 1, ratio "
+            << formatNumber(ratio.ratio(), 4) << ": " << verdict(ratio.within()) << "\n";
+    }
+    const CopiesRatio &ratio = ratios[worstIndex(misses)];
+    out << "study-cin-ratio: " << ratios.size() << " E1 ratios of Cin2 into " << kRatioCopies << " copies to 1 at "
+        << picoseconds(kRatioSlew) << " and " << femtofarads(kRatioLoad) << ", farthest from " << kRatioCopies << " "
+        << formatNumber(ratio.ratio(), 4) << " (" << ratio.corner << " " << ratio.edge << ", must lie in ["
+        << formatNumber(kRatioLow) << ", " << formatNumber(kRatioHigh) << "]): " << verdict(pass) << "\n";
+    if (!pass)
+      error << "check study-cin-ratio: a ratio lies outside its bound, see above\n";
+    return pass ? 0 : 1;
+  } catch (const std::exception &failure) {
+    error << "check study-cin-ratio: " << failure.what() << "\n";
+    return 1;
+  }
+}
+
+int checkStudyCp2(const Run &run, bool verbose, std::ostream &out, std::ostream &error) {
+  try {
+    std::string cell = run.config.kit.cellName(kCp2Cell);
     struct Cp2Item {
       Cp2Row row;
       double bench = 0;
     };
     std::vector<Cp2Item> items;
     std::vector<std::string> drivers;
-    for (const std::string &corner : run.corners) {
-      std::string folder = run.paths(corner).root + "/study";
-      StudyTable e1 = readStudyTable(folder + "/E1.csv");
-      for (const char *edge : {"rise", "fall"})
-        ratios.push_back(copiesRatio(e1, corner, edge));
-
+    for (const auto &[corner, folder] : studyFolders(run)) {
       StudyTable e4 = readStudyTable(folder + "/E4.csv");
       if (drivers.empty())
         drivers = readStudySettings(run.config.root + "/config/study.toml", run.config, "").drivers;
@@ -199,40 +237,28 @@ int checkStudy(const Run &run, bool verbose, std::ostream &out, std::ostream &er
     }
 
     bool pass = true;
-    std::vector<double> ratioMisses, cp2Misses;
-    for (const CopiesRatio &ratio : ratios) {
-      pass = pass && ratio.within();
-      ratioMisses.push_back(std::fabs(ratio.ratio() - kRatioCopies));
-      if (verbose || !ratio.within())
-        out << "  " << ratio.corner << " E1 " << ratio.edge << ": Cin2 " << formatNumber(ratio.many, 6) << " fF into "
-            << kRatioCopies << " copies, " << formatNumber(ratio.one, 6) << " fF into 1, ratio "
-            << formatNumber(ratio.ratio(), 4) << ": " << verdict(ratio.within()) << "\n";
-    }
+    std::vector<double> misses;
     for (const Cp2Item &item : items) {
       bool agrees = cp2Agrees(item.row.cp2, item.bench);
       pass = pass && agrees;
-      cp2Misses.push_back(factorOff(item.row.cp2 / item.bench));
+      misses.push_back(factorOff(item.row.cp2 / item.bench));
       if (verbose || !agrees)
         out << "  " << item.row.corner << " E4 " << cell << " " << item.row.edge << " behind " << item.row.driver
             << " at " << formatNumber(item.row.slew) << " ps into " << formatNumber(item.row.load) << " fF: Cp2 "
             << formatNumber(item.row.cp2, 6) << " fF, arc bench " << formatNumber(item.bench, 6) << " fF at "
             << formatNumber(item.row.slewMiddle, 6) << " ps: " << verdict(agrees) << "\n";
     }
-    const CopiesRatio &ratio = ratios[worstIndex(ratioMisses)];
-    const Cp2Item &cp2 = items[worstIndex(cp2Misses)];
-    out << "study: " << ratios.size() << " E1 ratios of Cin2 into " << kRatioCopies << " copies to 1 at "
-        << picoseconds(kRatioSlew) << " and " << femtofarads(kRatioLoad) << ", farthest from " << kRatioCopies << " "
-        << formatNumber(ratio.ratio(), 4) << " (" << ratio.corner << " " << ratio.edge << ", must lie in ["
-        << formatNumber(kRatioLow) << ", " << formatNumber(kRatioHigh) << "]); " << items.size() << " E4 rows of "
-        << cell << " at the load nearest " << femtofarads(kCp2Load) << ", worst Cp2 " << formatNumber(cp2.row.cp2, 4)
-        << " fF against the arc bench's " << formatNumber(cp2.bench, 4) << " fF (" << cp2.row.corner << " "
-        << cp2.row.edge << " behind " << cp2.row.driver << " into " << formatNumber(cp2.row.load, 6)
-        << " fF, within a factor of " << formatNumber(kCp2Factor) << "): " << verdict(pass) << "\n";
+    const Cp2Item &cp2 = items[worstIndex(misses)];
+    out << "study-cp2: " << items.size() << " E4 rows of " << cell << " at the load nearest "
+        << femtofarads(kCp2Load) << ", worst Cp2 " << formatNumber(cp2.row.cp2, 4) << " fF against the arc bench's "
+        << formatNumber(cp2.bench, 4) << " fF (" << cp2.row.corner << " " << cp2.row.edge << " behind "
+        << cp2.row.driver << " into " << formatNumber(cp2.row.load, 6) << " fF, within a factor of "
+        << formatNumber(kCp2Factor) << "): " << verdict(pass) << "\n";
     if (!pass)
-      error << "check study: a ratio or a Cp2 lies outside its bound, see above\n";
+      error << "check study-cp2: a Cp2 lies outside its bound, see above\n";
     return pass ? 0 : 1;
   } catch (const std::exception &failure) {
-    error << "check study: " << failure.what() << "\n";
+    error << "check study-cp2: " << failure.what() << "\n";
     return 1;
   }
 }

@@ -60,7 +60,9 @@ std::vector<Cp2Row> cp2Rows(const StudyTable &e4, const std::string &corner, con
 // Cp2 against the arc bench's Cp, within kCp2Factor either way.
 bool cp2Agrees(double cp2, double bench);
 
-// `unceff check study`: the study's E1.csv and E4.csv of every corner, with no simulator.
-int checkStudy(const Run &run, bool verbose, std::ostream &out, std::ostream &error);
+// `unceff check study-cin-ratio` reads the study's E1.csv and `unceff check study-cp2` its E4.csv of every corner,
+// with no simulator.
+int checkStudyCinRatio(const Run &run, bool verbose, std::ostream &out, std::ostream &error);
+int checkStudyCp2(const Run &run, bool verbose, std::ostream &out, std::ostream &error);
 
 } // namespace unceff

@@ -163,7 +163,7 @@ class IncludeOrder(unittest.TestCase):
         result = subprocess.run([sys.executable, str(ROOT / "tools" / "include_order.py")], capture_output=True,
                                 text=True)
         self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
-        self.assertIn("order common < spice < extract < cell < measure < liberty < characterise < path < study < check < "
+        self.assertIn("order common < spice < extract < cell < measure < liberty < characterise < study < path < check < "
                       "src/",
                       result.stdout)
 

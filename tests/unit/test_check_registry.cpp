@@ -41,8 +41,9 @@ TEST(CheckRegistry, EveryCheckByItsName) {
   for (const auto &[name, entry] : checks)
     names.push_back(name);
   EXPECT_EQ(names, (std::vector<std::string>{"ac", "ac-fa_1", "cin-edges", "corners", "cp-load", "dcalc", "disable",
-                                             "edge", "hookup", "path-case", "study", "study-batch", "study-copies",
-                                             "study-fixed-load", "study-tristate", "unseen"}));
+                                             "edge", "hookup", "path-case", "study-batch", "study-cin-ratio",
+                                             "study-copies", "study-cp2", "study-fixed-load", "study-tristate",
+                                             "unseen"}));
   EXPECT_EQ(checks.at("cp-load").function, &checkCpLoad);
   EXPECT_EQ(checks.at("ac").function, &checkAc);
   EXPECT_EQ(checks.at("ac-fa_1").function, &checkAcFullAdder);
@@ -58,7 +59,8 @@ TEST(CheckRegistry, EveryCheckByItsName) {
   EXPECT_EQ(checks.at("study-fixed-load").function, &checkStudyFixedLoad);
   EXPECT_EQ(checks.at("study-tristate").function, &checkStudyTristate);
   EXPECT_EQ(checks.at("study-batch").function, &checkStudyBatch);
-  EXPECT_EQ(checks.at("study").function, &checkStudy);
+  EXPECT_EQ(checks.at("study-cin-ratio").function, &checkStudyCinRatio);
+  EXPECT_EQ(checks.at("study-cp2").function, &checkStudyCp2);
 }
 
 TEST_F(ScratchBuild, EveryRegisteredCheckFailsOnAnEmptyBuild) {
@@ -71,7 +73,7 @@ TEST_F(ScratchBuild, EveryRegisteredCheckFailsOnAnEmptyBuild) {
 
 // ngspice runs in ac and ac-fa_1 (ngspice -b), cin-edges and edge (ngspice -b), hookup, disable and dcalc (a
 // session), path-case (a session) and the study's chain checks (a session, and ngspice -b in study-batch); cp-load,
-// corners, unseen and study read the build's files only
+// corners, unseen, study-cin-ratio and study-cp2 read the build's files only
 
 TEST(CheckRegistry, EachCheckSaysWhetherItSimulates) {
   std::vector<std::string> simulating, reading;
@@ -80,5 +82,5 @@ TEST(CheckRegistry, EachCheckSaysWhetherItSimulates) {
   EXPECT_EQ(simulating, (std::vector<std::string>{"ac", "ac-fa_1", "cin-edges", "dcalc", "disable", "edge", "hookup",
                                                   "path-case", "study-batch", "study-copies", "study-fixed-load",
                                                   "study-tristate"}));
-  EXPECT_EQ(reading, (std::vector<std::string>{"corners", "cp-load", "study", "unseen"}));
+  EXPECT_EQ(reading, (std::vector<std::string>{"corners", "cp-load", "study-cin-ratio", "study-cp2", "unseen"}));
 }

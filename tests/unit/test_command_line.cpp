@@ -59,7 +59,7 @@ TEST(CommandLine, CheckHelpNamesTheChecksThatRunNgspice) {
   EXPECT_TRUE(holds(help, "These run ngspice: ac, ac-fa_1, cin-edges, dcalc, disable, edge, hookup, path-case, "
                           "study-batch, study-copies, study-fixed-load, study-tristate."))
       << help.output;
-  EXPECT_TRUE(holds(help, "These read the build only, no simulator: corners, cp-load, study, unseen")) << help.output;
+  EXPECT_TRUE(holds(help, "These read the build only, no simulator: corners, cp-load, study-cin-ratio, study-cp2, unseen")) << help.output;
   EXPECT_FALSE(holds(help, "on the build, no simulator")) << help.output;
 }
 
