@@ -112,7 +112,7 @@ for liberty in "${libraries[@]}"; do
     fail "read_check $name" "OpenSTA read failed or warned, see $log" "$log"
   fi
 
-  for case_name in maps no_inv_1; do
+  for case_name in maps no_inverter; do
     log=$logs/map_check.$name.$case_name.log
     if ! command -v yosys >/dev/null; then
       fail "map_check $name $case_name" "yosys is not on PATH"

@@ -324,7 +324,7 @@ class OwnChecksReport(unittest.TestCase):
                                      for corner in CORNERS})
         self.assertEqual(len(checks), 18)
         self.assertIn(("PASS", "edge_files"), checks)
-        self.assertIn(("PASS", f"map_check unceff_{CORNERS[1]} no_inv_1"), checks)
+        self.assertIn(("PASS", f"map_check unceff_{CORNERS[1]} no_inverter"), checks)
         self.assertEqual([path.name for path in self.tree.path("build/own_checks").glob("report*")], ["report.txt"])
         status, printed = self.tree.release()
         self.assertEqual(status, 0, printed)
