@@ -6,8 +6,9 @@ simulated in process through libngspice at the points of a slew and load index, 
 and Yosys read. Beside delay and output transition, each simulated point keeps the raw crossing times and charges
 from which the effective input capacitance (Cin) and the output parasitic capacitance (Cp) follow, by the charge
 method of the FinFET inverter-chain study of effective input and parasitic capacitance, section II. Today the flow
-covers inv_1, nand2_1, a22oi_1, nand3_4, buf_8, mux2i_2, fa_1 and ebufn_2 at two corners. Every number in a written
-library comes from our ngspice runs, and no table is read from a shipped library.
+covers inv_1, nand2_1, a22oi_1, nand3_4, buf_8, mux2i_2, fa_1 and ebufn_2 at two corners, and inv_2, inv_4 and inv_8,
+the drivers of the size-ratio study. Every number in a written library comes from our ngspice runs, and no table is
+read from a shipped library.
 
 The program is one binary with a subcommand per stage. A stage reads only what the stages before it wrote, so any
 stage can be rerun alone.
@@ -580,10 +581,13 @@ midpoint of its interval while the axis holds fewer than 13 points (``grid.max_p
 pass adds nothing. A failed point at an index point or centre stops refinement, naming the point.
 
 A cell whose axes are full settles with the misses that are left, and refine.txt lists them. A miss left by the cap
-is an unmet figure and goes on signoff/pending with its counts. Today one cell keeps such misses, ebufn_2 on TE_B to
-Z with A=1. At ss_n40C_1v28 they are in the enable at light loads and in the disable at slow slews, where its delay
-passes through zero (``own:refine:ebufn_2_ss``), and at tt_025C_1v80 one centre of the disable stays just past its
-bound (``own:refine:ebufn_2_tt``). At tt_025C_1v80 the cap used to leave more, all at input slews between 0.9 and
+is an unmet figure and goes on signoff/pending with its counts. ebufn_2 keeps such misses on TE_B to Z with A=1.
+At ss_n40C_1v28 they are in the enable at light loads and in the disable at slow slews, where its delay passes
+through zero (``own:refine:ebufn_2_ss``), and at tt_025C_1v80 one centre of the disable stays just past its bound
+(``own:refine:ebufn_2_tt``). The refine of inv_2, inv_4 and inv_8 (from a152050) settled them at ss_n40C_1v28 and
+filled both axes at tt_025C_1v80, where centres of A rising to Y falling stay past their bounds: 6 of inv_2 at
+863 ps and up to 1.39 times half the bound, 5 of inv_4 and 8 of inv_8 at slews from 374 ps to 1.29 ns and up to
+1.40 and 1.36 times. At tt_025C_1v80 the cap used to leave more, all at input slews between 0.9 and
 5 ns, beyond the corner's limit of 1.5 ns, and they went when the slew axis was cut at default_max_transition. A
 change of input edge reruns refinement from the committed index, because the centres' errors change with it.
 doc/results.md gives the counts.
@@ -852,6 +856,9 @@ mux2i_2     S               A0, A1                            binate, so it reac
 fa_1        CIN             A, B                              reaches COUT and both senses of SUM, and it
                                                               is the carry of a ripple adder
 ebufn_2     A, TE_B                                           A to Z, and the enable and disable arcs
+inv_2       A                                                 the only input
+inv_4       A                                                 the only input
+inv_8       A                                                 the only input
 ==========  ==============  ================================  ==============================================
 
 The path case
@@ -898,7 +905,7 @@ Checks
 ------
 
 ``signoff run signoff/unceff.toml`` is the project's sign-off. It reads the libraries of both corners, with the same
-eight cells as config/unceff.toml (ebufn_2 is left out of both libraries, so its presence stands on
+eleven cells as config/unceff.toml (ebufn_2 is left out of both libraries, so its presence stands on
 signoff/pending), simulates them again on our extracted netlists (``netlist`` in the configuration)
 and ends with a verdict line. Only ``SIGNOFF PASS`` is signed off, and ``SIGNOFF OPEN`` means that everything that
 failed stands on signoff/pending. signoff/unceff.limits.toml is the locked part and keeps the command's default
@@ -937,8 +944,9 @@ own check      what it does                                                    b
 read_check     tcl/read_check.tcl has OpenSTA read one library and scans its   any Warning or Error line fails
                log
 map_check      tests/map_check.sh maps tests/cases/map/small.v with            only library cells are left
-               tcl/map_check.ys, and a copy of the library without inv_1 must
-               fail in ABC (cases ``maps`` and ``no_inv_1``)
+               tcl/map_check.ys, and a copy of the library without any
+               inverter (a cell whose one function is ``!A``) must fail in
+               ABC (cases ``maps`` and ``no_inverter``)
 edge_files     tools/edge_files.py on config/unceff.toml's [edge], config/     one file names the edge, and every
                edge.toml, signoff/unceff.toml's include and every written      row is the edge within 1e-7 of its
                library: a driver edge must be config/edge.toml in all three,   span between the slew thresholds
@@ -988,8 +996,8 @@ unit tests     ``unit_tests`` under ctest, on the parsers, the bench           a
                the checks
 tools tests    ``python3 -m unittest discover -s tests/tools``, on             all pass
                tools/liberty_tables.py, tools/results.py, tools/release.py,
-               tools/include_order.py, tools/edge_files.py and the report of
-               tests/own_checks.sh
+               tools/include_order.py, tools/edge_files.py, the report of
+               tests/own_checks.sh and tests/map_check.sh
 include order  tools/include_order.py on src/ (Source layout, below)           no include of a higher folder
 =============  ==============================================================  ======================================
 
@@ -1003,8 +1011,9 @@ apart. The check refuses a run whose edge is a ramp. It keeps its decks and logs
 edge_slews) in the corner's checks folder.
 
 The map check is why buf_8 is in the library. With inv_1, nand2_1, a22oi_1 and nand3_4 alone, Yosys's abc lacks a
-buffer cell and stops with ``ABC failed with status B``. With buf_8 the library maps, and the copy without inv_1
-still fails in ABC.
+buffer cell and stops with ``ABC failed with status B``. With buf_8 the library maps, and the copy without
+inverters still fails in ABC. The copy drops every size of inverter, because with inv_2 in the library a copy
+without inv_1 alone maps onto inv_2 (own checks after the CI sample run of 7bfade2).
 
 ``make test`` builds unceff and runs the include-order check, ctest and the tools tests. The build goes through
 ccache where it is installed, with its objects in build/ccache and paths taken relative to the project. The sign-off

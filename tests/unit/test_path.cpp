@@ -415,7 +415,8 @@ struct FiveCellBuild {
     run.config.kit = kit();
     run.options.build = folder.path.string();
     run.corners = {"ss_n40C_1v28"};
-    for (const char *cell : {"inv_1", "nand2_1", "a22oi_1", "nand3_4", "buf_8", "mux2i_2", "fa_1", "ebufn_2"})
+    for (const char *cell : {"inv_1", "nand2_1", "a22oi_1", "nand3_4", "buf_8", "mux2i_2", "fa_1", "ebufn_2", "inv_2",
+                             "inv_4", "inv_8"})
       run.cells.push_back(run.config.kit.cellName(cell));
     BuildPaths paths = run.paths("ss_n40C_1v28");
     writeFileAtomic(paths.cornerJson(), toJson(libraryCorner()).dump(2) + "\n");

@@ -162,7 +162,8 @@ TEST(SampleFile, UnknownInputFails) {
 TEST(SampleFile, CommittedSampleReads) {
   Config config = configOfTwo();
   config.cells.clear();
-  for (const char *cell : {"inv_1", "nand2_1", "a22oi_1", "nand3_4", "buf_8", "mux2i_2", "fa_1", "ebufn_2"})
+  for (const char *cell : {"inv_1", "nand2_1", "a22oi_1", "nand3_4", "buf_8", "mux2i_2", "fa_1", "ebufn_2", "inv_2",
+                           "inv_4", "inv_8"})
     config.cells.push_back(config.kit.cellName(cell));
   Sample sample = readSample(std::string(UNCEFF_SOURCE_DIR) + "/config/ci_sample.toml", config);
   EXPECT_EQ(sample.full.size(), config.cells.size());

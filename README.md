@@ -1,6 +1,6 @@
 # unceff
 
-unceff characterises sky130_fd_sc_hd cells at the kit's lowest-supply Liberty corner (today ss_n40C_1v28, 1.28 V, -40 C) and at tt_025C_1v80, and measures how the effective input capacitance (Cin) and the output parasitic capacitance (Cp) of each arc move with input slew and load. Cells are re-extracted from their layouts with Magic, simulated in process through libngspice with every timed input driven by a normalized pre-driver edge (the falling output of the kit's inv_1, config/edge.toml), and written as Liberty that OpenSTA and Yosys read and that names that edge in `normalized_driver_waveform`. Cin and Cp come from the charge method of section II of the FinFET inverter-chain study of effective input and parasitic capacitance, and each arc's Cin and Cp tables are written beside the library and as Liberty receiver capacitance. The cells are inv_1, nand2_1, a22oi_1, nand3_4, buf_8, mux2i_2, fa_1 and ebufn_2; ebufn_2 is characterised and checked but left out of the written libraries while the sign-off's arcs check cannot judge a three-state output indexed by its whole net (signoff/pending). The design is in doc/design.rst and the results in doc/results.md.
+unceff characterises sky130_fd_sc_hd cells at the kit's lowest-supply Liberty corner (today ss_n40C_1v28, 1.28 V, -40 C) and at tt_025C_1v80, and measures how the effective input capacitance (Cin) and the output parasitic capacitance (Cp) of each arc move with input slew and load. Cells are re-extracted from their layouts with Magic, simulated in process through libngspice with every timed input driven by a normalized pre-driver edge (the falling output of the kit's inv_1, config/edge.toml), and written as Liberty that OpenSTA and Yosys read and that names that edge in `normalized_driver_waveform`. Cin and Cp come from the charge method of section II of the FinFET inverter-chain study of effective input and parasitic capacitance, and each arc's Cin and Cp tables are written beside the library and as Liberty receiver capacitance. The cells are inv_1, nand2_1, a22oi_1, nand3_4, buf_8, mux2i_2, fa_1, ebufn_2, and inv_2, inv_4 and inv_8 for the driver-to-load size-ratio study; ebufn_2 is characterised and checked but left out of the written libraries while the sign-off's arcs check cannot judge a three-state output indexed by its whole net (signoff/pending). The design is in doc/design.rst and the results in doc/results.md.
 
 ## Commands
 
