@@ -6,9 +6,15 @@ simulated in process through libngspice at the points of a slew and load index, 
 and Yosys read. Beside delay and output transition, each simulated point keeps the raw crossing times and charges
 from which the effective input capacitance (Cin) and the output parasitic capacitance (Cp) follow, by the charge
 method of the FinFET inverter-chain study of effective input and parasitic capacitance, section II. Today the flow
+<<<<<<< HEAD
 covers inv_1, nand2_1, a22oi_1, nand3_4, buf_8, mux2i_2, fa_1 and ebufn_2, and inv_2, inv_4 and inv_8 as the
 drivers of the size-ratio study, at two corners. Every number in a written
 library comes from our ngspice runs, and no table is read from a shipped library.
+=======
+covers inv_1, nand2_1, a22oi_1, nand3_4, buf_8, mux2i_2, fa_1 and ebufn_2 at two corners, and inv_2, inv_4 and inv_8,
+the drivers of the size-ratio study. Every number in a written library comes from our ngspice runs, and no table is
+read from a shipped library.
+>>>>>>> drivers
 
 The program is one binary with a subcommand per stage. A stage reads only what the stages before it wrote, so any
 stage can be rerun alone.
@@ -583,10 +589,13 @@ midpoint of its interval while the axis holds fewer than 13 points (``grid.max_p
 pass adds nothing. A failed point at an index point or centre stops refinement, naming the point.
 
 A cell whose axes are full settles with the misses that are left, and refine.txt lists them. A miss left by the cap
-is an unmet figure and goes on signoff/pending with its counts. Today one cell keeps such misses, ebufn_2 on TE_B to
-Z with A=1. At ss_n40C_1v28 they are in the enable at light loads and in the disable at slow slews, where its delay
-passes through zero (``own:refine:ebufn_2_ss``), and at tt_025C_1v80 one centre of the disable stays just past its
-bound (``own:refine:ebufn_2_tt``). At tt_025C_1v80 the cap used to leave more, all at input slews between 0.9 and
+is an unmet figure and goes on signoff/pending with its counts. ebufn_2 keeps such misses on TE_B to Z with A=1.
+At ss_n40C_1v28 they are in the enable at light loads and in the disable at slow slews, where its delay passes
+through zero (``own:refine:ebufn_2_ss``), and at tt_025C_1v80 one centre of the disable stays just past its bound
+(``own:refine:ebufn_2_tt``). The refine of inv_2, inv_4 and inv_8 (from a152050) settled them at ss_n40C_1v28 and
+filled both axes at tt_025C_1v80, where centres of A rising to Y falling stay past their bounds: 6 of inv_2 at
+863 ps and up to 1.39 times half the bound, 5 of inv_4 and 8 of inv_8 at slews from 374 ps to 1.29 ns and up to
+1.40 and 1.36 times. At tt_025C_1v80 the cap used to leave more, all at input slews between 0.9 and
 5 ns, beyond the corner's limit of 1.5 ns, and they went when the slew axis was cut at default_max_transition. A
 change of input edge reruns refinement from the committed index, because the centres' errors change with it.
 doc/results.md gives the counts.
@@ -855,6 +864,9 @@ mux2i_2     S               A0, A1                            binate, so it reac
 fa_1        CIN             A, B                              reaches COUT and both senses of SUM, and it
                                                               is the carry of a ripple adder
 ebufn_2     A, TE_B                                           A to Z, and the enable and disable arcs
+inv_2       A                                                 the only input
+inv_4       A                                                 the only input
+inv_8       A                                                 the only input
 ==========  ==============  ================================  ==============================================
 
 The path case
@@ -1032,7 +1044,7 @@ Checks
 ------
 
 ``signoff run signoff/unceff.toml`` is the project's sign-off. It reads the libraries of both corners, with the same
-eight cells as config/unceff.toml (ebufn_2 is left out of both libraries, so its presence stands on
+eleven cells as config/unceff.toml (ebufn_2 is left out of both libraries, so its presence stands on
 signoff/pending), simulates them again on our extracted netlists (``netlist`` in the configuration)
 and ends with a verdict line. Only ``SIGNOFF PASS`` is signed off, and ``SIGNOFF OPEN`` means that everything that
 failed stands on signoff/pending. signoff/unceff.limits.toml is the locked part and keeps the command's default
@@ -1066,6 +1078,7 @@ and ``*`` matches any text), and it fails no run. A listed check that passes fai
 row gets removed. The script ends with ``N listed misses`` and ``N passed, N failed``, and exits non-zero on any
 failure.
 
+<<<<<<< HEAD
 ================  ==============================================================  ======================================
 own check         what it does                                                    bound
 ================  ==============================================================  ======================================
@@ -1148,6 +1161,70 @@ tools tests       ``python3 -m unittest discover -s tests/tools``, on           
                   tests/own_checks.sh
 include order     tools/include_order.py on src/ (Source layout, below)           no include of a higher folder
 ================  ==============================================================  ======================================
+=======
+=============  ==============================================================  ======================================
+own check      what it does                                                    bound
+=============  ==============================================================  ======================================
+read_check     tcl/read_check.tcl has OpenSTA read one library and scans its   any Warning or Error line fails
+               log
+map_check      tests/map_check.sh maps tests/cases/map/small.v with            only library cells are left
+               tcl/map_check.ys, and a copy of the library without any
+               inverter (a cell whose one function is ``!A``) must fail in
+               ABC (cases ``maps`` and ``no_inverter``)
+edge_files     tools/edge_files.py on config/unceff.toml's [edge], config/     one file names the edge, and every
+               edge.toml, signoff/unceff.toml's include and every written      row is the edge within 1e-7 of its
+               library: a driver edge must be config/edge.toml in all three,   span between the slew thresholds
+               and a ramp must give the sign-off no ``[models] waveform``.
+               Each cell must name a defined ``normalized_driver_waveform``.
+cp-load        Cp at the smallest and largest load of the middle slew, for     the change is less than half the
+               every arc, side state and edge of each input in full            change in CL
+ac             small-signal Cin and Cp from ``ac`` runs (spice/ac.sp,          within a factor of 1.5, and the two
+               ``ngspice -b``) on a22oi_1, A1 rising, Y falling with A2=1      frequencies (100 MHz and 1 GHz) within
+               B1=0 B2=0, and on buf_8, A rising, X rising, each at the        1 % of each other
+               middle slew and load, with the point's load on every other
+               output
+ac-fa_1        the same on fa_1, A rising, SUM falling with B=1 CIN=0, a       as ac
+               check of its own so that its result stands apart
+cin-edges      the input charge of both edges of the same arc, integrated by   each within half our rise to fall
+               ngspice's ``meas`` (spice/edge_charge.sp) at the point where    difference, which must be at least 2 %
+               our two edges differ most                                       of their mean
+edge           a22oi_1 A1 behind inv_1 against the stored edge stretched to    the delay within 2 % of inv_1's, a
+               the same slew (spice/edge_driver.sp), and the stretched edge's  ramp outside 2 %, and each slew
+               slew on a deck at both ends of the base slew axis               within 0.5 %
+hookup         Cp on the same arc at 0.5 ns and 5 fF with the bodies apart     the two differ by more than 1 fF
+               and with them tied to the metered supplies
+corners        one point of a22oi_1 at both corners                            delays differ by more than 5 %, and
+                                                                               the folders differ
+unseen         CELL/unseen.csv of every cell, verified against the seeded      no missed arc without its row on
+               draw and figures.csv, and the ``own:unseen:`` rows of           signoff/pending, no row whose arc
+               signoff/pending                                                 passed, every file present and
+                                                                               verified
+disable        ebufn_2's disable in both states at the middle slew and at      delays finite, both open-pull points
+               the smallest and largest load, the same at the smallest load    fail with ``no crossing``, and within
+               with the pull open, and at the first slew and largest load      a factor of 1.5 of the hand figure
+               against R C ln(1/0.9) on the whole net
+dcalc          OpenSTA's report_dcalc of ebufn_2, A to Z on both edges, at     5 % or 2 ps
+               the middle slew with TE_B held at 0, with ``set_load 0.0005``
+               (the first index point) and with the load of the middle of
+               the first load interval (between index points), against the
+               arc bench with that set load as CL on Z. The check writes its
+               own library of ebufn_2 from the build's figures, because the
+               configuration leaves the cell out of the written ones.
+path-case      tests/cases/paths/five_stage.toml at each corner, OpenSTA       every stage and the whole path within
+               against ngspice (The path case, above)                          10 %, every OpenSTA slew on its held
+                                                                               arc within 0.5 % or 0.1 ps
+engine_memory  1,000 transients in one session (tests/engine/memory_test.cpp)  200 MB resident, 20 MB of growth
+unit tests     ``unit_tests`` under ctest, on the parsers, the bench           all pass
+               arithmetic, the stage split, the measure step, tables, the
+               grid, the arc tables, the Liberty writer and the logic of
+               the checks
+tools tests    ``python3 -m unittest discover -s tests/tools``, on             all pass
+               tools/liberty_tables.py, tools/results.py, tools/release.py,
+               tools/include_order.py, tools/edge_files.py, the report of
+               tests/own_checks.sh and tests/map_check.sh
+include order  tools/include_order.py on src/ (Source layout, below)           no include of a higher folder
+=============  ==============================================================  ======================================
+>>>>>>> drivers
 
 The edge check holds the stored pre-driver edge against the cell it stands for, at ss_n40C_1v28 on both input
 edges of a22oi_1 A1 (A2=1 B1=0 B2=0) into the middle load of its index. In one deck, a22oi_1 is driven by our
@@ -1159,8 +1236,9 @@ apart. The check refuses a run whose edge is a ramp. It keeps its decks and logs
 edge_slews) in the corner's checks folder.
 
 The map check is why buf_8 is in the library. With inv_1, nand2_1, a22oi_1 and nand3_4 alone, Yosys's abc lacks a
-buffer cell and stops with ``ABC failed with status B``. With buf_8 the library maps, and the copy without inv_1
-still fails in ABC.
+buffer cell and stops with ``ABC failed with status B``. With buf_8 the library maps, and the copy without
+inverters still fails in ABC. The copy drops every size of inverter, because with inv_2 in the library a copy
+without inv_1 alone maps onto inv_2 (own checks after the CI sample run of 7bfade2).
 
 ``make test`` builds unceff and runs the include-order check, ctest and the tools tests. The build goes through
 ccache where it is installed, with its objects in build/ccache and paths taken relative to the project. The sign-off
