@@ -6,15 +6,9 @@ simulated in process through libngspice at the points of a slew and load index, 
 and Yosys read. Beside delay and output transition, each simulated point keeps the raw crossing times and charges
 from which the effective input capacitance (Cin) and the output parasitic capacitance (Cp) follow, by the charge
 method of the FinFET inverter-chain study of effective input and parasitic capacitance, section II. Today the flow
-<<<<<<< HEAD
-covers inv_1, nand2_1, a22oi_1, nand3_4, buf_8, mux2i_2, fa_1 and ebufn_2, and inv_2, inv_4 and inv_8 as the
-drivers of the size-ratio study, at two corners. Every number in a written
-library comes from our ngspice runs, and no table is read from a shipped library.
-=======
 covers inv_1, nand2_1, a22oi_1, nand3_4, buf_8, mux2i_2, fa_1 and ebufn_2 at two corners, and inv_2, inv_4 and inv_8,
 the drivers of the size-ratio study. Every number in a written library comes from our ngspice runs, and no table is
 read from a shipped library.
->>>>>>> drivers
 
 The program is one binary with a subcommand per stage. A stage reads only what the stages before it wrote, so any
 stage can be rerun alone.
@@ -1072,21 +1066,21 @@ fails. ``unceff check --help`` lists which of the ``unceff check`` names run ngs
 each written library (every build/sky130_fd_sc_hd/\*/lib/\*.lib, the files that the sign-off reads) it runs the read
 check and both map cases, then the edge_files check of the configuration and every library, then ``unceff check``
 cp-load, ac, ac-fa_1, cin-edges, edge, hookup, corners, unseen, disable, dcalc, path-case, study-copies,
-study-fixed-load, study-tristate, study-batch and study, and prints a PASS, FAIL or MISS line for each. A MISS is a
+study-fixed-load, study-tristate, study-batch, study-cin-ratio and study-cp2, and prints a PASS, FAIL or MISS line for each. A MISS is a
 failing check whose name matches a row ``own:checks:NAME`` of signoff/pending (a slash in NAME stands for a space,
 and ``*`` matches any text), and it fails no run. A listed check that passes fails the run instead, so that a stale
 row gets removed. The script ends with ``N listed misses`` and ``N passed, N failed``, and exits non-zero on any
 failure.
 
-<<<<<<< HEAD
 ================  ==============================================================  ======================================
 own check         what it does                                                    bound
 ================  ==============================================================  ======================================
 read_check        tcl/read_check.tcl has OpenSTA read one library and scans its   any Warning or Error line fails
                   log
 map_check         tests/map_check.sh maps tests/cases/map/small.v with            only library cells are left
-                  tcl/map_check.ys, and a copy of the library without inv_1 must
-                  fail in ABC (cases ``maps`` and ``no_inv_1``)
+                  tcl/map_check.ys, and a copy of the library without any
+                  inverter (a cell whose one function is ``!A``) must fail in
+                  ABC (cases ``maps`` and ``no_inverter``)
 edge_files        tools/edge_files.py on config/unceff.toml's [edge], config/     one file names the edge, and every
                   edge.toml, signoff/unceff.toml's include and every written      row is the edge within 1e-7 of its
                   library: a driver edge must be config/edge.toml in all three,   span between the slew thresholds
@@ -1144,12 +1138,13 @@ study-batch       one E1 point (inv_1 into 5 copies, 500 ps rising ramp, 5 fF)  
                   on the chain bench and again as a batch deck with every source
                   written out, with d1 and d2 from ``meas`` and Cin2 from
                   ngspice's ``integ`` of the meter
-study             study/E1.csv and study/E4.csv of every corner, which the        Cin2 into 5 copies over Cin2 into 1 in
-                  study subcommand writes, and buf_8's figures.csv                [4.5, 5.5] at 500 ps and 5 fF on each
-                                                                                  edge, and buf_8's Cp2 at its load
-                                                                                  nearest 36.5 fF within a factor of 1.5
-                                                                                  of the arc bench's Cp at the chain's
-                                                                                  middle slew, for each edge and driver
+study-cin-ratio   study/E1.csv of every corner, which the study subcommand        Cin2 into 5 copies over Cin2 into 1 in
+                  writes                                                          [4.5, 5.5] at 500 ps and 5 fF on each
+                                                                                  edge
+study-cp2         study/E4.csv of every corner and buf_8's figures.csv            buf_8's Cp2 at its load nearest
+                                                                                  36.5 fF within a factor of 1.5 of the
+                                                                                  arc bench's Cp at the chain's middle
+                                                                                  slew, for each edge and driver
 engine_memory     1,000 transients in one session (tests/engine/memory_test.cpp)  200 MB resident, 20 MB of growth
 unit tests        ``unit_tests`` under ctest, on the parsers, the bench           all pass
                   arithmetic, the stage split, the measure step, tables, the
@@ -1157,74 +1152,10 @@ unit tests        ``unit_tests`` under ctest, on the parsers, the bench         
                   the checks
 tools tests       ``python3 -m unittest discover -s tests/tools``, on             all pass
                   tools/liberty_tables.py, tools/results.py, tools/release.py,
-                  tools/include_order.py, tools/edge_files.py and the report of
-                  tests/own_checks.sh
+                  tools/include_order.py, tools/edge_files.py, the report of
+                  tests/own_checks.sh and tests/map_check.sh
 include order     tools/include_order.py on src/ (Source layout, below)           no include of a higher folder
 ================  ==============================================================  ======================================
-=======
-=============  ==============================================================  ======================================
-own check      what it does                                                    bound
-=============  ==============================================================  ======================================
-read_check     tcl/read_check.tcl has OpenSTA read one library and scans its   any Warning or Error line fails
-               log
-map_check      tests/map_check.sh maps tests/cases/map/small.v with            only library cells are left
-               tcl/map_check.ys, and a copy of the library without any
-               inverter (a cell whose one function is ``!A``) must fail in
-               ABC (cases ``maps`` and ``no_inverter``)
-edge_files     tools/edge_files.py on config/unceff.toml's [edge], config/     one file names the edge, and every
-               edge.toml, signoff/unceff.toml's include and every written      row is the edge within 1e-7 of its
-               library: a driver edge must be config/edge.toml in all three,   span between the slew thresholds
-               and a ramp must give the sign-off no ``[models] waveform``.
-               Each cell must name a defined ``normalized_driver_waveform``.
-cp-load        Cp at the smallest and largest load of the middle slew, for     the change is less than half the
-               every arc, side state and edge of each input in full            change in CL
-ac             small-signal Cin and Cp from ``ac`` runs (spice/ac.sp,          within a factor of 1.5, and the two
-               ``ngspice -b``) on a22oi_1, A1 rising, Y falling with A2=1      frequencies (100 MHz and 1 GHz) within
-               B1=0 B2=0, and on buf_8, A rising, X rising, each at the        1 % of each other
-               middle slew and load, with the point's load on every other
-               output
-ac-fa_1        the same on fa_1, A rising, SUM falling with B=1 CIN=0, a       as ac
-               check of its own so that its result stands apart
-cin-edges      the input charge of both edges of the same arc, integrated by   each within half our rise to fall
-               ngspice's ``meas`` (spice/edge_charge.sp) at the point where    difference, which must be at least 2 %
-               our two edges differ most                                       of their mean
-edge           a22oi_1 A1 behind inv_1 against the stored edge stretched to    the delay within 2 % of inv_1's, a
-               the same slew (spice/edge_driver.sp), and the stretched edge's  ramp outside 2 %, and each slew
-               slew on a deck at both ends of the base slew axis               within 0.5 %
-hookup         Cp on the same arc at 0.5 ns and 5 fF with the bodies apart     the two differ by more than 1 fF
-               and with them tied to the metered supplies
-corners        one point of a22oi_1 at both corners                            delays differ by more than 5 %, and
-                                                                               the folders differ
-unseen         CELL/unseen.csv of every cell, verified against the seeded      no missed arc without its row on
-               draw and figures.csv, and the ``own:unseen:`` rows of           signoff/pending, no row whose arc
-               signoff/pending                                                 passed, every file present and
-                                                                               verified
-disable        ebufn_2's disable in both states at the middle slew and at      delays finite, both open-pull points
-               the smallest and largest load, the same at the smallest load    fail with ``no crossing``, and within
-               with the pull open, and at the first slew and largest load      a factor of 1.5 of the hand figure
-               against R C ln(1/0.9) on the whole net
-dcalc          OpenSTA's report_dcalc of ebufn_2, A to Z on both edges, at     5 % or 2 ps
-               the middle slew with TE_B held at 0, with ``set_load 0.0005``
-               (the first index point) and with the load of the middle of
-               the first load interval (between index points), against the
-               arc bench with that set load as CL on Z. The check writes its
-               own library of ebufn_2 from the build's figures, because the
-               configuration leaves the cell out of the written ones.
-path-case      tests/cases/paths/five_stage.toml at each corner, OpenSTA       every stage and the whole path within
-               against ngspice (The path case, above)                          10 %, every OpenSTA slew on its held
-                                                                               arc within 0.5 % or 0.1 ps
-engine_memory  1,000 transients in one session (tests/engine/memory_test.cpp)  200 MB resident, 20 MB of growth
-unit tests     ``unit_tests`` under ctest, on the parsers, the bench           all pass
-               arithmetic, the stage split, the measure step, tables, the
-               grid, the arc tables, the Liberty writer and the logic of
-               the checks
-tools tests    ``python3 -m unittest discover -s tests/tools``, on             all pass
-               tools/liberty_tables.py, tools/results.py, tools/release.py,
-               tools/include_order.py, tools/edge_files.py, the report of
-               tests/own_checks.sh and tests/map_check.sh
-include order  tools/include_order.py on src/ (Source layout, below)           no include of a higher folder
-=============  ==============================================================  ======================================
->>>>>>> drivers
 
 The edge check holds the stored pre-driver edge against the cell it stands for, at ss_n40C_1v28 on both input
 edges of a22oi_1 A1 (A2=1 B1=0 B2=0) into the middle load of its index. In one deck, a22oi_1 is driven by our
