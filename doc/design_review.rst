@@ -92,8 +92,13 @@ Findings of the first review
    * - 10
      - The size-ratio study was not budgeted.
      - medium
-     - The full sweep belongs to the main job and CI runs one arc of one cell.
-     - Not built yet: ``own:study:size_ratio``.
+     - The full sweep belongs to the main job and CI runs one arc of one cell. config/study.toml holds the count
+       limit of a corner (``limits.transients``, 2,088: E4's 98 series at 3 slews and 7 loads, and 30 transients
+       of E1 to E3), and ``planStudy`` refuses a larger plan before anything runs. CI runs E1 at 5 fF and E4 on
+       buf_8 A to X at 500 ps (``[study]`` of config/ci_sample.toml).
+     - ``StudySettings.FullStudyFitsItsCountLimit`` (the full plan at the limit passes and one more transient is
+       refused, naming the count, corner and limit); ``unceff study`` prints each corner's count against the
+       limit; the CI time of the study is in doc/results.md.
    * - 11
      - A three-state enable in a timed path starts from leakage and never crosses.
      - medium
@@ -125,7 +130,7 @@ Findings of the review of the changed plan
 ------------------------------------------
 
 A later reviewer worked cases through the plan's changed study, grid and net sections and found rows 15 to 19 of
-that review. Row 17 is the one with part of its fix built. The others wait for the study, the nets and the paths.
+that review. Rows 15, 17 and 18 are built with the size-ratio study, and rows 16 and 19 wait for the nets and the paths.
 
 .. list-table::
    :header-rows: 1
@@ -136,6 +141,19 @@ that review. Row 17 is the one with part of its fix built. The others wait for t
      - severity
      - fix
      - test or run
+   * - 15
+     - ``m=`` on a cell's X line scales only the cell's capacitors, because each sky130 transistor is a subcircuit
+       with its own ``mult``: inv_1 drives 90.07 uA at m=1 and at m=4. With ``m2=`` every trend of E1 comes out
+       reversed.
+     - high
+     - A size multiple is that many parallel X lines (``chainDeck`` in src/study/chain.cpp), and E4's drivers are
+       the kit's inv_1, inv_2, inv_4 and inv_8, characterised into both libraries, so d1 is looked up inside each
+       driver's own axes.
+     - ``ChainDeck.CopiesAreXLines``; ``unceff check study-copies`` (four copies drive 4.00 times one within
+       0.1 %, measured 360.265 uA against 90.0662 uA; a deck patched to ``m=4`` gave a ratio of 1 and failed);
+       ``unceff check study-cin-ratio`` (Cin2 into 5 copies over Cin2 into 1 at 500 ps and 5 fF in [4.5, 5.5]).
+       The ratio misses at two of its four cases (5.608 at ss_n40C_1v28 falling, 5.665 at tt_025C_1v80 rising),
+       listed as ``own:checks:study-cin-ratio`` on signoff/pending with its figures.
    * - 17
      - ebufn_2 as stage 2 of E4 has none of the three-state bench's provisions, so 4 of its 6 series fail at every
        point (disable never crosses 10 %, enable starts from leakage). On the arc bench's load axis an index of
@@ -154,9 +172,21 @@ that review. Row 17 is the one with part of its fix built. The others wait for t
        ``DeckLoad.RefusedJobLeavesItsFolderAlone`` and ``DeckLoad.SimulateRefusesBeforeAnyTransient``. The axis
        start: ``DeckLoad.AxisStartsAboveOwnCapacitance``. The own capacitance file:
        ``DeckLoad.OwnCapacitanceFiles`` and ``DeckLoad.FloatingOutputNeedsOwnCapacitance``. Every deck load of
-       ebufn_2 is positive: ``Tristate.EveryDeckLoadOfEbufnIsPositive``. The E4 part
-       (finite d1 in all six series of ebufn_2, a named exclusion for the rest) waits for the study
-       (``own:study:size_ratio``).
+       ebufn_2 is positive: ``Tristate.EveryDeckLoadOfEbufnIsPositive``. The E4 part:
+       ``unceff check study-tristate`` (inv_1 into ebufn_2's A and TE_B in one deck at 500 ps and the smallest E4
+       load, a finite d1 and Cin2 in all six series, and the four TE_B series named as "d2 and Cp2 not measured by
+       the chain"), with ``StudyTristate.EverySeriesFiniteAndTheThreeStateOnesNamed`` and
+       ``StudyTristate.WrongMarksMissingAndFailedSeriesFail``. The full study lists every such E4 point in
+       study/E4_not_measured.txt.
+   * - 18
+     - Stage 2 metered as a whole cell puts inner stages into Cp2: inv_1 into buf_8 at 500 ps gives Cp2 = 3.43 fF
+       at 36.5 fF whole, 8.38 fF with the inner stage on quiet supplies.
+     - medium
+     - Stage 2 is the cell's metered copy, with only the stage that drives the measured output on the meters and,
+       in a cell of two outputs, each output's stage on a pair of its own, so Cp2 follows the measured output.
+     - ``unceff check study-cp2``: buf_8's Cp2 at its E4 load nearest 36.5 fF within a factor of 1.5 of the arc
+       bench's Cp at the chain's middle slew, for each edge, driver and corner (the study helper's build: 16 rows,
+       worst 8.832 fF against 8.896 fF); ``StudyCp2.WithinAFactorOfOneAndAHalfEitherWay`` and the row tests.
 
 Cases of the second review
 --------------------------
@@ -343,9 +373,12 @@ through it and found rows 22 to 24. Each row says what was built.
      - The size-ratio study drove stage 1 with a straight ramp while the driver's tables assume the pre-driver
        edge: inv_1 into 2 fF at ss_n40C_1v28 is 5.7 to 18.0 % fast with a ramp for a falling input.
      - high
-     - The study is not built yet (``own:study:size_ratio`` on signoff/pending). Its E4 is to drive stage 1 with
-       the run's edge through ``edgeVolts``, the function the arc bench uses.
-     - To come with the study: E4 with no stage 2, inv_1 into a fixed capacitor at three slews.
+     - E4 drives stage 1 with the run's edge through ``edgeVolts``, the function the arc bench uses; E1 to E3
+       keep a straight ramp as the FinFET study did.
+     - ``unceff check study-fixed-load``: E4 with no stage 2, inv_1 behind the library's edge into 2 fF through
+       the meter at 50, 500 and 1200 ps on both edges at both corners, d1 within 2 % or 2 ps of inv_1's own delay
+       table; ``StudyFixedLoad.TwoPercentOrTwoPicosecondsOfTheChain``, ``StudyFixedLoad.WorstPointInEitherOrder``
+       and the load and slew placement tests.
    * - 24
      - The shape is not the same at every load: the 99 % point of inv_1's rising output moves by 0.18 slew units
        between 0.3 and 15 fF.
