@@ -1134,10 +1134,11 @@ study-fixed-load  E4 with no stage 2 at every corner: inv_1 behind the library's
 study-tristate    E4 on ebufn_2 behind inv_1 at the lowest corner, with a chain   d1 and Cin2 finite in all six series,
                   into A and one into TE_B in one deck, at 500 ps and the         and the four three-state series marked
                   smallest load of the E4 load axis                               and named as not measuring d2 and Cp2
-study-batch       one E1 point (inv_1 into 5 copies, 500 ps rising ramp, 5 fF)    d1, d2 and Cin2 within 1 %
-                  on the chain bench and again as a batch deck with every source
-                  written out, with d1 and d2 from ``meas`` and Cin2 from
-                  ngspice's ``integ`` of the meter
+study-batch       one E1 point (inv_1 into 5 copies, 500 ps rising ramp, 5 fF)    d1, d2, Cin1, Cp1, Cin2 and Cp2 within
+                  on the chain bench and again as a batch deck with every source  1 %
+                  written out, with d1 and d2 from ``meas`` and the charges from
+                  ngspice's ``integ`` of the input source, the meter and each
+                  stage's metered supplies
 study-cin-ratio   study/E1.csv of every corner, which the study subcommand        Cin2 into 5 copies over Cin2 into 1 in
                   writes                                                          [4.5, 5.5] at 500 ps and 5 fF on each
                                                                                   edge

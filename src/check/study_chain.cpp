@@ -161,18 +161,26 @@ std::string replaceElements(const std::string &deck, const std::map<std::string,
 std::string batchControl(const BatchProbe &probe, double step, double stop) {
   auto level = [](double volts) { return formatNumber(volts, kDeckDigits); };
   auto edge = [](bool rises) { return std::string(rises ? "rise" : "fall") + "=last"; };
-  double from = probe.middleRises ? kChargeStart : kChargeStop, to = probe.middleRises ? kChargeStop : kChargeStart;
-  std::string text = "* d1, d2 and the charge into stage 2, measured by ngspice\n.control\n";
+  // the 10 % and 90 % crossings of a node, in time order
+  auto window = [&](const std::string &name, const std::string &node, bool rises) {
+    double from = rises ? kChargeStart : kChargeStop, to = rises ? kChargeStop : kChargeStart;
+    return "meas tran " + name + "_10 when v(" + node + ")=" + level(from * probe.vdd) + " " + edge(rises) + "\n" +
+           "meas tran " + name + "_90 when v(" + node + ")=" + level(to * probe.vdd) + " " + edge(rises) + "\n";
+  };
+  auto integral = [](const std::string &name, const std::string &source, const std::string &over) {
+    return "meas tran " + name + " integ i(" + source + ") from=$&" + over + "_10 to=$&" + over + "_90\n";
+  };
+  std::string text = "* d1, d2 and the charges of each stage, measured by ngspice\n.control\n";
   text += "tran " + formatNumber(step, 6) + " " + formatNumber(stop, kDeckDigits) + " 0 " + formatNumber(step, 6) + "\n";
   text += "meas tran d1 trig v(" + probe.input + ") val=" + level(probe.inputDelay) + " " + edge(probe.inputRises) +
           " targ v(" + probe.middle + ") val=" + level(probe.middleDelay) + " " + edge(probe.middleRises) + "\n";
   text += "meas tran d2 trig v(" + probe.middle + ") val=" + level(probe.middleDelay) + " " + edge(probe.middleRises) +
           " targ v(" + probe.output + ") val=" + level(probe.outputDelay) + " " + edge(probe.outputRises) + "\n";
-  text += "meas tran middle_10 when v(" + probe.middle + ")=" + level(from * probe.vdd) + " " +
-          edge(probe.middleRises) + "\n";
-  text += "meas tran middle_90 when v(" + probe.middle + ")=" + level(to * probe.vdd) + " " + edge(probe.middleRises) +
-          "\n";
-  text += "meas tran stage2_charge integ i(" + probe.meter + ") from=$&middle_10 to=$&middle_90\n";
+  text += window("input", probe.input, probe.inputRises) + integral("input_charge", probe.source, "input");
+  text += window("middle", probe.middle, probe.middleRises) + integral("stage2_charge", probe.meter, "middle") +
+          integral("stage1_power", probe.driverPower, "middle") + integral("stage1_ground", probe.driverGround, "middle");
+  text += window("output", probe.output, probe.outputRises) + integral("stage2_power", probe.receiverPower, "output") +
+          integral("stage2_ground", probe.receiverGround, "output");
   return text + ".endc\n";
 }
 
@@ -182,11 +190,20 @@ BatchFigures batchFigures(const std::map<std::string, double> &measures, const B
       throw Error("study-batch: no meas result " + name);
   if (!(probe.vdd > 0))
     throw Error("study-batch: the supply " + formatNumber(probe.vdd) + " V is not positive");
+  auto sign = [](bool rises) { return rises ? 1.0 : -1.0; };
+  double swing = (kChargeStop - kChargeStart) * probe.vdd;
   BatchFigures figures;
   figures.d1 = measures.at("d1");
   figures.d2 = measures.at("d2");
-  double charge = measures.at("stage2_charge");
-  figures.cin2 = (probe.middleRises ? charge : -charge) / ((kChargeStop - kChargeStart) * probe.vdd);
+  // a source's current flows from its plus node through it, so the charge into the input pin is -input_charge and
+  // a supply delivers -(power + ground)
+  figures.cin1 = sign(probe.inputRises) * -measures.at("input_charge") / swing;
+  double intoNext = measures.at("stage2_charge");
+  figures.cin2 = sign(probe.middleRises) * intoNext / swing;
+  double delivered = -(measures.at("stage1_power") + measures.at("stage1_ground"));
+  figures.cp1 = sign(probe.middleRises) * (delivered - intoNext) / swing;
+  figures.cp2 = sign(probe.outputRises) * -(measures.at("stage2_power") + measures.at("stage2_ground")) / swing -
+                probe.cl;
   return figures;
 }
 
@@ -321,8 +338,8 @@ int checkStudyBatch(const Run &run, bool verbose, std::ostream &out, std::ostrea
     // The batch deck: the same chain deck with the ramp, the load and the side levels written into its lines, and
     // the bench's own window and step, so that both runs integrate the same waveform.
     const CellView &receiver = chain.receiver->context.cell;
-    if (receiver.outputs().size() != 1)
-      throw Error(receiver.name + " must have one output for study-batch");
+    if (receiver.outputs().size() != 1 || !chain.receiver->context.outputSupplies.empty())
+      throw Error(receiver.name + " must have one output on the kit's metered pair for study-batch");
     std::string output = receiver.outputs().front(), suffix = "_" + chain.name;
     double vdd = values.voltage, slew = drive.slew, stop = point.first.stop;
     double step = stop / (run.config.engine.steps * std::max(1, point.attempts));
@@ -346,6 +363,12 @@ int checkStudyBatch(const Run &run, bool verbose, std::ostream &out, std::ostrea
     probe.middle = "mid" + suffix;
     probe.output = outputNode;
     probe.meter = "vmeter" + suffix;
+    probe.source = "vin" + suffix;
+    probe.driverPower = "vd_" + nodeOf(context.kit.power) + suffix;
+    probe.driverGround = "vd_" + nodeOf(context.kit.ground) + suffix;
+    probe.receiverPower = "vr_" + nodeOf(context.kit.power) + suffix;
+    probe.receiverGround = "vr_" + nodeOf(context.kit.ground) + suffix;
+    probe.cl = drive.cl;
     probe.inputRises = drive.inputRises;
     probe.middleRises = drive.inputRises != chain.driverInverts;
     probe.outputRises = drive.series.outputRises();
@@ -365,9 +388,9 @@ int checkStudyBatch(const Run &run, bool verbose, std::ostream &out, std::ostrea
       double ours, theirs;
       bool time;
     };
-    std::vector<Pair> pairs = {{"d1", ours.d1, theirs.d1, true},
-                               {"d2", ours.d2, theirs.d2, true},
-                               {"Cin2", ours.cin2, theirs.cin2, false}};
+    std::vector<Pair> pairs = {{"d1", ours.d1, theirs.d1, true},      {"d2", ours.d2, theirs.d2, true},
+                               {"Cin1", ours.cin1, theirs.cin1, false}, {"Cp1", ours.cp1, theirs.cp1, false},
+                               {"Cin2", ours.cin2, theirs.cin2, false}, {"Cp2", ours.cp2, theirs.cp2, false}};
     bool pass = true;
     std::string summary;
     for (const Pair &pair : pairs) {

@@ -57,20 +57,28 @@ std::string replaceElements(const std::string &deck, const std::map<std::string,
 // The nodes and crossing levels of the batch deck's meas lines.
 struct BatchProbe {
   std::string input, middle, output, meter; // nodes, and the zero-volt meter between the stages
+  std::string source;                       // the input source of stage 1
+  std::string driverPower, driverGround;     // stage 1's metered sources
+  std::string receiverPower, receiverGround; // stage 2's metered sources
   bool inputRises = true, middleRises = false, outputRises = true;
   double inputDelay = 0, middleDelay = 0, outputDelay = 0; // volts at the delay thresholds
   double vdd = 0;
+  double cl = 0; // on stage 2's output
 };
-// The .control block: the transient, d1 and d2 between the last delay crossings, and ngspice's integral of the
-// meter current between the middle node's 10 % and 90 % crossings (stage2_charge).
+// The .control block: the transient, d1 and d2 between the last delay crossings, and ngspice's integrals over the
+// 10 % and 90 % crossings of each node: the input source's current over the input's swing (input_charge), the
+// meter's and stage 1's supply currents over the middle node's (stage2_charge, stage1_power, stage1_ground), and
+// stage 2's supply currents over the output's (stage2_power, stage2_ground).
 std::string batchControl(const BatchProbe &probe, double step, double stop);
-// d1, d2 and Cin2 from the meas results; Cin2 keeps the charge's sign, so a charge that flows the wrong way for the
-// middle node's edge gives a negative Cin2.
+// d1, d2, Cin1, Cp1, Cin2 and Cp2 from the meas results, by the definitions of chainFigures. Each charge keeps its
+// sign, so a charge that flows the wrong way for its node's edge gives a negative capacitance.
 struct BatchFigures {
-  double d1 = 0, d2 = 0, cin2 = 0;
+  double d1 = 0, d2 = 0, cin1 = 0, cp1 = 0, cin2 = 0, cp2 = 0;
 };
 BatchFigures batchFigures(const std::map<std::string, double> &measures, const BatchProbe &probe);
-inline const std::vector<std::string> kBatchMeasures = {"d1", "d2", "middle_10", "middle_90", "stage2_charge"};
+inline const std::vector<std::string> kBatchMeasures = {
+    "d1",           "d2",           "input_10",     "input_90",     "input_charge",  "middle_10",    "middle_90",
+    "stage2_charge", "stage1_power", "stage1_ground", "output_10",   "output_90",     "stage2_power", "stage2_ground"};
 bool batchAgrees(double ours, double theirs);
 
 // `unceff check study-tristate`: E4 on ebufn_2 at the lowest corner, every series of A and TE_B into Z.

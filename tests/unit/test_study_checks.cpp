@@ -139,6 +139,12 @@ BatchProbe fallingMiddle() {
   probe.middle = "mid_c5";
   probe.output = "r_y_c5";
   probe.meter = "vmeter_c5";
+  probe.source = "vin_c5";
+  probe.driverPower = "vd_vpwr_c5";
+  probe.driverGround = "vd_vgnd_c5";
+  probe.receiverPower = "vr_vpwr_c5";
+  probe.receiverGround = "vr_vgnd_c5";
+  probe.cl = 5e-15;
   probe.inputRises = true;
   probe.middleRises = false;
   probe.outputRises = true;
@@ -400,6 +406,11 @@ TEST(StudyBatch, ControlMeasuresAtTheLastCrossings) {
   EXPECT_TRUE(holdsLine(text, "meas tran middle_10 when v(mid_c5)=1.152 fall=last"));
   EXPECT_TRUE(holdsLine(text, "meas tran middle_90 when v(mid_c5)=0.128 fall=last"));
   EXPECT_TRUE(holdsLine(text, "meas tran stage2_charge integ i(vmeter_c5) from=$&middle_10 to=$&middle_90"));
+  EXPECT_TRUE(holdsLine(text, "meas tran input_10 when v(in_c5)=0.128 rise=last"));
+  EXPECT_TRUE(holdsLine(text, "meas tran input_charge integ i(vin_c5) from=$&input_10 to=$&input_90"));
+  EXPECT_TRUE(holdsLine(text, "meas tran stage1_ground integ i(vd_vgnd_c5) from=$&middle_10 to=$&middle_90"));
+  EXPECT_TRUE(holdsLine(text, "meas tran output_90 when v(r_y_c5)=1.152 rise=last"));
+  EXPECT_TRUE(holdsLine(text, "meas tran stage2_power integ i(vr_vpwr_c5) from=$&output_10 to=$&output_90"));
   EXPECT_EQ(count(text, ".control\n"), 1u);
   EXPECT_EQ(count(text, ".endc\n"), 1u);
   BatchProbe rising = fallingMiddle();
@@ -416,6 +427,11 @@ TEST(StudyBatch, FiguresFromTheLogOfOurRun) {
   EXPECT_NEAR(figures.d1, 350.4356e-12, 1e-18);
   EXPECT_NEAR(figures.d2, 259.0476e-12, 1e-18);
   EXPECT_NEAR(figures.cin2, 8.59616e-15 / (0.8 * kVdd), 1e-24);
+  // by hand from the log: the input source gave -1.89818e-15 C, stage 1's supplies -9.71415e-17 and 1.02998e-14 C,
+  // stage 2's -1.21983e-14 and 5.0113e-16 C, over 0.8 * 1.28 V
+  EXPECT_NEAR(figures.cin1 * 1e15, 1.89818 / 1.024, 1e-9);
+  EXPECT_NEAR(figures.cp1 * 1e15, (10.2998 - 0.0971415 - 8.59616) / 1.024, 1e-6);
+  EXPECT_NEAR(figures.cp2 * 1e15, (12.1983 - 0.50113) / 1.024 - 5.0, 1e-6);
   // the same charge flowing the wrong way for a rising middle node gives a negative Cin2
   BatchProbe rising = fallingMiddle();
   rising.middleRises = true;
