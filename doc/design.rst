@@ -1152,8 +1152,9 @@ unit tests        ``unit_tests`` under ctest, on the parsers, the bench         
                   the checks
 tools tests       ``python3 -m unittest discover -s tests/tools``, on             all pass
                   tools/liberty_tables.py, tools/results.py, tools/release.py,
-                  tools/include_order.py, tools/edge_files.py, the report of
-                  tests/own_checks.sh and tests/map_check.sh
+                  tools/include_order.py, tools/edge_files.py,
+                  tools/study_tables.py, the report of tests/own_checks.sh
+                  and tests/map_check.sh
 include order     tools/include_order.py on src/ (Source layout, below)           no include of a higher folder
 ================  ==============================================================  ======================================
 
@@ -1247,6 +1248,16 @@ tables through tools/liberty_tables.py. An input that is missing or garbled leav
 of its table, and the script then fails. doc/benchmark.md compares the CPU cost of a point in unceff, where one
 worker loads the deck once and alters it for each point, with one ``ngspice -b`` process per deck. bench/points49.sh
 runs it in a scratch folder on the 49 points of one a22oi_1 series at ss_n40C_1v28.
+
+The size-ratio study's tables go in doc/study_tables.md. The command
+``python3 tools/study_tables.py --build build --commit HASH`` writes them from the study CSVs of both corners, and the
+page names the build folder and the commit it was given. The chain tables of E1 to E3 are at 500 ps, one for each edge and CL, with the ratio of 5 copies to 1 in the last row.
+The E4 rows of each cell come from E4_d1.csv and E4_d2.csv, while the totals and the medians per driver are taken
+again from E4.csv, and the script fails when a summary's counts or library edge differ from E4.csv. Points left out
+of E4 are listed one by one up to 29 of a kind and counted by cell from 30 on. Unlike tools/results.py, the script
+writes nothing when an input is missing or garbled or a table would be empty, so that the page never shows part of
+a study as the whole. E1 and E4 must be present, and an experiment that the build did not run (E2 and E3 in CI)
+gets a line saying so.
 
 Not built yet
 -------------

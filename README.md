@@ -14,7 +14,7 @@ make release # release: refused unless the libraries that make lib wrote are who
 
 The binary (build/cmake/unceff) runs from the repository root, or from anywhere with `--root` naming it. Its subcommands end with a summary of every point, arc and cell left out and why, and exit with status 3 when any is left out of a cell that the configuration's `[leave_out]` does not name. A repeated run reuses every job whose completion record matches, and the library names the edge that its tables were simulated with, or the run refuses.
 
-`unceff study` runs the size-ratio study of config/study.toml on a finished build: two-stage chains after section III of the FinFET study (E1 to E3) and the kit's inv_1, inv_2, inv_4 and inv_8 driving every arc of every cell (E4), with Cin1, Cp1, Cin2, Cp2, d1 and d2 per point, and d1 and d2 predicted from the library's own tables against the chains. `bash tools/study_plots.sh` draws its plots with gnuplot.
+`unceff study` runs the size-ratio study of config/study.toml on a finished build: two-stage chains after section III of the FinFET study (E1 to E3) and the kit's inv_1, inv_2, inv_4 and inv_8 driving every arc of every cell (E4), with Cin1, Cp1, Cin2, Cp2, d1 and d2 per point, and d1 and d2 predicted from the library's own tables against the chains. `bash tools/study_plots.sh` draws its plots with gnuplot, and `python3 tools/study_tables.py --commit HASH` writes its tables to doc/study_tables.md.
 
 `unceff edge` measures the input edge again and rewrites config/edge.toml, and `unceff path --case tests/cases/paths/five_stage.toml` times the five-stage path case in OpenSTA against ngspice on a finished build.
 
