@@ -10,6 +10,9 @@ import re
 import sys
 import tempfile
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from results import median, shown, table  # noqa: E402
+
 CORNERS = ("ss_n40C_1v28", "tt_025C_1v80")
 TABLE_SLEW_PS = 500.0
 SLEW_TOLERANCE = 1e-6
@@ -38,25 +41,6 @@ EDGE_ORDER = {"rise": 0, "fall": 1}
 
 class InputError(Exception):
     """An input that is missing or cannot be read; the message names the file and, where known, the line."""
-
-
-def shown(path):
-    text = os.path.abspath(path)
-    pdk = os.environ.get("PDK_ROOT")
-    if pdk and (text == os.path.abspath(pdk) or text.startswith(os.path.abspath(pdk) + os.sep)):
-        return "$PDK_ROOT" + text[len(os.path.abspath(pdk)):]
-    relative = os.path.relpath(text)
-    return text if relative.startswith("..") else relative
-
-
-def median(values):
-    if not values:
-        raise ValueError("no values")
-    ranked = sorted(values)
-    half = len(ranked) // 2
-    return ranked[half] if len(ranked) % 2 else 0.5 * (ranked[half - 1] + ranked[half])
-
-
 def worst(values):
     """The value of largest magnitude, with its sign; the first of equal magnitudes, as the study picks it."""
     if not values:
@@ -74,13 +58,6 @@ def percent(share):
 
 def signed_percent(share):
     return f"{100 * share:+.2f} %"
-
-
-def table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "|".join("---" for _ in header) + "|"]
-    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
-    return lines
-
 
 def edge_key(edge):
     return EDGE_ORDER.get(edge, len(EDGE_ORDER)), edge
