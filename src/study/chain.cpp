@@ -161,6 +161,45 @@ bool flagField(const std::string &text, const std::string &where) {
   return word == "1";
 }
 
+// The identity and setup of a chain point, before anything is measured.
+ChainPoint identityOf(const Chain &chain, const ChainDrive &drive, const std::string &experiment, double vdd) {
+  ChainPoint point;
+  point.experiment = experiment;
+  point.chain = chain.name;
+  point.driverCopies = chain.driver.copies;
+  point.receiverCopies = chain.receiver ? chain.receiver->copies : 0;
+  point.outputMeasured = chain.receiver && drive.outputMeasured;
+  bool middleRises = drive.inputRises != chain.driverInverts;
+
+  PointRecord &first = point.first;
+  first.cell = chain.driver.context.cell.name;
+  first.input = chain.driverInput;
+  first.output = chain.driverOutput;
+  first.inputEdge = drive.inputRises ? "rise" : "fall";
+  first.outputEdge = middleRises ? "rise" : "fall";
+  first.benchEdge = chain.driver.context.edge.identity();
+  first.slew = drive.slew;
+  first.vdd = vdd;
+
+  PointRecord &second = point.second;
+  if (chain.receiver) {
+    if (drive.series.inputRises != middleRises)
+      throw Error(experiment + " chain " + chain.name + ": " + drive.series.label() +
+                  " has the wrong input edge for this drive");
+    second = pointOf(drive.series, 0, drive.load, drive.cl, vdd);
+    second.cell = chain.receiver->context.cell.name;
+  } else {
+    second.cell = "capacitor";
+    second.input = "C";
+    second.output = "C";
+    second.inputEdge = second.outputEdge = first.outputEdge;
+    second.load = second.cl = drive.cl;
+    second.vdd = vdd;
+  }
+  second.benchEdge = "chain";
+  return point;
+}
+
 } // namespace
 
 void checkChain(const Chain &chain) {
@@ -329,11 +368,23 @@ ChainBench::ChainBench(Session &session, const std::string &root, const std::str
     : session_(session), chains_(chains), corner_(corner), engine_(engine) {
   deck_ = chainDeck(root, title, chains);
   session_.load(deckLines(deck_));
+  for (const std::string &line : saveCommands(chains_))
+    session_.command(line);
+}
+
+std::vector<std::string> saveCommands(const std::vector<Chain> &chains) {
+  std::vector<std::string> lines;
   std::string save = "save time";
-  for (const Chain &chain : chains_)
-    for (const std::string &name : savedNames(chain))
+  for (const Chain &chain : chains)
+    for (const std::string &name : savedNames(chain)) {
+      if (save.size() + name.size() + 1 > kSaveLine) {
+        lines.push_back(save);
+        save = "save";
+      }
       save += " " + name;
-  session_.command(save);
+    }
+  lines.push_back(save);
+  return lines;
 }
 
 std::vector<ChainPoint> ChainBench::simulate(const std::string &experiment, const std::vector<ChainDrive> &drives,
@@ -355,6 +406,17 @@ std::vector<ChainPoint> ChainBench::simulate(const std::string &experiment, cons
   Transient result = withRetries(engine_, window, what, [&](double span, int steps) {
     return attempt(experiment, drives, span, steps);
   });
+  // A transient that ended in an error gives no measured chain; each chain is then a failed point with the
+  // reason, so that no point goes missing from the job's records.
+  if (result.chains.size() != chains_.size()) {
+    result.chains.clear();
+    for (size_t k = 0; k < chains_.size(); ++k) {
+      ChainPoint point = identityOf(chains_[k], drives[k], experiment, corner_.voltage);
+      point.first.reason = point.second.reason = point.reason =
+          result.reason.empty() ? "the transient gave no chain points" : result.reason;
+      result.chains.push_back(point);
+    }
+  }
   for (ChainPoint &point : result.chains) {
     point.attempts = result.attempts;
     if (!point.ok && !result.ok && point.reason.empty())
@@ -410,24 +472,11 @@ ChainBench::Transient ChainBench::attempt(const std::string &experiment, const s
   for (size_t k = 0; k < chains_.size(); ++k) {
     const Chain &chain = chains_[k];
     const ChainDrive &drive = drives[k];
-    ChainPoint point;
-    point.experiment = experiment;
-    point.chain = chain.name;
-    point.driverCopies = chain.driver.copies;
-    point.receiverCopies = chain.receiver ? chain.receiver->copies : 0;
-    point.outputMeasured = chain.receiver && drive.outputMeasured;
-    bool middleRises = drive.inputRises != chain.driverInverts;
+    ChainPoint point = identityOf(chain, drive, experiment, vdd);
+    bool middleRises = point.first.outputEdge == "rise";
+    PointRecord &first = point.first, &second = point.second;
 
     // stage 1: its input source and supplies
-    PointRecord &first = point.first;
-    first.cell = chain.driver.context.cell.name;
-    first.input = chain.driverInput;
-    first.output = chain.driverOutput;
-    first.inputEdge = drive.inputRises ? "rise" : "fall";
-    first.outputEdge = middleRises ? "rise" : "fall";
-    first.benchEdge = chain.driver.context.edge.identity();
-    first.slew = drive.slew;
-    first.vdd = vdd;
     Waveforms waves;
     waves.time = vectors.time;
     waves.input = vectors.values.at(inputNode(chain));
@@ -442,22 +491,6 @@ ChainBench::Transient ChainBench::attempt(const std::string &experiment, const s
     first.reason = problem.empty() ? "" : "stage 1: " + problem;
 
     // stage 2: the meter's charge, and the receiver's supplies for the measured output
-    PointRecord &second = point.second;
-    if (chain.receiver) {
-      if (drive.series.inputRises != middleRises)
-        throw Error(experiment + " chain " + chain.name + ": " + drive.series.label() +
-                    " has the wrong input edge for this drive");
-      second = pointOf(drive.series, 0, drive.load, drive.cl, vdd);
-      second.cell = chain.receiver->context.cell.name;
-    } else {
-      second.cell = "capacitor";
-      second.input = "C";
-      second.output = "C";
-      second.inputEdge = second.outputEdge = first.outputEdge;
-      second.load = second.cl = drive.cl;
-      second.vdd = vdd;
-    }
-    second.benchEdge = "chain";
     waves.input = waves.output;
     waves.inputCurrent = vectors.values.at("vmeter_" + chain.name + "#branch");
     std::string secondProblem;

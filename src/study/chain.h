@@ -77,6 +77,12 @@ struct ChainFigures {
 // An unusable point is an Error naming it.
 ChainFigures chainFigures(const ChainPoint &point, double slewDerate);
 
+// The save commands of a deck: time, and every node and branch that the chains are measured from, in lines of at
+// most kSaveLine characters. ngspice drops the end of a longer command line without a word (a save of about 1,100
+// characters for four chains into fa_1 lost its last vectors), and each save adds to the ones before.
+constexpr size_t kSaveLine = 200;
+std::vector<std::string> saveCommands(const std::vector<Chain> &chains);
+
 // A loaded chain deck: the chains in one session, each transient changed by alter.
 class ChainBench {
 public:

@@ -462,7 +462,11 @@ int runStudyJob(const StudyJob &job, const EngineSettings &engine) {
   size_t nextReport = 1;
   auto started = std::chrono::steady_clock::now();
   for (size_t k = 0; k < job.transients.size(); ++k) {
-    for (const ChainPoint &point : bench.simulate(job.experiment, job.transients[k], job.windows[k])) {
+    std::vector<ChainPoint> points = bench.simulate(job.experiment, job.transients[k], job.windows[k]);
+    if (points.size() != job.chains.size())
+      throw Error(job.name + ": transient " + std::to_string(k + 1) + " gave " + std::to_string(points.size()) +
+                  " chain points for " + std::to_string(job.chains.size()) + " chains");
+    for (const ChainPoint &point : points) {
       if (!point.ok) {
         ++failed;
         std::cerr << job.name << ": failed chain point: " << point.chain << " " << point.reason << "\n";

@@ -127,6 +127,27 @@ TEST(ChainDeck, CopiesAreXLines) {
   EXPECT_NE(deck.find("vr_vgnd_c4 r_vgnd_c4 0 0\n"), std::string::npos);
 }
 
+// Four chains of two-output cells need more than one save line, and no line may pass the bound.
+TEST(ChainDeck, SaveLinesAreShortAndHoldEveryVector) {
+  std::vector<Chain> chains;
+  for (int copies = 1; copies <= 4; ++copies) {
+    Chain chain = inverterChain(1, copies);
+    chain.receiver->context.outputSupplies["Y"] = {"VPWR_Y", "VGND_Y"};
+    chains.push_back(chain);
+  }
+  std::vector<std::string> lines = saveCommands(chains);
+  EXPECT_GT(lines.size(), 2u);
+  std::string all;
+  for (const std::string &line : lines) {
+    EXPECT_LE(line.size(), kSaveLine) << line;
+    EXPECT_TRUE(startsWith(line, "save ")) << line;
+    all += line.substr(4);
+  }
+  for (const std::string &name : {"time", "in_c1", "mid_c4", "vmeter_c4#branch", "r_y_c4", "vr_vpwr_y_c4#branch",
+                                  "vr_vgnd_y_c4#branch", "vd_vgnd_c4#branch"})
+    EXPECT_NE(all.find(" " + std::string(name)), std::string::npos) << name;
+}
+
 TEST(ChainDeck, RefusesZeroCopiesAndUnknownPins) {
   EXPECT_NE(errorOf([] { checkChain(inverterChain(0, 1)); }).find("0 copies of sky130_fd_sc_hd__inv_1"),
             std::string::npos);
