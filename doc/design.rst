@@ -935,6 +935,11 @@ A size multiple is that many parallel X lines of the cell, never ``m=`` on the X
 subcircuit with its own ``mult``, so an ``m`` on the cell's line would scale only the cell's capacitors (inv_1
 drives 90.07 uA at m=1 and at m=4, and 360.26 uA as four X lines). Identical copies share every node.
 
+The bench saves only the nodes and branches the chains are measured from, in ``save`` lines of at most 200
+characters, because ngspice drops the end of a longer command line without a word (four chains into fa_1 lost
+their last vectors that way). A transient that ends in an error gives each chain a failed point with the reason,
+so no point goes missing from a job's records.
+
 Each chain point keeps two recorded points in the form of points.csv, one a stage, side by side in a row of
 jobs/NAME/chains.csv: stage 1 from its input to ``mid`` with the input source's charge and its own supplies, and
 stage 2 from ``mid`` to the measured output with the meter's charge and its supplies. The figures follow without a

@@ -1,7 +1,8 @@
 # Results
 
 These are the results of all eight cells (inv_1, nand2_1, a22oi_1, nand3_4, buf_8, mux2i_2, fa_1 and ebufn_2) at
-ss_n40C_1v28 and tt_025C_1v80, characterised with the pre-driver input edge. Unless a line names another run, every
+ss_n40C_1v28 and tt_025C_1v80, characterised with the pre-driver input edge, and of the size-ratio study, whose
+section names its own run with inv_2, inv_4 and inv_8 added. Unless a line names another run, every
 figure here comes from one run that we call the full run: a fresh clone of commit 399d47c with an empty HOME, on
 this machine (8 cores, 24 GiB), with eight workers, on 2026-12-20. It ran `make binary`, `unceff run --jobs 8`
 (every input of every cell in full at both corners, on the committed index), `signoff run signoff/unceff.toml -j 8`
@@ -168,30 +169,29 @@ The own checks gave 17 passed, 0 failed and 1 listed miss (`ac-fa_1`, below).
 
 ## CI on two cores
 
-CI characterises the sample of config/ci_sample.toml (3,978 transients at ss_n40C_1v28 and 4,252 at tt_025C_1v80)
-and runs the whole sign-off and the own checks on it. The run that the budget of 45 minutes on 2 cores is held to
-was `bash .ci/run` on a fresh clone of commit cfe7348 with an empty HOME, pinned to two cores (`taskset -c 0,1`) with
-two workers (`UNCEFF_JOBS=2`), with nothing else running on the machine.
+CI characterises the sample of config/ci_sample.toml (4,682 transients at ss_n40C_1v28 and 5,266 at tt_025C_1v80,
+with inv_2, inv_4 and inv_8 in full), runs the study's CI part, the whole sign-off and the own checks. The budget of
+45 minutes on 2 cores was measured again with `bash .ci/run` on a fresh clone of commit dedcf4e with an empty HOME,
+pinned to two cores (`taskset -c 0,1`) with two workers (`UNCEFF_JOBS=2`), on 2026-12-21. It did not run alone: the
+size-ratio study's last job (one ngspice process) ran on another core for its first 26 minutes, and our own builds
+and short ngspice runs, pinned to cores 6 and 7, for parts of the rest.
 
 | part of `.ci/run`, 2 workers on 2 cores | seconds |
 |---|---|
-| build and tests (`make test`, 432 ctest tests and 123 tools tests) | 420 |
-| `unceff run --sample`: extract, characterise, measure, unseen, liberty | 1,643 |
-| `signoff run` alone | 49 |
-| own checks, the path case and the edge check among them | 293 |
-| whole run | 2,406 (40 min 6 s) |
+| build and tests (`make test`) | 612 |
+| `unceff run --sample`: extract, characterise, measure, unseen, liberty | 2,316 |
+| study: `unceff study --sample`, the plots and tests/study_inputs.sh | 70 |
+| `signoff run` alone | 58 |
+| own checks, the five study checks among them | 341 |
+| whole run | 3,397 (56 min 37 s) |
 
-Its verdict was `SIGNOFF OPEN`, with the same two open items as the full run and 338 of 338 arcs items passed. The
-own checks gave 17 passed and 1 listed miss, and `make release` was refused for the pending list, which is what CI
-expects while that list holds rows.
-
-Two changes of that commit moved the parts. The sign-off's planted fault builds unceff twice in copies of the
-project, and that build now reuses the objects of `make binary` through ccache; the sign-off took 398 s of a
-3,216 s run of commit f419eb0 on the same two cores, which had a six-core CI beside it for its first 24 minutes,
-and 49 s here. The inputs of the sample that get their pin capacitance only now share one job a cell, which saves
-ten model loads. The test `Rerun.InverterReusesEveryRecordAndRepeatsItsFiles` adds two fresh runs of inv_1 and a
-repeat, 121 s on one core in that run of f419eb0. The earlier budget run, of commit 22ffddc beside a six-core CI for
-its first 20 minutes, took 2,548 s.
+That is above the budget of 45 minutes, and the run stands on signoff/pending as `own:ci:two_core_budget` until the
+sample is cut by count and a run alone on two cores fits. The run passed: `SIGNOFF OPEN` with only ebufn_2's
+presence items open, 392 of 392 arcs items, the own checks with 22 passed and 2 listed misses (ac-fa_1 and
+study-cin-ratio), and `make release` refused for the pending list. The earlier budget run, of commit cfe7348 alone
+on the machine with eight cells in the sample, took 2,406 s: build and tests 420 s, `unceff run --sample` 1,643 s,
+`signoff run` 49 s and the own checks 293 s. Commit 12e5d70 differs from dedcf4e in the chain bench's save lines and
+its failed points, which do not touch the sample's characterisation.
 
 ## ebufn_2 and the sign-off
 
@@ -338,6 +338,59 @@ agree within 1 %, and it is a factor of 4.8 above ours at 100 MHz. The row `own:
 is 23 % below its small-signal figure. The small-signal run holds the inner node still with the output stage fully
 on at mid-supply, while the charge is an average over the 10 to 90 % swing with the inner node still moving, so we
 expect them to differ. We have not run anything that separates the two causes.
+
+## The size-ratio study
+
+Every figure of this section comes from the study run: a build of commit c284267 with `unceff run --jobs 5` and
+then `unceff study --jobs 5`, on 2026-12-21, with every cell in full at both corners. Later commits left the chain
+deck, the job hashes and the measurement of the chain points unchanged, so `unceff study` of the final commit reused
+every record of that build (it printed `complete record, reused` for each of the 50 jobs). doc/study_tables.md
+holds the tables, written by tools/study_tables.py from that build, and the plots are in each corner's study folder.
+E1 to E3 drive stage 1 with a straight ramp, as the FinFET study did; E4 drives it with the library's edge.
+
+### E1 to E3 against the FinFET study
+
+The FinFET study (section III) reports its Figs. 3 to 8 for one input edge at 0.7 V. We have two edges and two
+corners. The table takes the stage 1 input rising at 500 ps into CL = 5 fF, and the text names where the other edge
+differs.
+
+| E1, 1 to 5 copies of stage 2 | ss_n40C_1v28 | tt_025C_1v80 |
+|---|---|---|
+| Cin1 | 2.093 to 1.854 fF (-11.4 %) | 2.518 to 2.511 fF (-0.3 %) |
+| Cp1 | 1.447 to 1.569 fF (+8.4 %) | 1.427 to 1.617 fF (+13.3 %) |
+| Cin2, 5 copies over 1 | 4.951 | 5.665 |
+| Cp2, 5 copies over 1 | 5.029 | 5.434 |
+| d1 | 262.5 to 350.4 ps | 60.8 to 149.1 ps |
+| d2 | 413, 301, 271, 261, 259 ps | 91, 79, 78, 79, 80 ps |
+| least total delay | 3 copies, 584.5 ps (675.8 ps at 1) | 1 copy, 151.5 ps |
+
+Which of the FinFET study's findings hold for our planar cells:
+
+- **Cin1 falls as stage 2 grows.** It holds at 1.28 V for a rising input (-11.4 % at every CL of 2, 5 and 20 fF, so
+  the fall does not depend on CL, as the study found) and at 1.8 V for a falling input (-10.9 %). It does not hold
+  for the other edge of each corner, where Cin1 moves by less than 0.7 %.
+- **Cp1 falls as stage 2 grows.** It does not hold. Cp1 rises by 8 to 17 % in every case but the falling input at
+  1.28 V, where it falls by 1 %.
+- **Cin2 and Cp2 grow faster than the copies.** It holds in part. Cin2 of 5 copies over 1 is 5.61 at 1.28 V with a
+  falling input and 5.67 at 1.8 V with a rising one, and up to 6.00 at 1.28 V and 20 fF, while the other two cases
+  give 4.95 and 5.27. Cp2 gives 4.42 to 6.15. The own check study-cin-ratio holds Cin2's ratio to [4.5, 5.5] and
+  misses in the two cases above 5.5 (a listed miss on signoff/pending).
+- **d2 falls to a floor at about twice the driver, so the best ratio is 2.** At 1.28 V d2 falls with the copies and
+  the least total delay is at 2 copies for 2 fF, 3 for 5 fF and 5 for 20 fF. The best ratio so depends on CL, as the
+  study's Fig. 6 shows for its chain, but it is 2 only at the lightest load. At 1.8 V d2 is nearly flat from 2
+  copies and the total is least at 1 copy for 2 and 5 fF and at 2 copies for 20 fF.
+  With a falling input at 1.28 V, d2 grows with the copies (191 to 358 ps at 5 fF), because stage 1's rising output
+  into a larger stage 2 is slower and stage 2 starts later on its slower input.
+- **E2 (Fig. 7): with CL scaled with the copies, d1 rises half as steeply as in E1 because Cin2 is smaller.** It
+  does not hold. d1 rises from 262.5 to 351.3 ps in E2 and to 350.4 ps in E1 at 1.28 V, and to 149.2 and 149.1 ps
+  at 1.8 V. At 1.8 V Cin2 of 5 copies is indeed 9 % smaller in E2 (10.71 fF against 11.82 fF), yet d1 does not
+  move, because the charge that the larger CL takes away comes after stage 1's output has passed its delay
+  threshold.
+- **E3 (Fig. 8): a larger driver does not always shorten d1, and d2 stays flat.** d2 stays nearly flat (413 to
+  402 ps at 1.28 V, 91 to 82 ps at 1.8 V). d1 falls with every copy of stage 1 at both corners (262.5 to 231.1 ps,
+  60.8 to 30.5 ps), so the study's rise of d1 beyond 2 fins does not appear.
+
+@@E4@@
 
 ## Transient cost
 
