@@ -342,15 +342,16 @@ expect them to differ. We have not run anything that separates the two causes.
 ## The size-ratio study
 
 Every figure of this section comes from the study run: a build of commit c284267 with `unceff run --jobs 5` and
-then `unceff study --jobs 5`, on 2026-12-21, with every cell in full at both corners. Later commits left the chain
-deck, the job hashes and the measurement of the chain points unchanged, so `unceff study` of the final commit reused
-every record of that build (it printed `complete record, reused` for each of the 50 jobs). doc/study_tables.md
-holds the tables, written by tools/study_tables.py from that build, and the plots are in each corner's study folder.
+then `unceff study --jobs 5`, on 2026-12-21, with every cell in full at both corners. Its six E4 jobs of fa_1 wrote
+no rows (the save-line fault of the chain bench, fixed in commit 12e5d70), so `unceff study` of commit 12e5d70 ran
+those six again on the same build and wrote every study file afresh from the records. It reused the other 44 jobs,
+whose chain deck and job hash the fix leaves unchanged. doc/study_tables.md holds the tables, written by
+tools/study_tables.py from that build, and the plots are in each corner's study folder.
 E1 to E3 drive stage 1 with a straight ramp, as the FinFET study did; E4 drives it with the library's edge.
 
 ### E1 to E3 against the FinFET study
 
-The FinFET study (section III) reports its Figs. 3 to 8 for one input edge at 0.7 V. We have two edges and two
+The FinFET study (section III) reports its Figs. 3 to 8 for one chain at one supply. We have two input edges and two
 corners. The table takes the stage 1 input rising at 500 ps into CL = 5 fF, and the text names where the other edge
 differs.
 
@@ -390,7 +391,41 @@ Which of the FinFET study's findings hold for our planar cells:
   402 ps at 1.28 V, 91 to 82 ps at 1.8 V). d1 falls with every copy of stage 1 at both corners (262.5 to 231.1 ps,
   60.8 to 30.5 ps), so the study's rise of d1 beyond 2 fins does not appear.
 
-@@E4@@
+### E4: the library's tables against the chain
+
+E4 holds 2,058 transients of four chains a corner: 8,232 chain points, every one of which passed at both corners.
+336 of them a corner are ebufn_2's TE_B series, which report d1 and Cin2 only (study/E4_not_measured.txt). The
+figures below are the medians of |predicted - chain| / chain over every point, and the worst in ps, from
+study/E4.csv; doc/study_tables.md breaks them down by cell, edge and driver.
+
+| E4 figure | ss_n40C_1v28 | tt_025C_1v80 |
+|---|---|---|
+| d1, (a) stage 2 as its Liberty pin capacitance | 0.72 %, worst +137.4 ps | 1.39 %, worst +36.0 ps |
+| d1, (b) stage 2 as the Cin of its arc-level table | 0.84 %, worst +198.2 ps | 1.18 %, worst +49.0 ps |
+| points where (b) is closer than (a) | 2,375 of 8,232 | 4,928 of 8,232 |
+| d2 from stage 2's own table at the slew it sees | 1.46 %, worst +79.3 ps (7,896 points) | 1.85 %, worst +31.5 ps (7,896 points) |
+
+**At 1.28 V the arc-level Cin does not predict the driver's delay better than the Liberty pin capacitance.** Its
+median error is 0.84 % against 0.72 %, and it is closer at 2,375 of 8,232 points. The Cin of the table is close to the
+charge the receiver really takes (buf_8 behind inv_1 with a falling input at 500 ps: 6.28 fF from the table against
+6.40 fF measured by the chain), but the driver's delay table turns that charge into 890 ps where the chain gives
+834 ps, because much of the receiver's Miller charge comes after the driver's output has passed its delay
+threshold. A capacitor of the same charge loads the delay more than the receiver does. The pin capacitance (5.57 fF
+there, taken at the grid's middle point) is smaller and happens to land nearer.
+
+**At 1.8 V the arc-level Cin is closer overall**, with a median of 1.18 % against 1.39 %, and it is closer at 4,928
+of 8,232 points. The gain is in the receivers with a large input: inv_8 (median 3.23 % against 7.30 %), inv_4
+(2.88 % against 5.65 %), buf_8 (3.38 % against 4.74 %), inv_2, nand3_4 and fa_1. For inv_1, nand2_1, a22oi_1 and
+mux2i_2 the pin capacitance stays as close or closer, as it does for every cell at 1.28 V but inv_4, inv_8 and
+ebufn_2, where the two are within 0.2 %.
+
+**d2** from stage 2's own table, at the slew measured at its input, is within a median of 1.46 % at 1.28 V and
+1.85 % at 1.8 V of the chain, so a real inverter's edge and the library's stored edge give delays a few percent
+apart. That is the same order as the stored edge's spread on the five-stage path (The input edge, above). The
+errors fall as the driver grows (median 1.52 % behind inv_1 and 1.38 % behind inv_8 at 1.28 V, 2.23 % and 1.55 % at
+1.8 V), because a stronger driver's edge is nearer the stored one. The relative worst errors are large where a
+delay is near zero (inv_8 into buf_8 at 1.2 ns and 1.8 V has a d1 of about -5 ps), which is why the worst is given
+in ps.
 
 ## Transient cost
 
