@@ -933,7 +933,7 @@ element of chain CHAIN      role
 
 A size multiple is that many parallel X lines of the cell, never ``m=`` on the X line. Each sky130 transistor is a
 subcircuit with its own ``mult``, so an ``m`` on the cell's line would scale only the cell's capacitors (inv_1
-drives 90.07 uA at m=1 and at m=4, and 360.26 uA as four X lines). Identical copies share every node.
+drives 90.07 uA at m=1 and at m=4, and 360.26 uA as four X lines, in the probe of design-review finding 15). Identical copies share every node.
 
 The bench saves only the nodes and branches the chains are measured from, in ``save`` lines of at most 200
 characters, because ngspice drops the end of a longer command line without a word (four chains into fa_1 lost

@@ -150,7 +150,8 @@ that review. Rows 15, 17 and 18 are built with the size-ratio study, and rows 16
        the kit's inv_1, inv_2, inv_4 and inv_8, characterised into both libraries, so d1 is looked up inside each
        driver's own axes.
      - ``ChainDeck.CopiesAreXLines``; ``unceff check study-copies`` (four copies drive 4.00 times one within
-       0.1 %, measured 360.265 uA against 90.0662 uA; a deck patched to ``m=4`` gave a ratio of 1 and failed);
+       0.1 %: 360.265 uA against 90.0662 uA in the CI of commit 2c6f259, and a trial build patched to write ``m=4``
+       gave a ratio of 1 and failed);
        ``unceff check study-cin-ratio`` (Cin2 into 5 copies over Cin2 into 1 at 500 ps and 5 fF in [4.5, 5.5]).
        The ratio misses at two of its four cases (5.608 at ss_n40C_1v28 falling, 5.665 at tt_025C_1v80 rising),
        listed as ``own:checks:study-cin-ratio`` on signoff/pending with its figures.
@@ -185,7 +186,7 @@ that review. Rows 15, 17 and 18 are built with the size-ratio study, and rows 16
      - Stage 2 is the cell's metered copy, with only the stage that drives the measured output on the meters and,
        in a cell of two outputs, each output's stage on a pair of its own, so Cp2 follows the measured output.
      - ``unceff check study-cp2``: buf_8's Cp2 at its E4 load nearest 36.5 fF within a factor of 1.5 of the arc
-       bench's Cp at the chain's middle slew, for each edge, driver and corner (the study helper's build: 16 rows,
+       bench's Cp at the chain's middle slew, for each edge, driver and corner (CI of commit 2c6f259: 16 rows,
        worst 8.832 fF against 8.896 fF); ``StudyCp2.WithinAFactorOfOneAndAHalfEitherWay`` and the row tests.
 
 Cases of the second review
