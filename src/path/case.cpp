@@ -13,6 +13,9 @@ namespace unceff {
 
 namespace {
 
+// wire lengths that a path stage may state
+constexpr double kWireLow = 1e-6, kWireHigh = 1000e-6;
+
 std::string listed(const std::vector<std::string> &names) {
   std::string text;
   for (const std::string &name : names)
@@ -40,9 +43,18 @@ double positive(const toml::node *node, const std::string &where) {
 }
 
 PathStage readStage(const toml::table &table, const std::string &where, const Kit &kit,
-                    const std::map<std::string, CellFunction> &functions) {
-  onlyKeys(table, {"cell", "input", "output", "side"}, where);
+                    const std::map<std::string, CellFunction> &functions, bool routed) {
+  std::vector<std::string> keys = {"cell", "input", "output", "side"};
+  if (routed)
+    keys.push_back("wire_um");
+  onlyKeys(table, keys, where);
   PathStage stage;
+  if (routed) {
+    stage.wire = positive(table.get("wire_um"), where + ": wire_um") * 1e-6;
+    if (stage.wire < kWireLow || stage.wire > kWireHigh)
+      throw Error(where + ": wire_um " + formatNumber(stage.wire * 1e6) + " lies outside " +
+                  formatNumber(kWireLow * 1e6) + " to " + formatNumber(kWireHigh * 1e6) + " um");
+  }
   for (const auto &[key, target] : {std::pair{"cell", &stage.cell}, {"input", &stage.input}, {"output", &stage.output}}) {
     auto value = table[key].value<std::string>();
     if (!value || value->empty())
@@ -92,16 +104,67 @@ PathStage readStage(const toml::table &table, const std::string &where, const Ki
       continue;
     for (const SideState &state : arc.states)
       if (state.levels == stage.side) {
-        if (arc.threeState())
+        if (arc.threeState() && (!routed || arc.type != "three_state_enable"))
           throw Error(where + ": " + stage.input + " -> " + stage.output + " in " + held.label() + " is a " +
-                      arc.type + " arc, which a path case does not time yet");
+                      arc.type + " arc, which " + (routed ? "a path" : "a path case") + " does not time");
         stage.inverting = arc.sense == "negative_unate";
+        if (arc.threeState()) {
+          stage.enable = true;
+          stage.enablingEdge = arc.inputEdges().front();
+          stage.driven = state.driven;
+        }
         return stage;
       }
   }
   throw Error(where + ": " + stage.input + " does not move " + stage.output + " of " + cell + " with " +
               (stage.side.empty() ? std::string("no side input") : held.label()));
 }
+
+double positiveList(const toml::table &file, const std::string &key, std::vector<double> &values, double unit,
+                    const std::string &where) {
+  const toml::array *list = file[key].as_array();
+  if (!list || list->empty())
+    throw Error(where + ": " + key + " is missing or not a list");
+  for (const auto &entry : *list) {
+    double value = positive(&entry, where + ": an entry of " + key) * unit;
+    if (std::find(values.begin(), values.end(), value) != values.end())
+      throw Error(where + ": " + key + " names " + formatNumber(value / unit) + " twice");
+    values.push_back(value);
+  }
+  return values.front();
+}
+
+void readEdges(const toml::table &file, PathCase &result, const std::string &where) {
+  const toml::array *edges = file["input_edges"].as_array();
+  if (!edges || edges->empty())
+    throw Error(where + ": input_edges is missing or not a list");
+  std::vector<std::string> seen;
+  for (const auto &edge : *edges) {
+    auto name = edge.value<std::string>();
+    if (!name || (*name != "rise" && *name != "fall"))
+      throw Error(where + ": input_edges holds an entry that is not rise or fall");
+    if (contains(seen, *name))
+      throw Error(where + ": input_edges names " + *name + " twice");
+    seen.push_back(*name);
+    result.edges.push_back(*name == "rise");
+  }
+}
+
+void readStages(const toml::table &file, PathCase &result, const std::string &where, const Kit &kit,
+                const std::map<std::string, CellFunction> &functions, bool routed) {
+  const toml::array *stages = file["stage"].as_array();
+  if (!stages || stages->empty())
+    throw Error(where + ": no [[" + std::string(routed ? "path." : "") + "stage]] entries");
+  for (size_t k = 0; k < stages->size(); ++k) {
+    std::string at = where + ": stage " + std::to_string(k + 1);
+    const toml::table *table = (*stages)[k].as_table();
+    if (!table)
+      throw Error(at + " is not a table");
+    result.stages.push_back(readStage(*table, at, kit, functions, routed));
+  }
+}
+
+bool verilogName(const std::string &name) { return std::regex_match(name, std::regex("[A-Za-z_][A-Za-z0-9_]*")); }
 
 } // namespace
 
@@ -110,11 +173,13 @@ std::string PathStage::label() const { return shortCellName(cell) + " " + input 
 bool PathCase::inputRises(size_t stage, bool pathRises) const {
   bool rises = pathRises;
   for (size_t k = 0; k < stage; ++k)
-    rises = rises != stages[k].inverting;
+    rises = stages[k].enable ? stages[k].driven == 1 : rises != stages[k].inverting;
   return rises;
 }
 
 bool PathCase::outputRises(size_t stage, bool pathRises) const {
+  if (stages[stage].enable)
+    return stages[stage].driven == 1;
   return inputRises(stage, pathRises) != stages[stage].inverting;
 }
 
@@ -139,45 +204,103 @@ PathCase readPathCase(const std::string &path, const Kit &kit, const std::map<st
   PathCase result;
   result.path = path;
   result.name = std::filesystem::path(path).stem().string();
-  if (!std::regex_match(result.name, std::regex("[A-Za-z_][A-Za-z0-9_]*")))
+  if (!verilogName(result.name))
     throw Error(path + ": the file's stem " + result.name + " is not a Verilog name");
   onlyKeys(file, {"load_ff", "input_slews_ps", "input_edges", "stage"}, path);
 
   result.load = positive(file.get("load_ff"), path + ": load_ff") * 1e-15;
-  const toml::array *slews = file["input_slews_ps"].as_array();
-  if (!slews || slews->empty())
-    throw Error(path + ": input_slews_ps is missing or not a list");
-  for (const auto &slew : *slews) {
-    double value = positive(&slew, path + ": an entry of input_slews_ps") * 1e-12;
-    if (std::find(result.slews.begin(), result.slews.end(), value) != result.slews.end())
-      throw Error(path + ": input_slews_ps names " + formatNumber(value * 1e12) + " ps twice");
-    result.slews.push_back(value);
-  }
-  const toml::array *edges = file["input_edges"].as_array();
-  if (!edges || edges->empty())
-    throw Error(path + ": input_edges is missing or not a list");
-  std::vector<std::string> seen;
-  for (const auto &edge : *edges) {
-    auto name = edge.value<std::string>();
-    if (!name || (*name != "rise" && *name != "fall"))
-      throw Error(path + ": input_edges holds an entry that is not rise or fall");
-    if (contains(seen, *name))
-      throw Error(path + ": input_edges names " + *name + " twice");
-    seen.push_back(*name);
-    result.edges.push_back(*name == "rise");
-  }
+  positiveList(file, "input_slews_ps", result.slews, 1e-12, path);
+  readEdges(file, result, path);
+  readStages(file, result, path, kit, functions, false);
+  return result;
+}
 
-  const toml::array *stages = file["stage"].as_array();
-  if (!stages || stages->empty())
-    throw Error(path + ": no [[stage]] entries");
-  for (size_t k = 0; k < stages->size(); ++k) {
-    std::string where = path + ": stage " + std::to_string(k + 1);
-    const toml::table *table = (*stages)[k].as_table();
+const PathCase &PathSet::named(const std::string &name) const {
+  std::vector<std::string> known;
+  for (const PathCase &each : paths) {
+    if (each.name == name)
+      return each;
+    known.push_back(each.name);
+  }
+  throw Error(path + ": no path " + name + " (paths: " + listed(known) + ")");
+}
+
+std::vector<std::string> pathSetCells(const std::string &path, const Kit &kit) {
+  toml::table file = readTomlFile(path);
+  std::vector<std::string> cells;
+  if (const toml::array *paths = file["path"].as_array())
+    for (const toml::node &entry : *paths)
+      if (const toml::table *table = entry.as_table())
+        if (const toml::array *stages = (*table)["stage"].as_array())
+          for (const toml::node &stage : *stages)
+            if (auto cell = stage.as_table() ? (*stage.as_table())["cell"].value<std::string>() : std::nullopt)
+              if (!contains(cells, kit.cellName(*cell)))
+                cells.push_back(kit.cellName(*cell));
+  return cells;
+}
+
+PathSet readPathSet(const std::string &path, const Kit &kit, const std::map<std::string, CellFunction> &functions) {
+  toml::table file = readTomlFile(path);
+  onlyKeys(file, {"input_slews_ps", "load_ff", "input_wire_um", "platform", "route_iterations", "estimate", "path"},
+           path);
+  PathSet set;
+  set.path = path;
+  positiveList(file, "input_slews_ps", set.slews, 1e-12, path);
+  set.load = positive(file.get("load_ff"), path + ": load_ff") * 1e-15;
+  set.inputWire = positive(file.get("input_wire_um"), path + ": input_wire_um") * 1e-6;
+  auto platform = file["platform"].value<std::string>();
+  if (!platform || platform->empty())
+    throw Error(path + ": platform is missing or not a folder name");
+  set.platform = *platform;
+  auto iterations = file["route_iterations"].value_exact<int64_t>();
+  if (!iterations || *iterations < 1)
+    throw Error(path + ": route_iterations is missing or not a count of at least 1");
+  set.routeIterations = int(*iterations);
+  const toml::table *estimate = file["estimate"].as_table();
+  if (!estimate)
+    throw Error(path + ": the [estimate] table is missing");
+  onlyKeys(*estimate, {"wire_ff_per_um", "margin"}, path + ": [estimate]");
+  set.wirePerMetre = positive(estimate->get("wire_ff_per_um"), path + ": estimate.wire_ff_per_um") * 1e-15 / 1e-6;
+  set.margin = positive(estimate->get("margin"), path + ": estimate.margin");
+  if (set.margin < 1)
+    throw Error(path + ": estimate.margin " + formatNumber(set.margin) + " lies below 1");
+
+  const toml::array *paths = file["path"].as_array();
+  if (!paths || paths->empty())
+    throw Error(path + ": no [[path]] entries");
+  for (size_t n = 0; n < paths->size(); ++n) {
+    const toml::table *table = (*paths)[n].as_table();
+    std::string where = path + ": path " + std::to_string(n + 1);
     if (!table)
       throw Error(where + " is not a table");
-    result.stages.push_back(readStage(*table, where, kit, functions));
+    onlyKeys(*table, {"name", "input_edges", "stage"}, where);
+    PathCase result;
+    result.path = path;
+    auto name = (*table)["name"].value<std::string>();
+    if (!name || !verilogName(*name))
+      throw Error(where + ": name is missing or not a Verilog name");
+    result.name = *name;
+    where = path + ": path " + result.name;
+    for (const PathCase &other : set.paths)
+      if (other.name == result.name)
+        throw Error(where + " is named twice");
+    result.load = set.load;
+    result.slews = set.slews;
+    readEdges(*table, result, where);
+    readStages(*table, result, where, kit, functions, true);
+    for (size_t k = 0; k < result.stages.size(); ++k) {
+      const PathStage &stage = result.stages[k];
+      if (!stage.enable)
+        continue;
+      for (bool rises : result.edges)
+        if (result.inputRises(k, rises) != stage.enablingEdge)
+          throw Error(where + ": stage " + std::to_string(k + 1) + " (" + stage.label() + ") is a three-state enable, "
+                      "and a " + (rises ? "rising" : "falling") + " path input would disable it; list only the " +
+                      "enabling path edge in input_edges");
+    }
+    set.paths.push_back(result);
   }
-  return result;
+  return set;
 }
 
 } // namespace unceff
