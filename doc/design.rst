@@ -1237,7 +1237,7 @@ The sources lie in one folder of src/ per part. A file includes headers of its o
 never of one above, and src/main.cpp sits on top of them all. The order, lowest first, is this line, which
 tools/include_order.py reads::
 
-    folder order: common spice extract cell measure liberty characterise study path check
+    folder order: common spice extract cell measure liberty characterise net study path check
 
 Each part lies below the parts that call it. characterise/flow.cpp runs every stage and calls the Liberty writer,
 so liberty and measure lie below characterise. The size-ratio study in src/study/ builds its chains from the

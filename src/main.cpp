@@ -3,6 +3,7 @@
 #include "check/registry.h"
 #include "common/error.h"
 #include "path/compare.h"
+#include "path/nets.h"
 #include "study/study.h"
 
 #include <CLI/CLI.hpp>
@@ -61,7 +62,12 @@ int main(int argc, char **argv) {
   std::string pathCase;
   CLI::App *path = app.add_subcommand("path", "time a path case in OpenSTA and ngspice, stage by stage");
   path->add_option("--case", pathCase, "path case file (tests/cases/paths/CASE.toml)")->required();
-  for (CLI::App *command : {extract, characterise, measure, unseen, liberty, run, refine, check, edge, path, study})
+  std::string pathsFile;
+  std::vector<std::string> pathNames;
+  CLI::App *nets = app.add_subcommand("nets", "generate, place, route and extract the paths, read their nets, and run them in ngspice");
+  nets->add_option("--paths", pathsFile, "path set (default: ROOT/config/paths.toml)");
+  nets->add_option("--path", pathNames, "path name of the set (repeatable; default: every path)");
+  for (CLI::App *command : {extract, characterise, measure, unseen, liberty, run, refine, check, edge, path, study, nets})
     common(command);
   for (CLI::App *command : {characterise, run, study})
     command->add_option("--sample", options.sample, "CI sample: the inputs characterised in full (config/ci_sample.toml)");
@@ -94,6 +100,9 @@ int main(int argc, char **argv) {
         std::cerr << "unceff: OpenSTA's slew differs from the held arc's at a stage, see above" << std::endl;
       return agrees ? 0 : 1;
     }
+    if (nets->parsed())
+      return netsStage(prepared, pathsFile.empty() ? prepared.config.root + "/config/paths.toml" : pathsFile, pathNames,
+                       std::cout);
     if (study->parsed()) {
       std::string file = studyFile.empty() ? prepared.config.root + "/config/study.toml" : studyFile;
       StudySettings settings = readStudySettings(file, prepared.config, options.sample);
