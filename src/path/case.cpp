@@ -241,10 +241,16 @@ std::vector<std::string> pathSetCells(const std::string &path, const Kit &kit) {
 
 PathSet readPathSet(const std::string &path, const Kit &kit, const std::map<std::string, CellFunction> &functions) {
   toml::table file = readTomlFile(path);
-  onlyKeys(file, {"input_slews_ps", "load_ff", "input_wire_um", "platform", "route_iterations", "estimate", "path"},
+  onlyKeys(file, {"kit", "input_slews_ps", "load_ff", "input_wire_um", "platform", "route_iterations", "estimate",
+                  "path"},
            path);
   PathSet set;
   set.path = path;
+  auto kitName = file["kit"].value<std::string>();
+  if (!kitName || kitName->empty())
+    throw Error(path + ": kit is missing or not a name");
+  if (*kitName != kit.name)
+    throw Error(path + ": the paths are of the kit " + *kitName + ", and this run is of " + kit.name);
   positiveList(file, "input_slews_ps", set.slews, 1e-12, path);
   set.load = positive(file.get("load_ff"), path + ": load_ff") * 1e-15;
   set.inputWire = positive(file.get("input_wire_um"), path + ": input_wire_um") * 1e-6;

@@ -50,7 +50,7 @@ struct PathSet {
   const PathCase &named(const std::string &name) const; // an Error naming the known paths for another name
 };
 
-// Reads a path set. Besides the refusals of readPathCase: a path name that is not a Verilog name or is used twice,
+// Reads a path set of the run's kit. Besides the refusals of readPathCase: another kit, a path name that is not a Verilog name or is used twice,
 // a stage without wire_um, a wire outside 1 to 1000 um, and a three-state enable stage that some path edge would
 // disable instead of enable are Errors naming the file, path and stage. A stage may time a three_state_enable arc.
 PathSet readPathSet(const std::string &path, const Kit &kit, const std::map<std::string, CellFunction> &functions);
