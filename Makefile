@@ -1,7 +1,7 @@
 # Main job, tests and release. The main job refines the index, characterises every cell of config/unceff.toml at
-# both corners, writes the libraries, runs the whole size-ratio study and its plots, and runs the sign-off and the
-# own checks on the libraries. The release is run by hand after the main job and refuses the libraries unless
-# tools/release.py finds them whole and signed off.
+# both corners, writes the libraries, runs the whole size-ratio study and its plots, routes and simulates the six
+# paths of config/paths.toml, and runs the sign-off and the own checks on the libraries. The release is run by hand
+# after the main job and refuses the libraries unless tools/release.py finds them whole and signed off.
 JOBS ?= $(shell nproc)
 UNCEFF = build/cmake/unceff
 
@@ -23,7 +23,7 @@ binary:
 # goes on to the sign-off and the own checks, and ends with status 3 once they pass.
 lib: binary
 	@left=0; \
-	for stage in extract refine characterise measure unseen liberty study; do \
+	for stage in extract refine characterise measure unseen liberty study nets; do \
 	  echo "$(UNCEFF) $$stage --jobs $(JOBS)"; \
 	  $(UNCEFF) $$stage --jobs $(JOBS) || { status=$$?; [ $$status -eq 3 ] || exit $$status; left=3; }; \
 	done; \

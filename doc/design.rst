@@ -903,6 +903,69 @@ run by name.
 ``unceff check path-case`` runs the five-stage case at each corner of the run and passes when every stage and the
 whole path lie within 10 % of ngspice and every slew agrees. A miss names the corner, edge, slew, stage and error.
 
+Routed paths and their nets
+---------------------------
+
+The path case above joins its stages with no wire. The routed paths of config/paths.toml put real wires between
+them. There are six, of three or four stages each, and each stage states the length of the wire from its output to
+the next stage's timed input (to the output port after the last stage), from 5 um to 500 um. Together they use each
+of the user's six cells at least twice and every arc class: negative and positive unate, both senses of mux2i_2's S
+and of fa_1's CIN to SUM, both outputs of fa_1, and the enable of ebufn_2 to either level. Wires above 100 um hang
+behind buf_8 or nand3_4 only. Every path runs at input slews of 50 ps, 500 ps and 1.2 ns, inside the slew axes of
+both corners (design review, row 19), into 5 fF.
+
+=============  ======  ==================================================================================
+path           edges   stages (wire after each)
+=============  ======  ==================================================================================
+long_nand      both    inv_1 (10 um), nand3_4 A (500 um), a22oi_1 A1 (20 um), buf_8 (400 um)
+mux_select     both    buf_8 (200 um), mux2i_2 S with A0=1 A1=0 (30 um), mux2i_2 S with A0=0 A1=1 (15 um),
+                       nand2_1 B (5 um)
+adder_sum      both    inv_1 (10 um), fa_1 CIN to SUM with A=B=0 (25 um), fa_1 CIN to SUM with A=1 B=0
+                       (10 um), nand3_4 A (300 um)
+adder_carry    both    nand2_1 B (10 um), fa_1 CIN to COUT with A=1 B=0 (40 um), a22oi_1 A1 (10 um),
+                       buf_8 (500 um)
+enable_high    rise    inv_1 (10 um), ebufn_2 TE_B to Z with A=1 (50 um), nand3_4 A (150 um), inv_1 (5 um)
+enable_low     fall    buf_8 (100 um), ebufn_2 TE_B to Z with A=0 (20 um), mux2i_2 S (10 um), ebufn_2 A
+                       to Z with TE_B=0 (30 um)
+=============  ======  ==================================================================================
+
+An enable stage is timed on its enabling edge only. The other path edge would disable ebufn_2 and leave the next
+stage's input floating, so each enable path lists one edge, and the two paths together take Z to both levels.
+
+``unceff nets`` works in four steps for every path and corner.
+
+1. **Estimate.** Before anything is routed, each stage is looked up in its driver's own tables (the build's
+   figures on the committed index) at every path edge and input slew. The load is the wire's length at
+   0.09 fF/um times a margin of 1.25, plus the receiver's largest Cin over its table (the path load after the
+   last stage), plus a three-state output's own capacitance, because ebufn_2's tables are indexed by the whole
+   net. 0.09 fF/um is rounded up from the 0.087 fF/um of a straight met1 wire of 100 um that OpenRCX extracted
+   between two inv_1. The input slew of a stage is the slew that the stage before it gives at its estimated
+   load. A stage whose load lies above its driver's top load index, or whose input slew lies outside the
+   driver's slew axis, refuses the whole set before any path is routed, naming path, corner, edge, input slew,
+   stage and bound (design review, row 12). 500 um behind a22oi_1 is such a stage at ss_n40C_1v28.
+2. **Route and extract.** The generator writes the path's Verilog (as the path case names it: pK is the output
+   of stage K, uK_PIN the port that holds a side input) and a placement file. tcl/route.tcl reads the
+   platform's tech and cell LEF, places every cell at its fixed site on the middle of three rows with each
+   wire's length as the gap to the next cell, places the ports (the path input on the left, the output on the
+   right, held ports below their cell), and routes with ``global_route`` and ``detailed_route`` on met1 to met5
+   with the set count of iterations. There is no placement step, buffering, resizing or repair. OpenRCX then
+   extracts the wiring with the platform's rules and writes SPEF and DEF.
+3. **Read.** src/net/ reads the Verilog and the SPEF into one RC network per net, with its grounded and
+   coupling capacitors, resistors, driver pin and receiver pins. The reader refuses a line it cannot parse, a
+   file cut inside a net, a pin or net that the Verilog lacks, a net without exactly one driver and a node that
+   no resistor joins to the driver, naming the file and line. Each stage's load is then taken again from the
+   extracted net and must lie at or below the top load index. nets.csv lists every net's totals, and
+   tests/nets_readback.py compares them with tools/spef_sums.py, a second reading of the SPEF, within 1e-9
+   relative.
+4. **OpenSTA and ngspice.** tcl/read_spef.tcl reads the corner's library, the Verilog and the SPEF and fails on
+   any warning or error and on any driver that ``report_parasitic_annotation`` finds unannotated. A cell that the
+   written library leaves out (ebufn_2 today) is read from a library of its own, assembled from the same
+   figures as the liberty stage would, because the read check is about the nets. The path deck then runs in
+   ngspice, as described below.
+
+Every file of a path lies in CORNER/paths/PATH/ under the build, so a path that fails keeps what it wrote and
+leaves the other paths alone. Paths run in parallel, one process each.
+
 The size-ratio study
 --------------------
 

@@ -177,9 +177,11 @@ int netsStage(const Run &run, const std::string &file, const std::vector<std::st
     std::string corner;
     PathSet set;
     size_t path;
+    CornerCells cells;
+    std::vector<std::vector<StageEstimate>> estimates;
   };
   std::vector<Job> jobs;
-  std::vector<std::string> labels;
+  std::vector<std::string> labels, refusals;
   for (const std::string &corner : run.corners) {
     BuildPaths paths = run.paths(corner);
     std::map<std::string, CellFunction> functions;
@@ -190,15 +192,32 @@ int netsStage(const Run &run, const std::string &file, const std::vector<std::st
       functions[cell] = readFunction(function);
     }
     PathSet set = readPathSet(file, run.config.kit, functions);
+    CornerCells cells = readCornerCells(run, corner, used);
     std::vector<std::string> names = only;
     if (names.empty())
       for (const PathCase &path : set.paths)
         names.push_back(path.name);
     for (const std::string &name : names) {
       const PathCase &path = set.named(name);
-      jobs.push_back({corner, set, size_t(&path - set.paths.data())});
+      Job job{corner, set, size_t(&path - set.paths.data()), cells, {}};
+      // the stages from the tables, every path edge and input slew, before anything is routed
+      try {
+        for (bool rises : path.edges)
+          for (double slew : path.slews)
+            job.estimates.push_back(estimatePath(set, path, cells, corner, rises, slew));
+      } catch (const Error &error) {
+        refusals.push_back(error.what());
+        continue;
+      }
+      jobs.push_back(job);
       labels.push_back("nets " + corner + " " + name);
     }
+  }
+  if (!refusals.empty()) {
+    std::string text = "the path set is refused, and nothing was routed:";
+    for (const std::string &refusal : refusals)
+      text += "\n  " + refusal;
+    throw Error(text);
   }
 
   out << "nets: " << jobs.size() << " paths and corners on " << run.options.jobs << " workers" << std::endl;
@@ -208,22 +227,15 @@ int netsStage(const Run &run, const std::string &file, const std::vector<std::st
     std::string where = job.set.path + ": path " + path.name + " at " + job.corner;
     PathFiles files = pathFiles(run, job.corner, path.name);
     fs::create_directories(files.folder);
-
-    // the stages from the tables, each path edge and input slew
+    writeFileAtomic(files.stages, stagesCsv(job.corner, path, job.estimates, path.edges, path.slews));
     std::vector<std::string> cells;
     for (const PathStage &stage : path.stages)
       if (std::find(cells.begin(), cells.end(), stage.cell) == cells.end())
         cells.push_back(stage.cell);
-    CornerCells data = readCornerCells(run, job.corner, cells);
-    std::vector<std::vector<StageEstimate>> estimates;
-    for (bool rises : path.edges)
-      for (double slew : path.slews)
-        estimates.push_back(estimatePath(job.set, path, data, job.corner, rises, slew));
-    writeFileAtomic(files.stages, stagesCsv(job.corner, path, estimates, path.edges, path.slews));
 
     // generate, route and extract
     writeFileAtomic(files.verilog, pathVerilog(path));
-    writeFileAtomic(files.placement, pathPlacement(job.set, path, data));
+    writeFileAtomic(files.placement, pathPlacement(job.set, path, job.cells));
     RouteFiles route{files.verilog, files.placement, files.spef, files.def, files.routeLog,
                      files.folder + "/route_prelude.tcl"};
     routePath(run.config.root, job.set.platform, job.set.routeIterations, route);
@@ -232,7 +244,7 @@ int netsStage(const Run &run, const std::string &file, const std::vector<std::st
     Netlist netlist = readNetlist(files.verilog);
     std::map<std::string, RcNetwork> networks = readSpef(files.spef, netlist);
     writeFileAtomic(files.nets, netsCsv(networks));
-    routedLoads(job.set, path, data, networks, where);
+    routedLoads(job.set, path, job.cells, networks, where);
 
     // OpenSTA reads the path; a cell that the written library leaves out comes from a library of its own
     std::string liberty = run.paths(job.corner).liberty(job.corner);
