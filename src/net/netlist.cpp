@@ -71,8 +71,8 @@ std::vector<Token> tokenize(const std::string &text, const std::string &path) {
       tokens.push_back({std::string(1, c), line});
       ++at;
     } else {
-      throw Error(path + ":" + std::to_string(line) + ": " + refusedCharacter(c) + " ('" + std::string(1, c) +
-                  "') is not read; the netlist must hold scalar nets and named connections only");
+      tokens.push_back({std::string(1, c), line});
+      ++at;
     }
   }
   return tokens;
@@ -103,7 +103,7 @@ public:
 
     while (true) {
       if (at == tokens.size())
-        throw Error(path + ":" + std::to_string(statementLine) + ": module " + netlist.module +
+        throw Error(path + ":" + std::to_string(moduleLine) + ": module " + netlist.module +
                     " is not closed by endmodule");
       const Token &word = next();
       statementLine = word.line;
@@ -150,15 +150,22 @@ private:
   }
 
   const Token &next() {
-    if (at == tokens.size())
-      throw Error(path + ":" + std::to_string(statementLine) + ": the file ends inside the statement begun here");
-    return tokens[at++];
+    const Token &token = peek();
+    ++at;
+    return token;
   }
 
-  const Token &peek() {
+  // A character outside names and the punctuation of a connection is refused where the parser meets it, so that
+  // an assign is named as such rather than by its '='.
+  const Token &peek() const {
     if (at == tokens.size())
       throw Error(path + ":" + std::to_string(statementLine) + ": the file ends inside the statement begun here");
-    return tokens[at];
+    const Token &token = tokens[at];
+    char c = token.text[0];
+    if (!isNameStart(c) && std::string("(),;.").find(c) == std::string::npos)
+      fail(token, refusedCharacter(c) + " ('" + token.text +
+                      "') is not read; the netlist must hold scalar nets and named connections only");
+    return token;
   }
 
   std::string name(const std::string &what) {

@@ -47,8 +47,8 @@ public:
     if (!seenHeader)
       throw Error(path + ": no *SPEF line; this is not a SPEF file");
     if (open)
-      throw Error(path + ":" + std::to_string(current.line) + ": the file ends inside net " + current.network.net +
-                  ", which has no *END");
+      throw Error(path + ":" + std::to_string(current.line) + ": the file ends at line " +
+                  std::to_string(lines.size()) + " inside net " + current.network.net + ", which has no *END");
     for (const std::string &net : netlist.nets())
       if (!networks.count(net))
         throw Error(path + ":" + std::to_string(lines.size()) + ": the file ends without a *D_NET for net " + net +
@@ -314,7 +314,7 @@ private:
         fail("instance " + pin.instance + " is not in " + netlist.path);
       auto connected = instance->pins.find(pin.pin);
       if (connected == instance->pins.end())
-        fail("pin " + name + " is not connected in " + netlist.path);
+        fail("pin " + name + " is not in " + netlist.path);
       if (connected->second != net)
         fail("pin " + name + " is on net " + connected->second + " in " + netlist.path + ", not on net " + net);
     }
@@ -343,7 +343,7 @@ private:
     if (const NetlistInstance *instance = netlist.instance(head)) {
       auto connected = instance->pins.find(tail);
       if (connected == instance->pins.end())
-        fail("pin " + name + " is not connected in " + netlist.path);
+        fail("pin " + name + " is not in " + netlist.path);
       if (connected->second == net)
         fail("pin " + name + " is on net " + net + " in " + netlist.path + " but not in its *CONN");
       return;
