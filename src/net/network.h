@@ -47,8 +47,9 @@ struct RcNetwork {
 // Refused, with the file and line: a line that does not parse, a unit other than those of *T_UNIT, *C_UNIT and
 // *R_UNIT, a name map entry used but not defined, a net that the netlist does not have, an instance or pin that is
 // not in the netlist (or a pin on another net than the netlist's), a net without exactly one driver, a node that
-// no resistor joins to the driver, a resistor or capacitor that is not positive and finite, and a file that ends
-// inside a net. A netlist net without a *D_NET is an Error too.
+// no resistor joins to the driver, a resistor that is not positive and finite, a capacitor that is negative or not
+// finite, and a file that ends inside a net. A netlist net without a *D_NET is an Error too. A capacitor of zero is
+// kept, because OpenRCX writes 0 on instance pins.
 std::map<std::string, RcNetwork> readSpef(const std::string &path, const Netlist &netlist);
 std::map<std::string, RcNetwork> parseSpef(const std::string &text, const std::string &path, const Netlist &netlist);
 

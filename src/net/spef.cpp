@@ -19,8 +19,9 @@ bool isInteger(const std::string &text) {
          std::all_of(text.begin(), text.end(), [](char c) { return std::isdigit(static_cast<unsigned char>(c)); });
 }
 
-const std::set<std::string> headerKeywords = {"*SPEF",    "*DESIGN",      "*DATE",    "*VENDOR",
-                                              "*PROGRAM", "*VERSION",     "*DESIGN_FLOW"};
+// header lines whose values we do not need
+const std::set<std::string> headerKeywords = {"*DESIGN",  "*DATE",        "*VENDOR",  "*PROGRAM",
+                                              "*VERSION", "*DESIGN_FLOW", "*DIVIDER", "*BUS_DELIMITER"};
 
 class SpefReader {
 public:
@@ -109,12 +110,12 @@ private:
       return;
     }
 
+    if (headerKeywords.count(key) && section == Section::Header)
+      return;
     if (key == "*NAME_MAP" && words.size() == 1) {
       section = Section::NameMap;
     } else if (key == "*PORTS" && words.size() == 1) {
       section = Section::Ports;
-    } else if (headerKeywords.count(key) && section == Section::Header) {
-    } else if ((key == "*DIVIDER" || key == "*BUS_DELIMITER") && section == Section::Header) {
     } else if (key == "*DELIMITER" && words.size() == 2 && words[1].size() == 1 && section == Section::Header) {
       delimiter = words[1][0];
     } else if (key == "*T_UNIT" || key == "*C_UNIT" || key == "*R_UNIT" || key == "*L_UNIT") {

@@ -317,3 +317,26 @@ TEST(Spef, RefusesAMissingFile) {
   Netlist netlist = readNetlist(fixtures + "t.v");
   EXPECT_NE(errorOf([&] { readSpef(cases + "absent.spef", netlist); }).find("cannot open"), std::string::npos);
 }
+
+TEST(Spef, RefusesRepeatedDefinitions) {
+  Netlist netlist = readNetlist(fixtures + "t.v");
+  std::string text = readFile(fixtures + "t.spef");
+  auto refusal = [&](const std::string &from, const std::string &to) {
+    std::string changed = text;
+    size_t at = changed.find(from);
+    EXPECT_NE(at, std::string::npos) << from;
+    changed.replace(at, from.size(), to);
+    return errorOf([&] { parseSpef(changed, "t.spef", netlist); });
+  };
+
+  EXPECT_EQ(refusal("*5 u1\n", "*5 u1\n*5 u0\n"), "t.spef:22: name map entry *5 is defined twice");
+  EXPECT_EQ(refusal("*D_NET *3 0.000600604", "*D_NET *2 0.000600604"), "t.spef:55: net p1 has a second *D_NET");
+  EXPECT_EQ(refusal("*I *4:A I *D", "*P p0 I\n*I *4:A I *D"), "t.spef:30: p0 is listed twice in the *CONN of net p0");
+  EXPECT_EQ(refusal("1 *4:Y *2:4 11.589", "1 *4:Y *4:Y 11.589"), "t.spef:49: resistor joins node u0:Y to itself");
+  EXPECT_EQ(refusal("*C_UNIT 1 PF", "*C_UNIT 0 PF"), "t.spef:12: *C_UNIT has a multiplier that is not positive");
+
+  // a capacitance of zero is kept, the smallest negative one is not
+  EXPECT_EQ(refusal("1 *5:A 0", "1 *5:A -0"), "");
+  EXPECT_EQ(refusal("1 *5:A 0", "1 *5:A -1e-300"), "t.spef:43: capacitor value -1e-300 is negative");
+  EXPECT_EQ(refusal("1 *4:Y *2:4 11.589", "1 *4:Y *2:4 1e-300"), "");
+}
