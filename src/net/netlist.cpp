@@ -92,7 +92,7 @@ public:
   Netlist parse() {
     netlist.path = path;
     if (tokens.empty())
-      throw Error(path + ": no module");
+      throw Error(path + ":1: the file holds no module");
     const Token &first = next();
     if (first.text != "module")
       fail(first, "expected 'module', found '" + first.text + "'");

@@ -46,7 +46,7 @@ public:
     }
 
     if (!seenHeader)
-      throw Error(path + ": no *SPEF line; this is not a SPEF file");
+      throw Error(path + ":1: the file holds no *SPEF line; this is not a SPEF file");
     if (open)
       throw Error(path + ":" + std::to_string(current.line) + ": the file ends at line " +
                   std::to_string(lines.size()) + " inside net " + current.network.net + ", which has no *END");

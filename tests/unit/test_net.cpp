@@ -139,7 +139,7 @@ TEST(Netlist, RefusesConstructsOutsideAFlatCellNetlist) {
 
 TEST(Netlist, RefusesAMissingOrEmptyFile) {
   EXPECT_NE(errorOf([] { readNetlist(cases + "absent.v"); }).find("cannot open"), std::string::npos);
-  EXPECT_NE(errorOf([] { parseNetlist("// nothing\n", "empty.v"); }).find("empty.v: no module"),
+  EXPECT_NE(errorOf([] { parseNetlist("// nothing\n", "empty.v"); }).find("empty.v:1: the file holds no module"),
             std::string::npos);
 }
 
@@ -339,4 +339,10 @@ TEST(Spef, RefusesRepeatedDefinitions) {
   EXPECT_EQ(refusal("1 *5:A 0", "1 *5:A -0"), "");
   EXPECT_EQ(refusal("1 *5:A 0", "1 *5:A -1e-300"), "t.spef:43: capacitor value -1e-300 is negative");
   EXPECT_EQ(refusal("1 *4:Y *2:4 11.589", "1 *4:Y *2:4 1e-300"), "");
+}
+
+TEST(Spef, RefusesAnEmptyFile) {
+  Netlist netlist = readNetlist(fixtures + "t.v");
+  EXPECT_EQ(errorOf([&] { parseSpef("\n", "empty.spef", netlist); }),
+            "empty.spef:1: the file holds no *SPEF line; this is not a SPEF file");
 }
