@@ -67,6 +67,8 @@ int main(int argc, char **argv) {
   CLI::App *nets = app.add_subcommand("nets", "generate, place, route and extract the paths, read their nets, and run them in ngspice");
   nets->add_option("--paths", pathsFile, "path set (default: ROOT/config/paths.toml)");
   nets->add_option("--path", pathNames, "path name of the set (repeatable; default: every path)");
+  bool estimateOnly = false;
+  nets->add_flag("--estimate", estimateOnly, "estimate every stage from the tables and route nothing");
   for (CLI::App *command : {extract, characterise, measure, unseen, liberty, run, refine, check, edge, path, study, nets})
     common(command);
   for (CLI::App *command : {characterise, run, study})
@@ -102,7 +104,7 @@ int main(int argc, char **argv) {
     }
     if (nets->parsed())
       return netsStage(prepared, pathsFile.empty() ? prepared.config.root + "/config/paths.toml" : pathsFile, pathNames,
-                       std::cout);
+                       estimateOnly, std::cout);
     if (study->parsed()) {
       std::string file = studyFile.empty() ? prepared.config.root + "/config/study.toml" : studyFile;
       StudySettings settings = readStudySettings(file, prepared.config, options.sample);

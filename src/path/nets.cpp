@@ -162,7 +162,8 @@ std::vector<std::string> libraryCells(const std::string &liberty) {
   return cells;
 }
 
-int netsStage(const Run &run, const std::string &file, const std::vector<std::string> &only, std::ostream &out) {
+int netsStage(const Run &run, const std::string &file, const std::vector<std::string> &only, bool estimateOnly,
+              std::ostream &out) {
   std::vector<std::string> used = pathSetCells(file, run.config.kit);
   for (const std::string &cell : used)
     if (std::find(run.cells.begin(), run.cells.end(), cell) == run.cells.end()) {
@@ -218,6 +219,29 @@ int netsStage(const Run &run, const std::string &file, const std::vector<std::st
     for (const std::string &refusal : refusals)
       text += "\n  " + refusal;
     throw Error(text);
+  }
+
+  if (estimateOnly) {
+    for (const Job &job : jobs) {
+      const PathCase &path = job.set.paths[job.path];
+      // beside the routed paths, which the estimates alone must not touch
+      std::string folder = run.paths(job.corner).root + "/paths_estimated";
+      fs::create_directories(folder);
+      std::string stages = folder + "/" + path.name + ".csv";
+      writeFileAtomic(stages, stagesCsv(job.corner, path, job.estimates, path.edges, path.slews));
+      // the stage nearest a bound of its tables
+      double load = 0, slew = 0;
+      for (const std::vector<StageEstimate> &run : job.estimates)
+        for (const StageEstimate &stage : run) {
+          load = std::max(load, stage.load / stage.topLoad);
+          slew = std::max(slew, stage.inputSlew / stage.slewHigh);
+        }
+      out << "nets " << job.corner << " " << path.name << ": every stage inside its tables at "
+          << path.edges.size() * path.slews.size() << " edges and slews; the fullest load "
+          << formatNumber(100 * load, 3) << " % of its top index, the longest input slew " << formatNumber(100 * slew, 3)
+          << " % of its axis; " << stages << std::endl;
+    }
+    return 0;
   }
 
   out << "nets: " << jobs.size() << " paths and corners on " << run.options.jobs << " workers" << std::endl;

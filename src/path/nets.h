@@ -36,7 +36,9 @@ std::vector<std::string> libraryCells(const std::string &liberty);
 // their refusals, Verilog and placement, route and extraction in OpenROAD, the SPEF read into RC networks, the
 // routed loads, OpenSTA's reading of the path with its SPEF, and the ngspice run of the path deck. Paths run in
 // parallel on the run's workers, each in a process of its own. Returns 0 when every path passed, 1 otherwise;
-// a path that fails keeps the files it wrote and leaves the others' alone.
-int netsStage(const Run &run, const std::string &file, const std::vector<std::string> &only, std::ostream &out);
+// a path that fails keeps the files it wrote and leaves the others' alone. With estimateOnly, the estimates alone
+// are written and nothing is routed.
+int netsStage(const Run &run, const std::string &file, const std::vector<std::string> &only, bool estimateOnly,
+              std::ostream &out);
 
 } // namespace unceff
