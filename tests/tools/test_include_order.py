@@ -163,8 +163,8 @@ class IncludeOrder(unittest.TestCase):
         result = subprocess.run([sys.executable, str(ROOT / "tools" / "include_order.py")], capture_output=True,
                                 text=True)
         self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
-        self.assertIn("order common < spice < extract < cell < measure < liberty < characterise < study < path < check < "
-                      "src/",
+        self.assertIn("order common < spice < extract < cell < measure < liberty < characterise < net < study < path < "
+                      "check < src/",
                       result.stdout)
 
 
