@@ -181,7 +181,7 @@ set taken [dict create]
 dict for {instance place} $places {
   lassign $place row first number
   set inst [$block findInst $instance]
-  set width [expr {[[$inst getMaster] getWidth] / $site_width}]
+  set width [expr {([[$inst getMaster] getWidth] + $site_width - 1) / $site_width}]
   if {$row >= $rows || $first + $width > $sites} {
     placement_error $number "instance $instance at row $row, sites $first to [expr {$first + $width - 1}],\
       lies outside the core of $rows rows and $sites sites"
