@@ -75,6 +75,9 @@ PathStage readStage(const toml::table &table, const std::string &where, const Ki
     throw Error(where + ": " + cell + " has no input " + stage.input + " (inputs: " + listed(function.inputs) + ")");
   if (!contains(function.outputs, stage.output))
     throw Error(where + ": " + cell + " has no output " + stage.output + " (outputs: " + listed(function.outputs) + ")");
+  for (const std::string &output : function.outputs)
+    if (output != stage.output)
+      stage.otherOutputs.push_back(output);
 
   if (const toml::node *side = table.get("side")) {
     const toml::table *levels = side->as_table();

@@ -16,6 +16,7 @@ struct PathStage {
   std::map<std::string, int> side; // held inputs and their levels
   bool inverting = true;           // the output moves against the input in the held state
   double wire = 0;                 // metres of wire from the output to the next stage, or to the path output
+  std::vector<std::string> otherOutputs; // the cell's outputs off the path
   // A three-state enable stage: the one input edge that enables the output, and the level it drives
   bool enable = false;
   bool enablingEdge = false;

@@ -143,6 +143,12 @@ std::string pathPlacement(const PathSet &set, const PathCase &path, const Corner
       pins += "pin " + sidePort(k, pin) + " bottom " + std::to_string(port) + "\n";
       port += 2;
     }
+    // outputs off the path above their cell
+    port = site;
+    for (const std::string &pin : stage.otherOutputs) {
+      pins += "pin " + sidePort(k, pin) + " top " + std::to_string(port) + "\n";
+      port += 2;
+    }
     site += cellSites(cells.at(stage.cell).view) + std::max(1, sitesOf(stage.wire));
   }
   pins += "pin " + pathNet(path.stages.size()) + " right " + std::to_string(kStageRow) + "\n";

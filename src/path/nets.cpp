@@ -258,7 +258,7 @@ int netsStage(const Run &run, const std::string &file, const std::vector<std::st
         cells.push_back(stage.cell);
 
     // generate, route and extract
-    writeFileAtomic(files.verilog, pathVerilog(path));
+    writeFileAtomic(files.verilog, pathVerilog(path, true));
     writeFileAtomic(files.placement, pathPlacement(job.set, path, job.cells));
     RouteFiles route{files.verilog, files.placement, files.spef, files.def, files.routeLog,
                      files.folder + "/route_prelude.tcl"};

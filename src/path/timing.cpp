@@ -134,14 +134,19 @@ std::string pathNet(size_t index) { return "p" + std::to_string(index); }
 std::string pathInstance(size_t stage) { return "u" + std::to_string(stage + 1); }
 std::string sidePort(size_t stage, const std::string &pin) { return pathInstance(stage) + "_" + lower(pin); }
 
-std::string pathVerilog(const PathCase &path) {
+std::string pathVerilog(const PathCase &path, bool portOtherOutputs) {
   size_t count = path.stages.size();
-  std::vector<std::string> ports = {pathNet(0)}, sides;
-  for (size_t k = 0; k < count; ++k)
+  std::vector<std::string> ports = {pathNet(0)}, sides, others;
+  for (size_t k = 0; k < count; ++k) {
     for (const auto &[pin, level] : path.stages[k].side)
       sides.push_back(sidePort(k, pin));
+    if (portOtherOutputs)
+      for (const std::string &pin : path.stages[k].otherOutputs)
+        others.push_back(sidePort(k, pin));
+  }
   ports.insert(ports.end(), sides.begin(), sides.end());
   ports.push_back(pathNet(count));
+  ports.insert(ports.end(), others.begin(), others.end());
 
   auto joined = [](const std::vector<std::string> &names) {
     std::string text;
@@ -149,12 +154,13 @@ std::string pathVerilog(const PathCase &path) {
       text += (text.empty() ? "" : ", ") + name;
     return text;
   };
-  std::vector<std::string> inputs(ports.begin(), ports.end() - 1), wires;
+  std::vector<std::string> inputs(ports.begin(), ports.begin() + 1 + sides.size()), outputs = {pathNet(count)}, wires;
+  outputs.insert(outputs.end(), others.begin(), others.end());
   for (size_t k = 1; k < count; ++k)
     wires.push_back(pathNet(k));
   std::string text = "module " + path.name + " (" + joined(ports) + ");\n";
   text += "  input " + joined(inputs) + ";\n";
-  text += "  output " + pathNet(count) + ";\n";
+  text += "  output " + joined(outputs) + ";\n";
   if (!wires.empty())
     text += "  wire " + joined(wires) + ";\n";
   for (size_t k = 0; k < count; ++k) {
@@ -163,6 +169,9 @@ std::string pathVerilog(const PathCase &path) {
     for (const auto &[pin, level] : stage.side)
       pins.push_back("." + pin + "(" + sidePort(k, pin) + ")");
     pins.push_back("." + stage.output + "(" + pathNet(k + 1) + ")");
+    if (portOtherOutputs)
+      for (const std::string &pin : stage.otherOutputs)
+        pins.push_back("." + pin + "(" + sidePort(k, pin) + ")");
     text += "  " + stage.cell + " " + pathInstance(k) + " (" + joined(pins) + ");\n";
   }
   return text + "endmodule\n";

@@ -15,8 +15,10 @@ std::string pathNet(size_t index);
 std::string pathInstance(size_t stage);
 std::string sidePort(size_t stage, const std::string &pin);
 
-// The case's structural Verilog, one module named after the case.
-std::string pathVerilog(const PathCase &path);
+// The case's structural Verilog, one module named after the case. A routed path also gives each output off the
+// path a port of its own (uK_cout), so that every pin of the path lies on a net that is extracted; a path case
+// leaves them unconnected.
+std::string pathVerilog(const PathCase &path, bool portOtherOutputs = false);
 
 // A timed pin's timing edges as OpenSTA lists them, by the cond of each ("" for an unconditional edge).
 // Liberty's and OpenSTA's operators are understood: ! and ' for not, * & and a space for and, + | for or, ^ for xor,
