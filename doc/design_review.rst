@@ -102,14 +102,23 @@ Findings of the first review
    * - 11
      - A three-state enable in a timed path starts from leakage and never crosses.
      - medium
-     - A four-step stimulus, and a start-level assertion at the timed edge.
-     - Not built yet: ``own:paths:timed``.
+     - A four-step stimulus (enabled with the data opposite, disabled, the data set, the timed enable), and a
+       start-level assertion: at the timed edge the output must lie within 10 % of the opposite rail, or the run
+       fails naming path, stage, corner, edge and slew.
+     - ROUTED_TESTS
    * - 12
      - Long path wires fall outside the weak cells' load axes.
      - medium
-     - The path generator keeps each net under its driver's top load with margin and refuses a stage outside its
-       tables.
-     - Not built yet: ``own:paths:timed`` and ``own:nets:pi_ceff``.
+     - ``unceff nets`` estimates every stage from its driver's tables before anything is routed (the wire at
+       0.09 fF/um times 1.25, the receiver's largest Cin, a three-state output's own capacitance) and refuses the
+       set, naming path, corner, edge, slew, stage and bound, when a load lies above the top load index or an
+       input slew outside the slew axis. After routing, each stage's load is taken again from the extracted net
+       and must still lie at or below the top load index. Long wires hang behind buf_8 or nand3_4.
+     - ``PathSet.LongWireOnA22oiIsRefusedAndAShorterOneAccepted`` (500 um on a22oi_1 at ss_n40C_1v28 refused, 0.99
+       of the longest wire that fits accepted and 1.01 of it refused); ``PathSet.StageRefusalAtEachBound``;
+       tests/nets_inputs.sh in CI (tests/cases/nets/long_a22oi.toml refused with nothing routed and every routed
+       path kept); ``unceff nets --estimate`` in CI puts every stage of the six paths inside its tables at both
+       corners.
    * - 13
      - A second corner reused the first corner's results, and ``nom_process`` cannot name the model section.
      - medium
@@ -130,7 +139,7 @@ Findings of the review of the changed plan
 ------------------------------------------
 
 A later reviewer worked cases through the plan's changed study, grid and net sections and found rows 15 to 19 of
-that review. Rows 15, 17 and 18 are built with the size-ratio study, and rows 16 and 19 wait for the nets and the paths.
+that review. Rows 15, 17 and 18 are built with the size-ratio study, and rows 16 and 19 with the routed path nets.
 
 .. list-table::
    :header-rows: 1
@@ -155,6 +164,20 @@ that review. Rows 15, 17 and 18 are built with the size-ratio study, and rows 16
        ``unceff check study-cin-ratio`` (Cin2 into 5 copies over Cin2 into 1 at 500 ps and 5 fF in [4.5, 5.5]).
        The ratio misses at two of its four cases (5.608 at ss_n40C_1v28 falling, 5.665 at tt_025C_1v80 rising),
        listed as ``own:checks:study-cin-ratio`` on signoff/pending with its figures.
+   * - 16
+     - Magic's hierarchical extraction with ``extresist`` leaves nets between cells without resistance, so the pi
+       model's R would be 0/0.
+     - high
+     - Nets are placed, routed and extracted by OpenROAD on the flow's sky130hd platform (tcl/route.tcl, OpenRCX
+       with the platform's rules), and Magic stays the cell extractor. One RC network per net, read from that
+       SPEF, feeds OpenSTA and the ngspice path deck.
+     - tools/wire_check.py holds one routed net's R and C against the tech LEF's sheet resistance and capacitance
+       per area and per edge of each segment, with the mcon cuts at setRC.tcl's 9.25 ohm, within a factor of
+       1.414 either way: on the 99.36 um met1 fixture (tests/fixtures/nets/straight.spef) the SPEF gives
+       145.34 ohm and 8.7003 fF against 108.59 ohm and 8.5510 fF, ratios 1.338 and 1.017, and a copy with R
+       doubled fails (``test_wire_check``). CI runs it on the 150 um net of enable_high at both corners. OpenRCX's
+       rules give met1 about 1.35 times the LEF's sheet resistance, which sets the R ratio of every net near 1.33.
+       The pi model's finite R waits for ``own:nets:pi_ceff``.
    * - 17
      - ebufn_2 as stage 2 of E4 has none of the three-state bench's provisions, so 4 of its 6 series fail at every
        point (disable never crosses 10 %, enable starts from leakage). On the arc bench's load axis an index of
@@ -188,6 +211,14 @@ that review. Rows 15, 17 and 18 are built with the size-ratio study, and rows 16
      - ``unceff check study-cp2``: buf_8's Cp2 at its E4 load nearest 36.5 fF within a factor of 1.5 of the arc
        bench's Cp at the chain's middle slew, for each edge, driver and corner (CI of commit 2c6f259: 16 rows,
        worst 8.832 fF against 8.896 fF); ``StudyCp2.WithinAFactorOfOneAndAHalfEitherWay`` and the row tests.
+   * - 19
+     - At tt_025C_1v80 the slew axis ends at 1.5 ns, so a 2 ns path input slew lies outside every first stage's
+       table.
+     - medium
+     - Path input slews are 50 ps, 500 ps and 1.2 ns at both corners.
+     - ``PathSet.CommittedPathsCoverTheCellsAndArcClasses`` (the committed slews); ``unceff nets --estimate`` in CI
+       (every stage of the six paths inside its tables at both corners, at every edge and slew); ``unceff nets``
+       refuses the set when one is not.
 
 Cases of the second review
 --------------------------
