@@ -15,9 +15,7 @@ namespace {
 // Every net must end this far along its swing, or the window was too short.
 constexpr double settledShare = 0.95;
 
-struct NetEdge {
-  double inputAt, outputAt, slew;
-};
+} // namespace
 
 NetEdge measureNet(const std::vector<double> &time, const std::vector<double> &volts, const Corner &corner,
                    bool rises, const std::string &net) {
@@ -42,8 +40,6 @@ NetEdge measureNet(const std::vector<double> &time, const std::vector<double> &v
   edge.slew = (to - from) / corner.slewDerate;
   return edge;
 }
-
-} // namespace
 
 std::string pathDeck(const std::string &root, const PathCase &path, const Kit &kit, const Corner &corner,
                      const std::vector<CellView> &views) {

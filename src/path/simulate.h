@@ -24,6 +24,15 @@ struct SpiceStage {
   double delay() const { return outputAt - inputAt; }
 };
 
+// One net's edge in a transient: where it passes the input and the output delay thresholds and its slew, in
+// seconds. A net that does not end at least 95 % along its swing, or that misses a threshold, is an Error naming the
+// net; "ends at" in the reason marks a window that was too short.
+struct NetEdge {
+  double inputAt = 0, outputAt = 0, slew = 0;
+};
+NetEdge measureNet(const std::vector<double> &time, const std::vector<double> &volts, const Corner &corner,
+                   bool rises, const std::string &net);
+
 // Each stage's crossings from the voltages of the path nets p0 .. pN, all sampled at time. A net that does not
 // end at least 95 % along its swing, or that misses a threshold, is an Error naming the net; "ends at" in the
 // reason marks a window that was too short.
