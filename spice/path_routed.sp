@@ -12,8 +12,8 @@ vvgnd vgnd 0 0
 {sides}
 
 * the path input, set by alter before each run
-vp0 {input} 0 pwl(0 0 1 0)
-
+vp0 {input} {input_return} pwl(0 0 1 0)
+{pulses}
 * extracted wiring, by net
 {wiring}
 

@@ -12,7 +12,6 @@
 #include <cmath>
 #include <filesystem>
 #include <set>
-#include <tuple>
 
 namespace unceff {
 
@@ -81,12 +80,6 @@ const RcPin *findPin(const RcNetwork &network, const std::string &instance, cons
       return &each;
   return nullptr;
 }
-
-struct Listing {
-  std::string net;
-  double farads;
-  std::string from, to; // SPEF node names as listed
-};
 
 // Resistors and capacitors of every network, each coupling capacitor once
 std::string wiringLines(const std::map<std::string, RcNetwork> &networks,
@@ -299,6 +292,16 @@ RoutedDeck routedPathDeck(const std::string &root, const PathCase &path, const N
     probe.node = spice.at(net).at(findPin(networks.at(net), pathInstance(probe.stage), probe.pin)->node);
   }
 
+  std::string inputReturn = "0", pulses;
+  if (!deck.enables.empty()) {
+    std::string enabling = names.add(pathNet(0) + "_enable"), disabling = names.add(pathNet(0) + "_disable");
+    inputReturn = enabling;
+    deck.pulses = {"vp0_enable", "vp0_disable"};
+    pulses = "* the pre-pulse of the enable stage, one edge a source, set by alter\n";
+    pulses += "vp0_enable " + enabling + " " + disabling + " pwl(0 0 1 0)\n";
+    pulses += "vp0_disable " + disabling + " 0 pwl(0 0 1 0)\n";
+  }
+
   std::map<std::string, std::string> values = {
       {"design", path.name},
       {"corner", corner.name},
@@ -309,6 +312,8 @@ RoutedDeck routedPathDeck(const std::string &root, const PathCase &path, const N
       {"vdd", formatNumber(corner.voltage, 10)},
       {"sides", sides},
       {"input", deck.probes.front().node},
+      {"input_return", inputReturn},
+      {"pulses", pulses},
       {"wiring", wiringLines(networks, spice)},
       {"stages", stages},
       {"output", deck.probes.back().node},
@@ -337,16 +342,17 @@ RoutedStimulus routedStimulus(const InputEdge &edge, const Corner &corner, const
   // enable, disable, set the data, then the timed enable
   double step = std::max(length, edgeLength(edge, corner, !pathRises, slew)) + window;
   int level = enable->side.begin()->second;
-  std::vector<std::pair<double, double>> input;
-  std::vector<std::pair<double, bool>> edges = {{start, pathRises}, {start + step, !pathRises},
-                                                {start + 3 * step, pathRises}};
-  for (auto [at, rises] : edges) {
-    auto points = edgeVolts(edge, corner, rises, slew, at);
-    input.insert(input.end(), points.begin(), points.end());
-  }
   stimulus.segments = 4;
   stimulus.stop = start + 3 * step + length + window;
-  stimulus.input = heldEdge(input, stimulus.stop);
+  stimulus.input = heldEdge(edgeVolts(edge, corner, pathRises, slew, start + 3 * step), stimulus.stop);
+  std::vector<std::pair<double, bool>> edges = {{start, pathRises}, {start + step, !pathRises}};
+  for (auto [at, rises] : edges) {
+    auto points = edgeVolts(edge, corner, rises, slew, at);
+    double from = points.front().second;
+    for (auto &point : points)
+      point.second -= from;
+    stimulus.pulses.push_back(heldEdge(points, stimulus.stop));
+  }
   stimulus.data = heldEdge(edgeVolts(edge, corner, level == 1, slew, start + 2 * step), stimulus.stop);
   return stimulus;
 }
@@ -382,6 +388,7 @@ RoutedTransient measureRoutedPath(const std::vector<double> &time, const std::ve
     after = std::clamp<size_t>(after, 1, time.size() - 1);
     double t0 = time[after - 1], t1 = time[after];
     double level = output[after - 1] + (output[after] - output[after - 1]) * (enabled - t0) / (t1 - t0);
+    result.startLevel = level;
     bool rises = result.crossings[2 * k + 2].rises;
     double limit = (rises ? startShare : 1 - startShare) * corner.voltage;
     if (rises ? level > limit : level < limit)
@@ -501,6 +508,8 @@ RoutedResult runRoutedPath(const Run &run, const PathCase &path, const std::stri
             session.command("alter @vp0[pwl] = [ " + pwl(stimulus.input) + " ]");
             for (const EnableData &data : deck.enables)
               session.command("alter @" + data.source + "[pwl] = [ " + pwl(stimulus.data) + " ]");
+            for (size_t i = 0; i < deck.pulses.size(); ++i)
+              session.command("alter @" + deck.pulses[i] + "[pwl] = [ " + pwl(stimulus.pulses.at(i)) + " ]");
             double step = stimulus.stop / (windowSteps * stimulus.segments);
             session.command("tran " + formatNumber(step, 6) + " " + formatNumber(stimulus.stop, 10) + " 0 " +
                             formatNumber(step, 6));

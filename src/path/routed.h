@@ -38,6 +38,7 @@ struct RoutedDeck {
   std::string text;
   std::vector<RoutedProbe> probes;
   std::vector<EnableData> enables; // at most one
+  std::vector<std::string> pulses; // with an enable stage, the sources of its enabling and disabling pre-pulse edges
 };
 
 // spice/path_routed.sp filled for one path and corner: the kit's models, each stage's extracted cell on the nodes of
@@ -46,7 +47,8 @@ struct RoutedDeck {
 // output's port node. Node names are the SPEF's, lower case, with ':' as "__" and any other character outside
 // [a-z0-9_] as '_'; a name already taken gets the first free "_N" suffix. A coupling capacitor that both of its
 // nets list (the same two nodes, and values equal to 1e-6) is placed once; one that only one net lists is placed
-// as listed. The data input of a three-state enable stage gets a PWL source instead of a DC one.
+// as listed. The data input of a three-state enable stage gets a PWL source instead of a DC one, and the path
+// input gets two more PWL sources in series below vp0 for the pre-pulse.
 // Refused with an Error naming the path and stage: a stage whose instance the netlist lacks or gives another
 // cell, a pin on another net than the path's own, a stage pin whose net has no network, a network without the
 // instance pin or port that the netlist puts on it, an input left unconnected, more than one enable stage, and an
@@ -60,9 +62,12 @@ RoutedDeck routedPathDeck(const std::string &root, const PathCase &path, const N
 // edge at start and runs one window past the edge. With an enable stage the path input pulses first, so that the
 // stage is (1) enabled with its data at the opposite level, (2) disabled, (3) has the data set to its held level
 // and (4) is enabled by the timed edge. Each step lasts the edge's length plus one window, so the steps scale with
-// the window when it doubles.
+// the window when it doubles. The path input is the sum of input (the timed edge) and the two pulses, which start
+// at 0 V and end at 0 V together. One alter per edge is used because three edges of the driver shape would pass the
+// 1023 characters that ngspice keeps of a command.
 struct RoutedStimulus {
   std::vector<std::pair<double, double>> input, data; // PWL points, data empty without an enable stage
+  std::vector<std::vector<std::pair<double, double>>> pulses; // the enabling and disabling pre-pulse edges
   double stop = 0;
   int segments = 1; // windows in the transient
 };
@@ -79,6 +84,7 @@ struct RoutedCrossing {
 struct RoutedTransient {
   std::vector<RoutedCrossing> crossings; // in the order of routedProbes
   std::vector<double> delays;            // per stage: output pin crossing less input pin crossing
+  double startLevel = 0; // volts at the enable stage's output when its enable pin crosses, 0 without one
 };
 
 // The crossings of every probe from its voltage, all sampled at time, as measureNet takes them. For an enable

@@ -13,6 +13,9 @@ namespace {
 std::atomic<bool> created{false};
 Session *current = nullptr;
 
+// ngspice keeps this many characters of a command and drops the rest without a word (checked with ngspice 45)
+constexpr size_t commandLimit = 1023;
+
 const char *const failureMarks[] = {"Error", "error:", "Timestep too small", "simulation(s) aborted",
                                     "no such command"};
 
@@ -137,6 +140,9 @@ void Session::load(const std::vector<std::string> &deckLines) {
 void Session::command(const std::string &line) {
   std::string what = "ngspice command '" + line + "'";
   check(what);
+  if (line.size() > commandLimit)
+    throw Error("ngspice command of " + std::to_string(line.size()) + " characters, and ngspice keeps only the first " +
+                std::to_string(commandLimit) + ": '" + line.substr(0, 60) + " ...'");
   std::string copy = line;
   int status = ngSpice_Command(copy.data());
   check(what);

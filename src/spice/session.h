@@ -24,6 +24,7 @@ public:
   // A whole deck, title first and .end last. ngspice expands $PDK_ROOT in a .lib path itself (checked with
   // ngspice 45), and when the variable is unset it exits, which fails the load.
   void load(const std::vector<std::string> &deckLines);
+  // A line longer than the 1023 characters that ngspice keeps is an Error before it is sent.
   void command(const std::string &line);
 
   struct Vectors {

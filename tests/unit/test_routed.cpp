@@ -1,6 +1,7 @@
 #include "common/error.h"
 #include "common/text.h"
 #include "path/routed.h"
+#include "spice/session.h"
 #include "support.h"
 
 #include <gtest/gtest.h>
@@ -9,6 +10,8 @@
 #include <cmath>
 #include <regex>
 #include <set>
+#include <sys/wait.h>
+#include <unistd.h>
 
 using namespace unceff;
 using namespace unceff::test;
@@ -274,7 +277,15 @@ TEST(RoutedDeck, StepsTheDataInputOfAnEnableStage) {
     EXPECT_EQ(deck.enables.front().level, level);
     std::string opposite = level ? "0" : "1.28";
     EXPECT_EQ(count(deck.text, "\nvu2_a u2_a 0 pwl(0 " + opposite + " 1 " + opposite + ")\n"), 1u) << deck.text;
+    // the pre-pulse sources in series below vp0
+    EXPECT_EQ(deck.pulses, (std::vector<std::string>{"vp0_enable", "vp0_disable"}));
+    for (std::string line : {"vp0 p0 p0_enable pwl(0 0 1 0)", "vp0_enable p0_enable p0_disable pwl(0 0 1 0)",
+                             "vp0_disable p0_disable 0 pwl(0 0 1 0)"})
+      EXPECT_EQ(count(deck.text, "\n" + line + "\n"), 1u) << line;
   }
+
+  TwoStage two;
+  EXPECT_TRUE(two.deck().pulses.empty());
 }
 
 // Refusals
@@ -379,22 +390,32 @@ TEST(RoutedStimulus, StepsAnEnableStageThroughFourSteps) {
     EXPECT_EQ(stimulus.segments, 4);
     EXPECT_NEAR(stimulus.stop, start + 4 * step, 1e-18);
     double low = level ? 0 : vdd, high = level ? vdd : 0;
+    ASSERT_EQ(stimulus.pulses.size(), 2u);
+    auto input = [&](double time) {
+      return pwlAt(stimulus.input, time) + pwlAt(stimulus.pulses[0], time) + pwlAt(stimulus.pulses[1], time);
+    };
 
     // (1) enabled with the data opposite
-    EXPECT_DOUBLE_EQ(pwlAt(stimulus.input, start / 2), 0);
-    EXPECT_DOUBLE_EQ(pwlAt(stimulus.input, start + step / 2), vdd);
+    EXPECT_DOUBLE_EQ(input(start / 2), 0);
+    EXPECT_DOUBLE_EQ(input(start + step / 2), vdd);
     EXPECT_DOUBLE_EQ(pwlAt(stimulus.data, start + step / 2), low);
     // (2) disabled
-    EXPECT_DOUBLE_EQ(pwlAt(stimulus.input, start + 1.5 * step), 0);
+    EXPECT_DOUBLE_EQ(input(start + 1.5 * step), 0);
     EXPECT_DOUBLE_EQ(pwlAt(stimulus.data, start + 1.5 * step), low);
     // (3) the data set
-    EXPECT_DOUBLE_EQ(pwlAt(stimulus.input, start + 2.5 * step), 0);
+    EXPECT_DOUBLE_EQ(input(start + 2.5 * step), 0);
     EXPECT_DOUBLE_EQ(pwlAt(stimulus.data, start + 2 * step - 1 * ps), low);
     EXPECT_DOUBLE_EQ(pwlAt(stimulus.data, start + 2 * step + length), high);
     // (4) the timed edge
-    EXPECT_DOUBLE_EQ(pwlAt(stimulus.input, start + 3 * step - 1 * ps), 0);
-    EXPECT_DOUBLE_EQ(pwlAt(stimulus.input, start + 3 * step + length), vdd);
+    EXPECT_DOUBLE_EQ(input(start + 3 * step - 1 * ps), 0);
+    EXPECT_DOUBLE_EQ(input(start + 3 * step + length), vdd);
     EXPECT_DOUBLE_EQ(pwlAt(stimulus.data, stimulus.stop), high);
+    EXPECT_DOUBLE_EQ(input(stimulus.stop), vdd);
+    // the pre-pulse sources start at 0 V and end at 0 V together
+    EXPECT_DOUBLE_EQ(stimulus.pulses[0].front().second, 0);
+    EXPECT_DOUBLE_EQ(stimulus.pulses[1].front().second, 0);
+    EXPECT_DOUBLE_EQ(stimulus.pulses[0].back().second, vdd);
+    EXPECT_DOUBLE_EQ(stimulus.pulses[1].back().second, -vdd);
 
     // a doubled window doubles every step's window
     RoutedStimulus doubled = routedStimulus(ramp, corner(), path.path, true, 50 * ps, 2 * window);
@@ -435,6 +456,7 @@ TEST(RoutedMeasure, TakesTheTimedEdgeAfterThePrePulse) {
   EXPECT_NEAR(transient.crossings[0].at, 7 * ns, 1e-16);
   EXPECT_NEAR(transient.crossings[3].at, 7.25 * ns, 1e-16);
   EXPECT_NEAR(transient.delays[1], 0.25 * ns, 1e-16);
+  EXPECT_NEAR(transient.startLevel, 0, 1e-12);
 }
 
 TEST(RoutedMeasure, RefusesANodeThatDoesNotSettleOrMissesAThreshold) {
@@ -462,10 +484,12 @@ TEST(RoutedMeasure, RefusesANodeThatDoesNotSettleOrMissesAThreshold) {
 TEST(RoutedStartLevel, RisingOutputMustStartBelowTenPercent) {
   EnableStage path(1);
   std::vector<double> time = timeAxis(9 * ns, 1 * ps);
+  RoutedTransient inside;
   EXPECT_EQ(errorOf([&] {
-              measureRoutedPath(time, enableWaves(time, 1, 0.099 * vdd), path.path, corner(), true, 50 * ps);
+              inside = measureRoutedPath(time, enableWaves(time, 1, 0.099 * vdd), path.path, corner(), true, 50 * ps);
             }),
             "");
+  EXPECT_NEAR(inside.startLevel, 0.099 * vdd, 1e-12);
   std::string reason = errorOf(
       [&] { measureRoutedPath(time, enableWaves(time, 1, 0.101 * vdd), path.path, corner(), true, 50 * ps); });
   EXPECT_EQ(reason, "path enable, stage 2 (ebufn_2 TE_B -> Z), ss_n40C_1v28, path edge rise, slew 50 ps: Z is at "
@@ -517,4 +541,31 @@ TEST(RoutedCsv, RefusesAGarbledRow) {
             std::string::npos);
   EXPECT_NE(errorOf([&] { readRoutedCsv("path,corner\n", "a.csv"); }).find("a.csv: line 1 is not the header"),
             std::string::npos);
+}
+
+// ngspice keeps 1023 characters of a command
+
+TEST(SessionCommand, RefusesALineThatNgspiceWouldCut) {
+  pid_t child = fork();
+  ASSERT_GE(child, 0);
+  if (child == 0) {
+    int status = 1;
+    try {
+      Session session({});
+      session.command("echo " + std::string(1018, 'x'));
+      bool whole = false;
+      for (const std::string &line : session.log())
+        whole = whole || line.find(std::string(1018, 'x')) != std::string::npos;
+      std::string reason = errorOf([&] { session.command("echo " + std::string(1019, 'x')); });
+      status = !whole ? 2 : reason.find("command of 1024 characters") == std::string::npos ? 3 : 0;
+    } catch (const std::exception &) {
+      status = 4;
+    }
+    _exit(status);
+  }
+  int status = 0;
+  ASSERT_EQ(waitpid(child, &status, 0), child);
+  ASSERT_TRUE(WIFEXITED(status));
+  // 2: the longest line was cut, 3: the longer one was not refused, 4: the session failed
+  EXPECT_EQ(WEXITSTATUS(status), 0);
 }
