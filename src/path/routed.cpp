@@ -374,30 +374,31 @@ RoutedTransient measureRoutedPath(const std::vector<double> &time, const std::ve
                                             : path.inputRises(probe.stage, pathRises));
     NetEdge edge = measureNet(time, volts[n], corner, rises, probe.name());
     result.crossings.push_back({probe, rises, probe.output ? edge.outputAt : edge.inputAt, edge.slew});
-  }
-  for (size_t k = 0; k < path.stages.size(); ++k)
-    result.delays.push_back(result.crossings[2 * k + 2].at - result.crossings[2 * k + 1].at);
 
-  // the enable stage must start from the opposite rail
-  for (size_t k = 0; k < path.stages.size(); ++k) {
-    if (!path.stages[k].enable)
+    // An enable stage's output is checked before it is measured, because an output that starts from leakage
+    // usually misses a slew threshold too and would fail with a less telling reason.
+    const PathStage &stage = path.stages[std::min(probe.stage, path.stages.size() - 1)];
+    if (probe.port || probe.output || !stage.enable)
       continue;
-    double enabled = result.crossings[2 * k + 1].at;
-    const std::vector<double> &output = volts[2 * k + 2];
+    double enabled = edge.inputAt;
+    const std::vector<double> &output = volts[n + 1];
     size_t after = std::upper_bound(time.begin(), time.end(), enabled) - time.begin();
     after = std::clamp<size_t>(after, 1, time.size() - 1);
     double t0 = time[after - 1], t1 = time[after];
     double level = output[after - 1] + (output[after] - output[after - 1]) * (enabled - t0) / (t1 - t0);
     result.startLevel = level;
-    bool rises = result.crossings[2 * k + 2].rises;
-    double limit = (rises ? startShare : 1 - startShare) * corner.voltage;
-    if (rises ? level > limit : level < limit)
-      throw Error("path " + path.name + ", " + stageName(path, k) + ", " + corner.name + ", path edge " +
-                  edgeName(pathRises) + ", slew " + picoseconds(slew) + ": " + path.stages[k].output + " is at " +
-                  formatNumber(level, 4) + " V when " + path.stages[k].input + " crosses its threshold, " +
-                  (rises ? "above " : "below ") + formatNumber(100 * (rises ? startShare : 1 - startShare), 3) +
-                  " % of " + formatNumber(corner.voltage, 4) + " V");
+    bool outputRises = path.outputRises(probe.stage, pathRises);
+    double limit = (outputRises ? startShare : 1 - startShare) * corner.voltage;
+    if (outputRises ? level > limit : level < limit)
+      throw Error("path " + path.name + ", " + stageName(path, probe.stage) + ", " + corner.name + ", path edge " +
+                  edgeName(pathRises) + ", slew " + picoseconds(slew) + ": " + stage.output + " is at " +
+                  formatNumber(level, 4) + " V when " + stage.input + " crosses its threshold, " +
+                  (outputRises ? "above " : "below ") +
+                  formatNumber(100 * (outputRises ? startShare : 1 - startShare), 3) + " % of " +
+                  formatNumber(corner.voltage, 4) + " V");
   }
+  for (size_t k = 0; k < path.stages.size(); ++k)
+    result.delays.push_back(result.crossings[2 * k + 2].at - result.crossings[2 * k + 1].at);
   return result;
 }
 

@@ -90,7 +90,7 @@ struct RoutedTransient {
 // The crossings of every probe from its voltage, all sampled at time, as measureNet takes them. For an enable
 // stage the output pin must be within 10 % of the supply of the opposite rail when the enable pin crosses its delay
 // threshold (below 10 % of it for a rising output, above 90 % for a falling one), or the Error names the path, the
-// stage, the corner, the path edge and slew and the voltage.
+// stage, the corner, the path edge and slew and the voltage. That check comes before the output is measured.
 RoutedTransient measureRoutedPath(const std::vector<double> &time, const std::vector<std::vector<double>> &volts,
                                   const PathCase &path, const Corner &corner, bool pathRises, double slew);
 

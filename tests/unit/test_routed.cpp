@@ -494,6 +494,11 @@ TEST(RoutedStartLevel, RisingOutputMustStartBelowTenPercent) {
       [&] { measureRoutedPath(time, enableWaves(time, 1, 0.101 * vdd), path.path, corner(), true, 50 * ps); });
   EXPECT_EQ(reason, "path enable, stage 2 (ebufn_2 TE_B -> Z), ss_n40C_1v28, path edge rise, slew 50 ps: Z is at "
                     "0.1293 V when TE_B crosses its threshold, above 10 % of 1.28 V");
+
+  // from leakage, where Z never crosses its lower slew threshold, the start level is still the reason
+  reason = errorOf(
+      [&] { measureRoutedPath(time, enableWaves(time, 1, 0.75 * vdd), path.path, corner(), true, 50 * ps); });
+  EXPECT_NE(reason.find("Z is at 0.96 V when TE_B crosses its threshold"), std::string::npos) << reason;
 }
 
 TEST(RoutedStartLevel, FallingOutputMustStartAboveNinetyPercent) {
