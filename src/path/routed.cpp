@@ -402,6 +402,17 @@ RoutedTransient measureRoutedPath(const std::vector<double> &time, const std::ve
   return result;
 }
 
+RoutedTransient withDoubling(int doublings, double window, const std::function<RoutedTransient(double)> &attempt) {
+  for (int doubling = 0;; ++doubling, window *= 2) {
+    try {
+      return attempt(window);
+    } catch (const Error &error) {
+      if (doubling >= doublings || std::string(error.what()).find("ends at") == std::string::npos)
+        throw;
+    }
+  }
+}
+
 std::string routedCsv(const std::vector<RoutedRow> &rows) {
   std::string text = "path,corner,path_edge,input_slew,stage,pin,role,edge,crossing,slew\n";
   for (const RoutedRow &row : rows) {
@@ -501,9 +512,8 @@ RoutedResult runRoutedPath(const Run &run, const PathCase &path, const std::stri
       for (bool rises : path.edges)
         for (size_t n = 0; n < path.slews.size(); ++n) {
           double slew = path.slews[n];
-          double window = std::max(windowFloor, windowShare * estimates.at({rises, n}));
-          std::string reason;
-          for (int doubling = 0; doubling <= engine.windowDoublings; ++doubling, window *= 2) {
+          double first = std::max(windowFloor, windowShare * estimates.at({rises, n}));
+          auto attempt = [&](double window) {
             RoutedStimulus stimulus = routedStimulus(run.edge, values, path, rises, slew, window);
             session.clearLog();
             session.command("alter @vp0[pwl] = [ " + pwl(stimulus.input) + " ]");
@@ -518,21 +528,17 @@ RoutedResult runRoutedPath(const Run &run, const PathCase &path, const std::stri
             std::vector<std::vector<double>> volts;
             for (const std::string &node : nodes)
               volts.push_back(vectors.values.at(node));
-            try {
-              RoutedTransient transient = measureRoutedPath(vectors.time, volts, path, values, rises, slew);
-              for (const RoutedCrossing &crossing : transient.crossings)
-                rows.push_back({path.name, corner, rises, slew, crossing});
-              reason.clear();
-              break;
-            } catch (const Error &error) {
-              reason = error.what();
-              if (reason.find("ends at") == std::string::npos)
-                break;
-            }
-          }
-          if (!reason.empty())
+            return measureRoutedPath(vectors.time, volts, path, values, rises, slew);
+          };
+          RoutedTransient transient;
+          try {
+            transient = withDoubling(engine.windowDoublings, first, attempt);
+          } catch (const Error &error) {
             throw Error("path " + path.name + " at " + corner + ", " + edgeName(rises) + " at " + picoseconds(slew) +
-                        ": " + reason);
+                        ": " + error.what());
+          }
+          for (const RoutedCrossing &crossing : transient.crossings)
+            rows.push_back({path.name, corner, rises, slew, crossing});
         }
       writeFileAtomic(result.csv, routedCsv(rows));
     } catch (const std::exception &error) {

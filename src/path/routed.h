@@ -7,6 +7,7 @@
 #include "net/network.h"
 #include "path/case.h"
 
+#include <functional>
 #include <map>
 #include <string>
 #include <utility>
@@ -93,6 +94,10 @@ struct RoutedTransient {
 // stage, the corner, the path edge and slew and the voltage. That check comes before the output is measured.
 RoutedTransient measureRoutedPath(const std::vector<double> &time, const std::vector<std::vector<double>> &volts,
                                   const PathCase &path, const Corner &corner, bool pathRises, double slew);
+
+// Runs attempt at window, and again at twice the window while its Error says "ends at", at most doublings times;
+// the last Error passes on.
+RoutedTransient withDoubling(int doublings, double window, const std::function<RoutedTransient(double)> &attempt);
 
 // One row of a routed path run.
 struct RoutedRow {
