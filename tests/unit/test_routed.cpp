@@ -1,5 +1,7 @@
 #include "common/error.h"
 #include "common/text.h"
+#include "net/netlist.h"
+#include "net/network.h"
 #include "path/routed.h"
 #include "spice/session.h"
 #include "support.h"
@@ -288,6 +290,59 @@ TEST(RoutedDeck, StepsTheDataInputOfAnEnableStage) {
   EXPECT_TRUE(two.deck().pulses.empty());
 }
 
+// OpenRCX's own SPEF of three_stage, with its nets and instances given the names of a path design
+TEST(RoutedDeck, PlacesEachCouplingOfAnExtractedSpefOnce) {
+  std::string fixtures = root + "/tests/fixtures/nets/";
+  Netlist original = readNetlist(fixtures + "three_stage.v");
+  std::map<std::string, RcNetwork> read = readSpef(fixtures + "three_stage.spef", original);
+  std::map<std::string, std::string> renamed = {{"a", "p0"}, {"n1", "p1"}, {"n2", "p2"}, {"y", "p3"},
+                                                {"s", "u2_b"}, {"u0", "u1"}, {"u1", "u2"}, {"u2", "u3"}};
+  auto rename = [&](const std::string &name) {
+    size_t at = name.find(':');
+    std::string head = name.substr(0, at);
+    return renamed.at(head) + (at == std::string::npos ? "" : name.substr(at));
+  };
+  std::map<std::string, RcNetwork> networks;
+  for (auto [net, network] : read) {
+    network.net = rename(net);
+    for (std::string &node : network.nodes)
+      node = rename(node);
+    for (RcPin &pin : network.pins)
+      (pin.instance.empty() ? pin.pin : pin.instance) = rename(pin.instance.empty() ? pin.pin : pin.instance);
+    for (RcCapacitor &capacitor : network.capacitors)
+      if (!capacitor.other.empty())
+        capacitor.other = rename(capacitor.other);
+    networks[network.net] = network;
+  }
+
+  Netlist netlist;
+  netlist.path = "three_stage.v";
+  for (NetlistInstance instance : original.instances) {
+    instance.name = renamed.at(instance.name);
+    for (auto &[pin, net] : instance.pins)
+      net = renamed.at(net);
+    netlist.instances.push_back(instance);
+  }
+  PathCase path;
+  path.name = "three_stage";
+  path.stages = {stage("inv_1", "A", "Y", {}), stage("nand2_1", "A", "Y", {{"B", 1}}), stage("inv_1", "A", "Y", {})};
+  path.load = 5 * fF;
+  std::vector<CellView> views = {view("inv_1", {"A"}, "Y"), view("nand2_1", {"A", "B"}, "Y"),
+                                 view("inv_1", {"A"}, "Y")};
+  RoutedDeck deck = routedPathDeck(root, path, netlist, networks, kit(), corner(), views);
+
+  // 9 resistors, 14 grounded capacitors and 7 coupling capacitors, each of which both its nets list
+  EXPECT_EQ(linesMatching(deck.text, "^r[0-9]+ ").size(), 9u);
+  EXPECT_EQ(linesMatching(deck.text, "^c[0-9]+ [a-z0-9_]+ 0 ").size(), 14u);
+  std::vector<std::string> coupling = linesMatching(deck.text, "^c[0-9]+ [a-z0-9_]+ [a-z0-9_]*[a-z_][a-z0-9_]* ");
+  EXPECT_EQ(coupling.size(), 7u) << deck.text;
+  EXPECT_EQ(linesMatching(deck.text, "^c[0-9]+ p1__8 p2__10 3.96054e-15$").size(), 1u) << deck.text;
+  EXPECT_EQ(linesMatching(deck.text, "^c[0-9]+ p1__8 p3 1.4472e-16$").size(), 1u) << deck.text;
+  EXPECT_EQ(count(deck.text, "\nxu2 u2__a u2__b vgnd vgnd vpwr vpwr u2__y sky130_fd_sc_hd__nand2_1\n"), 1u);
+  EXPECT_EQ(count(deck.text, "\nvu2_b u2_b 0 1.28\n"), 1u);
+  EXPECT_EQ(count(deck.text, "\ncl_out p3 0 5e-15\n"), 1u);
+}
+
 // Refusals
 
 TEST(RoutedDeck, RefusesAStagePinWithoutANetwork) {
@@ -512,6 +567,36 @@ TEST(RoutedStartLevel, FallingOutputMustStartAboveNinetyPercent) {
       [&] { measureRoutedPath(time, enableWaves(time, 0, 0.899 * vdd), path.path, corner(), true, 50 * ps); });
   EXPECT_EQ(reason, "path enable, stage 2 (ebufn_2 TE_B -> Z), ss_n40C_1v28, path edge rise, slew 50 ps: Z is at "
                     "1.151 V when TE_B crosses its threshold, below 90 % of 1.28 V");
+}
+
+// Window doubling
+
+TEST(RoutedWindow, DoublesWhileANodeEndsShortUpToTheLimit) {
+  auto shortUntil = [](double enough, std::vector<double> &windows) {
+    return [enough, &windows](double window) {
+      windows.push_back(window);
+      if (window < enough)
+        throw Error("net p2 ends at 80 % of its swing");
+      return RoutedTransient{};
+    };
+  };
+  std::vector<double> windows;
+  EXPECT_EQ(errorOf([&] { withDoubling(2, 1, shortUntil(4, windows)); }), "");
+  EXPECT_EQ(windows, (std::vector<double>{1, 2, 4}));
+
+  windows.clear();
+  EXPECT_EQ(errorOf([&] { withDoubling(1, 1, shortUntil(4, windows)); }), "net p2 ends at 80 % of its swing");
+  EXPECT_EQ(windows, (std::vector<double>{1, 2}));
+
+  windows.clear();
+  EXPECT_NE(errorOf([&] {
+              withDoubling(5, 1, [&](double window) -> RoutedTransient {
+                windows.push_back(window);
+                throw Error("net p2 misses a threshold");
+              });
+            }),
+            "");
+  EXPECT_EQ(windows, (std::vector<double>{1}));
 }
 
 // The crossings file
