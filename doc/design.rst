@@ -33,6 +33,9 @@ path          path, check path-case      a path case, the corner's library and  
                                          extracted cells
 study         study                      figures, function, index, cell view of    study/jobs/NAME/, study/EX.csv,
                                          every cell and driver, corner.json        study/E4_d1.csv, study/E4_d2.csv
+nets          nets                       config/paths.toml, figures, index, cell   paths/PATH/ (Verilog, placement,
+                                         views, library, the flow's platform       SPEF, DEF, stages.csv, nets.csv),
+                                                                                   routed/PATH.CORNER.csv
 ============  =========================  ========================================  =================================
 
 Every subcommand takes ``--root`` (the project root, by default the current folder), ``--config`` (default
@@ -41,8 +44,8 @@ as a22oi_1 work), ``--build`` (default ROOT/build), ``--grids`` (default ROOT/gr
 by default one per core) and ``--edge`` (``ramp`` or ``driver``, in place of the configuration's input edge).
 ``unceff edge`` refuses ``--corner``, ``--cell``, ``--edge``, ``--grids`` and ``--jobs``, because the edge is
 always measured on the kit's inv_1 at ss_n40C_1v28 behind a ramp, in one ngspice session. ``make lib`` is the
-main job. It runs extract, refine, characterise, measure, unseen, liberty and study in that order, draws the study's
-plots, then runs the sign-off and our own checks.
+main job. It runs extract, refine, characterise, measure, unseen, liberty, study and nets in that order, draws the
+study's plots, then runs the sign-off and our own checks.
 
 The project root is the folder that holds spice/, tcl/ and config/. unceff takes it from ``--root``, or else from
 the current folder, and stops before it reads anything when one of the three is missing, naming the folder it tried
@@ -961,10 +964,35 @@ stage's input floating, so each enable path lists one edge, and the two paths to
    any warning or error and on any driver that ``report_parasitic_annotation`` finds unannotated. A cell that the
    written library leaves out (ebufn_2 today) is read from a library of its own, assembled from the same
    figures as the liberty stage would, because the read check is about the nets. The path deck then runs in
-   ngspice, as described below.
+   ngspice.
 
-Every file of a path lies in CORNER/paths/PATH/ under the build, so a path that fails keeps what it wrote and
-leaves the other paths alone. Paths run in parallel, one process each.
+The path deck (spice/path_routed.sp, filled by ``routedPathDeck`` in src/path/routed.cpp) holds the kit's models,
+our Magic-extracted cells with each pin on its node of the network, and every network's resistors and capacitors.
+Node names are the SPEF's in lower case with ``:`` as ``__``. A coupling capacitor that both of its nets list (the
+same two nodes and the same value) is placed once. The supplies and bodies are as in the path case, each held
+input is a DC source on its port node, the path input drives p0's port node and 5 fF sits on the output port's
+node. The deck runs in one forked worker per path and corner, at every path edge and input slew, with a first
+window of twice the estimated path delay (2 ns at least) that doubles while a node ends short. Crossings and slews
+at the path ports and at every cell input and output pin go to routed/PATH.CORNER.csv under the corner's build
+folder.
+
+An enable stage needs more than one edge (design review, row 11). Left disabled, ebufn_2's Z leaks to the held
+level before it is enabled, so its timed edge would start near the end rail. The path input therefore pulses first
+and the data input steps, so that the stage is (1) enabled with the data at the opposite level, (2) disabled,
+(3) given its held data level and (4) enabled by the timed path edge. Each step lasts one edge length plus one
+window. When the enable pin crosses its delay threshold in step 4, the stage's output must lie within 10 % of the
+supply of the opposite rail, or the run fails, naming path, stage, corner, edge, slew and the voltage. The
+pre-pulse edges sit on two more sources in series with the path input, one ``alter`` each, because ngspice keeps
+only the first 1023 characters of a command and three edges of the driver shape do not fit in one.
+``Session::command`` refuses a longer command rather than let it be cut.
+
+Every output of a cell that is not on the path runs to a port of its own above the cell (u2_cout for COUT of
+stage 2), so that every driver of the path lies on an extracted net. The wire to such a port loads that output in
+OpenSTA and in ngspice alike.
+
+Every file of a path lies in CORNER/paths/PATH/ and CORNER/routed/ under the build, so a path that fails keeps
+what it wrote and leaves the other paths alone. Paths run in parallel, one process each. ``unceff nets
+--estimate`` runs the estimates alone and writes CORNER/paths_estimated/PATH.csv.
 
 The size-ratio study
 --------------------
@@ -1333,8 +1361,9 @@ Not built yet
 
 The architecture plans more than is built, and each part below stands on signoff/pending under the row named.
 
-- RC nets, moments, pi models and effective capacitance (``own:nets:pi_ceff``), the SPEF writer and reader
+- Moments, pi models and effective capacitance of the routed nets (``own:nets:pi_ceff``), our own reduced SPEF
   (``own:files:spef``) and the SDF writer (``own:files:sdf``).
-- The six timed paths with OpenSTA against ngspice and histograms per arc class (``own:paths:timed``), their case
-  analysis (``own:paths:case_analysis``) and the sg13g2_stdcell paths (``own:paths:sg13g2``).
+- OpenSTA's timing of the six routed paths against their ngspice crossings, with histograms per arc class
+  (``own:paths:timed``), their case analysis (``own:paths:case_analysis``) and the sg13g2_stdcell paths
+  (``own:paths:sg13g2``).
 - internal_power and leakage_power groups (``own:power:internal_leakage``).

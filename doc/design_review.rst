@@ -105,7 +105,10 @@ Findings of the first review
      - A four-step stimulus (enabled with the data opposite, disabled, the data set, the timed enable), and a
        start-level assertion: at the timed edge the output must lie within 10 % of the opposite rail, or the run
        fails naming path, stage, corner, edge and slew.
-     - ROUTED_TESTS
+     - ``RoutedStartLevel.RisingOutputMustStartBelowTenPercent`` and
+       ``RoutedStartLevel.FallingOutputMustStartAboveNinetyPercent`` (just inside and just past 10 % on both output
+       edges); ``RoutedStimulus.StepsAnEnableStageThroughFourSteps``; ``unceff nets`` on enable_high (Z rising) in
+       CI and on enable_low (Z falling) in the main job, each printing the start level of every run.
    * - 12
      - Long path wires fall outside the weak cells' load axes.
      - medium

@@ -18,7 +18,8 @@ checks=(
 )
 
 paths_state() {
-  find build/sky130_fd_sc_hd/*/paths -type f -print0 2>/dev/null | sort -z | xargs -0 -r sha256sum
+  find build/sky130_fd_sc_hd/*/paths build/sky130_fd_sc_hd/*/routed -type f -print0 2>/dev/null | sort -z |
+    xargs -0 -r sha256sum
 }
 
 before=$(paths_state)

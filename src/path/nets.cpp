@@ -8,6 +8,7 @@
 #include "liberty/assemble.h"
 #include "measure/measure.h"
 #include "net/route.h"
+#include "path/routed.h"
 #include "path/timing.h"
 
 #include <algorithm>
@@ -280,6 +281,21 @@ int netsStage(const Run &run, const std::string &file, const std::vector<std::st
     if (!missing.empty())
       libraries.push_back(leftOutLibrary(run, job.corner, missing, files.folder + "/left_out.lib"));
     readInSta(run, libraries, path, files);
+
+    // the path deck in ngspice, its first window from the estimated path delay
+    PathEstimates delays;
+    size_t next = 0;
+    for (bool rises : path.edges)
+      for (size_t n = 0; n < path.slews.size(); ++n) {
+        double delay = 0;
+        for (const StageEstimate &stage : job.estimates.at(next))
+          delay += stage.delay;
+        delays[{rises, n}] = delay;
+        ++next;
+      }
+    RoutedResult simulated = runRoutedPath(run, path, job.corner, netlist, networks, delays);
+    out << "nets " << job.corner << " " << path.name << ": " << simulated.rows.size() << " crossings in "
+              << simulated.csv << std::endl;
     return 0;
   });
 

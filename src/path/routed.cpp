@@ -11,6 +11,7 @@
 #include <algorithm>
 #include <cmath>
 #include <filesystem>
+#include <iostream>
 #include <set>
 
 namespace unceff {
@@ -539,6 +540,12 @@ RoutedResult runRoutedPath(const Run &run, const PathCase &path, const std::stri
           }
           for (const RoutedCrossing &crossing : transient.crossings)
             rows.push_back({path.name, corner, rises, slew, crossing});
+          for (const PathStage &stage : path.stages)
+            if (stage.enable)
+              std::cout << "path " << path.name << " at " << corner << ", " << edgeName(rises) << " at "
+                        << picoseconds(slew) << ": " << stage.label() << " starts at "
+                        << formatNumber(transient.startLevel, 4) << " V of " << formatNumber(values.voltage, 4)
+                        << " V at its timed edge" << std::endl;
         }
       writeFileAtomic(result.csv, routedCsv(rows));
     } catch (const std::exception &error) {
