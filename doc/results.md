@@ -427,6 +427,45 @@ errors fall as the driver grows (median 1.52 % behind inv_1 and 1.38 % behind in
 delay is near zero (inv_8 into buf_8 at 1.2 ns and 1.8 V has a d1 of about -5 ps), which is why the worst is given
 in ps.
 
+## Routed path nets
+
+The six paths of config/paths.toml were generated, routed, extracted, read and run in ngspice by
+`unceff nets --jobs 6` at commit 776ca19 on a build of the CI sample (`unceff run --sample config/ci_sample.toml`
+with the binary of commit f0048a1, whose characterisation code is that of 776ca19), on 2026-12-21. All 12 paths and
+corners passed, in under 7 minutes on six workers. Routing, extraction and the OpenSTA read took 5 to 9 s a path, 50
+to 56 s for the two paths with fa_1; an ngspice run of a path took 84 to 193 s for its 3 or 6 transients, those of
+the enable paths with their pre-pulse. Placement and routing do not depend on the corner, and both corners gave the
+same nets.
+
+| path | nets | largest path net | its R | coupling capacitors |
+|---|---|---|---|---|
+| long_nand | 10 | p2, 500 um behind nand3_4: 43.45 fF | 630.2 ohm | 22 |
+| mux_select | 10 | p1, 200 um behind buf_8: 17.43 fF | 267.6 ohm | 4 |
+| adder_sum | 13 | p4, 300 um behind nand3_4: 26.91 fF | 387.7 ohm | 16 |
+| adder_carry | 12 | p4, 500 um behind buf_8: 44.06 fF | 628.1 ohm | 40 |
+| enable_high | 8 | p3, 150 um behind nand3_4: 13.13 fF | 207.6 ohm | 6 |
+| enable_low | 9 | p1, 100 um behind buf_8: 8.86 fF | 147.6 ohm | 2 |
+
+Long wires extract at about 0.087 fF/um, so the generator's estimate (0.09 fF/um times 1.25) lies 1.29 times above
+the 500 um net. Short wires extract well above their stated length, because the wire to a port also crosses the
+10 um between core and die and every wire has its pin access: the 5 um wire to enable_high's output port extracted
+at 1.52 fF, 2.7 times its estimate. This matters little for the load axes, since the fullest estimated load of
+any stage is 31 % of its driver's top load index at ss_n40C_1v28 and 15 % at tt_025C_1v80, and every stage's load
+is taken again from its extracted net after routing. The read-back of tests/nets_readback.py agreed on all 496
+figures, and tools/wire_check.py put the long nets of the paths (long_nand p2 and p4, mux_select p1, adder_carry
+p4, enable_high p3) at 1.32 to 1.35 times the tech LEF's resistance and 1.017 to 1.020 times its capacitance.
+OpenRCX's rules for sky130hd give met1 about 1.35 times the LEF's sheet resistance, which accounts for the R ratio.
+
+OpenSTA read every path at both corners with the written library, the Verilog and the SPEF, with no warning and no
+unannotated driver. ebufn_2, which the configuration leaves out of both libraries, came from a library of its own
+assembled from the same figures. The enable stages started from the opposite rail in every run: Z of enable_high
+at -0.070 V at ss_n40C_1v28 and -0.051 to -0.057 V at tt_025C_1v80 when TE_B crossed its threshold, and Z of
+enable_low at 1.270 to 1.274 V of 1.28 V and 1.891 to 1.892 V of 1.8 V. The timing of these paths in OpenSTA
+against the crossings comes later (`own:paths:timed`). As a first look only, each stage's delay from its table at
+the estimated load lies a median 4.5 % (ss_n40C_1v28) and 5.2 % (tt_025C_1v80) above ngspice over the 120 stage
+edges of each corner, and up to 28 % and 30 % above it for nand3_4 into its 500 um wire, where the estimate's load
+is 1.29 times the net and the wire's resistance shields part of it.
+
 ## Transient cost
 
 Seconds a point of each job's point loop in the full run, from the completion records. Each job is one
