@@ -21,9 +21,10 @@ TABLE_KINDS = liberty_tables.TABLE_NAMES
 REFERENCE_COLUMNS = ["cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps"]
 FIGURES_COLUMNS = ["cell", "input", "output", "state", "input_edge", "output_edge", "bench_edge", "slew", "load", "cl",
                    "delay", "transition", "cin", "cp", "cp_floor", "receiver_capacitance1", "receiver_capacitance2",
-                   "ok", "reason"]
+                   "liberty_receiver1", "liberty_receiver2", "ok", "reason"]
 ARC_TABLE_SERIES = ["cell", "input", "output", "sense", "state", "input_edge"]
-ARC_TABLE_FIGURES = ["cin", "cp", "cp_floor", "receiver_capacitance1", "receiver_capacitance2"]
+ARC_TABLE_FIGURES = ["cin", "cp", "cp_floor", "receiver_capacitance1", "receiver_capacitance2", "liberty_receiver1",
+                     "liberty_receiver2"]
 ARC_TABLE_COLUMNS = ARC_TABLE_SERIES + ["output_edge", "slew", "load"] + ARC_TABLE_FIGURES
 # the liberty stage's left_out.txt marks a series it left out of the arc tables with these words
 ARC_TABLE_LEFT_OUT = "left out of the arc tables"

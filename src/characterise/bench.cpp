@@ -243,6 +243,12 @@ void setDriverWaveforms(Library &library, const InputEdge &edge, const std::vect
   library.waveformFall = fall.name;
 }
 
+void setInputShares(const Corner &corner, bool inputRises, PointRecord &point) {
+  // a falling input passes the upper slew threshold first
+  point.inputStartShare = inputRises ? corner.slewLowerRise : 1 - corner.slewUpperFall;
+  point.inputEndShare = inputRises ? corner.slewUpperRise : 1 - corner.slewLowerFall;
+}
+
 namespace {
 
 std::string checkLengths(const Waveforms &waves) {
@@ -259,17 +265,22 @@ std::string inputSide(const Waveforms &waves, const Corner &corner, bool inputRi
   double inputDelay = inputRises ? corner.inputThresholdRise : corner.inputThresholdFall;
   double inputShare = inputRises ? inputDelay : 1 - inputDelay;
   point.inputDelayShare = inputShare;
+  setInputShares(corner, inputRises, point);
   std::vector<double> in = shareOf(waves.input, corner.voltage, inputRises);
   point.inputAt10 = lastCrossing(waves.time, in, kChargeStart);
   point.inputAtDelay = lastCrossing(waves.time, in, inputShare);
   point.inputAt90 = lastCrossing(waves.time, in, kChargeStop);
-  for (double at : {point.inputAt10, point.inputAtDelay, point.inputAt90})
+  point.inputAtStart = lastCrossing(waves.time, in, point.inputStartShare);
+  point.inputAtEnd = lastCrossing(waves.time, in, point.inputEndShare);
+  for (double at : {point.inputAt10, point.inputAtDelay, point.inputAt90, point.inputAtStart, point.inputAtEnd})
     if (std::isnan(at))
       return "no crossing of a threshold";
 
   point.inputCharge = integral(waves.time, waves.inputCurrent, point.inputAt10, point.inputAt90);
   point.inputChargeToDelay = integral(waves.time, waves.inputCurrent, point.inputAt10, point.inputAtDelay);
   point.inputChargeFromDelay = integral(waves.time, waves.inputCurrent, point.inputAtDelay, point.inputAt90);
+  point.inputChargeStartToDelay = integral(waves.time, waves.inputCurrent, point.inputAtStart, point.inputAtDelay);
+  point.inputChargeDelayToEnd = integral(waves.time, waves.inputCurrent, point.inputAtDelay, point.inputAtEnd);
   std::vector<double> standing(waves.inputCurrent.size());
   for (size_t k = 0; k < standing.size(); ++k)
     standing[k] = waves.inputCurrent[k] - waves.inputCurrent.back();
@@ -290,6 +301,7 @@ std::string measureWaveforms(const Waveforms &waves, const Corner &corner, bool 
                              PointRecord &point) {
   double inputDelay = inputRises ? corner.inputThresholdRise : corner.inputThresholdFall;
   point.inputDelayShare = inputRises ? inputDelay : 1 - inputDelay;
+  setInputShares(corner, inputRises, point);
   std::string problem = checkLengths(waves);
   if (!problem.empty())
     return problem;

@@ -59,6 +59,8 @@ bool isBody(const BenchContext &context, const Port &port);
 // The input edge of a slew as (time, share of the swing) from its first point, stretched so that its time between
 // the slew thresholds equals slew times the derate. A falling input passes the upper threshold first.
 std::vector<EdgePoint> edgeOf(const InputEdge &edge, const Corner &corner, bool rises, double slew);
+// The input's slew thresholds as shares of its swing in its own direction, on the point
+void setInputShares(const Corner &corner, bool inputRises, PointRecord &point);
 // Time from the edge's first point to its last
 double edgeLength(const InputEdge &edge, const Corner &corner, bool rises, double slew);
 // When an input edge of that length starts, after the bench's lead.

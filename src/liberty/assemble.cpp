@@ -139,10 +139,11 @@ CellGroup assembleCell(const CellView &cell, const CellFunction &function, const
           double &pinCap = rises ? riseCap[arc.input] : fallCap[arc.input];
           pinCap = std::max(pinCap, cin);
 
-          // receiver capacitance, per arc and at the pin's middle load
+          // receiver capacitance as Liberty defines it, between the header's slew thresholds and split at its delay
+          // threshold, per arc and at the pin's middle load
           for (int part : {1, 2}) {
             size_t slot = receiverSlot(part, rises);
-            double Figures::*field = part == 1 ? &Figures::receiverCapacitance1 : &Figures::receiverCapacitance2;
+            double Figures::*field = part == 1 ? &Figures::libertyReceiver1 : &Figures::libertyReceiver2;
             Table2 receiver = tableOf(series, field);
             timing.receivers[slot] = receiver;
             Table1 atMiddle;

@@ -23,6 +23,8 @@ const std::vector<Column> &figureColumns() {
       {"cp_floor", &Figures::cpFloor},
       {"receiver_capacitance1", &Figures::receiverCapacitance1},
       {"receiver_capacitance2", &Figures::receiverCapacitance2},
+      {"liberty_receiver1", &Figures::libertyReceiver1},
+      {"liberty_receiver2", &Figures::libertyReceiver2},
   };
   return list;
 }

@@ -26,8 +26,8 @@ constexpr size_t kNone = std::numeric_limits<size_t>::max();
 
 const std::string kFiguresHeader =
     "cell,input,output,state,input_edge,output_edge,bench_edge,slew,load,cl,delay,transition,cin,cp,cp_floor,"
-    "receiver_capacitance1,receiver_capacitance2,ok,reason";
-constexpr size_t kFiguresFields = 19;
+    "receiver_capacitance1,receiver_capacitance2,liberty_receiver1,liberty_receiver2,ok,reason";
+constexpr size_t kFiguresFields = 21;
 
 double notANumber() { return std::numeric_limits<double>::quiet_NaN(); }
 
@@ -225,6 +225,14 @@ double receiverCapacitance2Of(const PointRecord &point) {
   return std::fabs(point.inputChargeFromDelay) / ((kChargeStop - point.inputDelayShare) * point.vdd);
 }
 
+double libertyReceiver1Of(const PointRecord &point) {
+  return std::fabs(point.inputChargeStartToDelay) / ((point.inputDelayShare - point.inputStartShare) * point.vdd);
+}
+
+double libertyReceiver2Of(const PointRecord &point) {
+  return std::fabs(point.inputChargeDelayToEnd) / ((point.inputEndShare - point.inputDelayShare) * point.vdd);
+}
+
 double cinOf(const PointRecord &point) { return chargeCapacitance(point.inputCharge, point.vdd); }
 
 double cpOf(const PointRecord &point) { return chargeCapacitance(point.supplyCharge, point.vdd) - point.cl; }
@@ -244,6 +252,7 @@ std::vector<Figures> measurePoints(const std::vector<PointRecord> &points, doubl
     if (!point.ok) {
       figure.delay = figure.transition = figure.cin = figure.cp = figure.cpFloor = notANumber();
       figure.receiverCapacitance1 = figure.receiverCapacitance2 = notANumber();
+      figure.libertyReceiver1 = figure.libertyReceiver2 = notANumber();
       fail(figure, point.reason.empty() ? "failed in simulation with no reason recorded" : point.reason);
       continue;
     }
@@ -260,9 +269,16 @@ std::vector<Figures> measurePoints(const std::vector<PointRecord> &points, doubl
     figure.cpFloor = notANumber();
     figure.receiverCapacitance1 = receiverCapacitance1Of(point);
     figure.receiverCapacitance2 = receiverCapacitance2Of(point);
+    if (!(point.inputStartShare < point.inputDelayShare && point.inputDelayShare < point.inputEndShare))
+      throw Error("point " + describePoint(point) + " has its slew thresholds at " +
+                  formatNumber(point.inputStartShare) + " and " + formatNumber(point.inputEndShare) +
+                  " of the swing, which do not hold the delay threshold at " + formatNumber(point.inputDelayShare));
+    figure.libertyReceiver1 = libertyReceiver1Of(point);
+    figure.libertyReceiver2 = libertyReceiver2Of(point);
     if (!std::isfinite(figure.delay) || !std::isfinite(figure.transition) || !std::isfinite(figure.cin) ||
         !std::isfinite(figure.cp) || !std::isfinite(point.cl) || !std::isfinite(figure.receiverCapacitance1) ||
-        !std::isfinite(figure.receiverCapacitance2))
+        !std::isfinite(figure.receiverCapacitance2) || !std::isfinite(figure.libertyReceiver1) ||
+        !std::isfinite(figure.libertyReceiver2))
       throw Error("point " + describePoint(point) + " is marked ok but a crossing, charge or cl is not finite");
     figure.ok = true;
   }
@@ -375,6 +391,8 @@ void writeFigures(const std::string &path, const std::vector<Figures> &figures) 
         numberField(figure.cpFloor, missing, "cp_floor", point),
         numberField(figure.receiverCapacitance1, missing, "receiver_capacitance1", point),
         numberField(figure.receiverCapacitance2, missing, "receiver_capacitance2", point),
+        numberField(figure.libertyReceiver1, missing, "liberty_receiver1", point),
+        numberField(figure.libertyReceiver2, missing, "liberty_receiver2", point),
         figure.ok ? "1" : "0",
         cleanReason(figure.reason),
     };
@@ -415,11 +433,11 @@ std::vector<Figures> readFigures(const std::string &path) {
                   std::to_string(kFiguresFields));
 
     Figures figure;
-    std::string flag = trim(fields[17]);
+    std::string flag = trim(fields[19]);
     if (flag != "0" && flag != "1")
       throw Error(where + ": ok '" + flag + "' is neither 0 nor 1");
     figure.ok = flag == "1";
-    figure.reason = fields[18];
+    figure.reason = fields[20];
 
     PointRecord &point = figure.point;
     point.cell = fields[0];
@@ -445,6 +463,8 @@ std::vector<Figures> readFigures(const std::string &path) {
     figure.cpFloor = measured(14, "cp_floor");
     figure.receiverCapacitance1 = measured(15, "receiver_capacitance1");
     figure.receiverCapacitance2 = measured(16, "receiver_capacitance2");
+    figure.libertyReceiver1 = measured(17, "liberty_receiver1");
+    figure.libertyReceiver2 = measured(18, "liberty_receiver2");
     figures.push_back(figure);
   }
   return figures;

@@ -36,6 +36,10 @@ double cpOf(const PointRecord &point);
 // its own change in voltage.
 double receiverCapacitance1Of(const PointRecord &point);
 double receiverCapacitance2Of(const PointRecord &point);
+// Liberty's receiver capacitances: the input charge from the first slew threshold to the delay threshold over that
+// part of the swing, and from the delay threshold to the second slew threshold
+double libertyReceiver1Of(const PointRecord &point);
+double libertyReceiver2Of(const PointRecord &point);
 
 // Figures of every point, in the order given. A point that failed in simulation stays failed with its reason and
 // nan figures. A point whose Cp lies below minus its floor, or whose series gives no delay slope for the floor,

@@ -65,6 +65,11 @@ double receiverValue(const std::string &state, bool rises, int part, size_t row,
   return (value + (part == 2 ? 0.5 : 0) + (rises ? 0 : 0.25)) * 1e-15;
 }
 
+// Liberty's receiver capacitances, between the slew thresholds, kept apart from the 10 % to 90 % ones
+double libertyValue(const std::string &state, bool rises, int part, size_t row, size_t column) {
+  return receiverValue(state, rises, part, row, column) + 0.3e-15;
+}
+
 std::vector<Figures> madeUpFigures() {
   std::vector<Figures> figures;
   for (const Arc &arc : madeUpFunction().arcs)
@@ -91,6 +96,8 @@ std::vector<Figures> madeUpFigures() {
             figure.cpFloor = 0.5e-15;
             figure.receiverCapacitance1 = receiverValue(point.state, rises, 1, row, column);
             figure.receiverCapacitance2 = receiverValue(point.state, rises, 2, row, column);
+            figure.libertyReceiver1 = libertyValue(point.state, rises, 1, row, column);
+            figure.libertyReceiver2 = libertyValue(point.state, rises, 2, row, column);
             figures.push_back(figure);
           }
   return figures;
@@ -123,7 +130,7 @@ const PinGroup &pinNamed(const CellGroup &cell, const std::string &name) {
 
 TEST(ArcTables, HeaderIsLongForm) {
   EXPECT_EQ(arcTablesHeader(), "cell,input,output,sense,state,input_edge,output_edge,slew,load,cin,cp,cp_floor,"
-                               "receiver_capacitance1,receiver_capacitance2");
+                               "receiver_capacitance1,receiver_capacitance2,liberty_receiver1,liberty_receiver2");
 }
 
 TEST(ArcTables, EverySeriesOnTheIndex) {
@@ -132,9 +139,10 @@ TEST(ArcTables, EverySeriesOnTheIndex) {
   std::vector<std::string> lines = linesOf(tables.rows);
   // three states, two edges, six points each
   ASSERT_EQ(lines.size(), 36u);
-  EXPECT_EQ(lines[0], "made_nand2,A,Y,negative_unate,B=0,rise,fall,1e-11,1e-15,1.5e-15,8e-16,5e-16,1e-15,1.5e-15");
+  EXPECT_EQ(lines[0], "made_nand2,A,Y,negative_unate,B=0,rise,fall,1e-11,1e-15,1.5e-15,8e-16,5e-16,1e-15,1.5e-15,"
+                      "1.3e-15,1.8e-15");
   EXPECT_EQ(lines[5], "made_nand2,A,Y,negative_unate,B=0,rise,fall,1e-09,1.6e-14,1.51e-15,8e-16,5e-16,1.12e-15,"
-                      "1.62e-15");
+                      "1.62e-15,1.42e-15,1.92e-15");
   EXPECT_EQ(rowsOf(tables.rows, "made_nand2,A,Y,negative_unate,B=1,fall,rise,"), 6u);
   EXPECT_EQ(rowsOf(tables.rows, "made_nand2,B,Y,negative_unate,A=1,rise,fall,"), 6u);
   for (const std::string &line : lines)
@@ -213,7 +221,7 @@ TEST(ArcReceivers, ConditionalArcsKeepTheirOwnStates) {
       ASSERT_TRUE(table);
       for (size_t row = 0; row < 2; ++row)
         for (size_t column = 0; column < 3; ++column)
-          EXPECT_NEAR(table->at(row, column), receiverValue("B=1", rises, part, row, column), 1e-27);
+          EXPECT_NEAR(table->at(row, column), libertyValue("B=1", rises, part, row, column), 1e-27);
     }
   for (const auto &table : y.timings[3].receivers)
     EXPECT_TRUE(table);
@@ -229,13 +237,13 @@ TEST(ArcReceivers, UnconditionalArcIsPointwiseLargestInEitherOrder) {
     ASSERT_TRUE(unconditional.when.empty());
     const Table2 &first = *unconditional.receivers[receiverSlot(1, true)];
     // B=1 at the first slew, B=0 at the second
-    EXPECT_NEAR(first.at(0, 0), 1.05e-15, 1e-27) << swapped;
-    EXPECT_NEAR(first.at(0, 2), 1.09e-15, 1e-27) << swapped;
-    EXPECT_NEAR(first.at(1, 0), 1.1e-15, 1e-27) << swapped;
-    EXPECT_NEAR(first.at(1, 2), 1.12e-15, 1e-27) << swapped;
+    EXPECT_NEAR(first.at(0, 0), 1.35e-15, 1e-27) << swapped;
+    EXPECT_NEAR(first.at(0, 2), 1.39e-15, 1e-27) << swapped;
+    EXPECT_NEAR(first.at(1, 0), 1.4e-15, 1e-27) << swapped;
+    EXPECT_NEAR(first.at(1, 2), 1.42e-15, 1e-27) << swapped;
     const Table2 &second = *unconditional.receivers[receiverSlot(2, false)];
-    EXPECT_NEAR(second.at(0, 1), (1.07 + 0.75) * 1e-15, 1e-27) << swapped;
-    EXPECT_NEAR(second.at(1, 1), (1.11 + 0.75) * 1e-15, 1e-27) << swapped;
+    EXPECT_NEAR(second.at(0, 1), (1.37 + 0.75) * 1e-15, 1e-27) << swapped;
+    EXPECT_NEAR(second.at(1, 1), (1.41 + 0.75) * 1e-15, 1e-27) << swapped;
   }
 }
 
@@ -251,12 +259,12 @@ TEST(ArcReceivers, PinTableIsLargestStateAtTheMiddleLoad) {
     EXPECT_EQ(rise->index1, kSlews);
     // the middle load, 4 fF, is the second load of the axis
     ASSERT_EQ(rise->values.size(), 2u);
-    EXPECT_NEAR(rise->values[0], 1.07e-15, 1e-24) << swapped;
-    EXPECT_NEAR(rise->values[1], 1.11e-15, 1e-24) << swapped;
+    EXPECT_NEAR(rise->values[0], 1.37e-15, 1e-24) << swapped;
+    EXPECT_NEAR(rise->values[1], 1.41e-15, 1e-24) << swapped;
     const std::optional<Table1> &fall = a.receivers[receiverSlot(2, false)];
     ASSERT_TRUE(fall);
-    EXPECT_NEAR(fall->values[0], (1.07 + 0.75) * 1e-15, 1e-24) << swapped;
-    EXPECT_NEAR(fall->values[1], (1.11 + 0.75) * 1e-15, 1e-24) << swapped;
+    EXPECT_NEAR(fall->values[0], (1.37 + 0.75) * 1e-15, 1e-24) << swapped;
+    EXPECT_NEAR(fall->values[1], (1.41 + 0.75) * 1e-15, 1e-24) << swapped;
     for (const auto &table : pinNamed(cell, "B").receivers)
       EXPECT_TRUE(table);
     for (const auto &table : pinNamed(cell, "Y").receivers)

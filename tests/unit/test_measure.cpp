@@ -39,10 +39,14 @@ PointRecord makePoint(const std::string &state, double slew, double load, double
   point.cl = load;
   point.vdd = kVdd;
   point.inputDelayShare = 0.5;
+  point.inputStartShare = 0.2;
+  point.inputEndShare = 0.8;
   point.ok = true;
   point.inputAt10 = 1e-9;
   point.inputAtDelay = 1e-9 + 0.5 * slew;
   point.inputAt90 = 1e-9 + slew;
+  point.inputAtStart = 1e-9 + 0.125 * slew;
+  point.inputAtEnd = 1e-9 + 0.875 * slew;
   point.outputAt10 = point.inputAtDelay + 0.6 * delay;
   point.outputAtUpper = point.inputAtDelay + 0.8 * delay;
   point.outputAtDelay = point.inputAtDelay + delay;
@@ -51,6 +55,8 @@ PointRecord makePoint(const std::string &state, double slew, double load, double
   point.inputCharge = 1.5e-15 * 0.8 * kVdd;
   point.inputChargeToDelay = 1.4e-15 * 0.4 * kVdd;
   point.inputChargeFromDelay = 1.6e-15 * 0.4 * kVdd;
+  point.inputChargeStartToDelay = 1.3e-15 * 0.3 * kVdd;
+  point.inputChargeDelayToEnd = 1.7e-15 * 0.3 * kVdd;
   point.supplyCharge = -(point.cl + cp) * 0.8 * kVdd;
   point.inputChargeTotal = 2.0e-15 * kVdd;
   point.stop = 5e-9;
@@ -127,6 +133,37 @@ TEST(MeasureStep, ReceiverCapacitanceByHand) {
   ASSERT_TRUE(figures[0].ok) << figures[0].reason;
   expectRelative(figures[0].receiverCapacitance1, 1.4e-15, 1e-12, "figure 1");
   expectRelative(figures[0].receiverCapacitance2, 1.6e-15, 1e-12, "figure 2");
+  expectRelative(figures[0].libertyReceiver1, 1.3e-15, 1e-12, "Liberty's figure 1");
+  expectRelative(figures[0].libertyReceiver2, 1.7e-15, 1e-12, "Liberty's figure 2");
+}
+
+TEST(MeasureStep, LibertyReceiverCapacitanceByHand) {
+  // 36 aC over (0.5 - 0.2) * 1.28 V and 60 aC over (0.8 - 0.5) * 1.28 V, then split at 40 % with unequal ends
+  PointRecord point = makePoint("B=1", 10e-12, 1e-15, 40e-12);
+  point.inputChargeStartToDelay = -36e-18;
+  point.inputChargeDelayToEnd = -60e-18;
+  expectRelative(libertyReceiver1Of(point), 93.75e-18, 1e-12, "Liberty's receiver capacitance 1");
+  expectRelative(libertyReceiver2Of(point), 156.25e-18, 1e-12, "Liberty's receiver capacitance 2");
+
+  point.inputDelayShare = 0.4;
+  point.inputStartShare = 0.1;
+  point.inputEndShare = 0.9;
+  expectRelative(libertyReceiver1Of(point), 36e-18 / (0.3 * 1.28), 1e-12, "Liberty's 1 at 10/40/90");
+  expectRelative(libertyReceiver2Of(point), 60e-18 / (0.5 * 1.28), 1e-12, "Liberty's 2 at 10/40/90");
+}
+
+TEST(MeasureStep, SlewThresholdsMustHoldTheDelayThreshold) {
+  for (auto [start, end] : {std::pair{0.5, 0.8}, {0.2, 0.5}, {0.6, 0.8}, {0.2, 0.4}}) {
+    std::vector<PointRecord> points = linearSeries("B=1");
+    points[1].inputStartShare = start;
+    points[1].inputEndShare = end;
+    std::string message = errorOf([&] { measurePoints(points, 1.0); });
+    EXPECT_NE(message.find("do not hold the delay threshold"), std::string::npos) << start << " " << end;
+  }
+  std::vector<PointRecord> points = linearSeries("B=1");
+  points[1].inputStartShare = 0.5 - 1e-9;
+  points[1].inputEndShare = 0.5 + 1e-9;
+  EXPECT_TRUE(measurePoints(points, 1.0)[1].ok);
 }
 
 TEST(MeasureStep, DelayShareMustLieInsideTheChargeWindow) {
@@ -139,6 +176,9 @@ TEST(MeasureStep, DelayShareMustLieInsideTheChargeWindow) {
   for (double share : {0.1 + 1e-9, 0.9 - 1e-9}) {
     std::vector<PointRecord> points = linearSeries("B=1");
     points[1].inputDelayShare = share;
+    // slew thresholds on either side, as a header of such thresholds would put them
+    points[1].inputStartShare = share - 0.05;
+    points[1].inputEndShare = share + 0.05;
     std::vector<Figures> figures = measurePoints(points, 1.0);
     EXPECT_TRUE(figures[1].ok) << share << ": " << figures[1].reason;
     EXPECT_TRUE(std::isfinite(figures[1].receiverCapacitance1) && std::isfinite(figures[1].receiverCapacitance2));
@@ -381,17 +421,23 @@ TEST(MeasureStep, SeriesKey) {
 
 TEST(PointsCsv, HeaderFollowsTheRecord) {
   std::vector<std::string> columns = split(pointsHeader(), ',');
-  ASSERT_EQ(columns.size(), 30u);
+  ASSERT_EQ(columns.size(), 36u);
   EXPECT_EQ(columns[0], "cell");
   EXPECT_EQ(columns[4], "input_edge");
   EXPECT_EQ(columns[6], "bench_edge");
   EXPECT_EQ(columns[11], "input_delay_share");
-  EXPECT_EQ(columns[12], "ok");
-  EXPECT_EQ(columns[13], "reason");
-  EXPECT_EQ(columns[22], "input_charge");
-  EXPECT_EQ(columns[23], "input_charge_to_delay");
-  EXPECT_EQ(columns[24], "input_charge_from_delay");
-  EXPECT_EQ(columns[29], "attempts");
+  EXPECT_EQ(columns[12], "input_start_share");
+  EXPECT_EQ(columns[13], "input_end_share");
+  EXPECT_EQ(columns[14], "ok");
+  EXPECT_EQ(columns[15], "reason");
+  EXPECT_EQ(columns[19], "input_at_start");
+  EXPECT_EQ(columns[20], "input_at_end");
+  EXPECT_EQ(columns[26], "input_charge");
+  EXPECT_EQ(columns[27], "input_charge_to_delay");
+  EXPECT_EQ(columns[28], "input_charge_from_delay");
+  EXPECT_EQ(columns[29], "input_charge_start_to_delay");
+  EXPECT_EQ(columns[30], "input_charge_delay_to_end");
+  EXPECT_EQ(columns[35], "attempts");
 }
 
 TEST(PointsCsv, RowReadsBack) {
@@ -408,7 +454,9 @@ TEST(PointsCsv, RowReadsBack) {
   for (auto field : {&PointRecord::slew, &PointRecord::load, &PointRecord::cl, &PointRecord::vdd,
                      &PointRecord::inputDelayShare, &PointRecord::inputChargeToDelay,
                      &PointRecord::inputChargeFromDelay, &PointRecord::inputAt10, &PointRecord::inputAtDelay,
-                     &PointRecord::inputAt90, &PointRecord::outputAt10, &PointRecord::outputAtLower, &PointRecord::outputAtDelay,
+                     &PointRecord::inputAt90, &PointRecord::inputStartShare, &PointRecord::inputEndShare,
+                     &PointRecord::inputAtStart, &PointRecord::inputAtEnd, &PointRecord::inputChargeStartToDelay,
+                     &PointRecord::inputChargeDelayToEnd, &PointRecord::outputAt10, &PointRecord::outputAtLower, &PointRecord::outputAtDelay,
                      &PointRecord::outputAtUpper, &PointRecord::outputAt90, &PointRecord::inputCharge,
                      &PointRecord::supplyCharge, &PointRecord::inputChargeTotal, &PointRecord::stop})
     expectRelative(back.*field, point.*field, 1e-9, "field");
@@ -423,7 +471,7 @@ TEST(PointsCsv, FailedPointKeepsNoValues) {
   point.outputAtDelay = NAN;
   point.supplyCharge = NAN;
   std::string row = toCsvRow(point);
-  EXPECT_EQ(split(row, ',').size(), 30u);
+  EXPECT_EQ(split(row, ',').size(), 36u);
   PointRecord back = pointFromCsv(row, "test");
   EXPECT_FALSE(back.ok);
   EXPECT_EQ(back.reason, "nand2_1 A to Y at slew 10 ps; load 1 fF: no crossing");
@@ -460,22 +508,22 @@ TEST(PointsCsv, GarbledRowsFail) {
   EXPECT_THROW(pointFromCsv(joined(longRow), "points.csv:7"), Error);
 
   std::vector<std::string> garbled = fields;
-  garbled[16] = "1.2e-9x";
+  garbled[18] = "1.2e-9x";
   std::string message = errorOf([&] { pointFromCsv(joined(garbled), "points.csv:9"); });
   EXPECT_NE(message.find("points.csv:9"), std::string::npos) << message;
   EXPECT_NE(message.find("input_at_90"), std::string::npos) << message;
 
   std::vector<std::string> flag = fields;
-  flag[12] = "yes";
+  flag[14] = "yes";
   EXPECT_THROW(pointFromCsv(joined(flag), "points.csv:3"), Error);
   std::vector<std::string> count = fields;
-  count[28] = "2000.5";
+  count[34] = "2000.5";
   EXPECT_THROW(pointFromCsv(joined(count), "points.csv:3"), Error);
   std::vector<std::string> nanInGoodRow = fields;
-  nanInGoodRow[19] = "nan";
+  nanInGoodRow[23] = "nan";
   EXPECT_THROW(pointFromCsv(joined(nanInGoodRow), "points.csv:3"), Error);
   std::vector<std::string> splitMissing = fields;
-  splitMissing[24] = "nan";
+  splitMissing[28] = "nan";
   EXPECT_THROW(pointFromCsv(joined(splitMissing), "points.csv:3"), Error);
   std::vector<std::string> shareMissing = fields;
   shareMissing[11] = "nan";
@@ -485,16 +533,24 @@ TEST(PointsCsv, GarbledRowsFail) {
   // a row written before the split was recorded
   std::vector<std::string> withoutSplit;
   for (size_t i = 0; i < fields.size(); ++i)
-    if (i != 11 && i != 23 && i != 24)
+    if (i != 11 && i != 27 && i != 28)
       withoutSplit.push_back(fields[i]);
   std::string old = errorOf([&] { pointFromCsv(joined(withoutSplit), "points.csv:4"); });
-  EXPECT_NE(old.find("points.csv:4: 27 fields, expected 30"), std::string::npos) << old;
+  EXPECT_NE(old.find("points.csv:4: 33 fields, expected 36"), std::string::npos) << old;
+
+  // a row written before the slew thresholds' split was recorded
+  std::vector<std::string> withoutSlewSplit;
+  for (size_t i = 0; i < fields.size(); ++i)
+    if (i != 12 && i != 13 && i != 19 && i != 20 && i != 29 && i != 30)
+      withoutSlewSplit.push_back(fields[i]);
+  std::string older = errorOf([&] { pointFromCsv(joined(withoutSlewSplit), "points.csv:6"); });
+  EXPECT_NE(older.find("points.csv:6: 30 fields, expected 36"), std::string::npos) << older;
 
   // a row written before the bench edge was recorded
   std::vector<std::string> withoutEdge = fields;
   withoutEdge.erase(withoutEdge.begin() + 6);
   std::string unmarked = errorOf([&] { pointFromCsv(joined(withoutEdge), "points.csv:5"); });
-  EXPECT_NE(unmarked.find("points.csv:5: 29 fields, expected 30"), std::string::npos) << unmarked;
+  EXPECT_NE(unmarked.find("points.csv:5: 35 fields, expected 36"), std::string::npos) << unmarked;
 }
 
 TEST(PointsCsv, ReadCaseFile) {
@@ -562,7 +618,7 @@ TEST(FiguresCsv, WritesAndReadsBack) {
   std::string text = readFile(path);
   EXPECT_EQ(text.substr(0, text.find('\n')),
             "cell,input,output,state,input_edge,output_edge,bench_edge,slew,load,cl,delay,transition,cin,cp,"
-            "cp_floor,receiver_capacitance1,receiver_capacitance2,ok,reason");
+            "cp_floor,receiver_capacitance1,receiver_capacitance2,liberty_receiver1,liberty_receiver2,ok,reason");
 
   std::vector<Figures> back = readFigures(path);
   ASSERT_EQ(back.size(), figures.size());

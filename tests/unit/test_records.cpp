@@ -111,11 +111,15 @@ PointRecord pointOf(const std::string &cell, const std::string &input, const std
   point.cl = load;
   point.vdd = kVdd;
   point.inputDelayShare = 0.5;
+  point.inputStartShare = 0.2;
+  point.inputEndShare = 0.8;
   point.ok = true;
   double delay = delayAt(slew, load);
   point.inputAt10 = 1e-9;
   point.inputAtDelay = 1e-9 + 0.5 * slew;
   point.inputAt90 = 1e-9 + slew;
+  point.inputAtStart = 1e-9 + 0.125 * slew;
+  point.inputAtEnd = 1e-9 + 0.875 * slew;
   point.outputAt10 = point.inputAtDelay + 0.6 * delay;
   point.outputAtUpper = point.inputAtDelay + 0.8 * delay;
   point.outputAtDelay = point.inputAtDelay + delay;
@@ -123,6 +127,7 @@ PointRecord pointOf(const std::string &cell, const std::string &input, const std
   point.outputAt90 = point.inputAtDelay + 1.5 * delay;
   point.inputCharge = 1.5e-15 * 0.8 * kVdd;
   point.inputChargeToDelay = point.inputChargeFromDelay = 1.5e-15 * 0.4 * kVdd;
+  point.inputChargeStartToDelay = point.inputChargeDelayToEnd = 1.5e-15 * 0.3 * kVdd;
   point.supplyCharge = -(load + 1e-15) * 0.8 * kVdd;
   point.stop = 5e-9;
   point.steps = 2000;

@@ -1,0 +1,36 @@
+#pragma once
+
+#include "characterise/flow.h"
+#include "extract/cellview.h"
+#include "path/case.h"
+
+#include <string>
+#include <vector>
+
+namespace unceff {
+
+// One stage of a path alone in ngspice: the driver's extracted cell on node in, driven by the run's input edge, into
+// the next stage's extracted cell on node out, whose output carries cload. The last stage drives cload directly.
+// Every held input is a DC source and every output off the path floats on a node of its own.
+std::string stageDeck(const std::string &root, const PathCase &path, size_t stage, const Kit &kit, const Corner &corner,
+                      const std::vector<CellView> &views);
+
+struct StagePoint {
+  bool pathRises = true;
+  double inputSlew = 0; // seconds at the driver's input
+  double load = 0;      // farads of cload
+  double window = 0;    // the first window past the edge, doubled while out ends short
+};
+
+// The driver's delay from its input's delay threshold to its output's, and its output slew, in seconds.
+struct StageTiming {
+  double delay = 0, slew = 0;
+};
+
+// Runs every point of one stage in one forked ngspice worker with its folder under folder, and returns the timings
+// in the order of points. A point that does not settle within the engine's window doublings, or whose node misses
+// a threshold, is an Error naming the stage and the point.
+std::vector<StageTiming> runStageBench(const Run &run, const PathCase &path, size_t stage, const std::string &corner,
+                                       const std::vector<StagePoint> &points, const std::string &folder);
+
+} // namespace unceff
