@@ -169,8 +169,8 @@ std::vector<double> pieceCharges(const std::vector<double> &pieces, const std::v
   }
   bounds.push_back(vectors.time.back());
 
-  // ngspice gives a source's current into its + node, so the charge that the receiver draws is its negative
-  // on a rising edge and itself on a falling one
+  // The ramp source meters everything the element draws, because e{name} senses the node without loading it.
+  // ngspice gives a source's current into its + node, so the receiver's charge is its negative on a rising edge.
   std::vector<double> charges;
   for (size_t i = 0; i + 1 < bounds.size(); ++i)
     charges.push_back((rises ? -1 : 1) * integral(vectors.time, current, bounds[i], bounds[i + 1]));
