@@ -23,6 +23,8 @@ SeriesTables seriesTables(const std::vector<Figures> &figures, const std::string
     tables.delay = tableOf(series, &Figures::delay);
     tables.transition = tableOf(series, &Figures::transition);
     tables.cin = tableOf(series, &Figures::cin);
+    tables.rc1 = tableOf(series, &Figures::receiverCapacitance1);
+    tables.rc2 = tableOf(series, &Figures::receiverCapacitance2);
   } catch (const Error &error) {
     throw Error(name + ": no arc-level table, " + error.what());
   }

@@ -8,10 +8,11 @@
 
 namespace unceff {
 
-// Delay, output transition and Cin of one series (an arc in one side state with one input edge) on the committed
-// index, from a cell's figures.
+// Delay, output transition, Cin and receiver capacitances 1 and 2 of one series (an arc in one side state with one
+// input edge) on the committed index, from a cell's figures.
 struct SeriesTables {
   Table2 delay, transition, cin;
+  Table2 rc1, rc2;
 };
 
 // Picks the series from figures. A series without figures, with a failed point or with one slew or load only (the

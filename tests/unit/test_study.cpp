@@ -231,7 +231,7 @@ TEST(ChainPoints, GarbledRowsFail) {
 // The bilinear lookup of (a), worked by hand: the delay table is 50 + 0.2 s + 30 C + 0.01 s C (ps, fF), so at
 // 250 ps and 2.5 fF it is 50 + 50 + 75 + 6.25 = 181.25 ps.
 TEST(PredictD1, PinCapacitanceLookupByHand) {
-  SeriesTables driver{tableOf(50e-12, 0.2e-12, 30e-12, 0.01e-12), tableOf(80e-12, 0.1e-12, 40e-12, 0), {}};
+  SeriesTables driver{tableOf(50e-12, 0.2e-12, 30e-12, 0.01e-12), tableOf(80e-12, 0.1e-12, 40e-12, 0), {}, {}, {}};
   Table2 cin = tableOf(2e-15, 0, 0, 0);
   D1Prediction prediction = predictD1(driver, cin, 250e-12, 5e-15, 2.5e-15, 20);
   EXPECT_NEAR(prediction.withPin * 1e12, 181.25, 1e-6);
@@ -248,7 +248,7 @@ TEST(PredictD1, PinCapacitanceLookupByHand) {
 // Cin that follows the slew: transition 80 + 40 C ps and Cin 1 + 0.01 s fF settle where C = 1 + 0.01 (80 + 40 C)
 // (the slew term of the transition table is zero at the lookup below), so C = 1.8 / 0.6 = 3 fF.
 TEST(PredictD1, IterationSettlesAtTheFixedPoint) {
-  SeriesTables driver{tableOf(50e-12, 0, 30e-12, 0), tableOf(80e-12, 0, 40e-12, 0), {}};
+  SeriesTables driver{tableOf(50e-12, 0, 30e-12, 0), tableOf(80e-12, 0, 40e-12, 0), {}, {}, {}};
   Table2 cin = tableOf(1e-15, 0.01e-15, 0, 0);
   D1Prediction prediction = predictD1(driver, cin, 250e-12, 5e-15, 2e-15, 60);
   ASSERT_TRUE(prediction.settled) << prediction.reason;
@@ -260,7 +260,7 @@ TEST(PredictD1, IterationSettlesAtTheFixedPoint) {
 
 // The same case with one round too few leaves (b) unset with its reason, and no default takes its place.
 TEST(PredictD1, RoundLimitIsACount) {
-  SeriesTables driver{tableOf(50e-12, 0, 30e-12, 0), tableOf(80e-12, 0, 40e-12, 0), {}};
+  SeriesTables driver{tableOf(50e-12, 0, 30e-12, 0), tableOf(80e-12, 0, 40e-12, 0), {}, {}, {}};
   Table2 cin = tableOf(1e-15, 0.01e-15, 0, 0);
   int needed = predictD1(driver, cin, 250e-12, 5e-15, 2e-15, 60).rounds;
   D1Prediction short1 = predictD1(driver, cin, 250e-12, 5e-15, 2e-15, needed - 1);
