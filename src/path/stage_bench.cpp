@@ -95,7 +95,7 @@ std::string stageDeck(const std::string &root, const PathCase &path, size_t stag
   return fillTemplate(readTemplate(root, "stage"), values, "spice/stage.sp");
 }
 
-std::vector<StageTiming> runStageBench(const Run &run, const PathCase &path, size_t stage, const std::string &corner,
+std::vector<BenchTiming> runStageBench(const Run &run, const PathCase &path, size_t stage, const std::string &corner,
                                        const std::vector<StagePoint> &points, const std::string &folder) {
   Corner values = run.cornerValues(corner);
   BuildPaths paths = run.paths(corner);
@@ -128,7 +128,7 @@ std::vector<StageTiming> runStageBench(const Run &run, const PathCase &path, siz
         double start = edgeStart(length);
         double window = point.window;
         std::string reason;
-        StageTiming timing;
+        BenchTiming timing;
         for (int doubling = 0; doubling <= run.config.engine.windowDoublings; ++doubling, window *= 2) {
           double stop = start + length + window;
           session.clearLog();
@@ -165,7 +165,7 @@ std::vector<StageTiming> runStageBench(const Run &run, const PathCase &path, siz
   if (!failed.empty())
     throw Error(std::filesystem::exists(failure) ? readFile(failure) : where + ": the ngspice worker failed");
 
-  std::vector<StageTiming> timings;
+  std::vector<BenchTiming> timings;
   for (const std::string &line : split(readFile(results), '\n')) {
     if (trim(line).empty())
       continue;

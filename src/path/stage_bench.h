@@ -23,14 +23,14 @@ struct StagePoint {
 };
 
 // The driver's delay from its input's delay threshold to its output's, and its output slew, in seconds.
-struct StageTiming {
+struct BenchTiming {
   double delay = 0, slew = 0;
 };
 
 // Runs every point of one stage in one forked ngspice worker with its folder under folder, and returns the timings
 // in the order of points. A point that does not settle within the engine's window doublings, or whose node misses
 // a threshold, is an Error naming the stage and the point.
-std::vector<StageTiming> runStageBench(const Run &run, const PathCase &path, size_t stage, const std::string &corner,
+std::vector<BenchTiming> runStageBench(const Run &run, const PathCase &path, size_t stage, const std::string &corner,
                                        const std::vector<StagePoint> &points, const std::string &folder);
 
 } // namespace unceff
