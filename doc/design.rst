@@ -771,7 +771,10 @@ state                            side state label, ``-`` where the arc has no si
 input_edge, output_edge          rise or fall
 slew, load                       the index point, load as the total output net capacitance
 cin, cp, cp_floor                Cin, Cp and the Cp floor beside it
-receiver_capacitance1, 2         the two receiver capacitances of the input
+receiver_capacitance1, 2         the input charge from 10 % of the swing to the delay threshold, and from there to
+                                 90 %, each over its part of the swing
+liberty_receiver1, 2             the same split between the header's slew thresholds (20 % and 80 % today), as
+                                 Liberty defines receiver_capacitance1 and 2
 ===============================  ====================================================================================
 
 A series with a missing or failed point, or whose points do not lie on the committed index, is left out of the CSV
@@ -781,7 +784,11 @@ cell stay in the CSV, while the library leaves the cell out as before.
 
 The library carries receiver capacitance in two places, by Liberty's own names (receiver_capacitance1_rise,
 receiver_capacitance1_fall, receiver_capacitance2_rise and receiver_capacitance2_fall, where rise and fall are the
-edge of the input).
+edge of the input). Its values keep Liberty's own definition: the input charge from the header's first slew
+threshold to its delay threshold, and from there to the second slew threshold, each over its share of the swing
+times the supply. The bench records both splits (``input_charge_start_to_delay`` and ``input_charge_delay_to_end``
+in points.csv, beside the 10 % and 90 % ones), so the written groups and unceff's own delay calculation, which
+may use another split, come from the same transients.
 
 - Each input pin holds a ``receiver_capacitance ()`` group of four tables on input_net_transition alone, with the
   template ``receiver_N`` for an axis of N slews. Each entry is the largest over every arc and side state from that
@@ -993,6 +1000,59 @@ OpenSTA and in ngspice alike.
 Every file of a path lies in CORNER/paths/PATH/ and CORNER/routed/ under the build, so a path that fails keeps
 what it wrote and leaves the other paths alone. Paths run in parallel, one process each. ``unceff nets
 --estimate`` runs the estimates alone and writes CORNER/paths_estimated/PATH.csv.
+
+Receivers and unceff's own stage delay
+--------------------------------------
+
+A receiver draws its Miller charge unevenly over its input edge, so its driver sees a load that changes during
+the edge. src/path/dcalc.cpp times a stage from its driver's own tables with each receiver taken one of three ways.
+
+=================  ===========================================================================================
+receiver model     load on the driver
+=================  ===========================================================================================
+(a) Liberty        the pin's rise or fall capacitance, as the liberty stage assembles it
+(b) charge Cin     the arc-level Cin (10 % to 90 % of the swing) at the receiver's own input slew and load
+(c) piecewise      receiver capacitances 1 and 2 of the arc-level tables at the receiver's own slew and load,
+                   split at its delay threshold
+=================  ===========================================================================================
+
+A receiver is a list of pieces, each a span of its own input swing (as a share in the direction of its own edge)
+with a capacitance, so that more pieces can come later. The stage delay is the driver's delay table at the load
+seen up to the driver's delay threshold. The slew is the table slew at the load seen from the lower slew threshold
+to the delay threshold, weighted by that span's share of the slew span, plus the table slew at the load seen from
+there to the upper threshold, weighted likewise. The shares are taken in the direction of the driver's own edge, so
+a falling output passes the upper voltage threshold first. With the 20, 50 and 80 % thresholds of both corners this
+is half the table slew at C1 and half at C2. Models (a) and (b) give one load for both parts.
+
+Along a path, a receiver's capacitance depends on its own input slew, which depends on its driver's load. Each
+pass therefore works out every receiver from the path output backwards, at the input slews of the pass before and
+at its own load (the next receiver's capacitance over its whole swing, or the path load), and then times the stages
+in order. The first pass starts every receiver at the path input slew. A path has settled when no stage's output
+slew moves by 0.1 % of itself from one pass to the next. It must settle within 20 passes (``kPassLimit``), or the
+run fails naming the stage that moved most and by how much. A stage's cell that was not given, a series without
+arc-level tables (or with the pin capacitance points of a CI sample only) and a receiver slew outside its table's
+slew axis are refused, naming path and stage.
+
+The piecewise receiver is played back in ngspice as a switched capacitor (spice/receiver.sp, written by
+``switchedReceiver``). A voltage-controlled source copies the receiver node onto a 1 fF capacitor behind a
+zero-volt meter, and a behavioural current source draws from the node that meter's current times the present
+piece over 1 fF. The piece is picked from the node voltage, with the comparison set by the edge: a rising edge
+meets the lowest split first and a falling one the highest, so either edge gets piece 1 first (design review, row
+26). A falling two-piece element at 1.28 V reads ``i=i(vrx)*(v(n) > 0.64 ? 2 : (8))`` with the pieces in fF. The
+element is therefore built for one edge direction and must see transients of that direction only, and it is not a
+latch: a node that crosses a split back returns to the earlier piece.
+
+``unceff check receivers`` holds model (c) against ngspice on every stage of the five-stage path case, at each
+corner, on both path edges at 50 ps and 500 ps. Each stage runs alone (spice/stage.sp, src/path/stage_bench.cpp):
+its driver's extracted cell, driven by the run's input edge at the input slew that model (c) gave the stage, into
+the next stage's extracted cell, whose output carries the load that model (c) gave that receiver (the path load
+after the last stage). unceff's delay and slew under model (c) must lie within 5 % or 2 ps of that run, whichever
+is larger. A receiver that misses on some stage is left out of unceff's delay calculation, so no stage into it is
+timed, and it must stand on signoff/pending as ``own:receivers:CELL/PIN/CORNER`` with its worst error, or the check
+fails; a listed receiver that agrees everywhere fails the check too, until its row goes. The whole path under
+model (c) must then lie within 10 % of the ngspice run of the path case, unless a receiver on it is left out.
+Models (a) and (b) are reported beside (c) and not gated. The figures of each run go to
+checks/receivers/receivers.csv under the corner's build folder.
 
 The size-ratio study
 --------------------

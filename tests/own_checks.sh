@@ -8,7 +8,7 @@ set -uo pipefail
 shopt -s nullglob
 
 # `unceff check` names, run in this order after the library checks
-unceff_checks=(cp-load ac ac-fa_1 cin-edges edge hookup corners unseen disable dcalc path-case study-copies
+unceff_checks=(cp-load ac ac-fa_1 cin-edges edge hookup corners unseen disable dcalc path-case receivers study-copies
   study-fixed-load study-tristate study-batch study-cin-ratio study-cp2)
 
 unceff=${UNCEFF:-build/cmake/unceff}

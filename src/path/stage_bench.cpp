@@ -165,18 +165,27 @@ std::vector<BenchTiming> runStageBench(const Run &run, const PathCase &path, siz
   if (!failed.empty())
     throw Error(std::filesystem::exists(failure) ? readFile(failure) : where + ": the ngspice worker failed");
 
+  return readStageBench(results, points.size());
+}
+
+std::string stageBenchFile(const PathCase &path, size_t stage, const std::string &corner, const std::string &folder) {
+  return folder + "/" + path.name + ".stage" + std::to_string(stage + 1) + "." + corner + ".csv";
+}
+
+std::vector<BenchTiming> readStageBench(const std::string &file, size_t count) {
+  if (!std::filesystem::exists(file))
+    throw Error("no " + file);
   std::vector<BenchTiming> timings;
-  for (const std::string &line : split(readFile(results), '\n')) {
+  for (const std::string &line : split(readFile(file), '\n')) {
     if (trim(line).empty())
       continue;
     std::vector<std::string> fields = split(line, ',');
     if (fields.size() != 2)
-      throw Error(results + ": garbled row " + line);
-    timings.push_back({parseNumber(fields[0], results), parseNumber(fields[1], results)});
+      throw Error(file + ": garbled row " + line);
+    timings.push_back({parseNumber(fields[0], file), parseNumber(fields[1], file)});
   }
-  if (timings.size() != points.size())
-    throw Error(results + ": " + std::to_string(timings.size()) + " rows for " + std::to_string(points.size()) +
-                " points");
+  if (timings.size() != count)
+    throw Error(file + ": " + std::to_string(timings.size()) + " rows for " + std::to_string(count) + " points");
   return timings;
 }
 

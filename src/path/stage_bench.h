@@ -33,4 +33,9 @@ struct BenchTiming {
 std::vector<BenchTiming> runStageBench(const Run &run, const PathCase &path, size_t stage, const std::string &corner,
                                        const std::vector<StagePoint> &points, const std::string &folder);
 
+// The CSV that runStageBench writes for a stage under folder, and its reading. A garbled row or a row count other
+// than count is an Error naming the file.
+std::string stageBenchFile(const PathCase &path, size_t stage, const std::string &corner, const std::string &folder);
+std::vector<BenchTiming> readStageBench(const std::string &file, size_t count);
+
 } // namespace unceff
