@@ -19,7 +19,9 @@ inline const std::string kPathCaseFile = "tests/cases/paths/five_stage.toml";
 // whose OpenSTA slew differs from its held arc's. Each names the corner, edge, slew and stage.
 std::vector<std::string> pathMisses(const PathResult &result, double bound = kPathBound);
 
-// `unceff check path-case`: the five-stage case at each corner of the run against ngspice.
+// `unceff check path-case`: the five-stage case at each corner of the run against ngspice, OpenSTA and unceff's
+// own path delay under the gated receiver model alike. A corner whose path holds a receiver that signoff/pending
+// lists as left out is not timed by unceff, and the check says so.
 int checkPathCase(const Run &run, bool verbose, std::ostream &out, std::ostream &error);
 
 } // namespace unceff

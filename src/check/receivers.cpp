@@ -4,7 +4,6 @@
 #include "characterise/jobs.h"
 #include "common/error.h"
 #include "common/text.h"
-#include "path/compare.h"
 #include "path/dcalc_cells.h"
 #include "path/stage_bench.h"
 
@@ -18,7 +17,8 @@ namespace unceff {
 
 namespace {
 
-const std::vector<ReceiverModel> kModels = {ReceiverModel::liberty, ReceiverModel::cin, ReceiverModel::piecewise};
+const std::vector<ReceiverModel> kModels = {ReceiverModel::liberty, ReceiverModel::cin, ReceiverModel::piecewise,
+                                            ReceiverModel::piecewiseSlew};
 
 // the stage's window past its edge, before any doubling
 constexpr double windowFloor = 2e-9;
@@ -53,7 +53,7 @@ std::vector<ReceiverMiss> receiverMisses(const std::vector<GateRow> &rows, const
                                          std::vector<std::string> &failures) {
   std::vector<ReceiverMiss> misses;
   for (const GateRow &row : rows) {
-    if (row.model != ReceiverModel::piecewise || row.pass())
+    if (row.model != kGatedModel || row.pass())
       continue;
     std::string where = pointName(row) + ", stage " + std::to_string(row.stage + 1) + " (" +
                         path.stages.at(row.stage).label() + "): delay " + picoseconds(row.delay) + " against " +
@@ -63,8 +63,7 @@ std::vector<ReceiverMiss> receiverMisses(const std::vector<GateRow> &rows, const
       failures.push_back(where + ", into the path load, which no receiver model sets");
       continue;
     }
-    const PathStage &receiver = path.stages[row.stage + 1];
-    std::string key = "own:receivers:" + shortCellName(receiver.cell) + "/" + receiver.input + "/" + row.corner;
+    std::string key = pathReceiverKeys(path, row.corner).at(row.stage);
     double worst = worstOf(row);
     auto found = std::find_if(misses.begin(), misses.end(), [&](const ReceiverMiss &miss) { return miss.key == key; });
     if (found == misses.end())
@@ -75,6 +74,13 @@ std::vector<ReceiverMiss> receiverMisses(const std::vector<GateRow> &rows, const
     }
   }
   return misses;
+}
+
+std::vector<std::string> pathReceiverKeys(const PathCase &path, const std::string &corner) {
+  std::vector<std::string> keys;
+  for (size_t k = 1; k < path.stages.size(); ++k)
+    keys.push_back("own:receivers:" + shortCellName(path.stages[k].cell) + "/" + path.stages[k].input + "/" + corner);
+  return keys;
 }
 
 std::map<std::string, std::string> pendingReceivers(const std::string &pendingText) {
@@ -94,10 +100,9 @@ int checkReceivers(const Run &run, bool verbose, std::ostream &out, std::ostream
     std::string casePath = run.config.root + "/" + kPathCaseFile;
     std::vector<std::string> caseCells = pathCaseCells(casePath, run.config.kit);
     std::vector<GateRow> rows;
-    std::vector<std::string> failures, notes;
+    std::vector<std::string> failures;
     std::map<std::string, std::string> listed = pendingReceivers(readFile(run.config.root + "/signoff/pending"));
     std::vector<ReceiverMiss> misses;
-    size_t paths = 0;
 
     for (const std::string &corner : run.corners) {
       BuildPaths build = run.paths(corner);
@@ -124,8 +129,8 @@ int checkReceivers(const Run &run, bool verbose, std::ostream &out, std::ostream
       std::filesystem::create_directories(folder);
       std::vector<std::vector<StagePoint>> benches(count);
       for (size_t k = 0; k < count; ++k)
-        for (const PathTiming &timing : timed[ReceiverModel::piecewise]) {
-          size_t n = &timing - timed[ReceiverModel::piecewise].data();
+        for (const PathTiming &timing : timed[kGatedModel]) {
+          size_t n = &timing - timed[kGatedModel].data();
           const PassStage &stage = timing.stages[k];
           double load = k + 1 < count ? stage.receiverLoad : path.load;
           double window = std::max(windowFloor, windowShare * (stage.timing.delay + stage.timing.slew));
@@ -157,33 +162,6 @@ int checkReceivers(const Run &run, bool verbose, std::ostream &out, std::ostream
       std::vector<ReceiverMiss> found = receiverMisses(corners, path, failures);
       misses.insert(misses.end(), found.begin(), found.end());
 
-      // the whole path under model (c) against the ngspice run of the path, unless a receiver on it is left out
-      PathResult result = runPathCase(run, casePath, corner, out);
-      for (size_t n = 0; n < points.size(); ++n) {
-        ++paths;
-        std::string at = corner + " " + edgeName(points[n].first) + " at " + picoseconds(points[n].second);
-        std::vector<std::string> leftOut;
-        for (const ReceiverMiss &miss : found)
-          leftOut.push_back(miss.key);
-        if (!leftOut.empty()) {
-          notes.push_back(at + ": the path is not timed by unceff, because " + listOf(leftOut) +
-                          (leftOut.size() == 1 ? " is" : " are") + " left out");
-          continue;
-        }
-        auto whole = std::find_if(result.rows.begin(), result.rows.end(), [&](const PathRow &row) {
-          return row.stage == count && row.pathRises == points[n].first && row.slew == points[n].second;
-        });
-        if (whole == result.rows.end())
-          throw Error(at + ": the ngspice path run has no whole-path row");
-        double ours = timed[ReceiverModel::piecewise][n].delay, error = (ours - whole->spiceDelay) / whole->spiceDelay;
-        std::string line = at + ": path delay " + picoseconds(ours) + " under model (c) against ngspice " +
-                           picoseconds(whole->spiceDelay) + ", error " + fixed(100 * error, 2) + " %";
-        if (std::isfinite(error) && std::fabs(error) <= kReceiverPathShare)
-          notes.push_back(line);
-        else
-          failures.push_back(line + ", beyond " + percent(kReceiverPathShare));
-      }
-
       // the table and its CSV
       std::string csv = "corner,path_edge,path_slew,stage,cell,model,delay,slew,spice_delay,spice_slew,"
                         "delay_error_percent,slew_error_percent,pass\n";
@@ -196,7 +174,7 @@ int checkReceivers(const Run &run, bool verbose, std::ostream &out, std::ostream
                (row.pass() ? "1" : "0") + "\n";
       writeFileAtomic(folder + "/receivers.csv", csv);
       out << "receivers at " << corner << ": delay and slew errors of unceff's stages against each stage alone in "
-          << "ngspice, in %, (a) (b) (c)\n";
+          << "ngspice, in %, (a) (b) (c) (c'), gated " << modelName(kGatedModel) << "\n";
       for (size_t n = 0; n < points.size(); ++n)
         for (size_t k = 0; k < count; ++k) {
           std::string line = "  " + edgeName(points[n].first) + " " + picoseconds(points[n].second) + " stage " +
@@ -230,18 +208,16 @@ int checkReceivers(const Run &run, bool verbose, std::ostream &out, std::ostream
       if (ran && !missed)
         failures.push_back(key + " stands on signoff/pending, but its receiver now agrees at every stage; remove the row");
     }
-    for (const std::string &note : notes)
-      out << "  " << note << "\n";
 
     size_t stages = 0, agree = 0;
     for (const GateRow &row : rows)
-      if (row.model == ReceiverModel::piecewise) {
+      if (row.model == kGatedModel) {
         ++stages;
         agree += row.pass() ? 1 : 0;
       }
-    out << "receivers: " << agree << " of " << stages << " stage points agree under model (c) within "
+    out << "receivers: " << agree << " of " << stages << " stage points agree under " << modelName(kGatedModel) << " within "
         << percent(kStageShare) << " or 2 ps, " << misses.size() << " receivers missed (" << listedMisses
-        << " listed on signoff/pending), " << paths << " paths run\n";
+        << " listed on signoff/pending)\n";
     if (!failures.empty()) {
       error << "check receivers: " << failures.size() << " failures:\n";
       for (const std::string &failure : failures)

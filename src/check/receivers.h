@@ -16,6 +16,8 @@ constexpr double kStageFloor = 2e-12; // s
 constexpr double kReceiverPathShare = 0.10;
 // passes of the path calculation before it must have settled
 constexpr int kPassLimit = 20;
+// the receiver model that the gate holds; the others are reported beside it
+constexpr ReceiverModel kGatedModel = ReceiverModel::piecewise;
 
 bool stageAgrees(double ours, double spice);
 
@@ -48,10 +50,13 @@ std::vector<ReceiverMiss> receiverMisses(const std::vector<GateRow> &rows, const
 // The own:receivers: rows of a pending list, by key.
 std::map<std::string, std::string> pendingReceivers(const std::string &pendingText);
 
+// The keys of the receivers on a path at a corner, as receiverMisses names them.
+std::vector<std::string> pathReceiverKeys(const PathCase &path, const std::string &corner);
+
 // `unceff check receivers`: the five-stage path case at each corner, both path edges and input slews of 50 and
-// 500 ps. Every stage is timed by unceff under models (a), (b) and (c) and alone in ngspice; model (c) must agree
-// a stage (a receiver that misses must stand on signoff/pending by name, and then no stage into it is timed), and
-// the whole path under model (c) must lie within 10 % of the ngspice run of the path.
+// 500 ps. Every stage is timed by unceff under each receiver model and alone in ngspice; the gated model must
+// agree on every stage, and a receiver that misses must stand on signoff/pending by name (then no stage into it is
+// timed). The whole path under the gated model is held to the ngspice path run by `unceff check path-case`.
 int checkReceivers(const Run &run, bool verbose, std::ostream &out, std::ostream &error);
 
 } // namespace unceff

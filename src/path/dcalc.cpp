@@ -35,7 +35,9 @@ std::string modelName(ReceiverModel model) {
   case ReceiverModel::cin:
     return "(b) charge Cin";
   case ReceiverModel::piecewise:
-    return "(c) piecewise";
+    return "(c) piecewise 10/50/90";
+  case ReceiverModel::piecewiseSlew:
+    return "(c') piecewise 20/50/80";
   }
   return "unknown";
 }
@@ -82,10 +84,15 @@ std::vector<ReceiverPiece> receiverPieces(const ReceiverPin &pin, ReceiverModel 
     pieces = {{0, 1, pin.tables.cin.lookup(slew, load)}};
     break;
   case ReceiverModel::piecewise:
+  case ReceiverModel::piecewiseSlew: {
     if (!(pin.split > 0 && pin.split < 1))
       throw Error(pin.name + ": a delay threshold at " + formatNumber(pin.split) + " of the swing cannot split it");
-    pieces = {{0, pin.split, pin.tables.rc1.lookup(slew, load)}, {pin.split, 1, pin.tables.rc2.lookup(slew, load)}};
+    bool slewEnds = model == ReceiverModel::piecewiseSlew;
+    const Table2 &first = slewEnds ? pin.tables.lr1 : pin.tables.rc1;
+    const Table2 &second = slewEnds ? pin.tables.lr2 : pin.tables.rc2;
+    pieces = {{0, pin.split, first.lookup(slew, load)}, {pin.split, 1, second.lookup(slew, load)}};
     break;
+  }
   }
   for (size_t i = 0; i < pieces.size(); ++i)
     if (!(pieces[i].capacitance > 0) || !std::isfinite(pieces[i].capacitance))

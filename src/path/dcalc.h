@@ -12,9 +12,11 @@
 namespace unceff {
 
 // How a receiver pin loads its driver: (a) its Liberty pin capacitance for the edge, (b) the Cin of its arc-level
-// table, (c) receiver capacitances 1 and 2 of its arc-level tables, split at its delay threshold.
-enum class ReceiverModel { liberty, cin, piecewise };
-std::string modelName(ReceiverModel model); // "(a) Liberty", "(b) charge Cin", "(c) piecewise"
+// table, (c) receiver capacitances 1 and 2 of its arc-level tables, split at its delay threshold, each taken over
+// 10 % of the swing to the threshold and on to 90 %, or (c') over the header's slew thresholds instead.
+enum class ReceiverModel { liberty, cin, piecewise, piecewiseSlew };
+// "(a) Liberty", "(b) charge Cin", "(c) piecewise 10/50/90", "(c') piecewise 20/50/80"
+std::string modelName(ReceiverModel model);
 
 // A span of a receiver's input swing and the capacitance it draws there. Shares count the swing done in the
 // direction of the receiver's own edge, so a falling input at 30 % of the supply has done 0.7 of its swing.

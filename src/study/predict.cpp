@@ -25,6 +25,8 @@ SeriesTables seriesTables(const std::vector<Figures> &figures, const std::string
     tables.cin = tableOf(series, &Figures::cin);
     tables.rc1 = tableOf(series, &Figures::receiverCapacitance1);
     tables.rc2 = tableOf(series, &Figures::receiverCapacitance2);
+    tables.lr1 = tableOf(series, &Figures::libertyReceiver1);
+    tables.lr2 = tableOf(series, &Figures::libertyReceiver2);
   } catch (const Error &error) {
     throw Error(name + ": no arc-level table, " + error.what());
   }

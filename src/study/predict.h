@@ -12,7 +12,8 @@ namespace unceff {
 // input edge) on the committed index, from a cell's figures.
 struct SeriesTables {
   Table2 delay, transition, cin;
-  Table2 rc1, rc2;
+  Table2 rc1, rc2; // receiver capacitances 1 and 2 over 10 % to the delay threshold and on to 90 %
+  Table2 lr1, lr2; // the same between the header's slew thresholds, as Liberty defines them
 };
 
 // Picks the series from figures. A series without figures, with a failed point or with one slew or load only (the
