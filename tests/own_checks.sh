@@ -8,8 +8,8 @@ set -uo pipefail
 shopt -s nullglob
 
 # `unceff check` names, run in this order after the library checks
-unceff_checks=(cp-load ac ac-fa_1 cin-edges edge hookup corners unseen disable dcalc path-case receivers study-copies
-  study-fixed-load study-tristate study-batch study-cin-ratio study-cp2)
+unceff_checks=(cp-load ac ac-fa_1 cin-edges edge hookup corners unseen disable dcalc path-case receivers
+  receiver-integ study-copies study-fixed-load study-tristate study-batch study-cin-ratio study-cp2)
 
 unceff=${UNCEFF:-build/cmake/unceff}
 read -r -a unceff_options <<<"${UNCEFF_OPTIONS:-}"

@@ -51,9 +51,10 @@ bool edgeAgrees(double ours, double theirs, const EdgeGap &gap) {
   return std::isfinite(theirs) && std::fabs(ours - theirs) < kEdgeShare * gap.difference();
 }
 
-std::string edgeChargeDeck(const BenchContext &context, const std::string &input, bool inputRises,
-                           const std::map<std::string, int> &sideLevels, const std::string &output, double slew,
-                           double cl, double stop, double step) {
+std::map<std::string, std::string> edgeBenchValues(const BenchContext &context, const std::string &input,
+                                                   bool inputRises, const std::map<std::string, int> &sideLevels,
+                                                   const std::string &output, double slew, double cl, double stop,
+                                                   double step) {
   double vdd = context.corner.voltage;
   double start = edgeStart(edgeLength(context.edge, context.corner, inputRises, slew));
   std::string inputs;
@@ -88,9 +89,17 @@ std::string edgeChargeDeck(const BenchContext &context, const std::string &input
   values["stop"] = formatNumber(stop, kDeckDigits);
   values["input"] = nodeOf(input);
   values["source"] = "v" + nodeOf(input);
+  values["direction"] = inputRises ? "rise" : "fall";
+  return values;
+}
+
+std::string edgeChargeDeck(const BenchContext &context, const std::string &input, bool inputRises,
+                           const std::map<std::string, int> &sideLevels, const std::string &output, double slew,
+                           double cl, double stop, double step) {
+  double vdd = context.corner.voltage;
+  auto values = edgeBenchValues(context, input, inputRises, sideLevels, output, slew, cl, stop, step);
   values["level10"] = formatNumber((inputRises ? kChargeStart : kChargeStop) * vdd, kDeckDigits);
   values["level90"] = formatNumber((inputRises ? kChargeStop : kChargeStart) * vdd, kDeckDigits);
-  values["direction"] = inputRises ? "rise" : "fall";
   return fillTemplate(readTemplate(context.root, "edge_charge"), values, "spice/edge_charge.sp");
 }
 

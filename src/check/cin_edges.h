@@ -34,6 +34,14 @@ bool edgesApart(const EdgeGap &gap);
 // One edge of ngspice's against ours lies within kEdgeShare of the gap.
 bool edgeAgrees(double ours, double theirs, const EdgeGap &gap);
 
+// Values of a template that drives the input as ArcBench does, at one slew, with the side inputs held, cl on every
+// output, and a transient of the given stop and maximum step: edge, inputs, loads, step, stop, input (its node),
+// source (its source) and direction (rise or fall), with benchValues.
+std::map<std::string, std::string> edgeBenchValues(const BenchContext &context, const std::string &input,
+                                                   bool inputRises, const std::map<std::string, int> &sideLevels,
+                                                   const std::string &output, double slew, double cl, double stop,
+                                                   double step);
+
 // The edge charge bench: the input ramp of one slew as ArcBench builds it, the side inputs held, cl on the output,
 // and a transient of the given stop and maximum step.
 std::string edgeChargeDeck(const BenchContext &context, const std::string &input, bool inputRises,

@@ -6,6 +6,7 @@
 #include "check/edge.h"
 #include "check/hookup.h"
 #include "check/path_case.h"
+#include "check/receiver_integ.h"
 #include "check/receivers.h"
 #include "check/study_chain.h"
 #include "check/study_drive.h"
@@ -29,6 +30,7 @@ const std::map<std::string, OwnCheck> &ownChecks() {
       {"dcalc", {checkDcalc, true}},
       {"path-case", {checkPathCase, true}},
       {"receivers", {checkReceivers, true}},
+      {"receiver-integ", {checkReceiverInteg, true}},
       {"study-copies", {checkStudyCopies, true}},
       {"study-fixed-load", {checkStudyFixedLoad, true}},
       {"study-tristate", {checkStudyTristate, true}},
