@@ -318,11 +318,11 @@ class OwnChecksReport(unittest.TestCase):
     def test_report_of_a_passing_run_releases(self):
         run = self.run_checks("unceff_pass")
         self.assertEqual(run.returncode, 0, run.stdout + run.stderr)
-        self.assertTrue(run.stdout.endswith("0 listed misses\n24 passed, 0 failed\n"), run.stdout)
+        self.assertTrue(run.stdout.endswith("0 listed misses\n26 passed, 0 failed\n"), run.stdout)
         libraries, checks = release.read_report(self.tree.root)
         self.assertEqual(libraries, {library_path(corner): sha256(self.tree.path(library_path(corner)))
                                      for corner in CORNERS})
-        self.assertEqual(len(checks), 24)
+        self.assertEqual(len(checks), 26)
         self.assertIn(("PASS", "edge_files"), checks)
         self.assertIn(("PASS", f"map_check unceff_{CORNERS[1]} no_inverter"), checks)
         self.assertEqual([path.name for path in self.tree.path("build/own_checks").glob("report*")], ["report.txt"])
@@ -338,7 +338,7 @@ class OwnChecksReport(unittest.TestCase):
         report = self.tree.path(release.REPORT).read_text().splitlines()
         self.assertIn("MISS cin-edges", report)
         self.assertIn("FAIL ac", report)
-        self.assertEqual(report[-1], "summary 22 passed 1 failed 1 listed")
+        self.assertEqual(report[-1], "summary 24 passed 1 failed 1 listed")
 
     def test_library_changed_during_the_checks_fails(self):
         run = self.run_checks("unceff_edits_library")
