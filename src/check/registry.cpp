@@ -6,6 +6,7 @@
 #include "check/edge.h"
 #include "check/hookup.h"
 #include "check/path_case.h"
+#include "check/stage_case.h"
 #include "check/study_chain.h"
 #include "check/study_drive.h"
 #include "check/study_results.h"
@@ -27,6 +28,7 @@ const std::map<std::string, OwnCheck> &ownChecks() {
       {"disable", {checkDisable, true}},
       {"dcalc", {checkDcalc, true}},
       {"path-case", {checkPathCase, true}},
+      {"stage-case", {checkStageCase, true}},
       {"study-copies", {checkStudyCopies, true}},
       {"study-fixed-load", {checkStudyFixedLoad, true}},
       {"study-tristate", {checkStudyTristate, true}},

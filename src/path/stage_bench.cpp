@@ -22,10 +22,11 @@ std::string stageName(const PathCase &path, size_t stage) {
   return path.name + " stage " + std::to_string(stage + 1) + " (" + path.stages[stage].label() + ")";
 }
 
-// One X line: each port on its node, the held ones on their sources and the others open.
-std::string cellLine(const std::string &instance, const PathStage &stage, const CellView &view,
-                     const std::string &input, const std::string &output, const std::string &prefix,
-                     const std::string &where) {
+} // namespace
+
+std::string stageCellLine(const std::string &instance, const PathStage &stage, const CellView &view,
+                          const std::string &input, const std::string &output, const std::string &prefix,
+                          const std::string &where) {
   if (view.name != stage.cell)
     throw Error(where + ": the view is of " + view.name + ", the stage of " + stage.cell);
   std::string line = instance;
@@ -48,15 +49,13 @@ std::string cellLine(const std::string &instance, const PathStage &stage, const 
   return line + " " + view.name + "\n";
 }
 
-std::string sideSources(const PathStage &stage, const std::string &prefix, const Corner &corner) {
+std::string stageSideSources(const PathStage &stage, const std::string &prefix, const Corner &corner) {
   std::string text;
   for (const auto &[pin, level] : stage.side)
     text += "v" + prefix + lower(pin) + " " + prefix + lower(pin) + " 0 " + formatNumber(level * corner.voltage, 10) +
             "\n";
   return text;
 }
-
-} // namespace
 
 std::string stageDeck(const std::string &root, const PathCase &path, size_t stage, const Kit &kit, const Corner &corner,
                       const std::vector<CellView> &views) {
@@ -73,11 +72,11 @@ std::string stageDeck(const std::string &root, const PathCase &path, size_t stag
     if (included.insert(views[k].netlist).second)
       netlists += ".include \"" + views[k].netlist + "\"\n";
 
-  cells += "* the driver\n" + cellLine("xdriver", path.stages[stage], views[stage], "in", "out", "d_", where);
-  sides += sideSources(path.stages[stage], "d_", corner);
+  cells += "* the driver\n" + stageCellLine("xdriver", path.stages[stage], views[stage], "in", "out", "d_", where);
+  sides += stageSideSources(path.stages[stage], "d_", corner);
   if (!last) {
-    cells += "* the receiver\n" + cellLine("xreceiver", path.stages[stage + 1], views[stage + 1], "out", "rout", "r_", where);
-    sides += sideSources(path.stages[stage + 1], "r_", corner);
+    cells += "* the receiver\n" + stageCellLine("xreceiver", path.stages[stage + 1], views[stage + 1], "out", "rout", "r_", where);
+    sides += stageSideSources(path.stages[stage + 1], "r_", corner);
   }
   std::map<std::string, std::string> values = {
       {"stage", std::to_string(stage + 1)},

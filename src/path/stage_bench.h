@@ -2,12 +2,22 @@
 
 #include "characterise/flow.h"
 #include "extract/cellview.h"
+#include "liberty/header.h"
 #include "path/case.h"
 
 #include <string>
 #include <vector>
 
 namespace unceff {
+
+// The X line of a stage's extracted cell, with its timed input and output on those nodes, each held input on the
+// node prefix plus the pin in lower case, each output off the path on that name plus "_open", and the supplies on
+// vpwr and vgnd. A view of another cell, or a port that is none of these, is an Error led by where.
+std::string stageCellLine(const std::string &instance, const PathStage &stage, const CellView &view,
+                          const std::string &input, const std::string &output, const std::string &prefix,
+                          const std::string &where);
+// A DC source for each held input of the stage, on the nodes of stageCellLine
+std::string stageSideSources(const PathStage &stage, const std::string &prefix, const Corner &corner);
 
 // One stage of a path alone in ngspice: the driver's extracted cell on node in, driven by the run's input edge, into
 // the next stage's extracted cell on node out, whose output carries cload. The last stage drives cload directly.

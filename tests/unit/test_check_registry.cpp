@@ -5,6 +5,7 @@
 #include "check/edge.h"
 #include "check/hookup.h"
 #include "check/path_case.h"
+#include "check/stage_case.h"
 #include "check/study_chain.h"
 #include "check/study_drive.h"
 #include "check/study_results.h"
@@ -41,9 +42,9 @@ TEST(CheckRegistry, EveryCheckByItsName) {
   for (const auto &[name, entry] : checks)
     names.push_back(name);
   EXPECT_EQ(names, (std::vector<std::string>{"ac", "ac-fa_1", "cin-edges", "corners", "cp-load", "dcalc", "disable",
-                                             "edge", "hookup", "path-case", "study-batch", "study-cin-ratio",
-                                             "study-copies", "study-cp2", "study-fixed-load", "study-tristate",
-                                             "unseen"}));
+                                             "edge", "hookup", "path-case", "stage-case", "study-batch",
+                                             "study-cin-ratio", "study-copies", "study-cp2", "study-fixed-load",
+                                             "study-tristate", "unseen"}));
   EXPECT_EQ(checks.at("cp-load").function, &checkCpLoad);
   EXPECT_EQ(checks.at("ac").function, &checkAc);
   EXPECT_EQ(checks.at("ac-fa_1").function, &checkAcFullAdder);
@@ -55,6 +56,7 @@ TEST(CheckRegistry, EveryCheckByItsName) {
   EXPECT_EQ(checks.at("disable").function, &checkDisable);
   EXPECT_EQ(checks.at("dcalc").function, &checkDcalc);
   EXPECT_EQ(checks.at("path-case").function, &checkPathCase);
+  EXPECT_EQ(checks.at("stage-case").function, &checkStageCase);
   EXPECT_EQ(checks.at("study-copies").function, &checkStudyCopies);
   EXPECT_EQ(checks.at("study-fixed-load").function, &checkStudyFixedLoad);
   EXPECT_EQ(checks.at("study-tristate").function, &checkStudyTristate);
@@ -72,15 +74,15 @@ TEST_F(ScratchBuild, EveryRegisteredCheckFailsOnAnEmptyBuild) {
 }
 
 // ngspice runs in ac and ac-fa_1 (ngspice -b), cin-edges and edge (ngspice -b), hookup, disable and dcalc (a
-// session), path-case (a session) and the study's chain checks (a session, and ngspice -b in study-batch); cp-load,
-// corners, unseen, study-cin-ratio and study-cp2 read the build's files only
+// session), path-case and stage-case (a session each) and the study's chain checks (a session, and ngspice -b in
+// study-batch); cp-load, corners, unseen, study-cin-ratio and study-cp2 read the build's files only
 
 TEST(CheckRegistry, EachCheckSaysWhetherItSimulates) {
   std::vector<std::string> simulating, reading;
   for (const auto &[name, check] : ownChecks())
     (check.simulates ? simulating : reading).push_back(name);
   EXPECT_EQ(simulating, (std::vector<std::string>{"ac", "ac-fa_1", "cin-edges", "dcalc", "disable", "edge", "hookup",
-                                                  "path-case", "study-batch", "study-copies", "study-fixed-load",
-                                                  "study-tristate"}));
+                                                  "path-case", "stage-case", "study-batch", "study-copies",
+                                                  "study-fixed-load", "study-tristate"}));
   EXPECT_EQ(reading, (std::vector<std::string>{"corners", "cp-load", "study-cin-ratio", "study-cp2", "unseen"}));
 }

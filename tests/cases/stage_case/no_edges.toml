@@ -1,0 +1,7 @@
+path = "../paths/five_stage.toml"
+stage = 3
+driver = "a22oi_1"
+receiver = "nand3_4"
+receiver_load = "buf_8"
+path_input_edges = []
+path_input_slews_ps = [50, 500]
