@@ -117,6 +117,7 @@ int checkStageCase(const Run &run, bool verbose, std::ostream &out, std::ostream
     std::vector<std::string> gaps;
     for (const std::string &corner : run.corners) {
       BuildPaths paths = run.paths(corner);
+      run.cornerValues(corner);
 
       // the functions of the path's own cells only
       std::map<std::string, CellFunction> functions;

@@ -57,7 +57,7 @@ TEST(CommandLine, CheckHelpNamesTheChecksThatRunNgspice) {
   Outcome help = runUnceff(source, "check --help");
   EXPECT_EQ(help.status, 0) << help.output;
   EXPECT_TRUE(holds(help, "These run ngspice: ac, ac-fa_1, cin-edges, dcalc, disable, edge, hookup, path-case, "
-                          "study-batch, study-copies, study-fixed-load, study-tristate."))
+                          "stage-case, study-batch, study-copies, study-fixed-load, study-tristate."))
       << help.output;
   EXPECT_TRUE(holds(help, "These read the build only, no simulator: corners, cp-load, study-cin-ratio, study-cp2, unseen")) << help.output;
   EXPECT_FALSE(holds(help, "on the build, no simulator")) << help.output;
