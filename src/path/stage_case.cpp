@@ -190,6 +190,18 @@ std::string stageLoadNode(StageLoad load) {
   return "unknown";
 }
 
+std::string controlledReceiver(const std::string &root, const std::string &name, const std::string &node) {
+  std::map<std::string, std::string> values = {
+      {"name", name},
+      {"node", node},
+      {"edge", "either"},
+      {"pieces", "v(" + name + "_first) fF, then past v(split) v(" + name + "_second) fF"},
+      {"scale",
+       "(v(direction)*(v(" + node + ")-v(split)) < 0) ? v(" + name + "_first) : v(" + name + "_second)"},
+  };
+  return fillTemplate(readTemplate(root, "receiver"), values, "spice/receiver.sp");
+}
+
 std::string stageCaseDeck(const std::string &root, const StageCase &stageCase, const PathCase &path, const Kit &kit,
                           const Corner &corner, const std::vector<CellView> &views) {
   matchStageCase(stageCase, path);
@@ -229,15 +241,7 @@ std::string stageCaseDeck(const std::string &root, const StageCase &stageCase, c
       std::string name = switchedName(load);
       controls += "v" + name + "_first " + name + "_first 0 1\n";
       controls += "v" + name + "_second " + name + "_second 0 1\n";
-      std::map<std::string, std::string> values = {
-          {"name", name},
-          {"node", node},
-          {"edge", "either"},
-          {"pieces", "v(" + name + "_first) fF, then past v(split) v(" + name + "_second) fF"},
-          {"scale", "(v(direction)*(v(" + node + ")-v(split)) < 0) ? v(" + name + "_first) : v(" + name +
-                        "_second)"},
-      };
-      circuits += fillTemplate(readTemplate(root, "receiver"), values, "spice/receiver.sp");
+      circuits += controlledReceiver(root, name, node);
       break;
     }
     }

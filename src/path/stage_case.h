@@ -39,6 +39,12 @@ const std::vector<StageLoad> &stageLoads();
 std::string stageLoadName(StageLoad load); // "(i) real receiver", "(a) Liberty" ...
 std::string stageLoadNode(StageLoad load); // "out_real" ...
 
+// The two-piece switched receiver of spice/receiver.sp on node, with its edge and pieces read from nodes, so that one
+// loaded deck takes every point by alter: direction (1 for a rising edge, -1 for a falling one), split (the delay
+// threshold in volts), and NAME_first and NAME_second (each piece in fF). The first piece applies until the node has
+// crossed the threshold in the edge's direction.
+std::string controlledReceiver(const std::string &root, const std::string &name, const std::string &node);
+
 // spice/stage_case.sp filled for one corner. views holds the cells of the driver, its receiver and the receiver's
 // load, in that order. Every held input of each copy has a source of its own, and every output off the path floats
 // on a node of its own copy.

@@ -1,6 +1,7 @@
 #include "common/text.h"
 #include "corner_fixture.h"
 #include "path/receiver.h"
+#include "path/stage_case.h"
 #include "path/simulate.h"
 #include "spice/deck.h"
 #include "spice/session.h"
@@ -231,6 +232,25 @@ TEST(SwitchedReceiver, EqualPiecesMatchAPlainCapacitor) {
     EXPECT_GT(plain.slew, 200 * ps);
     EXPECT_LT(std::abs(delayError), 0.001) << edgeName(rises);
     EXPECT_LT(std::abs(slewError), 0.001) << edgeName(rises);
+  }
+}
+
+TEST(SwitchedReceiver, ControlledPiecesMatchTheFixedElement) {
+  // The stage case sets its pieces and edge through control nodes; 2 fF then 8 fF must time as the fixed element
+  for (bool rises : {true, false}) {
+    std::string deck = "* controlled against fixed switched receiver, " + edgeName(rises) + " edge\n" + options +
+                       "\n" + ramp("vin", "in", rises, 100 * ps, 200 * ps) + "rfixed in fixed 40k\n" +
+                       receiver("fixed", {2 * fF, 8 * fF}, {0.5}, rises) + "rcontrolled in controlled 40k\n" +
+                       controlledReceiver(root, "rc", "controlled") + "vdirection direction 0 " +
+                       (rises ? "1" : "-1") + "\nvsplit split 0 0.64\nvrc_first rc_first 0 2\n" +
+                       "vrc_second rc_second 0 8\n.end\n";
+    Session::Vectors vectors = simulate(deck, {"in", "fixed", "controlled"});
+    NetEdge input = measureNet(vectors.time, vectors.values.at("in"), plainCorner(), rises, "in");
+    NetEdge fixed = measureNet(vectors.time, vectors.values.at("fixed"), plainCorner(), rises, "fixed");
+    NetEdge controlled = measureNet(vectors.time, vectors.values.at("controlled"), plainCorner(), rises, "controlled");
+    double delayError = (controlled.outputAt - input.inputAt) / (fixed.outputAt - input.inputAt) - 1;
+    EXPECT_LT(std::abs(delayError), 0.001) << edgeName(rises);
+    EXPECT_LT(std::abs(controlled.slew / fixed.slew - 1), 0.001) << edgeName(rises);
   }
 }
 
