@@ -8,6 +8,7 @@
 #include "check/path_case.h"
 #include "check/receiver_integ.h"
 #include "check/receivers.h"
+#include "check/stage_case.h"
 #include "check/study_chain.h"
 #include "check/study_drive.h"
 #include "check/study_results.h"
@@ -31,6 +32,7 @@ const std::map<std::string, OwnCheck> &ownChecks() {
       {"path-case", {checkPathCase, true}},
       {"receivers", {checkReceivers, true}},
       {"receiver-integ", {checkReceiverInteg, true}},
+      {"stage-case", {checkStageCase, true}},
       {"study-copies", {checkStudyCopies, true}},
       {"study-fixed-load", {checkStudyFixedLoad, true}},
       {"study-tristate", {checkStudyTristate, true}},
