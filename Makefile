@@ -29,6 +29,7 @@ lib: binary
 	done; \
 	bash tools/study_plots.sh || exit 1; \
 	signoff run signoff/unceff.toml -j $(JOBS) && bash tests/own_checks.sh || exit 1; \
+	$(UNCEFF) check stage-case --jobs $(JOBS) || exit 1; \
 	[ $$left -eq 0 ] || echo "make lib: a stage left something out, see its summary above"; \
 	exit $$left
 

@@ -1198,7 +1198,7 @@ eleven cells as config/unceff.toml (ebufn_2 is left out of both libraries, so it
 signoff/pending), simulates them again on our extracted netlists (``netlist`` in the configuration)
 and ends with a verdict line. Only ``SIGNOFF PASS`` is signed off, and ``SIGNOFF OPEN`` means that everything that
 failed stands on signoff/pending. signoff/unceff.limits.toml is the locked part and keeps the command's default
-bounds. signoff/unceff.toml also holds one planted fault, which must fail.
+bounds. signoff/unceff.toml also holds two planted faults, each of which must fail.
 
 =========  ====================================================================  ==================================
 group      what it judges                                                        bound
@@ -1215,14 +1215,20 @@ reference  median error against the kit's tables at tt_025C_1v80. ss_n40C_1v28  
 fault      tests/faults/cp_keeps_load.patch leaves CL in Cp, and                 must fail, saying that Cp follows
            tests/faults/cp_load.sh rebuilds unceff in build/fault-check, reruns  the load
            the measure step and runs ``unceff check cp-load``
+fault      tests/faults/receiver_drops_upper_slew.patch takes unceff's stage     must fail, naming stage 3
+           slew at the load up to the delay threshold alone, and                 (a22oi_1 A1 -> Y)
+           tests/faults/receivers.sh rebuilds unceff in build/fault-receivers
+           and reruns ``unceff check receivers`` at the lowest corner, which
+           simulates the stages again
 =========  ====================================================================  ==================================
 
 Our own checks are ``unceff check NAME`` subcommands and scripts under tests/ and tcl/. A check that cannot run
 fails. ``unceff check --help`` lists which of the ``unceff check`` names run ngspice and which read the build only. tests/own_checks.sh runs all of them except engine_memory and the unit tests, which ``make test`` runs. For
 each written library (every build/sky130_fd_sc_hd/\*/lib/\*.lib, the files that the sign-off reads) it runs the read
 check and both map cases, then the edge_files check of the configuration and every library, then ``unceff check``
-cp-load, ac, ac-fa_1, cin-edges, edge, hookup, corners, unseen, disable, dcalc, path-case, study-copies,
-study-fixed-load, study-tristate, study-batch, study-cin-ratio and study-cp2, and prints a PASS, FAIL or MISS line for each. A MISS is a
+cp-load, ac, ac-fa_1, cin-edges, edge, hookup, corners, unseen, disable, dcalc, path-case, receivers,
+receiver-integ, study-copies, study-fixed-load, study-tristate, study-batch, study-cin-ratio and study-cp2, and
+prints a PASS, FAIL or MISS line for each. A MISS is a
 failing check whose name matches a row ``own:checks:NAME`` of signoff/pending (a slash in NAME stands for a space,
 and ``*`` matches any text), and it fails no run. A listed check that passes fails the run instead, so that a stale
 row gets removed. The script ends with ``N listed misses`` and ``N passed, N failed``, and exits non-zero on any
@@ -1277,8 +1283,17 @@ dcalc             OpenSTA's report_dcalc of ebufn_2, A to Z on both edges, at   
                   own library of ebufn_2 from the build's figures, because the
                   configuration leaves the cell out of the written ones.
 path-case         tests/cases/paths/five_stage.toml at each corner, OpenSTA       every stage and the whole path within
-                  against ngspice (The path case, above)                          10 %, every OpenSTA slew on its held
-                                                                                  arc within 0.5 % or 0.1 ps
+                  against ngspice (The path case, above), and unceff's own path   10 %, every OpenSTA slew on its held
+                  delay under receiver model (c) against the same ngspice runs,   arc within 0.5 % or 0.1 ps, unceff's
+                  unless a receiver on the path stands on signoff/pending         path within 10 %
+receivers         every stage of the five-stage case under receiver models (a),   model (c) within 5 % or 2 ps on every
+                  (b), (c) and (c') against the stage alone in ngspice (Receivers  stage, a receiver that misses listed
+                  and unceff's own stage delay, above)                            by name on signoff/pending
+receiver-integ    receiver capacitances 1 and 2 of a22oi_1 A1 (A2=1 B1=0 B2=0)    each of the four within 5 %
+                  at the middle slew and load of the lowest corner, both edges,
+                  10/50/90 and 20/50/80 splits, against ngspice's own ``integ``
+                  of the input current between its ``meas`` crossings
+                  (spice/receiver_charge.sp, ``ngspice -b``)
 study-copies      an ``op`` run at the lowest corner of one and of four copies    four copies drive 4 times the current
                   of inv_1 (X lines of the chain deck), each input at the supply  of one within 0.1 %
                   and each output held at half of it through the meter

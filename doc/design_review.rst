@@ -337,7 +337,10 @@ the build rather than before it. Each row says what changed.
        by about 5 % on a probe, and the library states no receiver threshold.
      - medium
      - The first part is answered: such an input gets no receiver group (doc/design.rst, The CI sample), as the CI
-       libraries show. The choice of ends stands open.
+       libraries show. The bench now records both splits. The written groups use the header's slew thresholds,
+       as Liberty defines them, and unceff's own receiver model (c) uses the 10 % and 90 % ends, which
+       ``unceff check receivers`` found closer to ngspice (a22oi_1 falling into nand3_4 at ss_n40C_1v28: -2.3 %
+       delay and -3.4 % slew with 10/50/90, -5.2 % and -8.5 % with 20/50/80).
      - The CI library of the 2-core run in doc/results.md (nand2_1's B has no receiver group).
    * - 5
      - fa_1's other output carries the same CL as the output that is measured, so SUM's tables are taken with COUT
@@ -422,6 +425,51 @@ through it and found rows 22 to 24. Each row says what was built.
        5 fF and 45 fF and fails when any measured share moves by more than 0.1 slew units.
      - ``unceff edge`` of commit 970800d: at most 0.033 units (99.5 % at 5 fF) and 0.013 units (99.5 % at 45 fF);
        ``Shape.SpreadPicksTheLargestDifferenceInBothOrders``.
+
+Findings of the review of the receiver and net plan
+---------------------------------------------------
+
+The path case of row 20 showed that a receiver's Liberty capacitance misses the charge it draws late in its edge,
+and the plan gained receiver models, pi models and effective capacitance. A reviewer worked cases through that
+plan and found rows 25 to 29. Row 28 was built with the path case, and row 25 waits for the pi models
+(``own:nets:pi_ceff`` and ``own:files:spef``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 26
+     - A switched capacitor that picks C1 or C2 by the node voltage alone gives a falling receiver input C2 first.
+     - high
+     - ``switchedReceiver`` sets the comparison by the edge, so either edge meets piece 1 first. The element is
+       built for one edge direction.
+     - ``SwitchedReceiver.SmallThenLargePieceOnBothEdges`` and ``LargeThenSmallPieceOnBothEdges`` (C1 = 2 fF and
+       C2 = 8 fF from an ideal source: 1.28008 fC and 5.11996 fC against 1.28 and 5.12 on both edges),
+       ``ThreePiecesOnBothEdges``, ``UnequalPiecesChangeTheDelayTheRightWay``, and C1 = C2 = 6.62 fF against a
+       plain capacitor through 40 kohm (delay and slew equal to better than 1e-10 %). The choice by voltage alone,
+       built once on purpose, drew 5.12 fC instead of 1.28 fC on a falling edge and failed five of these tests.
+   * - 27
+     - Receiver model (c) and the upper half of the slew were held to no check.
+     - high
+     - unceff's own stage delay and slew under model (c) are held against each stage alone in ngspice with its
+       real receiver, 5 % or 2 ps (``unceff check receivers``), and its path delay against the ngspice path run,
+       10 % (``unceff check path-case``). Receiver capacitances 1 and 2 get a second simulation
+       (``unceff check receiver-integ``).
+     - On the CI sample build of 2026-12-21: 38 of 40 stage points of the five-stage case agree under model (c);
+       nand3_4's A at tt_025C_1v80 misses by -6.48 % in slew and stands on signoff/pending; the path under model
+       (c) lies within 3.4 % of ngspice at ss_n40C_1v28. receiver-integ gave our four capacitances within 0.003 %
+       of ngspice's ``integ``. The planted fault tests/faults/receiver_drops_upper_slew.patch (the slew at the
+       lower load alone) failed the gate on stage 3 (a22oi_1 A1 -> Y) with -18.8 % at ss_n40C_1v28.
+   * - 29
+     - The budgets left out inv_2, inv_4 and inv_8 and the net playbacks.
+     - low
+     - Rows added in the plan; each issue that adds runs measures CI on two cores again.
+     - doc/results.md, CI on two cores.
 
 Probes of the command line
 --------------------------

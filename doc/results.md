@@ -466,6 +466,59 @@ the estimated load lies a median 4.5 % (ss_n40C_1v28) and 5.2 % (tt_025C_1v80) a
 edges of each corner, and up to 28 % and 30 % above it for nand3_4 into its 500 um wire, where the estimate's load
 is 1.29 times the net and the wire's resistance shields part of it.
 
+## Receivers and unceff's own stage delay
+
+`unceff check receivers` at commit e236a55 ran on a CI sample build characterised by the binary of commit 8187986
+(the first to record the input charge between the slew thresholds), on 2026-12-21. Each stage of the five-stage path
+case was timed by unceff under each receiver model, and alone in ngspice with its real receiver at the input slew and
+receiver load that model (c) gave it. The table gives unceff's error against that run, delay / slew in %, for a
+50 ps path input (500 ps gives the same figures from stage 3 on, and within 1.2 points before). (c) takes C1 and C2
+over 10 % to the delay threshold and on to 90 %, (c') over the header's 20 % and 80 %.
+
+| corner | path edge | stage | (a) Liberty | (b) charge Cin | (c) 10/50/90 | (c') 20/50/80 |
+|---|---|---|---|---|---|---|
+| ss_n40C_1v28 | rise | 1 inv_1 | -1.9 / 3.2 | -2.0 / 3.0 | -1.5 / 3.0 | -1.9 / 1.6 |
+| ss_n40C_1v28 | rise | 2 nand2_1 B | -0.9 / 2.4 | -1.1 / 2.2 | -0.9 / 2.2 | -2.5 / 0.1 |
+| ss_n40C_1v28 | rise | 3 a22oi_1 A1 | -1.2 / 3.5 | -1.4 / 3.2 | -0.6 / 3.2 | -2.1 / 0.9 |
+| ss_n40C_1v28 | rise | 4 nand3_4 A | 1.5 / 3.8 | 1.5 / 4.1 | -0.7 / 4.1 | -2.5 / -0.4 |
+| ss_n40C_1v28 | rise | 5 buf_8 | -0.3 / 0.0 | -0.1 / 0.0 | -0.1 / 0.0 | -1.7 / 0.0 |
+| ss_n40C_1v28 | fall | 1 inv_1 | 1.8 / 1.1 | 2.5 / 2.1 | -1.2 / 2.1 | -2.9 / -1.0 |
+| ss_n40C_1v28 | fall | 2 nand2_1 B | -1.2 / 1.3 | -0.7 / 1.6 | -0.3 / 1.6 | -2.3 / -0.3 |
+| ss_n40C_1v28 | fall | 3 a22oi_1 A1 | -1.4 / **-17.8** | **12.1** / -3.4 | -2.3 / -3.4 | **-5.2** / **-8.5** |
+| ss_n40C_1v28 | fall | 4 nand3_4 A | **-10.9** / **-8.3** | -1.0 / 1.9 | -0.7 / 1.9 | -4.5 / -2.3 |
+| ss_n40C_1v28 | fall | 5 buf_8 | -3.2 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 | -1.3 / 0.0 |
+| tt_025C_1v80 | rise | 1 inv_1 | 2.1 / -0.5 | 1.2 / -1.6 | -0.2 / -1.6 | 0.3 / -1.2 |
+| tt_025C_1v80 | rise | 2 nand2_1 B | -0.4 / 2.9 | -2.1 / 0.4 | 0.2 / 0.4 | 0.5 / 1.0 |
+| tt_025C_1v80 | rise | 3 a22oi_1 A1 | **6.3** / -1.4 | **6.8** / 0.0 | 0.7 / 0.0 | 1.8 / -1.1 |
+| tt_025C_1v80 | rise | 4 nand3_4 A | 2.1 / 2.6 | 0.5 / -0.2 | -0.3 / -0.2 | -0.6 / -0.9 |
+| tt_025C_1v80 | rise | 5 buf_8 | 0.6 / 0.1 | -0.1 / 0.0 | -0.1 / 0.0 | -0.3 / 0.0 |
+| tt_025C_1v80 | fall | 1 inv_1 | 1.7 / -0.6 | 1.3 / -1.3 | 0.1 / -1.3 | 0.5 / -0.7 |
+| tt_025C_1v80 | fall | 2 nand2_1 B | 2.4 / 0.9 | 1.3 / -0.6 | -0.2 / -0.6 | 0.5 / 0.0 |
+| tt_025C_1v80 | fall | 3 a22oi_1 A1 | -1.5 / **-16.8** | **7.8** / **-6.5** | 0.9 / **-6.5** | 1.6 / **-8.2** |
+| tt_025C_1v80 | fall | 4 nand3_4 A | -1.1 / **-6.0** | 1.6 / -1.4 | -0.3 / -1.4 | -0.4 / -2.3 |
+| tt_025C_1v80 | fall | 5 buf_8 | -1.8 / -0.1 | -0.4 / 0.2 | -0.4 / 0.2 | -0.7 / 0.2 |
+
+Bold figures lie beyond the gate of 5 % or 2 ps. The measurements chose (c) with the 10 % and 90 % ends: it keeps 38
+of the 40 stage points inside the gate, and (c') misses on a22oi_1 at both corners. The one miss of (c) is a22oi_1
+falling into nand3_4's A at tt_025C_1v80, whose slew (219.3 ps against 234.5 ps) lies 6.5 % low, so that receiver
+stands on signoff/pending by name and unceff times no stage into it at that corner. A third piece would need the
+input charge recorded at more levels than the bench records. (c) gives the same slews as (b), because with the 20 %
+and 80 % thresholds its slew is half the table slew at C1 plus half at C2 and the transition tables are nearly
+straight in load, while its delay comes from C1 alone, which is what moves a22oi_1's delay from +12.1 % to -2.3 %.
+
+At 1.28 V the receiver model matters much more than at 1.8 V. On the stage that the brief's user sees, a22oi_1
+falling into nand3_4, (a) puts the slew 17.8 % low at ss_n40C_1v28 and (b) the delay 12.1 % high; (c) holds both
+within 3.4 %. Behind that edge, nand3_4's own delay from its table at ngspice's own input slew of 1471.0 ps is
+680.1 ps against ngspice's 638.9 ps in the path run (+6.4 %), while its table at (c)'s slew of 1421.8 ps gives
+664.7 ps (+4.0 %), so the stretched tail of a22oi_1's edge costs nand3_4 about 6 % whatever the receiver model
+(the same figures at tt_025C_1v80: +2.7 % and +0.9 %). unceff's whole path under (c) lay within 3.4 % of the ngspice
+path run at ss_n40C_1v28 on both edges and slews (`unceff check path-case`, same run); at tt_025C_1v80 the path is
+not timed by unceff while nand3_4's A stands on the list. `unceff check stage-case` (commit 774799c, on a copy of the same build) played the
+a22oi_1 stage back with the models as capacitors and switched capacitors into the real nand3_4 and buf_8: at ss_n40C_1v28, falling, 50 ps,
+the real receiver gave 1261.9 ps and 1467.3 ps, (a) -1.38 % and -17.6 %, (b) +12.1 % and -3.1 %, (c) -2.31 % and
+-2.57 %, (c') -5.12 % and -7.14 %, which reproduces the figures that the issue brought. `unceff check receiver-integ`
+put all four receiver capacitances of a22oi_1 A1 at the middle point within 0.003 % of ngspice's own `integ`.
+
 ## Transient cost
 
 Seconds a point of each job's point loop in the full run, from the completion records. Each job is one
