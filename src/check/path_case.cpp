@@ -47,7 +47,7 @@ int checkPathCase(const Run &run, bool verbose, std::ostream &out, std::ostream 
             << (leftOut.size() == 1 ? " is" : " are") << " left out (signoff/pending)\n";
         continue;
       }
-      DcalcCells cells = readDcalcCells(run, corner, pathCaseCells(casePath, run.config.kit));
+      DcalcCells cells = readDcalcCells(run, corner, writtenCells(run, corner, pathCaseCells(casePath, run.config.kit)));
       Corner values = run.cornerValues(corner);
       for (const PathRow &row : result.rows) {
         if (row.stage != path.stages.size())

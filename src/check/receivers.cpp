@@ -111,7 +111,7 @@ int checkReceivers(const Run &run, bool verbose, std::ostream &out, std::ostream
       for (const std::string &cell : caseCells)
         functions[cell] = readFunction(build.cell(cell) + "/function.json");
       PathCase path = readPathCase(casePath, run.config.kit, functions);
-      DcalcCells cells = readDcalcCells(run, corner, caseCells);
+      DcalcCells cells = readDcalcCells(run, corner, writtenCells(run, corner, caseCells));
       size_t count = path.stages.size();
 
       // unceff under each model, every path edge and input slew

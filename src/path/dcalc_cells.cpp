@@ -5,7 +5,9 @@
 #include "liberty/assemble.h"
 #include "measure/index.h"
 #include "measure/measure.h"
+#include "path/nets.h"
 
+#include <algorithm>
 #include <filesystem>
 
 namespace unceff {
@@ -35,6 +37,14 @@ DcalcCells readDcalcCells(const Run &run, const std::string &corner, const std::
     result[cell] = data;
   }
   return result;
+}
+
+std::vector<std::string> writtenCells(const Run &run, const std::string &corner, const std::vector<std::string> &cells) {
+  std::vector<std::string> written = libraryCells(run.paths(corner).liberty(corner)), kept;
+  for (const std::string &cell : cells)
+    if (std::find(written.begin(), written.end(), cell) != written.end())
+      kept.push_back(cell);
+  return kept;
 }
 
 } // namespace unceff

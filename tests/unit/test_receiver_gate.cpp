@@ -1,5 +1,8 @@
 #include "check/receivers.h"
+#include "check_fixture.h"
 #include "path/case.h"
+#include "path/dcalc_cells.h"
+#include "support.h"
 
 #include <gtest/gtest.h>
 
@@ -81,4 +84,23 @@ TEST(ReceiverGate, PendingRowsOfReceiversAreReadByKey) {
   EXPECT_EQ(rows.at("own:receivers:buf_8/A/ss_n40C_1v28"), "+8.0 % slew");
   EXPECT_EQ(rows.at("own:receivers:nand3_4/A/tt_025C_1v80"), "-6 % delay");
   EXPECT_TRUE(pendingReceivers("").empty());
+}
+
+namespace {
+
+class WrittenLibrary : public unceff::test::ScratchBuild {};
+
+} // namespace
+
+TEST_F(WrittenLibrary, CellsTheLibraryLeavesOutAreNotTimed) {
+  std::string liberty = run.paths("ss_n40C_1v28").liberty("ss_n40C_1v28");
+  std::filesystem::create_directories(std::filesystem::path(liberty).parent_path());
+  writeFileAtomic(liberty, "library (x) {\n  cell (sky130_fd_sc_hd__inv_1) {\n  }\n  cell (sky130_fd_sc_hd__buf_8) {\n  }\n}\n");
+  std::vector<std::string> kept = writtenCells(run, "ss_n40C_1v28",
+                                               {"sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__ebufn_2",
+                                                "sky130_fd_sc_hd__inv_1"});
+  EXPECT_EQ(kept, (std::vector<std::string>{"sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__inv_1"}));
+  // no library at the other corner is a clear failure
+  std::string reason = unceff::test::errorOf([&] { writtenCells(run, "tt_025C_1v80", {"sky130_fd_sc_hd__inv_1"}); });
+  EXPECT_NE(reason.find("unceff_tt_025C_1v80.lib"), std::string::npos) << reason;
 }
