@@ -303,14 +303,8 @@ RoutedDeck routedPathDeck(const std::string &root, const PathCase &path, const N
     pulses += "vp0_disable " + disabling + " 0 pwl(0 0 1 0)\n";
   }
 
-  std::map<std::string, std::string> values = {
-      {"design", path.name},
-      {"corner", corner.name},
-      {"models", kit.models},
-      {"section", corner.section},
-      {"netlists", netlists},
-      {"temperature", formatNumber(corner.temperature)},
-      {"vdd", formatNumber(corner.voltage, 10)},
+  std::map<std::string, std::string> values = pathDeckValues(path.name, kit, corner, netlists);
+  values.insert({
       {"sides", sides},
       {"input", deck.probes.front().node},
       {"input_return", inputReturn},
@@ -319,7 +313,7 @@ RoutedDeck routedPathDeck(const std::string &root, const PathCase &path, const N
       {"stages", stages},
       {"output", deck.probes.back().node},
       {"load", formatNumber(path.load, 10)},
-  };
+  });
   deck.text = fillTemplate(readTemplate(root, "path_routed"), values, "spice/path_routed.sp");
   return deck;
 }

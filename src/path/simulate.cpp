@@ -41,6 +41,19 @@ NetEdge measureNet(const std::vector<double> &time, const std::vector<double> &v
   return edge;
 }
 
+std::map<std::string, std::string> pathDeckValues(const std::string &design, const Kit &kit, const Corner &corner,
+                                                  const std::string &netlists) {
+  return {
+      {"design", design},
+      {"corner", corner.name},
+      {"models", kit.models},
+      {"section", corner.section},
+      {"netlists", netlists},
+      {"temperature", formatNumber(corner.temperature)},
+      {"vdd", formatNumber(corner.voltage, 10)},
+  };
+}
+
 std::string pathDeck(const std::string &root, const PathCase &path, const Kit &kit, const Corner &corner,
                      const std::vector<CellView> &views) {
   if (views.size() != path.stages.size())
@@ -77,19 +90,13 @@ std::string pathDeck(const std::string &root, const PathCase &path, const Kit &k
     for (const auto &[pin, level] : stage.side)
       sides += "v" + sidePort(k, pin) + " " + sidePort(k, pin) + " 0 " + formatNumber(level * corner.voltage, 10) + "\n";
   }
-  std::map<std::string, std::string> values = {
-      {"design", path.name},
-      {"corner", corner.name},
-      {"models", kit.models},
-      {"section", corner.section},
-      {"netlists", netlists},
-      {"temperature", formatNumber(corner.temperature)},
-      {"vdd", formatNumber(corner.voltage, 10)},
+  std::map<std::string, std::string> values = pathDeckValues(path.name, kit, corner, netlists);
+  values.insert({
       {"sides", sides},
       {"stages", stages},
       {"output", pathNet(path.stages.size())},
       {"load", formatNumber(path.load, 10)},
-  };
+  });
   return fillTemplate(readTemplate(root, "path"), values, "spice/path.sp");
 }
 

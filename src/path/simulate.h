@@ -5,11 +5,16 @@
 #include "liberty/header.h"
 #include "path/case.h"
 
+#include <map>
 #include <string>
 #include <utility>
 #include <vector>
 
 namespace unceff {
+
+// The values that every path deck template shares: design, corner, models, section, netlists, temperature and vdd.
+std::map<std::string, std::string> pathDeckValues(const std::string &design, const Kit &kit, const Corner &corner,
+                                                  const std::string &netlists);
 
 // spice/path.sp filled for a case: the kit's models, each cell's extracted netlist, VPWR and VPB at the supply and
 // VGND and VNB at 0 on unmetered sources, each held port on a DC source, the path input on vp0 and the load on the

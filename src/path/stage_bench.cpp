@@ -78,19 +78,13 @@ std::string stageDeck(const std::string &root, const PathCase &path, size_t stag
     cells += "* the receiver\n" + stageCellLine("xreceiver", path.stages[stage + 1], views[stage + 1], "out", "rout", "r_", where);
     sides += stageSideSources(path.stages[stage + 1], "r_", corner);
   }
-  std::map<std::string, std::string> values = {
+  std::map<std::string, std::string> values = pathDeckValues(path.name, kit, corner, netlists);
+  values.insert({
       {"stage", std::to_string(stage + 1)},
-      {"design", path.name},
-      {"corner", corner.name},
-      {"models", kit.models},
-      {"section", corner.section},
-      {"netlists", netlists},
-      {"temperature", formatNumber(corner.temperature)},
-      {"vdd", formatNumber(corner.voltage, 10)},
       {"sides", sides},
       {"cells", cells},
       {"loaded", last ? "out" : "rout"},
-  };
+  });
   return fillTemplate(readTemplate(root, "stage"), values, "spice/stage.sp");
 }
 
