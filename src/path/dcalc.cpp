@@ -42,32 +42,6 @@ std::string modelName(ReceiverModel model) {
   return "unknown";
 }
 
-double capacitanceOver(const std::vector<ReceiverPiece> &pieces, double from, double to) {
-  if (pieces.empty())
-    throw Error("a receiver of no pieces");
-  if (pieces.front().from != 0 || pieces.back().to != 1)
-    throw Error("receiver pieces from " + formatNumber(pieces.front().from) + " to " + formatNumber(pieces.back().to) +
-                " of the swing, which must run from 0 to 1");
-  for (size_t i = 0; i < pieces.size(); ++i) {
-    if (!(pieces[i].to > pieces[i].from))
-      throw Error("receiver piece " + std::to_string(i + 1) + " is empty or reversed (" +
-                  formatNumber(pieces[i].from) + " to " + formatNumber(pieces[i].to) + ")");
-    if (i > 0 && pieces[i].from != pieces[i - 1].to)
-      throw Error("receiver piece " + std::to_string(i + 1) + " starts at " + formatNumber(pieces[i].from) +
-                  " of the swing, where piece " + std::to_string(i) + " ends at " + formatNumber(pieces[i - 1].to));
-  }
-  if (!(from >= 0 && to <= 1 && to > from))
-    throw Error("a receiver span from " + formatNumber(from) + " to " + formatNumber(to) + " of the swing");
-
-  double charge = 0;
-  for (const ReceiverPiece &piece : pieces) {
-    double overlap = std::min(to, piece.to) - std::max(from, piece.from);
-    if (overlap > 0)
-      charge += piece.capacitance * overlap;
-  }
-  return charge / (to - from);
-}
-
 std::vector<ReceiverPiece> receiverPieces(const ReceiverPin &pin, ReceiverModel model, double slew, double load) {
   requireSlewAxis(pin.tables, pin.name);
   const std::vector<double> &axis = pin.tables.delay.index1;
@@ -100,52 +74,6 @@ std::vector<ReceiverPiece> receiverPieces(const ReceiverPin &pin, ReceiverModel 
                   femtofarads(pieces[i].capacitance) + " at " + picoseconds(slew) + " and " + femtofarads(load) +
                   ", which is not a positive capacitance");
   return pieces;
-}
-
-EdgeShares outputShares(const Corner &corner, bool rises) {
-  // a falling edge passes the upper voltage first
-  if (rises)
-    return {corner.slewLowerRise, corner.outputThresholdRise, corner.slewUpperRise};
-  return {1 - corner.slewUpperFall, 1 - corner.outputThresholdFall, 1 - corner.slewLowerFall};
-}
-
-double inputShare(const Corner &corner, bool rises) {
-  return rises ? corner.inputThresholdRise : 1 - corner.inputThresholdFall;
-}
-
-StageTiming stageTiming(const SeriesTables &driver, double inputSlew,
-                        const std::vector<std::vector<ReceiverPiece>> &receivers, double fixed,
-                        const EdgeShares &shares, const std::string &where) {
-  if (!(shares.lower >= 0 && shares.lower < shares.delay && shares.delay < shares.upper && shares.upper <= 1))
-    throw Error(where + ": output thresholds at " + formatNumber(shares.lower) + ", " + formatNumber(shares.delay) +
-                " and " + formatNumber(shares.upper) + " of the swing, which must rise in that order");
-  if (!(fixed >= 0) || !std::isfinite(fixed))
-    throw Error(where + ": a fixed load of " + femtofarads(fixed));
-  requireSlewAxis(driver, where);
-  if (outsideAxis(driver.delay.index1, inputSlew))
-    throw Error(where + ": its input slew of " + picoseconds(inputSlew) + " lies outside the slew axis of its table (" +
-                axisText(driver.delay.index1) + ")");
-
-  StageTiming timing;
-  timing.inputSlew = inputSlew;
-  timing.loadToDelay = timing.loadLower = timing.loadUpper = fixed;
-  for (const std::vector<ReceiverPiece> &pieces : receivers) {
-    timing.loadToDelay += capacitanceOver(pieces, 0, shares.delay);
-    timing.loadLower += capacitanceOver(pieces, shares.lower, shares.delay);
-    timing.loadUpper += capacitanceOver(pieces, shares.delay, shares.upper);
-  }
-  if (!(timing.loadToDelay > 0))
-    throw Error(where + ": no load on its output");
-
-  timing.lowerWeight = (shares.delay - shares.lower) / (shares.upper - shares.lower);
-  timing.upperWeight = (shares.upper - shares.delay) / (shares.upper - shares.lower);
-  timing.delay = driver.delay.lookup(inputSlew, timing.loadToDelay);
-  timing.slew = timing.lowerWeight * driver.transition.lookup(inputSlew, timing.loadLower) +
-                timing.upperWeight * driver.transition.lookup(inputSlew, timing.loadUpper);
-  if (!std::isfinite(timing.delay) || !(timing.slew > 0) || !std::isfinite(timing.slew))
-    throw Error(where + ": its tables give a delay of " + picoseconds(timing.delay) + " and a slew of " +
-                picoseconds(timing.slew) + " at " + picoseconds(inputSlew));
-  return timing;
 }
 
 DcalcPath dcalcPath(const PathCase &path, bool pathRises, double inputSlew, const DcalcCells &cells,

@@ -18,17 +18,6 @@ enum class ReceiverModel { liberty, cin, piecewise, piecewiseSlew };
 // "(a) Liberty", "(b) charge Cin", "(c) piecewise 10/50/90", "(c') piecewise 20/50/80"
 std::string modelName(ReceiverModel model);
 
-// A span of a receiver's input swing and the capacitance it draws there. Shares count the swing done in the
-// direction of the receiver's own edge, so a falling input at 30 % of the supply has done 0.7 of its swing.
-struct ReceiverPiece {
-  double from = 0, to = 1;
-  double capacitance = 0; // farads
-};
-
-// The charge drawn while the input moves between two shares, over that span, as a capacitance. The pieces must
-// cover 0 to 1 in order without gaps.
-double capacitanceOver(const std::vector<ReceiverPiece> &pieces, double from, double to);
-
 // One receiver pin: its own series (timed input, held state and input edge) with what each model needs.
 struct ReceiverPin {
   std::string name;          // leads every refusal
@@ -40,29 +29,6 @@ struct ReceiverPin {
 // The receiver's pieces at its own input slew and load. A slew outside the slew axis of its tables, or a piece
 // that is not a positive capacitance, is an Error naming the receiver.
 std::vector<ReceiverPiece> receiverPieces(const ReceiverPin &pin, ReceiverModel model, double slew, double load);
-
-// A driver output's thresholds as shares of its edge, from the header's voltages.
-struct EdgeShares {
-  double lower = 0.2, delay = 0.5, upper = 0.8;
-};
-EdgeShares outputShares(const Corner &corner, bool rises);
-double inputShare(const Corner &corner, bool rises);
-
-// One stage timed from its driver's own tables. The delay is looked up at the load seen up to the delay threshold.
-// The slew is the table's slew at the load seen from the lower slew threshold to the delay threshold, and at the
-// load seen from there to the upper one, weighted by the shares of the slew span on either side of the delay
-// threshold.
-struct StageTiming {
-  double inputSlew = 0;
-  double delay = 0, slew = 0;
-  double loadToDelay = 0; // farads, 0 to the delay threshold
-  double loadLower = 0;   // lower slew threshold to the delay threshold
-  double loadUpper = 0;   // delay threshold to the upper slew threshold
-  double lowerWeight = 0, upperWeight = 0;
-};
-StageTiming stageTiming(const SeriesTables &driver, double inputSlew,
-                        const std::vector<std::vector<ReceiverPiece>> &receivers, double fixed,
-                        const EdgeShares &shares, const std::string &where);
 
 // What the path calculation reads of one cell: the build's figures and, for (a), the written library's
 // rise_capacitance and fall_capacitance of its input pins.

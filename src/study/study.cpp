@@ -499,7 +499,9 @@ std::string experimentHeader(bool predictions) {
                        "cp1_ff,cin2_ff,cp2_ff,d1_ps,d2_ps,total_ps,slew_mid_ps,slew_out_ps";
   if (predictions)
     header += ",pin_capacitance_ff,d1_liberty_ps,d1_liberty_error,cin_table_ff,slew_table_ps,d1_cin_ps,d1_cin_error,"
-              "rounds,d2_table_ps,d2_table_error,note";
+              "rounds,d2_table_ps,d2_table_error,slew_liberty_ps,slew_liberty_error,slew_cin_error,c1_table_ff,"
+              "c2_table_ff,piecewise_rounds,d1_piecewise_ps,d1_piecewise_error,slew_piecewise_ps,slew_piecewise_error,"
+              "note";
   return header;
 }
 
@@ -536,10 +538,19 @@ std::vector<double> magnitudes(const std::vector<double> &values) {
 std::string percent(double share) { return std::isfinite(share) ? formatNumber(100 * share, 3) + " %" : "none"; }
 
 struct Errors {
-  std::vector<double> liberty, cin, d2;          // relative
-  std::vector<double> libertyPs, cinPs, d2Ps;    // predicted less measured, ps
+  std::vector<double> liberty, cin, piecewise, d2;       // relative
+  std::vector<double> libertyPs, cinPs, piecewisePs, d2Ps; // predicted less measured, ps
   int closer = 0;
+  // stage 2's input slew
+  std::vector<double> slewLiberty, slewCin, slewPiecewise;
+  std::vector<double> slewLibertyPs, slewCinPs, slewPiecewisePs;
 };
+
+// points, median |error|, worst error and worst in ps, blank where there is no point
+std::string summaryFields(const std::vector<double> &relative, const std::vector<double> &picoseconds) {
+  return std::to_string(relative.size()) + "," + number(median(magnitudes(relative)), 1) + "," +
+         number(worst(relative), 1) + "," + number(worst(picoseconds), 1);
+}
 
 } // namespace
 
@@ -604,7 +615,7 @@ std::vector<LeftOut> studyStage(const Run &run, const StudySettings &settings) {
         if (!point.ok) {
           std::string reason = point.reason;
           std::replace(reason.begin(), reason.end(), ',', ';');
-          text += row + reason + std::string(e4 ? 20 : 9, ',') + "\n";
+          text += row + reason + std::string(e4 ? 30 : 9, ',') + "\n";
           items.push_back({"study", corner, second.cell, second.input, second.output, "", second.state,
                            first.inputEdge, point.experiment + " chain " + point.chain + " at " +
                                                 formatNumber(first.slew * 1e12, 4) + " ps: " + point.reason});
@@ -639,6 +650,14 @@ std::vector<LeftOut> studyStage(const Run &run, const StudySettings &settings) {
         D1Prediction d1 = predictD1(driverTables, receiverTables.cin, first.slew, second.load, pin,
                                     settings.roundLimit);
         double d1Cin = d1.settled ? d1.withCin : std::nan("");
+        bool receiverRises = second.inputEdge == "rise";
+        PiecewisePrediction piecewise =
+            predictD1Piecewise(driverTables, receiverTables, first.slew, second.load, pin,
+                               outputShares(values, receiverRises), inputShare(values, receiverRises),
+                               settings.roundLimit, corner + " " + first.cell + " into " + second.cell);
+        double d1Piecewise = piecewise.settled ? piecewise.delay : std::nan("");
+        double slewCin = d1.settled ? d1.slew : std::nan("");
+        double slewPiecewise = piecewise.settled ? piecewise.slew : std::nan("");
         double d2 = point.outputMeasured ? receiverTables.delay.lookup(figures.slew1, second.load) : std::nan("");
         std::string note = d1.reason;
         auto outside = [](const std::vector<double> &axis, double value) {
@@ -649,6 +668,12 @@ std::vector<LeftOut> studyStage(const Run &run, const StudySettings &settings) {
           add("d1 extrapolated beyond the driver's load axis");
         if (d1.settled && outside(receiverTables.cin.index1, d1.slew))
           add("Cin extrapolated beyond the receiver's slew axis");
+        if (!piecewise.settled)
+          add("(c) " + piecewise.reason);
+        else if (outside(driverTables.delay.index2, piecewise.c1) || outside(driverTables.delay.index2, piecewise.c2))
+          add("d1 (c) extrapolated beyond the driver's load axis");
+        if (piecewise.settled && outside(receiverTables.rc1.index1, piecewise.slew))
+          add("C1 and C2 extrapolated beyond the receiver's slew axis");
         if (point.outputMeasured && outside(receiverTables.delay.index1, figures.slew1))
           add("d2 extrapolated beyond the receiver's slew axis");
         if (!point.outputMeasured) {
@@ -661,20 +686,39 @@ std::vector<LeftOut> studyStage(const Run &run, const StudySettings &settings) {
         row += "," + number(pin, 1e15) + "," + number(d1.withPin, 1e12) + "," + relativeError(d1.withPin, figures.d1) +
                "," + (d1.settled ? number(d1.cin, 1e15) : "") + "," + (d1.settled ? number(d1.slew, 1e12) : "") + "," +
                number(d1Cin, 1e12) + "," + relativeError(d1Cin, figures.d1) + "," + std::to_string(d1.rounds) + "," +
-               number(d2, 1e12) + "," + relativeError(d2, figures.d2) + "," + note;
+               number(d2, 1e12) + "," + relativeError(d2, figures.d2) + "," + number(d1.slewWithPin, 1e12) + "," +
+               relativeError(d1.slewWithPin, figures.slew1) + "," + relativeError(slewCin, figures.slew1) + "," +
+               (piecewise.settled ? number(piecewise.c1, 1e15) : "") + "," +
+               (piecewise.settled ? number(piecewise.c2, 1e15) : "") + "," + std::to_string(piecewise.rounds) + "," +
+               number(d1Piecewise, 1e12) + "," + relativeError(d1Piecewise, figures.d1) + "," +
+               number(slewPiecewise, 1e12) + "," + relativeError(slewPiecewise, figures.slew1) + "," + note;
         text += row + "\n";
 
         Errors &byCell = d1Errors[second.cell + "," + second.inputEdge];
         byCell.liberty.push_back((d1.withPin - figures.d1) / figures.d1);
         byCell.libertyPs.push_back((d1.withPin - figures.d1) * 1e12);
+        byCell.slewLiberty.push_back((d1.slewWithPin - figures.slew1) / figures.slew1);
+        byCell.slewLibertyPs.push_back((d1.slewWithPin - figures.slew1) * 1e12);
         if (d1.settled) {
           byCell.cin.push_back((d1Cin - figures.d1) / figures.d1);
           byCell.cinPs.push_back((d1Cin - figures.d1) * 1e12);
           byCell.closer += std::fabs(d1Cin - figures.d1) < std::fabs(d1.withPin - figures.d1);
+          byCell.slewCin.push_back((slewCin - figures.slew1) / figures.slew1);
+          byCell.slewCinPs.push_back((slewCin - figures.slew1) * 1e12);
         } else {
           items.push_back({"study", corner, second.cell, second.input, second.output, "", second.state,
                            second.inputEdge, "E4 d1 prediction with the arc-level Cin for " + first.cell + ": " +
                                                  d1.reason});
+        }
+        if (piecewise.settled) {
+          byCell.piecewise.push_back((d1Piecewise - figures.d1) / figures.d1);
+          byCell.piecewisePs.push_back((d1Piecewise - figures.d1) * 1e12);
+          byCell.slewPiecewise.push_back((slewPiecewise - figures.slew1) / figures.slew1);
+          byCell.slewPiecewisePs.push_back((slewPiecewise - figures.slew1) * 1e12);
+        } else {
+          items.push_back({"study", corner, second.cell, second.input, second.output, "", second.state,
+                           second.inputEdge, "E4 d1 prediction with receiver capacitances 1 and 2 for " + first.cell +
+                                                 ": " + piecewise.reason});
         }
         if (point.outputMeasured) {
           Errors &byDriver = d2Errors[second.cell + "," + second.inputEdge + "," + first.cell];
@@ -690,17 +734,29 @@ std::vector<LeftOut> studyStage(const Run &run, const StudySettings &settings) {
 
     // E4 summaries, per cell and edge, and for d2 per driver too
     std::string d1Text = "cell,input_edge,points,liberty_median_abs_error,liberty_worst_error,liberty_worst_ps,"
-                         "cin_points,cin_median_abs_error,cin_worst_error,cin_worst_ps,cin_closer\n";
-    std::vector<double> allLiberty, allCin;
+                         "cin_points,cin_median_abs_error,cin_worst_error,cin_worst_ps,cin_closer,piecewise_points,"
+                         "piecewise_median_abs_error,piecewise_worst_error,piecewise_worst_ps,slew_liberty_points,"
+                         "slew_liberty_median_abs_error,slew_liberty_worst_error,slew_liberty_worst_ps,slew_cin_points,"
+                         "slew_cin_median_abs_error,slew_cin_worst_error,slew_cin_worst_ps,slew_piecewise_points,"
+                         "slew_piecewise_median_abs_error,slew_piecewise_worst_error,slew_piecewise_worst_ps\n";
+    std::vector<double> allLiberty, allCin, allPiecewise, allSlewLiberty, allSlewCin, allSlewPiecewise;
     int closer = 0;
     for (const auto &[key, errors] : d1Errors) {
       d1Text += key + "," + std::to_string(errors.liberty.size()) + "," +
                 formatNumber(median(magnitudes(errors.liberty)), 6) + "," + formatNumber(worst(errors.liberty), 6) +
                 "," + formatNumber(worst(errors.libertyPs), 6) + "," + std::to_string(errors.cin.size()) + "," +
                 number(median(magnitudes(errors.cin)), 1) + "," + number(worst(errors.cin), 1) + "," +
-                number(worst(errors.cinPs), 1) + "," + std::to_string(errors.closer) + "\n";
+                number(worst(errors.cinPs), 1) + "," + std::to_string(errors.closer) + "," +
+                summaryFields(errors.piecewise, errors.piecewisePs) + "," +
+                summaryFields(errors.slewLiberty, errors.slewLibertyPs) + "," +
+                summaryFields(errors.slewCin, errors.slewCinPs) + "," +
+                summaryFields(errors.slewPiecewise, errors.slewPiecewisePs) + "\n";
       allLiberty.insert(allLiberty.end(), errors.liberty.begin(), errors.liberty.end());
       allCin.insert(allCin.end(), errors.cin.begin(), errors.cin.end());
+      allPiecewise.insert(allPiecewise.end(), errors.piecewise.begin(), errors.piecewise.end());
+      allSlewLiberty.insert(allSlewLiberty.end(), errors.slewLiberty.begin(), errors.slewLiberty.end());
+      allSlewCin.insert(allSlewCin.end(), errors.slewCin.begin(), errors.slewCin.end());
+      allSlewPiecewise.insert(allSlewPiecewise.end(), errors.slewPiecewise.begin(), errors.slewPiecewise.end());
       closer += errors.closer;
     }
     std::string d2Text = "cell,input_edge,driver,bench_edge,points,median_abs_error,worst_error,worst_ps\n";
@@ -718,7 +774,14 @@ std::vector<LeftOut> studyStage(const Run &run, const StudySettings &settings) {
     std::cout << "study " << corner << " E4 d1 from the driver's table, " << allLiberty.size() << " points: with the "
               << "Liberty pin capacitance median |error| " << percent(median(magnitudes(allLiberty))) << ", worst "
               << percent(worst(allLiberty)) << "; with the arc-level Cin (" << allCin.size() << " points) median "
-              << "|error| " << percent(median(magnitudes(allCin))) << ", worst " << percent(worst(allCin)) << std::endl;
+              << "|error| " << percent(median(magnitudes(allCin))) << ", worst " << percent(worst(allCin))
+              << "; with receiver capacitances 1 and 2 (" << allPiecewise.size() << " points) median |error| "
+              << percent(median(magnitudes(allPiecewise))) << ", worst " << percent(worst(allPiecewise)) << std::endl;
+    std::cout << "study " << corner << " E4 stage 2's input slew from the driver's table: median |error| (a) "
+              << percent(median(magnitudes(allSlewLiberty))) << ", worst " << percent(worst(allSlewLiberty))
+              << "; (b) " << percent(median(magnitudes(allSlewCin))) << ", worst " << percent(worst(allSlewCin))
+              << "; (c) " << percent(median(magnitudes(allSlewPiecewise))) << ", worst "
+              << percent(worst(allSlewPiecewise)) << std::endl;
     bool better = median(magnitudes(allCin)) < median(magnitudes(allLiberty));
     std::cout << "study " << corner << " E4: the arc-level Cin is closer than the Liberty pin capacitance at "
               << closer << " of " << allCin.size() << " points, and its median error is "

@@ -273,6 +273,70 @@ TEST(PredictD1, RoundLimitIsACount) {
   EXPECT_NE(errorOf([&] { predictD1(driver, cin, 250e-12, 0, 2e-15, 5); }).find("positive"), std::string::npos);
 }
 
+// Receiver capacitances 1 and 2 equal to Cin make (c) the same load as (b) on every span, so the iteration, d1 and
+// stage 2's slew are (b)'s.
+TEST(PredictD1Piecewise, EqualPiecesGiveCin) {
+  SeriesTables driver{tableOf(50e-12, 0.2e-12, 30e-12, 0.01e-12), tableOf(80e-12, 0.1e-12, 40e-12, 0), {}, {}, {}};
+  SeriesTables receiver;
+  receiver.cin = receiver.rc1 = receiver.rc2 = tableOf(1e-15, 0.01e-15, 0, 0);
+  D1Prediction cin = predictD1(driver, receiver.cin, 250e-12, 5e-15, 2e-15, 60);
+  PiecewisePrediction piecewise =
+      predictD1Piecewise(driver, receiver, 250e-12, 5e-15, 2e-15, EdgeShares{}, 0.5, 60, "inv_1 into buf_8");
+  ASSERT_TRUE(cin.settled) << cin.reason;
+  ASSERT_TRUE(piecewise.settled) << piecewise.reason;
+  EXPECT_EQ(piecewise.rounds, cin.rounds);
+  EXPECT_NEAR(piecewise.c1, cin.cin, 1e-12 * cin.cin);
+  EXPECT_NEAR(piecewise.c2, cin.cin, 1e-12 * cin.cin);
+  EXPECT_NEAR(piecewise.delay, cin.withCin, 1e-12 * cin.withCin);
+  EXPECT_NEAR(piecewise.slew, cin.slew, 1e-12 * cin.slew);
+}
+
+// One (c) point by hand, with unequal thresholds (0.1, 0.6 and 0.9 of the driver's edge) and the receiver split at
+// 0.4. C1 = 2 fF and C2 = 4 fF, flat, so the pieces settle in the second round. The load to the delay threshold is
+// (2 x 0.4 + 4 x 0.2) / 0.6 = 8/3 fF, so d1 = 50 + 50 + 80 + 6.667 = 186.667 ps. The slew takes 2.8 fF below the
+// delay threshold and 4 fF above it, T = 105 + 40 C gives 217 and 265 ps, and 0.625 x 217 + 0.375 x 265 = 235 ps.
+TEST(PredictD1Piecewise, OnePointByHand) {
+  SeriesTables driver{tableOf(50e-12, 0.2e-12, 30e-12, 0.01e-12), tableOf(80e-12, 0.1e-12, 40e-12, 0), {}, {}, {}};
+  SeriesTables receiver;
+  receiver.rc1 = tableOf(2e-15, 0, 0, 0);
+  receiver.rc2 = tableOf(4e-15, 0, 0, 0);
+  PiecewisePrediction prediction =
+      predictD1Piecewise(driver, receiver, 250e-12, 5e-15, 2.5e-15, {0.1, 0.6, 0.9}, 0.4, 20, "inv_1 into buf_8");
+  ASSERT_TRUE(prediction.settled) << prediction.reason;
+  EXPECT_EQ(prediction.rounds, 2);
+  EXPECT_NEAR(prediction.c1 * 1e15, 2.0, 1e-9);
+  EXPECT_NEAR(prediction.c2 * 1e15, 4.0, 1e-9);
+  EXPECT_NEAR(prediction.delay * 1e12, 186.0 + 2.0 / 3, 1e-6);
+  EXPECT_NEAR(prediction.slew * 1e12, 235.0, 1e-6);
+}
+
+// C2 that follows the slew settles at its fixed point, and one round too few leaves (c) unset with its reason.
+TEST(PredictD1Piecewise, RoundLimitIsACount) {
+  SeriesTables driver{tableOf(50e-12, 0, 30e-12, 0), tableOf(80e-12, 0, 40e-12, 0), {}, {}, {}};
+  SeriesTables receiver;
+  receiver.rc1 = tableOf(1e-15, 0, 0, 0);
+  receiver.rc2 = tableOf(1e-15, 0.01e-15, 0, 0);
+  PiecewisePrediction settled = predictD1Piecewise(driver, receiver, 250e-12, 5e-15, 2e-15, EdgeShares{}, 0.5, 60, "x");
+  ASSERT_TRUE(settled.settled) << settled.reason;
+  EXPECT_NEAR(settled.c2, receiver.rc2.lookup(settled.slew, 5e-15), 2e-4 * settled.c2);
+  EXPECT_GT(settled.rounds, 2);
+
+  PiecewisePrediction short1 =
+      predictD1Piecewise(driver, receiver, 250e-12, 5e-15, 2e-15, EdgeShares{}, 0.5, settled.rounds - 1, "x");
+  EXPECT_FALSE(short1.settled);
+  EXPECT_NE(short1.reason.find("had not settled after " + std::to_string(settled.rounds - 1) + " rounds"),
+            std::string::npos);
+  EXPECT_EQ(short1.delay, 0.0);
+  EXPECT_NE(errorOf([&] { predictD1Piecewise(driver, receiver, 250e-12, 5e-15, 2e-15, EdgeShares{}, 1.0, 5, "x"); })
+                .find("cannot split"),
+            std::string::npos);
+
+  receiver.rc1 = tableOf(-1e-15, 0, 0, 0);
+  PiecewisePrediction negative = predictD1Piecewise(driver, receiver, 250e-12, 5e-15, 2e-15, EdgeShares{}, 0.5, 5, "x");
+  EXPECT_FALSE(negative.settled);
+  EXPECT_NE(negative.reason.find("receiver capacitances 1 and 2"), std::string::npos);
+}
+
 TEST(StudySeriesTables, MissingOrPinOnlySeriesFails) {
   std::vector<Figures> figures;
   for (double slew : {100e-12, 400e-12})
