@@ -24,9 +24,15 @@ CHAIN_COLUMNS = ["experiment", "corner", "chain", "driver", "driver_copies", "ce
                  "cl_ff", "ok", "reason", "cin1_ff", "cp1_ff", "cin2_ff", "cp2_ff", "d1_ps", "d2_ps", "total_ps",
                  "slew_mid_ps", "slew_out_ps"]
 PREDICTION_COLUMNS = ["pin_capacitance_ff", "d1_liberty_ps", "d1_liberty_error", "cin_table_ff", "slew_table_ps",
-                      "d1_cin_ps", "d1_cin_error", "rounds", "d2_table_ps", "d2_table_error", "note"]
+                      "d1_cin_ps", "d1_cin_error", "rounds", "d2_table_ps", "d2_table_error", "slew_liberty_ps",
+                      "slew_liberty_error", "slew_cin_error", "c1_table_ff", "c2_table_ff", "piecewise_rounds",
+                      "d1_piecewise_ps", "d1_piecewise_error", "slew_piecewise_ps", "slew_piecewise_error", "note"]
+# the summaries of E4_d1.csv that may be blank, each as points, median |error|, worst error and worst in ps
+D1_SUMMARIES = ["piecewise", "slew_liberty", "slew_cin", "slew_piecewise"]
 D1_COLUMNS = ["cell", "input_edge", "points", "liberty_median_abs_error", "liberty_worst_error", "liberty_worst_ps",
-              "cin_points", "cin_median_abs_error", "cin_worst_error", "cin_worst_ps", "cin_closer"]
+              "cin_points", "cin_median_abs_error", "cin_worst_error", "cin_worst_ps", "cin_closer"] + [
+              f"{name}_{figure}" for name in D1_SUMMARIES
+              for figure in ("points", "median_abs_error", "worst_error", "worst_ps")]
 D2_COLUMNS = ["cell", "input_edge", "driver", "bench_edge", "points", "median_abs_error", "worst_error", "worst_ps"]
 
 # column, heading, decimals
@@ -141,14 +147,21 @@ def read_chains(path, experiment, corner, predictions=False):
         if row.measured:
             names += ["cp2_ff", "d2_ps", "total_ps", "slew_out_ps"]
         if predictions:
-            names += ["pin_capacitance_ff", "d1_liberty_ps", "d1_liberty_error"]
+            names += ["pin_capacitance_ff", "d1_liberty_ps", "d1_liberty_error", "slew_liberty_ps",
+                      "slew_liberty_error"]
             if row.measured:
                 names += ["d2_table_ps", "d2_table_error"]
             row.settled = row.text("d1_cin_ps") != ""
             if row.settled:
-                names += ["d1_cin_ps", "d1_cin_error"]
+                names += ["d1_cin_ps", "d1_cin_error", "slew_table_ps", "slew_cin_error"]
             elif not row.text("note"):
                 raise InputError(f"{row.where}: no d1 with the arc-level Cin and no note saying why")
+            row.piecewise = row.text("d1_piecewise_ps") != ""
+            if row.piecewise:
+                names += ["c1_table_ff", "c2_table_ff", "d1_piecewise_ps", "d1_piecewise_error", "slew_piecewise_ps",
+                          "slew_piecewise_error"]
+            elif not row.text("note"):
+                raise InputError(f"{row.where}: no d1 with receiver capacitances 1 and 2 and no note saying why")
         for name in names:
             row.values[name] = row.number(name)
     return rows
@@ -174,6 +187,18 @@ def read_d1(path):
             raise InputError(f"{row.where}: figures of the arc-level Cin without a point")
         else:
             row.cin = None
+        row.summaries = {}
+        for name in D1_SUMMARIES:
+            points = row.count(f"{name}_points")
+            names = [f"{name}_{figure}" for figure in ("median_abs_error", "worst_error", "worst_ps")]
+            if points > row.points:
+                raise InputError(f"{row.where}: {name}_points {points} is more than points {row.points}")
+            if points:
+                row.summaries[name] = (points, [row.number(column) for column in names])
+            elif any(row.text(column) for column in names):
+                raise InputError(f"{row.where}: figures of {name} without a point")
+            else:
+                row.summaries[name] = (0, None)
         found[key] = row
     return found
 
@@ -255,61 +280,122 @@ def chain_tables(path, rows, experiment, corner, short):
 # E4
 
 def d1_errors(rows):
-    """(a) and (b) errors, relative and in ps, and the count where (b) is closer, over the good rows."""
-    found = {"liberty": [], "liberty_ps": [], "cin": [], "cin_ps": [], "closer": 0}
+    """Errors of d1 and of stage 2's input slew under (a), (b) and (c), relative and in ps, and the count where (b)
+    is closer than (a), over the good rows."""
+    found = {name: [] for name in ("liberty", "liberty_ps", "cin", "cin_ps", "piecewise", "piecewise_ps",
+                                   "slew_liberty", "slew_liberty_ps", "slew_cin", "slew_cin_ps", "slew_piecewise",
+                                   "slew_piecewise_ps")}
+    found["closer"] = 0
+
+    def add(name, error, predicted, measured):
+        found[name].append(error)
+        found[name + "_ps"].append(predicted - measured)
+
     for row in rows:
         if not row.ok:
             continue
         values = row.values
-        found["liberty"].append(values["d1_liberty_error"])
-        found["liberty_ps"].append(values["d1_liberty_ps"] - values["d1_ps"])
+        add("liberty", values["d1_liberty_error"], values["d1_liberty_ps"], values["d1_ps"])
+        add("slew_liberty", values["slew_liberty_error"], values["slew_liberty_ps"], values["slew_mid_ps"])
         if row.settled:
-            found["cin"].append(values["d1_cin_error"])
-            found["cin_ps"].append(values["d1_cin_ps"] - values["d1_ps"])
+            add("cin", values["d1_cin_error"], values["d1_cin_ps"], values["d1_ps"])
+            add("slew_cin", values["slew_cin_error"], values["slew_table_ps"], values["slew_mid_ps"])
             found["closer"] += abs(values["d1_cin_error"]) < abs(values["d1_liberty_error"])
+        if row.piecewise:
+            add("piecewise", values["d1_piecewise_error"], values["d1_piecewise_ps"], values["d1_ps"])
+            add("slew_piecewise", values["slew_piecewise_error"], values["slew_piecewise_ps"], values["slew_mid_ps"])
     return found
+
+
+def summary_cells(errors, errors_ps):
+    """Points, median |error|, worst error and worst in ps of one prediction, or none without a point."""
+    if not errors:
+        return [0] + ["none"] * 3
+    return [len(errors), percent(median([abs(value) for value in errors])), signed_percent(worst(errors)),
+            f"{worst(errors_ps):+.2f}"]
+
+
+def row_cells(summary):
+    points, figures = summary
+    if not points:
+        return [0] + ["none"] * 3
+    return [points, percent(figures[0]), signed_percent(figures[1]), f"{figures[2]:+.2f}"]
+
+
+def e4_counts(rows):
+    """Good points per cell and edge: all, with (b), with (c)."""
+    counts = {}
+    for row in rows:
+        if row.ok:
+            count = counts.setdefault((row.text("cell"), row.text("stage2_edge")), [0, 0, 0])
+            count[0] += 1
+            count[1] += row.settled
+            count[2] += row.piecewise
+    return counts
+
+
+def check_counts(d1_path, summary, counts):
+    extra = sorted(set(counts) - set(summary))
+    if extra:
+        raise InputError(f"{shown(d1_path)} holds no row of {' '.join(extra[0])}, which E4.csv has good points of")
+    for key, row in summary.items():
+        have = counts.get(key, [0, 0, 0])
+        if have[:2] != [row.points, row.cin_points]:
+            raise InputError(f"{row.where}: {row.points} points and {row.cin_points} with the arc-level Cin, but "
+                             f"E4.csv has {have[0]} and {have[1]}")
+        wanted = {"piecewise": have[2], "slew_liberty": have[0], "slew_cin": have[1], "slew_piecewise": have[2]}
+        for name, count in wanted.items():
+            if row.summaries[name][0] != count:
+                raise InputError(f"{row.where}: {row.summaries[name][0]} points of {name}, but E4.csv has {count}")
 
 
 def d1_total(path, rows):
     found = d1_errors(rows)
     if not found["liberty"]:
         raise InputError(f"{shown(path)} holds no good point")
-    cells = [len(found["liberty"]), percent(median([abs(value) for value in found["liberty"]])),
-             signed_percent(worst(found["liberty"])), f"{worst(found['liberty_ps']):+.2f}", len(found["cin"])]
-    if found["cin"]:
-        cells += [percent(median([abs(value) for value in found["cin"]])), signed_percent(worst(found["cin"])),
-                  f"{worst(found['cin_ps']):+.2f}"]
-    else:
-        cells += ["none"] * 3
-    return cells + [found["closer"]]
+    cells = summary_cells(found["liberty"], found["liberty_ps"]) + summary_cells(found["cin"], found["cin_ps"])
+    return cells + [found["closer"]] + summary_cells(found["piecewise"], found["piecewise_ps"])
 
 
 def d1_lines(path, d1_path, summary, rows, short):
-    counts = {}
-    for row in rows:
-        if row.ok:
-            count = counts.setdefault((row.text("cell"), row.text("stage2_edge")), [0, 0])
-            count[0] += 1
-            count[1] += row.settled
-    extra = sorted(set(counts) - set(summary))
-    if extra:
-        raise InputError(f"{shown(d1_path)} holds no row of {' '.join(extra[0])}, which E4.csv has good points of")
+    check_counts(d1_path, summary, e4_counts(rows))
     body = []
     for key in sorted(summary, key=lambda key: (key[0], edge_key(key[1]))):
         row = summary[key]
-        if counts.get(key, [0, 0]) != [row.points, row.cin_points]:
-            raise InputError(f"{row.where}: {row.points} points and {row.cin_points} with the arc-level Cin, but "
-                             f"E4.csv has {counts.get(key, [0, 0])[0]} and {counts.get(key, [0, 0])[1]}")
         cells = [short(key[0]), key[1], row.points, percent(row.liberty[0]), signed_percent(row.liberty[1]),
                  f"{row.liberty[2]:+.2f}", row.cin_points]
         if row.cin:
             cells += [percent(row.cin[0]), signed_percent(row.cin[1]), f"{row.cin[2]:+.2f}"]
         else:
             cells += ["none"] * 3
-        body.append(cells + [row.closer])
+        body.append(cells + [row.closer] + row_cells(row.summaries["piecewise"]))
     body.append(["all", "both"] + d1_total(path, rows))
     return table(["Cell", "Edge", "Points", "(a) median", "(a) worst", "(a) worst (ps)", "(b) points", "(b) median",
-                  "(b) worst", "(b) worst (ps)", "(b) closer"], body)
+                  "(b) worst", "(b) worst (ps)", "(b) closer", "(c) points", "(c) median", "(c) worst",
+                  "(c) worst (ps)"], body)
+
+
+def slew_lines(path, d1_path, summary, rows, short):
+    """Stage 2's input slew under (a), (b) and (c) against the chain, per cell and edge and over every point."""
+    check_counts(d1_path, summary, e4_counts(rows))
+    names = ("slew_liberty", "slew_cin", "slew_piecewise")
+    body = []
+    for key in sorted(summary, key=lambda key: (key[0], edge_key(key[1]))):
+        cells = [short(key[0]), key[1]]
+        for name in names:
+            cells += row_cells(summary[key].summaries[name])
+        body.append(cells)
+    found = d1_errors(rows)
+    if not found["slew_liberty"]:
+        raise InputError(f"{shown(path)} holds no good point")
+    total = ["all", "both"]
+    for name in names:
+        total += summary_cells(found[name], found[name + "_ps"])
+    body.append(total)
+    header = ["Cell", "Edge"]
+    for model in ("(a)", "(b)", "(c)"):
+        header += [f"{model} points", f"{model} median", f"{model} worst", f"{model} worst (ps)"]
+    return table(header, body)
 
 
 def d2_lines(d2_path, summary, rows, short):
@@ -341,10 +427,12 @@ def driver_lines(path, rows, short):
     for row in rows:
         if not row.ok:
             continue
-        found = drivers.setdefault(row.text("driver"), {"liberty": [], "cin": [], "d2": []})
+        found = drivers.setdefault(row.text("driver"), {"liberty": [], "cin": [], "piecewise": [], "d2": []})
         found["liberty"].append(abs(row.values["d1_liberty_error"]))
         if row.settled:
             found["cin"].append(abs(row.values["d1_cin_error"]))
+        if row.piecewise:
+            found["piecewise"].append(abs(row.values["d1_piecewise_error"]))
         if row.measured:
             found["d2"].append(abs(row.values["d2_table_error"]))
     if not drivers:
@@ -352,11 +440,12 @@ def driver_lines(path, rows, short):
     body = []
     for driver in sorted(drivers):
         cells = [short(driver)]
-        for name in ("liberty", "cin", "d2"):
+        for name in ("liberty", "cin", "piecewise", "d2"):
             values = drivers[driver][name]
             cells += [len(values), percent(median(values)) if values else "none"]
         body.append(cells)
-    return table(["Driver", "Points", "d1 (a) median", "(b) points", "d1 (b) median", "d2 points", "d2 median"], body)
+    return table(["Driver", "Points", "d1 (a) median", "(b) points", "d1 (b) median", "(c) points", "d1 (c) median",
+                  "d2 points", "d2 median"], body)
 
 
 def left_out_lines(rows, short):
@@ -368,6 +457,8 @@ def left_out_lines(rows, short):
         ("Failed points (ok = 0)", [row for row in rows if not row.ok], lambda row: row.text("reason")),
         ("Good points without d1 (b), the prediction with the arc-level Cin",
          [row for row in rows if row.ok and not row.settled], lambda row: row.text("note")),
+        ("Good points without d1 (c), the prediction with receiver capacitances 1 and 2",
+         [row for row in rows if row.ok and not row.piecewise], lambda row: row.text("note")),
     ]
     lines = []
     for title, found, reason in kinds:
@@ -421,13 +512,26 @@ def build_page(build, library, commit, command):
 
     lines += ["## E4 d1 against the chain", "",
               "d1 (a) is predicted from the driver's delay table at the receiver's Liberty pin capacitance, and "
-              "d1 (b) at the Cin of the receiver's own arc-level table. Errors are (predicted − chain) / chain. The "
+              "d1 (b) at the Cin of the receiver's own arc-level table. d1 (c) takes the receiver as two pieces split "
+              "at its delay threshold, receiver capacitances 1 and 2 of its arc-level tables, and looks the delay up "
+              "at the load seen up to the driver's delay threshold, as unceff's own stage delay calculation does. "
+              "Errors are (predicted − chain) / chain. The "
               "worst is the error of largest magnitude, and the worst in ps is the largest difference in ps, which "
               "can lie at another point. The rows per cell and edge come from E4_d1.csv, and the last row is taken "
               "again over every point of E4.csv.", ""]
     for corner in CORNERS:
         path, rows, d1_path, d1, _, _ = e4[corner]
         lines += [f"### E4 d1 at {corner}", ""] + d1_lines(path, d1_path, d1, rows, short) + [""]
+
+    lines += ["## E4 stage 2 input slew against the chain", "",
+              "The slew into stage 2 is the driver's transition table at the pin capacitance under (a) and at the "
+              "settled Cin under (b). Under (c) it is the table's slew at the load seen from the lower slew "
+              "threshold to the delay threshold and at the load seen from there to the upper one, weighted by the "
+              "shares of the slew span on either side. The chain's figure is the slew it measures at stage 2's "
+              "input. The rows come from E4_d1.csv and the last row is taken again over every point of E4.csv.", ""]
+    for corner in CORNERS:
+        path, rows, d1_path, d1, _, _ = e4[corner]
+        lines += [f"### E4 stage 2 input slew at {corner}", ""] + slew_lines(path, d1_path, d1, rows, short) + [""]
 
     lines += ["## E4 d2 against the chain", "",
               "d2 is predicted from stage 2's own delay table at the slew measured at its input, per cell, edge and "

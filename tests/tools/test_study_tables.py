@@ -15,9 +15,9 @@ import study_tables  # noqa: E402
 # Where the cases come from. E1.csv, E2.csv and E3.csv are rows cut from the ss_n40C_1v28 study folder of a full
 # study, and the failed 5-copy point of E1 at 2 fF is written by hand. The first four rows of E4.csv are cut from
 # the ss_n40C_1v28 E4.csv of the study's CI part (buf_8 A at 500 ps). Its ebufn_2 TE_B row is written by hand, and
-# its two inv_2 rows are rows of the same file edited by hand into a failed point and a point whose d1 (b) did not
-# settle. E4_d1.csv and E4_d2.csv are worked by hand from E4.csv in the study's format. The other files are these
-# with one fault each.
+# its two inv_2 rows are rows of the same file edited by hand into a failed point and a point whose d1 (b) and d1 (c)
+# did not settle. E4_d1.csv and E4_d2.csv are worked from E4.csv in the study's format, the (c) and slew columns
+# of E4_d1.csv by a short script with the study's median and worst. The other files are these with one fault each.
 
 CORNER = "ss_n40C_1v28"
 OTHER_CORNER = "tt_025C_1v80"
@@ -138,7 +138,10 @@ class D1Table(unittest.TestCase):
     # (0.0127995 + 0.0128407) / 2. The worst is ebufn_2's -0.031, and the worst in ps is buf_8's 854.056 - 834.114.
     # (b) of the five settled points: 0.0018277, 0.0075781, 0.013328, 0.028, 0.0669728, median 0.013328, worst
     # +0.0669728 and 889.977 - 834.114 ps. (b) is closer on inv_8 rise (0.0018277 < 0.0040724) and on ebufn_2.
-    TOTAL = "| all | both | 6 | 1.28 % | -3.10 % | +19.94 | 5 | 1.33 % | +6.70 % | +55.86 | 2 |"
+    # (c) of the five settled points: 0.00507446, 0.00521975, 0.00729949, 0.0127151 and 0.015 in magnitude, median
+    # 0.00729949, worst ebufn_2's -0.015, and the worst in ps is buf_8's 823.508 - 834.114.
+    TOTAL = ("| all | both | 6 | 1.28 % | -3.10 % | +19.94 | 5 | 1.33 % | +6.70 % | +55.86 | 2 | 5 | 0.73 % | -1.50 % "
+             "| -10.61 |")
 
     def make(self, rows, summary="E4_d1.csv"):
         return study_tables.d1_lines(CASES / "E4.csv", CASES / summary, study_tables.read_d1(CASES / summary), rows,
@@ -153,9 +156,22 @@ class D1Table(unittest.TestCase):
     def test_rows_per_cell_and_edge_from_the_summary(self):
         lines = self.make(e4_rows())
         self.assertEqual(lines[2:5], [
-            "| buf_8 | rise | 2 | 1.40 % | +2.39 % | +19.94 | 2 | 3.44 % | +6.70 % | +55.86 | 1 |",
-            "| buf_8 | fall | 3 | 1.28 % | -1.28 % | -4.18 | 2 | 1.05 % | -1.33 % | -4.34 | 0 |",
-            "| ebufn_2 | rise | 1 | 3.10 % | -3.10 % | -18.60 | 1 | 2.80 % | -2.80 % | -16.80 | 1 |"])
+            "| buf_8 | rise | 2 | 1.40 % | +2.39 % | +19.94 | 2 | 3.44 % | +6.70 % | +55.86 | 1 | 2 | 0.90 % | -1.27 % "
+            "| -10.61 |",
+            "| buf_8 | fall | 3 | 1.28 % | -1.28 % | -4.18 | 2 | 1.05 % | -1.33 % | -4.34 | 0 | 2 | 0.62 % | -0.73 % "
+            "| -2.38 |",
+            "| ebufn_2 | rise | 1 | 3.10 % | -3.10 % | -18.60 | 1 | 2.80 % | -2.80 % | -16.80 | 1 | 1 | 1.50 % | -1.50 % "
+            "| -9.00 |"])
+
+    def test_summary_count_of_c_unlike_e4_fails_naming_line(self):
+        with self.assertRaisesRegex(study_tables.InputError,
+                                    r"E4_d1_piecewise_count\.csv:2: 3 points of piecewise, but E4\.csv has 2"):
+            self.make(e4_rows(), "E4_d1_piecewise_count.csv")
+
+    def test_blank_c_slew_on_a_settled_point_fails(self):
+        with self.assertRaisesRegex(study_tables.InputError,
+                                    r"E4_piecewise_blank\.csv:2: slew_piecewise_error '' is not a number"):
+            e4_rows("E4_piecewise_blank.csv")
 
     def test_summary_count_unlike_e4_fails_naming_line(self):
         with self.assertRaisesRegex(study_tables.InputError, r"E4_d1_count\.csv:2: 4 points .* E4\.csv has 3"):
@@ -180,6 +196,34 @@ class D1Table(unittest.TestCase):
             e4_rows("E4_blank.csv")
 
 
+class SlewTable(unittest.TestCase):
+    # Stage 2's input slew. (a) over the six good points: |error| 0.0152890, 0.0200120, 0.03, 0.0372367, 0.0403601
+    # and 0.0420172, median (0.03 + 0.0372367) / 2, worst +0.0420172, and the worst in ps is buf_8's 492.979 - 500.633.
+    # (c) over the five settled points: 0.01, 0.0193037, 0.0321278, 0.0411294 and 0.0758336, median 0.0321278.
+    TOTAL = ("| all | both | 6 | 3.36 % | +4.20 % | -12.00 | 5 | 3.27 % | +7.36 % | +36.82 | 5 | 3.21 % | +7.58 % "
+             "| +37.96 |")
+
+    def make(self, rows, summary="E4_d1.csv"):
+        return study_tables.slew_lines(CASES / "E4.csv", CASES / summary, study_tables.read_d1(CASES / summary),
+                                       rows, short)
+
+    def test_total_row_in_both_orders(self):
+        self.assertEqual(self.make(e4_rows())[-1], self.TOTAL)
+        self.assertEqual(self.make(list(reversed(e4_rows())))[-1], self.TOTAL)
+
+    def test_rows_per_cell_and_edge_from_the_summary(self):
+        lines = self.make(e4_rows())
+        self.assertEqual(lines[0], "| Cell | Edge | (a) points | (a) median | (a) worst | (a) worst (ps) | (b) points "
+                                   "| (b) median | (b) worst | (b) worst (ps) | (c) points | (c) median | (c) worst "
+                                   "| (c) worst (ps) |")
+        self.assertEqual(lines[2], "| buf_8 | rise | 2 | 2.78 % | +4.04 % | -7.65 | 2 | 5.31 % | +7.36 % | +36.82 "
+                                   "| 2 | 5.40 % | +7.58 % | +37.97 |")
+
+    def test_summary_count_unlike_e4_fails(self):
+        with self.assertRaisesRegex(study_tables.InputError, r"E4_d1_count\.csv:2: 4 points .* E4\.csv has 3"):
+            self.make(e4_rows(), "E4_d1_count.csv")
+
+
 class D2Table(unittest.TestCase):
     def make(self, summary):
         return study_tables.d2_lines(CASES / summary, study_tables.read_d2(CASES / summary), e4_rows(), short)
@@ -200,13 +244,13 @@ class D2Table(unittest.TestCase):
 
 class DriverTable(unittest.TestCase):
     def test_medians_per_driver(self):
-        # inv_1: (a) 0.0239082, 0.0128407, 0.031; (b) 0.0669728, 0.013328, 0.028; d2 0.0593515 and 0.0178302.
-        # inv_2 has one good point without (b). inv_8: (a) 0.0040724 and 0.00720227, (b) 0.0018277 and 0.0075781,
-        # d2 0.0067526 and 0.0167461.
+        # inv_1: (a) 0.0239082, 0.0128407, 0.031; (b) 0.0669728, 0.013328, 0.028; (c) 0.0127151, 0.00729949, 0.015;
+        # d2 0.0593515 and 0.0178302. inv_2 has one good point without (b) or (c). inv_8: (a) 0.0040724 and
+        # 0.00720227, (b) 0.0018277 and 0.0075781, (c) 0.00521975 and 0.00507446, d2 0.0067526 and 0.0167461.
         lines = study_tables.driver_lines(CASES / "E4.csv", e4_rows(), short)
-        self.assertEqual(lines[2:], ["| inv_1 | 3 | 2.39 % | 3 | 2.80 % | 2 | 3.86 % |",
-                                     "| inv_2 | 1 | 1.28 % | 0 | none | 1 | 2.41 % |",
-                                     "| inv_8 | 2 | 0.56 % | 2 | 0.47 % | 2 | 1.17 % |"])
+        self.assertEqual(lines[2:], ["| inv_1 | 3 | 2.39 % | 3 | 2.80 % | 3 | 1.27 % | 2 | 3.86 % |",
+                                     "| inv_2 | 1 | 1.28 % | 0 | none | 0 | none | 1 | 2.41 % |",
+                                     "| inv_8 | 2 | 0.56 % | 2 | 0.47 % | 2 | 0.51 % | 2 | 1.17 % |"])
 
 
 class LeftOut(unittest.TestCase):
@@ -216,8 +260,10 @@ class LeftOut(unittest.TestCase):
         self.assertIn("| ebufn_2 | TE_B | rise | inv_1 | 500 | 0.5 | d2 and Cp2 not measured by the chain |", lines)
         self.assertIn("Failed points (ok = 0): 1.", lines)
         self.assertIn("| buf_8 | A | rise | inv_2 | 500 | 0.5 | stage 1: no crossing of the delay threshold |", lines)
+        self.assertIn("Good points without d1 (c), the prediction with receiver capacitances 1 and 2: 1.", lines)
         self.assertIn("| buf_8 | A | fall | inv_2 | 500 | 0.5 | Cin had not settled after 20 rounds (last change "
-                      "0.0012 fF) |", lines)
+                      "0.0012 fF); (c) C1 and C2 had not settled after 20 rounds (last changes 0.0011 fF and "
+                      "0.0009 fF) |", lines)
 
     def failed(self, count):
         failed = next(row for row in e4_rows() if not row.ok)
@@ -273,6 +319,7 @@ class Page(unittest.TestCase):
         for corner in (CORNER, OTHER_CORNER):
             self.assertIn(f"E3 was not run at {corner} in this build (no E3.csv).", text)
             self.assertIn(f"### E4 d1 at {corner}", text)
+            self.assertIn(f"### E4 stage 2 input slew at {corner}", text)
             self.assertIn(f"### E4 left out at {corner}", text)
 
     def test_missing_e4_writes_nothing(self):
