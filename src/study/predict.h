@@ -64,11 +64,11 @@ StageTiming stageTiming(const SeriesTables &driver, double inputSlew,
 // kCinSettled of itself. A prediction that has not settled within the round limit is not given.
 struct D1Prediction {
   double pinCapacitance = 0;
-  double withPin = 0; // (a)
-  double cin = 0;     // (b), the settled Cin
-  double slew = 0;    // the driver's transition at that Cin
+  double withPin = 0;     // (a)
   double slewWithPin = 0; // (a), the driver's transition at the pin capacitance
-  double withCin = 0; // (b)
+  double cin = 0;         // (b), the settled Cin
+  double slew = 0;        // the driver's transition at that Cin
+  double withCin = 0;     // (b)
   int rounds = 0;
   bool settled = false;
   std::string reason; // why (b) is not given
