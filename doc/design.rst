@@ -1161,11 +1161,16 @@ build's edge (a figures file of another edge is refused).
   driver's transition at the last Cin and then the receiver's Cin at that transition and the receiver's load.
   It settles when Cin moves by at most 0.01 % of itself, within ``limits.rounds`` rounds (20). A prediction that
   has not settled is not given, and the point stands in the run's left-out list.
+- d1 (c) takes stage 2 as the piecewise receiver of unceff's own delay calculation (Receivers and unceff's own
+  stage delay, above): C1 and C2 of its arc-level tables, split at its delay threshold, settled as in (b), with d1
+  at C1 and stage 2's input slew from C1 and C2 by ``stageTiming``. Stage 2's input slew is also predicted under
+  (a) and (b), and each is held against the chain's own slew at that node.
 - d2 is stage 2's own delay table at the slew measured at its input and its load. It shows how well the library's
   input edge stands in for a real driver's edge.
 
 Each is held against the chain, as (predicted - chain) / chain and in ps. study/E4.csv holds every point,
-study/E4_d1.csv the median and worst of (a) and (b) per cell and edge with the count of points where (b) is closer,
+study/E4_d1.csv the median and worst of (a), (b) and (c) and of the three slews per cell and edge with the count of
+points where (b) is closer,
 and study/E4_d2.csv the d2 errors per cell, edge and driver with the library's edge. ``unceff study`` prints the
 totals of each corner, and says plainly whether (b) is closer than (a).
 

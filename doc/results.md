@@ -519,6 +519,21 @@ the real receiver gave 1261.9 ps and 1467.3 ps, (a) -1.38 % and -17.6 %, (b) +12
 -2.57 %, (c') -5.12 % and -7.14 %, which reproduces the figures that the issue brought. `unceff check receiver-integ`
 put all four receiver capacitances of a22oi_1 A1 at the middle point within 0.003 % of ngspice's own `integ`.
 
+The size-ratio study's E4 now predicts d1 and stage 2's input slew under (c) too. Its CI part (buf_8 A to X behind
+inv_1 to inv_8 at 500 ps, 28 points an edge), run by `unceff study --sample config/ci_sample.toml --jobs 2` at commit
+8ad4d31 of its branch on a copy of the same build, gave these median |error| / worst against the chain:
+
+| corner | buf_8 input | d1 (a) | d1 (b) | d1 (c) | slew (a) | slew (b) | slew (c) |
+|---|---|---|---|---|---|---|---|
+| ss_n40C_1v28 | rise | 1.21 / +2.41 % | 1.61 / +6.72 % | 0.87 / -1.27 % | 4.61 / +5.32 % | 6.23 / +7.95 % | 6.25 / +8.18 % |
+| ss_n40C_1v28 | fall | 1.15 / -1.29 % | 1.20 / -1.35 % | 0.73 / -0.82 % | 3.30 / +4.21 % | 3.21 / +4.11 % | 3.21 / +4.11 % |
+| tt_025C_1v80 | rise | 3.31 / +3.69 % | 2.93 / +4.63 % | 0.18 / -0.33 % | 1.08 / -5.35 % | 1.26 / -4.46 % | 1.31 / -4.47 % |
+| tt_025C_1v80 | fall | 5.97 / +6.74 % | 4.73 / +5.57 % | 0.53 / -1.26 % | 1.83 / -2.69 % | 2.51 / -2.81 % | 2.57 / -2.86 % |
+
+(c) holds d1 within 1.3 % everywhere, while its slew stays with (b)'s, for the reason above. inv_1 falling into
+buf_8 at ss_n40C_1v28 settles at C1 = 4.96 fF and C2 = 7.59 fF. The full study has not been run again, so
+doc/study_tables.md still lacks (c) (signoff/pending, `own:study:tables_piecewise`).
+
 ## Transient cost
 
 Seconds a point of each job's point loop in the full run, from the completion records. Each job is one
