@@ -170,28 +170,28 @@ The own checks gave 17 passed, 0 failed and 1 listed miss (`ac-fa_1`, below).
 ## CI on two cores
 
 CI characterises the sample of config/ci_sample.toml (4,682 transients at ss_n40C_1v28 and 5,266 at tt_025C_1v80,
-with inv_2, inv_4 and inv_8 in full), runs the study's CI part, the whole sign-off and the own checks. The budget of
-45 minutes on 2 cores was measured again with `bash .ci/run` on a fresh clone of commit dedcf4e with an empty HOME,
-pinned to two cores (`taskset -c 0,1`) with two workers (`UNCEFF_JOBS=2`), on 2026-12-21. It did not run alone: the
-size-ratio study's last job (one ngspice process) ran on another core for its first 26 minutes, and our own builds
-and short ngspice runs, pinned to cores 6 and 7, for parts of the rest.
+with inv_2, inv_4 and inv_8 in full), runs the study's CI part, one routed path end to end with the path estimates
+and bad path sets, the whole sign-off with both planted faults, and the own checks with the receiver gate. The budget
+of 45 minutes on 2 cores was measured again with `bash .ci/run` on a fresh clone of commit 150e3c2 with an empty
+HOME, pinned to two cores (`taskset -c 0,1`) with two workers (`UNCEFF_JOBS=2`), on 2026-12-21, with nothing else
+running on the machine.
 
 | part of `.ci/run`, 2 workers on 2 cores | seconds |
 |---|---|
-| build and tests (`make test`) | 612 |
-| `unceff run --sample`: extract, characterise, measure, unseen, liberty | 2,316 |
-| study: `unceff study --sample`, the plots and tests/study_inputs.sh | 70 |
-| `signoff run` alone | 58 |
-| own checks, the five study checks among them | 341 |
-| whole run | 3,397 (56 min 37 s) |
+| build and tests (`make test`) | 539 |
+| `unceff run --sample`: extract, characterise, measure, unseen, liberty | 1,887 |
+| study: `unceff study --sample`, the plots and tests/study_inputs.sh | 51 |
+| nets: estimates, enable_high at both corners, read-back, wire check, tests/nets_inputs.sh | 90 |
+| `signoff run` alone, the two faults 140 s of it | 168 |
+| own checks, with receivers and receiver-integ | 376 |
+| whole run | 3,111 (51 min 51 s) |
 
-That is above the budget of 45 minutes, and the run stands on signoff/pending as `own:ci:two_core_budget` until the
-sample is cut by count and a run alone on two cores fits. The run passed: `SIGNOFF OPEN` with only ebufn_2's
-presence items open, 392 of 392 arcs items, the own checks with 22 passed and 2 listed misses (ac-fa_1 and
-study-cin-ratio), and `make release` refused for the pending list. The earlier budget run, of commit cfe7348 alone
-on the machine with eight cells in the sample, took 2,406 s: build and tests 420 s, `unceff run --sample` 1,643 s,
-`signoff run` 49 s and the own checks 293 s. Commit 12e5d70 differs from dedcf4e in the chain bench's save lines and
-its failed points, which do not touch the sample's characterisation.
+That is 411 s above the budget of 45 minutes, and the run stands on signoff/pending as `own:ci:two_core_budget`
+until the sample is cut by count and a run on two cores fits. Characterising the sample takes 61 % of it, and fa_1's
+CIN alone about 700 s a corner on one core. The run passed: `SIGNOFF OPEN` with only ebufn_2's presence items open,
+392 of 392 arcs items, 2 of 2 faults, 586 unit tests and 190 tool tests, the own checks with 24 passed and 2 listed
+misses (ac-fa_1 and study-cin-ratio), and `make release` refused for the pending list. The run before, of commit
+dedcf4e with other work on the machine, took 3,397 s, with `unceff run --sample` at 2,316 s.
 
 ## ebufn_2 and the sign-off
 
