@@ -13,19 +13,6 @@ namespace {
 std::string picoseconds(double seconds) { return formatNumber(seconds * 1e12, 4) + " ps"; }
 std::string femtofarads(double farads) { return formatNumber(farads * 1e15, 4) + " fF"; }
 
-bool outsideAxis(const std::vector<double> &axis, double value) {
-  return value < axis.front() * (1 - 1e-9) || value > axis.back() * (1 + 1e-9);
-}
-
-std::string axisText(const std::vector<double> &axis) {
-  return picoseconds(axis.front()) + " to " + picoseconds(axis.back());
-}
-
-void requireSlewAxis(const SeriesTables &tables, const std::string &where) {
-  if (tables.delay.index1.empty())
-    throw Error(where + ": no slew axis, because its delay table is empty");
-}
-
 } // namespace
 
 std::string modelName(ReceiverModel model) {
@@ -44,10 +31,9 @@ std::string modelName(ReceiverModel model) {
 
 std::vector<ReceiverPiece> receiverPieces(const ReceiverPin &pin, ReceiverModel model, double slew, double load) {
   requireSlewAxis(pin.tables, pin.name);
-  const std::vector<double> &axis = pin.tables.delay.index1;
-  if (outsideAxis(axis, slew))
-    throw Error(pin.name + ": as a receiver its input slew of " + picoseconds(slew) +
-                " lies outside the slew axis of its table (" + axisText(axis) + ")");
+  std::string outside = slewOutside(pin.tables, slew);
+  if (!outside.empty())
+    throw Error(pin.name + ": as a receiver its input slew of " + outside);
 
   std::vector<ReceiverPiece> pieces;
   switch (model) {

@@ -13,20 +13,20 @@ namespace {
 std::string picoseconds(double seconds) { return formatNumber(seconds * 1e12, 4) + " ps"; }
 std::string femtofarads(double farads) { return formatNumber(farads * 1e15, 4) + " fF"; }
 
-bool outsideAxis(const std::vector<double> &axis, double value) {
-  return value < axis.front() * (1 - 1e-9) || value > axis.back() * (1 + 1e-9);
-}
-
-std::string axisText(const std::vector<double> &axis) {
-  return picoseconds(axis.front()) + " to " + picoseconds(axis.back());
-}
+} // namespace
 
 void requireSlewAxis(const SeriesTables &tables, const std::string &where) {
   if (tables.delay.index1.empty())
     throw Error(where + ": no slew axis, because its delay table is empty");
 }
 
-} // namespace
+std::string slewOutside(const SeriesTables &tables, double slew) {
+  const std::vector<double> &axis = tables.delay.index1;
+  if (!axis.empty() && slew >= axis.front() * (1 - 1e-9) && slew <= axis.back() * (1 + 1e-9))
+    return "";
+  std::string range = axis.empty() ? "none" : picoseconds(axis.front()) + " to " + picoseconds(axis.back());
+  return picoseconds(slew) + " lies outside the slew axis of its table (" + range + ")";
+}
 
 SeriesTables seriesTables(const std::vector<Figures> &figures, const std::string &input, const std::string &output,
                           const std::string &state, const std::string &inputEdge, const std::string &what) {
@@ -104,9 +104,9 @@ StageTiming stageTiming(const SeriesTables &driver, double inputSlew,
   if (!(fixed >= 0) || !std::isfinite(fixed))
     throw Error(where + ": a fixed load of " + femtofarads(fixed));
   requireSlewAxis(driver, where);
-  if (outsideAxis(driver.delay.index1, inputSlew))
-    throw Error(where + ": its input slew of " + picoseconds(inputSlew) + " lies outside the slew axis of its table (" +
-                axisText(driver.delay.index1) + ")");
+  std::string outside = slewOutside(driver, inputSlew);
+  if (!outside.empty())
+    throw Error(where + ": its input slew of " + outside);
 
   StageTiming timing;
   timing.inputSlew = inputSlew;

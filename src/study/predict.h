@@ -17,6 +17,12 @@ struct SeriesTables {
   Table2 lr1, lr2; // the same between the header's slew thresholds, as Liberty defines them
 };
 
+// An Error naming where when the tables have no slew axis.
+void requireSlewAxis(const SeriesTables &tables, const std::string &where);
+// Empty when slew lies on the tables' slew axis (to 1e-9 of its ends), otherwise "X ps lies outside the slew axis
+// of its table (A ps to B ps)".
+std::string slewOutside(const SeriesTables &tables, double slew);
+
 // Picks the series from figures. A series without figures, with a failed point or with one slew or load only (the
 // pin capacitance points of a CI sample) is an Error naming what and the series, because the study needs its
 // whole arc-level tables.
