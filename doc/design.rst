@@ -265,7 +265,9 @@ In a path every cell is driven by another cell, and a real edge has a slow tail 
 ramp of the same 20 to 80 % slew lacks. At 1.28 V the next stage's transistors are still turning on in that tail,
 so tables made with a ramp were fast by up to 17 % on a five-stage path of our cells (design review, finding 20).
 The bench therefore drives the timed input with one normalized pre-driver edge, and the straight ramp stays a
-choice of the configuration for comparison.
+choice of the configuration for comparison. The stored edge does not hold where a small cell drives large inverters
+at 1.28 V, because their Miller charge gives its falling output a longer tail, and OpenSTA on these tables is then
+fast by more than the specification's 10 % over a whole path.
 
 The edge is the falling output of the kit's inv_1 at ss_n40C_1v28, our extraction of it driven by a 50 ps ramp
 into 15 fF. ``unceff edge`` (src/characterise/shape.cpp) simulates it, takes the last upward crossing of 29 shares
@@ -1445,5 +1447,7 @@ The architecture plans more than is built, and each part below stands on signoff
   (``own:files:spef``) and the SDF writer (``own:files:sdf``).
 - OpenSTA's timing of the six routed paths against their ngspice crossings, with histograms per arc class
   (``own:paths:timed``), their case analysis (``own:paths:case_analysis``) and the sg13g2_stdcell paths
-  (``own:paths:sg13g2``).
+  (``own:paths:sg13g2``). OpenSTA on the written ss_n40C_1v28 library already fails the specification's 10 % on
+  whole paths without wires in which a small cell (inv_1, inv_2, nand2_1, a22oi_1) drives two or more inv_4 or
+  inv_8 with a falling output, and is fast there.
 - internal_power and leakage_power groups (``own:power:internal_leakage``).

@@ -431,8 +431,8 @@ Findings of the review of the receiver and net plan
 
 The path case of row 20 showed that a receiver's Liberty capacitance misses the charge it draws late in its edge,
 and the plan gained receiver models, pi models and effective capacitance. A reviewer worked cases through that
-plan and found rows 25 to 29. Row 28 was built with the path case, and row 25 waits for the pi models
-(``own:nets:pi_ceff`` and ``own:files:spef``).
+plan and found rows 25 to 29, and row 30 came later. Row 28 was built with the path case, and row 25 waits for the
+pi models (``own:nets:pi_ceff`` and ``own:files:spef``).
 
 .. list-table::
    :header-rows: 1
@@ -470,6 +470,12 @@ plan and found rows 25 to 29. Row 28 was built with the path case, and row 25 wa
      - low
      - Rows added in the plan; each issue that adds runs measures CI on two cores again.
      - doc/results.md, CI on two cores.
+   * - 30
+     - At ss_n40C_1v28 large inverters' Miller charge stretches a small cell's falling tail past the stored edge;
+       OpenSTA is fast beyond 10 % over such paths.
+     - high
+     - None; stated on ``own:paths:timed``.
+     - Chains timed outside the project's benches.
 
 Probes of the command line
 --------------------------
